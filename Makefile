@@ -1,0 +1,60 @@
+CELLS := vco_core vco_bank lo_buffer div23 pfd pump_prop pump_int bias
+DEV_BENCHES := vco_tune lo_buffer mmd pfd pump bias
+XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+HOME ?= $(CURDIR)/build/home
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+.PHONY: all setup netlists unit signoff test lock dev plots clean
+
+all: netlists
+
+# SET-UP
+setup: build/.setup
+
+build/.setup: requirements.txt
+	for tool in ngspice xschem signoff $(PYTHON); do \
+	  command -v $$tool > /dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; done
+	test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+# NETLISTS
+# xschem needs a .xschem folder in HOME and its undo buffer in memory when several run at once.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch | build/xschem
+	mkdir -p $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch > $(CURDIR)/build/xschem/$*.log 2>&1
+	grep -q '^\.subckt $* ' $@
+
+build/xschem:
+	mkdir -p $@
+
+# TESTS AND SIGN-OFF
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# The pending list is printed whatever the verdict, then the verdict's exit code is kept.
+signoff: setup netlists
+	signoff run signoff/pll.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test: unit signoff
+
+# MAIN JOB AT TT
+lock: setup netlists
+	signoff sim signoff/pll.toml lock --corner tt
+
+# DEVELOPMENT BENCHES AT TT
+dev: setup netlists
+	for bench in $(DEV_BENCHES); do scripts/run_bench benches/dev/$$bench.sp tt || exit 1; done
+
+# PLOTS
+plots: setup
+	$(PYTHON) scripts/plot_lock.py build/signoff/pll/spec/lock/tt/lock.dat doc/img/lock_transient.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurements and models of the wicktail-lo synthesizer."""
