@@ -2,11 +2,12 @@ Whole loop on transistors from preset codes, reference edge moved by 0.5 ns
 .include spice/pll.spice
 
 * PRESET STATE
-* N = 30 (P = 14), pump codes 24 and 8, band and vi from the VCO tuning bench
-.param vi_lock=0.6 tstep=0.5n tdref=24n
+* N = 30 (P = 14) in band 9, where vco_tune puts 2.400 GHz at vi = 0.545 V with vp at vmid.
+* Pump codes 26 and 5 are what the trim gives for the measured Kvp and Kvi of that band.
+.param vi_lock=0.545 tstep=0.5n tdref=40n tpump=1
 
 * SUPPLIES
-* The IP has its own supply so that its power excludes the bench's buffer and ties.
+* The IP has its own supply so that its power excludes the bench's buffers and ties.
 vip vdd_ip 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
@@ -16,43 +17,55 @@ vrefsrc ref_src 0 pulse(0 {vdd} {tdref} 100p 100p 6.15n 12.5n)
 rrefsrc ref_src ref_in 50
 xrefbuf ref_pfd ref_in vdd_bench 0 sg13g2_buf_4
 
+* PUMP ENABLE
+* The controller closes the loop after the first reference edge, once the divider runs regularly.
+vpumpsrc pump_src 0 pwl(0 0 {tpump} 0 {tpump+100p} {vdd})
+rpumpsrc pump_src pump_in 50
+xpumpbuf en_pump pump_in vdd_bench 0 sg13g2_buf_1
+
 * STATIC INPUTS
 xhi high vdd_bench 0 sg13g2_tiehi
 xlo low vdd_bench 0 sg13g2_tielo
 
 * DUT
-* ports: vdd vss ref lo_p lo_n b0-b3 p0-p3 cp0-cp5 ci0-ci3 force0 force1 en pre trim_up trim_dn late
-xpll vdd_ip 0 ref_pfd lo_p lo_n low low low low
+* ports: vdd vss ref lo_p lo_n b0-b3 p0-p3 cp0-cp5 ci0-ci3 force0 force1 en en_pump pre trim_up trim_dn late
+xpll vdd_ip 0 ref_pfd lo_p lo_n high low low high
 + low high high high
-+ low low low high high low
-+ low low low high
-+ low low high low low low late pll
++ low high low high high low
++ high low high low
++ low low high en_pump low low low late pll
 
 * MIXER LO PORT
 clop lo_p 0 150f
 clon lo_n 0 150f
 
-* START-UP KICK AND PRESET VI
-.ic v(xpll.vi)={vi_lock} v(xpll.outp)=0.55 v(xpll.outn)=0.45
+* START-UP
+* The kick starts the tank. clk_div is held low for the operating point and a 10 GOhm shunt on
+* every node gives the divider's dynamic nodes a defined DC value; without both the DC point fails.
+.ic v(xpll.vi)={vi_lock} v(xpll.outp)=0.55 v(xpll.outn)=0.45 v(xpll.clk_div)=0
+.option rshunt=1e10
 
 .option method=trap
-.save v(ref_pfd) v(xpll.div) v(xpll.vp) v(xpll.vi) v(vdd_ip) i(vip)
+.save v(ref_pfd) v(ref_src) v(xpll.div) v(xpll.vp) v(xpll.vi) v(vdd_ip) i(vip)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * FIRST PASS: DIVIDER PHASE
-* The first reference edge comes at 24 ns, after the first divider edge. The second run places
-* the reference edge tstep after that divider edge at the PFD input, less the buffer delay.
-tran 8p 27n 0 8p
-meas tran tdiv when v(xpll.div)=0.6 rise=1 from=0.5n to=23n
+* The divider's first edges come from its power-up state, so the first edge after 20 ns is taken.
+* The second run places the reference edge tstep after it at the PFD input, less the buffer delay,
+* and enables the pumps 3 ns after that edge.
+tran 8p 42n 0 8p
+meas tran tdiv when v(xpll.div)=0.6 rise=1 from=20n
 meas tran tsrc when v(ref_src)=0.6 rise=1
 meas tran tbuf when v(ref_pfd)=0.6 rise=1
 let tnew = tdiv + 0.5n - (tbuf - tsrc) - 50p
+let tpumpnew = tnew + 3n
 let tdiv_ns = tdiv*1e9
-echo "first_div_edge_ns = $&tdiv_ns"
+echo "divider_edge_ns = $&tdiv_ns"
 alterparam tdref = $&tnew
+alterparam tpump = $&tpumpnew
 reset
 
 * SECOND PASS: SETTLING
@@ -64,5 +77,6 @@ let vi = v(xpll.vi)
 let vdd = v(vdd_ip)
 let idd = i(vip)
 wrdata lock.dat ref div vp vi vdd idd
+rusage
 .endc
 .end

@@ -1,13 +1,12 @@
 * SYNTHESIZER TOP
-.include spice/coil.spice
 .include spice/vco.spice
 .include spice/mmd.spice
 
 .subckt pll vdd vss ref lo_p lo_n b0 b1 b2 b3 p0 p1 p2 p3
-+ cp0 cp1 cp2 cp3 cp4 cp5 ci0 ci1 ci2 ci3 force0 force1 en pre trim_up trim_dn late
++ cp0 cp1 cp2 cp3 cp4 cp5 ci0 ci1 ci2 ci3 force0 force1 en en_pump pre trim_up trim_dn late
 
 * BIAS AND REFERENCES
-xbias vdd vss en pre vbias_tail vbp vgate vcm ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd vss en pre vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 
 * OSCILLATOR AND BUFFER
 xvco vdd vss outp outn b0 b1 b2 b3 vp vi vbias_tail vbp vgate vco
@@ -18,6 +17,6 @@ xmmd vdd vss clk_div p0 p1 p2 p3 div mmd
 
 * PHASE DETECTOR AND PUMPS
 xpfd vdd vss ref div up upb dn dnb late pfd
-xprop vdd vss up upb dn dnb cp0 cp1 cp2 cp3 cp4 cp5 trim_up trim_dn en vref vp ibias_p pump_prop
-xint vdd vss up upb dn dnb ci0 ci1 ci2 ci3 force0 force1 en vlo vmid vhi vi ibias_i pump_int
+xprop vdd vss up upb dn dnb cp0 cp1 cp2 cp3 cp4 cp5 trim_up trim_dn en_pump vref vp ibias_p pump_prop
+xint vdd vss up upb dn dnb ci0 ci1 ci2 ci3 force0 force1 en_pump vlo vmid vhi vi ibias_i pump_int
 .ends pll

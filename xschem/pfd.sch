@@ -1,0 +1,413 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -1200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -1180 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -1160 0 0 {name=p3 lab=ref}
+C {ipin.sym} -400 -1140 0 0 {name=p4 lab=div}
+C {opin.sym} -400 -1120 0 0 {name=p5 lab=up}
+C {opin.sym} -400 -1100 0 0 {name=p6 lab=upb}
+C {opin.sym} -400 -1080 0 0 {name=p7 lab=dn}
+C {opin.sym} -400 -1060 0 0 {name=p8 lab=dnb}
+C {opin.sym} -400 -1040 0 0 {name=p9 lab=late}
+T {UP FLOP} 0 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -820 0 0 {name=mp_up_pre l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -790 0 0 {name=l10 lab=up_pre}
+C {lab_pin.sym} -20 -820 0 0 {name=l11 lab=rst}
+C {lab_pin.sym} 20 -850 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} 20 -820 0 0 {name=l13 lab=vdd}
+T {precharge of X while the clock is low, off during reset, not timing critical} 40 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=mp_up_clk l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -670 0 0 {name=l14 lab=up_x}
+C {lab_pin.sym} -20 -700 0 0 {name=l15 lab=ref}
+C {lab_pin.sym} 20 -730 0 0 {name=l16 lab=up_pre}
+C {lab_pin.sym} 20 -700 0 0 {name=l17 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -580 0 0 {name=mn_up_clr l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -610 0 0 {name=l18 lab=up_x}
+C {lab_pin.sym} -20 -580 0 0 {name=l19 lab=rst}
+C {lab_pin.sym} 20 -550 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 20 -580 0 0 {name=l21 lab=vss}
+T {clears X well inside the reset pulse so Y is back high before rst falls} 40 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -820 0 0 {name=mp_up_set l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 -790 0 0 {name=l22 lab=up_y}
+C {lab_pin.sym} 130 -820 0 0 {name=l23 lab=up_x}
+C {lab_pin.sym} 170 -850 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 170 -820 0 0 {name=l25 lab=vdd}
+T {Y back high about 90 ps after rst, X floats high while the clock is high and Y floats while it is low, both hold for half a reference period} 190 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -700 0 0 {name=mn_up_clk l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 -730 0 0 {name=l26 lab=up_y}
+C {lab_pin.sym} 130 -700 0 0 {name=l27 lab=ref}
+C {lab_pin.sym} 170 -670 0 0 {name=l28 lab=up_eval}
+C {lab_pin.sym} 170 -700 0 0 {name=l29 lab=vss}
+T {2u pair, clock edge to Y fall about 30 ps, the clock pin loads the input buffer with 2.5 um} 190 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -580 0 0 {name=mn_up_eval l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 -610 0 0 {name=l30 lab=up_eval}
+C {lab_pin.sym} 130 -580 0 0 {name=l31 lab=up_x}
+C {lab_pin.sym} 170 -550 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 170 -580 0 0 {name=l33 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -860 0 0 {name=mp_up_q l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -830 0 0 {name=l34 lab=up_q_s}
+C {lab_pin.sym} 280 -860 0 0 {name=l35 lab=up_y}
+C {lab_pin.sym} 320 -890 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 320 -860 0 0 {name=l37 lab=vdd}
+T {Q is NOR of Y and rst, so reset drops Q one gate after rst, 3u series pair gives Q rise about 75 ps into the drivers and the reset NAND} 340 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -760 0 0 {name=mp_up_q_rst l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -730 0 0 {name=l38 lab=qup}
+C {lab_pin.sym} 280 -760 0 0 {name=l39 lab=rst}
+C {lab_pin.sym} 320 -790 0 0 {name=l40 lab=up_q_s}
+C {lab_pin.sym} 320 -760 0 0 {name=l41 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -640 0 0 {name=mn_up_q l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -670 0 0 {name=l42 lab=qup}
+C {lab_pin.sym} 280 -640 0 0 {name=l43 lab=up_y}
+C {lab_pin.sym} 320 -610 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 320 -640 0 0 {name=l45 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -540 0 0 {name=mn_up_q_rst l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -570 0 0 {name=l46 lab=qup}
+C {lab_pin.sym} 280 -540 0 0 {name=l47 lab=rst}
+C {lab_pin.sym} 320 -510 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 320 -540 0 0 {name=l49 lab=vss}
+T {1.5u pulls Q down about 60 ps after rst} 340 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 -700 0 0 {name=c_up_flop0 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 420 -730 0 0 {name=l50 lab=up_x}
+C {lab_pin.sym} 420 -670 0 0 {name=l51 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 480 -700 0 0 {name=c_up_flop1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 480 -730 0 0 {name=l52 lab=up_y}
+C {lab_pin.sym} 480 -670 0 0 {name=l53 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 540 -700 0 0 {name=c_up_flop2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 540 -730 0 0 {name=l54 lab=qup}
+C {lab_pin.sym} 540 -670 0 0 {name=l55 lab=vss}
+T {DN FLOP} 0 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -270 0 0 {name=mp_dn_pre l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -240 0 0 {name=l56 lab=dn_pre}
+C {lab_pin.sym} -20 -270 0 0 {name=l57 lab=rst}
+C {lab_pin.sym} 20 -300 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 20 -270 0 0 {name=l59 lab=vdd}
+T {precharge of X while the clock is low, off during reset, not timing critical} 40 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=mp_dn_clk l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -120 0 0 {name=l60 lab=dn_x}
+C {lab_pin.sym} -20 -150 0 0 {name=l61 lab=div}
+C {lab_pin.sym} 20 -180 0 0 {name=l62 lab=dn_pre}
+C {lab_pin.sym} 20 -150 0 0 {name=l63 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=mn_dn_clr l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -60 0 0 {name=l64 lab=dn_x}
+C {lab_pin.sym} -20 -30 0 0 {name=l65 lab=rst}
+C {lab_pin.sym} 20 0 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 20 -30 0 0 {name=l67 lab=vss}
+T {clears X well inside the reset pulse so Y is back high before rst falls} 40 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -270 0 0 {name=mp_dn_set l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 -240 0 0 {name=l68 lab=dn_y}
+C {lab_pin.sym} 130 -270 0 0 {name=l69 lab=dn_x}
+C {lab_pin.sym} 170 -300 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 170 -270 0 0 {name=l71 lab=vdd}
+T {Y back high about 90 ps after rst, X floats high while the clock is high and Y floats while it is low, both hold for half a reference period} 190 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -150 0 0 {name=mn_dn_clk l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 -180 0 0 {name=l72 lab=dn_y}
+C {lab_pin.sym} 130 -150 0 0 {name=l73 lab=div}
+C {lab_pin.sym} 170 -120 0 0 {name=l74 lab=dn_eval}
+C {lab_pin.sym} 170 -150 0 0 {name=l75 lab=vss}
+T {2u pair, clock edge to Y fall about 30 ps, the clock pin loads the input buffer with 2.5 um} 190 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -30 0 0 {name=mn_dn_eval l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 -60 0 0 {name=l76 lab=dn_eval}
+C {lab_pin.sym} 130 -30 0 0 {name=l77 lab=dn_x}
+C {lab_pin.sym} 170 0 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 170 -30 0 0 {name=l79 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -310 0 0 {name=mp_dn_q l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -280 0 0 {name=l80 lab=dn_q_s}
+C {lab_pin.sym} 280 -310 0 0 {name=l81 lab=dn_y}
+C {lab_pin.sym} 320 -340 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 320 -310 0 0 {name=l83 lab=vdd}
+T {Q is NOR of Y and rst, so reset drops Q one gate after rst, 3u series pair gives Q rise about 75 ps into the drivers and the reset NAND} 340 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -210 0 0 {name=mp_dn_q_rst l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -180 0 0 {name=l84 lab=qdn}
+C {lab_pin.sym} 280 -210 0 0 {name=l85 lab=rst}
+C {lab_pin.sym} 320 -240 0 0 {name=l86 lab=dn_q_s}
+C {lab_pin.sym} 320 -210 0 0 {name=l87 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -90 0 0 {name=mn_dn_q l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -120 0 0 {name=l88 lab=qdn}
+C {lab_pin.sym} 280 -90 0 0 {name=l89 lab=dn_y}
+C {lab_pin.sym} 320 -60 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 320 -90 0 0 {name=l91 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 10 0 0 {name=mn_dn_q_rst l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -20 0 0 {name=l92 lab=qdn}
+C {lab_pin.sym} 280 10 0 0 {name=l93 lab=rst}
+C {lab_pin.sym} 320 40 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 320 10 0 0 {name=l95 lab=vss}
+T {1.5u pulls Q down about 60 ps after rst} 340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 -150 0 0 {name=c_dn_flop0 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 420 -180 0 0 {name=l96 lab=dn_x}
+C {lab_pin.sym} 420 -120 0 0 {name=l97 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 480 -150 0 0 {name=c_dn_flop1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 480 -180 0 0 {name=l98 lab=dn_y}
+C {lab_pin.sym} 480 -120 0 0 {name=l99 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 540 -150 0 0 {name=c_dn_flop2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 540 -180 0 0 {name=l100 lab=qdn}
+C {lab_pin.sym} 540 -120 0 0 {name=l101 lab=vss}
+T {RESET PATH} 700 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=mp_both_a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -470 0 0 {name=l102 lab=both_b}
+C {lab_pin.sym} 680 -500 0 0 {name=l103 lab=qup}
+C {lab_pin.sym} 720 -530 0 0 {name=l104 lab=vdd}
+C {lab_pin.sym} 720 -500 0 0 {name=l105 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -500 0 0 {name=mp_both_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 -470 0 0 {name=l106 lab=both_b}
+C {lab_pin.sym} 830 -500 0 0 {name=l107 lab=qdn}
+C {lab_pin.sym} 870 -530 0 0 {name=l108 lab=vdd}
+C {lab_pin.sym} 870 -500 0 0 {name=l109 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=mn_both_a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -430 0 0 {name=l110 lab=both_b}
+C {lab_pin.sym} 680 -400 0 0 {name=l111 lab=qup}
+C {lab_pin.sym} 720 -370 0 0 {name=l112 lab=both_s}
+C {lab_pin.sym} 720 -400 0 0 {name=l113 lab=vss}
+T {two 1u series stacks drive the reset resistor hard, so the resistor and not this gate sets the delay} 740 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=mn_both_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -330 0 0 {name=l114 lab=both_s}
+C {lab_pin.sym} 680 -300 0 0 {name=l115 lab=qdn}
+C {lab_pin.sym} 720 -270 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 720 -300 0 0 {name=l117 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -400 0 0 {name=mn_both_c l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 -430 0 0 {name=l118 lab=both_b}
+C {lab_pin.sym} 830 -400 0 0 {name=l119 lab=qdn}
+C {lab_pin.sym} 870 -370 0 0 {name=l120 lab=both_t}
+C {lab_pin.sym} 870 -400 0 0 {name=l121 lab=vss}
+T {second stack with the inputs swapped, so reset takes the same time whichever edge comes last} 890 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -300 0 0 {name=mn_both_d l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 -330 0 0 {name=l122 lab=both_t}
+C {lab_pin.sym} 830 -300 0 0 {name=l123 lab=qup}
+C {lab_pin.sym} 870 -270 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 870 -300 0 0 {name=l125 lab=vss}
+C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=r_reset w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -480 0 0 {name=l126 lab=both_b}
+C {lab_pin.sym} 1000 -420 0 0 {name=l127 lab=both_rc}
+T {about 5 kohm into the 9 um gate of the rst inverter, about 120 ps of the reset pulse. The gate is the capacitor because it moves less over corners than cap_cmim, which keeps the reset pulse at 170 to 270 ps from ff_cold to ss_hot} 1040 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -500 0 0 {name=mp_rst l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 -470 0 0 {name=l128 lab=rst}
+C {lab_pin.sym} 1230 -500 0 0 {name=l129 lab=both_rc}
+C {lab_pin.sym} 1270 -530 0 0 {name=l130 lab=vdd}
+C {lab_pin.sym} 1270 -500 0 0 {name=l131 lab=vdd}
+T {6u/3u, drives rst into 12 um of flop gates, also the reset capacitor} 1290 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -400 0 0 {name=mn_rst l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 -430 0 0 {name=l132 lab=rst}
+C {lab_pin.sym} 1230 -400 0 0 {name=l133 lab=both_rc}
+C {lab_pin.sym} 1270 -370 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 1270 -400 0 0 {name=l135 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 -250 0 0 {name=c_reset0 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 -280 0 0 {name=l136 lab=both_b}
+C {lab_pin.sym} 1000 -220 0 0 {name=l137 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1060 -250 0 0 {name=c_reset1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1060 -280 0 0 {name=l138 lab=both_rc}
+C {lab_pin.sym} 1060 -220 0 0 {name=l139 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1120 -250 0 0 {name=c_reset2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1120 -280 0 0 {name=l140 lab=rst}
+C {lab_pin.sym} 1120 -220 0 0 {name=l141 lab=vss}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 -1000 0 0 {name=xrefbuf VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -40 -1000 0 0 {name=l142 lab=ref}
+C {lab_pin.sym} 40 -1000 0 0 {name=l143 lab=ref_late}
+T {clocks the lock flag flops, so ref sees one buffer input} 40 -960 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 300 -1000 0 0 {name=xdivbuf VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 260 -1000 0 0 {name=l144 lab=div}
+C {lab_pin.sym} 340 -1000 0 0 {name=l145 lab=div_dummy}
+T {dummy load, matches ref and div input capacitance} 340 -960 0 0 0.2 0.2 {}
+T {UP DRIVER} 1600 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -700 0 0 {name=mn_up_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -730 0 0 {name=l146 lab=up_mid}
+C {lab_pin.sym} 1580 -700 0 0 {name=l147 lab=qup}
+C {lab_pin.sym} 1620 -670 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} 1620 -700 0 0 {name=l149 lab=vss}
+T {up path is two inverters, the complement path is one inverter and an always-on pass gate, sized together for under 11 ps skew and a crossing within 10 mV of mid-supply at tt} 1640 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -780 0 0 {name=mp_up_a l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -750 0 0 {name=l150 lab=up_mid}
+C {lab_pin.sym} 1580 -780 0 0 {name=l151 lab=qup}
+C {lab_pin.sym} 1620 -810 0 0 {name=l152 lab=vdd}
+C {lab_pin.sym} 1620 -780 0 0 {name=l153 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -700 0 0 {name=mn_up_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 -730 0 0 {name=l154 lab=up}
+C {lab_pin.sym} 1730 -700 0 0 {name=l155 lab=up_mid}
+C {lab_pin.sym} 1770 -670 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 1770 -700 0 0 {name=l157 lab=vss}
+T {1u/2u drives the 20 fF pump switch gate with edges of about 50 ps} 1790 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -780 0 0 {name=mp_up_b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 -750 0 0 {name=l158 lab=up}
+C {lab_pin.sym} 1730 -780 0 0 {name=l159 lab=up_mid}
+C {lab_pin.sym} 1770 -810 0 0 {name=l160 lab=vdd}
+C {lab_pin.sym} 1770 -780 0 0 {name=l161 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -700 0 0 {name=mn_up_c l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -730 0 0 {name=l162 lab=up_inv}
+C {lab_pin.sym} 1880 -700 0 0 {name=l163 lab=qup}
+C {lab_pin.sym} 1920 -670 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 1920 -700 0 0 {name=l165 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -780 0 0 {name=mp_up_c l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -750 0 0 {name=l166 lab=up_inv}
+C {lab_pin.sym} 1880 -780 0 0 {name=l167 lab=qup}
+C {lab_pin.sym} 1920 -810 0 0 {name=l168 lab=vdd}
+C {lab_pin.sym} 1920 -780 0 0 {name=l169 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 -700 0 0 {name=mn_up_pass l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2070 -730 0 0 {name=l170 lab=up_inv}
+C {lab_pin.sym} 2030 -700 0 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 2070 -670 0 0 {name=l172 lab=upb}
+C {lab_pin.sym} 2070 -700 0 0 {name=l173 lab=vss}
+T {always on, stands in for the second inverter delay} 2090 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -780 0 0 {name=mp_up_pass l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2070 -750 0 0 {name=l174 lab=upb}
+C {lab_pin.sym} 2030 -780 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 2070 -810 0 0 {name=l176 lab=up_inv}
+C {lab_pin.sym} 2070 -780 0 0 {name=l177 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 2200 -700 0 0 {name=c_up_out0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2200 -730 0 0 {name=l178 lab=qup}
+C {lab_pin.sym} 2200 -670 0 0 {name=l179 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2260 -700 0 0 {name=c_up_out1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2260 -730 0 0 {name=l180 lab=up_mid}
+C {lab_pin.sym} 2260 -670 0 0 {name=l181 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2320 -700 0 0 {name=c_up_out2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2320 -730 0 0 {name=l182 lab=up_inv}
+C {lab_pin.sym} 2320 -670 0 0 {name=l183 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2380 -700 0 0 {name=c_up_out3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2380 -730 0 0 {name=l184 lab=up}
+C {lab_pin.sym} 2380 -670 0 0 {name=l185 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2440 -700 0 0 {name=c_up_out4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2440 -730 0 0 {name=l186 lab=upb}
+C {lab_pin.sym} 2440 -670 0 0 {name=l187 lab=vss}
+T {DN DRIVER} 1600 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=mn_dn_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -280 0 0 {name=l188 lab=dn_mid}
+C {lab_pin.sym} 1580 -250 0 0 {name=l189 lab=qdn}
+C {lab_pin.sym} 1620 -220 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 1620 -250 0 0 {name=l191 lab=vss}
+T {up path is two inverters, the complement path is one inverter and an always-on pass gate, sized together for under 11 ps skew and a crossing within 10 mV of mid-supply at tt} 1640 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -330 0 0 {name=mp_dn_a l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -300 0 0 {name=l192 lab=dn_mid}
+C {lab_pin.sym} 1580 -330 0 0 {name=l193 lab=qdn}
+C {lab_pin.sym} 1620 -360 0 0 {name=l194 lab=vdd}
+C {lab_pin.sym} 1620 -330 0 0 {name=l195 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -250 0 0 {name=mn_dn_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 -280 0 0 {name=l196 lab=dn}
+C {lab_pin.sym} 1730 -250 0 0 {name=l197 lab=dn_mid}
+C {lab_pin.sym} 1770 -220 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 1770 -250 0 0 {name=l199 lab=vss}
+T {1u/2u drives the 20 fF pump switch gate with edges of about 50 ps} 1790 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -330 0 0 {name=mp_dn_b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 -300 0 0 {name=l200 lab=dn}
+C {lab_pin.sym} 1730 -330 0 0 {name=l201 lab=dn_mid}
+C {lab_pin.sym} 1770 -360 0 0 {name=l202 lab=vdd}
+C {lab_pin.sym} 1770 -330 0 0 {name=l203 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -250 0 0 {name=mn_dn_c l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -280 0 0 {name=l204 lab=dn_inv}
+C {lab_pin.sym} 1880 -250 0 0 {name=l205 lab=qdn}
+C {lab_pin.sym} 1920 -220 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 1920 -250 0 0 {name=l207 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -330 0 0 {name=mp_dn_c l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -300 0 0 {name=l208 lab=dn_inv}
+C {lab_pin.sym} 1880 -330 0 0 {name=l209 lab=qdn}
+C {lab_pin.sym} 1920 -360 0 0 {name=l210 lab=vdd}
+C {lab_pin.sym} 1920 -330 0 0 {name=l211 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 -250 0 0 {name=mn_dn_pass l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2070 -280 0 0 {name=l212 lab=dn_inv}
+C {lab_pin.sym} 2030 -250 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 2070 -220 0 0 {name=l214 lab=dnb}
+C {lab_pin.sym} 2070 -250 0 0 {name=l215 lab=vss}
+T {always on, stands in for the second inverter delay} 2090 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -330 0 0 {name=mp_dn_pass l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2070 -300 0 0 {name=l216 lab=dnb}
+C {lab_pin.sym} 2030 -330 0 0 {name=l217 lab=vss}
+C {lab_pin.sym} 2070 -360 0 0 {name=l218 lab=dn_inv}
+C {lab_pin.sym} 2070 -330 0 0 {name=l219 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 2200 -250 0 0 {name=c_dn_out0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2200 -280 0 0 {name=l220 lab=qdn}
+C {lab_pin.sym} 2200 -220 0 0 {name=l221 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2260 -250 0 0 {name=c_dn_out1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2260 -280 0 0 {name=l222 lab=dn_mid}
+C {lab_pin.sym} 2260 -220 0 0 {name=l223 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2320 -250 0 0 {name=c_dn_out2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2320 -280 0 0 {name=l224 lab=dn_inv}
+C {lab_pin.sym} 2320 -220 0 0 {name=l225 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2380 -250 0 0 {name=c_dn_out3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2380 -280 0 0 {name=l226 lab=dn}
+C {lab_pin.sym} 2380 -220 0 0 {name=l227 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2440 -250 0 0 {name=c_dn_out4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2440 -280 0 0 {name=l228 lab=dnb}
+C {lab_pin.sym} 2440 -220 0 0 {name=l229 lab=vss}
+T {PULSE WIDTH DETECTOR} 0 100 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 200 0 0 {name=xeither VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 180 0 0 {name=l230 lab=qup}
+C {lab_pin.sym} -60 220 0 0 {name=l231 lab=qdn}
+C {lab_pin.sym} 60 200 0 0 {name=l232 lab=either}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 200 0 0 {name=xeither_inv VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 160 200 0 0 {name=l233 lab=either}
+C {lab_pin.sym} 240 200 0 0 {name=l234 lab=either_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=mp_ramp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 180 0 0 {name=l235 lab=ramp_top}
+C {lab_pin.sym} 380 150 0 0 {name=l236 lab=either_b}
+C {lab_pin.sym} 420 120 0 0 {name=l237 lab=vdd}
+C {lab_pin.sym} 420 150 0 0 {name=l238 lab=vdd}
+T {4u so its on resistance is small next to r_ramp, the resistor sits on the drain side because on the source side it starves this device} 440 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 220 0 0 {name=r_ramp w=0.5u l=19.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 190 0 0 {name=l239 lab=ramp_top}
+C {lab_pin.sym} 500 250 0 0 {name=l240 lab=ramp}
+T {about 10 kohm with c_ramp 100 fF, at tt an up or dn pulse of 1.01 ns sets late and one of 0.96 ns does not} 540 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 330 0 0 {name=mn_ramp l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 300 0 0 {name=l241 lab=ramp}
+C {lab_pin.sym} 380 330 0 0 {name=l242 lab=either_b}
+C {lab_pin.sym} 420 360 0 0 {name=l243 lab=vss}
+C {lab_pin.sym} 420 330 0 0 {name=l244 lab=vss}
+T {empties the ramp within 100 ps after up and dn fall, so each pulse is timed from its own rising edge} 440 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=c_ramp model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 650 270 0 0 {name=l245 lab=ramp}
+C {lab_pin.sym} 650 330 0 0 {name=l246 lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 200 0 0 {name=xlong_b VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 760 200 0 0 {name=l247 lab=ramp}
+C {lab_pin.sym} 840 200 0 0 {name=l248 lab=long_b}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 200 0 0 {name=xlong VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 960 200 0 0 {name=l249 lab=long_b}
+C {lab_pin.sym} 1040 200 0 0 {name=l250 lab=long}
+T {LOCK FLAG} 0 450 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 550 0 0 {name=xtoggle VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -90 530 0 0 {name=l251 lab=long}
+C {lab_pin.sym} -90 550 0 0 {name=l252 lab=toggle_b}
+C {lab_pin.sym} -90 570 0 0 {name=l253 lab=vdd}
+C {lab_pin.sym} 90 530 0 0 {name=l254 lab=toggle}
+C {lab_pin.sym} 90 550 0 0 {name=l255 lab=toggle_b}
+T {toggles once for every pulse longer than the timer} 40 590 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 550 0 0 {name=xseen VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 210 530 0 0 {name=l256 lab=ref_late}
+C {lab_pin.sym} 210 550 0 0 {name=l257 lab=toggle}
+C {lab_pin.sym} 210 570 0 0 {name=l258 lab=vdd}
+C {lab_pin.sym} 390 530 0 0 {name=l259 lab=seen}
+C {lab_pin.sym} 390 550 0 0 {name=l260 lab=seen_n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 550 0 0 {name=xseen_prev VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 510 530 0 0 {name=l261 lab=ref_late}
+C {lab_pin.sym} 510 550 0 0 {name=l262 lab=seen}
+C {lab_pin.sym} 510 570 0 0 {name=l263 lab=vdd}
+C {lab_pin.sym} 690 530 0 0 {name=l264 lab=seen_prev}
+C {lab_pin.sym} 690 550 0 0 {name=l265 lab=seen_prev_n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 550 0 0 {name=xheld VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 810 530 0 0 {name=l266 lab=ref_late}
+C {lab_pin.sym} 810 550 0 0 {name=l267 lab=long}
+C {lab_pin.sym} 810 570 0 0 {name=l268 lab=vdd}
+C {lab_pin.sym} 990 530 0 0 {name=l269 lab=held}
+C {lab_pin.sym} 990 550 0 0 {name=l270 lab=held_n}
+T {keeps late high while up or dn stays high across a reference edge} 940 590 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_xor2_1.sym} 300 750 0 0 {name=xchanged VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 240 730 0 0 {name=l271 lab=seen}
+C {lab_pin.sym} 240 770 0 0 {name=l272 lab=seen_prev}
+C {lab_pin.sym} 360 750 0 0 {name=l273 lab=changed}
+C {sg13g2_stdcells/sg13g2_or2_2.sym} 600 750 0 0 {name=xlate VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 730 0 0 {name=l274 lab=changed}
+C {lab_pin.sym} 540 770 0 0 {name=l275 lab=held}
+C {lab_pin.sym} 660 750 0 0 {name=l276 lab=late}
+C {sg13g2_pr/cap_cpara.sym} 100 950 0 0 {name=c_lock0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 100 920 0 0 {name=l277 lab=either}
+C {lab_pin.sym} 100 980 0 0 {name=l278 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 180 950 0 0 {name=c_lock1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 180 920 0 0 {name=l279 lab=ramp}
+C {lab_pin.sym} 180 980 0 0 {name=l280 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 950 0 0 {name=c_lock2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 260 920 0 0 {name=l281 lab=long}
+C {lab_pin.sym} 260 980 0 0 {name=l282 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 340 950 0 0 {name=c_lock3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 340 920 0 0 {name=l283 lab=ref_late}
+C {lab_pin.sym} 340 980 0 0 {name=l284 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 950 0 0 {name=c_lock4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 420 920 0 0 {name=l285 lab=late}
+C {lab_pin.sym} 420 980 0 0 {name=l286 lab=vss}
