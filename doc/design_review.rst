@@ -77,5 +77,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Nothing sets the common mode of the capacitively coupled oscillator.
      - With the NMOS gates at a fixed bias and the PMOS tail fixing its own current, a 5% current difference moves the drains by about 0.2 V, and the large-signal rise of the NMOS current pushes the NMOS pair into triode.
      - serious
-     - The tank common mode is set explicitly in ``vco_core`` (see the VCO section of the datasheet notes).
-     - Development bench ``vco_tune`` at tt prints the drain common mode, with and without a 5% mismatch of the NMOS pair. A mismatch run at every corner is not built yet.
+     - The NMOS gates are biased through rppd from the tank common mode, sensed by two 41 kΩ rppd on outp and outn, so the NMOS pair is diode-connected for common mode only and the drains settle at its Vgs for its share of the tail current, tracking threshold. The coil also ties outp and outn together at DC.
+     - Development bench ``vco_tune`` at tt prints the drain common mode (0.48 V oscillating, 0.56 V at rest). A run with one NMOS 5% wider left the common mode and swing unchanged and both pairs in saturation (386 mV and 151 mV of margin), in a single run outside the bench. A mismatch row at every corner is not built yet.

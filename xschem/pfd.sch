@@ -202,14 +202,6 @@ C {lab_pin.sym} 1060 -220 0 0 {name=l139 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1120 -250 0 0 {name=c_reset2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1120 -280 0 0 {name=l140 lab=rst}
 C {lab_pin.sym} 1120 -220 0 0 {name=l141 lab=vss}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 -1000 0 0 {name=xrefbuf VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 -1000 0 0 {name=l142 lab=ref}
-C {lab_pin.sym} 40 -1000 0 0 {name=l143 lab=ref_late}
-T {clocks the lock flag flops, so ref sees one buffer input} 40 -960 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 300 -1000 0 0 {name=xdivbuf VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 260 -1000 0 0 {name=l144 lab=div}
-C {lab_pin.sym} 340 -1000 0 0 {name=l145 lab=div_dummy}
-T {dummy load, matches ref and div input capacitance} 340 -960 0 0 0.2 0.2 {}
 T {UP DRIVER} 1600 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -700 0 0 {name=mn_up_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -730 0 0 {name=l146 lab=up_mid}
@@ -361,41 +353,6 @@ C {lab_pin.sym} 840 200 0 0 {name=l248 lab=long_b}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 200 0 0 {name=xlong VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 960 200 0 0 {name=l249 lab=long_b}
 C {lab_pin.sym} 1040 200 0 0 {name=l250 lab=long}
-T {LOCK FLAG} 0 450 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 550 0 0 {name=xtoggle VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -90 530 0 0 {name=l251 lab=long}
-C {lab_pin.sym} -90 550 0 0 {name=l252 lab=toggle_b}
-C {lab_pin.sym} -90 570 0 0 {name=l253 lab=vdd}
-C {lab_pin.sym} 90 530 0 0 {name=l254 lab=toggle}
-C {lab_pin.sym} 90 550 0 0 {name=l255 lab=toggle_b}
-T {toggles once for every pulse longer than the timer} 40 590 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 550 0 0 {name=xseen VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 210 530 0 0 {name=l256 lab=ref_late}
-C {lab_pin.sym} 210 550 0 0 {name=l257 lab=toggle}
-C {lab_pin.sym} 210 570 0 0 {name=l258 lab=vdd}
-C {lab_pin.sym} 390 530 0 0 {name=l259 lab=seen}
-C {lab_pin.sym} 390 550 0 0 {name=l260 lab=seen_n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 550 0 0 {name=xseen_prev VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 510 530 0 0 {name=l261 lab=ref_late}
-C {lab_pin.sym} 510 550 0 0 {name=l262 lab=seen}
-C {lab_pin.sym} 510 570 0 0 {name=l263 lab=vdd}
-C {lab_pin.sym} 690 530 0 0 {name=l264 lab=seen_prev}
-C {lab_pin.sym} 690 550 0 0 {name=l265 lab=seen_prev_n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 550 0 0 {name=xheld VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 810 530 0 0 {name=l266 lab=ref_late}
-C {lab_pin.sym} 810 550 0 0 {name=l267 lab=long}
-C {lab_pin.sym} 810 570 0 0 {name=l268 lab=vdd}
-C {lab_pin.sym} 990 530 0 0 {name=l269 lab=held}
-C {lab_pin.sym} 990 550 0 0 {name=l270 lab=held_n}
-T {keeps late high while up or dn stays high across a reference edge} 940 590 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_xor2_1.sym} 300 750 0 0 {name=xchanged VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 240 730 0 0 {name=l271 lab=seen}
-C {lab_pin.sym} 240 770 0 0 {name=l272 lab=seen_prev}
-C {lab_pin.sym} 360 750 0 0 {name=l273 lab=changed}
-C {sg13g2_stdcells/sg13g2_or2_2.sym} 600 750 0 0 {name=xlate VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 540 730 0 0 {name=l274 lab=changed}
-C {lab_pin.sym} 540 770 0 0 {name=l275 lab=held}
-C {lab_pin.sym} 660 750 0 0 {name=l276 lab=late}
 C {sg13g2_pr/cap_cpara.sym} 100 950 0 0 {name=c_lock0 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 100 920 0 0 {name=l277 lab=either}
 C {lab_pin.sym} 100 980 0 0 {name=l278 lab=vss}
@@ -405,9 +362,258 @@ C {lab_pin.sym} 180 980 0 0 {name=l280 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 260 950 0 0 {name=c_lock2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 260 920 0 0 {name=l281 lab=long}
 C {lab_pin.sym} 260 980 0 0 {name=l282 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 950 0 0 {name=c_lock3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 340 920 0 0 {name=l283 lab=ref_late}
-C {lab_pin.sym} 340 980 0 0 {name=l284 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 950 0 0 {name=c_lock4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 420 920 0 0 {name=l285 lab=late}
-C {lab_pin.sym} 420 980 0 0 {name=l286 lab=vss}
+T {REF AND DIV INPUT LOAD} 0 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=mp_ref_in l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1030 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} -20 -1000 0 0 {name=l302 lab=ref}
+C {lab_pin.sym} 20 -970 0 0 {name=l303 lab=ref_b}
+C {lab_pin.sym} 20 -1000 0 0 {name=l304 lab=vdd}
+T {0.55u/0.84u, the only lock flag load on ref, drives both clock phases} 40 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=mn_ref_in l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -930 0 0 {name=l305 lab=ref_b}
+C {lab_pin.sym} -20 -900 0 0 {name=l306 lab=ref}
+C {lab_pin.sym} 20 -870 0 0 {name=l307 lab=vss}
+C {lab_pin.sym} 20 -900 0 0 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1000 0 0 {name=mp_div_dummy l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -1030 0 0 {name=l309 lab=vdd}
+C {lab_pin.sym} 280 -1000 0 0 {name=l310 lab=div}
+C {lab_pin.sym} 320 -970 0 0 {name=l311 lab=div_dummy}
+C {lab_pin.sym} 320 -1000 0 0 {name=l312 lab=vdd}
+T {copy of the ref inverter with the same output load, so div sees the same input capacitance as ref} 340 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -900 0 0 {name=mn_div_dummy l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -930 0 0 {name=l313 lab=div_dummy}
+C {lab_pin.sym} 280 -900 0 0 {name=l314 lab=div}
+C {lab_pin.sym} 320 -870 0 0 {name=l315 lab=vss}
+C {lab_pin.sym} 320 -900 0 0 {name=l316 lab=vss}
+T {LOCK FLAG CLOCKS} 0 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=mp_ref_d l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l317 lab=vdd}
+C {lab_pin.sym} -20 500 0 0 {name=l318 lab=ref_b}
+C {lab_pin.sym} 20 530 0 0 {name=l319 lab=ref_d}
+C {lab_pin.sym} 20 500 0 0 {name=l320 lab=vdd}
+T {second clock phase, one gate after ref_b} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=mn_ref_d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l321 lab=ref_d}
+C {lab_pin.sym} -20 600 0 0 {name=l322 lab=ref_b}
+C {lab_pin.sym} 20 630 0 0 {name=l323 lab=vss}
+C {lab_pin.sym} 20 600 0 0 {name=l324 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 350 0 0 {name=mp_ref_db l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 320 0 0 {name=l325 lab=vdd}
+C {lab_pin.sym} 180 350 0 0 {name=l326 lab=ref_d}
+C {lab_pin.sym} 220 380 0 0 {name=l327 lab=ref_db}
+C {lab_pin.sym} 220 350 0 0 {name=l328 lab=vdd}
+T {0.3u, rises on the ref falling edge where nothing is timed} 240 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=mn_ref_db l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 0 {name=l329 lab=ref_db}
+C {lab_pin.sym} 180 600 0 0 {name=l330 lab=ref_d}
+C {lab_pin.sym} 220 630 0 0 {name=l331 lab=vss}
+C {lab_pin.sym} 220 600 0 0 {name=l332 lab=vss}
+T {0.15u/0.8u, its slow fall sets the clear pulse to 160 to 400 ps from ff_cold to ss_hot} 240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=mp_clear_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 0 {name=l333 lab=vdd}
+C {lab_pin.sym} 380 500 0 0 {name=l334 lab=ref_d}
+C {lab_pin.sym} 420 530 0 0 {name=l335 lab=clear_b}
+C {lab_pin.sym} 420 500 0 0 {name=l336 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 500 0 0 {name=mp_clear_b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 570 470 0 0 {name=l337 lab=vdd}
+C {lab_pin.sym} 530 500 0 0 {name=l338 lab=ref_db}
+C {lab_pin.sym} 570 530 0 0 {name=l339 lab=clear_b}
+C {lab_pin.sym} 570 500 0 0 {name=l340 lab=vdd}
+T {0.5u pull-ups, the end of the pulse is not critical} 590 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=mn_clear_a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l341 lab=clear_b}
+C {lab_pin.sym} 380 600 0 0 {name=l342 lab=ref_d}
+C {lab_pin.sym} 420 630 0 0 {name=l343 lab=clear_s}
+C {lab_pin.sym} 420 600 0 0 {name=l344 lab=vss}
+T {1u series pair, clear_b is low from ref_d rising to ref_db falling, which starts about 105 ps after the capture latch closes on ref_b at tt} 440 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=mn_clear_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 0 {name=l345 lab=clear_s}
+C {lab_pin.sym} 380 700 0 0 {name=l346 lab=ref_db}
+C {lab_pin.sym} 420 730 0 0 {name=l347 lab=vss}
+C {lab_pin.sym} 420 700 0 0 {name=l348 lab=vss}
+T {SEEN FLAG} 900 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 350 0 0 {name=mp_arm l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 320 0 0 {name=l349 lab=vdd}
+C {lab_pin.sym} 880 350 0 0 {name=l350 lab=long}
+C {lab_pin.sym} 920 380 0 0 {name=l351 lab=arm_s}
+C {lab_pin.sym} 920 350 0 0 {name=l352 lab=vdd}
+T {0.5u, arm has a whole reference period to recover} 940 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=mp_arm_hold l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 0 {name=l353 lab=arm_s}
+C {lab_pin.sym} 880 600 0 0 {name=l354 lab=seen}
+C {lab_pin.sym} 920 630 0 0 {name=l355 lab=arm}
+C {lab_pin.sym} 920 600 0 0 {name=l356 lab=vdd}
+T {arm is recharged only while long is low and seen is clear, so each long pulse sets seen once} 940 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=mn_disarm l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 720 0 0 {name=l357 lab=arm}
+C {lab_pin.sym} 880 750 0 0 {name=l358 lab=seen}
+C {lab_pin.sym} 920 780 0 0 {name=l359 lab=vss}
+C {lab_pin.sym} 920 750 0 0 {name=l360 lab=vss}
+T {0.5u, disarms one gate after seen is set} 940 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 350 0 0 {name=mp_arm_inv l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1170 320 0 0 {name=l361 lab=vdd}
+C {lab_pin.sym} 1130 350 0 0 {name=l362 lab=arm}
+C {lab_pin.sym} 1170 380 0 0 {name=l363 lab=arm_b}
+C {lab_pin.sym} 1170 350 0 0 {name=l364 lab=vdd}
+T {small inverter, only drives the keeper} 1190 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 450 0 0 {name=mn_arm_inv l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1170 420 0 0 {name=l365 lab=arm_b}
+C {lab_pin.sym} 1130 450 0 0 {name=l366 lab=arm}
+C {lab_pin.sym} 1170 480 0 0 {name=l367 lab=vss}
+C {lab_pin.sym} 1170 450 0 0 {name=l368 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 600 0 0 {name=mn_arm_keep l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1170 570 0 0 {name=l369 lab=arm}
+C {lab_pin.sym} 1130 600 0 0 {name=l370 lab=arm_b}
+C {lab_pin.sym} 1170 630 0 0 {name=l371 lab=vss}
+C {lab_pin.sym} 1170 600 0 0 {name=l372 lab=vss}
+T {0.15u/1u, holds arm low while long stays high over several reference cycles, weak next to the recharge path} 1190 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 350 0 0 {name=mp_seen_clr l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 320 0 0 {name=l373 lab=vdd}
+C {lab_pin.sym} 1380 350 0 0 {name=l374 lab=clear_b}
+C {lab_pin.sym} 1420 380 0 0 {name=l375 lab=seen_b}
+C {lab_pin.sym} 1420 350 0 0 {name=l376 lab=vdd}
+T {1u, clears seen well inside the shortest clear pulse} 1440 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=mn_seen_long l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 0 {name=l377 lab=seen_b}
+C {lab_pin.sym} 1380 600 0 0 {name=l378 lab=long}
+C {lab_pin.sym} 1420 630 0 0 {name=l379 lab=seen_s1}
+C {lab_pin.sym} 1420 600 0 0 {name=l380 lab=vss}
+T {1u stack, clear_b in it defers a long edge that falls inside the clear pulse to its end instead of losing it} 1440 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=mn_seen_arm l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 0 {name=l381 lab=seen_s1}
+C {lab_pin.sym} 1380 700 0 0 {name=l382 lab=arm}
+C {lab_pin.sym} 1420 730 0 0 {name=l383 lab=seen_s2}
+C {lab_pin.sym} 1420 700 0 0 {name=l384 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=mn_seen_en l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 0 {name=l385 lab=seen_s2}
+C {lab_pin.sym} 1380 800 0 0 {name=l386 lab=clear_b}
+C {lab_pin.sym} 1420 830 0 0 {name=l387 lab=vss}
+C {lab_pin.sym} 1420 800 0 0 {name=l388 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=mn_seen_keep l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 0 {name=l389 lab=seen_b}
+C {lab_pin.sym} 1580 600 0 0 {name=l390 lab=seen}
+C {lab_pin.sym} 1620 630 0 0 {name=l391 lab=vss}
+C {lab_pin.sym} 1620 600 0 0 {name=l392 lab=vss}
+T {0.15u/1u, holds a set flag until the next clear, weak next to mp_seen_clr} 1640 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 750 0 0 {name=mp_seen l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 720 0 0 {name=l393 lab=vdd}
+C {lab_pin.sym} 1580 750 0 0 {name=l394 lab=seen_b}
+C {lab_pin.sym} 1620 780 0 0 {name=l395 lab=seen}
+C {lab_pin.sym} 1620 750 0 0 {name=l396 lab=vdd}
+T {0.6u/0.3u, drives only the arm gates and the keeper} 1640 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 850 0 0 {name=mn_seen l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 820 0 0 {name=l397 lab=seen}
+C {lab_pin.sym} 1580 850 0 0 {name=l398 lab=seen_b}
+C {lab_pin.sym} 1620 880 0 0 {name=l399 lab=vss}
+C {lab_pin.sym} 1620 850 0 0 {name=l400 lab=vss}
+T {LATE CAPTURE} 1900 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 500 0 0 {name=mp_cap_seen l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 470 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 1880 500 0 0 {name=l402 lab=seen_b}
+C {lab_pin.sym} 1920 530 0 0 {name=l403 lab=cap_s}
+C {lab_pin.sym} 1920 500 0 0 {name=l404 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 500 0 0 {name=mp_long_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 470 0 0 {name=l405 lab=vdd}
+C {lab_pin.sym} 1730 500 0 0 {name=l406 lab=long}
+C {lab_pin.sym} 1770 530 0 0 {name=l407 lab=long_n}
+C {lab_pin.sym} 1770 500 0 0 {name=l408 lab=vdd}
+T {0.7u/0.5u, long_b is left to the timer alone and long carries about 2.7 um of gate, so the timer threshold stays at 1.12 ns at tt} 1790 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 600 0 0 {name=mn_long_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 570 0 0 {name=l409 lab=long_n}
+C {lab_pin.sym} 1730 600 0 0 {name=l410 lab=long}
+C {lab_pin.sym} 1770 630 0 0 {name=l411 lab=vss}
+C {lab_pin.sym} 1770 600 0 0 {name=l412 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2050 500 0 0 {name=mp_cap_long l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2070 470 0 0 {name=l413 lab=vdd}
+C {lab_pin.sym} 2030 500 0 0 {name=l414 lab=long_n}
+C {lab_pin.sym} 2070 530 0 0 {name=l415 lab=cap_s}
+C {lab_pin.sym} 2070 500 0 0 {name=l416 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 600 0 0 {name=mp_cap_clk l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 570 0 0 {name=l417 lab=cap_s}
+C {lab_pin.sym} 1880 600 0 0 {name=l418 lab=ref_d}
+C {lab_pin.sym} 1920 630 0 0 {name=l419 lab=cap}
+C {lab_pin.sym} 1920 600 0 0 {name=l420 lab=vdd}
+T {C2MOS master at 0.5u, transparent while ref is low, cap is seen or long} 1940 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 700 0 0 {name=mn_cap_clk l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 670 0 0 {name=l421 lab=cap}
+C {lab_pin.sym} 1880 700 0 0 {name=l422 lab=ref_b}
+C {lab_pin.sym} 1920 730 0 0 {name=l423 lab=cap_n1}
+C {lab_pin.sym} 1920 700 0 0 {name=l424 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 800 0 0 {name=mn_cap_seen l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 770 0 0 {name=l425 lab=cap_n1}
+C {lab_pin.sym} 1880 800 0 0 {name=l426 lab=seen_b}
+C {lab_pin.sym} 1920 830 0 0 {name=l427 lab=cap_n2}
+C {lab_pin.sym} 1920 800 0 0 {name=l428 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 900 0 0 {name=mn_cap_long l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 870 0 0 {name=l429 lab=cap_n2}
+C {lab_pin.sym} 1880 900 0 0 {name=l430 lab=long_n}
+C {lab_pin.sym} 1920 930 0 0 {name=l431 lab=vss}
+C {lab_pin.sym} 1920 900 0 0 {name=l432 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 500 0 0 {name=mp_hold l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 470 0 0 {name=l433 lab=vdd}
+C {lab_pin.sym} 2280 500 0 0 {name=l434 lab=cap}
+C {lab_pin.sym} 2320 530 0 0 {name=l435 lab=hold_s}
+C {lab_pin.sym} 2320 500 0 0 {name=l436 lab=vdd}
+T {C2MOS slave at 0.5u, transparent while ref is high, so late changes only after a ref rising edge} 2340 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=mp_hold_clk l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 570 0 0 {name=l437 lab=hold_s}
+C {lab_pin.sym} 2280 600 0 0 {name=l438 lab=ref_b}
+C {lab_pin.sym} 2320 630 0 0 {name=l439 lab=late_b}
+C {lab_pin.sym} 2320 600 0 0 {name=l440 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 700 0 0 {name=mn_hold_clk l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 670 0 0 {name=l441 lab=late_b}
+C {lab_pin.sym} 2280 700 0 0 {name=l442 lab=ref_d}
+C {lab_pin.sym} 2320 730 0 0 {name=l443 lab=hold_n}
+C {lab_pin.sym} 2320 700 0 0 {name=l444 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=mn_hold l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 770 0 0 {name=l445 lab=hold_n}
+C {lab_pin.sym} 2280 800 0 0 {name=l446 lab=cap}
+C {lab_pin.sym} 2320 830 0 0 {name=l447 lab=vss}
+C {lab_pin.sym} 2320 800 0 0 {name=l448 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 500 0 0 {name=mp_late l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 470 0 0 {name=l449 lab=vdd}
+C {lab_pin.sym} 2580 500 0 0 {name=l450 lab=late_b}
+C {lab_pin.sym} 2620 530 0 0 {name=l451 lab=late}
+C {lab_pin.sym} 2620 500 0 0 {name=l452 lab=vdd}
+T {1.2u/0.6u, static drive into the 20 fF controller input} 2640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=mn_late l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 570 0 0 {name=l453 lab=late}
+C {lab_pin.sym} 2580 600 0 0 {name=l454 lab=late_b}
+C {lab_pin.sym} 2620 630 0 0 {name=l455 lab=vss}
+C {lab_pin.sym} 2620 600 0 0 {name=l456 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 1100 0 0 {name=c_flag0 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 500 1070 0 0 {name=l457 lab=ref_b}
+C {lab_pin.sym} 500 1130 0 0 {name=l458 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 580 1100 0 0 {name=c_flag1 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 580 1070 0 0 {name=l459 lab=div_dummy}
+C {lab_pin.sym} 580 1130 0 0 {name=l460 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 660 1100 0 0 {name=c_flag2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 660 1070 0 0 {name=l461 lab=ref_d}
+C {lab_pin.sym} 660 1130 0 0 {name=l462 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 740 1100 0 0 {name=c_flag3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 740 1070 0 0 {name=l463 lab=ref_db}
+C {lab_pin.sym} 740 1130 0 0 {name=l464 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 1100 0 0 {name=c_flag4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 820 1070 0 0 {name=l465 lab=clear_b}
+C {lab_pin.sym} 820 1130 0 0 {name=l466 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 1100 0 0 {name=c_flag5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 1070 0 0 {name=l467 lab=arm}
+C {lab_pin.sym} 900 1130 0 0 {name=l468 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 980 1100 0 0 {name=c_flag6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 980 1070 0 0 {name=l469 lab=seen_b}
+C {lab_pin.sym} 980 1130 0 0 {name=l470 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1060 1100 0 0 {name=c_flag7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1060 1070 0 0 {name=l471 lab=seen}
+C {lab_pin.sym} 1060 1130 0 0 {name=l472 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1140 1100 0 0 {name=c_flag8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1140 1070 0 0 {name=l473 lab=cap}
+C {lab_pin.sym} 1140 1130 0 0 {name=l474 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1220 1100 0 0 {name=c_flag9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 0 {name=l475 lab=long_n}
+C {lab_pin.sym} 1220 1130 0 0 {name=l476 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 1100 0 0 {name=c_flag10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1300 1070 0 0 {name=l477 lab=late_b}
+C {lab_pin.sym} 1300 1130 0 0 {name=l478 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1380 1100 0 0 {name=c_flag11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1380 1070 0 0 {name=l479 lab=late}
+C {lab_pin.sym} 1380 1130 0 0 {name=l480 lab=vss}

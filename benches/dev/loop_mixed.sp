@@ -1,7 +1,8 @@
 Settling of a 0.5 ns reference step, transistor bias, PFD and pumps with a behavioural oscillator and divider
 
 * LOOP PARAMETERS
-.param n=30 fref=80e6 kvp=150e6 kvi=75e6 tdref=3.5n
+* Kvp and Kvi of band 9 from vco_tune at tt; pump codes 26 and 5 as in the lock bench
+.param n=30 fref=80e6 kvp=138e6 kvi=125e6 tdref=3.5n
 
 * SUPPLIES
 vip vdd_ip 0 {vdd}
@@ -17,12 +18,12 @@ xhi high vdd_bench 0 sg13g2_tiehi
 xlo low vdd_bench 0 sg13g2_tielo
 
 * TRANSISTOR BLOCKS
-xbias vdd_ip 0 high low vbias_tail vbp vgate vcm ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xpfd vdd_ip 0 ref_pfd div up upb dn dnb late pfd
-xprop vdd_ip 0 up upb dn dnb low low low high high low low low high vref vp ibias_p pump_prop
-xint vdd_ip 0 up upb dn dnb low low low high low low high vlo vmid vhi vi ibias_i pump_int
+xprop vdd_ip 0 up upb dn dnb low high low high high low low low high vref vp ibias_p pump_prop
+xint vdd_ip 0 up upb dn dnb high low high low low low high vlo vmid vhi vi ibias_i pump_int
 * tail and varactor gate loads of the oscillator
-xtail vdd_ip vbias_tail vdd_ip vdd_ip sg13_lv_pmos w=400u l=0.5u ng=80
+xtail tail vbias_tail vdd_ip vdd_ip sg13_lv_pmos w=300u l=0.5u ng=60
 ctail vdd_ip tail 1p
 rtail tail 0 300
 
@@ -41,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 
 * FIRST PASS: BUFFER DELAY
-tran 4p 6n 0 4p
+tran 8p 6n 0 8p
 meas tran tsrc when v(ref_src)=0.6 rise=1
 meas tran tbuf when v(ref_pfd)=0.6 rise=1
 let tnew = 3.125n + 0.5n - (tbuf - tsrc) - 50p
@@ -49,7 +50,7 @@ alterparam tdref = $&tnew
 reset
 
 * SECOND PASS: SETTLING
-tran 4p 2u 0 4p
+tran 8p 2u 0 8p
 let ref = v(ref_pfd)
 let div = v(div)
 let vp = v(vp)

@@ -3,7 +3,7 @@ Charge pump currents, trim offsets and force levels
 * DRIVE LEVELS
 * Each pump signal s is at s0 between pulses and s1 during them, and comes from a kit inverter.
 .param up0=0 up1=0 dn0=0 dn1=0 trimu=0 trimd=0 f0=0 f1=0 enable=1
-.param rholdp=1m rholdi=1m vifrac=0.5
+.param rholdp=1m rholdi=1m vifrac=0.5 pcode=24 icode=8
 .param tedge=100p period=12.5n width={1n-tedge}
 
 * SUPPLIES
@@ -27,9 +27,16 @@ xidn  dn  sdn_r  vddd vss sg13g2_inv_2
 xidnb dnb sdnb_r vddd vss sg13g2_inv_2
 
 * STATIC INPUTS
-* prop code 24 and int code 8
-vhi1 one  0 {vdd}
-vlo1 zero 0 0
+vpc0 pc0 0 {vdd*(pcode - 2*floor(pcode/2))}
+vpc1 pc1 0 {vdd*(floor(pcode/2) - 2*floor(pcode/4))}
+vpc2 pc2 0 {vdd*(floor(pcode/4) - 2*floor(pcode/8))}
+vpc3 pc3 0 {vdd*(floor(pcode/8) - 2*floor(pcode/16))}
+vpc4 pc4 0 {vdd*(floor(pcode/16) - 2*floor(pcode/32))}
+vpc5 pc5 0 {vdd*(floor(pcode/32) - 2*floor(pcode/64))}
+vic0 ic0 0 {vdd*(icode - 2*floor(icode/2))}
+vic1 ic1 0 {vdd*(floor(icode/2) - 2*floor(icode/4))}
+vic2 ic2 0 {vdd*(floor(icode/4) - 2*floor(icode/8))}
+vic3 ic3 0 {vdd*(floor(icode/8) - 2*floor(icode/16))}
 ven  en   0 {vdd*enable}
 vtu  tu   0 {vdd*trimu}
 vtd  td   0 {vdd*trimd}
@@ -50,13 +57,13 @@ ibp ibias_p 0 20u
 ibi ibias_i 0 20u
 
 * PROPORTIONAL PUMP
-xprop vddp vss up upb dn dnb zero zero zero one one zero tu td en vref vp ibias_p pump_prop
+xprop vddp vss up upb dn dnb pc0 pc1 pc2 pc3 pc4 pc5 tu td en vref vp ibias_p pump_prop
 cvarp vp 0 0.2p
 rholdp vp vp_s {rholdp}
 vholdp vp_s 0 {vdd/2}
 
 * INTEGRAL PUMP
-xint vddi vss up upb dn dnb zero zero zero one f0 f1 en vlo vmid vhi vi ibias_i pump_int
+xint vddi vss up upb dn dnb ic0 ic1 ic2 ic3 f0 f1 en vlo vmid vhi vi ibias_i pump_int
 cvari vi 0 0.2p
 rholdi vi vi_s {rholdi}
 vholdi vi_s 0 {vifrac*vdd}
@@ -144,6 +151,49 @@ foreach frac 0.25 0.5 0.75
   let tap = tap + 1
 end
 alterparam vifrac=0.5
+
+* CODE RANGE ENDS
+* Held currents at vmid, prop codes 10 and 63 with int codes 1 and 15.
+foreach pc 10 63
+  set ic = 1
+  if $pc = 63
+    set ic = 15
+  end
+  alterparam pcode=$pc
+  alterparam icode=$ic
+  alterparam up0=1
+  alterparam up1=1
+  reset
+  tran 10p 42n
+  meas tran ipu avg i(vholdp) from=30n to=40n
+  meas tran iiu avg i(vholdi) from=30n to=40n
+  set pu = "$&ipu"
+  set iu = "$&iiu"
+  alterparam up0=0
+  alterparam up1=0
+  alterparam dn0=1
+  alterparam dn1=1
+  reset
+  tran 10p 42n
+  meas tran ipd avg i(vholdp) from=30n to=40n
+  meas tran iid avg i(vholdi) from=30n to=40n
+  alterparam dn0=0
+  alterparam dn1=0
+  let v = 1e6*$pu
+  echo "prop_up_dc_ua_code_$pc = $&v"
+  let v = -1e6*ipd
+  echo "prop_dn_dc_ua_code_$pc = $&v"
+  let v = 200*($pu + ipd)/($pu - ipd)
+  echo "prop_dc_mismatch_pct_code_$pc = $&v"
+  let v = 1e6*$iu
+  echo "int_up_dc_ua_code_$ic = $&v"
+  let v = -1e6*iid
+  echo "int_dn_dc_ua_code_$ic = $&v"
+  let v = 200*($iu + iid)/($iu - iid)
+  echo "int_dc_mismatch_pct_code_$ic = $&v"
+end
+alterparam pcode=24
+alterparam icode=8
 
 * IDLE SUPPLY AND LEAKAGE
 reset
