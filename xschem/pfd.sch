@@ -203,123 +203,155 @@ C {sg13g2_pr/cap_cpara.sym} 1120 -250 0 0 {name=c_reset2 model=cparasitic C=3f s
 C {lab_pin.sym} 1120 -280 0 0 {name=l140 lab=rst}
 C {lab_pin.sym} 1120 -220 0 0 {name=l141 lab=vss}
 T {UP DRIVER} 1600 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -700 0 0 {name=mn_up_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -730 0 0 {name=l146 lab=up_mid}
-C {lab_pin.sym} 1580 -700 0 0 {name=l147 lab=qup}
-C {lab_pin.sym} 1620 -670 0 0 {name=l148 lab=vss}
-C {lab_pin.sym} 1620 -700 0 0 {name=l149 lab=vss}
-T {up path is two inverters, the complement path is one inverter and an always-on pass gate, sized together for under 11 ps skew and a crossing within 10 mV of mid-supply at tt} 1640 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -780 0 0 {name=mp_up_a l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -750 0 0 {name=l150 lab=up_mid}
-C {lab_pin.sym} 1580 -780 0 0 {name=l151 lab=qup}
-C {lab_pin.sym} 1620 -810 0 0 {name=l152 lab=vdd}
-C {lab_pin.sym} 1620 -780 0 0 {name=l153 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -700 0 0 {name=mn_up_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1770 -730 0 0 {name=l154 lab=up}
-C {lab_pin.sym} 1730 -700 0 0 {name=l155 lab=up_mid}
-C {lab_pin.sym} 1770 -670 0 0 {name=l156 lab=vss}
-C {lab_pin.sym} 1770 -700 0 0 {name=l157 lab=vss}
-T {1u/2u drives the 20 fF pump switch gate with edges of about 50 ps} 1790 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -780 0 0 {name=mp_up_b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 -750 0 0 {name=l158 lab=up}
-C {lab_pin.sym} 1730 -780 0 0 {name=l159 lab=up_mid}
-C {lab_pin.sym} 1770 -810 0 0 {name=l160 lab=vdd}
-C {lab_pin.sym} 1770 -780 0 0 {name=l161 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -700 0 0 {name=mn_up_c l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -730 0 0 {name=l162 lab=up_inv}
-C {lab_pin.sym} 1880 -700 0 0 {name=l163 lab=qup}
-C {lab_pin.sym} 1920 -670 0 0 {name=l164 lab=vss}
-C {lab_pin.sym} 1920 -700 0 0 {name=l165 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -780 0 0 {name=mp_up_c l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -750 0 0 {name=l166 lab=up_inv}
-C {lab_pin.sym} 1880 -780 0 0 {name=l167 lab=qup}
-C {lab_pin.sym} 1920 -810 0 0 {name=l168 lab=vdd}
-C {lab_pin.sym} 1920 -780 0 0 {name=l169 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2050 -700 0 0 {name=mn_up_pass l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2070 -730 0 0 {name=l170 lab=up_inv}
-C {lab_pin.sym} 2030 -700 0 0 {name=l171 lab=vdd}
-C {lab_pin.sym} 2070 -670 0 0 {name=l172 lab=upb}
-C {lab_pin.sym} 2070 -700 0 0 {name=l173 lab=vss}
-T {always on, stands in for the second inverter delay} 2090 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -780 0 0 {name=mp_up_pass l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2070 -750 0 0 {name=l174 lab=upb}
-C {lab_pin.sym} 2030 -780 0 0 {name=l175 lab=vss}
-C {lab_pin.sym} 2070 -810 0 0 {name=l176 lab=up_inv}
-C {lab_pin.sym} 2070 -780 0 0 {name=l177 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2200 -700 0 0 {name=c_up_out0 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2200 -730 0 0 {name=l178 lab=qup}
-C {lab_pin.sym} 2200 -670 0 0 {name=l179 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2260 -700 0 0 {name=c_up_out1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2260 -730 0 0 {name=l180 lab=up_mid}
-C {lab_pin.sym} 2260 -670 0 0 {name=l181 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2320 -700 0 0 {name=c_up_out2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2320 -730 0 0 {name=l182 lab=up_inv}
-C {lab_pin.sym} 2320 -670 0 0 {name=l183 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2380 -700 0 0 {name=c_up_out3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2380 -730 0 0 {name=l184 lab=up}
-C {lab_pin.sym} 2380 -670 0 0 {name=l185 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2440 -700 0 0 {name=c_up_out4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2440 -730 0 0 {name=l186 lab=upb}
-C {lab_pin.sym} 2440 -670 0 0 {name=l187 lab=vss}
+T {up is two inverters from qup and upb is three, sized so that upb and dn, which turn on the output switches of both pumps, switch together} 1600 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -700 0 0 {name=mn_up_a l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -730 0 0 {name=l1001 lab=up_mid}
+C {lab_pin.sym} 1580 -700 0 0 {name=l1002 lab=qup}
+C {lab_pin.sym} 1620 -670 0 0 {name=l1003 lab=vss}
+C {lab_pin.sym} 1620 -700 0 0 {name=l1004 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -780 0 0 {name=mp_up_a l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -750 0 0 {name=l1005 lab=up_mid}
+C {lab_pin.sym} 1580 -780 0 0 {name=l1006 lab=qup}
+C {lab_pin.sym} 1620 -810 0 0 {name=l1007 lab=vdd}
+C {lab_pin.sym} 1620 -780 0 0 {name=l1008 lab=vdd}
+T {1.6u/0.8u, fanout 15 slows the two-gate path to the three-gate upb path} 1640 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -700 0 0 {name=mn_up_b l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 -730 0 0 {name=l1009 lab=up}
+C {lab_pin.sym} 1730 -700 0 0 {name=l1010 lab=up_mid}
+C {lab_pin.sym} 1770 -670 0 0 {name=l1011 lab=vss}
+C {lab_pin.sym} 1770 -700 0 0 {name=l1012 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -780 0 0 {name=mp_up_b l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 -750 0 0 {name=l1013 lab=up}
+C {lab_pin.sym} 1730 -780 0 0 {name=l1014 lab=up_mid}
+C {lab_pin.sym} 1770 -810 0 0 {name=l1015 lab=vdd}
+C {lab_pin.sym} 1770 -780 0 0 {name=l1016 lab=vdd}
+T {16u/8u drives 56 um of pump switch gate (about 110 fF) with edges of about 50 ps} 1790 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -700 0 0 {name=mn_up_c l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -730 0 0 {name=l1017 lab=up_inv}
+C {lab_pin.sym} 1880 -700 0 0 {name=l1018 lab=qup}
+C {lab_pin.sym} 1920 -670 0 0 {name=l1019 lab=vss}
+C {lab_pin.sym} 1920 -700 0 0 {name=l1020 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -780 0 0 {name=mp_up_c l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -750 0 0 {name=l1021 lab=up_inv}
+C {lab_pin.sym} 1880 -780 0 0 {name=l1022 lab=qup}
+C {lab_pin.sym} 1920 -810 0 0 {name=l1023 lab=vdd}
+C {lab_pin.sym} 1920 -780 0 0 {name=l1024 lab=vdd}
+T {1.5u/0.75u, first gate of the upb path, light on qup} 1940 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 -700 0 0 {name=mn_up_d l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2070 -730 0 0 {name=l1025 lab=up_inv2}
+C {lab_pin.sym} 2030 -700 0 0 {name=l1026 lab=up_inv}
+C {lab_pin.sym} 2070 -670 0 0 {name=l1027 lab=vss}
+C {lab_pin.sym} 2070 -700 0 0 {name=l1028 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -780 0 0 {name=mp_up_d l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2070 -750 0 0 {name=l1029 lab=up_inv2}
+C {lab_pin.sym} 2030 -780 0 0 {name=l1030 lab=up_inv}
+C {lab_pin.sym} 2070 -810 0 0 {name=l1031 lab=vdd}
+C {lab_pin.sym} 2070 -780 0 0 {name=l1032 lab=vdd}
+T {5u/2.5u, fanout 3 into the upb driver} 2090 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -700 0 0 {name=mn_up_e l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -730 0 0 {name=l1033 lab=upb}
+C {lab_pin.sym} 2180 -700 0 0 {name=l1034 lab=up_inv2}
+C {lab_pin.sym} 2220 -670 0 0 {name=l1035 lab=vss}
+C {lab_pin.sym} 2220 -700 0 0 {name=l1036 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -780 0 0 {name=mp_up_e l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -750 0 0 {name=l1037 lab=upb}
+C {lab_pin.sym} 2180 -780 0 0 {name=l1038 lab=up_inv2}
+C {lab_pin.sym} 2220 -810 0 0 {name=l1039 lab=vdd}
+C {lab_pin.sym} 2220 -780 0 0 {name=l1040 lab=vdd}
+T {16u/8u, upb turns on the pump up switches and must reach 0 V inside the 220 ps reset pulse} 2240 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 -700 0 0 {name=c_up_out0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 -730 0 0 {name=l1041 lab=qup}
+C {lab_pin.sym} 2400 -670 0 0 {name=l1042 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2460 -700 0 0 {name=c_up_out1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2460 -730 0 0 {name=l1043 lab=up_mid}
+C {lab_pin.sym} 2460 -670 0 0 {name=l1044 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2520 -700 0 0 {name=c_up_out2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2520 -730 0 0 {name=l1045 lab=up_inv}
+C {lab_pin.sym} 2520 -670 0 0 {name=l1046 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2580 -700 0 0 {name=c_up_out3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2580 -730 0 0 {name=l1047 lab=up_inv2}
+C {lab_pin.sym} 2580 -670 0 0 {name=l1048 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2640 -700 0 0 {name=c_up_out4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2640 -730 0 0 {name=l1049 lab=up}
+C {lab_pin.sym} 2640 -670 0 0 {name=l1050 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2700 -700 0 0 {name=c_up_out5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2700 -730 0 0 {name=l1051 lab=upb}
+C {lab_pin.sym} 2700 -670 0 0 {name=l1052 lab=vss}
 T {DN DRIVER} 1600 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=mn_dn_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -280 0 0 {name=l188 lab=dn_mid}
-C {lab_pin.sym} 1580 -250 0 0 {name=l189 lab=qdn}
-C {lab_pin.sym} 1620 -220 0 0 {name=l190 lab=vss}
-C {lab_pin.sym} 1620 -250 0 0 {name=l191 lab=vss}
-T {up path is two inverters, the complement path is one inverter and an always-on pass gate, sized together for under 11 ps skew and a crossing within 10 mV of mid-supply at tt} 1640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -330 0 0 {name=mp_dn_a l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -300 0 0 {name=l192 lab=dn_mid}
-C {lab_pin.sym} 1580 -330 0 0 {name=l193 lab=qdn}
-C {lab_pin.sym} 1620 -360 0 0 {name=l194 lab=vdd}
-C {lab_pin.sym} 1620 -330 0 0 {name=l195 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -250 0 0 {name=mn_dn_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1770 -280 0 0 {name=l196 lab=dn}
-C {lab_pin.sym} 1730 -250 0 0 {name=l197 lab=dn_mid}
-C {lab_pin.sym} 1770 -220 0 0 {name=l198 lab=vss}
-C {lab_pin.sym} 1770 -250 0 0 {name=l199 lab=vss}
-T {1u/2u drives the 20 fF pump switch gate with edges of about 50 ps} 1790 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -330 0 0 {name=mp_dn_b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 -300 0 0 {name=l200 lab=dn}
-C {lab_pin.sym} 1730 -330 0 0 {name=l201 lab=dn_mid}
-C {lab_pin.sym} 1770 -360 0 0 {name=l202 lab=vdd}
-C {lab_pin.sym} 1770 -330 0 0 {name=l203 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -250 0 0 {name=mn_dn_c l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -280 0 0 {name=l204 lab=dn_inv}
-C {lab_pin.sym} 1880 -250 0 0 {name=l205 lab=qdn}
-C {lab_pin.sym} 1920 -220 0 0 {name=l206 lab=vss}
-C {lab_pin.sym} 1920 -250 0 0 {name=l207 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -330 0 0 {name=mp_dn_c l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -300 0 0 {name=l208 lab=dn_inv}
-C {lab_pin.sym} 1880 -330 0 0 {name=l209 lab=qdn}
-C {lab_pin.sym} 1920 -360 0 0 {name=l210 lab=vdd}
-C {lab_pin.sym} 1920 -330 0 0 {name=l211 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2050 -250 0 0 {name=mn_dn_pass l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2070 -280 0 0 {name=l212 lab=dn_inv}
-C {lab_pin.sym} 2030 -250 0 0 {name=l213 lab=vdd}
-C {lab_pin.sym} 2070 -220 0 0 {name=l214 lab=dnb}
-C {lab_pin.sym} 2070 -250 0 0 {name=l215 lab=vss}
-T {always on, stands in for the second inverter delay} 2090 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -330 0 0 {name=mp_dn_pass l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2070 -300 0 0 {name=l216 lab=dnb}
-C {lab_pin.sym} 2030 -330 0 0 {name=l217 lab=vss}
-C {lab_pin.sym} 2070 -360 0 0 {name=l218 lab=dn_inv}
-C {lab_pin.sym} 2070 -330 0 0 {name=l219 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2200 -250 0 0 {name=c_dn_out0 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2200 -280 0 0 {name=l220 lab=qdn}
-C {lab_pin.sym} 2200 -220 0 0 {name=l221 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2260 -250 0 0 {name=c_dn_out1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2260 -280 0 0 {name=l222 lab=dn_mid}
-C {lab_pin.sym} 2260 -220 0 0 {name=l223 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2320 -250 0 0 {name=c_dn_out2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2320 -280 0 0 {name=l224 lab=dn_inv}
-C {lab_pin.sym} 2320 -220 0 0 {name=l225 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2380 -250 0 0 {name=c_dn_out3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2380 -280 0 0 {name=l226 lab=dn}
-C {lab_pin.sym} 2380 -220 0 0 {name=l227 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2440 -250 0 0 {name=c_dn_out4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2440 -280 0 0 {name=l228 lab=dnb}
-C {lab_pin.sym} 2440 -220 0 0 {name=l229 lab=vss}
+T {dn is two inverters from qdn and dnb is three, sized so that upb and dn, which turn on the output switches of both pumps, switch together} 1600 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=mn_dn_a l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -280 0 0 {name=l1053 lab=dn_mid}
+C {lab_pin.sym} 1580 -250 0 0 {name=l1054 lab=qdn}
+C {lab_pin.sym} 1620 -220 0 0 {name=l1055 lab=vss}
+C {lab_pin.sym} 1620 -250 0 0 {name=l1056 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -330 0 0 {name=mp_dn_a l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -300 0 0 {name=l1057 lab=dn_mid}
+C {lab_pin.sym} 1580 -330 0 0 {name=l1058 lab=qdn}
+C {lab_pin.sym} 1620 -360 0 0 {name=l1059 lab=vdd}
+C {lab_pin.sym} 1620 -330 0 0 {name=l1060 lab=vdd}
+T {1.1u/0.55u, sized so dn rises within about 10 ps of upb falling at tt} 1640 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -250 0 0 {name=mn_dn_b l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 -280 0 0 {name=l1061 lab=dn}
+C {lab_pin.sym} 1730 -250 0 0 {name=l1062 lab=dn_mid}
+C {lab_pin.sym} 1770 -220 0 0 {name=l1063 lab=vss}
+C {lab_pin.sym} 1770 -250 0 0 {name=l1064 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -330 0 0 {name=mp_dn_b l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 -300 0 0 {name=l1065 lab=dn}
+C {lab_pin.sym} 1730 -330 0 0 {name=l1066 lab=dn_mid}
+C {lab_pin.sym} 1770 -360 0 0 {name=l1067 lab=vdd}
+C {lab_pin.sym} 1770 -330 0 0 {name=l1068 lab=vdd}
+T {8u/4u drives 28 um of NMOS switch gate with edges of about 50 ps} 1790 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -250 0 0 {name=mn_dn_c l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -280 0 0 {name=l1069 lab=dn_inv}
+C {lab_pin.sym} 1880 -250 0 0 {name=l1070 lab=qdn}
+C {lab_pin.sym} 1920 -220 0 0 {name=l1071 lab=vss}
+C {lab_pin.sym} 1920 -250 0 0 {name=l1072 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -330 0 0 {name=mp_dn_c l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -300 0 0 {name=l1073 lab=dn_inv}
+C {lab_pin.sym} 1880 -330 0 0 {name=l1074 lab=qdn}
+C {lab_pin.sym} 1920 -360 0 0 {name=l1075 lab=vdd}
+C {lab_pin.sym} 1920 -330 0 0 {name=l1076 lab=vdd}
+T {1.2u/0.6u, first gate of the dnb path} 1940 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 -250 0 0 {name=mn_dn_d l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2070 -280 0 0 {name=l1077 lab=dn_inv2}
+C {lab_pin.sym} 2030 -250 0 0 {name=l1078 lab=dn_inv}
+C {lab_pin.sym} 2070 -220 0 0 {name=l1079 lab=vss}
+C {lab_pin.sym} 2070 -250 0 0 {name=l1080 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -330 0 0 {name=mp_dn_d l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2070 -300 0 0 {name=l1081 lab=dn_inv2}
+C {lab_pin.sym} 2030 -330 0 0 {name=l1082 lab=dn_inv}
+C {lab_pin.sym} 2070 -360 0 0 {name=l1083 lab=vdd}
+C {lab_pin.sym} 2070 -330 0 0 {name=l1084 lab=vdd}
+T {3u/1.5u, fanout 4 into the dnb driver} 2090 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -250 0 0 {name=mn_dn_e l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -280 0 0 {name=l1085 lab=dnb}
+C {lab_pin.sym} 2180 -250 0 0 {name=l1086 lab=dn_inv2}
+C {lab_pin.sym} 2220 -220 0 0 {name=l1087 lab=vss}
+C {lab_pin.sym} 2220 -250 0 0 {name=l1088 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -330 0 0 {name=mp_dn_e l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -300 0 0 {name=l1089 lab=dnb}
+C {lab_pin.sym} 2180 -330 0 0 {name=l1090 lab=dn_inv2}
+C {lab_pin.sym} 2220 -360 0 0 {name=l1091 lab=vdd}
+C {lab_pin.sym} 2220 -330 0 0 {name=l1092 lab=vdd}
+T {8u/4u, dnb drives the dump switches} 2240 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 -250 0 0 {name=c_dn_out0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 -280 0 0 {name=l1093 lab=qdn}
+C {lab_pin.sym} 2400 -220 0 0 {name=l1094 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2460 -250 0 0 {name=c_dn_out1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2460 -280 0 0 {name=l1095 lab=dn_mid}
+C {lab_pin.sym} 2460 -220 0 0 {name=l1096 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2520 -250 0 0 {name=c_dn_out2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2520 -280 0 0 {name=l1097 lab=dn_inv}
+C {lab_pin.sym} 2520 -220 0 0 {name=l1098 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2580 -250 0 0 {name=c_dn_out3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2580 -280 0 0 {name=l1099 lab=dn_inv2}
+C {lab_pin.sym} 2580 -220 0 0 {name=l1100 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2640 -250 0 0 {name=c_dn_out4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2640 -280 0 0 {name=l1101 lab=dn}
+C {lab_pin.sym} 2640 -220 0 0 {name=l1102 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2700 -250 0 0 {name=c_dn_out5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2700 -280 0 0 {name=l1103 lab=dnb}
+C {lab_pin.sym} 2700 -220 0 0 {name=l1104 lab=vss}
 T {PULSE WIDTH DETECTOR} 0 100 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 200 0 0 {name=xeither VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -60 180 0 0 {name=l230 lab=qup}

@@ -20,34 +20,47 @@ xdiv div div_in vdd vss sg13g2_buf_4
 .ends edges
 
 * PUMP SWITCH AND CONTROLLER LOADS
-.subckt loads up upb dn dnb late
-cup up 0 20f
-cupb upb 0 20f
-cdn dn 0 20f
-cdnb dnb 0 20f
+* Gates of the steering switches of pump_prop and pump_int, with their channels biased
+* as in the loop: the up sources near 0.8 V, the down sources near 0.4 V, outputs at vdd/2.
+.subckt loads up upb dn dnb late vdd
+vsource_up xp 0 0.8
+vsource_dn xn 0 0.4
+voutput out 0 {vdd/2}
+xprop_up xp up out vdd sg13_lv_pmos w=48u l=0.13u ng=12 m=1
+xprop_upb xp upb out vdd sg13_lv_pmos w=48u l=0.13u ng=12 m=1
+xint_up xp up out vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xint_upb xp upb out vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xprop_dn xn dn out 0 sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+xprop_dnb xn dnb out 0 sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+xint_dn xn dn out 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xint_dnb xn dnb out 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+cwire_up up 0 10f
+cwire_upb upb 0 10f
+cwire_dn dn 0 10f
+cwire_dnb dnb 0 10f
 clate late 0 20f
 .ends loads
 
 * CASES
 xedges_aligned vdd vss ref_aligned div_aligned edges skew=0
 xpfd_aligned vdd_pfd vss ref_aligned div_aligned up_aligned upb_aligned dn_aligned dnb_aligned late_aligned pfd
-xloads_aligned up_aligned upb_aligned dn_aligned dnb_aligned late_aligned loads
+xloads_aligned up_aligned upb_aligned dn_aligned dnb_aligned late_aligned vdd loads
 
 xedges_lag05 vdd vss ref_lag05 div_lag05 edges skew=0.5n
 xpfd_lag05 vdd vss ref_lag05 div_lag05 up_lag05 upb_lag05 dn_lag05 dnb_lag05 late_lag05 pfd
-xloads_lag05 up_lag05 upb_lag05 dn_lag05 dnb_lag05 late_lag05 loads
+xloads_lag05 up_lag05 upb_lag05 dn_lag05 dnb_lag05 late_lag05 vdd loads
 
 xedges_lead05 vdd vss ref_lead05 div_lead05 edges skew=-0.5n
 xpfd_lead05 vdd vss ref_lead05 div_lead05 up_lead05 upb_lead05 dn_lead05 dnb_lead05 late_lead05 pfd
-xloads_lead05 up_lead05 upb_lead05 dn_lead05 dnb_lead05 late_lead05 loads
+xloads_lead05 up_lead05 upb_lead05 dn_lead05 dnb_lead05 late_lead05 vdd loads
 
 xedges_lag3 vdd vss ref_lag3 div_lag3 edges skew=3n
 xpfd_lag3 vdd vss ref_lag3 div_lag3 up_lag3 upb_lag3 dn_lag3 dnb_lag3 late_lag3 pfd
-xloads_lag3 up_lag3 upb_lag3 dn_lag3 dnb_lag3 late_lag3 loads
+xloads_lag3 up_lag3 upb_lag3 dn_lag3 dnb_lag3 late_lag3 vdd loads
 
 xedges_lead3 vdd vss ref_lead3 div_lead3 edges skew=-3n
 xpfd_lead3 vdd vss ref_lead3 div_lead3 up_lead3 upb_lead3 dn_lead3 dnb_lead3 late_lead3 pfd
-xloads_lead3 up_lead3 upb_lead3 dn_lead3 dnb_lead3 late_lead3 loads
+xloads_lead3 up_lead3 upb_lead3 dn_lead3 dnb_lead3 late_lead3 vdd loads
 
 .tran 4p 53n 0 8p
 
