@@ -1,5 +1,5 @@
 CELLS := vco_core vco_bank lo_buffer div23 pfd pump_prop pump_int bias
-DEV_BENCHES := vco_tune lo_buffer mmd pfd pump bias
+DEV_BENCHES := vco_tune lo_buffer mmd pfd pump pump_offset bias
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists unit signoff test lock dev plots clean
+.PHONY: all setup netlists unit signoff test lock dev settle mixed plots clean
 
 all: netlists
 
@@ -52,9 +52,21 @@ lock: setup netlists
 dev: setup netlists
 	for bench in $(DEV_BENCHES); do scripts/run_bench benches/dev/$$bench.sp tt || exit 1; done
 
+# BEHAVIOURAL SETTLING AND THE MIXED LOOP
+settle: setup netlists
+	scripts/run_bench benches/loop_settle.sp tt
+	$(PYTHON) -m wicktail.lock build/bench/loop_settle-tt/lock.dat --no-power
+
+mixed: setup netlists
+	scripts/run_bench benches/dev/loop_mixed.sp tt
+	$(PYTHON) -m wicktail.lock build/bench/loop_mixed-tt/lock.dat
+
 # PLOTS
+# The record defaults to the last make lock; make test leaves it in build/signoff/pll/spec/lock/tt.
+LOCK_RECORD ?= build/signoff/pll.sim.lock/spec/lock/tt/lock.dat
+
 plots: setup
-	$(PYTHON) scripts/plot_lock.py build/signoff/pll/spec/lock/tt/lock.dat doc/img/lock_transient.png
+	$(PYTHON) scripts/plot_lock.py $(LOCK_RECORD) doc/img/lock_transient.png "Whole loop on transistors, tt (schematic)"
 
 clean:
 	rm -rf build

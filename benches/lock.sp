@@ -2,27 +2,24 @@ Whole loop on transistors from preset codes, reference edge moved by 0.5 ns
 .include spice/pll.spice
 
 * PRESET STATE
-* N = 30 (P = 14) in band 10. The first pass runs with the pumps off and prints the free-running
-* frequency (f_open_ghz); at vi = 0.56 and 0.68 V it gave 2.3897 and 2.4049 GHz, so 2.400 GHz needs
-* vi = 0.642 V. Pump codes 26 and 5 are what the trim gives for the measured Kvp and Kvi (vco_tune).
-.param vi_lock=0.642 tdref=40n tpump=1
+* N = 30 (P = 14) in band 10. A 40 ns run with the pumps off gave 2.3897 GHz at vi = 0.56 V and
+* 2.4049 GHz at 0.68 V, so 2.400 GHz needs vi = 0.642 V. Pump codes 26 and 5 are what the trim
+* gives for the measured Kvp and Kvi (vco_tune).
+.param vi_lock=0.642 tdref=1u tfirst=1u
 
 * SUPPLIES
-* The IP has its own supply so that its power excludes the bench's buffers and ties.
+* The IP has its own supply so that its power excludes the bench's buffer and ties.
 vip vdd_ip 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * REFERENCE
-* 50 ohm source with 100 ps edges into a kit buffer; tdref is set by the first pass below
-vrefsrc ref_src 0 pulse(0 {vdd} {tdref} 100p 100p 6.15n 12.5n)
+* 50 ohm source with 100 ps edges into a kit buffer. A single first pulse (tfirst) clears the
+* divider's power-up edge from the PFD, then the 80 MHz train starts at tdref. Both are set by
+* the first two passes below; the two sources are in series and are never high together.
+vrefsrc ref_src ref_first pulse(0 {vdd} {tdref} 100p 100p 6.15n 12.5n)
+vfirst ref_first 0 pwl(0 0 {tfirst} 0 {tfirst+100p} {vdd} {tfirst+1n} {vdd} {tfirst+1.1n} 0)
 rrefsrc ref_src ref_in 50
 xrefbuf ref_pfd ref_in vdd_bench 0 sg13g2_buf_4
-
-* PUMP ENABLE
-* The controller closes the loop after the first reference edge, once the divider runs regularly.
-vpumpsrc pump_src 0 pwl(0 0 {tpump} 0 {tpump+100p} {vdd})
-rpumpsrc pump_src pump_in 50
-xpumpbuf en_pump pump_in vdd_bench 0 sg13g2_buf_1
 
 * STATIC INPUTS
 xhi high vdd_bench 0 sg13g2_tiehi
@@ -34,7 +31,7 @@ xpll vdd_ip 0 ref_pfd lo_p lo_n low high low high
 + low high high high
 + low high low high high low
 + high low high low
-+ low low high en_pump low low low late pll
++ low low high high low low low late pll
 
 * MIXER LO PORT
 clop lo_p 0 150f
@@ -42,40 +39,64 @@ clon lo_n 0 150f
 
 * START-UP
 * The kick starts the tank. clk_div is held low for the operating point and a 10 GOhm shunt on
-* every node gives the divider's dynamic nodes a defined DC value; without both the DC point fails.
+* every node gives the divider's dynamic nodes a defined DC value, without both the DC point fails.
 .ic v(xpll.vi)={vi_lock} v(xpll.outp)=0.55 v(xpll.outn)=0.45 v(xpll.clk_div)=0
 .option rshunt=1e10
 
 .option method=trap
-.save v(ref_pfd) v(ref_src) v(xpll.div) v(xpll.vp) v(xpll.vi) v(vdd_ip) i(vip) v(xpll.outp) v(xpll.outn)
+.save v(ref_pfd) v(ref_src) v(xpll.div) v(xpll.vp) v(xpll.vi) v(vdd_ip) i(vip)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* FIRST PASS: DIVIDER PHASE
-* The divider's first edges come from its power-up state, so the first edge after 20 ns is taken.
-* The second run places the reference edge 0.5 ns after it at the PFD input, less the buffer delay,
-* and enables the pumps 3 ns after that edge.
-tran 8p 42n 0 8p
-meas tran tdiv when v(xpll.div)=0.6 rise=1 from=20n
+* FIRST PASS: POWER-UP EDGES OF THE DIVIDER
+* The divider leaves its power-up state with up to a few early edges, less than a division
+* period apart. A single reference pulse at 39 ns gives the buffer delay.
+alterparam tfirst = 39n
+reset
+tran 8p 40.5n 0 8p
+meas tran edge1 when v(xpll.div)=0.6 rise=1 from=0.3n to=38.9n
+meas tran edge2 when v(xpll.div)=0.6 rise=2 from=0.3n to=38.9n
+meas tran edge3 when v(xpll.div)=0.6 rise=3 from=0.3n to=38.9n
+meas tran edge4 when v(xpll.div)=0.6 rise=4 from=0.3n to=38.9n
 meas tran tsrc when v(ref_src)=0.6 rise=1
 meas tran tbuf when v(ref_pfd)=0.6 rise=1
-let tank = v(xpll.outp) - v(xpll.outn)
-meas tran tcycle1 when tank=0 rise=1 td=28n
-meas tran tcycle21 when tank=0 rise=21 td=28n
-let f_open_ghz = 20/(tcycle21 - tcycle1)/1e9
-echo "f_open_ghz = $&f_open_ghz"
-let tnew = tdiv + 0.5n - (tbuf - tsrc) - 50p
-let tpumpnew = tnew + 3n
+let tlast = 0
+if edge2 - edge1 < 10n
+  let tlast = edge1
+end
+if edge3 - edge2 < 10n
+  let tlast = edge2
+end
+if edge4 - edge3 < 10n
+  let tlast = edge3
+end
+let tfirst_new = tlast + 0.3n
+if tlast = 0
+  let tfirst_new = 10u
+end
+let tnext = tlast + 1n
+let tdelay = tbuf - tsrc
+set tfirst_value = "$&tfirst_new"
+set tnext_value = "$&tnext"
+set tdelay_value = "$&tdelay"
+alterparam tfirst = $tfirst_value
+reset
+
+* SECOND PASS: FIRST REGULAR EDGE
+* The single reference pulse ends the dn pulse of the early edges 0.3 ns after the last of them,
+* and the next divider edge is the first regular one.
+tran 8p 40n 0 8p
+meas tran tdiv when v(xpll.div)=0.6 rise=1 from=$tnext_value
+let tnew = tdiv + 0.5n - $tdelay_value - 50p
 let tdiv_ns = tdiv*1e9
 echo "divider_edge_ns = $&tdiv_ns"
 alterparam tdref = $&tnew
-alterparam tpump = $&tpumpnew
 reset
 
-* SECOND PASS: SETTLING
-tran 8p 2u 0 8p
+* THIRD PASS: SETTLING
+tran 8p 1.3u 0 8p
 let ref = v(ref_pfd)
 let div = v(xpll.div)
 let vp = v(xpll.vp)

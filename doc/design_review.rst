@@ -36,13 +36,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - vi pinned at vlo with the VCO 3 MHz low: every 256-cycle window counts 255 or 256, so lock stays set.
      - serious
      - A phase-window detector from the PFD (``late``) with lock after 1024 clean cycles and loss after four late ones, plus a running edge-count check. The definition of ``late`` is changed by S1.
-     - Development bench ``pfd`` prints ``late`` for both signs of error. The logic bench case with a 1 MHz offset and vi pinned is not built yet.
+     - The ``pfd`` rows of ``signoff/pll.toml`` check ``late`` for both signs of error at every corner. The logic bench case with a 1 MHz offset and vi pinned is not built yet.
    * - 5
      - Directly cross-coupled complementary pairs and the PMOS tail do not fit in 1.14 V at the slow and cold crossing.
      - Vthn + \|Vthp\| reaches about 1.17 V at ss and −40 °C, above the supply before the tail takes any voltage.
      - serious
      - Both pairs are cross-coupled through cap_cmim, with their gates biased through rppd, so the stack needs only saturation voltages.
-     - Development bench ``vco_tune`` at tt prints the tail voltage. The start-up run at ss, −40 °C and 1.14 V is not built yet.
+     - Development bench ``vco_tune`` at tt prints the tail voltage, and the ``vco_start`` rows check start-up and swing at tt, ss_hot and ff_cold. The start-up run at ss, −40 °C and 1.14 V is not built yet.
    * - 6
      - A vi range of 35 MHz at 60 MHz/V cannot give 10 MHz of overlap at ss_hot.
      - ss_hot band step 24.5 MHz at 2.50 GHz, with 31 MHz of range, leaves 9 MHz of overlap.
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With div 3 ns ahead, dn rises 3 ns early and both outputs reset 150 to 300 ps after the reference edge, so nothing is high 1 ns after that edge, lock is reported, and the edge counts stay equal.
      - serious
      - ``late`` is set from pulse width: up or dn high for more than 1 ns from its own rising edge, held for the reference cycle that follows.
-     - Development bench ``pfd`` prints ``late`` for div leading and lagging by 3 ns and by 0.5 ns. The controller and its logic bench are not built yet, and the model must copy the new definition.
+     - Rows ``pfd_late_lead``, ``pfd_late_lag`` and the three ``pfd_late_clear`` rows of ``signoff/pll.toml`` run the ``pfd`` bench at every corner (div 3 ns and 0.5 ns ahead and behind, and aligned). The controller and its logic bench are not built yet, and the model must copy the new definition.
    * - S2
      - The model agreement row can compare the fitted oscillator with itself.
      - A fit that returns half the true Kvp is used by both the model and the behavioural settling run, so their responses agree while the transistor loop has twice the modelled bandwidth.
@@ -78,4 +78,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With the NMOS gates at a fixed bias and the PMOS tail fixing its own current, a 5% current difference moves the drains by about 0.2 V, and the large-signal rise of the NMOS current pushes the NMOS pair into triode.
      - serious
      - The NMOS gates are biased through rppd from the tank common mode, sensed by two 41 kΩ rppd on outp and outn, so the NMOS pair is diode-connected for common mode only and the drains settle at its Vgs for its share of the tail current, tracking threshold. The coil also ties outp and outn together at DC.
-     - Development bench ``vco_tune`` at tt prints the drain common mode (0.48 V oscillating, 0.56 V at rest). A run with one NMOS 5% wider left the common mode and swing unchanged and both pairs in saturation (386 mV and 151 mV of margin), in a single run outside the bench. A mismatch row at every corner is not built yet.
+     - Rows ``vco_common_mode`` and ``vco_imbalance`` of ``signoff/pll.toml`` run the ``vco_start`` bench (real bias and LO buffer) over ten mismatch samples at tt, and ``vco_common_mode_corners``, ``vco_startup`` and ``vco_swing`` at every corner. A start-up run at ss, −40 °C and 1.14 V is not built yet.

@@ -34,7 +34,56 @@ The tank sets its own common mode. The NMOS pair's gates are biased through rppd
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematics at tt (1.2 V, 27 °C), with estimated wire loads. Each names the run that made it: `lock` is `benches/lock.sp` through `signoff run` or `make lock`, `loop_settle` is the behavioural deck, and the others are development benches (`scripts/run_bench benches/dev/NAME.sp tt`). No figure comes from an extracted layout yet.
+
+### Whole loop
+
+| Figure | Value | Plan or limit | Run | Source |
+|---|---|---|---|---|
+| Settling of a 0.5 ns reference step to ±30 ps | LOCK_SETTLE ns | ≤ 1500 ns (lock_typical) | lock | schematic |
+| Largest phase error over the last 40 reference cycles | LOCK_HOLD ps | ≤ 30 ps (lock_typical_hold) | lock | schematic |
+| Supply power of the locked loop | LOCK_POWER mW | ≤ 36 mW, 13.7 mW budget | lock | schematic |
+| Settling with the plan's gains, behavioural blocks | 625 ns | under 1 µs (plan's linear estimate) | loop_settle | model |
+| Settling, transistor bias, PFD and pumps with a behavioural VCO and divider | 175 ns, 20.9 ps over the last 40 cycles | | loop_mixed | schematic and model |
+| CPU time of the lock bench | LOCK_CPU | 40 min budget | lock | |
+
+### Oscillator and tuning
+
+| Figure | Value | Plan | Run |
+|---|---|---|---|
+| Band 0 / band 15 at vp = vi = vmid | 2.603 / 2.297 GHz | 2.29 to 2.60 GHz | vco_tune |
+| Mean band step | 20.4 MHz | about 20 MHz | vco_tune |
+| Kvp at vmid (band 7, 2.450 GHz) | 141 MHz/V | 150 MHz/V | vco_tune |
+| Kvi at vmid (band 7) | 127 MHz/V | 75 MHz/V | vco_tune |
+| Band range on vi, 0.3 to 0.9 V (least, band 15) | 51.2 MHz | ≥ 40 MHz | vco_tune |
+| Least overlap of adjacent bands | 33.5 MHz | ≥ 10 MHz | vco_tune |
+| Tail current, tail Vsd | 1.39 mA, 0.26 V | 1.5 to 3 mA, ≥ 0.2 V | vco_tune |
+| Differential peak swing, band 0 | 0.89 V | near 0.9 V | vco_tune |
+| Start-up from a 2 fC kick, with the real bias and buffer | 8.0 ns | | vco_start |
+| Tank common mode while oscillating, ten mismatch samples | 0.459 to 0.468 V | | vco_start |
+
+Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band range in the lowest band, where the C-V curve is not linear enough to give that range from 75 MHz/V. The integral pump therefore runs at code 5 (62.5 µA) instead of 8, which keeps Kvi·Ii at the plan's product. The tail runs at 1.39 mA, below the plan's 2 mA, because with the pairs coupled through capacitors the swing follows the tail current until the tail runs out of headroom (`doc/failures/vco-tail-current.rst`).
+
+### Other blocks
+
+| Block | Figure | Value | Plan | Run |
+|---|---|---|---|---|
+| lo_buffer | LO swing per side, duty, into 150 fF | 1.26 V, 49.8% | ≥ 1.0 V, 50 ± 3% | lo_buffer |
+| lo_buffer | Input capacitance per tank side | 20.4 fF | ≤ 50 fF | lo_buffer |
+| lo_buffer | Supply current | 2.37 mA | 3.5 mA | lo_buffer |
+| mmd | Division at 2.6 GHz, N = 16, 30, 31 | 16, 30, 31 | | mmd |
+| mmd | Highest clock that N = 16 counts | 6.5 GHz | ≥ 3.0 GHz at ss_hot | mmd |
+| pfd | Reset delay | 197 ps | 150 to 300 ps | pfd |
+| pfd | late for div 3 ns ahead / behind, 0.5 ns ahead / behind, aligned | 1, 1, 0, 0, 0 | | pfd |
+| pump_prop | Up / down current at code 24, vp = vmid | 998.6 / 997.4 µA | 1 mA, ±5% | pump |
+| pump_prop | Trim offsets of vp | +207.6 / −205.7 mV | ±0.21 V | pump |
+| pump_int | Up / down current at code 8, vi = vmid | 99.5 / 99.5 µA | 100 µA | pump |
+| pfd and pumps | Static phase error, no mismatch | +0.7 ps | ≤ 30 ps with mismatch | pump_offset |
+| bias | vref move under two trim units (83.4 µA) | 1.08 mV | < 2.1 mV | bias |
+| bias | vref noise at 100 kHz | 17.6 nV/√Hz | ≤ 20 nV/√Hz | bias |
+| bias | Supply current | 412 µA | ≤ 0.5 mA | bias |
+
+The swap from behavioural to transistor blocks was made in two steps rather than one block at a time: bias, PFD and pumps first (`benches/dev/loop_mixed.sp`, with the VCO and divider behavioural at Kvp = 138 MHz/V and Kvi = 125 MHz/V), then the oscillator, buffer and divider (`benches/lock.sp`). Each design failure met on the way has a note in `doc/failures/`, and `doc/design_review.rst` holds the review table. `doc/img/lock_transient.png` shows the phase error per reference cycle and vp and vi of the lock run; `scripts/plot_lock.py` makes it.
 
 ## Running it
 
