@@ -86,13 +86,14 @@ def test_power(tmp_path):
     assert figures(run(tmp_path / "lock.dat").stdout)["power_mw"] == pytest.approx(12.0, rel=1e-3)
 
 
-def test_unsettled_record_spans_the_whole_run(tmp_path):
+def test_unsettled_record_prints_no_settling_time(tmp_path):
     errors = np.full(50, 5e-12)
     errors[-1] = 40e-12
-    ref_edges = write_record(tmp_path / "lock.dat", errors)
-    result = figures(run(tmp_path / "lock.dat").stdout)
-    assert result["settled"] == 0
-    assert result["settle_ns"] == pytest.approx((ref_edges[-1] - ref_edges[0]) * 1e9, abs=0.01)
+    write_record(tmp_path / "lock.dat", errors)
+    result = run(tmp_path / "lock.dat")
+    assert result.returncode == 0
+    assert figures(result.stdout)["settled"] == 0
+    assert "settle_ns" not in result.stdout
 
 
 def test_short_record_fails(tmp_path):

@@ -62,7 +62,7 @@ def settle_time(ref_edges, errors, window=SETTLE_WINDOW_S):
     """Time from the first reference edge after which every error stays inside the window.
 
     Returns (seconds, settled). A record whose last cycle is still outside
-    gives the whole record length and settled = False.
+    has no settling time: it gives the record length and settled = False.
     """
     outside = ~(np.abs(errors) < window)
     if not outside.any():
@@ -117,8 +117,14 @@ def main(argv=None):
 
     if args.errors:
         np.savetxt(args.errors, np.column_stack([ref_edges, errors]), header="t_ref error_s")
+    # An unsettled record has no settling time, so none is printed and the row cannot pass
+    # on the length of a short record.
+    if not figures["settled"]:
+        print("lock: the phase error is still outside the window in the last cycle", file=sys.stderr)
     for name in ("initial_error_ps", "settle_ns", "settled", "hold_error_ps", "power_mw", "cycles"):
         if name == "power_mw" and args.no_power:
+            continue
+        if name == "settle_ns" and not figures["settled"]:
             continue
         value = figures[name]
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -2,7 +2,7 @@
 
 wicktail-lo is an integer-N charge-pump synthesizer IP in IHP SG13G2. It makes the 2.40 and 2.48 GHz local oscillator of a 2.4 GHz transceiver from an 80 MHz reference (N = 30 or 31), from 1.2 V ±5% over −40 to 125 °C. Its oscillator is a complementary LC VCO with a 2f0 tail noise filter, after Gil et al., "A −119.2 dBc/Hz at 1 MHz, 1.5 mW, Fully Integrated, 2.5-GHz, CMOS VCO Using Helical Inductors" (Section II), carried into this kit at 1.2 V. The loop is a type-II dual-path design: a proportional pump drives one varactor pair through R ∥ Cp, and an integral pump charges Ci, which drives a second pair.
 
-This is the first cut. Every analog block is a transistor-level schematic that works at the typical corner, and the whole loop locks on transistors at tt. The controller, the real-number models, the noise budget, the bank layout and the corner runs are not built yet; they stand in `signoff/pending`.
+This is the first cut. Every analog block is a transistor-level schematic that works at the typical corner, and the whole loop runs on transistors at tt, where it pulls the phase error in but has not yet stayed inside ±30 ps within its run (`doc/failures/lock-settling-tail.rst`). The controller, the real-number models, the noise budget, the bank layout and the corner runs are not built yet. Every unmet row and unbuilt part stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -40,12 +40,12 @@ All figures are from the schematics at tt (1.2 V, 27 °C), with estimated wire l
 
 | Figure | Value | Plan or limit | Run | Source |
 |---|---|---|---|---|
-| Settling of a 0.5 ns reference step to ±30 ps | LOCK_SETTLE ns | ≤ 1500 ns (lock_typical) | lock | schematic |
-| Largest phase error over the last 40 reference cycles | LOCK_HOLD ps | ≤ 30 ps (lock_typical_hold) | lock | schematic |
-| Supply power of the locked loop | LOCK_POWER mW | ≤ 36 mW, 13.7 mW budget | lock | schematic |
+| Settling of a 0.5 ns reference step to ±30 ps | not settled in 1.3 µs, +56 ps at the end | ≤ 1500 ns (lock_typical) | lock, CI run of commit 2036515 | schematic |
+| Largest phase error over the last 40 reference cycles | 126 ps | ≤ 30 ps (lock_typical_hold) | lock, CI run of commit 2036515 | schematic |
+| Supply power of the loop over the last 40 reference cycles | 8.74 mW | ≤ 36 mW, 13.7 mW budget | lock, CI run of commit 2036515 | schematic |
 | Settling with the plan's gains, behavioural blocks | 625 ns | under 1 µs (plan's linear estimate) | loop_settle | model |
 | Settling, transistor bias, PFD and pumps with a behavioural VCO and divider | 175 ns, 20.9 ps over the last 40 cycles | | loop_mixed | schematic and model |
-| CPU time of the lock bench | LOCK_CPU | 40 min budget | lock | |
+| CPU time of the lock bench, 1.3 µs | 1972 s (33 min) | 40 min budget | lock, CI run of commit 2036515 | |
 
 ### Oscillator and tuning
 
@@ -85,12 +85,18 @@ Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band ran
 
 The swap from behavioural to transistor blocks was made in two steps rather than one block at a time: bias, PFD and pumps first (`benches/dev/loop_mixed.sp`, with the VCO and divider behavioural at Kvp = 138 MHz/V and Kvi = 125 MHz/V), then the oscillator, buffer and divider (`benches/lock.sp`). Each design failure met on the way has a note in `doc/failures/`, and `doc/design_review.rst` holds the review table. `doc/img/lock_transient.png` shows the phase error per reference cycle and vp and vi of the lock run; `scripts/plot_lock.py` makes it.
 
+### The lock bench
+
+`benches/lock.sp` runs the whole loop on transistors at tt for 1.3 µs with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 10, pump codes 26 and 5 (what the trim gives for the measured gains), and vi preset to 0.642 V, where a 40 ns run with the pumps off put band 10 at 2.400 GHz (the CI run in the table; the deck now presets 0.660 V and sets the PFD's dynamic nodes for the operating point, see `doc/failures/lock-settling-tail.rst`). The reference enters through 50 Ω with 100 ps edges into a kit buffer. The divider leaves its power-up state with two early edges, so two short passes first find them and the first regular edge, a single reference pulse clears the early edges from the PFD, and the 80 MHz train then starts 0.5 ns after the first regular divider edge. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle. settle_ns is the time from the first reference edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
+
+The plan allows 2 µs, but a 2 µs run of the same cells took 3024 s (50 min) of CPU (with the earlier start sequence, which raised the pump enable after the first reference edge), past the 45 minutes at which the run is to be shortened. The run was therefore cut to 1.3 µs, which would hold a settling of up to about 780 ns and its 40 hold cycles (1972 s of CPU). The behavioural and mixed runs settle in 625 and 175 ns.
+
 ## Running it
 
 Two commands set up and run everything on a fresh machine with the kit under `$PDK_ROOT`. Both install the Python packages they need and build the netlists from the schematics first.
 
 ```
-make lock     # the main job: the whole loop on transistors at tt (about LOCK_MINUTES minutes)
+make lock     # the main job: the whole loop on transistors at tt (about 35 minutes)
 make test     # unit tests, then signoff run signoff/pll.toml whole, then the pending list
 ```
 
