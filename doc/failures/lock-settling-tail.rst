@@ -6,7 +6,7 @@ The ``lock`` bench in a clean CI run at tt (``signoff run signoff/pll.toml``, th
 - The operating point leaves the PFD with up asserted, so vp starts at 1.175 V instead of vref and falls back with the 12.5 ns time constant of R and Cp, which advances the VCO by most of a cycle before the first comparison.
 - vi ended at 0.661 V against the 0.642 V preset, and vp at 0.624 V against vref, so the preset taken from the 40 ns run with the pumps off was about 19 mV low, which the integral path then has to slew out through its slow zero.
 
-The fix is a defined start for the PFD (its state nodes set by ``.ic`` with up and dn low) and the preset vi taken from the locked loop itself, then a run long enough for the integral tail. These were not run yet.
+The fix is a defined start for the PFD (its state nodes set by ``.ic`` with up and dn low) and the preset vi taken from the locked loop itself, then a run long enough for the integral tail. One 1.3 µs run of the deck with those two changes, through ``scripts/run_bench`` at tt (1987 s of CPU), settled in 943 ns but gave hold_error_ps = 45, because its last 40 cycles begin before the settling point. The committed deck does not carry the changes yet, since they have not been through a whole CI run, and the run must be lengthened to about 1.5 µs.
 
 Recorded attempts at lock_typical and lock_typical_hold
 --------------------------------------------------------

@@ -87,7 +87,7 @@ The swap from behavioural to transistor blocks was made in two steps rather than
 
 ### The lock bench
 
-`benches/lock.sp` runs the whole loop on transistors at tt for 1.3 µs with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 10, pump codes 26 and 5 (what the trim gives for the measured gains), and vi preset to 0.642 V, where a 40 ns run with the pumps off put band 10 at 2.400 GHz (the CI run in the table; the deck now presets 0.660 V and sets the PFD's dynamic nodes for the operating point, see `doc/failures/lock-settling-tail.rst`). The reference enters through 50 Ω with 100 ps edges into a kit buffer. The divider leaves its power-up state with two early edges, so two short passes first find them and the first regular edge, a single reference pulse clears the early edges from the PFD, and the 80 MHz train then starts 0.5 ns after the first regular divider edge. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle. settle_ns is the time from the first reference edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
+`benches/lock.sp` runs the whole loop on transistors at tt for 1.3 µs with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 10, pump codes 26 and 5 (what the trim gives for the measured gains), and vi preset to 0.642 V, where a 40 ns run with the pumps off put band 10 at 2.400 GHz. The CI run in the table used this deck. The reference enters through 50 Ω with 100 ps edges into a kit buffer. The divider leaves its power-up state with two early edges, so two short passes first find them and the first regular edge, a single reference pulse clears the early edges from the PFD, and the 80 MHz train then starts 0.5 ns after the first regular divider edge. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle. settle_ns is the time from the first reference edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
 
 The plan allows 2 µs, but a 2 µs run of the same cells took 3024 s (50 min) of CPU (with the earlier start sequence, which raised the pump enable after the first reference edge), past the 45 minutes at which the run is to be shortened. The run was therefore cut to 1.3 µs, which would hold a settling of up to about 780 ns and its 40 hold cycles (1972 s of CPU). The behavioural and mixed runs settle in 625 and 175 ns.
 
