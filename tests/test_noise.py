@@ -1,0 +1,243 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wicktail import noise
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CARRIER = 2.4e9
+
+
+def close(a, b, tolerance=0.01):
+    return abs(a - b) <= tolerance * abs(b)
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "wicktail.noise", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+# INTEGRATION
+
+def test_pure_one_over_f2_gives_its_analytic_jitter():
+    f = noise.offsets()
+    a = 1e-12 * 1e12  # -120 dBc/Hz at 1 MHz
+    expected = noise.analytic_jitter_s(a, noise.OFFSET_LOW_HZ, noise.OFFSET_HIGH_HZ, CARRIER)
+    assert close(noise.rms_jitter_s(f, a / f**2, CARRIER), expected)
+
+
+def test_coarse_grid_still_integrates_a_power_law():
+    f = np.logspace(4, math.log10(4e7), 5)
+    a = 3e-1
+    expected = noise.analytic_jitter_s(a, 1e4, 4e7, CARRIER)
+    assert close(noise.rms_jitter_s(f, a / f**2, CARRIER), expected, 1e-6)
+
+
+def test_doubled_offset_fails_the_check():
+    f = noise.offsets()
+    a = 1.0
+    expected = noise.analytic_jitter_s(a, noise.OFFSET_LOW_HZ, noise.OFFSET_HIGH_HZ, CARRIER)
+    assert not close(noise.rms_jitter_s(f, a / (2 * f) ** 2, CARRIER), expected)
+
+
+def test_flat_floor_integrates_to_its_width():
+    f = noise.offsets()
+    level = 1e-15
+    expected = math.sqrt(2 * level * (f[-1] - f[0])) / (2 * math.pi * CARRIER)
+    assert close(noise.rms_jitter_s(f, np.full(len(f), level), CARRIER), expected, 1e-9)
+
+
+def test_negative_or_nan_density_is_refused():
+    f = noise.offsets()
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(f, -np.ones(len(f)))
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(f, np.full(len(f), np.nan))
+
+
+# READER
+
+def test_flat_spectrum_file_reads_to_known_noise():
+    result = run_cli("--spectrum", str(CASES / "noise_flat.noise"))
+    assert result.returncode == 0
+    value = float(result.stdout.split("=")[1])
+    assert close(value, 1e-8 * math.sqrt(4e7 - 1e4), 1e-6)
+
+
+@pytest.mark.parametrize("case", ["noise_garbled.noise", "noise_truncated.noise", "noise_missing.noise"])
+def test_bad_noise_file_fails_and_prints_no_figure(case):
+    result = run_cli("--spectrum", str(CASES / case))
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_device_spectra_keep_device_totals_only():
+    vectors = {
+        "frequency": np.array([1.0, 2.0]),
+        "onoise_spectrum": np.array([5.0, 5.0]),
+        "onoise_n.xprop.xm1.nsg13_lv_nmos": np.array([3.0, 3.0]),
+        "onoise_n.xprop.xm1.nsg13_lv_nmos_flicker": np.array([2.0, 2.0]),
+        "onoise_r.xprop.xrp.r1": np.array([4.0, 4.0]),
+        "onoise_r.xprop.xrp.r1_thermal": np.array([4.0, 4.0]),
+    }
+    spectra = noise.device_spectra(vectors)
+    assert sorted(spectra) == ["n.xprop.xm1.nsg13_lv_nmos", "r.xprop.xrp.r1"]
+    assert spectra["r.xprop.xrp.r1"][0] == 16.0
+    assert noise.instance_path("r.xprop.xrp.r1") == ["xprop", "xrp"]
+
+
+def test_loop_groups_weight_the_pump_state_by_duty():
+    one = np.array([1.0])
+    off = {"n.xprop.xm1.nsg13_lv_nmos": (0 * one, 0 * one), "r.xprop.xrp.r1": (one, one),
+           "n.xbias.xm2.nsg13_lv_nmos": (0 * one, 0 * one)}
+    on = {"n.xprop.xm1.nsg13_lv_nmos": (100 * one, 100 * one), "r.xprop.xrp.r1": (one, one),
+          "n.xbias.xm2.nsg13_lv_nmos": (100 * one, 100 * one)}
+    groups = noise.group_loop(one, off, on, 0.02)
+    assert groups["pump_prop"][0] == pytest.approx(2.0)
+    assert groups["loop_filter_r"][0] == pytest.approx(1.0)
+    assert groups["bias"][0] == pytest.approx(0.04)
+
+
+def test_device_spectra_split_out_flicker():
+    vectors = {
+        "onoise_n.xprop.xm1.nsg13_lv_nmos": np.array([5.0]),
+        "onoise_n.xprop.xm1.nsg13_lv_nmos_flicker": np.array([4.0]),
+        "onoise_n.xprop.xm1.nsg13_lv_nmos_idid": np.array([3.0]),
+    }
+    total, white = noise.device_spectra(vectors, white=True)["n.xprop.xm1.nsg13_lv_nmos"]
+    assert total[0] == 25.0 and white[0] == 9.0
+
+
+# ISF EXTRACTION
+
+def synthetic_record(h_of_phase, charge, kicks=20, stretch=5, period=416.7e-12, drift=2e-17, jitter=0.0):
+    """Crossings of an oscillator without and with kicks that leave steps h(φ)·q at known phases."""
+    generator = np.random.default_rng(1)
+    n = np.arange(30 + kicks * stretch, dtype=float)
+    reference = n * period + drift * n**2
+    kicked = reference.copy()
+    phase = 2 * np.pi * np.arange(kicks) / kicks
+    times = []
+    for k in range(kicks):
+        slot = 10 + k * stretch
+        local = reference[slot + 1] - reference[slot]
+        times.append(reference[slot] + local * phase[k] / (2 * np.pi))
+        kicked[slot + 1:] -= h_of_phase(phase[k]) * charge * local / (2 * np.pi)
+    kicked += jitter * generator.standard_normal(len(kicked)) * (n > 10)
+    return reference, kicked, np.array(times), phase
+
+
+def test_cosine_isf_is_recovered_with_sign_and_scale():
+    h0 = 5e11
+    shape = lambda phase: h0 * np.cos(phase) + 0.3 * h0 * np.sin(2 * phase) - 0.1 * h0
+    reference, kicked, times, _ = synthetic_record(shape, 20e-15, jitter=5e-15)
+    result = noise.sensitivity(reference, kicked, times, 20e-15)
+    a0, a1, b1, a2, b2 = result["coefficients"][:5]
+    assert close(a1, h0, 0.01)
+    assert close(b2, 0.3 * h0, 0.02)
+    assert close(a0, -0.1 * h0, 0.05)
+    assert not close(a1, -h0, 0.5)
+    assert not close(a1, 2 * h0, 0.2)
+
+
+def test_kick_phase_is_measured_from_the_rising_crossing():
+    h0 = 5e11
+    reference, kicked, times, phase = synthetic_record(lambda p: h0 * np.sin(p), 20e-15)
+    result = noise.sensitivity(reference, kicked, times, 20e-15)
+    assert np.allclose(np.angle(np.exp(1j * (result["phase"] - phase))), 0, atol=1e-6)
+    assert close(result["coefficients"][2], h0, 0.01)
+
+
+def test_kicks_given_out_of_order_keep_their_own_steps():
+    h0 = 5e11
+    reference, kicked, times, phase = synthetic_record(lambda p: h0 * np.cos(p), 20e-15)
+    shuffle = np.random.default_rng(2).permutation(len(times))
+    found, step = noise.phase_shifts(reference, kicked, times[shuffle])
+    assert np.allclose(step / 20e-15, h0 * np.cos(phase[shuffle]), rtol=1e-6, atol=1e-3 * h0)
+
+
+def test_kicked_run_that_slips_a_cycle_is_refused():
+    reference, kicked, times, _ = synthetic_record(lambda p: 5e11 * np.cos(p), 20e-15)
+    with pytest.raises(noise.NoiseError):
+        noise.phase_shifts(reference, kicked[1:], times)
+
+
+def test_kicks_in_one_half_cycle_are_refused():
+    phase = np.linspace(0, np.pi, 20)
+    with pytest.raises(noise.NoiseError):
+        noise.fourier_fit(phase, np.cos(phase))
+
+
+# PHASE NOISE FORMULA
+
+def test_constant_sensitivity_white_source():
+    f = noise.offsets()
+    h = np.full(16, 2e11)
+    white = np.full(16, 1e-22)
+    ssb = noise.cyclo_phase_noise(f, h, white, np.zeros((16, len(f))))
+    assert np.allclose(ssb, (2e11) ** 2 * 1e-22 / (2 * (2 * np.pi * f) ** 2), rtol=1e-12)
+
+
+def test_sensitivity_without_dc_does_not_upconvert_flicker():
+    f = noise.offsets()
+    phase = 2 * np.pi * np.arange(16) / 16
+    flicker = np.tile(1e-20 / f, (16, 1))
+    assert np.all(noise.cyclo_phase_noise(f, 1e11 * np.cos(phase), np.zeros(16), flicker) < 1e-40)
+    upconverted = noise.cyclo_phase_noise(f, 1e11 * np.ones(16), np.zeros(16), flicker)
+    assert np.allclose(upconverted, 1e22 * 1e-20 / f / (2 * (2 * np.pi * f) ** 2))
+
+
+# WORST CORNER AND BAND
+
+def test_worst_corner_in_both_orders():
+    low = {"corner": "tt", "jitter_ps": 0.5}
+    high = {"corner": "ss_hot", "jitter_ps": 0.8}
+    assert noise.worst([low, high])["corner"] == "ss_hot"
+    assert noise.worst([high, low])["corner"] == "ss_hot"
+
+
+def test_band_nearest_the_carrier_in_both_orders():
+    rising = [[2.30e9 + 0.02e9 * b] * 3 for b in range(16)]
+    fit = {"vco": {"vi_v": [0.3, 0.6, 0.9], "f_vi_hz": rising}, "taps": {"vmid_v": 0.6}}
+    assert noise.pick_band(fit, 2.40e9) == 5
+    fit["vco"]["f_vi_hz"] = rising[::-1]
+    assert noise.pick_band(fit, 2.40e9) == 10
+
+
+# DECKS AND RECORDS
+
+def test_filter_off_level_shorts_lx_and_drops_cx():
+    core = "\n".join([
+        ".subckt vco_core vdd vss outp outn tail_top tail_bot vbias_tail vbp",
+        "XMT tail_top g vdd vdd sg13_lv_pmos w=1u l=1u",
+        "XCX vdd tail_top cap_cmim w=58u l=58u m=1",
+        ".ends",
+    ]) + "\n"
+    text = noise.without_filter(core)
+    assert "XCX" not in text and ".subckt vco_core_nofilter" in text
+    assert ".subckt vco_nofilter" in text and "vlx tail_top tail_bot 0" in text
+    assert "xlx" not in text.lower().replace("vlx", "")
+
+
+def test_garbled_transient_record_is_refused(tmp_path):
+    record = tmp_path / "isf.dat"
+    record.write_text(" time vd\n 0.0 0.1\n 1e-12 nan\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_columns(record)
+    record.write_text(" time vd\n 0.0 0.1\n 1e-12 0.2 0.3\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_columns(record)
+    with pytest.raises(noise.NoiseError):
+        noise.read_columns(tmp_path / "missing.dat")
+
+
+def test_failed_simulation_is_an_error(tmp_path):
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    runner = noise.Runner(tmp_path, "", tmp_path / "cells.spice")
+    runner.run("good", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n")
+    with pytest.raises(noise.NoiseError):
+        runner.run("bad", "divider\nv1 a 0 1\nr1 a b 1k\nxr2 b 0 nosuchcell\n.control\nop\n.endc\n.end\n")
