@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand and in arithmetic, with no circuit simulation. A second review of the plan later added three cases (S1 to S3). The table keeps each fault with its failing case, the fix that the design carries, and the test or run that covers it. Where that test is not built yet, the row says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand and in arithmetic, with no circuit simulation. A second review of the plan later added three cases (S1 to S3), and a review held after the first loop was built at tt, before the controller, the models and the corner benches, added findings 9 to 13. The table keeps each fault with its failing case, the fix that the design carries, and the test or run that covers it. Where that test is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - N = 31 at tt with bands 21.7 MHz apart: the search keeps the band at 2.460 GHz, vi must move 20 MHz past vhi, although the next band needs 2 MHz.
      - serious
      - A fifth count of the neighbouring band, and the nearer count wins.
-     - Not built yet: logic bench case with the target 0.9 step above a band, and the model bench search at N = 30 and 31 at every corner.
+     - Logic bench cases ``step_0.9`` and ``step_0.1_above_band_10`` (``tb/logic_bench.sv``, rows ``logic_failures`` and ``logic_cases``), and the model bench's cold start at N = 30 and 31 at every corner (row ``lock_time``).
    * - 2
      - vref carries the trim current through R but was an unbuffered ladder tap.
      - 2 × 41.7 µA through a 1.2 kΩ tap moves vref by 75 mV, the trim reads 1.48 times high and sets fc = 1.35 MHz.
@@ -30,13 +30,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - At half the nominal gain the code needed is 32, above a 4-bit range, and fc falls to 1.0 MHz.
      - serious
      - A 6-bit proportional pump code of 41.7 µA units, nominal 24, covering 0.38 to 2.5 times the gain, clamped at the end code with a flag.
-     - The 6-bit code is in ``pump_prop``, and the development bench ``pump`` prints the code-24 currents. The logic bench cases at 0.45 and 2.2 times the gain are not built yet.
+     - The 6-bit code is in ``pump_prop``, and the development bench ``pump`` prints the code-24 currents. Logic bench cases ``trim_gain_0.45_n31``, ``trim_gain_2.2_n30`` and ``trim_gain_0.3_clamps`` (clamp at 63 and trim fail).
    * - 4
      - A frequency-count lock detector cannot see errors below about 9 MHz.
      - vi pinned at vlo with the VCO 3 MHz low: every 256-cycle window counts 255 or 256, so lock stays set.
      - serious
      - A phase-window detector from the PFD (``late``) with lock after 1024 clean cycles and loss after four late ones, plus a running edge-count check. The definition of ``late`` is changed by S1.
-     - The ``pfd`` rows of ``signoff/pll.toml`` check ``late`` for both signs of error at every corner. The logic bench case with a 1 MHz offset and vi pinned is not built yet.
+     - The ``pfd`` rows of ``signoff/pll.toml`` check ``late`` for both signs of error at every corner. Logic bench cases ``vi_pinned_1mhz_off`` (never locks), ``loss_after_four_late`` and ``loss_on_edge_slip``.
    * - 5
      - Directly cross-coupled complementary pairs and the PMOS tail do not fit in 1.14 V at the slow and cold crossing.
      - Vthn + \|Vthp\| reaches about 1.17 V at ss and −40 °C, above the supply before the tail takes any voltage.
@@ -66,16 +66,46 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With div 3 ns ahead, dn rises 3 ns early and both outputs reset 150 to 300 ps after the reference edge, so nothing is high 1 ns after that edge, lock is reported, and the edge counts stay equal.
      - serious
      - ``late`` is set from pulse width: up or dn high for more than 1 ns from its own rising edge, held for the reference cycle that follows.
-     - Rows ``pfd_late_lead``, ``pfd_late_lag`` and the three ``pfd_late_clear`` rows of ``signoff/pll.toml`` run the ``pfd`` bench at every corner (div 3 ns and 0.5 ns ahead and behind, and aligned). The controller and its logic bench are not built yet, and the model must copy the new definition.
+     - Rows ``pfd_late_lead``, ``pfd_late_lag`` and the three ``pfd_late_clear`` rows of ``signoff/pll.toml`` run the ``pfd`` bench at every corner (div 3 ns and 0.5 ns ahead and behind, and aligned). ``model/pfd_model.sv`` sets late from pulse width, and ``tests/test_models.py`` checks it for ±3 and ±1.1 ns (set) and ±0.9, ±0.5 and 0 ns (clear). The logic bench's ``loss_after_four_late`` case runs the controller on that model.
    * - S2
      - The model agreement row can compare the fitted oscillator with itself.
      - A fit that returns half the true Kvp is used by both the model and the behavioural settling run, so their responses agree while the transistor loop has twice the modelled bandwidth.
      - serious
      - The model is also compared with the ten-cycle all-transistor response to a phase offset at every corner, and with the transistor lock run at tt, and the largest difference is reported.
-     - Not built yet: the loop bench and its step comparison stand in ``signoff/pending`` with this rule in their reason.
+     - The loop bench's ``step_error_pct`` (row ``model_agreement``) is the larger of two differences: the model against the settling run, whose oscillator comes from the fit, and the model against ten reference cycles all on transistors at every corner.
    * - S3
      - Nothing sets the common mode of the capacitively coupled oscillator.
      - With the NMOS gates at a fixed bias and the PMOS tail fixing its own current, a 5% current difference moves the drains by about 0.2 V, and the large-signal rise of the NMOS current pushes the NMOS pair into triode.
      - serious
      - The NMOS gates are biased through rppd from the tank common mode, sensed by two 41 kΩ rppd on outp and outn, so the NMOS pair is diode-connected for common mode only and the drains settle at its Vgs for its share of the tail current, tracking threshold. The coil also ties outp and outn together at DC.
      - Rows ``vco_common_mode`` and ``vco_imbalance`` of ``signoff/pll.toml`` run the ``vco_start`` bench (real bias and LO buffer) over ten mismatch samples at tt, and ``vco_common_mode_corners``, ``vco_startup`` and ``vco_swing`` at every corner. A start-up run at ss, −40 °C and 1.14 V is not built yet.
+   * - 9
+     - The trim ran while the pumps were disabled, so it measured nothing.
+     - The trim units take their bias from the pumps' ibias, which en = 0 pulls to vdd. With the pumps off until the close, two units give about 55 nA instead of 83.4 µA, the count difference is 0 or 1, the code clamps at 63 with trim fail on every cold start, and fc is about 4.8 MHz.
+     - serious
+     - The controller enables the pumps from start-up with the Ip and Ii codes at 0 and vi forced, and writes the codes at the close.
+     - Rows ``pump_trim_up`` and ``pump_trim_dn`` (bench ``pump_trim``: trim offsets of vp with en high, code 0 and the PFD running off lock at N = 16, every corner). The logic bench's cold starts run the pump model with its enable recovery from the fit.
+   * - 10
+     - The late-based lock detector cannot see a pinned integrator.
+     - With vi at a rail the loop is type I through vp alone. After trim, 1 ns of static error holds 30 MHz, so a 1 MHz offset needs 33 ps and late never fires, and lock stays set up to about 24 MHz of offset.
+     - serious
+     - A vi_window cell of two comparators against the vlo and vhi taps. Lock is lost after 64 consecutive cycles outside the window, and never gained while outside.
+     - Bench ``vi_window`` (thresholds against the taps at every corner) and the logic bench case ``vi_pinned_1mhz_off``.
+   * - 11
+     - The trim measures a chord of the C-V curve, while the model and the preset used the slope at vref.
+     - Kvp is taken at vmid ± 0.1 V but the trim works at ± 0.21 V. A tanh C-V through the measured points puts the chord at 0.91 of the slope, so the code comes out 28 rather than 26 and fc 2.23 MHz.
+     - moderate
+     - The model bench measures both the slope and the ± 0.21 V chord of every band, the VCO model carries the C-V curve as the fitted table, and the controller's trim constant is set from the chord-to-slope ratio.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` (model bench, every band after its own trim, every corner), compared with the transistors by ``model_agreement``.
+   * - 12
+     - The varactor gate resistors set the VCO's noise, which hides the tail filter.
+     - 52 kΩ on each of the four varactor gates gives about −112 dBc/Hz at 1 MHz through Kvp and Kvi, the whole VCO budget, so removing all tail noise moves the total by under 1 dB.
+     - moderate
+     - Gate resistors of about 5 kΩ, vgate decoupled by cap_cmim, and the gate, vgate and vref noise in the budget.
+     - The noise budget by source in the model bench at every corner (rows ``jitter`` and ``filter_benefit``).
+   * - 13
+     - The loop bench could not fit its 20-minute budget.
+     - The tt lock run took 11.5 ms a step for about 415 MOSFETs, and a mixed deck keeping 8 ps steps for 2 µs runs 20 to 30 minutes a corner before the fit and the ten-cycle run.
+     - moderate
+     - The settling run models the VCO and MMD as one fitted phase integrator that emits div_clk, so the time step follows the reference edges, and the run stops at settling plus 40 cycles.
+     - The CPU time of each bench in the README.

@@ -1,0 +1,264 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wicktail import lock, loop_bench
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 12.5e-9
+VDD = 1.2
+START = 20e-9
+
+
+def square(time, edges, width=PERIOD / 2):
+    level = np.zeros_like(time)
+    for start in edges:
+        level += np.clip((time - start) / 50e-12 + 0.5, 0, 1) - np.clip((time - start - width) / 50e-12 + 0.5, 0, 1)
+    return VDD * level
+
+
+def record(ref_edges, div_edges, end, idd=-10e-3, step=5e-12):
+    time = np.arange(0, end, step)
+    return {
+        "time": time,
+        "ref": square(time, ref_edges),
+        "div": square(time, div_edges),
+        "vp": np.full_like(time, 0.6),
+        "vi": np.full_like(time, 0.6),
+        "vdd": np.full_like(time, VDD),
+        "idd": np.full_like(time, idd),
+    }
+
+
+def cycles_record(errors, drop=None, extra=None, swap=False, early=-17e-9):
+    """Ten-cycle record: a power-up edge met by a short clearing pulse, then the train from START
+    with div edges at ref + error."""
+    ref_edges = START + PERIOD * np.arange(len(errors))
+    div_edges = list(ref_edges + np.asarray(errors))
+    if drop is not None:
+        del div_edges[drop]
+    data = record(ref_edges, div_edges, START + PERIOD * (len(errors) + 0.5) + 1e-9)
+    data["ref"] += square(data["time"], [START + early + 0.01e-9], width=0.5e-9)
+    data["div"] += square(data["time"], [START + early], width=0.5e-9)
+    if extra is not None:
+        data["div"] += square(data["time"], [extra], width=2e-9)
+    data["ref"], data["div"] = np.minimum(data["ref"], VDD), np.minimum(data["div"], VDD)
+    if swap:
+        data["ref"], data["div"] = data["div"], data["ref"]
+    return data
+
+
+# TEN CYCLES
+def correcting(offset=-100e-12, rate=0.15):
+    return offset * (1 - rate) ** np.arange(10)
+
+
+def test_count_in_lock_is_zero():
+    figures, errors = loop_bench.ten_cycles(cycles_record(correcting()), START)
+    assert figures["count_error"] == 0
+    assert errors[0] == pytest.approx(-100e-12, abs=1e-12)
+
+
+def test_missing_divided_edge_counts_minus_one():
+    figures, _ = loop_bench.ten_cycles(cycles_record(correcting(), drop=5), START)
+    assert figures["count_error"] == -1
+    assert figures["correction_sign"] == 1
+
+
+def test_extra_divided_edge_counts_plus_one():
+    figures, _ = loop_bench.ten_cycles(cycles_record(correcting(), extra=START + 4 * PERIOD + 8e-9), START)
+    assert figures["count_error"] == 1
+
+
+def test_edges_before_the_train_are_not_counted():
+    figures, _ = loop_bench.ten_cycles(cycles_record(correcting(), extra=START - 8e-9), START)
+    assert figures["count_error"] == 0
+    figures, _ = loop_bench.ten_cycles(cycles_record(correcting(), early=-5e-9), START)
+    assert figures["count_error"] == 0
+    figures, _ = loop_bench.ten_cycles(cycles_record(correcting(), early=-5e-9, extra=START - 2.4e-9), START)
+    assert figures["count_error"] == 1
+
+
+def test_correction_sign_right_and_wrong():
+    assert loop_bench.ten_cycles(cycles_record(correcting()), START)[0]["correction_sign"] == 1
+    assert loop_bench.ten_cycles(cycles_record(correcting(rate=-0.05)), START)[0]["correction_sign"] == -1
+
+
+@pytest.mark.parametrize("offset", [-100e-12, 100e-12])
+def test_correction_sign_either_offset(offset):
+    assert loop_bench.correction_sign(correcting(offset)) == 1
+    assert loop_bench.correction_sign(correcting(offset, rate=-0.05)) == -1
+    assert loop_bench.correction_sign(np.full(10, offset)) == 0
+
+
+def drifting(offset, gain, drift=30e-12):
+    errors = [offset]
+    for _ in range(9):
+        errors.append(errors[-1] * (1 + gain) + drift)
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("drift", [20e-12, -20e-12])
+def test_correction_sign_with_a_frequency_offset(drift):
+    # A preset off frequency drifts the error on its own, which must not read as a correction.
+    assert loop_bench.correction_sign(drifting(-100e-12, -0.3, drift)) == 1
+    assert loop_bench.correction_sign(drifting(-100e-12, 0.0, drift)) == 0
+    assert loop_bench.correction_sign(drifting(-100e-12, 0.1, drift)) == -1
+
+
+def test_swapped_reference_and_divider_fails():
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.ten_cycles(cycles_record(correcting(), swap=True), START)
+
+
+def test_power_over_the_ten_cycles():
+    figures, _ = loop_bench.ten_cycles(cycles_record(correcting()), START)
+    assert figures["power_mw"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_short_cycles_record_fails():
+    data = cycles_record(correcting())
+    keep = data["time"] < START + 8 * PERIOD
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.ten_cycles({name: values[keep] for name, values in data.items()}, START)
+
+
+# SETTLING
+def settling_record(errors):
+    ref_edges = 5e-9 + PERIOD * np.arange(len(errors))
+    return record(ref_edges, ref_edges + np.asarray(errors), ref_edges[-1] + PERIOD)
+
+
+def test_settle_time_known():
+    errors = np.concatenate([np.linspace(-500e-12, -40e-12, 20), np.full(45, 10e-12)])
+    settle_ns, response, _ = loop_bench.settling(settling_record(errors))
+    assert settle_ns == pytest.approx(20 * PERIOD * 1e9, abs=0.01)
+    assert response[0] == pytest.approx(-500e-12, abs=1e-12)
+
+
+def test_settle_needs_forty_cycles_after():
+    errors = np.concatenate([np.linspace(-500e-12, -40e-12, 20), np.full(30, 10e-12)])
+    assert loop_bench.settling(settling_record(errors))[0] is None
+    errors = np.concatenate([np.linspace(-500e-12, -40e-12, 20), np.full(50, -38e-12)])
+    assert loop_bench.settling(settling_record(errors))[0] is None
+
+
+def test_settle_rejects_a_wrong_step():
+    errors = np.concatenate([np.linspace(-250e-12, -40e-12, 20), np.full(45, 10e-12)])
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.settling(settling_record(errors))
+
+
+# MODEL AGAINST TRANSISTORS
+def test_response_difference_known():
+    base = -500e-12 * 0.9 ** np.arange(100)
+    other = base.copy()
+    other[30] += 0.1 * -500e-12
+    assert loop_bench.response_difference(base, other, 100) == pytest.approx(10.0, rel=1e-6)
+    assert loop_bench.response_difference(other, base, 100) == pytest.approx(10.0, rel=1e-6)
+    assert loop_bench.response_difference(base, other, 30) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_response_difference_normalises_each_by_its_first_error():
+    base = -500e-12 * 0.9 ** np.arange(10)
+    assert loop_bench.response_difference(base, base / 5, 10) == pytest.approx(0.0, abs=1e-9)
+    assert loop_bench.response_difference(base, -500e-12 * 0.8 ** np.arange(10), 10) == pytest.approx(
+        100 * np.max(0.9 ** np.arange(10) - 0.8 ** np.arange(10)), rel=1e-6)
+
+
+@pytest.mark.parametrize("settle_pct,cycles_pct", [(5, 15), (15, 5)])
+@pytest.mark.parametrize("order", [0, 1])
+def test_step_error_takes_the_larger(settle_pct, cycles_pct, order):
+    model_step = -500e-12 * 0.9 ** np.arange(100)
+    settle = model_step.copy()
+    settle[50] += settle_pct / 100 * -500e-12
+    model_offset = -100e-12 * 0.9 ** np.arange(10)
+    cycles = model_offset.copy()
+    cycles[5] += cycles_pct / 100 * -100e-12
+    if order:
+        model_step, settle, model_offset, cycles = settle, model_step, cycles, model_offset
+    assert loop_bench.step_error(model_step, settle, model_offset, cycles) == pytest.approx(15.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("response", [np.zeros(100), np.full(50, -1e-10), np.r_[-5e-10, np.full(99, np.nan)]])
+def test_bad_responses_fail(response):
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.response_difference(response, -5e-10 * 0.9 ** np.arange(100), 100)
+
+
+def model_text(errors, step=500e-12):
+    lines = []
+    div = 1.0e6 + 12500.0 * np.arange(len(errors))
+    for k, error in enumerate(errors):
+        lines.append(f"edge div {div[k]:.3f}")
+        lines.append(f"edge ref {div[k] - error * 1e12:.3f}")
+    return "start vp 0.6 vi 0.6 vref 0.6\n" + "\n".join(lines) + "\n"
+
+
+def test_model_edges_read():
+    errors = -500e-12 * 0.9 ** np.arange(12)
+    assert loop_bench.model_errors(model_text(errors), 0, 500e-12, 12) == pytest.approx(errors, abs=1e-14)
+
+
+@pytest.mark.parametrize("text,status", [
+    (model_text(-500e-12 * 0.9 ** np.arange(12)), 1),
+    ("ERROR: vco_model.sv:121: vp outside\n" + model_text(-500e-12 * 0.9 ** np.arange(12)), 0),
+    (model_text(-500e-12 * 0.9 ** np.arange(8)), 0),
+    (model_text(+500e-12 * 0.9 ** np.arange(12)), 0),
+    ("edge ref 1000.0\nedge ref garbled\n", 0),
+    ("", 0),
+])
+def test_bad_model_runs_fail(text, status):
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.model_errors(text, status, 500e-12, 12)
+
+
+# OPERATING POINT FROM THE FIT
+def linear_fit():
+    return json.loads((CASES / "loop_bench_fit.json").read_text())
+
+
+def test_band_preset_and_code_known():
+    point = loop_bench.operating_point(linear_fit(), trim_code=24)
+    assert (point["band"], point["p"], point["ip_code"], point["ii_code"]) == (2, 14, 24, 5)
+    assert point["vi_preset_v"] == pytest.approx(0.65, abs=1e-6)
+
+
+def test_trim_code_known():
+    # 150 MHz/V and two units of 0.105 V: 2 pi 2 MHz 30 / (150e6 * 0.105) = 23.9
+    assert loop_bench.trimmed_ip_code(linear_fit(), 2, 30, ratio=1.0) == 24
+    fit = linear_fit()
+    fit["vco"]["f_vp_hz"] = [[2 * (value - row[2]) + row[2] for value in row] for row in fit["vco"]["f_vp_hz"]]
+    assert loop_bench.trimmed_ip_code(fit, 2, 30, ratio=1.0) == 12
+
+
+def test_band_that_cannot_reach_fails():
+    fit = linear_fit()
+    vi = fit["vco"]["vi_v"]
+    fit["vco"]["f_vi_hz"] = [[row[3] + 1e6 * (v - 0.6) for v in vi] for row in fit["vco"]["f_vi_hz"]]
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.operating_point(fit)
+
+
+def test_unknown_pll_port_fails():
+    point = {"band": 2, "p": 14, "ip_code": 27, "ii_code": 5, "n": 30, "fref_hz": 80e6, "vi_preset_v": 0.65, "startup_s": 8e-9}
+    text = loop_bench.cycles_preset(point, ["vdd", "vss", "ref", "b0", "late", "vi_low"])
+    assert "xpll vdd_ip 0 ref_pfd b0 late vi_low pll" in text
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.cycles_preset(point, ["vdd", "vss", "ref", "en_window"])
+
+
+def test_garbled_record_fails():
+    with pytest.raises(lock.RecordError):
+        lock.read_record(CASES / "lock_garbled_value.dat")
+
+
+def test_settling_run_length_follows_the_model():
+    errors = np.concatenate([np.full(60, -100e-12), np.full(100, 10e-12)])
+    assert loop_bench.settle_run_length(errors, PERIOD) == pytest.approx((1.25 * 60 + 48) * PERIOD)
+    errors = np.concatenate([np.full(20, -100e-12), np.full(140, 10e-12)])
+    assert loop_bench.settle_run_length(errors, PERIOD) == pytest.approx(104 * PERIOD)
+    errors[-1] = 40e-12
+    assert loop_bench.settle_run_length(errors, PERIOD) == loop_bench.SETTLE_RUN_S

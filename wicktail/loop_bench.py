@@ -1,0 +1,550 @@
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wicktail import fitfile, lock
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = ("bias", "vco", "lo_buffer", "mmd", "pfd", "pump_prop", "pump_int")
+CELLS = ("vco_core", "vco_bank", "lo_buffer", "div23", "pfd", "pump_prop", "pump_int", "bias", "vi_window")
+
+STEP_S = 0.5e-9
+OFFSET_S = 100e-12
+CYCLES = 10
+HOLD_CYCLES = 40
+COMPARE_CYCLES = 100
+SETTLE_RUN_S = 2.0e-6
+SETTLE_MAX_STEP_S = 50e-12
+FC_HZ = 2e6
+II_CODE = 5
+IP_CODES = (10, 63)
+CORRECTION_GAIN_MIN = 0.02
+STARTUP_MARGIN = 1.2
+
+# Corners for runs by hand, as scripts/run_bench sets them up.
+CORNERS = {
+    "tt": dict(mos="tt", res="typ", cap="typ", hbt="typ", dio="tt", vdd=1.2, temp=27),
+    "ss_hot": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", vdd=1.14, temp=125),
+    "ff_cold": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", vdd=1.26, temp=-40),
+}
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+FATAL = re.compile(r"(?im)^(?!error: measure).*(error|aborted|timestep too small|singular matrix|op failed|fatal|cannot find|unknown subckt|not found).*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+
+
+# CORNER AND RUN FOLDERS
+class Corner:
+    def __init__(self, name, vdd, temp, folder, header, netlist):
+        self.name, self.vdd, self.temp = name, vdd, temp
+        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+
+
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
+        raise BenchError("no ihp-sg13g2 under PDK_ROOT")
+    return Path(root) / "ihp-sg13g2"
+
+
+def corner_from_environment():
+    env = os.environ
+    names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not env.get(name)]
+    if missing:
+        raise BenchError(f"signoff set-up incomplete, {' '.join(missing)} unset")
+    return Corner(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
+                  env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+
+
+def corner_by_hand(name, folder):
+    if name not in CORNERS:
+        raise BenchError(f"unknown corner {name}")
+    setting = CORNERS[name]
+    models = kit_folder() / "libs.tech" / "ngspice" / "models"
+    cells = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in CELLS]
+    absent = [str(path) for path in cells if not path.is_file()]
+    if absent:
+        raise BenchError(f"no netlist {absent[0]}, run make netlists")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{setting['mos']}",
+        f".lib {models}/cornerMOShv.lib mos_{setting['mos']}",
+        f".lib {models}/cornerRES.lib res_{setting['res']}",
+        f".lib {models}/cornerCAP.lib cap_{setting['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{setting['hbt']}",
+        f".lib {models}/cornerDIO.lib dio_{setting['dio']}",
+        ".option seed=1",
+        f".temp {setting['temp']}",
+        f".param vdd={setting['vdd']}",
+        f".include {kit_folder()}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    ]) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(line for path in cells for line in path.read_text().splitlines(True)
+                               if line.strip() != ".end"))
+    for key, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_CORNER", name), ("SIGNOFF_VDD", setting["vdd"]),
+                       ("SIGNOFF_TEMP", setting["temp"]), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        os.environ[key] = str(value)
+    return Corner(name, setting["vdd"], setting["temp"], folder, header, netlist)
+
+
+def spiceinit(folder):
+    osdi = kit_folder() / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+def run_deck(corner, name, deck, preset, record):
+    """Runs one deck of benches/loop in its own folder, and returns the folder and the ngspice log."""
+    folder = corner.folder / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    spiceinit(folder)
+    (folder / "preset.spice").write_text(preset)
+    body = (ROOT / "benches" / "loop" / deck).read_text().splitlines(True)
+    (folder / "run.sp").write_text(body[0] + f".include {corner.header}\n.include {corner.netlist}\n" + "".join(body[1:]))
+
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text(errors="replace")
+    fatal = [match.group(0) for match in FATAL.finditer(text)]
+    if status != 0 or fatal or not (folder / record).is_file():
+        reason = fatal[0].strip() if fatal else f"exit {status}" if status else f"no {record}"
+        raise BenchError(f"{name}: ngspice failed in {folder} ({reason})")
+    return folder, text
+
+
+# FITTED OPERATING POINT
+def band_offset_tables(fit, band, n):
+    """The band's frequency offsets from N*fref: (vi points, offsets at vp = vref), (vp points, offsets from vp = vmid)."""
+    vco, taps = fit["vco"], fit["taps"]
+    target = n * fit["loop"]["fref_hz"]
+    vi_v, vp_v = np.asarray(vco["vi_v"], float), np.asarray(vco["vp_v"], float)
+    f_vi, f_vp = np.asarray(vco["f_vi_hz"][band], float), np.asarray(vco["f_vp_hz"][band], float)
+    if np.any(np.diff(vi_v) <= 0) or np.any(np.diff(vp_v) <= 0):
+        raise BenchError("fit: the vi or vp points are not increasing")
+    return (vi_v, f_vi - target), (vp_v, f_vp - np.interp(taps["vmid_v"], vp_v, f_vp))
+
+
+def interpolate(points, values, x):
+    """Piecewise linear with the end segments carried on, as ngspice's pwl does."""
+    x = np.asarray(x, float)
+    y = np.interp(x, points, values)
+    low, high = x < points[0], x > points[-1]
+    y = np.where(low, values[0] + (x - points[0]) * (values[1] - values[0]) / (points[1] - points[0]), y)
+    return np.where(high, values[-1] + (x - points[-1]) * (values[-1] - values[-2]) / (points[-1] - points[-2]), y)
+
+
+def operating_point(fit, trim_code=None):
+    """Band nearest to N*fref at vmid, the vi at which it sits there, and the pump codes."""
+    loop, taps, vco = fit["loop"], fit["taps"], fit["vco"]
+    n = int(loop["n_nominal"])
+    target = n * loop["fref_hz"]
+    vi_v = np.asarray(vco["vi_v"], float)
+    at_vmid = [float(np.interp(taps["vmid_v"], vi_v, row)) for row in vco["f_vi_hz"]]
+    band = int(np.argmin([abs(f - target) for f in at_vmid]))
+
+    (vi_points, vi_offsets), (vp_points, vp_offsets) = band_offset_tables(fit, band, n)
+    if np.any(np.diff(vi_offsets) <= 0):
+        raise BenchError(f"fit: band {band} does not rise with vi")
+    offset = vi_offsets + float(interpolate(vp_points, vp_offsets, taps["vref_v"]))
+    if not offset[0] <= 0 <= offset[-1]:
+        raise BenchError(f"fit: band {band} does not reach {target / 1e9:.4f} GHz between vlo and vhi")
+    vi_preset = float(np.interp(0.0, offset, vi_points))
+
+    ip_code = trim_code if trim_code is not None else trimmed_ip_code(fit, band, n)
+    return {"n": n, "p": n - 16, "band": band, "vi_preset_v": vi_preset, "ip_code": int(ip_code),
+            "ii_code": II_CODE, "fref_hz": float(loop["fref_hz"]), "startup_s": float(vco["startup_s"])}
+
+
+def chord_ratio(path=ROOT / "rtl" / "pll_control.sv"):
+    match = re.search(r"parameter\s+real\s+CHORD_RATIO\s*=\s*([0-9.eE+-]+)", path.read_text())
+    if not match:
+        raise BenchError(f"no CHORD_RATIO in {path}")
+    return float(match.group(1))
+
+
+def trimmed_ip_code(fit, band, n, ratio=None):
+    """The Ip code that the controller's trim sets: two 1024-cycle counts at N = 16 with two pump
+    units held up and then down, vi at vmid, and code = TRIM_SCALE * N / (64 * difference)."""
+    ratio = chord_ratio() if ratio is None else ratio
+    taps, prop, vco = fit["taps"], fit["pump_prop"], fit["vco"]
+    fref = fit["loop"]["fref_hz"]
+    vp_v, f_vp = np.asarray(vco["vp_v"], float), np.asarray(vco["f_vp_hz"][band], float)
+    counts = [math.floor(1024 * float(interpolate(vp_v, f_vp, taps["vref_v"] + shift)) / (16 * fref))
+              for shift in (prop["vp_trim_up_v"], prop["vp_trim_dn_v"])]
+    difference = counts[0] - counts[1]
+    if difference <= 0:
+        raise BenchError(f"fit: trim difference {difference} in band {band}")
+    scale = int(2 * math.pi * FC_HZ * 4 * 1024 / (16 * fref) * ratio * 64)
+    code = (scale * n + 32 * difference) // (64 * difference)
+    return int(min(max(code, IP_CODES[0]), IP_CODES[1]))
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def ties(prefix, value, width):
+    return [f"x{prefix}{index} {prefix}{index} vdd_bench 0 sg13g2_{'tiehi' if bit else 'tielo'}"
+            for index, bit in enumerate(bits(value, width))]
+
+
+def pwl(points, values):
+    return ", ".join(f"{x:.6g}, {y:.9g}" for x, y in zip(points, values))
+
+
+def settle_preset(fit, point, length=SETTLE_RUN_S):
+    (vi_points, vi_offsets), (vp_points, vp_offsets) = band_offset_tables(fit, point["band"], point["n"])
+    lines = [
+        f"* BAND {point['band']}, N = {point['n']}, PUMP CODES {point['ip_code']} AND {point['ii_code']}",
+        f".param fref={point['fref_hz']:.9g} n={point['n']} step={STEP_S:.6g} tdref=4n",
+        f".param vi_preset={point['vi_preset_v']:.6f}",
+        f".csparam step={{step}}",
+        f".csparam tstop={length:.6g}",
+        f".csparam tmax={SETTLE_MAX_STEP_S:.6g}",
+        f".func dfvi(x) {{pwl(x, {pwl(vi_points, vi_offsets)})}}",
+        f".func dfvp(x) {{pwl(x, {pwl(vp_points, vp_offsets)})}}",
+        "xhi high vdd_bench 0 sg13g2_tiehi",
+        "xlo low vdd_bench 0 sg13g2_tielo",
+    ]
+    lines += ties("cp", point["ip_code"], 6) + ties("ci", point["ii_code"], 4)
+    return "\n".join(lines) + "\n"
+
+
+# Nets of the pll level's ports in the ten-cycle deck; a port not named here stops the bench.
+PLL_NETS = {"vdd": "vdd_ip", "vss": "0", "ref": "ref_pfd", "lo_p": "lo_p", "lo_n": "lo_n",
+            "force0": "low", "force1": "low", "en": "high", "en_pump": "high", "pre": "low",
+            "trim_up": "low", "trim_dn": "low"}
+PLL_OUTPUTS = ("late", "vi_low", "vi_high")
+
+
+def pll_ports(path=ROOT / "spice" / "pll.spice"):
+    text = path.read_text()
+    match = re.search(r"^\.subckt\s+pll\s+(.*?)\n(?!\+)", text, re.M | re.S)
+    if not match:
+        raise BenchError(f"no pll subcircuit in {path}")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def cycles_preset(point, ports):
+    codes = {"b": (point["band"], 4), "p": (point["p"], 4), "cp": (point["ip_code"], 6), "ci": (point["ii_code"], 4)}
+    nets = []
+    for port in ports:
+        prefix = port.rstrip("0123456789")
+        if port in PLL_NETS:
+            nets.append(PLL_NETS[port])
+        elif port in PLL_OUTPUTS:
+            nets.append(port)
+        elif prefix in codes and port[len(prefix):].isdigit() and int(port[len(prefix):]) < codes[prefix][1]:
+            nets.append(port)
+        else:
+            raise BenchError(f"pll port {port} has no net in the ten-cycle bench")
+    lines = [
+        f"* BAND {point['band']}, N = {point['n']}, PUMP CODES {point['ip_code']} AND {point['ii_code']}",
+        f".param fref={point['fref_hz']:.9g} offset={OFFSET_S:.6g} tdref=1u t1=10u t2=20u t3=30u",
+        f".param vi_preset={point['vi_preset_v']:.6f}",
+        ".csparam offset={offset}",
+        ".csparam fref={fref}",
+        f".csparam cycles={CYCLES}",
+        f".csparam startup={STARTUP_MARGIN * point['startup_s']:.6g}",
+        "xhi high vdd_bench 0 sg13g2_tiehi",
+        "xlo low vdd_bench 0 sg13g2_tielo",
+    ]
+    for prefix, (value, width) in codes.items():
+        lines += ties(prefix, value, width)
+    lines.append("xpll " + " ".join(nets) + " pll")
+    return "\n".join(lines) + "\n"
+
+
+# READING THE RUNS
+def logged(text, name):
+    values = [float(match.group(2)) for match in map(FIGURE.match, text.splitlines()) if match and match.group(1) == name]
+    if not values:
+        raise BenchError(f"no {name} in the log")
+    return values[-1]
+
+
+def settling(record, step=STEP_S):
+    """settle_ns as the lock bench defines it (None when the error is still outside the window
+    within 40 cycles of the end), the per-cycle errors and the reference edges."""
+    vdd = float(np.median(record["vdd"]))
+    ref_edges = lock.rising_edges(record["time"], record["ref"], vdd / 2)
+    div_edges = lock.rising_edges(record["time"], record["div"], vdd / 2)
+    errors = lock.phase_errors(ref_edges, div_edges)
+    if np.isnan(errors).any():
+        raise BenchError("a reference cycle has no divided edge within half a period")
+    if not abs(errors[0] + step) < 0.2 * step:
+        raise BenchError(f"first phase error {errors[0] * 1e12:.0f} ps, the step is {-step * 1e12:.0f} ps")
+    settle, settled = lock.settle_time(ref_edges, errors)
+    later = len(errors) - int(np.searchsorted(ref_edges, ref_edges[0] + settle + 1e-12))
+    if not settled or later < HOLD_CYCLES:
+        return None, errors, ref_edges
+    return settle * 1e9, errors, ref_edges
+
+
+def ten_cycles(record, train_start, offset=OFFSET_S, cycles=CYCLES):
+    """count_error, correction_sign, power_mw and the per-cycle errors of the ten-cycle run."""
+    vdd = float(np.median(record["vdd"]))
+    ref_all = lock.rising_edges(record["time"], record["ref"], vdd / 2)
+    div_edges = lock.rising_edges(record["time"], record["div"], vdd / 2)
+    ref_edges = ref_all[ref_all >= train_start - 0.2e-9][:cycles]
+    if len(ref_edges) < cycles:
+        raise BenchError(f"{len(ref_edges)} reference edges after the train start, {cycles} expected")
+    period = float(np.median(np.diff(ref_edges)))
+    if not abs(ref_edges[0] - train_start) < 0.2 * period:
+        raise BenchError("the first reference edge is not at the train start")
+
+    # The count opens half a period before the train, or halfway from the last clearing pulse
+    # if that is nearer, so that a power-up edge met by its own pulse is not counted.
+    start, end = ref_edges[0] - period / 2, ref_edges[-1] + period / 2
+    before = ref_all[ref_all < ref_edges[0] - 0.2 * period]
+    if len(before):
+        start = max(start, (before[-1] + ref_edges[0]) / 2)
+    if record["time"][-1] < end:
+        raise BenchError("the record ends before the last counting window closes")
+    count = int(np.count_nonzero((div_edges >= start) & (div_edges < end))) - cycles
+
+    # A missing or extra edge leaves a cycle without a divided edge near it, which the count
+    # reports, so the sign is taken from the cycles that have one.
+    errors = lock.phase_errors(ref_edges, div_edges)
+    if not abs(errors[0] + offset) < 0.5 * offset:
+        raise BenchError(f"first phase error {errors[0] * 1e12:.0f} ps, the bench set {-offset * 1e12:.0f} ps")
+    sign = correction_sign(errors)
+
+    window = (record["time"] >= ref_edges[0]) & (record["time"] <= ref_edges[0] + cycles * period)
+    time_window = record["time"][window]
+    power = -np.trapezoid(record["vdd"][window] * record["idd"][window], time_window) / (time_window[-1] - time_window[0])
+    return {"count_error": count, "correction_sign": sign, "power_mw": power * 1e3}, errors
+
+
+def correction_sign(errors):
+    """1 when the pumps correct the phase error they see, -1 when they push it further, 0 when
+    they barely act. The change of the error from one cycle to the next is fitted as a constant,
+    which carries a frequency offset of the preset, plus a gain times the error; the sign of the
+    correction is that of minus the gain."""
+    errors = np.asarray(errors, float) * 1e12
+    pairs = np.isfinite(errors[:-1]) & np.isfinite(errors[1:])
+    if pairs.sum() < 3 or not np.isfinite(errors[0]):
+        raise BenchError("too few cycles with a divided edge to read the correction")
+    seen, change = errors[:-1][pairs], np.diff(errors)[pairs]
+    gain = np.linalg.lstsq(np.column_stack([seen, np.ones_like(seen)]), change, rcond=None)[0][0]
+    if abs(gain) < CORRECTION_GAIN_MIN:
+        return 0
+    return 1 if gain < 0 else -1
+
+
+def response_difference(model, transistors, cycles):
+    """Largest difference of two phase-error responses, each divided by its own first error, in percent."""
+    model, transistors = np.asarray(model, float), np.asarray(transistors, float)
+    if len(model) < cycles or len(transistors) < cycles:
+        raise BenchError(f"a response has fewer than {cycles} cycles ({len(model)}, {len(transistors)})")
+    model, transistors = model[:cycles], transistors[:cycles]
+    if not (np.isfinite(model).all() and np.isfinite(transistors).all()):
+        raise BenchError("a response holds a value that is not a number")
+    if model[0] == 0 or transistors[0] == 0:
+        raise BenchError("a response starts from zero error")
+    return float(np.max(np.abs(model / model[0] - transistors / transistors[0]))) * 100
+
+
+def step_error(model_step, settle, model_offset, cycles):
+    """The larger difference: model against the fitted settling run, and against the ten transistor cycles."""
+    return max(response_difference(model_step, settle, COMPARE_CYCLES), response_difference(model_offset, cycles, CYCLES))
+
+
+# BENCH
+def fit_for(corner, fit_path):
+    if fit_path:
+        fit = json.loads(Path(fit_path).read_text())
+        shutil.copy(fit_path, corner.folder / "fit.json")
+    else:
+        # The model bench reports its own failures; any exception of its own ends this bench too.
+        try:
+            from wicktail import model_bench
+            fit = model_bench.prepare(str(corner.folder))
+        except Exception as error:
+            raise BenchError(f"model bench: {type(error).__name__}: {error}")
+    (corner.folder / "fit.json").write_text(json.dumps(fit, indent=1))
+    (corner.folder / "fit.svh").write_text(fitfile.render(fit))
+    return fit
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop bench: fitted settling run, ten transistor cycles and the model's step response")
+    parser.add_argument("--corner", default="tt", help="corner for a run by hand, when SIGNOFF_DIR is unset")
+    parser.add_argument("--run", help="run folder for a run by hand (default build/loop/CORNER)")
+    parser.add_argument("--fit", help="take this fit.json instead of running the model bench's block decks")
+    parser.add_argument("--stages", default="model,settle,cycles,compare", help="stages to run, for work by hand")
+    args = parser.parse_args(argv)
+    stages = set(args.stages.split(","))
+    started = cpu_seconds()
+
+    try:
+        if os.environ.get("SIGNOFF_DIR"):
+            corner = corner_from_environment()
+        else:
+            corner = corner_by_hand(args.corner, args.run or ROOT / "build" / "loop" / args.corner)
+        fit = fit_for(corner, args.fit)
+        point = operating_point(fit)
+        (corner.folder / "operating_point.json").write_text(json.dumps(point, indent=1))
+        print(f"loop: band {point['band']}, vi preset {point['vi_preset_v']:.4f} V, codes {point['ip_code']} and {point['ii_code']}",
+              file=sys.stderr)
+        print(f"prepare_cpu_s = {cpu_seconds() - started:.0f}")
+    except (BenchError, OSError, KeyError, IndexError, TypeError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    # The model runs first, because its settling sets the length of the fitted settling run.
+    failed = False
+    responses = {}
+    for stage, job in (("model", stage_model), ("settle", stage_settle), ("cycles", stage_cycles),
+                       ("compare", stage_compare)):
+        if stage not in stages:
+            continue
+        before = cpu_seconds()
+        try:
+            figures, response = job(corner, fit, point, responses)
+        except (BenchError, lock.RecordError, OSError, ValueError) as error:
+            print(f"loop: {stage}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        responses[stage] = response
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{stage}_cpu_s = {cpu_seconds() - before:.0f}")
+    print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    return 1 if failed else 0
+
+
+def stage_settle(corner, fit, point, responses):
+    length = SETTLE_RUN_S
+    if "model" in responses:
+        length = settle_run_length(responses["model"][0], 1 / point["fref_hz"])
+    while True:
+        folder, _ = run_deck(corner, "loop_settle", "settle.sp", settle_preset(fit, point, length), "lock.dat")
+        settle_ns, errors, ref_edges = settling(lock.read_record(folder / "lock.dat"))
+        if settle_ns is not None or length >= SETTLE_RUN_S:
+            break
+        print(f"loop: settle: not settled with {HOLD_CYCLES} cycles to spare in {length * 1e9:.0f} ns, "
+              f"run again for {SETTLE_RUN_S * 1e9:.0f} ns", file=sys.stderr)
+        length = SETTLE_RUN_S
+    np.savetxt(folder / "errors.txt", np.column_stack([ref_edges, errors]), header="t_ref error_s")
+
+    # An unsettled run prints no settling time, as in the lock bench, and its largest error over
+    # the last 40 cycles stands as the best figure.
+    figures = {"settled": int(settle_ns is not None),
+               "settle_hold_error_ps": float(np.max(np.abs(errors[-HOLD_CYCLES:]))) * 1e12}
+    if settle_ns is None:
+        print("loop: settle: the phase error is still outside the window within 40 cycles of the end", file=sys.stderr)
+    else:
+        figures["settle_ns"] = settle_ns
+    return figures, errors
+
+
+def settle_run_length(model_step, period):
+    """A run that holds the model's settling with a quarter to spare and the 40 cycles after it,
+    and never fewer cycles than the comparison takes."""
+    errors = np.asarray(model_step)
+    outside = np.nonzero(~(np.abs(errors) < lock.SETTLE_WINDOW_S))[0]
+    if len(outside) and outside[-1] == len(errors) - 1:
+        return SETTLE_RUN_S
+    settle = (outside[-1] + 1 if len(outside) else 0) * period
+    return min(SETTLE_RUN_S, max(1.25 * settle + (HOLD_CYCLES + 8) * period, (COMPARE_CYCLES + 4) * period))
+
+
+def stage_cycles(corner, fit, point, responses):
+    folder, text = run_deck(corner, "loop_cycles", "cycles.sp", cycles_preset(point, pll_ports()), "cycles.dat")
+    train_start = logged(text, "train_start_ns") * 1e-9
+    figures, errors = ten_cycles(lock.read_record(folder / "cycles.dat"), train_start)
+    np.savetxt(folder / "errors.txt", errors, header="error_s")
+    return figures, errors
+
+
+def stage_model(corner, fit, point, responses):
+    folder = (corner.folder / "loop_model").resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    sources = [ROOT / "tb" / "step_model.sv"] + [ROOT / "model" / f"{name}_model.sv" for name in MODELS]
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(corner.folder), "-o", str(folder / "step.vvp")]
+                              + [str(path) for path in sources], capture_output=True, text=True)
+    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError(f"model: iverilog failed, see {folder / 'compile.log'}")
+
+    cycles = round(SETTLE_RUN_S * point["fref_hz"])
+    step = model_response(folder, point, STEP_S, cycles)
+    offset = model_response(folder, point, OFFSET_S, CYCLES)
+    np.savetxt(folder / "errors.txt", np.column_stack([step, np.r_[offset, np.full(len(step) - len(offset), np.nan)]]),
+               header="step_error_s offset_error_s")
+    return {}, (step, offset)
+
+
+def stage_compare(corner, fit, point, responses):
+    missing = [stage for stage in ("model", "settle", "cycles") if stage not in responses]
+    if missing:
+        raise BenchError(f"no {' or '.join(missing)} response to compare")
+    step, offset = responses["model"]
+    return {"step_error_pct": step_error(step, responses["settle"], offset, responses["cycles"]),
+            "step_error_settle_pct": response_difference(step, responses["settle"], COMPARE_CYCLES),
+            "step_error_cycles_pct": response_difference(offset, responses["cycles"], CYCLES)}, None
+
+
+def model_response(folder, point, step, cycles):
+    """Per-cycle phase error of the model loop after a reference edge moved late by step."""
+    name = f"step_{round(step * 1e12)}ps"
+    arguments = [f"+band={point['band']}", f"+n={point['n']}", f"+ip={point['ip_code']}", f"+ii={point['ii_code']}",
+                 f"+vi_preset={point['vi_preset_v']:.6f}", f"+step_ps={step * 1e12:.3f}", f"+cycles={cycles}"]
+    run = subprocess.run(["vvp", "-n", str(folder / "step.vvp")] + arguments, cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    return model_errors(run.stdout + run.stderr, run.returncode, step, cycles)
+
+
+def model_errors(text, status, step, cycles):
+    failures = [line for line in text.splitlines() if re.match(r"\s*(ERROR|FATAL|Error|Fatal)\b", line)]
+    if status != 0 or failures:
+        raise BenchError(f"model: {failures[0].strip() if failures else f'vvp exit {status}'}")
+    edges = {"ref": [], "div": []}
+    for line in text.splitlines():
+        match = re.fullmatch(r"edge (ref|div) ([0-9.]+)", line.strip())
+        if match:
+            edges[match.group(1)].append(float(match.group(2)) * 1e-12)
+    ref_edges, div_edges = np.array(edges["ref"]), np.array(edges["div"])
+    if len(ref_edges) < cycles:
+        raise BenchError(f"model: {len(ref_edges)} reference edges, {cycles} expected")
+    errors = lock.phase_errors(ref_edges, div_edges)[:cycles]
+    if np.isnan(errors).any():
+        raise BenchError("model: a reference cycle has no divided edge within half a period")
+    if not abs(errors[0] + step) < 0.2 * step:
+        raise BenchError(f"model: first phase error {errors[0] * 1e12:.0f} ps, the step is {-step * 1e12:.0f} ps")
+    return errors
+
+
+if __name__ == "__main__":
+    sys.exit(main())
