@@ -31,7 +31,7 @@ xpll vdd_ip 0 ref_pfd lo_p lo_n low high low high
 + low high high high
 + low high low high high low
 + high low high low
-+ low low high high low low low late pll
++ low low high high low low low late vi_low vi_high pll
 
 * MIXER LO PORT
 clop lo_p 0 150f

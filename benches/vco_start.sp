@@ -16,18 +16,20 @@ xvco vdd_ip 0 outp outn high low low high vref vmid vbias_tail vbp vgate vco
 xbuffer vdd_ip 0 outp outn lo_p lo_n clk_div lo_buffer
 
 * LOADS
-* The pump references, the mixer LO port and the first divider cell.
+* The pump references, the mixer LO port (150 fF a side) and the first divider cell.
 xpump_p ibias_p ibias_p vdd_ip vdd_ip sg13_lv_pmos w=2u l=0.5u ng=1
 xpump_i ibias_i ibias_i vdd_ip vdd_ip sg13_lv_pmos w=2u l=0.5u ng=1
-clop lo_p 0 150f
-clon lo_n 0 150f
+xmixer_p lo_p 0 cap_cmim w=10u l=10u m=1
+xmixer_n lo_n 0 cap_cmim w=10u l=10u m=1
 xdiv vdd_ip 0 clk_div low low div_mod div_out div23
 
 * START-UP
-* A step through 2 fF puts about 2 fC on outp at 0.1 ns, so the start-up is timed from a kick
-* of a few mV. clk_div is held low for the operating point, as in the lock bench.
-vkick kick 0 pulse(0 {vdd} 0.1n 20p 20p 100n 200n)
-ckick kick outp 2f
+* A kit buffer steps a 1.2 um cap_cmim (about 2 fF) on outp at 0.1 ns, so the start-up is timed
+* from a kick of a few mV. clk_div is held low for the operating point, as in the lock bench.
+vkick_src kick_src 0 pulse(0 {vdd} 0.1n 100p 100p 100n 200n)
+rkick kick_src kick_in 50
+xkick_buffer kick kick_in vdd_bench 0 sg13g2_buf_1
+xkick kick outp cap_cmim w=1.2u l=1.2u m=1
 .ic v(clk_div)=0
 .option rshunt=1e10
 .option method=trap

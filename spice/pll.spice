@@ -3,7 +3,7 @@
 .include spice/mmd.spice
 
 .subckt pll vdd vss ref lo_p lo_n b0 b1 b2 b3 p0 p1 p2 p3
-+ cp0 cp1 cp2 cp3 cp4 cp5 ci0 ci1 ci2 ci3 force0 force1 en en_pump pre trim_up trim_dn late
++ cp0 cp1 cp2 cp3 cp4 cp5 ci0 ci1 ci2 ci3 force0 force1 en en_pump pre trim_up trim_dn late vi_low vi_high
 
 * BIAS AND REFERENCES
 xbias vdd vss en pre vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
@@ -19,4 +19,7 @@ xmmd vdd vss clk_div p0 p1 p2 p3 div mmd
 xpfd vdd vss ref div up upb dn dnb late pfd
 xprop vdd vss up upb dn dnb cp0 cp1 cp2 cp3 cp4 cp5 trim_up trim_dn en_pump vref vp ibias_p pump_prop
 xint vdd vss up upb dn dnb ci0 ci1 ci2 ci3 force0 force1 en_pump vlo vmid vhi vi ibias_i pump_int
+
+* VI WINDOW
+xwindow vdd vss en vi vlo vhi vi_low vi_high vi_window
 .ends pll

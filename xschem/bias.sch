@@ -220,14 +220,14 @@ C {lab_pin.sym} 3100 -200 0 0 {name=l152 lab=en}
 C {lab_pin.sym} 3140 -230 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 3140 -200 0 0 {name=l154 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MG2 l=1u w=12.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 30 0 0 {name=l155 lab=vgate}
+C {lab_pin.sym} 2720 30 0 0 {name=l155 lab=vgate_replica}
 C {lab_pin.sym} 2680 0 0 0 {name=l156 lab=pb}
 C {lab_pin.sym} 2720 -30 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 2720 0 0 0 {name=l158 lab=vdd}
 T {8 uA} 2750 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3120 0 0 0 {name=MG1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3140 -30 0 0 {name=l159 lab=vgate}
-C {lab_pin.sym} 3100 0 0 0 {name=l160 lab=vgate}
+C {lab_pin.sym} 3140 -30 0 0 {name=l159 lab=vgate_replica}
+C {lab_pin.sym} 3100 0 0 0 {name=l160 lab=vgate_replica}
 C {lab_pin.sym} 3140 30 0 0 {name=l161 lab=vref}
 C {lab_pin.sym} 3140 0 0 0 {name=l162 lab=vss}
 T {varactor replica, body at vss like the varactor} 3170 -40 0 0 0.2 0.2 {}
@@ -245,6 +245,29 @@ C {lab_pin.sym} 2700 430 0 0 {name=l170 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3120 400 0 0 {name=CW11 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 3120 370 0 0 {name=l171 lab=vgate}
 C {lab_pin.sym} 3120 430 0 0 {name=l172 lab=vss}
+C {sg13g2_pr/rppd.sym} 2700 600 0 0 {name=RG w=0.5u l=97u model=rppd body=vss spiceprefix=X b=39 m=1}
+C {lab_pin.sym} 2700 570 0 0 {name=l281 lab=vgate_replica}
+C {lab_pin.sym} 2700 630 0 0 {name=l282 lab=vgate}
+T {2 MOhm with 10 pF filters the replica, whose 40 nV/rtHz at 1 MHz would reach the tank through both varactor pairs} 2750 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3120 600 0 0 {name=CG model=cap_cmim w=81u l=81u m=1 spiceprefix=X}
+C {lab_pin.sym} 3120 570 0 0 {name=l283 lab=vgate}
+C {lab_pin.sym} 3120 630 0 0 {name=l284 lab=vss}
+T {10 pF, also the return of the gate resistors' 2f0 current} 3170 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 800 0 0 {name=MP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 770 0 0 {name=l285 lab=vgate_replica}
+C {lab_pin.sym} 2680 800 0 0 {name=l286 lab=pre}
+C {lab_pin.sym} 2720 830 0 0 {name=l287 lab=vgate}
+C {lab_pin.sym} 2720 800 0 0 {name=l288 lab=vss}
+T {precharge switch, as for vref} 2750 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 800 0 0 {name=MP4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 830 0 0 {name=l289 lab=vgate}
+C {lab_pin.sym} 3100 800 0 0 {name=l290 lab=preb}
+C {lab_pin.sym} 3140 770 0 0 {name=l291 lab=vgate_replica}
+C {lab_pin.sym} 3140 800 0 0 {name=l292 lab=vdd}
+T {carries the precharge, since the NMOS is nearly off at 1.04 V} 3170 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 1000 0 0 {name=CW27 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2700 970 0 0 {name=l293 lab=vgate_replica}
+C {lab_pin.sym} 2700 1030 0 0 {name=l294 lab=vss}
 T {REFERENCE LADDER} 3540 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -400 0 0 {name=ME8 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -370 0 0 {name=l173 lab=vtop}

@@ -102,6 +102,26 @@ C {lab_pin.sym} 900 570 0 0 {name=l69 lab=xd}
 C {lab_pin.sym} 860 600 0 0 {name=l70 lab=c0}
 C {lab_pin.sym} 900 630 0 0 {name=l71 lab=nd0}
 C {lab_pin.sym} 900 600 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 0 {name=l275 lab=vdd}
+C {lab_pin.sym} -20 750 0 0 {name=l276 lab=c0}
+C {lab_pin.sym} 20 780 0 0 {name=l277 lab=c0b}
+C {lab_pin.sym} 20 750 0 0 {name=l278 lab=vdd}
+T {small inverter for the PMOS select} -20 795 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 750 0 0 {name=MIN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 720 0 0 {name=l279 lab=c0b}
+C {lab_pin.sym} 200 750 0 0 {name=l280 lab=c0}
+C {lab_pin.sym} 240 780 0 0 {name=l281 lab=vss}
+C {lab_pin.sym} 240 750 0 0 {name=l282 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 750 0 0 {name=TPP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 720 0 0 {name=l283 lab=ibias}
+C {lab_pin.sym} 420 750 0 0 {name=l284 lab=c0b}
+C {lab_pin.sym} 460 780 0 0 {name=l285 lab=pg0}
+C {lab_pin.sym} 460 750 0 0 {name=l286 lab=vdd}
+T {PMOS half of the select, the NMOS alone is nearly off at the gate level and took over 1 us to settle a new code} 420 795 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 660 750 0 0 {name=CWB0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 720 0 0 {name=l287 lab=c0b}
+C {lab_pin.sym} 660 780 0 0 {name=l288 lab=vss}
 T {CODE BIT 1} -400 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=TP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l73 lab=ibias}
@@ -128,6 +148,24 @@ C {lab_pin.sym} 900 870 0 0 {name=l89 lab=xd}
 C {lab_pin.sym} 860 900 0 0 {name=l90 lab=c1}
 C {lab_pin.sym} 900 930 0 0 {name=l91 lab=nd1}
 C {lab_pin.sym} 900 900 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1020 0 0 {name=l289 lab=vdd}
+C {lab_pin.sym} -20 1050 0 0 {name=l290 lab=c1}
+C {lab_pin.sym} 20 1080 0 0 {name=l291 lab=c1b}
+C {lab_pin.sym} 20 1050 0 0 {name=l292 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1050 0 0 {name=MIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1020 0 0 {name=l293 lab=c1b}
+C {lab_pin.sym} 200 1050 0 0 {name=l294 lab=c1}
+C {lab_pin.sym} 240 1080 0 0 {name=l295 lab=vss}
+C {lab_pin.sym} 240 1050 0 0 {name=l296 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1050 0 0 {name=TPP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1020 0 0 {name=l297 lab=ibias}
+C {lab_pin.sym} 420 1050 0 0 {name=l298 lab=c1b}
+C {lab_pin.sym} 460 1080 0 0 {name=l299 lab=pg1}
+C {lab_pin.sym} 460 1050 0 0 {name=l300 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 660 1050 0 0 {name=CWB1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 1020 0 0 {name=l301 lab=c1b}
+C {lab_pin.sym} 660 1080 0 0 {name=l302 lab=vss}
 T {CODE BIT 2} -400 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=TP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l93 lab=ibias}
@@ -154,6 +192,24 @@ C {lab_pin.sym} 900 1170 0 0 {name=l109 lab=xd}
 C {lab_pin.sym} 860 1200 0 0 {name=l110 lab=c2}
 C {lab_pin.sym} 900 1230 0 0 {name=l111 lab=nd2}
 C {lab_pin.sym} 900 1200 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1350 0 0 {name=MIP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1320 0 0 {name=l303 lab=vdd}
+C {lab_pin.sym} -20 1350 0 0 {name=l304 lab=c2}
+C {lab_pin.sym} 20 1380 0 0 {name=l305 lab=c2b}
+C {lab_pin.sym} 20 1350 0 0 {name=l306 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1350 0 0 {name=MIN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1320 0 0 {name=l307 lab=c2b}
+C {lab_pin.sym} 200 1350 0 0 {name=l308 lab=c2}
+C {lab_pin.sym} 240 1380 0 0 {name=l309 lab=vss}
+C {lab_pin.sym} 240 1350 0 0 {name=l310 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1350 0 0 {name=TPP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1320 0 0 {name=l311 lab=ibias}
+C {lab_pin.sym} 420 1350 0 0 {name=l312 lab=c2b}
+C {lab_pin.sym} 460 1380 0 0 {name=l313 lab=pg2}
+C {lab_pin.sym} 460 1350 0 0 {name=l314 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 660 1350 0 0 {name=CWB2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 1320 0 0 {name=l315 lab=c2b}
+C {lab_pin.sym} 660 1380 0 0 {name=l316 lab=vss}
 T {CODE BIT 3} -400 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=TP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l113 lab=ibias}
@@ -183,6 +239,24 @@ C {lab_pin.sym} 860 1500 0 0 {name=l130 lab=c3}
 C {lab_pin.sym} 900 1530 0 0 {name=l131 lab=nd3}
 C {lab_pin.sym} 900 1500 0 0 {name=l132 lab=vss}
 T {drain switch, its drop only lowers the unit drain} 860 1545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1650 0 0 {name=MIP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1620 0 0 {name=l317 lab=vdd}
+C {lab_pin.sym} -20 1650 0 0 {name=l318 lab=c3}
+C {lab_pin.sym} 20 1680 0 0 {name=l319 lab=c3b}
+C {lab_pin.sym} 20 1650 0 0 {name=l320 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1650 0 0 {name=MIN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1620 0 0 {name=l321 lab=c3b}
+C {lab_pin.sym} 200 1650 0 0 {name=l322 lab=c3}
+C {lab_pin.sym} 240 1680 0 0 {name=l323 lab=vss}
+C {lab_pin.sym} 240 1650 0 0 {name=l324 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1650 0 0 {name=TPP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1620 0 0 {name=l325 lab=ibias}
+C {lab_pin.sym} 420 1650 0 0 {name=l326 lab=c3b}
+C {lab_pin.sym} 460 1680 0 0 {name=l327 lab=pg3}
+C {lab_pin.sym} 460 1650 0 0 {name=l328 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 660 1650 0 0 {name=CWB3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 1620 0 0 {name=l329 lab=c3b}
+C {lab_pin.sym} 660 1680 0 0 {name=l330 lab=vss}
 T {DOWN CASCODE} -400 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MCAS l=1u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l133 lab=xn}

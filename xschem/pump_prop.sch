@@ -94,6 +94,26 @@ C {lab_pin.sym} 1120 570 0 0 {name=l63 lab=ns0}
 C {lab_pin.sym} 1080 600 0 0 {name=l64 lab=c0}
 C {lab_pin.sym} 1120 630 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1120 600 0 0 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 0 {name=l305 lab=vdd}
+C {lab_pin.sym} -20 750 0 0 {name=l306 lab=c0}
+C {lab_pin.sym} 20 780 0 0 {name=l307 lab=c0b}
+C {lab_pin.sym} 20 750 0 0 {name=l308 lab=vdd}
+T {small inverter for the PMOS select} -20 795 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 750 0 0 {name=MIN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 720 0 0 {name=l309 lab=c0b}
+C {lab_pin.sym} 200 750 0 0 {name=l310 lab=c0}
+C {lab_pin.sym} 240 780 0 0 {name=l311 lab=vss}
+C {lab_pin.sym} 240 750 0 0 {name=l312 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 750 0 0 {name=TPP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 720 0 0 {name=l313 lab=ibias}
+C {lab_pin.sym} 420 750 0 0 {name=l314 lab=c0b}
+C {lab_pin.sym} 460 780 0 0 {name=l315 lab=pg0}
+C {lab_pin.sym} 460 750 0 0 {name=l316 lab=vdd}
+T {PMOS half of the select, the NMOS alone is nearly off at the gate level and took over 1 us to settle a new code} 420 795 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 660 750 0 0 {name=CWB0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 720 0 0 {name=l317 lab=c0b}
+C {lab_pin.sym} 660 780 0 0 {name=l318 lab=vss}
 T {CODE BIT 1} -400 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=TP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l67 lab=ibias}
@@ -125,6 +145,24 @@ C {lab_pin.sym} 1120 870 0 0 {name=l87 lab=ns1}
 C {lab_pin.sym} 1080 900 0 0 {name=l88 lab=c1}
 C {lab_pin.sym} 1120 930 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1120 900 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1050 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1020 0 0 {name=l319 lab=vdd}
+C {lab_pin.sym} -20 1050 0 0 {name=l320 lab=c1}
+C {lab_pin.sym} 20 1080 0 0 {name=l321 lab=c1b}
+C {lab_pin.sym} 20 1050 0 0 {name=l322 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1050 0 0 {name=MIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1020 0 0 {name=l323 lab=c1b}
+C {lab_pin.sym} 200 1050 0 0 {name=l324 lab=c1}
+C {lab_pin.sym} 240 1080 0 0 {name=l325 lab=vss}
+C {lab_pin.sym} 240 1050 0 0 {name=l326 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1050 0 0 {name=TPP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1020 0 0 {name=l327 lab=ibias}
+C {lab_pin.sym} 420 1050 0 0 {name=l328 lab=c1b}
+C {lab_pin.sym} 460 1080 0 0 {name=l329 lab=pg1}
+C {lab_pin.sym} 460 1050 0 0 {name=l330 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 660 1050 0 0 {name=CWB1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 1020 0 0 {name=l331 lab=c1b}
+C {lab_pin.sym} 660 1080 0 0 {name=l332 lab=vss}
 T {CODE BIT 2} -400 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=TP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l91 lab=ibias}
@@ -156,6 +194,24 @@ C {lab_pin.sym} 1120 1170 0 0 {name=l111 lab=ns2}
 C {lab_pin.sym} 1080 1200 0 0 {name=l112 lab=c2}
 C {lab_pin.sym} 1120 1230 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 1120 1200 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1350 0 0 {name=MIP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1320 0 0 {name=l333 lab=vdd}
+C {lab_pin.sym} -20 1350 0 0 {name=l334 lab=c2}
+C {lab_pin.sym} 20 1380 0 0 {name=l335 lab=c2b}
+C {lab_pin.sym} 20 1350 0 0 {name=l336 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1350 0 0 {name=MIN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1320 0 0 {name=l337 lab=c2b}
+C {lab_pin.sym} 200 1350 0 0 {name=l338 lab=c2}
+C {lab_pin.sym} 240 1380 0 0 {name=l339 lab=vss}
+C {lab_pin.sym} 240 1350 0 0 {name=l340 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1350 0 0 {name=TPP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1320 0 0 {name=l341 lab=ibias}
+C {lab_pin.sym} 420 1350 0 0 {name=l342 lab=c2b}
+C {lab_pin.sym} 460 1380 0 0 {name=l343 lab=pg2}
+C {lab_pin.sym} 460 1350 0 0 {name=l344 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 660 1350 0 0 {name=CWB2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 1320 0 0 {name=l345 lab=c2b}
+C {lab_pin.sym} 660 1380 0 0 {name=l346 lab=vss}
 T {CODE BIT 3} -400 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=TP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l115 lab=ibias}
@@ -187,6 +243,24 @@ C {lab_pin.sym} 1120 1470 0 0 {name=l135 lab=ns3}
 C {lab_pin.sym} 1080 1500 0 0 {name=l136 lab=c3}
 C {lab_pin.sym} 1120 1530 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 1120 1500 0 0 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1650 0 0 {name=MIP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1620 0 0 {name=l347 lab=vdd}
+C {lab_pin.sym} -20 1650 0 0 {name=l348 lab=c3}
+C {lab_pin.sym} 20 1680 0 0 {name=l349 lab=c3b}
+C {lab_pin.sym} 20 1650 0 0 {name=l350 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1650 0 0 {name=MIN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1620 0 0 {name=l351 lab=c3b}
+C {lab_pin.sym} 200 1650 0 0 {name=l352 lab=c3}
+C {lab_pin.sym} 240 1680 0 0 {name=l353 lab=vss}
+C {lab_pin.sym} 240 1650 0 0 {name=l354 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1650 0 0 {name=TPP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1620 0 0 {name=l355 lab=ibias}
+C {lab_pin.sym} 420 1650 0 0 {name=l356 lab=c3b}
+C {lab_pin.sym} 460 1680 0 0 {name=l357 lab=pg3}
+C {lab_pin.sym} 460 1650 0 0 {name=l358 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 660 1650 0 0 {name=CWB3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 1620 0 0 {name=l359 lab=c3b}
+C {lab_pin.sym} 660 1680 0 0 {name=l360 lab=vss}
 T {CODE BIT 4} -400 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=TP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l139 lab=ibias}
@@ -218,6 +292,24 @@ C {lab_pin.sym} 1120 1770 0 0 {name=l159 lab=ns4}
 C {lab_pin.sym} 1080 1800 0 0 {name=l160 lab=c4}
 C {lab_pin.sym} 1120 1830 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 1120 1800 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1950 0 0 {name=MIP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1920 0 0 {name=l361 lab=vdd}
+C {lab_pin.sym} -20 1950 0 0 {name=l362 lab=c4}
+C {lab_pin.sym} 20 1980 0 0 {name=l363 lab=c4b}
+C {lab_pin.sym} 20 1950 0 0 {name=l364 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1950 0 0 {name=MIN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1920 0 0 {name=l365 lab=c4b}
+C {lab_pin.sym} 200 1950 0 0 {name=l366 lab=c4}
+C {lab_pin.sym} 240 1980 0 0 {name=l367 lab=vss}
+C {lab_pin.sym} 240 1950 0 0 {name=l368 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1950 0 0 {name=TPP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1920 0 0 {name=l369 lab=ibias}
+C {lab_pin.sym} 420 1950 0 0 {name=l370 lab=c4b}
+C {lab_pin.sym} 460 1980 0 0 {name=l371 lab=pg4}
+C {lab_pin.sym} 460 1950 0 0 {name=l372 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 660 1950 0 0 {name=CWB4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 1920 0 0 {name=l373 lab=c4b}
+C {lab_pin.sym} 660 1980 0 0 {name=l374 lab=vss}
 T {CODE BIT 5} -400 2100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=TP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l163 lab=ibias}
@@ -253,6 +345,24 @@ C {lab_pin.sym} 1080 2100 0 0 {name=l184 lab=c5}
 C {lab_pin.sym} 1120 2130 0 0 {name=l185 lab=vss}
 C {lab_pin.sym} 1120 2100 0 0 {name=l186 lab=vss}
 T {one switch for source and sink, 8 um a unit pair} 1080 2145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2250 0 0 {name=MIP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2220 0 0 {name=l375 lab=vdd}
+C {lab_pin.sym} -20 2250 0 0 {name=l376 lab=c5}
+C {lab_pin.sym} 20 2280 0 0 {name=l377 lab=c5b}
+C {lab_pin.sym} 20 2250 0 0 {name=l378 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2250 0 0 {name=MIN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 2220 0 0 {name=l379 lab=c5b}
+C {lab_pin.sym} 200 2250 0 0 {name=l380 lab=c5}
+C {lab_pin.sym} 240 2280 0 0 {name=l381 lab=vss}
+C {lab_pin.sym} 240 2250 0 0 {name=l382 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 2250 0 0 {name=TPP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 2220 0 0 {name=l383 lab=ibias}
+C {lab_pin.sym} 420 2250 0 0 {name=l384 lab=c5b}
+C {lab_pin.sym} 460 2280 0 0 {name=l385 lab=pg5}
+C {lab_pin.sym} 460 2250 0 0 {name=l386 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 660 2250 0 0 {name=CWB5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 2220 0 0 {name=l387 lab=c5b}
+C {lab_pin.sym} 660 2280 0 0 {name=l388 lab=vss}
 T {TRIM UNITS} -400 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MTP l=1u w=50.0u ng=25 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l187 lab=vdd}
@@ -281,6 +391,26 @@ C {lab_pin.sym} 860 2400 0 0 {name=l204 lab=trim_dn}
 C {lab_pin.sym} 900 2430 0 0 {name=l205 lab=vss}
 C {lab_pin.sym} 900 2400 0 0 {name=l206 lab=vss}
 T {same density as a code switch} 860 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2560 0 0 {name=MTI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2530 0 0 {name=l291 lab=vdd}
+C {lab_pin.sym} -20 2560 0 0 {name=l292 lab=trim_up}
+C {lab_pin.sym} 20 2590 0 0 {name=l293 lab=trim_upb}
+C {lab_pin.sym} 20 2560 0 0 {name=l294 lab=vdd}
+T {small inverter for the PMOS select} -20 2605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2560 0 0 {name=MTI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 2530 0 0 {name=l295 lab=trim_upb}
+C {lab_pin.sym} 200 2560 0 0 {name=l296 lab=trim_up}
+C {lab_pin.sym} 240 2590 0 0 {name=l297 lab=vss}
+C {lab_pin.sym} 240 2560 0 0 {name=l298 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 2560 0 0 {name=TTPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 2530 0 0 {name=l299 lab=ibias}
+C {lab_pin.sym} 420 2560 0 0 {name=l300 lab=trim_upb}
+C {lab_pin.sym} 460 2590 0 0 {name=l301 lab=pgt}
+C {lab_pin.sym} 460 2560 0 0 {name=l302 lab=vdd}
+T {PMOS half of the select, the NMOS alone is nearly off at the gate level and took about 1 us to settle pgt} 420 2605 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 660 2560 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 2530 0 0 {name=l303 lab=trim_upb}
+C {lab_pin.sym} 660 2590 0 0 {name=l304 lab=vss}
 T {STEERING} -400 2700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=SUO l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 0 {name=l207 lab=vp}

@@ -160,10 +160,10 @@ C {lab_pin.sym} 1020 800 0 0 {name=l84 lab=gvp1}
 C {lab_pin.sym} 1060 830 0 1 {name=l85 lab=vp}
 C {lab_pin.sym} 1060 800 0 1 {name=l86 lab=vss}
 T {7 units of 20u/0.25u for Kvp near 150 MHz/V, short L keeps Q near 20} 1000 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=RVP1 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=RVP1 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 930 0 0 {name=l87 lab=vgate}
 C {lab_pin.sym} 0 990 0 0 {name=l88 lab=gvp1}
-T {51 kOhm loads the tank by under 1%} -40 1005 0 0 0.2 0.2 {}
+T {5 kOhm keeps its noise below the tank and loads the tank by about 4%} -40 1005 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 960 0 0 {name=CVP2 model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 930 0 0 {name=l89 lab=outn}
 C {lab_pin.sym} 260 990 0 0 {name=l90 lab=gvp2}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 500 960 0 0 {name=l92 lab=gvp2}
 C {lab_pin.sym} 540 990 0 1 {name=l93 lab=vp}
 C {lab_pin.sym} 540 960 0 1 {name=l94 lab=vss}
 T {as MVP1} 480 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 960 0 0 {name=RVP2 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 960 0 0 {name=RVP2 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 930 0 0 {name=l95 lab=vgate}
 C {lab_pin.sym} 780 990 0 0 {name=l96 lab=gvp2}
 T {as RVP1} 740 1005 0 0 0.2 0.2 {}
@@ -188,7 +188,7 @@ C {lab_pin.sym} -20 1120 0 0 {name=l100 lab=gvi1}
 C {lab_pin.sym} 20 1150 0 1 {name=l101 lab=vi}
 C {lab_pin.sym} 20 1120 0 1 {name=l102 lab=vss}
 T {6 units hold the vi range above 40 MHz in band 15} -40 1165 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 1120 0 0 {name=RVI1 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 1120 0 0 {name=RVI1 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1090 0 0 {name=l103 lab=vgate}
 C {lab_pin.sym} 260 1150 0 0 {name=l104 lab=gvi1}
 T {as RVP1} 220 1165 0 0 0.2 0.2 {}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 760 1120 0 0 {name=l108 lab=gvi2}
 C {lab_pin.sym} 800 1150 0 1 {name=l109 lab=vi}
 C {lab_pin.sym} 800 1120 0 1 {name=l110 lab=vss}
 T {as MVI1} 740 1165 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 1120 0 0 {name=RVI2 w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 1120 0 0 {name=RVI2 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1090 0 0 {name=l111 lab=vgate}
 C {lab_pin.sym} 1040 1150 0 0 {name=l112 lab=gvi2}
 T {as RVP1} 1000 1165 0 0 0.2 0.2 {}

@@ -20,25 +20,30 @@ xdiv div div_in vdd vss sg13g2_buf_4
 .ends edges
 
 * PUMP SWITCH AND CONTROLLER LOADS
-* Gates of the steering switches of pump_prop and pump_int, with their channels biased
-* as in the loop: the up sources near 0.8 V, the down sources near 0.4 V, outputs at vdd/2.
+* Gates of the steering switches of pump_prop and pump_int. Source and drain of each switch sit
+* together on a tap near their level in the loop (PMOS 0.7 V, NMOS 0.5 V), so the gate sees its
+* channel as it does there without a DC path. late drives a controller flop.
 .subckt loads up upb dn dnb late vdd
-vsource_up xp 0 0.8
-vsource_dn xn 0 0.4
-voutput out 0 {vdd/2}
-xprop_up xp up out vdd sg13_lv_pmos w=48u l=0.13u ng=12 m=1
-xprop_upb xp upb out vdd sg13_lv_pmos w=48u l=0.13u ng=12 m=1
-xint_up xp up out vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xint_upb xp upb out vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xprop_dn xn dn out 0 sg13_lv_nmos w=24u l=0.13u ng=6 m=1
-xprop_dnb xn dnb out 0 sg13_lv_nmos w=24u l=0.13u ng=6 m=1
-xint_dn xn dn out 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xint_dnb xn dnb out 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-cwire_up up 0 10f
-cwire_upb upb 0 10f
-cwire_dn dn 0 10f
-cwire_dnb dnb 0 10f
-clate late 0 20f
+* channel taps
+xtap_top vdd tap_p 0 rppd w=1u l=96u m=1 b=0
+xtap_mid tap_p tap_n 0 rppd w=1u l=38u m=1 b=0
+xtap_bottom tap_n 0 0 rppd w=1u l=96u m=1 b=0
+xtap_p_decap tap_p 0 cap_cmim w=36u l=36u m=1
+xtap_n_decap tap_n 0 cap_cmim w=36u l=36u m=1
+xprop_up tap_p up tap_p vdd sg13_lv_pmos w=48u l=0.13u ng=12 m=1
+xprop_upb tap_p upb tap_p vdd sg13_lv_pmos w=48u l=0.13u ng=12 m=1
+xint_up tap_p up tap_p vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xint_upb tap_p upb tap_p vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xprop_dn tap_n dn tap_n 0 sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+xprop_dnb tap_n dnb tap_n 0 sg13_lv_nmos w=24u l=0.13u ng=6 m=1
+xint_dn tap_n dn tap_n 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xint_dnb tap_n dnb tap_n 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xwire_up up 0 cparasitic C=10f
+xwire_upb upb 0 cparasitic C=10f
+xwire_dn dn 0 cparasitic C=10f
+xwire_dnb dnb 0 cparasitic C=10f
+xwire_late late 0 cparasitic C=10f
+xlate_flop late_q late vdd 0 sg13g2_buf_1
 .ends loads
 
 * CASES

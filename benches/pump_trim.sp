@@ -1,0 +1,108 @@
+Trim offsets of vp with the pumps enabled at code 0, vi forced and the PFD running off lock at N = 16
+
+.param tref=12.5n tdiv=6.6667n tedge=100p
+.param ttrim_up=100n ttrim_dn=500n tstop=900n
+
+* SUPPLIES
+vip vdd_ip 0 {vdd}
+vunit vdd_unit 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* STATIC INPUTS
+xhi high vdd_bench 0 sg13g2_tiehi
+xlo low vdd_bench 0 sg13g2_tielo
+
+* REFERENCE, DIVIDER CLOCK AND TRIM CONTROLS
+* The divider clock stands for a VCO near 2.4 GHz at N = 16, so the PFD sees 150 MHz against
+* 80 MHz, mostly dn pulses, as in the trim counts.
+vref_src ref_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
+vdiv_src div_src 0 pulse(0 {vdd} 1.3n {tedge} {tedge} {tdiv/2-tedge} {tdiv})
+vtrim_up_src trim_up_src 0 pulse(0 {vdd} {ttrim_up} {tedge} {tedge} {ttrim_dn-ttrim_up-tedge} {2*tstop})
+vtrim_dn_src trim_dn_src 0 pulse(0 {vdd} {ttrim_dn} {tedge} {tedge} {tstop} {2*tstop})
+rref ref_src ref_in 50
+rdiv div_src div_in 50
+rtrim_up trim_up_src trim_up_in 50
+rtrim_dn trim_dn_src trim_dn_in 50
+xref_buffer ref_pfd ref_in vdd_bench 0 sg13g2_buf_4
+xdiv_buffer div_pfd div_in vdd_bench 0 sg13g2_buf_4
+xtrim_up_buffer trim_up trim_up_in vdd_bench 0 sg13g2_buf_1
+xtrim_dn_buffer trim_dn trim_dn_in vdd_bench 0 sg13g2_buf_1
+
+* BIAS, PFD AND PUMPS
+* Codes 0, en high from the start, force = 10 holds vi on vmid.
+xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xpfd vdd_ip 0 ref_pfd div_pfd up upb dn dnb late pfd
+xprop vdd_ip 0 up upb dn dnb low low low low low low trim_up trim_dn high vref vp ibias_p pump_prop
+xint vdd_ip 0 up upb dn dnb low low low low low high high vlo vmid vhi vi ibias_i pump_int
+
+* LOADS
+* Each varactor pair adds about 0.2 pF, and late drives one kit gate as the controller input does.
+xvaractor_p vp 0 cap_cmim w=11.5u l=11.5u m=1
+xvaractor_i vi 0 cap_cmim w=11.5u l=11.5u m=1
+xlate_load late_q late vdd_bench 0 sg13g2_buf_1
+
+* UNIT CURRENT
+* A second bias cell feeds two more proportional pumps at the nominal code 24, one with up and
+* one with dn held. Their vp and vref pins share the follower output, so vp is held at vref and
+* the two currents nearly cancel there. The unit current is the steering switch current over 24,
+* read at the operating point, so it carries the switch drop of the code the loop runs at.
+xbias_unit vdd_unit 0 high low vbias_tail_unit vbp_unit vgate_unit ibias_up ibias_dn
++ vlo_unit vmid_unit vhi_unit vref_unit bias
+xunit_up vdd_unit 0 high low low high low low low high high low low low high vref_unit vref_unit ibias_up pump_prop
+xunit_dn vdd_unit 0 low high high low low low low high high low low low high vref_unit vref_unit ibias_dn pump_prop
+
+.option method=trap
+
+.control
+set num_threads=1
+
+* UNIT CURRENT AND R
+op
+let r_ohm = @n.xprop.xrp.nr1[r_dc]
+let unit_up_a = abs(@n.xunit_up.xsuo.nsg13_lv_pmos[ids])/24
+let unit_dn_a = abs(@n.xunit_dn.xsdo.nsg13_lv_nmos[ids])/24
+let unit_up_ua = 1e6*unit_up_a
+let unit_dn_ua = 1e6*unit_dn_a
+echo "pump_r_ohm = $&r_ohm"
+echo "pump_unit_up_ua = $&unit_up_ua"
+echo "pump_unit_dn_ua = $&unit_dn_ua"
+set results = $curplot
+
+* TRIM OFFSETS
+* Each window is the 100 ns before the next step, eight reference and fifteen divider cycles.
+* The trim_dn unit is switched at its source, which kicks nbias, and at ss_hot nbias takes about
+* 1 us to recover, so each offset is printed with its change over the window before.
+tran 10p 900n 0 10p
+let offset = v(vp) - v(vref)
+let vi_error = v(vi) - v(vmid)
+meas tran none_v avg offset from=0 to=100n > /dev/null
+meas tran up_v avg offset from=400n to=500n > /dev/null
+meas tran dn_v avg offset from=800n to=900n > /dev/null
+meas tran up_early_v avg offset from=300n to=400n > /dev/null
+meas tran dn_early_v avg offset from=700n to=800n > /dev/null
+meas tran vi_error_max max vi_error from=50n to=900n > /dev/null
+meas tran vi_error_min min vi_error from=50n to=900n > /dev/null
+let r = {$results}.r_ohm
+let unit_up = {$results}.unit_up_a
+let unit_dn = {$results}.unit_dn_a
+let trim_none_offset_mv = 1000*none_v
+let trim_up_offset_v = up_v
+let trim_dn_offset_v = dn_v
+let trim_up_error_pct = 100*(up_v/(2*unit_up*r) - 1)
+let trim_dn_error_pct = 100*(dn_v/(-2*unit_dn*r) - 1)
+let trim_up_drift_mv = 1000*(up_v - up_early_v)
+let trim_dn_drift_mv = 1000*(dn_v - dn_early_v)
+let vi_force_error_mv = 1000*vi_error_max
+if abs(vi_error_min) > abs(vi_error_max)
+  let vi_force_error_mv = 1000*vi_error_min
+end
+echo "trim_none_offset_mv = $&trim_none_offset_mv"
+echo "trim_up_offset_v = $&trim_up_offset_v"
+echo "trim_dn_offset_v = $&trim_dn_offset_v"
+echo "trim_up_error_pct = $&trim_up_error_pct"
+echo "trim_dn_error_pct = $&trim_dn_error_pct"
+echo "trim_up_drift_mv = $&trim_up_drift_mv"
+echo "trim_dn_drift_mv = $&trim_dn_drift_mv"
+echo "vi_force_error_mv = $&vi_force_error_mv"
+.endc
+.end
