@@ -72,7 +72,8 @@ set results = $curplot
 * Each window is the 100 ns before the next step, eight reference and fifteen divider cycles.
 * The trim_dn unit is switched at its source, which kicks nbias, and at ss_hot nbias takes about
 * 1 us to recover, so each offset is printed with its change over the window before.
-tran 10p 900n 0 10p
+* Steps of up to 40 ps keep the pulse edges; the offsets are averages over 100 ns.
+tran 10p 900n 0 40p
 let offset = v(vp) - v(vref)
 let vi_error = v(vi) - v(vmid)
 meas tran none_v avg offset from=0 to=100n > /dev/null
