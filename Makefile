@@ -1,5 +1,5 @@
-CELLS := vco_core vco_bank lo_buffer div23 pfd pump_prop pump_int bias
-DEV_BENCHES := vco_tune lo_buffer mmd pfd pump pump_offset bias
+CELLS := vco_core vco_bank lo_buffer div23 pfd pump_prop pump_int bias vi_window
+DEV_BENCHES := vco_tune lo_buffer mmd pfd pump pump_offset pump_enable bias
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists unit signoff test lock dev settle mixed plots clean
+.PHONY: all setup netlists unit signoff test lock dev settle mixed logic model loop noise plots clean
 
 all: netlists
 
@@ -15,7 +15,7 @@ all: netlists
 setup: build/.setup
 
 build/.setup: requirements.txt
-	for tool in ngspice xschem signoff $(PYTHON); do \
+	for tool in ngspice xschem iverilog vvp verilator signoff $(PYTHON); do \
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; done
 	test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -60,6 +60,26 @@ settle: setup netlists
 mixed: setup netlists
 	scripts/run_bench benches/dev/loop_mixed.sp tt
 	$(PYTHON) -m wicktail.lock build/bench/loop_mixed-tt/lock.dat
+
+# CONTROLLER, MODEL AND LOOP BENCHES BY HAND
+# Each corner runs in its own folder under build/, as signoff runs them.
+CORNERS := tt ss_hot ff_cold
+
+logic: setup netlists
+	tb/run_logic.sh
+	tb/run_reset.sh
+
+model: setup netlists
+	for corner in $(CORNERS); do \
+	  $(PYTHON) -m wicktail.model_bench --corner $$corner --run build/model/$$corner || exit 1; done
+
+loop: setup netlists
+	for corner in $(CORNERS); do \
+	  $(PYTHON) -m wicktail.loop_bench --corner $$corner --run build/loop/$$corner || exit 1; done
+
+noise: setup netlists
+	for corner in $(CORNERS); do \
+	  $(PYTHON) -m wicktail.noise --corner $$corner --fit build/model/$$corner/fit.json --run build/noise/$$corner || exit 1; done
 
 # PLOTS
 # The record defaults to the last make lock; make test leaves it in build/signoff/pll/spec/lock/tt.
