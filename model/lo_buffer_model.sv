@@ -18,12 +18,23 @@ module lo_buffer_model (
     assert (!$isunknown(inp)) else $error("lo_buffer_model: inp is %b", inp);
 
   // OUTPUTS
-  // clk_div comes from the inverting side of the cell, so it rises when inp falls. The delays are
-  // transport delays, so that no edge is swallowed when a delay is longer than a half period.
-  always @(inp) begin
-    lo_p    <= #(LO_BUFFER_DELAY_S * 1s) inp;
-    lo_n    <= #(LO_BUFFER_DELAY_S * 1s) ~inp;
-    clk_div <= #(LO_BUFFER_DELAY_S * 1s) ~inp;
-  end
+  // clk_div comes from the inverting side of the cell, so it rises when inp falls. Each edge is
+  // delayed in its own process, so that no edge is swallowed when the delay is longer than a half
+  // period (a delayed nonblocking assignment is inertial in Verilator).
+  always @(posedge inp) fork
+    #(LO_BUFFER_DELAY_S * 1s) begin
+      lo_p = 1'b1;
+      lo_n = 1'b0;
+      clk_div = 1'b0;
+    end
+  join_none
+
+  always @(negedge inp) fork
+    #(LO_BUFFER_DELAY_S * 1s) begin
+      lo_p = 1'b0;
+      lo_n = 1'b1;
+      clk_div = 1'b1;
+    end
+  join_none
 
 endmodule

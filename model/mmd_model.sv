@@ -24,12 +24,13 @@ module mmd_model (
   // COUNT
   // The cells read their bits of p for the cycle that starts at an output edge, from about five
   // input periods before that edge to one after it at N = 30, so p is taken once, at the edge.
-  // The output is high for one input period, as the modulus pulse of the first cell is.
+  // The output is high for one input period, as the modulus pulse of the first cell is. Each
+  // edge is delayed in its own process, because the delay can be longer than that pulse.
   always @(posedge clk) begin
     count++;
-    if (count == 1) out <= #(MMD_DELAY_S * 1s) 1'b0;
+    if (count == 1) fork #(MMD_DELAY_S * 1s) out = 1'b0; join_none
     if (count >= modulus) begin
-      out <= #(MMD_DELAY_S * 1s) 1'b1;
+      fork #(MMD_DELAY_S * 1s) out = 1'b1; join_none
       count = 0;
       assert (!$isunknown(p)) modulus = 16 + int'(p);
         else $error("mmd_model: p is %b, N stays %0d", p, modulus);

@@ -35,15 +35,23 @@ module pfd_model (
   // as long again, so an input edge inside that window is lost as in the cell.
   logic up_flop = 1'b0;
   logic dn_flop = 1'b0;
+  logic both;
   logic reset = 1'b0;
 
-  always @(up_flop, dn_flop) reset <= #(PFD_RESET_DELAY_S * 1s) up_flop & dn_flop;
+  assign both = up_flop & dn_flop;
+
+  // Every edge is delayed in its own process. A delayed nonblocking assignment would drop the
+  // flop pulses, which are shorter than the output delay, because it is inertial in Verilator.
+  always @(posedge both) fork #(PFD_RESET_DELAY_S * 1s) reset = 1'b1; join_none
+  always @(negedge both) fork #(PFD_RESET_DELAY_S * 1s) reset = 1'b0; join_none
 
   always @(posedge ref_clk or posedge reset) up_flop <= !reset;
   always @(posedge div or posedge reset) dn_flop <= !reset;
 
-  always @(up_flop) up <= #(PFD_DELAY_S * 1s) up_flop;
-  always @(dn_flop) dn <= #(PFD_DELAY_S * 1s) dn_flop;
+  always @(posedge up_flop) fork #(PFD_DELAY_S * 1s) up = 1'b1; join_none
+  always @(negedge up_flop) fork #(PFD_DELAY_S * 1s) up = 1'b0; join_none
+  always @(posedge dn_flop) fork #(PFD_DELAY_S * 1s) dn = 1'b1; join_none
+  always @(negedge dn_flop) fork #(PFD_DELAY_S * 1s) dn = 1'b0; join_none
 
   // OVERLAP CHECK
   realtime both_since = 0.0;
@@ -63,6 +71,7 @@ module pfd_model (
   realtime either_rose = 0.0;
   realtime window_start = 0.0;
   logic    seen = 1'b0;
+  logic    flagged = 1'b0;   // late before the output delay
 
   assign either = up | dn;
 
@@ -74,9 +83,12 @@ module pfd_model (
   always @(posedge ref_clk) begin
     logic long_now;
     long_now = either && $realtime - either_rose > THRESHOLD_PS;
-    late <= #(PFD_DELAY_S * 1s) seen || long_now;
+    flagged = seen || long_now;
     seen = 1'b0;
     window_start = $realtime;
   end
+
+  always @(posedge flagged) fork #(PFD_DELAY_S * 1s) late = 1'b1; join_none
+  always @(negedge flagged) fork #(PFD_DELAY_S * 1s) late = 1'b0; join_none
 
 endmodule

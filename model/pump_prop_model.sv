@@ -33,6 +33,7 @@ module pump_prop_model (
   logic    powered = 1'b0;
   logic    moving = 1'b0;
   real     tick_ps = LONGEST_TICK_PS;
+  logic    trimming = 1'b0;   // a trim current flows
   event    tick;
 
   initial begin
@@ -65,9 +66,12 @@ module pump_prop_model (
     vp = target + (vp - target) * $exp(-($realtime - updated) * 1.0e-12 / TAU_S);
     updated = $realtime;
 
-    // The source runs out of headroom at the compliance limit, so vp is held there.
-    if (current_a > 0.0 && vp > PUMP_PROP_COMPLIANCE_HIGH_V) vp = PUMP_PROP_COMPLIANCE_HIGH_V;
-    if (current_a < 0.0 && vp < PUMP_PROP_COMPLIANCE_LOW_V) vp = PUMP_PROP_COMPLIANCE_LOW_V;
+    // The source runs out of headroom at the compliance limit, so vp is held there. The trim
+    // offsets are measured at the cell's output and already carry any loss of headroom, so vp
+    // is not held while a trim current flows (at ss_hot vref plus the down offset is below the
+    // compliance limit of the code current).
+    if (!trimming && current_a > 0.0 && vp > PUMP_PROP_COMPLIANCE_HIGH_V) vp = PUMP_PROP_COMPLIANCE_HIGH_V;
+    if (!trimming && current_a < 0.0 && vp < PUMP_PROP_COMPLIANCE_LOW_V) vp = PUMP_PROP_COMPLIANCE_LOW_V;
 
     current_a = 0.0;
     if (powered) begin
@@ -77,6 +81,7 @@ module pump_prop_model (
       if (trim_dn) current_a += TRIM_DN_A;
     end
     vref_held = vref;
+    trimming = powered && (trim_up === 1'b1 || trim_dn === 1'b1);
 
     check_compliance();
     target = vref_held + current_a * PUMP_PROP_R_OHM;
@@ -95,7 +100,8 @@ module pump_prop_model (
   logic    outside_reported = 1'b0;
 
   task automatic check_compliance();
-    if (!powered || (vp > PUMP_PROP_COMPLIANCE_LOW_V + REARM_V && vp < PUMP_PROP_COMPLIANCE_HIGH_V - REARM_V)) begin
+    if (!powered || trimming
+        || (vp > PUMP_PROP_COMPLIANCE_LOW_V + REARM_V && vp < PUMP_PROP_COMPLIANCE_HIGH_V - REARM_V)) begin
       outside_since = -1.0;
       outside_reported = 1'b0;
     end else if (outside_since >= 0.0 || vp <= PUMP_PROP_COMPLIANCE_LOW_V || vp >= PUMP_PROP_COMPLIANCE_HIGH_V) begin

@@ -44,7 +44,7 @@ def expected(n):
     vco, pump = fit["vco"], fit["pump_prop"]
     band = min(range(16), key=lambda b: abs(vco["f_vi_hz"][b][3] - n * FREF))
     swing = pump["vp_trim_up_v"] - pump["vp_trim_dn_v"]
-    difference = vco["kvp_chord_hz_per_v"][band] * swing * 1024 / (16 * FREF)
+    difference = vco["kvp_trim_chord_hz_per_v"][band] * swing * 1024 / (16 * FREF)
     unit = 0.5 * (pump["unit_up_a"] + pump["unit_dn_a"])
     code = 2 * math.pi * 2e6 * n / (vco["kvp_hz_per_v"][band] * unit * pump["r_ohm"])
     return band, difference, code

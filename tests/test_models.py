@@ -421,3 +421,67 @@ def test_verilator_matches_icarus(bench, placeholder_fit, tmp_path, name, plusar
     assert verilated.keys() == reference.keys()
     for key, value in reference.items():
         assert verilated[key] == pytest.approx(value, rel=1e-6, abs=1e-9), key
+
+
+# PULSES SHORTER THAN A DELAY
+# A delayed nonblocking assignment is inertial in Verilator and drops such pulses, so every delayed
+# copy in the models must pass them in both simulators.
+
+def verilate(bench_name, fit_folder, build):
+    result = subprocess.run([tool("verilator"), "--binary", "--timing", f"-I{fit_folder}",
+                             "--top-module", f"models_{bench_name}", "-Mdir", str(build),
+                             *map(str, MODELS), str(CASES / f"models_{bench_name}.sv")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    return build / f"Vmodels_{bench_name}"
+
+
+@pytest.mark.parametrize("simulator", ["icarus", "verilator"])
+def test_pfd_pulse_shorter_than_its_delay(tmp_path, simulator):
+    fit = json.loads(json.dumps(PLACEHOLDER))
+    fit["pfd"].update(reset_delay_s=200e-12, delay_s=300e-12)
+    folder = write_fit(tmp_path / "fit", fit)
+    if simulator == "icarus":
+        result, image = compile_bench("pfd", folder, tmp_path)
+        assert result.returncode == 0, result.stderr
+        values = Bench(image).clean("+skew_ps=0")
+    else:
+        run = subprocess.run([str(verilate("pfd", folder, tmp_path / "obj")), "+skew_ps=0"],
+                             capture_output=True, text=True, timeout=300)
+        assert run.returncode == 0, run.stdout + run.stderr
+        values = figures(run.stdout)
+    assert values["up_width_ps"] == pytest.approx(200.0, abs=0.01)
+    assert values["dn_width_ps"] == pytest.approx(200.0, abs=0.01)
+    assert values["up_delay_ps"] == pytest.approx(300.0, abs=0.01)
+
+
+@pytest.mark.parametrize("simulator", ["icarus", "verilator"])
+def test_lo_buffer_delay_longer_than_half_period(tmp_path, simulator):
+    fit = json.loads(json.dumps(PLACEHOLDER))
+    fit["lo_buffer"]["delay_s"] = 300e-12
+    folder = write_fit(tmp_path / "fit", fit)
+    if simulator == "icarus":
+        result, image = compile_bench("lo_buffer", folder, tmp_path)
+        assert result.returncode == 0, result.stderr
+        values = Bench(image).clean()
+    else:
+        run = subprocess.run([str(verilate("lo_buffer", folder, tmp_path / "obj"))],
+                             capture_output=True, text=True, timeout=300)
+        assert run.returncode == 0, run.stdout + run.stderr
+        values = figures(run.stdout)
+    # The bench takes each delay from the latest input edge, so it is read modulo the period.
+    period_ps = 2 * 208.333
+    assert values["clk_div_delay_ps"] % period_ps == pytest.approx(300.0, abs=0.01)
+    assert values["lo_p_delay_ps"] % period_ps == pytest.approx(300.0, abs=0.01)
+    assert values["complement_errors"] == 0
+
+
+def test_pump_prop_trim_below_code_compliance(tmp_path):
+    # At ss_hot vref plus the down offset lies below the compliance limit of the code current.
+    fit = json.loads(json.dumps(PLACEHOLDER))
+    fit["pump_prop"]["compliance_low_v"] = 0.6 + PROP["vp_trim_dn_v"] + 0.02
+    result, image = compile_bench("pump_prop", write_fit(tmp_path / "fit", fit), tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = Bench(image).clean()
+    assert values["vp_trim_dn_v"] - 0.6 == pytest.approx(PROP["vp_trim_dn_v"], abs=1e-4)
+    assert values["vp_trim_up_v"] - 0.6 == pytest.approx(PROP["vp_trim_up_v"], abs=1e-4)

@@ -1,0 +1,44 @@
+PFD reset delay, input delay, supply current and late flag against phase error, loaded by the pumps
+.param tref=12.5n tedge=100p tstart=2n tstop=100n
+.csparam tstop_value={tstop}
+
+* SUPPLIES
+vip vdd_ip 0 {vdd}
+vpfd vdd_pfd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+xhi high vdd_bench 0 sg13g2_tiehi
+xlo low vdd_bench 0 sg13g2_tielo
+
+* REFERENCE AND DIVIDER EDGES
+* Both come through 50 ohm into kit buffers. The divider edges carry the phase errors under test
+* and are written in by the model bench.
+vref_src ref_src 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tref/2-tedge} {tref})
+vdiv_src div_src 0 pwl({{DIV_EDGES}})
+rref ref_src ref_in 50
+rdiv div_src div_in 50
+xbuf_ref ref ref_in vdd_bench 0 sg13g2_buf_4
+xbuf_div div div_in vdd_bench 0 sg13g2_buf_4
+
+* PHASE DETECTOR
+xpfd vdd_pfd 0 ref div up upb dn dnb late pfd
+clate late 0 5f
+
+* PUMPS AT THE NOMINAL CODES
+* vp rests on R to vref. vi is held at vmid through a kit resistor by a source standing for the
+* rest of the loop, since the phase errors under test would walk it away.
+xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xprop vdd_ip 0 up upb dn dnb low low low high high low low low high vref vp ibias_p pump_prop
+xint vdd_ip 0 up upb dn dnb high low high low low low high vlo vmid vhi vi ibias_i pump_int
+vhold hold 0 {vdd/2}
+xrhold hold vi 0 rppd w=8u l=1u b=0 m=1
+.option method=trap
+.save v(ref) v(div) v(up) v(dn) v(late) i(vpfd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p $&tstop_value 0 50p
+let ipfd = -i(vpfd)
+wrdata pfd.dat v(ref) v(div) v(up) v(dn) v(late) ipfd
+.endc
+.end

@@ -1,0 +1,167 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wicktail import blocks, fit, loop, model_bench
+from wicktail.blocks import BenchError
+from wicktail.fit import FitError
+from wicktail.model_bench import StageError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def linear_fit(kvp=140e6, kvi=125e6):
+    vmid = 0.6
+    vi = [0.3, vmid - 0.21, vmid - 0.1, vmid, vmid + 0.1, vmid + 0.21, 0.9]
+    vp = [vmid - 0.3, vmid - 0.21, vmid - 0.1, vmid, vmid + 0.1, vmid + 0.21, vmid + 0.3]
+    centres = [2.60e9 - 20e6 * band for band in range(16)]
+    return {
+        "vco": {
+            "f_vi_hz": [[f + kvi * (v - vmid) for v in vi] for f in centres],
+            "vp_v": vp,
+            "f_vp_hz": [[f + kvp * (v - vmid) for v in vp] for f in centres],
+            "kvp_hz_per_v": [kvp] * 16,
+            "kvi_hz_per_v": [kvi] * 16,
+        },
+        "pump_prop": {"unit_up_a": 41.7e-6, "unit_dn_a": 41.7e-6, "r_ohm": 2500.0, "cp_f": 5e-12},
+        "pump_int": {"unit_up_a": 12.5e-6, "unit_dn_a": 12.5e-6, "ci_f": 12.5e-12},
+        "loop": dict(model_bench.LOOP),
+    }
+
+
+# PFD SCHEDULE
+def test_pfd_schedule_puts_an_aligned_cycle_after_each_test():
+    cycles, tests = model_bench.pfd_schedule([1e-9, -0.5e-9])
+    assert cycles == [0.0, 0.0, 0.0, 1e-9, 0.0, -0.5e-9, 0.0]
+    assert tests == [3, 5]
+
+
+def test_pfd_edges_run_forward_in_time():
+    cycles, _ = model_bench.pfd_schedule([2e-9, -2e-9, 2e-9])
+    text = model_bench.pfd_edges(cycles).split()
+    times = [float(value) for value in text[0::2]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    lead = model_bench.PFD_START_S + 5 * model_bench.PFD_CYCLE_S - 2e-9
+    assert any(abs(time - lead) < 1e-13 for time in times)
+
+
+# TRIM CHORD
+def test_trim_chord_over_unequal_offsets():
+    tree = linear_fit()
+    vco = dict(tree["vco"], kvp_chord_hz_per_v=[140e6] * 16)
+    vco["f_vp_hz"] = [list(row) for row in vco["f_vp_hz"]]
+    vco["f_vp_hz"][2][-1] -= 0.05 * 140e6
+    taps = {"vref_v": 0.61}
+    prop = {"vp_trim_up_v": 0.245, "vp_trim_dn_v": -0.15}
+    result = model_bench.with_trim_chord(vco, taps, prop)
+    keys = list(result)
+    assert keys.index("kvp_trim_chord_hz_per_v") == keys.index("kvp_chord_hz_per_v") + 1
+    chords = result["kvp_trim_chord_hz_per_v"]
+    assert chords[0] == pytest.approx(140e6)
+    # vp reaches 0.855 V, half way from 0.81 V to the lowered point at 0.9 V.
+    assert chords[2] == pytest.approx(140e6 - 0.5 * 0.05 * 140e6 / 0.395)
+
+
+def test_trim_chord_outside_the_table_fails():
+    vco = linear_fit()["vco"]
+    with pytest.raises(FitError):
+        model_bench.with_trim_chord(vco, {"vref_v": 0.6}, {"vp_trim_up_v": 0.35, "vp_trim_dn_v": -0.2})
+
+
+# LOOP FIGURES
+def test_loop_figures_of_the_plan():
+    trims = {("+n=30", f"+band={band}"): {"ip_code": 24.0} for band in range(16)}
+    points = model_bench.loop_figures(linear_fit(), trims)
+    assert len(points) == 16
+    fc = [point[3] for point in points]
+    assert min(fc) == pytest.approx(max(fc))
+    expected = 140e6 * 24 * 41.7e-6 * 2500 / (2 * math.pi * 30)
+    assert 0.8 * expected < fc[0] < 1.3 * expected
+    assert 45 < points[0][4] < 80
+
+
+def test_loop_figures_follow_the_code_and_band():
+    tree = linear_fit()
+    tree["vco"]["kvp_hz_per_v"][3] = 70e6
+    trims = {("+n=30", "+band=3"): {"ip_code": 24.0}, ("+n=31", "+band=4"): {"ip_code": 48.0}}
+    points = {point[0]: point for point in model_bench.loop_figures(tree, trims)}
+    assert points[3][3] < points[4][3]
+
+
+def test_loop_figures_need_a_trim_code():
+    with pytest.raises(StageError):
+        model_bench.loop_figures(linear_fit(), {("+n=30", "+band=0"): {"band": 0.0}})
+    with pytest.raises(StageError):
+        model_bench.loop_figures(linear_fit(), {("+n=30", "+band=0"): {"ip_code": 0.0}})
+
+
+def test_band_figures_print(capsys):
+    model_bench.band_figures(linear_fit())
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["f_min_ghz"]) == pytest.approx(2.3 - 0.3 * 0.125, abs=1e-4)
+    assert float(lines["f_max_ghz"]) == pytest.approx(2.6 + 0.3 * 0.125, abs=1e-4)
+    assert float(lines["overlap_min_mhz"]) == pytest.approx(75 - 20, abs=1e-3)
+
+
+# CORNER SET-UP
+def test_unknown_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(BenchError):
+        blocks.setup_from_environment("nokit", tmp_path)
+
+
+def test_incomplete_signoff_environment_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(BenchError):
+        blocks.setup_from_environment(None, tmp_path)
+
+
+def test_deck_parameters_and_fields(tmp_path):
+    setup = blocks.Setup("tt", 1.2, 27.0, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
+    text = blocks.deck_text(setup, "pfd.sp", {"tstop": 1e-7}, {"DIV_EDGES": "0 0 1n 1"})
+    assert ".param tref=12.5n tedge=100p tstart=2n tstop=1e-07" in text
+    assert "pwl(0 0 1n 1)" in text
+    assert text.splitlines()[1] == f".include {tmp_path / 'h.spice'}"
+    with pytest.raises(BenchError):
+        blocks.deck_text(setup, "pfd.sp", {"nosuch": 1.0}, {"DIV_EDGES": "0 0"})
+    with pytest.raises(BenchError):
+        blocks.deck_text(setup, "pfd.sp", {}, {})
+
+
+def test_failed_ngspice_log_fails(tmp_path, monkeypatch):
+    setup = blocks.Setup("tt", 1.2, 27.0, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "ihp-sg13g2").mkdir()
+    with pytest.raises(BenchError):
+        blocks.run_deck(setup, "trim.sp", "trim")
+
+
+# NOISE
+def fake_budget(calls, gain, worst_n=31):
+    def budget(folder, fit_tree, env, ip_code, n, filter_off=True):
+        calls[n] = (ip_code, filter_off)
+        return {"jitter_ps": 0.9 if n == worst_n else 0.8, "n": n,
+                "filter_gain_db": gain if filter_off else None}
+    return budget
+
+
+@pytest.mark.parametrize("worst_n", [30, 31])
+def test_noise_filter_gain_from_n30_only(tmp_path, monkeypatch, worst_n):
+    from wicktail import noise
+    calls = {}
+    monkeypatch.setattr(noise, "budget", fake_budget(calls, 8.1, worst_n))
+    worst = model_bench.noise_budget(tmp_path, {}, {30: 28, 31: 27})
+    assert calls == {30: (28, True), 31: (27, False)}
+    assert worst["n"] == worst_n and worst["jitter_ps"] == 0.9
+    assert worst["filter_gain_db"] == 8.1
+
+
+def test_noise_without_filter_gain_fails(tmp_path, monkeypatch):
+    from wicktail import noise
+    monkeypatch.setattr(noise, "budget", fake_budget({}, None))
+    with pytest.raises(StageError):
+        model_bench.noise_budget(tmp_path, {}, {30: 28, 31: 27})

@@ -1,0 +1,222 @@
+import os
+import re
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+
+# CORNERS FOR RUNS BY HAND
+CORNERS = {
+    "tt": dict(process="tt", res="typ", cap="typ", hbt="typ", vdd=1.2, temp=27.0),
+    "ss_hot": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.14, temp=125.0),
+    "ff_cold": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.26, temp=-40.0),
+}
+
+ERROR_LINE = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|[Tt]imestep too small|"
+                        r"doAnalyses: |Transient op failed|No convergence|"
+                        r"run simulation\(s\) aborted|cannot open|could not find")
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    run_dir: Path
+
+
+@dataclass
+class Run:
+    name: str
+    folder: Path
+    cpu_s: float
+    figures: dict = field(default_factory=dict)
+
+    def figure(self, name):
+        if name not in self.figures:
+            raise BenchError(f"{self.name}: no figure {name} in {self.folder / 'run.log'}")
+        return self.figures[name]
+
+    def table(self, file_name):
+        return read_table(self.folder / file_name)
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2"
+    if not path.is_dir():
+        raise BenchError(f"no ihp-sg13g2 under {root}")
+    return path
+
+
+def setup_from_environment(corner=None, run_dir=None):
+    """Corner set-up from signoff's variables, or one written here like scripts/run_bench."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        try:
+            return Setup(
+                corner=os.environ["SIGNOFF_CORNER"],
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                temp=float(os.environ["SIGNOFF_TEMP"]),
+                header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                run_dir=Path(os.environ["SIGNOFF_DIR"]),
+            )
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"incomplete signoff environment: {error}")
+
+    corner = corner or "tt"
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner}")
+    values = CORNERS[corner]
+    run_dir = Path(run_dir or ROOT / "build" / "model" / corner).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    models = kit() / "libs.tech" / "ngspice" / "models"
+    header = run_dir / "header.spice"
+    header.write_text("\n".join([
+        f"* {corner}",
+        f".lib {models}/cornerMOSlv.lib mos_{values['process']}",
+        f".lib {models}/cornerMOShv.lib mos_{values['process']}",
+        f".lib {models}/cornerRES.lib res_{values['res']}",
+        f".lib {models}/cornerCAP.lib cap_{values['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{values['hbt']}",
+        f".lib {models}/cornerDIO.lib dio_{values['process']}",
+        ".option seed=1",
+        f".temp {values['temp']}",
+        f".param vdd={values['vdd']}",
+        f".include {kit()}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    ]) + "\n")
+
+    cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not cells:
+        raise BenchError("no netlists in build/xschem, run make netlists")
+    netlist = run_dir / "cells.spice"
+    text = "".join(cell.read_text() for cell in cells)
+    netlist.write_text("\n".join(line for line in text.splitlines() if line.strip() != ".end") + "\n")
+    return Setup(corner, values["vdd"], values["temp"], header, netlist, run_dir)
+
+
+def write_spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    osdi = kit() / "libs.tech" / "ngspice" / "osdi"
+    lines += [f"osdi {osdi / name}.osdi" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck_text(setup, deck, params, fills=None):
+    """The deck with the corner header and cells after its title, its .param defaults replaced
+    and its {{NAME}} fields filled."""
+    lines = (DECKS / deck).read_text().splitlines()
+    if not lines:
+        raise BenchError(f"empty deck {deck}")
+    body = "\n".join(lines[1:])
+    for name, value in params.items():
+        pattern = re.compile(rf"^(\.param\b.*?\b{name}=)(\S+)", re.MULTILINE)
+        body, count = pattern.subn(lambda match: match.group(1) + repr(value), body)
+        if count != 1:
+            raise BenchError(f"{deck}: parameter {name} found {count} times")
+    for name, text in (fills or {}).items():
+        if body.count("{{" + name + "}}") != 1:
+            raise BenchError(f"{deck}: field {name} is not there exactly once")
+        body = body.replace("{{" + name + "}}", text)
+    if "{{" in body:
+        raise BenchError(f"{deck}: a field is left unfilled")
+    return "\n".join([lines[0], f".include {setup.header}", f".include {setup.netlist}", body]) + "\n"
+
+
+def run_deck(setup, deck, name, fills=None, **params):
+    folder = setup.run_dir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (folder / "run.sp").write_text(deck_text(setup, deck, params, fills))
+    log = folder / "run.log"
+    for stale in folder.glob("*.dat"):
+        stale.unlink()
+
+    with open(log, "w") as handle:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"cannot start ngspice: {error}")
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if ERROR_LINE.search(line)]
+    if process.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {process.returncode}"
+        raise BenchError(f"{name}: ngspice failed in {folder} ({detail})")
+    return Run(name, folder, cpu, read_figures(text, name))
+
+
+def read_figures(text, name="run"):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{name}: figure {match.group(1)} is not a number ({match.group(2)})")
+        if not np.isfinite(value):
+            raise BenchError(f"{name}: figure {match.group(1)} is {value}")
+        figures[match.group(1)] = value
+    return figures
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}")
+    if not header or rows.shape[1] != len(header) or rows.shape[0] < 2:
+        raise BenchError(f"{path}: {rows.shape[1]} columns under {len(header)} names, or no rows")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path}: a value is not a number")
+    steps = np.diff(rows[:, 0])
+    if np.any(steps < 0) and np.any(steps > 0):
+        raise BenchError(f"{path}: the first column changes direction")
+    return {name: rows[:, index] for index, name in enumerate(header)}
+
+
+class Pool:
+    """At most `slots` ngspice runs at a time, with their CPU added up."""
+
+    def __init__(self, slots=2):
+        self.executor = ThreadPoolExecutor(max_workers=slots)
+        self.lock = threading.Lock()
+        self.cpu_s = {}
+
+    def submit(self, setup, deck, name, fills=None, **params):
+        def job():
+            run = run_deck(setup, deck, name, fills, **params)
+            with self.lock:
+                self.cpu_s[name] = run.cpu_s
+            return run
+        return self.executor.submit(job)
+
+    def close(self):
+        self.executor.shutdown(wait=True)

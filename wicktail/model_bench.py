@@ -1,0 +1,558 @@
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from wicktail import blocks, fit, fitfile, loop
+from wicktail.blocks import BenchError, ROOT
+from wicktail.fit import FitError
+
+BANDS = 16
+VCO_RUNS = {"vco_low": list(range(8)), "vco_high": list(range(15, 7, -1))}
+VCO_TIMING = dict(tfirst=40e-9, tband=12e-9, tstep=8e-9, tlong=12e-9)
+PFD_STEP_S = 0.25e-9
+PFD_COARSE_S = [PFD_STEP_S * k for k in range(1, 9)]
+PFD_FINE_STEPS = 5
+PFD_CYCLE_S = 12.5e-9
+PFD_START_S = 2e-9
+PFD_TEDGE_S = 100e-12
+PFD_ALIGNED_CYCLES = 3
+PUMP_CODES = dict(pcode=24, icode=5)
+VREF_TOLERANCE_V = 1e-3
+LOOP = dict(fref_hz=80e6, n_nominal=30, ip_code_nominal=24, ii_code=5, ip_unit_codes=63,
+            ii_unit_codes=15)
+N_VALUES = (30, 31)
+FILTER_N = 30
+HARNESS = ROOT / "tb" / "run_cold_start.sh"
+HARNESS_FILES = ("tb/cold_start.sv", "tb/pll_model_top.sv", "tb/run_cold_start.sh")
+
+
+class StageError(Exception):
+    pass
+
+
+# VCO
+def vco_plateaus(bands):
+    return fit.staircase(bands, **VCO_TIMING)
+
+
+def plateau_window(plateaus, band, point):
+    for index, (plateau_band, plateau_point, end) in enumerate(plateaus):
+        if plateau_band == band and plateau_point == point:
+            start = plateaus[index - 1][2] if index else 0.0
+            return start, end
+    raise FitError(f"no plateau {point} in band {band}")
+
+
+def measure_vco(runs, vdd):
+    taps = None
+    f_vi, f_vp = {}, {}
+    swings, currents, startups, delays, buffer_currents = [], [], [], [], []
+    for name, run in runs.items():
+        run_taps = {
+            "vlo_v": run.figure("tap_vlo"), "vmid_v": run.figure("tap_vmid"),
+            "vhi_v": run.figure("tap_vhi"), "vref_v": run.figure("tap_vref"),
+            "vgate_v": run.figure("tap_vgate"),
+        }
+        taps = taps or run_taps
+        plateaus = vco_plateaus(VCO_RUNS[name])
+        table = run.table("vco.dat")
+        for band, (vi_row, vp_row) in fit.vco_bands(table, run_taps, plateaus).items():
+            f_vi[band], f_vp[band] = vi_row, vp_row
+
+        time_s, vd = table["time"], table["vd"]
+        start, end = plateau_window(plateaus, plateaus[0][0], plateaus[0][1])
+        first_swing = fit.peak(time_s, vd, end - fit.WINDOW_S, end)
+        startups.append(fit.startup_time(time_s, vd, first_swing))
+        for band in VCO_RUNS[name]:
+            start, end = plateau_window(plateaus, band, "mid")
+            swings.append(fit.peak(time_s, vd, end - fit.WINDOW_S, end))
+            currents.append(fit.window_mean(time_s, table["ivco"], end - fit.WINDOW_S, end))
+            buffer_currents.append(fit.window_mean(time_s, table["ibuf"], end - fit.WINDOW_S, end))
+            delays.append(fit.edge_delay(time_s, vd, table["v(clk_div)"], vdd / 2,
+                                         end - fit.WINDOW_S, end))
+
+    missing = sorted(set(range(BANDS)) - set(f_vi))
+    if missing:
+        raise FitError(f"no staircase for bands {missing}")
+    vco = {
+        "vi_v": [taps["vlo_v"], taps["vmid_v"] - fit.FAR_V, taps["vmid_v"] - fit.NEAR_V, taps["vmid_v"],
+                 taps["vmid_v"] + fit.NEAR_V, taps["vmid_v"] + fit.FAR_V, taps["vhi_v"]],
+        "vp_v": [taps["vmid_v"] - fit.WIDE_V, taps["vmid_v"] - fit.FAR_V, taps["vmid_v"] - fit.NEAR_V,
+                 taps["vmid_v"], taps["vmid_v"] + fit.NEAR_V, taps["vmid_v"] + fit.FAR_V,
+                 taps["vmid_v"] + fit.WIDE_V],
+        "f_vi_hz": [f_vi[band] for band in range(BANDS)],
+        "f_vp_hz": [f_vp[band] for band in range(BANDS)],
+    }
+    per_band = [fit.gains(f_vi[band], f_vp[band]) for band in range(BANDS)]
+    for key in ("kvp_hz_per_v", "kvp_chord_hz_per_v", "kvi_hz_per_v", "kvi_chord_hz_per_v"):
+        vco[key] = [gains[key] for gains in per_band]
+    vco.update(swing_v=min(swings), current_a=max(currents), startup_s=max(startups))
+    lo_buffer = {"delay_s": float(np.mean(delays)), "current_a": max(buffer_currents)}
+    return taps, vco, lo_buffer
+
+
+def with_trim_chord(vco, taps, prop):
+    """The VCO keys with kvp_trim_chord_hz_per_v, the chord over the vp offsets of the trim."""
+    low = taps["vref_v"] + prop["vp_trim_dn_v"]
+    high = taps["vref_v"] + prop["vp_trim_up_v"]
+    chords = [fit.chord(vco["vp_v"], row, low, high) for row in vco["f_vp_hz"]]
+    result = {}
+    for key, value in vco.items():
+        result[key] = value
+        if key == "kvp_chord_hz_per_v":
+            result["kvp_trim_chord_hz_per_v"] = chords
+    return result
+
+
+# PUMPS
+def pump_curves(run):
+    """Output current of each pump against its own output voltage, sourcing positive."""
+    idle, up, down = (run.table(name) for name in ("idle.dat", "up.dat", "down.dat"))
+    curves = {}
+    for pump, node, meter in (("pump_prop", "vp_node", "ip"), ("pump_int", "vi_node", "ii")):
+        grid = idle[node]
+
+        def net(table, sign):
+            return sign * (np.interp(grid, table[node], table[meter]) - idle[meter])
+
+        curves[pump] = (grid, net(up, -1.0), net(down, 1.0))
+    return curves
+
+
+def measure_pumps(pump_run, trim_run, vmid):
+    curves = pump_curves(pump_run)
+    codes = {"pump_prop": PUMP_CODES["pcode"], "pump_int": PUMP_CODES["icode"]}
+    result = {}
+    for pump, (voltage, up, down) in curves.items():
+        limits = [fit.compliance(voltage, up, vmid), fit.compliance(voltage, down, vmid)]
+        low, high = fit.worst_compliance(limits)
+        result[pump] = {
+            "unit_up_a": fit.value_at(voltage, up, vmid) / codes[pump],
+            "unit_dn_a": fit.value_at(voltage, down, vmid) / codes[pump],
+            "compliance_low_v": low,
+            "compliance_high_v": high,
+        }
+        if min(result[pump]["unit_up_a"], result[pump]["unit_dn_a"]) <= 0:
+            raise FitError(f"{pump}: up or down current is not positive at vmid")
+
+    filters = pump_run.table("filter.dat")
+    frequency = filters["frequency"]
+    r_ohm = 1.0 / fit.value_at(frequency, filters["yp_real"], 1e3)
+    omega = 2 * math.pi * 1e6
+    result["pump_prop"]["r_ohm"] = r_ohm
+    result["pump_prop"]["cp_f"] = fit.value_at(frequency, filters["yp_imag"], 1e6) / omega
+    result["pump_int"]["ci_f"] = fit.value_at(frequency, filters["yi_imag"], 1e6) / omega
+
+    enable = pump_run.table("enable.dat")
+    vdd = float(np.max(enable["en_node"]))
+    rising = fit.crossings(enable["time"], enable["en_node"], vdd / 2)
+    if len(rising) != 1:
+        raise FitError(f"en rises {len(rising)} times in the enable run")
+    result["pump_prop"]["enable_time_s"] = fit.rise_time(enable["time"], -enable["ip"], rising[0])
+    result["pump_int"]["enable_time_s"] = fit.rise_time(enable["time"], -enable["ii"], rising[0])
+
+    result["pump_prop"]["current_a"] = pump_run.figure("prop_supply")
+    result["pump_int"]["current_a"] = pump_run.figure("int_supply")
+    result["pump_prop"]["vp_trim_up_v"] = trim_run.figure("vp_offset_up")
+    result["pump_prop"]["vp_trim_dn_v"] = trim_run.figure("vp_offset_down")
+    order = ("unit_up_a", "unit_dn_a", "r_ohm", "cp_f", "vp_trim_up_v", "vp_trim_dn_v",
+             "compliance_low_v", "compliance_high_v", "enable_time_s", "current_a")
+    prop = {key: result["pump_prop"][key] for key in order}
+    order = ("unit_up_a", "unit_dn_a", "ci_f", "compliance_low_v", "compliance_high_v",
+             "enable_time_s", "current_a")
+    integral = {key: result["pump_int"][key] for key in order}
+    return prop, integral
+
+
+# BIAS
+def measure_bias(run):
+    record = run.table("settle.dat")
+    vdd = float(np.max(record["en_node"]))
+    rising = fit.crossings(record["time"], record["en_node"], vdd / 2)
+    if len(rising) != 1:
+        raise FitError(f"en rises {len(rising)} times in the bias run")
+    settle = fit.settle_time(record["time"], record["vref_node"], rising[0], VREF_TOLERANCE_V)
+    return {"current_a": run.figure("bias_current"), "vref_settle_s": settle}
+
+
+# PFD
+def pfd_schedule(skews):
+    """Divider skew of every reference cycle: aligned cycles first, then each test and an aligned cycle."""
+    cycles = [0.0] * PFD_ALIGNED_CYCLES
+    tests = []
+    for skew in skews:
+        tests.append(len(cycles))
+        cycles += [skew, 0.0]
+    return cycles, tests
+
+
+def pfd_edges(cycles):
+    points = ["0 0"]
+    for k, skew in enumerate(cycles):
+        rise = PFD_START_S + k * PFD_CYCLE_S + skew
+        fall = rise + PFD_CYCLE_S / 2
+        points += [f"{rise:.6e} 0", f"{rise + PFD_TEDGE_S:.6e} {{vdd}}",
+                   f"{fall - PFD_TEDGE_S:.6e} {{vdd}}", f"{fall:.6e} 0"]
+    return " ".join(points)
+
+
+def pfd_run(pool, setup, name, skews):
+    cycles, tests = pfd_schedule(skews)
+    stop = PFD_START_S + (len(cycles) + 1) * PFD_CYCLE_S
+    future = pool.submit(setup, "pfd.sp", name, fills={"DIV_EDGES": pfd_edges(cycles)}, tstop=stop)
+    return future, tests
+
+
+def late_flags(run, tests, vdd):
+    record = run.table("pfd.dat")
+    flags = []
+    for cycle in tests:
+        start = PFD_START_S + cycle * PFD_CYCLE_S + 1.5e-9
+        stop = PFD_START_S + (cycle + 2) * PFD_CYCLE_S - 0.5e-9
+        flags.append(fit.window_max(record["time"], record["v(late)"], start, stop) > vdd / 2)
+    return flags
+
+
+def pfd_timing(run, vdd):
+    record = run.table("pfd.dat")
+    time_s = record["time"]
+    cycle = PFD_ALIGNED_CYCLES - 1
+    start = PFD_START_S + cycle * PFD_CYCLE_S - 1e-9
+    stop = start + PFD_CYCLE_S / 2
+    widths, delays = [], []
+    for pulse, source in (("v(up)", "v(ref)"), ("v(dn)", "v(div)")):
+        widths.append(fit.pulse_width(time_s, record[pulse], vdd / 2, start, stop))
+        delays.append(fit.edge_delay(time_s, record[source] - vdd / 2, record[pulse], vdd / 2, start, stop,
+                                     falling_reference=False))
+        if fit.window_max(time_s, record["v(late)"], start + 2e-9, stop + PFD_CYCLE_S / 2) > vdd / 2:
+            raise FitError("late is set with the reference and divider aligned")
+    current = fit.window_mean(time_s, record["ipfd"], PFD_START_S + PFD_CYCLE_S,
+                              PFD_START_S + PFD_ALIGNED_CYCLES * PFD_CYCLE_S)
+    return {"reset_delay_s": float(np.mean(widths)), "delay_s": float(np.mean(delays)),
+            "current_a": current}
+
+
+def start_pfd(pool, setup):
+    coarse = [sign * skew for skew in PFD_COARSE_S for sign in (1, -1)]
+    future, tests = pfd_run(pool, setup, "pfd_coarse", coarse)
+    return future, coarse, tests
+
+
+def measure_pfd(pool, setup, future, coarse, tests, notes=None):
+    run = future.result()
+    flags = late_flags(run, tests, setup.vdd)
+    brackets = {}
+    for sign in (1, -1):
+        side = [(abs(skew), flag) for skew, flag in zip(coarse, flags) if skew * sign > 0]
+        brackets[sign] = fit.threshold_bracket(side)
+
+    fine = []
+    for sign, (low, high) in brackets.items():
+        fine += [sign * (low + (high - low) * k / PFD_FINE_STEPS) for k in range(1, PFD_FINE_STEPS)]
+    future, fine_tests = pfd_run(pool, setup, "pfd_fine", fine)
+    fine_run = future.result()
+    fine_flags = late_flags(fine_run, fine_tests, setup.vdd)
+
+    thresholds = []
+    for sign in (1, -1):
+        side = [(abs(skew), flag) for skew, flag in zip(coarse + fine, flags + fine_flags) if skew * sign > 0]
+        thresholds.append(fit.threshold(side))
+        gaps = fit.late_gaps(side)
+        if gaps and notes is not None:
+            side_name = "lags" if sign > 0 else "leads"
+            listed = ", ".join(f"{gap * 1e9:.2f}" for gap in gaps)
+            notes.append(f"note: late stays clear where the divider {side_name} by {listed} ns, "
+                         f"above its threshold of {thresholds[-1] * 1e9:.2f} ns")
+    result = pfd_timing(run, setup.vdd)
+    return {"reset_delay_s": result["reset_delay_s"], "late_threshold_s": min(thresholds),
+            "delay_s": result["delay_s"], "current_a": result["current_a"]}, [run, fine_run]
+
+
+# MMD
+def measure_mmd(run, vdd, ratio=30, fclk=2.4e9):
+    record = run.table("mmd.dat")
+    time_s = record["time"]
+    edges = fit.crossings(time_s, record["v(out)"], vdd / 2)
+    if len(edges) < 3:
+        raise FitError("fewer than three divider output edges")
+    measured = np.diff(edges[-3:]) * fclk
+    if np.max(np.abs(measured - ratio)) > 0.05:
+        raise FitError(f"divider ratio {measured} instead of {ratio}")
+    delay = fit.edge_delay(time_s, record["v(clk)"] - vdd / 2, record["v(out)"], vdd / 2,
+                           edges[-2] - 2 / fclk, edges[-1] + 1e-12, falling_reference=False)
+    current = fit.window_mean(time_s, record["immd"], edges[-3], edges[-1])
+    return {"delay_s": delay, "current_a": current}
+
+
+# VI WINDOW
+def measure_window(run, vdd):
+    rising, falling = run.table("rising.dat"), run.table("falling.dat")
+    high = fit.switch_point(rising["v(vi)"], rising["v(high)"], vdd / 2)
+    low = fit.switch_point(falling["v(vi)"], falling["v(low)"], vdd / 2)
+    return {"low_v": low, "high_v": high}
+
+
+# PREPARE
+def window_cell_ready(setup):
+    return ".subckt vi_window " in Path(setup.netlist).read_text()
+
+
+def prepare(run_dir, corner=None, log=None):
+    """Block decks at the corner and their fit: writes fit.json and fit.svh into run_dir."""
+    setup = blocks.setup_from_environment(corner, run_dir)
+    setup.run_dir = Path(run_dir).resolve()
+    setup.run_dir.mkdir(parents=True, exist_ok=True)
+    notes = log if log is not None else []
+    pool = blocks.Pool(2)
+    try:
+        pfd_start = start_pfd(pool, setup)
+        jobs = {name: pool.submit(setup, "vco.sp", name, fills=fit.staircase_fills(vco_plateaus(bands)),
+                                  tstop=vco_plateaus(bands)[-1][2])
+                for name, bands in VCO_RUNS.items()}
+        side = {
+            "pump": pool.submit(setup, "pump.sp", "pump", **PUMP_CODES),
+            "trim": pool.submit(setup, "trim.sp", "trim"),
+            "bias": pool.submit(setup, "bias.sp", "bias"),
+            "mmd": pool.submit(setup, "mmd.sp", "mmd"),
+        }
+        window = window_cell_ready(setup)
+        if window:
+            side["window"] = pool.submit(setup, "vi_window.sp", "vi_window")
+        pfd, _ = measure_pfd(pool, setup, *pfd_start, notes=notes)
+        runs = {name: job.result() for name, job in jobs.items()}
+        others = {name: job.result() for name, job in side.items()}
+    finally:
+        pool.close()
+
+    taps, vco, lo_buffer = measure_vco(runs, setup.vdd)
+    prop, integral = measure_pumps(others["pump"], others["trim"], taps["vmid_v"])
+    vco = with_trim_chord(vco, taps, prop)
+    if window:
+        vi_window = measure_window(others["window"], setup.vdd)
+    else:
+        vi_window = {"low_v": taps["vlo_v"], "high_v": taps["vhi_v"]}
+        notes.append("note: vi_window is not in the netlist, so its thresholds are the vlo and vhi taps")
+
+    result = {
+        "corner": setup.corner,
+        "source": f"model bench block decks at {setup.corner} (schematic)",
+        "vdd_v": setup.vdd,
+        "temp_c": setup.temp,
+        "taps": taps,
+        "vco": vco,
+        "lo_buffer": lo_buffer,
+        "mmd": measure_mmd(others["mmd"], setup.vdd),
+        "pfd": pfd,
+        "pump_prop": prop,
+        "pump_int": integral,
+        "vi_window": vi_window,
+        "bias": measure_bias(others["bias"]),
+        "loop": dict(LOOP),
+    }
+    fit.check_tree(result)
+    (setup.run_dir / "fit.json").write_text(json.dumps(result, indent=1) + "\n")
+    (setup.run_dir / "fit.svh").write_text(fitfile.render(result))
+    cpu = dict(pool.cpu_s)
+    (setup.run_dir / "cpu.json").write_text(json.dumps(cpu, indent=1) + "\n")
+    return result
+
+
+# COLD START AND TRIM
+def harness_ready():
+    return HARNESS.is_file() and all((ROOT / name).is_file() for name in HARNESS_FILES) \
+        and any((ROOT / "model").glob("*_model.sv"))
+
+
+def run_harness(fit_folder, build_folder, *plusargs):
+    done = subprocess.run(["bash", str(HARNESS), str(fit_folder), str(build_folder), *plusargs],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        tail = (done.stderr or done.stdout).strip().splitlines()[-3:]
+        raise StageError(f"cold start {' '.join(plusargs)} failed: {' | '.join(tail)}")
+    return blocks.read_figures(done.stdout, "cold start")
+
+
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def harness_figure(figures, name, plusargs):
+    if name not in figures:
+        raise StageError(f"cold start {' '.join(plusargs)} printed no {name}")
+    return figures[name]
+
+
+def cold_start(fit_folder, build_folder):
+    """Every cold start and forced-band trim, each as its figures or the StageError it raised."""
+    if not harness_ready():
+        raise StageError("the closed model loop (tb/cold_start.sv with the models in model/) is not there")
+    jobs = [(f"+n={n}",) for n in N_VALUES]
+    jobs += [(f"+n={n}", f"+band={band}") for n in N_VALUES for band in range(BANDS)]
+
+    def attempt(args):
+        try:
+            return run_harness(fit_folder, build_folder, *args)
+        except StageError as error:
+            return error
+
+    # The first call builds the harness, and the others then share its binary.
+    first = attempt(jobs[0])
+    if isinstance(first, StageError) and "compilation failed" in str(first):
+        raise first
+    results = {jobs[0]: first}
+    with ThreadPoolExecutor(max_workers=2) as executor:
+        results.update(zip(jobs[1:], executor.map(attempt, jobs[1:])))
+    return results
+
+
+def successful(results, jobs):
+    errors = [results[args] for args in jobs if isinstance(results[args], Exception)]
+    if errors:
+        raise StageError(f"{len(errors)} of {len(jobs)} runs failed, first: {errors[0]}")
+    return {args: results[args] for args in jobs}
+
+
+def noise_budget(run_dir, fit_tree, ip_code):
+    """The worst jitter over both N, and the tail filter gain from the run at N = 30."""
+    from wicktail import noise
+
+    # The VCO without its tail filter is run at N = 30 only, to save a second pair of runs.
+    def one(n):
+        folder = run_dir / f"noise_n{n}"
+        folder.mkdir(parents=True, exist_ok=True)
+        return noise.budget(folder, fit_tree, None, ip_code[n], n, filter_off=(n == FILTER_N))
+
+    with ThreadPoolExecutor(max_workers=2) as executor:
+        results = dict(zip(N_VALUES, executor.map(one, N_VALUES)))
+    worst = dict(noise.worst(list(results.values())))
+    worst["filter_gain_db"] = results[FILTER_N]["filter_gain_db"]
+    if worst["filter_gain_db"] is None:
+        raise StageError(f"the noise run at N = {FILTER_N} gave no filter gain")
+    return worst
+
+
+def loop_figures(fit_tree, trims):
+    """Bandwidth and phase margin of every band and N at the Ip code that the trim chose."""
+    points = []
+    for (n_arg, band_arg), figures in trims.items():
+        n = int(n_arg.split("=")[1])
+        band = int(band_arg.split("=")[1])
+        code = int(harness_figure(figures, "ip_code", (n_arg, band_arg)))
+        if code <= 0:
+            raise StageError(f"trim chose Ip code {code} in band {band} at N = {n}")
+        params = loop.from_fit(fit_tree, band, code, n)
+        fc, margin = loop.crossover(params)
+        points.append((band, n, code, fc, margin))
+    return points
+
+
+# MAIN
+def print_figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}")
+
+
+def band_figures(fit_tree):
+    low, high = fit.band_edges(fit_tree["vco"]["f_vi_hz"])
+    print_figure("f_min_ghz", low / 1e9, 5)
+    print_figure("f_max_ghz", high / 1e9, 5)
+    print_figure("overlap_min_mhz", fit.overlap_min(fit_tree["vco"]["f_vi_hz"]) / 1e6, 3)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m wicktail.model_bench")
+    parser.add_argument("--corner", choices=sorted(blocks.CORNERS), help="corner when run by hand")
+    parser.add_argument("--run", type=Path, help="run folder when run by hand")
+    args = parser.parse_args(argv)
+
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.run or ROOT / "build" / "model" / (args.corner or "tt"))
+    run_dir = run_dir.resolve()
+    failed = []
+    notes = []
+    started = time.time()
+
+    # BLOCK DECKS AND FIT
+    try:
+        fit_tree = prepare(run_dir, args.corner, notes)
+    except (BenchError, FitError, fitfile.FitError, OSError) as error:
+        print(f"model_bench: block decks or fit failed: {error}", file=sys.stderr)
+        return 1
+    for line in notes:
+        print(line)
+    cpu = json.loads((run_dir / "cpu.json").read_text())
+    for name in VCO_RUNS:
+        print(f"note: {name} covers bands {VCO_RUNS[name][0]} to {VCO_RUNS[name][-1]} in "
+              f"{cpu[name]:.1f} s of CPU, {cpu[name] / len(VCO_RUNS[name]):.1f} s a band")
+    print_figure("cpu_blocks_s", sum(cpu.values()), 1)
+    for name, seconds in sorted(cpu.items()):
+        if name not in VCO_RUNS:
+            print(f"note: run {name} took {seconds:.1f} s of CPU")
+    band_figures(fit_tree)
+
+    # COLD START, SEARCH AND TRIM
+    ip_code = None
+    runs = {}
+    try:
+        before = children_cpu()
+        runs = cold_start(run_dir, run_dir / "harness")
+        print_figure("cpu_harness_s", children_cpu() - before, 1)
+    except (StageError, OSError) as error:
+        print(f"model_bench: cold start harness failed: {error}", file=sys.stderr)
+        failed.append("harness")
+
+    if runs:
+        starts = [(f"+n={n}",) for n in N_VALUES]
+        try:
+            figures = successful(runs, starts)
+            lock_times = [harness_figure(figures[args], "lock_time_us", args) for args in starts]
+            ip_code = {n: int(harness_figure(figures[(f"+n={n}",)], "ip_code", (f"+n={n}",))) for n in N_VALUES}
+            print_figure("lock_time_us", max(lock_times), 3)
+        except (StageError, BenchError) as error:
+            print(f"model_bench: cold start failed: {error}", file=sys.stderr)
+            failed.append("cold start")
+
+        trims = [args for args in runs if len(args) == 2]
+        try:
+            points = loop_figures(fit_tree, successful(runs, trims))
+            print_figure("bw_min_mhz", min(point[3] for point in points) / 1e6, 4)
+            print_figure("bw_max_mhz", max(point[3] for point in points) / 1e6, 4)
+            print_figure("pm_min_deg", min(point[4] for point in points), 2)
+            (run_dir / "trim.json").write_text(json.dumps(
+                [dict(band=b, n=n, ip_code=c, fc_hz=f, pm_deg=m) for b, n, c, f, m in points], indent=1) + "\n")
+        except (StageError, BenchError, loop.LoopError, ValueError) as error:
+            print(f"model_bench: trims failed: {error}", file=sys.stderr)
+            failed.append("trim")
+
+    # NOISE BUDGET
+    # The budget runs at the Ip code of each cold start, or at the nominal code when they failed.
+    try:
+        before = children_cpu()
+        codes = ip_code or {n: LOOP["ip_code_nominal"] for n in N_VALUES}
+        worst = noise_budget(run_dir, fit_tree, codes)
+        print("note: jitter and phase noise are estimates from simulated device noise and the VCO's impulse sensitivity")
+        print_figure("jitter_ps", worst["jitter_ps"], 4)
+        print_figure("filter_gain_db", worst["filter_gain_db"], 3)
+        print_figure("cpu_noise_s", children_cpu() - before, 1)
+        if not ip_code:
+            print("note: the noise budget ran at the nominal Ip code, since the cold start gave none")
+    except Exception as error:
+        print(f"model_bench: noise budget failed: {type(error).__name__}: {error}", file=sys.stderr)
+        failed.append("noise")
+
+    print_figure("wall_s", time.time() - started, 1)
+    if failed:
+        print(f"model_bench: failed stages: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
