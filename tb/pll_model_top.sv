@@ -1,8 +1,6 @@
 `timescale 1ps/1fs
 
-module pll_model_top #(
-  parameter real CHORD_RATIO = 0.9193
-) (
+module pll_model_top (
   input  logic       rst_n,
   input  logic       reg_write,
   input  logic [2:0] reg_addr,
@@ -42,7 +40,7 @@ module pll_model_top #(
   logic [1:0] force_tap;
   logic       div, late, vi_low, vi_high;
 
-  pll_control #(.CHORD_RATIO(CHORD_RATIO)) control (
+  pll_control control (
     .clk       (ref_clk),
     .rst_n     (rst_n),
     .div_clk   (div && !div_hide),

@@ -8,6 +8,11 @@ The ``lock`` bench in a clean CI run at tt (``signoff run signoff/pll.toml``, th
 
 The fix is a defined start for the PFD (its state nodes set by ``.ic`` with up and dn low) and the preset vi taken from the locked loop itself, then a run long enough for the integral tail. One 1.3 µs run of the deck with those two changes, through ``scripts/run_bench`` at tt (1987 s of CPU), settled in 943 ns but gave hold_error_ps = 45, because its last 40 cycles begin before the settling point. The committed deck does not carry the changes yet, since they have not been through a whole CI run, and the run must be lengthened to about 1.5 µs.
 
+After the pump repair
+---------------------
+
+The committed deck was run unchanged after the cell repairs that followed: the 5 kΩ varactor gates, the filtered vgate, the vi window, and the pump selects made transmission gates. Before the last of these, each code and trim select was a single NMOS pass device that took about 1 µs to settle a source gate (``pump-gate-select``), so the pumps delivered their code current late after every change of state, which is the repair that bears most directly on the loop's response. The run through ``signoff sim signoff/pll.toml lock --corner tt`` (2270 s of CPU) settled in 318 ns from an initial error of −433 ps, with hold_error_ps = 6.9 and 8.72 mW, so both rows are met. We have not run the deck with one repair at a time. The PFD still starts with up asserted (vp at 1.175 V at the first edge), which the deck can clear with the ``.ic`` of the loop bench's ten-cycle deck.
+
 Recorded attempts at lock_typical and lock_typical_hold
 --------------------------------------------------------
 
