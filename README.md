@@ -46,8 +46,8 @@ No figure comes from an extracted layout yet. Each names its run and says whethe
 | band_low, lowest frequency of the sixteen bands | ≤ 2.38 GHz | 2.2806 | 2.2022 | 2.3661 | model bench ¹ | schematic |
 | band_high, highest frequency | ≥ 2.50 GHz | 2.6554 | 2.5707 | 2.7460 | model bench ¹ | schematic |
 | band_overlap, least overlap of adjacent bands | ≥ 10 MHz | 32.3 | 25.0 | 39.0 | model bench ¹ | schematic |
-| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 2.00 to 2.23 | 2.21 to 2.49 | 1.99 to 2.22 | model bench ² | model |
-| phase_margin, least | ≥ 55° | 69.9 | 68.7 | 69.8 | model bench ² | model |
+| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.94 to 2.16 | 2.14 to 2.41 | 1.97 to 2.16 | model bench ² | model |
+| phase_margin, least | ≥ 55° | 69.9 | 68.7 | 69.7 | model bench ² | model |
 | lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 65.1 | 65.8 | 64.9 | model bench ² | model |
 | jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.82 | 0.51 | 0.87 | model bench ² | model, estimate from simulated noise |
 | filter_benefit, phase noise at 1 MHz with the tail filter against without, N = 30 | ≥ 3 dB (stretch) | 8.1 | 6.8 | 7.3 | model bench ² | model, estimate from simulated noise |
@@ -62,9 +62,9 @@ No figure comes from an extracted layout yet. Each names its run and says whethe
 | logic_reset, controller outputs X or Z after reset | 0 | 0 | | | reset, `tb/run_reset.sh` (Icarus) | RTL |
 | reference_spur, static_phase_error, logic_route, logic_setup, logic_hold | | not built | | | | |
 
-1. `signoff sim` of bench `model` at each corner on the current cells.
-2. The same runs, made while the closed model loop still overrode the controller's trim constant with 0.919 instead of its own 0.901. The codes of the current constant are about 2% lower, and so are the bandwidths. The jitter and filter figures come from the noise budget inside the same runs, at the codes of those cold starts.
-3. `signoff sim` of bench `loop` at each corner on the current cells and the current constant (25.8, 25.4 and 29.8 min of CPU at tt, ss_hot and ff_cold). Power is judged at tt only. The model's step response differs from the settling run with the fitted oscillator by 6.3, 10.3 and 10.7%, and from the ten transistor cycles by 3.2, 27.2 and 33.2%.
+1. `signoff sim` of bench `model` at each corner on the current cells, and the same figures in the CI run of commit f857c15.
+2. The model bench inside the CI run of `bash .ci/run` on commit f857c15 (a clean clone, eight cores), with the controller's trim constant of 0.901. The jitter and filter figures come from the noise budget inside the same runs, at the codes of those cold starts.
+3. `signoff sim` of bench `loop` at each corner on the current cells and the current constant (25.8, 25.4 and 29.8 min of CPU at tt, ss_hot and ff_cold), and the same figures in the CI run of commit f857c15. Power is judged at tt only. The model's step response differs from the settling run with the fitted oscillator by 6.3, 10.3 and 10.7%, and from the ten transistor cycles by 3.2, 27.2 and 33.2%.
 4. `signoff sim` of bench `lock` at tt on the current cells (2270 s of CPU, 8.72 mW over the hold window). The CI run of commit 2036515, before the cell repairs, had not settled (`doc/failures/lock-settling-tail.rst`).
 
 The ss_hot loop pulls the step in but then holds a static phase error near −40 ps, so it never stays inside ±30 ps (`doc/failures/loop-ss_hot-static-error.rst`): the integral node takes about 0.26 µA of net upward current at 125 °C, which is leakage into vi or a mismatch of the integral pump while both of its switches are on. The model and the ten transistor cycles disagree at ss_hot and ff_cold (`doc/failures/loop-corner-agreement.rst`), while the settling runs with the fitted oscillator agree with the model within about 10% at every corner, so the fault lies in the oscillator's fitted gain at the corners or in its real gain inside the loop. Both rows stay in `signoff/pending`.
@@ -200,7 +200,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | controller_neighbour_compare | the neighbour count keeps the farther band | logic_failures (11 of 14 cases fail in a copy) |
-| bank_msb_oversized | the bit 3 capacitors of the bank placed with ten units instead of eight | band_overlap (model bench) |
+| bank_msb_oversized | the bit 3 capacitors of the bank placed with ten units instead of eight | band_overlap (model bench; −13.8 MHz at tt and −7.1 MHz at ff_cold in a copy, with the cold starts still locking) |
 
 A third patch, `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO level), is a listed miss in `signoff/pending`: in a copy at tt it broke the model's cold start as well, so the model bench exited without figures, which signoff counts as a crash and not a catch. The fault in the offset row and the one in the layout are not built yet.
 
@@ -216,7 +216,7 @@ A third patch, `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO l
 | logic, reset | 1 min together | none | `signoff sim` |
 | faults: bank_msb_oversized (the model bench at every corner), controller_neighbour_compare (logic) | 67 min, 1 min | | estimate from the runs above |
 
-The clean run spends about 215 core-minutes and the faults about 68 more, about 280 in all against the aim of 180, so CI on a two-core machine would need about 140 minutes. The model bench's VCO staircase and the loop bench's repeat of it are most of it. The VCO decks spend about 60% of each time step in the bias cell. The overrun stands in `signoff/pending` as `model_bench_cpu`.
+The clean run spends about 215 core-minutes and the faults about 68 more, about 280 in all against the aim of 180, so CI on a two-core machine would need about 140 minutes. The model bench's VCO staircase and the loop bench's repeat of it are most of it. The VCO decks spend about 60% of each time step in the bias cell. The overrun stands in `signoff/pending` as `model_bench_cpu`. The CI run of commit f857c15 (`bash .ci/run` in a clean clone, eight cores, with two more model bench runs of this machine's own beside it for its first half hour) took 70.5 minutes: 1.8 minutes of unit tests, 52 minutes of benches with the lock run as the long pole, and 16.5 minutes of faults. It ended SIGNOFF OPEN with 35 of 42 rows met, every open row on `signoff/pending`, and both faults caught.
 
 ## Running it
 
