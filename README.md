@@ -216,7 +216,7 @@ A third patch, `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO l
 | logic, reset | 1 min together | none | `signoff sim` |
 | faults: bank_msb_oversized (the model bench at every corner), controller_neighbour_compare (logic) | 67 min, 1 min | | estimate from the runs above |
 
-The clean run spends about 215 core-minutes and the faults about 68 more, about 280 in all against the aim of 180, so CI on a two-core machine would need about 140 minutes. The model bench's VCO staircase and the loop bench's repeat of it are most of it. The VCO decks spend about 60% of each time step in the bias cell. The overrun stands in `signoff/pending` as `model_bench_cpu`. The CI run of commit f857c15 (`bash .ci/run` in a clean clone, eight cores, with two more model bench runs of this machine's own beside it for its first half hour) took 70.5 minutes: 1.8 minutes of unit tests, 52 minutes of benches with the lock run as the long pole, and 16.5 minutes of faults. It ended SIGNOFF OPEN with 35 of 42 rows met, every open row on `signoff/pending`, and both faults caught.
+The clean run spends about 215 core-minutes and the faults about 68 more, about 280 in all against the aim of 180, so CI on a two-core machine would need about 140 minutes. The model bench's VCO staircase and the loop bench's repeat of it are most of it. The VCO decks spend about 60% of each time step in the bias cell. The overrun stands in `signoff/pending` as `model_bench_cpu`. The CI run of commit f857c15 (`bash .ci/run` in a clean clone, eight cores, while two other model bench runs shared the machine for its first half hour) took 70.5 minutes: 1.8 minutes of unit tests, 52 minutes of benches with the lock run as the long pole, and 16.5 minutes of faults. It ended SIGNOFF OPEN with 35 of 42 rows met, every open row on `signoff/pending`, and both faults caught.
 
 ## Running it
 
