@@ -87,9 +87,23 @@ def setup_from_environment(corner=None, run_dir=None):
     run_dir = Path(run_dir or ROOT / "build" / "model" / corner).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
 
-    models = kit() / "libs.tech" / "ngspice" / "models"
     header = run_dir / "header.spice"
-    header.write_text("\n".join([
+    header.write_text(corner_header(corner, kit()))
+
+    cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not cells:
+        raise BenchError("no netlists in build/xschem, run make netlists")
+    netlist = run_dir / "cells.spice"
+    text = "".join(cell.read_text() for cell in cells)
+    netlist.write_text("\n".join(line for line in text.splitlines() if line.strip() != ".end") + "\n")
+    return Setup(corner, values["vdd"], values["temp"], header, netlist, run_dir)
+
+
+def corner_header(corner, kit_path):
+    """The kit's corner libraries, seed, temperature and supply for a run by hand, as signoff writes them."""
+    values = CORNERS[corner]
+    models = Path(kit_path) / "libs.tech" / "ngspice" / "models"
+    return "\n".join([
         f"* {corner}",
         f".lib {models}/cornerMOSlv.lib mos_{values['process']}",
         f".lib {models}/cornerMOShv.lib mos_{values['process']}",
@@ -100,16 +114,8 @@ def setup_from_environment(corner=None, run_dir=None):
         ".option seed=1",
         f".temp {values['temp']}",
         f".param vdd={values['vdd']}",
-        f".include {kit()}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-    ]) + "\n")
-
-    cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
-    if not cells:
-        raise BenchError("no netlists in build/xschem, run make netlists")
-    netlist = run_dir / "cells.spice"
-    text = "".join(cell.read_text() for cell in cells)
-    netlist.write_text("\n".join(line for line in text.splitlines() if line.strip() != ".end") + "\n")
-    return Setup(corner, values["vdd"], values["temp"], header, netlist, run_dir)
+        f".include {kit_path}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    ]) + "\n"
 
 
 def write_spiceinit(folder):

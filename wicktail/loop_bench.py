@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from wicktail import fitfile, lock
+from wicktail.blocks import CORNERS, corner_header
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ("bias", "vco", "lo_buffer", "mmd", "pfd", "pump_prop", "pump_int")
@@ -30,12 +31,6 @@ IP_CODES = (10, 63)
 CORRECTION_GAIN_MIN = 0.02
 STARTUP_MARGIN = 1.2
 
-# Corners for runs by hand, as scripts/run_bench sets them up.
-CORNERS = {
-    "tt": dict(mos="tt", res="typ", cap="typ", hbt="typ", dio="tt", vdd=1.2, temp=27),
-    "ss_hot": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", vdd=1.14, temp=125),
-    "ff_cold": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", vdd=1.26, temp=-40),
-}
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 FATAL = re.compile(r"(?im)^(?!error: measure).*(error|aborted|timestep too small|singular matrix|op failed|fatal|cannot find|unknown subckt|not found).*$")
@@ -75,7 +70,6 @@ def corner_by_hand(name, folder):
     if name not in CORNERS:
         raise BenchError(f"unknown corner {name}")
     setting = CORNERS[name]
-    models = kit_folder() / "libs.tech" / "ngspice" / "models"
     cells = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in CELLS]
     absent = [str(path) for path in cells if not path.is_file()]
     if absent:
@@ -84,19 +78,7 @@ def corner_by_hand(name, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text("\n".join([
-        f"* {name}",
-        f".lib {models}/cornerMOSlv.lib mos_{setting['mos']}",
-        f".lib {models}/cornerMOShv.lib mos_{setting['mos']}",
-        f".lib {models}/cornerRES.lib res_{setting['res']}",
-        f".lib {models}/cornerCAP.lib cap_{setting['cap']}",
-        f".lib {models}/cornerHBT.lib hbt_{setting['hbt']}",
-        f".lib {models}/cornerDIO.lib dio_{setting['dio']}",
-        ".option seed=1",
-        f".temp {setting['temp']}",
-        f".param vdd={setting['vdd']}",
-        f".include {kit_folder()}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-    ]) + "\n")
+    header.write_text(corner_header(name, kit_folder()))
     netlist = folder / "cells.spice"
     netlist.write_text("".join(line for path in cells for line in path.read_text().splitlines(True)
                                if line.strip() != ".end"))

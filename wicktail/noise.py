@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from wicktail import loop
+from wicktail.blocks import CORNERS, corner_header
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "noise"
@@ -33,11 +34,6 @@ START_S = 20e-9
 BIAS_PHASES = 16
 HARMONICS = 5
 
-CORNERS = {
-    "tt": dict(mos="tt", res="typ", cap="typ", hbt="typ", dio="tt", vdd=1.2, temp=27.0),
-    "ss_hot": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", vdd=1.14, temp=125.0),
-    "ff_cold": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", vdd=1.26, temp=-40.0),
-}
 
 
 class NoiseError(Exception):
@@ -317,24 +313,12 @@ def corner_setup(run_dir, env, corner):
     if corner not in CORNERS:
         raise NoiseError(f"unknown corner {corner}")
     setting = CORNERS[corner]
-    models = kit / "libs.tech/ngspice/models"
     cells = sorted((ROOT / "build/xschem").glob("*.spice"))
     if not cells:
         raise NoiseError("no netlists in build/xschem, run make netlists")
     netlist = run_dir / "cells.spice"
     netlist.write_text("".join(re.sub(r"(?m)^\.end\s*$", "", path.read_text()) for path in cells))
-    header = "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_{setting['mos']}",
-        f".lib {models}/cornerMOShv.lib mos_{setting['mos']}",
-        f".lib {models}/cornerRES.lib res_{setting['res']}",
-        f".lib {models}/cornerCAP.lib cap_{setting['cap']}",
-        f".lib {models}/cornerHBT.lib hbt_{setting['hbt']}",
-        f".lib {models}/cornerDIO.lib dio_{setting['dio']}",
-        f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        ".option seed=1",
-        f".temp {setting['temp']}",
-        f".param vdd={setting['vdd']}",
-    ]) + "\n"
+    header = corner_header(corner, kit)
     return header, netlist, setting["temp"], setting["vdd"]
 
 
