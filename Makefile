@@ -7,17 +7,18 @@ HOME ?= $(CURDIR)/build/home
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists unit signoff test lock dev settle mixed logic model loop noise plots clean
+.PHONY: all setup netlists layout extracted unit signoff test lock dev settle mixed logic model loop noise plots clean
 
-all: netlists
+all: netlists extracted
 
 # SET-UP
 setup: build/.setup
 
 build/.setup: requirements.txt
-	for tool in ngspice xschem iverilog vvp verilator signoff $(PYTHON); do \
+	for tool in ngspice xschem iverilog vvp verilator magic signoff $(PYTHON); do \
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; done
 	test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
+	$(PYTHON_KLAYOUT) -c 'import klayout.db' || { echo "setup: PYTHON_EXE has no klayout module" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
@@ -34,18 +35,40 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 build/xschem:
 	mkdir -p $@
 
+# LAYOUT
+# Magic draws the bank from its script, then KLayout adds the marker layers that Magic leaves out.
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: build/layout/vco_bank.gds
+
+build/layout/vco_bank.gds: layout/vco_bank.tcl layout/markers.py
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/vco_bank.tcl < /dev/null > magic.log 2>&1
+	$(PYTHON_KLAYOUT) layout/markers.py build/layout/vco_bank_magic.gds $@
+
+# signoff extracts the bank and checks it against the schematic, then its fingers are joined.
+extracted: build/extracted/vco_bank_joined.spice
+
+build/extracted/vco_bank_joined.spice: build/layout/vco_bank.gds build/xschem/vco_bank.spice wicktail/extraction.py
+	signoff extract signoff/vco_bank.toml vco_bank -D joined= --out build/extract
+	$(PYTHON) -m wicktail.extraction build/extracted/vco_bank.spice $@
+
 # TESTS AND SIGN-OFF
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed whatever the verdict, then the verdict's exit code is kept.
-signoff: setup netlists
-	signoff run signoff/pll.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+signoff: setup netlists extracted
+	signoff run signoff/vco_bank.toml; bank=$$?; \
+	signoff run signoff/pll.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	[ $$bank -eq 0 ] && exit $$status || exit $$bank
 
 test: unit signoff
 
 # MAIN JOB AT TT
-lock: setup netlists
+lock: setup netlists extracted
 	signoff sim signoff/pll.toml lock --corner tt
 
 # DEVELOPMENT BENCHES AT TT
@@ -69,15 +92,15 @@ logic: setup netlists
 	tb/run_logic.sh
 	tb/run_reset.sh
 
-model: setup netlists
+model: setup netlists extracted
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m wicktail.model_bench --corner $$corner --run build/model/$$corner || exit 1; done
 
-loop: setup netlists
+loop: setup netlists extracted
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m wicktail.loop_bench --corner $$corner --run build/loop/$$corner || exit 1; done
 
-noise: setup netlists
+noise: setup netlists extracted
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m wicktail.noise --corner $$corner --fit build/model/$$corner/fit.json --run build/noise/$$corner || exit 1; done
 
@@ -85,8 +108,9 @@ noise: setup netlists
 # The record defaults to the last make lock; make test leaves it in build/signoff/pll/spec/lock/tt.
 LOCK_RECORD ?= build/signoff/pll.sim.lock/spec/lock/tt/lock.dat
 
-plots: setup
-	$(PYTHON) scripts/plot_lock.py $(LOCK_RECORD) doc/img/lock_transient.png "Whole loop on transistors, tt (schematic)"
+plots: setup layout
+	$(PYTHON) scripts/plot_lock.py $(LOCK_RECORD) doc/img/lock_transient.png "Transistor loop, tt, bank extracted"
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/layout/vco_bank.gds doc/img/bank_layout.png "make layout" --height 700
 
 clean:
 	rm -rf build

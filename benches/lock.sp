@@ -2,10 +2,11 @@ Whole loop on transistors from preset codes, reference edge moved by 0.5 ns
 .include spice/pll.spice
 
 * PRESET STATE
-* N = 30 (P = 14) in band 10. A 40 ns run with the pumps off gave 2.3897 GHz at vi = 0.56 V and
-* 2.4049 GHz at 0.68 V, so 2.400 GHz needs vi = 0.642 V. Pump codes 26 and 5 are what the trim
-* gives for the measured Kvp and Kvi (vco_tune).
-.param vi_lock=0.642 tdref=1u tfirst=1u
+* N = 30 (P = 14) in band 8. The model bench's fit at tt on the extracted bank puts 2.400 GHz in
+* band 8 at vi = 0.606 V. In band 10 on the schematic bank this deck's own 40 ns runs needed 24 mV
+* more than the fit, so vi starts at 0.630 V. Pump codes 25 and 5 are what the trim gave there with
+* its earlier constant (0.901); with 0.83 it gives 23.
+.param vi_lock=0.630 tdref=1u tfirst=1u
 
 * SUPPLIES
 * The IP has its own supply so that its power excludes the bench's buffer and ties.
@@ -27,9 +28,9 @@ xlo low vdd_bench 0 sg13g2_tielo
 
 * DUT
 * ports: vdd vss ref lo_p lo_n b0-b3 p0-p3 cp0-cp5 ci0-ci3 force0 force1 en en_pump pre trim_up trim_dn late
-xpll vdd_ip 0 ref_pfd lo_p lo_n low high low high
+xpll vdd_ip 0 ref_pfd lo_p lo_n low low low high
 + low high high high
-+ low high low high high low
++ high low low high high low
 + high low high low
 + low low high high low low low late vi_low vi_high pll
 

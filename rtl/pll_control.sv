@@ -1,6 +1,6 @@
 // Start-up, band search, bandwidth trim, lock watch and registers of the synthesizer.
 module pll_control #(
-  parameter real CHORD_RATIO = 0.901    // trim chord of Kvp against its slope at vref, mean of the bands at tt
+  parameter real CHORD_RATIO = 0.83     // trim chord of Kvp against its slope at vref, set between the tt and ss_hot means
 ) (
   input  logic       clk,        // reference, 80 MHz
   input  logic       rst_n,

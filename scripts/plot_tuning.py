@@ -38,7 +38,7 @@ def main(argv=None):
         axis.tick_params(labelsize=7)
         axis.grid(linewidth=0.3)
     axes[0][0].set_ylabel("frequency (GHz), band 0 on top", fontsize=8)
-    figure.suptitle(f"VCO bands against vi, vp on vref ({args.run}, schematic)", fontsize=9)
+    figure.suptitle(f"VCO bands against vi, vp on vref ({args.run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.output, dpi=90)
     return 0

@@ -165,3 +165,23 @@ def test_noise_without_filter_gain_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(noise, "budget", fake_budget({}, None))
     with pytest.raises(StageError):
         model_bench.noise_budget(tmp_path, {}, {30: 28, 31: 27})
+
+
+# BANK VIEW
+def test_bank_view_reads_the_extraction_comment():
+    extracted = "* pfd\n.subckt pfd a b\n.ends\n* vco_bank, extracted by Magic\n.subckt vco_bank outp outn\n.ends\n"
+    schematic = "* vco_bank\n.subckt vco_bank outp outn\n.ends\n* pfd, extracted\n.subckt pfd a b\n.ends\n"
+    assert blocks.bank_view(extracted) == "extracted"
+    assert blocks.bank_view(schematic) == "schematic"
+    assert blocks.bank_view(".subckt vco_bank outp outn\n.ends\n") == "schematic"
+
+
+def test_bank_view_needs_the_bank():
+    with pytest.raises(BenchError):
+        blocks.bank_view("* vco_bank_copy, extracted\n.subckt vco_bank_copy a\n.ends\n")
+
+
+def test_bank_view_reads_every_comment_line_above_the_bank():
+    text = "* The cells of bench model\n* vco_bank, extracted by the project\n* vco_bank\n.subckt vco_bank a b\n.ends\n"
+    assert blocks.bank_view(text) == "extracted"
+    assert blocks.bank_view("* extracted pfd\n.subckt pfd a\n.ends\n\n.subckt vco_bank a b\n.ends\n") == "schematic"

@@ -241,3 +241,36 @@ def test_failed_simulation_is_an_error(tmp_path):
     runner.run("good", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n")
     with pytest.raises(noise.NoiseError):
         runner.run("bad", "divider\nv1 a 0 1\nr1 a b 1k\nxr2 b 0 nosuchcell\n.control\nop\n.endc\n.end\n")
+
+
+# BANK GATE RESISTORS
+SCHEMATIC_BANK = """.subckt vco_bank outp outn b0 b1 b2 b3 vp vi vgate vss
+XRA0 outp sw0a vss rppd w=0.5u l=60u m=1 b=0
+XRVP1 vgate gvp1 vss rppd w=0.5u l=9.6u m=1 b=0
+XCVP1 outp gvp1 cap_cmim w=25.5u l=25.5u m=1
+.ends
+"""
+EXTRACTED_BANK = """* vco_bank, extracted by Magic
+.subckt vco_bank outp outn b0 b1 b2 b3 vp vi vgate vss
+Rfloat0 net_20_35_12_25 0 1e15
+X7 vgate gvi1 vss rppd l=9.6u w=0.5u
+X38 gvp2 vgate vss rppd l=9.6u w=0.5u
+X30 sw1b outn vss rppd l=60u w=0.5u
+Cw189 vgate vss 1.28505e-14
+.ends vco_bank
+"""
+
+
+def test_gate_resistors_by_model_and_net():
+    assert noise.gate_resistors(SCHEMATIC_BANK) == {"xrvp1"}
+    assert noise.gate_resistors(EXTRACTED_BANK) == {"x7", "x38"}
+    with pytest.raises(noise.NoiseError):
+        noise.gate_resistors(SCHEMATIC_BANK.replace("vgate gvp1", "vbias gvp1"))
+
+
+def test_loop_groups_of_a_flat_bank():
+    one = np.array([1.0])
+    off = {"r.xbank.x7.rrppd": (one, one), "r.xbank.x30.rrppd": (4 * one, 4 * one), "r.xbank.rfloat0": (one, one)}
+    groups = noise.group_loop(one, off, off, 0.02, frozenset({"x7"}))
+    assert groups["varactor_gates"][0] == pytest.approx(1.0)
+    assert groups["bank"][0] == pytest.approx(5.0)

@@ -55,6 +55,14 @@ class Run:
         return read_table(self.folder / file_name)
 
 
+def bank_view(netlist_text):
+    """Where the netlist's vco_bank comes from: "extracted" after comment lines that say so, else "schematic"."""
+    match = re.search(r"(?im)((?:^\*[^\n]*\n)*)[ \t]*\.subckt[ \t]+vco_bank\b", netlist_text)
+    if not match:
+        raise BenchError("no vco_bank subcircuit in the netlist")
+    return "extracted" if "extracted" in match.group(1).lower() else "schematic"
+
+
 def kit():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -93,6 +101,10 @@ def setup_from_environment(corner=None, run_dir=None):
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     if not cells:
         raise BenchError("no netlists in build/xschem, run make netlists")
+    # The drawn bank is simulated on its joined extraction, as signoff does, once make extracted has run.
+    joined = ROOT / "build" / "extracted" / "vco_bank_joined.spice"
+    if joined.exists():
+        cells = [joined if cell.name == "vco_bank.spice" else cell for cell in cells]
     netlist = run_dir / "cells.spice"
     text = "".join(cell.read_text() for cell in cells)
     netlist.write_text("\n".join(line for line in text.splitlines() if line.strip() != ".end") + "\n")

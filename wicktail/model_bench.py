@@ -341,9 +341,11 @@ def prepare(run_dir, corner=None, log=None):
         vi_window = {"low_v": taps["vlo_v"], "high_v": taps["vhi_v"]}
         notes.append("note: vi_window is not in the netlist, so its thresholds are the vlo and vhi taps")
 
+    bank = blocks.bank_view(Path(setup.netlist).read_text())
+    source = "schematic, bank extracted" if bank == "extracted" else "schematic"
     result = {
         "corner": setup.corner,
-        "source": f"model bench block decks at {setup.corner} (schematic)",
+        "source": f"model bench block decks at {setup.corner} ({source})",
         "vdd_v": setup.vdd,
         "temp_c": setup.temp,
         "taps": taps,

@@ -596,13 +596,31 @@ def run_loop_sources(runner, fit, band, ip_code, vcm):
 
 
 LOOP_GROUPS = (
-    ("loop_filter_r", lambda path: path[:2] == ["xprop", "xrp"]),
-    ("pump_prop", lambda path: path[0] == "xprop"),
-    ("pump_int", lambda path: path[0] == "xint"),
-    ("bias", lambda path: path[0] == "xbias"),
-    ("varactor_gates", lambda path: path[0] == "xbank" and path[1].startswith("xrv")),
-    ("bank", lambda path: path[0] == "xbank"),
+    ("loop_filter_r", lambda path, gates: path[:2] == ["xprop", "xrp"]),
+    ("pump_prop", lambda path, gates: path[0] == "xprop"),
+    ("pump_int", lambda path, gates: path[0] == "xint"),
+    ("bias", lambda path, gates: path[0] == "xbias"),
+    ("varactor_gates", lambda path, gates: path[0] == "xbank" and len(path) > 1 and path[1] in gates),
+    ("bank", lambda path, gates: path[0] == "xbank"),
 )
+
+
+def gate_resistors(netlist_text):
+    """Instances of the bank that are rppd resistors on vgate, by their lower-case names.
+
+    An extracted bank names its devices X0, X1 and so on, so the varactor gate resistors are
+    found by model and net, the same way in the schematic and in the extraction.
+    """
+    names = set()
+    for line in subckt(netlist_text, "vco_bank").splitlines():
+        fields = line.split()
+        if len(fields) > 3 and fields[0].lower().startswith("x") and "vgate" in fields[1:-1]:
+            model = next((field for field in fields[1:] if "=" not in field and field.lower() == "rppd"), None)
+            if model:
+                names.add(fields[0].lower())
+    if not names:
+        raise NoiseError("the bank has no rppd on vgate")
+    return frozenset(names)
 
 
 def switched(off, off_white, on, on_white, duty):
@@ -617,7 +635,7 @@ def switched(off, off_white, on, on_white, duty):
     return mean + duty * (1 - duty) * (np.sqrt(on_white) - np.sqrt(off_white)) ** 2
 
 
-def group_loop(frequency, off, on, duty):
+def group_loop(frequency, off, on, duty, gates=frozenset()):
     groups = {name: np.zeros(len(frequency)) for name, _ in LOOP_GROUPS}
     groups["code_inputs"] = np.zeros(len(frequency))
     silent = (np.zeros(len(frequency)), np.zeros(len(frequency)))
@@ -629,7 +647,7 @@ def group_loop(frequency, off, on, duty):
             off_white, on_white = silent
         power = switched(off_power, off_white, on_power, on_white, duty)
         for name, test in LOOP_GROUPS:
-            if test(path):
+            if test(path, gates):
                 groups[name] += power
                 break
         else:
@@ -754,7 +772,7 @@ def budget(run_dir, fit, env=None, ip_code=None, n=N_NOMINAL, filter_off=True):
     vcm = float(np.mean((isf["on"]["bias"]["outp"] + isf["on"]["bias"]["outn"]) / 2))
     duty = fit["pfd"]["reset_delay_s"] * fref
     loop_frequency, off, on = run_loop_sources(runner, fit, band, code, vcm)
-    frequency_noise = group_loop(loop_frequency, off, on, duty)
+    frequency_noise = group_loop(loop_frequency, off, on, duty, gate_resistors(netlist_text))
     loop_free = {name: np.exp(np.interp(np.log(f), np.log(loop_frequency), np.log(np.maximum(power, 1e-300)))) / f ** 2 / 2
                  for name, power in frequency_noise.items()}
 

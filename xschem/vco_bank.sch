@@ -14,20 +14,20 @@ C {ipin.sym} -400 -480 0 0 {name=p7 lab=vp}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=vi}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=vgate}
 C {iopin.sym} -400 -420 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CA0 model=cap_cmim w=5.96u l=5.96u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CA0 model=cap_cmim w=6.8u l=6.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=sw0a}
-T {54 fF unit for the 20 MHz band step} -40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CB0 model=cap_cmim w=5.96u l=5.96u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=sw0b}
-C {lab_pin.sym} 260 30 0 0 {name=l4 lab=outn}
+T {70 fF unit, so the band steps outrun the switch parasitics of the drawn bank} -40 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CB0 model=cap_cmim w=6.8u l=6.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=outn}
+C {lab_pin.sym} 260 30 0 0 {name=l4 lab=sw0b}
 T {as CA0} 220 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MS0 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MS0 l=0.13u w=17.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=sw0a}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=b0}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=sw0b}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
-T {10u a unit keeps the on-state Q near 35} 480 45 0 0 0.2 0.2 {}
+T {17.5u a unit keeps the drawn bank Q near 47 at ss_hot} 480 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=sw0a}
 C {lab_pin.sym} 760 0 0 0 {name=l10 lab=b0}
@@ -48,15 +48,15 @@ C {sg13g2_pr/rppd.sym} 260 160 0 0 {name=RB0 w=0.5u l=60u model=rppd body=vss sp
 C {lab_pin.sym} 260 130 0 0 {name=l19 lab=outn}
 C {lab_pin.sym} 260 190 0 0 {name=l20 lab=sw0b}
 T {as RA0} 220 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 160 0 0 {name=CA1 model=cap_cmim w=5.96u l=5.96u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 160 0 0 {name=CA1 model=cap_cmim w=6.8u l=6.8u m=2 spiceprefix=X}
 C {lab_pin.sym} 520 130 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 520 190 0 0 {name=l22 lab=sw1a}
 T {2 units} 480 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 160 0 0 {name=CB1 model=cap_cmim w=5.96u l=5.96u m=2 spiceprefix=X}
-C {lab_pin.sym} 780 130 0 0 {name=l23 lab=sw1b}
-C {lab_pin.sym} 780 190 0 0 {name=l24 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 780 160 0 0 {name=CB1 model=cap_cmim w=6.8u l=6.8u m=2 spiceprefix=X}
+C {lab_pin.sym} 780 130 0 0 {name=l23 lab=outn}
+C {lab_pin.sym} 780 190 0 0 {name=l24 lab=sw1b}
 T {as CA1} 740 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=MS1 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=MS1 l=0.13u w=35u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 130 0 1 {name=l25 lab=sw1a}
 C {lab_pin.sym} 1020 160 0 0 {name=l26 lab=b1}
 C {lab_pin.sym} 1060 190 0 1 {name=l27 lab=sw1b}
@@ -82,15 +82,15 @@ C {sg13g2_pr/rppd.sym} 780 320 0 0 {name=RB1 w=0.5u l=60u model=rppd body=vss sp
 C {lab_pin.sym} 780 290 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 780 350 0 0 {name=l40 lab=sw1b}
 T {as RA0} 740 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 320 0 0 {name=CA2 model=cap_cmim w=5.96u l=5.96u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 320 0 0 {name=CA2 model=cap_cmim w=6.8u l=6.8u m=4 spiceprefix=X}
 C {lab_pin.sym} 1040 290 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 1040 350 0 0 {name=l42 lab=sw2a}
 T {4 units} 1000 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=CB2 model=cap_cmim w=5.96u l=5.96u m=4 spiceprefix=X}
-C {lab_pin.sym} 0 450 0 0 {name=l43 lab=sw2b}
-C {lab_pin.sym} 0 510 0 0 {name=l44 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=CB2 model=cap_cmim w=6.8u l=6.8u m=4 spiceprefix=X}
+C {lab_pin.sym} 0 450 0 0 {name=l43 lab=outn}
+C {lab_pin.sym} 0 510 0 0 {name=l44 lab=sw2b}
 T {as CA2} -40 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 480 0 0 {name=MS2 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 480 0 0 {name=MS2 l=0.13u w=70u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 450 0 1 {name=l45 lab=sw2a}
 C {lab_pin.sym} 240 480 0 0 {name=l46 lab=b2}
 C {lab_pin.sym} 280 510 0 1 {name=l47 lab=sw2b}
@@ -116,15 +116,15 @@ C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=RB2 w=0.5u l=60u model=rppd body=vss spic
 C {lab_pin.sym} 0 610 0 0 {name=l59 lab=outn}
 C {lab_pin.sym} 0 670 0 0 {name=l60 lab=sw2b}
 T {as RA0} -40 685 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 640 0 0 {name=CA3 model=cap_cmim w=5.96u l=5.96u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 640 0 0 {name=CA3 model=cap_cmim w=6.8u l=6.8u m=8 spiceprefix=X}
 C {lab_pin.sym} 260 610 0 0 {name=l61 lab=outp}
 C {lab_pin.sym} 260 670 0 0 {name=l62 lab=sw3a}
 T {8 units} 220 685 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 640 0 0 {name=CB3 model=cap_cmim w=5.96u l=5.96u m=8 spiceprefix=X}
-C {lab_pin.sym} 520 610 0 0 {name=l63 lab=sw3b}
-C {lab_pin.sym} 520 670 0 0 {name=l64 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 520 640 0 0 {name=CB3 model=cap_cmim w=6.8u l=6.8u m=8 spiceprefix=X}
+C {lab_pin.sym} 520 610 0 0 {name=l63 lab=outn}
+C {lab_pin.sym} 520 670 0 0 {name=l64 lab=sw3b}
 T {as CA3} 480 685 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 640 0 0 {name=MS3 l=0.13u w=80u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 640 0 0 {name=MS3 l=0.13u w=140u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 610 0 1 {name=l65 lab=sw3a}
 C {lab_pin.sym} 760 640 0 0 {name=l66 lab=b3}
 C {lab_pin.sym} 800 670 0 1 {name=l67 lab=sw3b}
@@ -206,50 +206,11 @@ C {sg13g2_pr/rppd.sym} 1040 1120 0 0 {name=RVI2 w=0.5u l=9.6u model=rppd body=vs
 C {lab_pin.sym} 1040 1090 0 0 {name=l111 lab=vgate}
 C {lab_pin.sym} 1040 1150 0 0 {name=l112 lab=gvi2}
 T {as RVP1} 1000 1165 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=CF model=cap_cmim w=22.9u l=22.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=CF1 model=cap_cmim w=15.11u l=15.11u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1250 0 0 {name=l113 lab=outp}
 C {lab_pin.sym} 0 1310 0 0 {name=l114 lab=outn}
-T {790 fF sets band 0 to 2.60 GHz} -40 1325 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1280 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 260 1250 0 0 {name=l115 lab=outp}
-C {lab_pin.sym} 260 1310 0 0 {name=l116 lab=vss}
-T {estimated wire load} 220 1325 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1280 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 1250 0 0 {name=l117 lab=outn}
-C {lab_pin.sym} 520 1310 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1280 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 780 1250 0 0 {name=l119 lab=sw0a}
-C {lab_pin.sym} 780 1310 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1280 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1040 1250 0 0 {name=l121 lab=sw0b}
-C {lab_pin.sym} 1040 1310 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1440 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1410 0 0 {name=l123 lab=sw1a}
-C {lab_pin.sym} 0 1470 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1440 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 260 1410 0 0 {name=l125 lab=sw1b}
-C {lab_pin.sym} 260 1470 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1440 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 1410 0 0 {name=l127 lab=sw2a}
-C {lab_pin.sym} 520 1470 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1440 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 780 1410 0 0 {name=l129 lab=sw2b}
-C {lab_pin.sym} 780 1470 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1440 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1040 1410 0 0 {name=l131 lab=sw3a}
-C {lab_pin.sym} 1040 1470 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l133 lab=sw3b}
-C {lab_pin.sym} 0 1630 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1600 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 1570 0 0 {name=l135 lab=gvp1}
-C {lab_pin.sym} 260 1630 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1600 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 520 1570 0 0 {name=l137 lab=gvp2}
-C {lab_pin.sym} 520 1630 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1600 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 780 1570 0 0 {name=l139 lab=gvi1}
-C {lab_pin.sym} 780 1630 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1600 0 0 {name=CW14 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1040 1570 0 0 {name=l141 lab=gvi2}
-C {lab_pin.sym} 1040 1630 0 0 {name=l142 lab=vss}
+T {690 fF in two sets band 0 to 2.58 GHz at tt} -40 1325 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1280 0 0 {name=CF2 model=cap_cmim w=15.11u l=15.11u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1250 0 0 {name=l115 lab=outn}
+C {lab_pin.sym} 260 1310 0 0 {name=l116 lab=outp}
+T {as CF1, turned so each tank node has one bottom plate} 220 1325 0 0 0.2 0.2 {}

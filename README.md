@@ -2,7 +2,7 @@
 
 wicktail-lo is an integer-N charge-pump synthesizer IP in IHP SG13G2. It makes the 2.40 and 2.48 GHz local oscillator of a 2.4 GHz transceiver from an 80 MHz reference (N = 30 or 31), from 1.2 V ±5% over −40 to 125 °C. Its oscillator is a complementary LC VCO with a 2f0 tail noise filter, after Gil et al., "A −119.2 dBc/Hz at 1 MHz, 1.5 mW, Fully Integrated, 2.5-GHz, CMOS VCO Using Helical Inductors" (Section II), carried into this kit at 1.2 V. The loop is a type-II dual-path design: a proportional pump drives one varactor pair through R ∥ Cp, and an integral pump charges Ci, which drives a second pair.
 
-Every analog block is a transistor-level schematic, and the SystemVerilog controller picks the band, trims the loop bandwidth and watches lock. Each analog block has a real-number model fitted at every corner to block simulations that the model bench makes. The whole loop runs on transistors at tt and settles a 0.5 ns phase step in 318 ns. At every corner the loop bench settles the same step with a fitted oscillator and runs ten reference cycles all on transistors. The bank layout, the spur and offset benches, the controller's physical flow and the crossings are not built yet. Every unmet row and unbuilt part stands in `signoff/pending`.
+Every analog block is a transistor-level schematic, and the switched-capacitor bank of the VCO is also drawn in Magic, so that every bench of the loop simulates its extraction. The SystemVerilog controller picks the band, trims the loop bandwidth and watches lock. Each analog block has a real-number model fitted at every corner to block simulations that the model bench makes. The whole loop runs on transistors at tt and settles a 0.5 ns phase step in 143 ns. At every corner the loop bench settles the same step with a fitted oscillator and runs ten reference cycles all on transistors. The spur and offset benches, the controller's physical flow and the crossings are not built yet. Every unmet row and unbuilt part stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -37,37 +37,37 @@ The tank sets its own common mode. The NMOS pair's gates are biased through rppd
 
 ## Results
 
-No figure comes from an extracted layout yet. Each names its run and says whether it comes from the model, the schematic, or both (the loop bench's settling run has the transistor PFD, pumps and bias with a fitted oscillator and divider). `signoff sim` runs are runs of one bench at one corner through `signoff sim signoff/pll.toml BENCH --corner C`, which is what CI runs at every corner. Development benches run through `scripts/run_bench benches/dev/NAME.sp CORNER`.
+Each figure names its run and says whether it comes from the model, the schematic, or both (the loop bench's settling run has the transistor PFD, pumps and bias with a fitted oscillator and divider). "Extracted" means that the bank is its joined extraction and every other cell its schematic, which is how `signoff/pll.toml` simulates every bench. `signoff sim` runs are runs of one bench at one corner through `signoff sim signoff/pll.toml BENCH --corner C`, which is what CI runs at every corner. Development benches run through `scripts/run_bench benches/dev/NAME.sp CORNER`, on the schematics alone.
 
 ### Specification rows by corner
 
 | Row | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
-| band_low, lowest frequency of the sixteen bands | ≤ 2.38 GHz | 2.2806 | 2.2022 | 2.3661 | model bench ¹ | schematic |
-| band_high, highest frequency | ≥ 2.50 GHz | 2.6554 | 2.5707 | 2.7460 | model bench ¹ | schematic |
-| band_overlap, least overlap of adjacent bands | ≥ 10 MHz | 32.3 | 25.0 | 39.0 | model bench ¹ | schematic |
-| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.94 to 2.16 | 2.14 to 2.41 | 1.97 to 2.16 | model bench ² | model |
-| phase_margin, least | ≥ 55° | 69.9 | 68.7 | 69.7 | model bench ² | model |
-| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 65.1 | 65.8 | 64.9 | model bench ² | model |
-| jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.82 | 0.51 | 0.87 | model bench ² | model, estimate from simulated noise |
-| filter_benefit, phase noise at 1 MHz with the tail filter against without, N = 30 | ≥ 3 dB (stretch) | 8.1 | 6.8 | 7.3 | model bench ² | model, estimate from simulated noise |
-| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 437.5 ns | not settled, 41.0 ps over the last 40 cycles | 637.5 ns | loop bench ³ | schematic and fitted oscillator |
-| lock_count, divided minus reference edges over ten cycles | 0 | 0 | 0 | 0 | loop bench ³ | schematic |
-| lock_sign, correction of a 100 ps offset | 1 | 1 | 1 | 1 | loop bench ³ | schematic |
-| model_agreement, step response of model against transistors | ≤ 20% | 6.3% | 27.2% | 33.2% | loop bench ³ | model and schematic |
-| power of the loop over the ten cycles | ≤ 36 mW at tt | 8.81 mW | 8.59 mW | 9.59 mW | loop bench ³ | schematic |
-| lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 318 ns | | | lock ⁴ | schematic |
-| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 6.9 ps | | | lock ⁴ | schematic |
+| band_low, lowest frequency of the sixteen bands | ≤ 2.38 GHz | 2.2392 | 2.1631 | 2.3216 | model bench ¹ | extracted |
+| band_high, highest frequency | ≥ 2.50 GHz | 2.6297 | 2.5533 | 2.7105 | model bench ¹ | extracted |
+| band_overlap, least overlap of adjacent bands | ≥ 10 MHz | 35.0 | 27.3 | 42.4 | model bench ¹ | extracted |
+| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.82 to 1.97 | 2.00 to 2.39 | 1.83 to 2.02 | model bench ¹ | model |
+| phase_margin, least | ≥ 55° | 68.6 | 68.0 | 68.3 | model bench ¹ | model |
+| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 64.8 | 65.2 | 64.7 | model bench ¹ | model |
+| jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.96 | 0.57 | 1.05 | model bench ¹ | model, estimate from simulated noise |
+| filter_benefit, phase noise at 1 MHz with the tail filter against without, N = 30 | ≥ 3 dB (stretch) | 6.3 | 5.5 | 6.3 | model bench ¹ | model, estimate from simulated noise |
+| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 587.5 ns | not settled, 39.3 ps over the last 40 cycles | 775 ns | loop bench ² | extracted and fitted oscillator |
+| lock_count, divided minus reference edges over ten cycles | 0 | 0 | 0 | 0 | loop bench ² | extracted |
+| lock_sign, correction of a 100 ps offset | 1 | 1 | 1 | 1 | loop bench ² | extracted |
+| model_agreement, step response of model against transistors | ≤ 20% | 12.3% | 40.7% | 15.1% | loop bench ² | model and extracted |
+| power of the loop over the ten cycles | ≤ 36 mW at tt | 8.41 mW | 8.17 mW | 9.17 mW | loop bench ² | extracted |
+| lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 143 ns | | | lock ³ | extracted |
+| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 10.3 ps | | | lock ³ | extracted |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 14 | | | logic, `tb/run_logic.sh` | model |
 | logic_reset, controller outputs X or Z after reset | 0 | 0 | | | reset, `tb/run_reset.sh` (Icarus) | RTL |
+| bank_q, every capacitor in, at 2.44 GHz | ≥ 40 | 53.7 | 47.0 | 54.2 | bank, `signoff run signoff/vco_bank.toml` | extracted |
 | reference_spur, static_phase_error, logic_route, logic_setup, logic_hold | | not built | | | | |
 
-1. `signoff sim` of bench `model` at each corner on the current cells, and the same figures in the CI run of commit f857c15.
-2. The model bench inside the CI run of `bash .ci/run` on commit f857c15 (a clean clone, eight cores), with the controller's trim constant of 0.901. The jitter and filter figures come from the noise budget inside the same runs, at the codes of those cold starts.
-3. `signoff sim` of bench `loop` at each corner on the current cells and the current constant (25.8, 25.4 and 29.8 min of CPU at tt, ss_hot and ff_cold), and the same figures in the CI run of commit f857c15. Power is judged at tt only. The model's step response differs from the settling run with the fitted oscillator by 6.3, 10.3 and 10.7%, and from the ten transistor cycles by 3.2, 27.2 and 33.2%.
-4. `signoff sim` of bench `lock` at tt on the current cells (2270 s of CPU, 8.72 mW over the hold window). The CI run of commit 2036515, before the cell repairs, had not settled (`doc/failures/lock-settling-tail.rst`).
+1. `signoff sim` of bench `model` at each corner on the current tree (trim constant 0.83). The jitter and filter figures come from the noise budget inside the same runs, at the codes of their cold starts.
+2. `signoff sim` of bench `loop` at each corner on the current tree (22.8, 22.8 and 26.1 min of CPU at tt, ss_hot and ff_cold). Power is judged at tt only. The model's step response differs from the settling run with the fitted oscillator by 6.4, 10.1 and 10.7%, and from the ten transistor cycles by 12.3, 40.7 and 15.1%.
+3. `signoff sim` of bench `lock` at tt on the current tree (2393 s of CPU, 8.62 mW over the hold window). It starts in band 8 with vi at 0.630 V, where the model bench's tt fit puts 2.400 GHz on the extracted bank (`doc/img/lock_transient.png`).
 
-The ss_hot loop pulls the step in but then holds a static phase error near −40 ps, so it never stays inside ±30 ps (`doc/failures/loop-ss_hot-static-error.rst`): the integral node takes about 0.26 µA of net upward current at 125 °C, which is leakage into vi or a mismatch of the integral pump while both of its switches are on. The model and the ten transistor cycles disagree at ss_hot and ff_cold (`doc/failures/loop-corner-agreement.rst`), while the settling runs with the fitted oscillator agree with the model within about 10% at every corner, so the fault lies in the oscillator's fitted gain at the corners or in its real gain inside the loop. Both rows stay in `signoff/pending`.
+The ss_hot loop pulls the step in but then holds a static phase error near −40 ps, so it never stays inside ±30 ps (`doc/failures/loop-ss_hot-static-error.rst`): the integral node takes about 0.26 µA of net upward current at 125 °C, which is leakage into vi or a mismatch of the integral pump while both of its switches are on. The model and the ten transistor cycles disagree at ss_hot (`doc/failures/loop-corner-agreement.rst`), while the settling runs with the fitted oscillator agree with the model within about 11% at every corner, so the fault lies in the oscillator's fitted gain at that corner or in its real gain inside the loop. Both rows stay in `signoff/pending`. On the extracted bank the ff_cold agreement is met (15.1%, against 33.2% on the schematic bank of 54 fF units).
 
 ### Noise budget
 
@@ -84,22 +84,41 @@ The VCO misses the plan's −112 dBc/Hz line at 1 MHz at tt and ff_cold, because
 
 ### Oscillator and tuning
 
-Figures from the development bench `vco_tune` at tt (ideal replicas of the bias, 50 fF per tank side), after the varactor gate resistors came down to 5 kΩ. The model bench measures the same quantities with the bias cell and the LO buffer at every corner (`doc/img/tuning_curves.png`, `scripts/plot_tuning.py`).
+The band figures come from the model bench's fit at tt on the extracted bank (`signoff sim signoff/pll.toml model --corner tt`), which measures the oscillator with the bias cell, the LO buffer and the divider load (`doc/img/tuning_curves.png`, `scripts/plot_tuning.py`). The tail and swing figures come from the development bench `vco_tune` at tt (ideal replicas of the bias, 50 fF per tank side), run on the bank of 54 fF units before it was drawn.
 
 | Figure | Value | Plan | Run |
 |---|---|---|---|
-| Band 0 / band 15 at vp = vi = vmid | 2.594 / 2.286 GHz | 2.29 to 2.60 GHz | vco_tune |
-| Mean band step | 20.5 MHz | about 20 MHz | vco_tune |
-| Kvp at vmid (band 7) | 142.8 MHz/V | 150 MHz/V | vco_tune |
-| Kvi at vmid (band 7) | 129.6 MHz/V | 75 MHz/V | vco_tune |
-| Band range on vi, 0.3 to 0.9 V (least, band 15) | 51.8 MHz | ≥ 40 MHz | vco_tune |
-| Least overlap of adjacent bands | 34.2 MHz | ≥ 10 MHz | vco_tune |
-| Tail current, tail Vsd | 1.40 mA, 0.27 V | 1.5 to 3 mA, ≥ 0.2 V | vco_tune |
-| Differential peak swing, band 0 | 0.86 V | near 0.9 V | vco_tune |
-| Start-up from a kick through a kit buffer, with the real bias and buffer | 8.15 ns | ≤ 20 ns | vco_start |
-| Trim chord of Kvp against its slope at vref, mean of the sixteen bands | 0.901 (tt), 0.815 (ss_hot), 0.910 (ff_cold) | | model bench fits |
+| Band 0 / band 15 at vp = vi = vmid | 2.591 / 2.263 GHz | 2.29 to 2.60 GHz | model bench, extracted |
+| Mean band step | 21.9 MHz | about 20 MHz | model bench, extracted |
+| Kvp at vmid (band 7) | 149.7 MHz/V | 150 MHz/V | model bench, extracted |
+| Kvi at vmid (band 7) | 137.1 MHz/V | 75 MHz/V | model bench, extracted |
+| Band range on vi, 0.3 to 0.9 V (least, band 15) | 52.4 MHz | ≥ 40 MHz | model bench, extracted |
+| Least overlap of adjacent bands | 35.0 MHz | ≥ 10 MHz | model bench, extracted |
+| Tail current | 1.41 mA | 1.5 to 3 mA | model bench, extracted |
+| Tail current, tail Vsd | 1.40 mA, 0.27 V | 1.5 to 3 mA, ≥ 0.2 V | vco_tune, schematic |
+| Differential peak swing, band 0 | 0.86 V | near 0.9 V | vco_tune, schematic |
+| Start-up from a kick through a kit buffer, with the real bias and buffer | 8.28 ns (8.27 to 8.69 over ten mismatch samples) | ≤ 20 ns | vco_start at tt, extracted |
+| Trim chord of Kvp against its slope at vref, mean of the sixteen bands | 0.898 (tt), 0.810 (ss_hot), 0.91 (ff_cold) | | model bench fits, extracted |
 
-Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band range in the lowest band, where the C-V curve is not linear enough to give that range from 75 MHz/V. The integral pump therefore runs at code 5 (62.5 µA) instead of 8, which keeps Kvi·Ii at the plan's product. The tail runs at 1.4 mA, below the plan's 2 mA, because with the pairs coupled through capacitors the swing follows the tail current until the tail runs out of headroom (`doc/failures/vco-tail-current.rst`). The controller's trim constant uses the tt chord ratio, so at ss_hot, where the trim offsets reach ±0.27 V and the chord is flatter, the trim reads a lower gain and sets a higher code, which is why the ss_hot bandwidth sits near the top of its range.
+Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band range in the lowest band, where the C-V curve is not linear enough to give that range from 75 MHz/V. The integral pump therefore runs at code 5 (62.5 µA) instead of 8, which keeps Kvi·Ii at the plan's product. The tail runs at 1.4 mA, below the plan's 2 mA, because with the pairs coupled through capacitors the swing follows the tail current until the tail runs out of headroom (`doc/failures/vco-tail-current.rst`). At ss_hot the trim offsets reach ±0.27 V, where the chord is flatter, so the trim reads a lower gain and sets a higher code than at tt. The controller's trim constant sits between the tt and ss_hot ratios for that reason (see Controller).
+
+### Switched bank and its layout
+
+vco_bank is the one drawn block (`doc/img/bank_layout.png`, 65.0 × 196.5 µm). `layout/vco_bank.tcl` places the kit's generators for cap_cmim, rppd and the NMOS devices in Magic and wires them in straight segments, mirrored about the tank's centre line, with each switch between its two capacitor arrays. `make layout` runs it and then `layout/markers.py`, which adds the EXTBlock marker over each rppd body that Magic leaves out. `make extracted` has `signoff extract` extract the GDS and match it to the schematic, and `wicktail/extraction.py` then joins Magic's 217 transistor fingers into 16 devices, each one finger multiplied by m with the fingers' mean diffusion areas. Every wiring capacitance stays. Both configurations simulate the joined netlist. On Magic's own netlist the model bench's VCO staircase did not finish within its 30 minutes at tt, while bank_q on the two netlists agrees within 0.03% (`doc/failures/bank-joined-rf-fingers.rst`).
+
+`signoff run signoff/vco_bank.toml` passes whole on the current tree: no DRC error in the kit's deck, LVS matches 42 devices and 10 ports, 613 fF of wiring capacitance, and the layout fault is caught. The bank's area as signoff reports it (vco_bank.area_um2) is 12,772 µm².
+
+| Figure, schematic → extracted | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band 0 at vp = vi = vmid (GHz) | 2.7120 → 2.5910 | 2.6348 → 2.5188 | 2.7933 → 2.6662 |
+| Band 15 at vmid (GHz) | 2.2927 → 2.2632 | 2.2102 → 2.1822 | 2.3817 → 2.3494 |
+| Least band step at vmid (MHz) | 21.5 → 17.3 | 22.4 → 18.5 | 21.1 → 16.3 |
+| Least overlap of adjacent bands (MHz) | 28.0 → 35.0 | 21.5 → 27.3 | 35.0 → 42.4 |
+| Kvp at vmid, band 7 (MHz/V) | 146.0 → 149.7 | 132.0 → 131.4 | 166.4 → 172.4 |
+| Kvi at vmid, band 7 (MHz/V) | 132.2 → 137.1 | 117.1 → 121.2 | 151.3 → 155.8 |
+| bank_q, every capacitor in, 2.44 GHz | 51.6 → 53.7 | 48.4 → 47.0 | 49.7 → 54.2 |
+
+The oscillator figures come from the fits of `signoff sim signoff/pll.toml model` at each corner, with `--schematic` for the schematic, and bank_q from `signoff sim signoff/vco_bank.toml bank` in the same two ways. The extraction lowers band 0 by about 120 MHz and band 15 by about 30 MHz. The switch nodes carry the switches' finger metal (45 fF between the two nodes of bit 3) and the capacitors' bottom plates, which raise the bank's off-state capacitance more than its on-state capacitance. The first drawn bank lost so much range that band_high failed at ss_hot, so the bank was resized on its extraction (`doc/failures/bank-extracted-range.rst`): 70 fF units, 17.5 µm of switch a unit and 690 fF fixed. The schematic alone now runs about 120 MHz high in band 0, with band steps up to 35 MHz, and on it the model's cold start takes vi below the fitted table at tt (N = 31) and at ss_hot (N = 30). The schematic is not the view that signs off, and on the extraction the cold starts lock at every corner. The tank nodes see 39.8 and 39.9 fF of wiring to ground in the current extraction, because every switched capacitor has its top plate on its tank node and the fixed capacitor is two halves turned against each other (`doc/failures/bank-plate-orientation.rst`).
 
 ### Other blocks
 
@@ -165,10 +184,10 @@ The vi_window rows hold at every corner in `signoff sim` runs (offsets within 0.
 | SEARCH (2) | four bands, each settled 16 cycles and counted 512 against 32·N | 4 × 533 |
 | NEIGHBOUR (3) | the band on the other side of the target, nearer count wins | 533 |
 | TRIM_UP (4), TRIM_DN (5) | two units up, then down, 1024 cycles each | 1045 each |
-| CHECK (6) | Ip code = round(40.21·N·0.901 / difference), clamped to 10..63; search fails if the mean count misses 64·N by more than 16 | 10 |
+| CHECK (6) | Ip code = round(40.21·N·0.83 / difference), clamped to 10..63; search fails if the mean count misses 64·N by more than 16 | 10 |
 | TRACK (7) | closed loop; lock after 1024 cycles without late and inside the vi window, loss after four late cycles, 64 cycles outside the window, or an edge-count drift of two | |
 
-The trim constant carries the ratio of the trim chord of Kvp to its slope at vref, 0.901, the mean of the sixteen bands in the model bench's tt fit. A write of N, or of the restart bit, runs the sequence again from start-up. The loop closes 61.6 µs after reset at N = 30 in the closed model loop at tt.
+The trim constant carries the ratio of the trim chord of Kvp to its slope at vref. On the extracted bank the mean of the sixteen bands is 0.898 at tt, 0.810 at ss_hot and about 0.91 at ff_cold, and with the tt mean the trim set 2.55 MHz in one band at ss_hot. The constant is therefore 0.83, which moves every corner down by 8% and keeps the bandwidth inside 1.5 to 2.5 MHz with room at both ends. A write of N, or of the restart bit, runs the sequence again from start-up. The loop closes 61.6 µs after reset at N = 30 in the closed model loop at tt.
 
 The logic bench (`tb/logic_bench.sv`, Verilator, the controller closed around the models with the tt fit in `tests/cases/logic_fit_tt.json`) runs 14 cases, each with its own pass or fail: cold start to lock at N = 30 and 31, a target that no band reaches (search fail, never locked), targets 0.9 and 0.1 of a step above a band, trims at 0.45 and 2.2 times the nominal gain and at 0.3 times (clamp and flag), a 1 MHz offset with vi pinned (never locks), loss after four late cycles, loss on a slipped divider edge, a write of N in lock, writes of N = 15 and 32 (refused), and reset in mid-search. The reset test (`tb/reset_test.sv`, Icarus) counts the output bits that are X or Z in reset and after release, with reg_rdata read at every address.
 
@@ -200,23 +219,26 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | controller_neighbour_compare | the neighbour count keeps the farther band | logic_failures (11 of 14 cases fail in a copy) |
-| bank_msb_oversized | the bit 3 capacitors of the bank placed with ten units instead of eight | band_overlap (model bench; −13.8 MHz at tt and −7.1 MHz at ff_cold in a copy, with the cold starts still locking) |
+| bank_msb_oversized | the bit 3 capacitors of the bank placed with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass | band_overlap (model bench on the extracted bank) |
+| bank_bit2_half_caps | the bit 2 capacitors drawn at 4.81 µm instead of 6.8 µm, half their area | lvs of `signoff/vco_bank.toml` (seconds) |
 
-A third patch, `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO level), is a listed miss in `signoff/pending`: in a copy at tt it broke the model's cold start as well, so the model bench exited without figures, which signoff counts as a crash and not a catch. The fault in the offset row and the one in the layout are not built yet.
+The first two are judged in `signoff/pll.toml` and the third in `signoff/vco_bank.toml`. A fourth patch, `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO level), is a listed miss in `signoff/pending`: in a copy at tt it broke the model's cold start as well, so the model bench exited without figures, which signoff counts as a crash and not a catch. The fault in the offset row is not built yet.
 
 ## CPU time
 
 | Bench | CPU a corner | Corners | Run |
 |---|---|---|---|
-| lock | 38 min (2270 s for 1.3 µs) | tt | `signoff sim` at tt |
-| model | 17 to 25 min (VCO staircase 12 to 16, noise budget 4 to 6, cold starts and trims 0.5) | 3 | `signoff sim` at each corner |
-| loop | 25 to 30 min (the model bench's block decks and fit 13 to 19, the settling run 3 to 6, the ten cycles 7 to 8) | 3 | `signoff sim` at each corner |
+| lock | 40 min (2393 s for 1.3 µs) | tt | `signoff sim` at tt |
+| model | 17 to 23 min (VCO staircase and other block decks 12.6 to 17.4, noise budget 3.8 to 5.1, cold starts and trims 0.4) | 3 | `signoff sim` at each corner |
+| loop | 23 to 26 min (the model bench's block decks and fit 12.6 to 17.4, the settling run 2.4 to 5.0, the ten cycles 5.2 to 6.2) | 3 | `signoff sim` at each corner |
 | pump_trim | 4.2 min | 3 | `signoff sim` at tt |
 | pfd, vco_start (ten mismatch samples at tt), vi_window | 0.3 to 1.2 min a run | 3 | `signoff sim` |
 | logic, reset | 1 min together | none | `signoff sim` |
-| faults: bank_msb_oversized (the model bench at every corner), controller_neighbour_compare (logic) | 67 min, 1 min | | estimate from the runs above |
+| unit tests | 2.7 min | | `make unit` |
+| vco_bank.toml whole: DRC, LVS, extraction, bank_q and its fault | under 1 min | 3 | `signoff run signoff/vco_bank.toml` |
+| faults of pll.toml: bank_msb_oversized (the model bench at every corner), controller_neighbour_compare (logic) | about 60 min, 1 min | | estimate from the runs above |
 
-The clean run spends about 215 core-minutes and the faults about 68 more, about 280 in all against the aim of 180, so CI on a two-core machine would need about 140 minutes. The model bench's VCO staircase and the loop bench's repeat of it are most of it. The VCO decks spend about 60% of each time step in the bias cell. The overrun stands in `signoff/pending` as `model_bench_cpu`. The CI run of commit f857c15 (`bash .ci/run` in a clean clone, eight cores, while two other model bench runs shared the machine for its first half hour) took 70.5 minutes: 1.8 minutes of unit tests, 52 minutes of benches with the lock run as the long pole, and 16.5 minutes of faults. It ended SIGNOFF OPEN with 35 of 42 rows met, every open row on `signoff/pending`, and both faults caught.
+These are CPU times of runs that shared the eight cores with up to six others. The clean run spends about 200 core-minutes and the faults about 61 more, about 260 in all against the aim of 180, so CI on a two-core machine would need about 130 minutes. The model bench's VCO staircase and the loop bench's repeat of it are most of it, and the VCO decks spend about 60% of each time step in the bias cell. The overrun stands in `signoff/pending` as `model_bench_cpu`. Magic lists the bank's 217 transistor fingers one by one, and with them the VCO staircase ran about three times as long, so the joined netlist keeps the bank's share of the time near that of its schematic.
 
 ## Running it
 
@@ -224,12 +246,12 @@ Two commands set up and run everything on a fresh machine with the kit under `$P
 
 ```
 make lock     # the main job: the whole loop on transistors at tt (about 40 minutes)
-make test     # unit tests, then signoff run signoff/pll.toml whole, then the pending list
+make test     # unit tests, then signoff run of signoff/vco_bank.toml and signoff/pll.toml, whole, then the pending list
 ```
 
-`make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots` redraws `doc/img/lock_transient.png` from the last lock run. `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
+`make layout` draws the bank's GDS and `make extracted` extracts it and joins its fingers. `make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots` redraws `doc/img/lock_transient.png` from the last lock run and `doc/img/bank_layout.png` from the GDS (`scripts/plot_layout.py`, with the klayout module of `$PYTHON_EXE`). `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
 
-The project needs `signoff`, the sign-off command that CI runs (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints. The project also needs ngspice, xschem, Icarus Verilog, Verilator and the IHP SG13G2 kit, and Python 3 with numpy, scipy, pytest and matplotlib.
+The project needs `signoff`, the sign-off command that CI runs (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints. The project also needs ngspice, xschem, Magic, Icarus Verilog, Verilator and the IHP SG13G2 kit, and Python 3 with numpy, scipy, pytest, matplotlib and klayout.
 
 ## Layout of the repository
 
@@ -237,12 +259,13 @@ The project needs `signoff`, the sign-off command that CI runs (`signoff help`).
 |---|---|
 | `xschem/` | leaf cells |
 | `spice/` | hand-written levels above them and the coil model |
+| `layout/` | the bank's Magic script and the marker step for its GDS |
 | `rtl/` | the controller |
 | `model/` | real-number models of the analog blocks |
 | `tb/` | the closed model loop, the logic bench, the reset test and the model's step response |
 | `benches/` | sign-off decks, with the model bench's block decks in `model/`, the loop bench's in `loop/` and the noise budget's in `noise/` |
 | `benches/dev/` | development benches, one per cell, and the mixed loop deck |
 | `wicktail/` | measurements, fit, loop arithmetic and noise budget in Python |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failure notes and plots |
+| `signoff/` | sign-off configurations (the loop and the drawn bank), the locked limits and the pending list |
+| `doc/` | datasheet, design review, design failure notes and plots |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the faults in `tests/faults/` |
