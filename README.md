@@ -219,10 +219,9 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | controller_neighbour_compare | the neighbour count keeps the farther band | logic_failures (11 of 14 cases fail in a copy) |
-| bank_msb_oversized | the bit 3 capacitors of the bank placed with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass | band_overlap (model bench on the extracted bank) |
 | bank_bit2_half_caps | the bit 2 capacitors drawn at 4.81 µm instead of 6.8 µm, half their area | lvs of `signoff/vco_bank.toml` (seconds) |
 
-The first two are judged in `signoff/pll.toml` and the third in `signoff/vco_bank.toml`. A fourth patch, `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO level), is a listed miss in `signoff/pending`: in a copy at tt it broke the model's cold start as well, so the model bench exited without figures, which signoff counts as a crash and not a catch. The fault in the offset row is not built yet.
+The first is judged in `signoff/pll.toml` and the second in `signoff/vco_bank.toml`. Two more patches are listed misses in `signoff/pending`. `bank_msb_oversized.patch` places the bit 3 capacitors with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass. In the CI run of commit 51bd5f6 it took band_overlap to −19.0, −27.1 and −10.9 MHz at tt, ss_hot and ff_cold, but with the 70 fF units the gap between bands 7 and 8 also let the model's cold start run vi off the fitted table at tt and ff_cold, so the model bench exited 1 there, which signoff counts as a crash and not a catch. It was caught on the bank of 54 fF units. `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO level) broke the model's cold start in the same way. No fault moves a row of the model now, and the fault in the offset row is not built yet.
 
 ## CPU time
 
@@ -236,9 +235,9 @@ The first two are judged in `signoff/pll.toml` and the third in `signoff/vco_ban
 | logic, reset | 1 min together | none | `signoff sim` |
 | unit tests | 2.7 min | | `make unit` |
 | vco_bank.toml whole: DRC, LVS, extraction, bank_q and its fault | under 1 min | 3 | `signoff run signoff/vco_bank.toml` |
-| faults of pll.toml: bank_msb_oversized (the model bench at every corner), controller_neighbour_compare (logic) | about 60 min, 1 min | | estimate from the runs above |
+| fault of pll.toml: controller_neighbour_compare (logic) | 1 min | | estimate from the runs above |
 
-These are CPU times of runs that shared the eight cores with up to six others. The clean run spends about 200 core-minutes and the faults about 61 more, about 260 in all against the aim of 180, so CI on a two-core machine would need about 130 minutes. The model bench's VCO staircase and the loop bench's repeat of it are most of it, and the VCO decks spend about 60% of each time step in the bias cell. The overrun stands in `signoff/pending` as `model_bench_cpu`. Magic lists the bank's 217 transistor fingers one by one, and with them the VCO staircase ran about three times as long, so the joined netlist keeps the bank's share of the time near that of its schematic.
+These are CPU times of runs that shared the eight cores with up to six others. The clean run spends about 200 core-minutes and the faults about 1 more against the aim of 180, so CI on a two-core machine would need about 100 minutes. A fault that moves a model row will add about 60 core-minutes, as bank_msb_oversized did (12.5 minutes on eight cores in the CI run of commit 51bd5f6). The model bench's VCO staircase and the loop bench's repeat of it are most of it, and the VCO decks spend about 60% of each time step in the bias cell. The overrun stands in `signoff/pending` as `model_bench_cpu`. Magic lists the bank's 217 transistor fingers one by one, and with them the VCO staircase ran about three times as long, so the joined netlist keeps the bank's share of the time near that of its schematic.
 
 ## Running it
 
