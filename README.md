@@ -239,6 +239,8 @@ The first is judged in `signoff/pll.toml` and the second in `signoff/vco_bank.to
 
 These are CPU times of runs that shared the eight cores with up to six others. The clean run spends about 200 core-minutes and the faults about 1 more against the aim of 180, so CI on a two-core machine would need about 100 minutes. A fault that moves a model row will add about 60 core-minutes, as bank_msb_oversized did (12.5 minutes on eight cores in the CI run of commit 51bd5f6). The model bench's VCO staircase and the loop bench's repeat of it are most of it, and the VCO decks spend about 60% of each time step in the bias cell. The overrun stands in `signoff/pending` as `model_bench_cpu`. Magic lists the bank's 217 transistor fingers one by one, and with them the VCO staircase ran about three times as long, so the joined netlist keeps the bank's share of the time near that of its schematic.
 
+The CI run of commit 7d4a831 (`bash .ci/run` in a clean clone with an empty HOME, eight cores, nothing else running) took 47.2 minutes: 1.7 minutes of unit tests (226 passed), under a minute for `signoff/vco_bank.toml` (SIGNOFF PASS, its fault caught), 44.4 minutes of benches in `signoff/pll.toml` with the lock run as the long pole, and 39 seconds of its fault. It ended SIGNOFF OPEN with 35 of 42 rows met, every open row on `signoff/pending`, and the controller fault caught.
+
 ## Running it
 
 Two commands set up and run everything on a fresh machine with the kit under `$PDK_ROOT`. Both install the Python packages they need and build the netlists from the schematics first.
