@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wicktail import loop
+from wicktail import extraction, loop
 from wicktail.blocks import CORNERS, corner_header
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -612,12 +612,10 @@ def gate_resistors(netlist_text):
     found by model and net, the same way in the schematic and in the extraction.
     """
     names = set()
-    for line in subckt(netlist_text, "vco_bank").splitlines():
+    for line in subckt(netlist_text, "vco_bank").lower().splitlines():
         fields = line.split()
-        if len(fields) > 3 and fields[0].lower().startswith("x") and "vgate" in fields[1:-1]:
-            model = next((field for field in fields[1:] if "=" not in field and field.lower() == "rppd"), None)
-            if model:
-                names.add(fields[0].lower())
+        if fields and fields[0].startswith("x") and "vgate" in fields and "rppd" in fields:
+            names.add(fields[0])
     if not names:
         raise NoiseError("the bank has no rppd on vgate")
     return frozenset(names)
@@ -673,11 +671,10 @@ def run_edges(runner):
 # BUDGET
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise NoiseError(f"cannot read the number {text}")
-    scale = dict(f=1e-15, p=1e-12, n=1e-9, u=1e-6, m=1e-3, k=1e3, meg=1e6, g=1e9)
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    try:
+        return extraction.value(text)
+    except extraction.ExtractionError:
+        raise NoiseError(f"cannot read the number {text}") from None
 
 
 def coil_values():
