@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from wicktail import deck_cache
+
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
@@ -45,6 +47,7 @@ class Run:
     folder: Path
     cpu_s: float
     figures: dict = field(default_factory=dict)
+    cached: bool = False
 
     def figure(self, name):
         if name not in self.figures:
@@ -138,9 +141,8 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck_text(setup, deck, params, fills=None):
-    """The deck with the corner header and cells after its title, its .param defaults replaced
-    and its {{NAME}} fields filled."""
+def deck_parts(deck, params, fills=None):
+    """Title and body of a deck, its .param defaults replaced and its {{NAME}} fields filled."""
     lines = (DECKS / deck).read_text().splitlines()
     if not lines:
         raise BenchError(f"empty deck {deck}")
@@ -156,34 +158,58 @@ def deck_text(setup, deck, params, fills=None):
         body = body.replace("{{" + name + "}}", text)
     if "{{" in body:
         raise BenchError(f"{deck}: a field is left unfilled")
-    return "\n".join([lines[0], f".include {setup.header}", f".include {setup.netlist}", body]) + "\n"
+    return lines[0], body
+
+
+def deck_text(setup, deck, params, fills=None):
+    """The deck with the corner header and cells after its title."""
+    title, body = deck_parts(deck, params, fills)
+    return "\n".join([title, f".include {setup.header}", f".include {setup.netlist}", body]) + "\n"
 
 
 def run_deck(setup, deck, name, fills=None, **params):
     folder = setup.run_dir / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
+    title, body = deck_parts(deck, params, fills)
     (folder / "run.sp").write_text(deck_text(setup, deck, params, fills))
     log = folder / "run.log"
     for stale in folder.glob("*.dat"):
         stale.unlink()
+    usage = {}
 
-    with open(log, "w") as handle:
-        try:
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                                       stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"cannot start ngspice: {error}")
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
+    def simulate():
+        with open(log, "w") as handle:
+            try:
+                process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+                                           stderr=subprocess.STDOUT)
+            except OSError as error:
+                raise BenchError(f"cannot start ngspice: {error}")
+            _, status, resources = os.wait4(process.pid, 0)
+        usage["cpu_s"] = resources.ru_utime + resources.ru_stime
+        check_log(name, folder, os.waitstatus_to_exitcode(status))
 
+    try:
+        key = deck_cache.deck_key(title + "\n" + body, Path(setup.header).read_text(),
+                                  Path(setup.netlist).read_text(), (folder / ".spiceinit").read_text(), ROOT)
+        cached = deck_cache.DeckCache().run(key, folder, simulate)
+    except (deck_cache.CacheError, OSError) as error:
+        raise BenchError(f"{name}: {error}")
+    if cached:
+        check_log(name, folder, 0)
     text = log.read_text(errors="replace")
+    return Run(name, folder, usage.get("cpu_s", 0.0), read_figures(text, name), cached)
+
+
+def check_log(name, folder, exit_code):
+    try:
+        text = (folder / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"{name}: no log in {folder} ({error})")
     bad = [line for line in text.splitlines() if ERROR_LINE.search(line)]
-    if process.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit code {process.returncode}"
+    if exit_code != 0 or bad:
+        detail = bad[0] if bad else f"exit code {exit_code}"
         raise BenchError(f"{name}: ngspice failed in {folder} ({detail})")
-    return Run(name, folder, cpu, read_figures(text, name))
 
 
 def read_figures(text, name="run"):
@@ -221,18 +247,21 @@ def read_table(path):
 
 
 class Pool:
-    """At most `slots` ngspice runs at a time, with their CPU added up."""
+    """At most `slots` ngspice runs at a time, with their CPU added up and the reused runs named."""
 
     def __init__(self, slots=2):
         self.executor = ThreadPoolExecutor(max_workers=slots)
         self.lock = threading.Lock()
         self.cpu_s = {}
+        self.cached = set()
 
     def submit(self, setup, deck, name, fills=None, **params):
         def job():
             run = run_deck(setup, deck, name, fills, **params)
             with self.lock:
                 self.cpu_s[name] = run.cpu_s
+                if run.cached:
+                    self.cached.add(name)
             return run
         return self.executor.submit(job)
 

@@ -100,7 +100,7 @@ The band figures come from the model bench's fit at tt on the extracted bank (`s
 | Start-up from a kick through a kit buffer, with the real bias and buffer | 8.28 ns (8.27 to 8.69 over ten mismatch samples) | ≤ 20 ns | vco_start at tt, extracted |
 | Trim chord of Kvp against its slope at vref, mean of the sixteen bands | 0.898 (tt), 0.810 (ss_hot), 0.91 (ff_cold) | | model bench fits, extracted |
 
-Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band range in the lowest band, where the C-V curve is not linear enough to give that range from 75 MHz/V. The integral pump therefore runs at code 5 (62.5 µA) instead of 8, which keeps Kvi·Ii at the plan's product. The tail runs at 1.4 mA, below the plan's 2 mA, because with the pairs coupled through capacitors the swing follows the tail current until the tail runs out of headroom (`doc/failures/vco-tail-current.rst`). At ss_hot the trim offsets reach ±0.27 V, where the chord is flatter, so the trim reads a lower gain and sets a higher code than at tt. The controller's trim constant sits between the tt and ss_hot ratios for that reason (see Controller).
+Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band range in the lowest band, where the C-V curve is not linear enough to give that range from 75 MHz/V. The integral pump therefore runs at code 5 (62.5 µA) instead of 8, which keeps Kvi·Ii at the plan's product. The tail runs at 1.4 mA, below the plan's 2 mA, because with the pairs coupled through capacitors the swing follows the tail current until the tail runs out of headroom (`doc/failures/vco-tail-current.rst`). The tail has no bias code. The swing row (vco_swing) and the jitter row are met at every corner with the fixed tail, so a code that sets the current from 1.5 to 3 mA would buy nothing that a row asks for. At ss_hot the trim offsets reach ±0.27 V, where the chord is flatter, so the trim reads a lower gain and sets a higher code than at tt. The controller's trim constant sits between the tt and ss_hot ratios for that reason (see Controller).
 
 ### Switched bank and its layout
 
@@ -220,8 +220,9 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | controller_neighbour_compare | the neighbour count keeps the farther band | logic_failures (11 of 14 cases fail in a copy) |
 | bank_bit2_half_caps | the bit 2 capacitors drawn at 4.81 µm instead of 6.8 µm, half their area | lvs of `signoff/vco_bank.toml` (seconds) |
+| integrating_cap_one_square | the integrating capacitor placed as one 45.6 µm square where four are needed, so Ci is a quarter of 12.5 pF | phase_margin of the model (47.4° at tt against at least 55°, in a copy with the patch, `signoff sim` of the model bench, 104 s wall) |
 
-The first is judged in `signoff/pll.toml` and the second in `signoff/vco_bank.toml`. Two more patches are listed misses in `signoff/pending`. `bank_msb_oversized.patch` places the bit 3 capacitors with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass. In the CI run of commit 51bd5f6 it took band_overlap to −19.0, −27.1 and −10.9 MHz at tt, ss_hot and ff_cold, but with the 70 fF units the gap between bands 7 and 8 also let the model's cold start run vi off the fitted table at tt and ff_cold, so the model bench exited 1 there, which signoff counts as a crash and not a catch. It was caught on the bank of 54 fF units. `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO level) broke the model's cold start in the same way. No fault moves a row of the model now, and the fault in the offset row is not built yet.
+The first and third are judged in `signoff/pll.toml` and the second in `signoff/vco_bank.toml`. The smaller Ci moves the loop zero up fourfold, so the margin falls at every corner (the loop arithmetic of `wicktail/loop.py` on the fits of the 7d4a831 runs gives 47.0, 48.9 and 45.3° at tt, ss_hot and ff_cold). Two more patches are listed misses in `signoff/pending`. `bank_msb_oversized.patch` places the bit 3 capacitors with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass. In the CI run of commit 51bd5f6 it took band_overlap to −19.0, −27.1 and −10.9 MHz at tt, ss_hot and ff_cold, but with the 70 fF units the gap between bands 7 and 8 also let the model's cold start run vi off the fitted table at tt and ff_cold, so the model bench exited 1 there, which signoff counts as a crash and not a catch. It was caught on the bank of 54 fF units. `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO level) broke the model's cold start in the same way. The fault in the offset row is not built yet.
 
 ## CPU time
 
