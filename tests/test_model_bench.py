@@ -145,7 +145,8 @@ def fake_budget(calls, gain, worst_n=31):
     def budget(folder, fit_tree, env, ip_code, n, filter_off=True):
         calls[n] = (ip_code, filter_off)
         return {"jitter_ps": 0.9 if n == worst_n else 0.8, "n": n,
-                "filter_gain_db": gain if filter_off else None}
+                "filter_gain_db": gain if filter_off else None,
+                "vco_pn_1mhz_dbc": -110.0 - n, "vco_pn_1mhz_nofilter_dbc": -102.0 if filter_off else None}
     return budget
 
 
@@ -158,6 +159,8 @@ def test_noise_filter_gain_from_n30_only(tmp_path, monkeypatch, worst_n):
     assert calls == {30: (28, True), 31: (27, False)}
     assert worst["n"] == worst_n and worst["jitter_ps"] == 0.9
     assert worst["filter_gain_db"] == 8.1
+    assert worst["vco_pn_1mhz_dbc"] == -140.0 and worst["vco_pn_1mhz_nofilter_dbc"] == -102.0
+    assert (tmp_path / "noise_n31" / "noise.json").exists()
 
 
 def test_noise_without_filter_gain_fails(tmp_path, monkeypatch):

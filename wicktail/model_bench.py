@@ -441,10 +441,10 @@ def noise_budget(run_dir, fit_tree, ip_code):
         (run_dir / f"noise_n{n}" / "noise.json").write_text(json.dumps(result) + "\n")
     worst = dict(noise.worst(list(results.values())))
     worst["filter_gain_db"] = results[FILTER_N]["filter_gain_db"]
-    worst["vco_pn_1mhz_dbc"] = results[FILTER_N]["vco_pn_1mhz_dbc"]
-    worst["vco_pn_1mhz_nofilter_dbc"] = results[FILTER_N]["vco_pn_1mhz_nofilter_dbc"]
     if worst["filter_gain_db"] is None:
         raise StageError(f"the noise run at N = {FILTER_N} gave no filter gain")
+    worst["vco_pn_1mhz_dbc"] = results[FILTER_N]["vco_pn_1mhz_dbc"]
+    worst["vco_pn_1mhz_nofilter_dbc"] = results[FILTER_N]["vco_pn_1mhz_nofilter_dbc"]
     return worst
 
 
