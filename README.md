@@ -230,7 +230,7 @@ The first and third are judged in `signoff/pll.toml` and the second in `signoff/
 |---|---|---|---|
 | lock | 40 min (2393 s for 1.3 µs) | tt | `signoff sim` at tt |
 | model | 17 to 23 min (VCO staircase and other block decks 12.6 to 17.4, noise budget 3.8 to 5.1, cold starts and trims 0.4) | 3 | `signoff sim` at each corner |
-| loop | 23 to 26 min (the model bench's block decks and fit 12.6 to 17.4, the settling run 2.4 to 5.0, the ten cycles 5.2 to 6.2) | 3 | `signoff sim` at each corner |
+| loop | 8.6 min at tt (the settling run 2.6, the ten cycles 5.9), with the model bench's block decks taken from the deck cache; 23 to 26 min when it runs them itself | 3 | `signoff sim` at tt after the model bench, and at each corner before the cache |
 | pump_trim | 4.2 min | 3 | `signoff sim` at tt |
 | pfd, vco_start (ten mismatch samples at tt), vi_window | 0.3 to 1.2 min a run | 3 | `signoff sim` |
 | logic, reset | 1 min together | none | `signoff sim` |
@@ -238,7 +238,9 @@ The first and third are judged in `signoff/pll.toml` and the second in `signoff/
 | vco_bank.toml whole: DRC, LVS, extraction, bank_q and its fault | under 1 min | 3 | `signoff run signoff/vco_bank.toml` |
 | fault of pll.toml: controller_neighbour_compare (logic) | 1 min | | estimate from the runs above |
 
-These are CPU times of runs that shared the eight cores with up to six others. The clean run spends about 200 core-minutes and the faults about 1 more against the aim of 180, so CI on a two-core machine would need about 100 minutes. A fault that moves a model row will add about 60 core-minutes, as bank_msb_oversized did (12.5 minutes on eight cores in the CI run of commit 51bd5f6). The model bench's VCO staircase and the loop bench's repeat of it are most of it, and the VCO decks spend about 60% of each time step in the bias cell. The overrun stands in `signoff/pending` as `model_bench_cpu`. Magic lists the bank's 217 transistor fingers one by one, and with them the VCO staircase ran about three times as long, so the joined netlist keeps the bank's share of the time near that of its schematic.
+These are CPU times of runs that shared the eight cores with up to six others. The clean run spends about 200 core-minutes and the faults about 1 more against the aim of 180, so CI on a two-core machine would need about 100 minutes. A fault that moves a model row will add about 60 core-minutes, as bank_msb_oversized did (12.5 minutes on eight cores in the CI run of commit 51bd5f6). The model bench's VCO staircase and the loop bench's repeat of it are most of it, and the VCO decks spend about 60% of each time step in the bias cell.
+
+Block decks therefore go through a deck cache (`wicktail/deck_cache.py`, in `build/cache/decks`). A run is keyed by the deck's own text, the corner header, the subcircuits that the deck reaches through its instances, the project files that it includes, the simulator set-up and the ngspice binary, and a second run of the same key gets the first run's output files instead of a new simulation. The loop bench at a corner thus reuses the model bench's VCO staircase and other block decks (or the other way round, whichever starts first, since a key has one writer at a time), and a fault copy, which signoff makes with the build, reruns only the decks whose cells the patch changes. The model and noise logs name every run that came from the cache. At tt the loop bench took 515 s of CPU after the model bench had run (`signoff sim` on commit c23d91d, same figures as before), and the model bench in a copy with the integrating capacitor fault took 104 s of wall time. The overrun stands in `signoff/pending` as `model_bench_cpu`. Magic lists the bank's 217 transistor fingers one by one, and with them the VCO staircase ran about three times as long, so the joined netlist keeps the bank's share of the time near that of its schematic.
 
 The CI run of commit 7d4a831 (`bash .ci/run` in a clean clone with an empty HOME, eight cores, nothing else running) took 47.2 minutes: 1.7 minutes of unit tests (226 passed), under a minute for `signoff/vco_bank.toml` (SIGNOFF PASS, its fault caught), 44.4 minutes of benches in `signoff/pll.toml` with the lock run as the long pole, and 39 seconds of its fault. It ended SIGNOFF OPEN with 35 of 42 rows met, every open row on `signoff/pending`, and the controller fault caught.
 
