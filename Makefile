@@ -92,6 +92,11 @@ logic: setup netlists
 	tb/run_logic.sh
 	tb/run_reset.sh
 
+# flow is phony, since the folder flow/ holds the flow's inputs.
+.PHONY: flow
+flow: setup netlists
+	flow/run.sh
+
 model: setup netlists extracted
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m wicktail.model_bench --corner $$corner --run build/model/$$corner || exit 1; done
