@@ -9,6 +9,9 @@ from wicktail.flow_report import ReportError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
+
+# The cases are excerpts of a flow bench run: report.tcl's output without its path reports, and
+# four entries of the detailed router's DRC report with the iteration counts of its log.
 REPORT = (CASES / "flow_report.log").read_text()
 ROUTE_LOG = (CASES / "flow_route.log").read_text()
 DRC_FOUR = (CASES / "flow_route_drc.rpt").read_text()
