@@ -10,8 +10,9 @@ from wicktail.flow_report import ReportError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
-# The cases are excerpts of a flow bench run: report.tcl's output without its path reports, and
-# four entries of the detailed router's DRC report with the iteration counts of its log.
+# The report and the route log are excerpts of a flow bench run (report.tcl's output without its
+# path reports). The DRC report holds four entries of a one-pass detailed route of the controller,
+# since the bench's own run ends with an empty one.
 REPORT = (CASES / "flow_report.log").read_text()
 ROUTE_LOG = (CASES / "flow_route.log").read_text()
 DRC_FOUR = (CASES / "flow_route_drc.rpt").read_text()
