@@ -15,9 +15,10 @@ all: netlists extracted
 setup: build/.setup
 
 build/.setup: requirements.txt
-	for tool in ngspice xschem iverilog vvp verilator magic signoff $(PYTHON); do \
+	for tool in ngspice xschem iverilog vvp verilator magic yosys openroad signoff $(PYTHON); do \
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; done
 	test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
+	test -f "$(FLOW_HOME)/Makefile" || { echo "setup: FLOW_HOME has no OpenROAD flow scripts" >&2; exit 1; }
 	$(PYTHON_KLAYOUT) -c 'import klayout.db' || { echo "setup: PYTHON_EXE has no klayout module" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@

@@ -189,6 +189,8 @@ The vi_window rows hold at every corner in `signoff sim` runs (offsets within 0.
 
 The trim constant carries the ratio of the trim chord of Kvp to its slope at vref. On the extracted bank the mean of the sixteen bands is 0.898 at tt, 0.810 at ss_hot and about 0.91 at ff_cold, and with the tt mean the trim set 2.55 MHz in one band at ss_hot. The constant is therefore 0.83, which moves every corner down by 8% and keeps the bandwidth inside 1.5 to 2.5 MHz with room at both ends. A write of N, or of the restart bit, runs the sequence again from start-up. The loop closes 61.6 µs after reset at N = 30 in the closed model loop at tt.
 
+`flow/run.sh` (`make flow`, bench `flow` of `signoff/pll.toml`) takes `pll_control` through the kit's stock OpenROAD flow on sg13g2_stdcell and reports on the routed design with the flow's parasitics at the slow and fast Liberty corners, each with a 5% derate (`flow/report.tcl`, read by `wicktail/flow_report.py`). clk is constrained at 12.5 ns and div_clk at 5.5 ns, since the search and trim divide by 16 and band 0 reaches 2.67 GHz at ff_cold. The crossings between the two clocks are bounded by a maximum delay of one div_clk period with no hold check, so the Gray-coded count stays within one code. On a 330 × 330 µm die (108,900 µm², cells 36,299 µm²) it routes with no violation, with 2.74 ns of setup slack (slow corner, the div_clk count) and 0.13 ns of hold slack (fast corner). It draws 2.73 mW at typical with both clocks at 80 MHz and an input activity of 0.1, against the plan's 1 mW (`doc/failures/controller-clock-power.rst`). These come from `signoff sim signoff/pll.toml flow`, which takes 4.0 core-minutes.
+
 The logic bench (`tb/logic_bench.sv`, Verilator, the controller closed around the models with the tt fit in `tests/cases/logic_fit_tt.json`) runs 14 cases, each with its own pass or fail: cold start to lock at N = 30 and 31, a target that no band reaches (search fail, never locked), targets 0.9 and 0.1 of a step above a band, trims at 0.45 and 2.2 times the nominal gain and at 0.3 times (clamp and flag), a 1 MHz offset with vi pinned (never locks), loss after four late cycles, loss on a slipped divider edge, a write of N in lock, writes of N = 15 and 32 (refused), and reset in mid-search. The reset test (`tb/reset_test.sv`, Icarus) counts the output bits that are X or Z in reset and after release, with reg_rdata read at every address.
 
 ## Real-number models
@@ -234,6 +236,7 @@ The first and third are judged in `signoff/pll.toml` and the second in `signoff/
 | pump_trim | 4.2 min | 3 | `signoff sim` at tt |
 | pfd, vco_start (ten mismatch samples at tt), vi_window | 0.3 to 1.2 min a run | 3 | `signoff sim` |
 | logic, reset | 1 min together | none | `signoff sim` |
+| flow | 4.0 min (2 min 35 s on 2 cores) | none | `signoff sim` |
 | unit tests | 2.7 min | | `make unit` |
 | vco_bank.toml whole: DRC, LVS, extraction, bank_q and its fault | under 1 min | 3 | `signoff run signoff/vco_bank.toml` |
 | fault of pll.toml: controller_neighbour_compare (logic) | 1 min | | estimate from the runs above |
