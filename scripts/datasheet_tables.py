@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's per-corner table of every row from signoff's spec/values.csv.
+"""Writes the datasheet's tables from a run of signoff/pll.toml: every row at every corner
+(spec/values.csv), the power by block (the model bench's fits and the flow) and the VCO's phase
+noise with the tail filter in and out (the model bench's noise budgets).
 
-Usage: scripts/datasheet_tables.py VALUES_CSV "RUN" OUTPUT_RST [CONFIG ...]
+Usage: scripts/datasheet_tables.py RUN_FOLDER "RUN" OUTPUT_RST [CONFIG ...]
 """
 import csv
+import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -25,6 +29,18 @@ SOURCES = {
     "reset": "RTL",
     "flow": "routed netlist of the stock flow",
 }
+
+
+BLOCKS = [
+    ("vco", "VCO core and bank"),
+    ("lo_buffer", "LO buffer"),
+    ("mmd", "divider (four div23 at 2.4 GHz)"),
+    ("pfd", "PFD"),
+    ("pump_prop", "proportional pump"),
+    ("pump_int", "integral pump"),
+    ("bias", "bias"),
+]
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
 class TableError(Exception):
@@ -125,14 +141,99 @@ def table(rows, values, run):
     return "\n".join(lines) + "\n"
 
 
+def read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise TableError(f"cannot read {path}: {error}")
+
+
+def printed_figure(path, name):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}")
+    found = [FIGURE.match(line.strip()) for line in lines]
+    values = [match.group(2) for match in found if match and match.group(1) == name]
+    if len(values) != 1:
+        raise TableError(f"{path}: {len(values)} lines of {name}")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise TableError(f"{path}: {name} is '{values[0]}'")
+
+
+def power_table(folder, run):
+    """Supply power of each block from the fit's currents, and the controller's from the flow."""
+    fits = {corner: read_json(Path(folder) / "spec" / "model" / corner / "fit.json") for corner in CORNERS}
+    lines = [
+        f"Power of each block at its corner's supply, from the block decks of the model bench in {run}",
+        "(schematic, bank extracted), and the controller's from the stock flow at typical.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Block (mW)",
+        *[f"     - {corner}" for corner in CORNERS],
+    ]
+    totals = dict.fromkeys(CORNERS, 0.0)
+    for key, label in BLOCKS:
+        lines.append(f"   * - {label}")
+        for corner in CORNERS:
+            try:
+                watts = fits[corner][key]["current_a"] * fits[corner]["vdd_v"]
+            except (KeyError, TypeError):
+                raise TableError(f"the {corner} fit has no current for {key}")
+            if not watts > 0:
+                raise TableError(f"the {corner} fit gives {key} {watts} W")
+            totals[corner] += watts * 1e3
+            lines.append(f"     - {watts * 1e3:.2f}")
+    controller = printed_figure(Path(folder) / "spec" / "flow" / "tt" / "command.log", "power_mw")
+    lines += ["   * - controller (stock flow, typical Liberty, 80 MHz)", f"     - {controller:.2f}", "     -", "     -"]
+    lines += ["   * - analog blocks together", *[f"     - {totals[corner]:.2f}" for corner in CORNERS]]
+    return "\n".join(lines) + "\n"
+
+
+def filter_table(folder, run, n=30):
+    """VCO phase noise at 1 MHz with the 2f0 tail filter and without it, from the budget at N = n."""
+    lines = [
+        f"VCO phase noise at 1 MHz with the tail filter in and out, N = {n}, from the noise budgets of the",
+        f"model bench in {run} (model, estimates from simulated device noise and the VCO's impulse sensitivity).",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Filter in (dBc/Hz)",
+        "     - Filter out (dBc/Hz)",
+        "     - Benefit (dB)",
+    ]
+    for corner in CORNERS:
+        result = read_json(Path(folder) / "spec" / "model" / corner / f"noise_n{n}" / "noise.json")
+        try:
+            on, off = float(result["vco_pn_1mhz_dbc"]), float(result["vco_pn_1mhz_nofilter_dbc"])
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"the {corner} budget has no phase noise with the filter out")
+        lines += [f"   * - {corner}", f"     - {on:.1f}", f"     - {off:.1f}", f"     - {off - on:.1f}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
     if len(argv) < 4:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    values_csv, run, output, *configs = argv[1:]
+    folder, run, output, *configs = argv[1:]
     try:
         rows = read_rows(configs or ["signoff/pll.toml"])
-        text = table(rows, read_values(values_csv), run)
+        text = "\n".join([
+            table(rows, read_values(Path(folder) / "spec" / "values.csv"), run),
+            ".. _power-table:",
+            "",
+            power_table(folder, run),
+            ".. _filter-table:",
+            "",
+            filter_table(folder, run),
+        ])
     except TableError as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1
