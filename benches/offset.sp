@@ -1,0 +1,170 @@
+Static phase error of the PFD and both pumps at the loop codes, found by a skew search on the integral charge
+
+.param skew=0 tref=12.5n tedge=100p tstart=2n
+.param settle=1 count=2 vi_start=0.63 vtank=0.46 maxstep=50p
+.param spur_settle=6 spur_cycles=0 spur_step=10p
+.csparam tref_value={tref}
+.csparam tstart_value={tstart}
+.csparam settle_value={settle}
+.csparam count_value={count}
+.csparam maxstep_value={maxstep}
+.csparam spur_settle_value={spur_settle}
+.csparam spur_cycles_value={spur_cycles}
+.csparam spur_step_value={spur_step}
+
+* SUPPLIES
+vip vdd_ip 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* STATIC INPUTS
+xhi high vdd_bench 0 sg13g2_tiehi
+xlo low vdd_bench 0 sg13g2_tielo
+
+* REFERENCE AND DIVIDER EDGES
+* Both come from 50 ohm sources with 100 ps edges through kit buffers. skew delays the divider.
+vref_src ref_src 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tref/2-tedge} {tref})
+vdiv_src div_src 0 pulse(0 {vdd} {tstart+skew} {tedge} {tedge} {tref/2-tedge} {tref})
+rref ref_src ref_in 50
+rdiv div_src div_in 50
+xref_buffer ref ref_in vdd_bench 0 sg13g2_buf_4
+xdiv_buffer div div_in vdd_bench 0 sg13g2_buf_4
+
+* BIAS, PFD AND PUMPS
+* Ip code 25 and Ii code 5, at which the loop locks at tt, force 00 and no trim unit.
+xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xpfd vdd_ip 0 ref div up upb dn dnb late pfd
+xprop vdd_ip 0 up upb dn dnb high low low high high low low low high vref vp ibias_p pump_prop
+xint vdd_ip 0 up upb dn dnb high low high low low low high vlo vmid vhi vi ibias_i pump_int
+
+* LOADS
+* vp and vi drive the varactor pairs of the bank in band 8. The tank is held at its common mode
+* by a source, so the varactors see their DC bias but not the swing of the oscillator.
+xbank outp outn low low low high vp vi vgate 0 vco_bank
+vtank_p outp 0 {vtank}
+vtank_n outn 0 {vtank}
+xwindow vdd_ip 0 high vi vlo vhi vi_low vi_high vi_window
+xlate_load late_q late vdd_bench 0 sg13g2_buf_1
+xlow_load low_q vi_low vdd_bench 0 sg13g2_buf_1
+xhigh_load high_q vi_high vdd_bench 0 sg13g2_buf_1
+
+* START
+* The PFD starts in its reset state and vi from near its locked level.
+.ic v(vi)={vi_start}
+.ic v(xpfd.up_x)=0 v(xpfd.up_y)={vdd} v(xpfd.qup)=0
+.ic v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd} v(xpfd.qdn)=0
+.ic v(xpfd.both_b)={vdd} v(xpfd.both_rc)={vdd} v(xpfd.rst)=0
+
+* A cycle moves vi by about 7 uV for each ps of skew. With reltol at 1e-4 the 50 ps steps keep vi
+* to about 1 uV a cycle, while the default reltol gave errors of tens of uV at that step.
+.option method=trap reltol=1e-4
+.save v(vi) v(vp) v(vref) v(ref) v(div) v(up) v(dn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* WINDOWS
+* Each window is one reference period from 1 ns before an edge. The drift of the mean of vi from
+* window settle to window settle+count, per cycle, is the net charge of a cycle over the
+* capacitance on vi.
+let tref = tref_value
+let first_from = tstart_value + settle_value*tref - 1n
+let first_to = first_from + tref
+let last_from = first_from + count_value*tref
+let last_to = last_from + tref
+let tstop = last_to + 0.1n
+let step = maxstep_value
+set first_from = "$&first_from"
+set first_to = "$&first_to"
+set last_from = "$&last_from"
+set last_to = "$&last_to"
+set tstop = "$&tstop"
+set step = "$&step"
+
+* SEARCH
+* The first run is at zero skew and the second 40 ps to the side that the first drift points to.
+* The third skew comes from the first two runs (secant), and the result from the closest runs on
+* either side of zero drift (false position), or from the last two runs if all drift one way.
+compose skews values 0 0 0
+compose drifts values 0 0 0
+let lo = 0
+let hi = 0
+let dlo = 0
+let dhi = 0
+let have_lo = 0
+let have_hi = 0
+let next = 0
+let k = 0
+while k < 3
+  let sk = skews[k]
+  alterparam skew=$&sk
+  reset
+  tran 10p $tstop 0 $step
+  meas tran vi_first avg v(vi) from=$first_from to=$first_to > /dev/null
+  meas tran vi_last avg v(vi) from=$last_from to=$last_to > /dev/null
+  let d = (vi_last - vi_first)/count_value
+  set d = "$&d"
+  setplot const
+  destroy all
+  let drifts[k] = $d
+  if drifts[k] < 0
+    let lo = skews[k]
+    let dlo = drifts[k]
+    let have_lo = 1
+  else
+    let hi = skews[k]
+    let dhi = drifts[k]
+    let have_hi = 1
+  end
+  if have_lo & have_hi
+    let next = lo - dlo*(hi - lo)/(dhi - dlo)
+  else
+    if k = 0
+      let next = -40p
+      if drifts[0] < 0
+        let next = 40p
+      end
+    else
+      let next = skews[k] - drifts[k]*(skews[k] - skews[k-1])/(drifts[k] - drifts[k-1])
+    end
+  end
+  let shown_skew = 1e12*skews[k]
+  let shown_drift = 1e6*drifts[k]
+  echo "search run $&k: skew $&shown_skew ps, vi drift $&shown_drift uV a cycle"
+  if k < 2
+    let skews[k+1] = next
+  end
+  let k = k + 1
+end
+
+* FIGURES
+* Positive when the divider edge lags the reference edge. The row limits the size of the error.
+let phase_error_signed_ps = 1e12*next
+let phase_error_ps = abs(phase_error_signed_ps)
+let search_step_ps = 1e12*abs(next - skews[2])
+let drift_slope_uv_per_ps = 1e-6*(drifts[1] - drifts[0])/(skews[1] - skews[0])
+echo "phase_error_signed_ps = $&phase_error_signed_ps"
+echo "phase_error_ps = $&phase_error_ps"
+echo "search_step_ps = $&search_step_ps"
+echo "drift_slope_uv_per_ps = $&drift_slope_uv_per_ps"
+
+* RECORD FOR THE SPUR
+* Only the spur bench sets spur_cycles, for a run at the skew found with that many reference
+* periods after spur_settle.
+if spur_cycles_value > 0
+  let spur_from = tstart_value + spur_settle_value*tref - 1n
+  let spur_to = spur_from + spur_cycles_value*tref
+  let spur_stop = spur_to + 0.1n
+  let spur_step = spur_step_value
+  let spur_from_ns = 1e9*spur_from
+  let spur_to_ns = 1e9*spur_to
+  echo "spur_from_ns = $&spur_from_ns"
+  echo "spur_to_ns = $&spur_to_ns"
+  alterparam skew=$&next
+  reset
+  tran 10p $&spur_stop 0 $&spur_step
+  wrdata spur.dat v(vp) v(vi) v(vref)
+end
+.endc
+.end
