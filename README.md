@@ -2,7 +2,7 @@
 
 wicktail-lo is an integer-N charge-pump synthesizer IP in IHP SG13G2. It makes the 2.40 and 2.48 GHz local oscillator of a 2.4 GHz transceiver from an 80 MHz reference (N = 30 or 31), from 1.2 V ±5% over −40 to 125 °C. Its oscillator is a complementary LC VCO with a 2f0 tail noise filter, after Gil et al., "A −119.2 dBc/Hz at 1 MHz, 1.5 mW, Fully Integrated, 2.5-GHz, CMOS VCO Using Helical Inductors" (Section II), carried into this kit at 1.2 V. The loop is a type-II dual-path design: a proportional pump drives one varactor pair through R ∥ Cp, and an integral pump charges Ci, which drives a second pair.
 
-Every analog block is a transistor-level schematic, and the switched-capacitor bank of the VCO is also drawn in Magic, so that every bench of the loop simulates its extraction. The SystemVerilog controller picks the band, trims the loop bandwidth and watches lock. Each analog block has a real-number model fitted at every corner to block simulations that the model bench makes. The whole loop runs on transistors at tt and settles a 0.5 ns phase step in 143 ns. At every corner the loop bench settles the same step with a fitted oscillator and runs ten reference cycles all on transistors. The spur and offset benches, the controller's physical flow and the crossings are not built yet. Every unmet row and unbuilt part stands in `signoff/pending`.
+Every analog block is a transistor-level schematic, and the switched-capacitor bank of the VCO is also drawn in Magic, so that every bench of the loop simulates its extraction. The SystemVerilog controller picks the band, trims the loop bandwidth and watches lock. Each analog block has a real-number model fitted at every corner to block simulations that the model bench makes. The whole loop runs on transistors at tt and settles a 0.5 ns phase step in 143 ns. At every corner the loop bench settles the same step with a fitted oscillator and runs ten reference cycles all on transistors. Every unmet row and unbuilt part stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -61,11 +61,14 @@ Each figure names its run and says whether it comes from the model, the schemati
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 14 | | | logic, `tb/run_logic.sh` | model |
 | logic_reset, controller outputs X or Z after reset | 0 | 0 | | | reset, `tb/run_reset.sh` (Icarus) | RTL |
 | bank_q, every capacitor in, at 2.44 GHz | ≥ 40 | 53.7 | 47.0 | 54.2 | bank, `signoff run signoff/vco_bank.toml` | extracted |
-| reference_spur, static_phase_error, logic_route, logic_setup, logic_hold | | not built | | | | |
+| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −64.2 | −64.4 | −64.7 | spur ⁴ | schematic, bank extracted |
+| static_phase_error, skew of zero integral charge, ten mismatch samples | ≤ 30 ps at tt | 1.7 to 8.9 ps | 27.9 to 51.5 ps (not judged) | | offset ⁴ | schematic |
+| logic_route / logic_setup / logic_hold, stock flow, slow and fast corners, 5% derate | 0 / ≥ 0 / ≥ 0 ns | 0 / 2.74 / 0.13 | | | flow, `flow/run.sh` | routed netlist |
 
 1. `signoff sim` of bench `model` at each corner on the current tree (trim constant 0.83). The jitter and filter figures come from the noise budget inside the same runs, at the codes of their cold starts.
 2. `signoff sim` of bench `loop` at each corner on the current tree (22.8, 22.8 and 26.1 min of CPU at tt, ss_hot and ff_cold). Power is judged at tt only. The model's step response differs from the settling run with the fitted oscillator by 6.4, 10.1 and 10.7%, and from the ten transistor cycles by 12.3, 40.7 and 15.1%.
 3. `signoff sim` of bench `lock` at tt on the current tree (2393 s of CPU, 8.62 mW over the hold window). It starts in band 8 with vi at 0.630 V, where the model bench's tt fit puts 2.400 GHz on the extracted bank (`doc/img/lock_transient.png`).
+4. `signoff sim` of benches `spur` and `offset` on commit 2939b4f (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge in three runs (skew 0, ±40 ps, then a secant step). The spur bench runs the same deck with nominal devices at that skew, takes the complex first harmonic of vp and vi over four reference periods, and weighs them by Kvp and Kvi from a 72 ns VCO run in band 8 (145.4, 133.9 and 166.1 MHz/V for Kvp). The row of the static phase error is judged on its samples at tt. At ss_hot the same bench gives −36.4 ps nominal, because the PFD's drivers leave the integral pump's up switch on 30 ps longer than its down switch there (`doc/failures/pfd-switch-timing-ss_hot.rst`); that stands in `signoff/pending` as `offset_ss_hot`.
 
 The ss_hot loop pulls the step in but then holds a static phase error near −40 ps, so it never stays inside ±30 ps (`doc/failures/loop-ss_hot-static-error.rst`): the integral node takes about 0.26 µA of net upward current at 125 °C, which is leakage into vi or a mismatch of the integral pump while both of its switches are on. The model and the ten transistor cycles disagree at ss_hot (`doc/failures/loop-corner-agreement.rst`), while the settling runs with the fitted oscillator agree with the model within about 11% at every corner, so the fault lies in the oscillator's fitted gain at that corner or in its real gain inside the loop. Both rows stay in `signoff/pending`. On the extracted bank the ff_cold agreement is met (15.1%, against 33.2% on the schematic bank of 54 fF units).
 
@@ -135,7 +138,7 @@ The oscillator figures come from the fits of `signoff sim signoff/pll.toml model
 | pump_prop | Trim offsets of vp, codes 0, PFD running at N = 16, against 2·I_unit·R | −0.17% / −1.41% | ±5% at every corner | pump_trim, `signoff sim` at tt |
 | pump_prop, pump_int | en to 90% of the current, code 1 / pump_prop at code 24 | 46 ns / 420 ns | | pump_enable |
 | pump_int | Up / down current at code 8, vi = vmid | 99.5 / 99.5 µA | 100 µA | pump |
-| pfd and pumps | Static phase error, no mismatch | +0.7 ps | ≤ 30 ps with mismatch | pump_offset |
+| pfd and pumps | Static phase error, no mismatch, loaded by the varactor pairs | −1.2 ps | ≤ 30 ps with mismatch | offset, `signoff sim` at tt |
 | vi_window | Threshold offsets from vlo / vhi, hysteresis, current | −0.16 / +0.32 mV, 8.9 / 6.6 mV, 9.7 µA | ±20 mV, ≤ 20 µA | vi_window, `signoff sim` at tt |
 | bias | vref move under two trim units (83.4 µA) | 1.08 mV | < 2.1 mV | bias |
 | bias | vref noise at 100 kHz | 17.6 nV/√Hz | ≤ 20 nV/√Hz | bias |
@@ -223,8 +226,9 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | controller_neighbour_compare | the neighbour count keeps the farther band | logic_failures (11 of 14 cases fail in a copy) |
 | bank_bit2_half_caps | the bit 2 capacitors drawn at 4.81 µm instead of 6.8 µm, half their area | lvs of `signoff/vco_bank.toml` (seconds) |
 | integrating_cap_one_square | the integrating capacitor placed as one 45.6 µm square where four are needed, so Ci is a quarter of 12.5 pF | phase_margin of the model (47.4° at tt against at least 55°, in a copy with the patch, `signoff sim` of the model bench, 104 s wall) |
+| pump_int_down_bit2_half | the integral pump's bit 2 down source placed with m = 2 instead of 4, so at code 5 it sinks three units and sources five | static_phase_error (93.2 and 104.6 ps over two samples at tt, in a copy with the patch, `signoff sim` of the offset bench) |
 
-The first and third are judged in `signoff/pll.toml` and the second in `signoff/vco_bank.toml`. The smaller Ci moves the loop zero up fourfold, so the margin falls at every corner (the loop arithmetic of `wicktail/loop.py` on the fits of the 7d4a831 runs gives 47.0, 48.9 and 45.3° at tt, ss_hot and ff_cold). Two more patches are listed misses in `signoff/pending`. `bank_msb_oversized.patch` places the bit 3 capacitors with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass. In the CI run of commit 51bd5f6 it took band_overlap to −19.0, −27.1 and −10.9 MHz at tt, ss_hot and ff_cold, but with the 70 fF units the gap between bands 7 and 8 also let the model's cold start run vi off the fitted table at tt and ff_cold, so the model bench exited 1 there, which signoff counts as a crash and not a catch. It was caught on the bank of 54 fF units. `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO level) broke the model's cold start in the same way. The fault in the offset row is not built yet.
+The first, third and fourth are judged in `signoff/pll.toml` and the second in `signoff/vco_bank.toml`. The smaller Ci moves the loop zero up fourfold, so the margin falls at every corner (the loop arithmetic of `wicktail/loop.py` on the fits of the 7d4a831 runs gives 47.0, 48.9 and 45.3° at tt, ss_hot and ff_cold). Two more patches are listed misses in `signoff/pending`. `bank_msb_oversized.patch` places the bit 3 capacitors with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass. In the CI run of commit 51bd5f6 it took band_overlap to −19.0, −27.1 and −10.9 MHz at tt, ss_hot and ff_cold, but with the 70 fF units the gap between bands 7 and 8 also let the model's cold start run vi off the fitted table at tt and ff_cold, so the model bench exited 1 there, which signoff counts as a crash and not a catch. It was caught on the bank of 54 fF units. `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO level) broke the model's cold start in the same way.
 
 ## CPU time
 
@@ -237,6 +241,8 @@ The first and third are judged in `signoff/pll.toml` and the second in `signoff/
 | pfd, vco_start (ten mismatch samples at tt), vi_window | 0.3 to 1.2 min a run | 3 | `signoff sim` |
 | logic, reset | 1 min together | none | `signoff sim` |
 | flow | 4.0 min (2 min 35 s on 2 cores) | none | `signoff sim` |
+| offset | 38 s a sample, ten samples | tt | `signoff sim` at tt |
+| spur | 2.0 to 2.1 min (VCO run 0.4 to 0.6, pump run 1.5) | 3 | `signoff sim` at each corner |
 | unit tests | 2.7 min | | `make unit` |
 | vco_bank.toml whole: DRC, LVS, extraction, bank_q and its fault | under 1 min | 3 | `signoff run signoff/vco_bank.toml` |
 | fault of pll.toml: controller_neighbour_compare (logic) | 1 min | | estimate from the runs above |
