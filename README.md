@@ -213,9 +213,9 @@ One module a file in `model/`, each written as its equations with its parameters
 
 ## The lock bench
 
-`benches/lock.sp` runs the whole loop on transistors at tt for 1.3 µs with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 10, pump codes 26 and 5, and vi preset to 0.642 V, where a 40 ns run with the pumps off put band 10 at 2.400 GHz. The reference enters through 50 Ω with 100 ps edges into a kit buffer. The divider leaves its power-up state with two early edges, so two short passes first find them and the first regular edge, a single reference pulse clears the early edges from the PFD, and the 80 MHz train then starts 0.5 ns after the first regular divider edge. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle. settle_ns is the time from the first reference edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
+`benches/lock.sp` runs the whole loop on transistors at tt for 1.3 µs with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 8, pump codes 25 and 5, and vi preset to 0.630 V, near where the model bench's tt fit on the extracted bank puts 2.400 GHz in band 8 (0.606 V), with the 24 mV that the deck's own 40 ns runs needed above the fit on the earlier schematic bank. The reference enters through 50 Ω with 100 ps edges into a kit buffer. The divider leaves its power-up state with two early edges, so two short passes first find them and the first regular edge, a single reference pulse clears the early edges from the PFD, and the 80 MHz train then starts 0.5 ns after the first regular divider edge. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle. settle_ns is the time from the first reference edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
 
-The plan allows 2 µs, but a 2 µs run took 3024 s (50 min) of CPU, past the 45 minutes at which the run is to be shortened, so the run was cut to 1.3 µs, which would hold a settling of up to about 780 ns and its 40 hold cycles. Three earlier runs did not settle (`doc/failures/lock-settling-tail.rst`). After the cell repairs the same deck settles in 318 ns with 6.9 ps over the hold window (`doc/img/lock_transient.png`, drawn by `scripts/plot_lock.py`). The PFD still starts with up asserted, so vp begins at 1.175 V; the loop bench's ten-cycle deck (`benches/loop/cycles.sp`) clears that start fault with the PFD's first-stage nodes set by `.ic` and a reference pulse for every power-up edge of the divider. The behavioural and mixed runs settle in 625 and 175 ns.
+The plan allows 2 µs, but a 2 µs run took 3024 s (50 min) of CPU, past the 45 minutes at which the run is to be shortened, so the run was cut to 1.3 µs, which would hold a settling of up to about 780 ns and its 40 hold cycles. Three earlier runs did not settle (`doc/failures/lock-settling-tail.rst`). After the cell repairs the same deck settled in 318 ns with 6.9 ps over the hold window on the schematic bank, and on the extracted bank it settles in 143 ns with 10.3 ps (`doc/img/lock_transient.png`, drawn by `scripts/plot_lock.py`). The PFD still starts with up asserted, so vp begins at 1.175 V; the loop bench's ten-cycle deck (`benches/loop/cycles.sp`) clears that start fault with the PFD's first-stage nodes set by `.ic` and a reference pulse for every power-up edge of the divider. The behavioural and mixed runs settle in 625 and 175 ns.
 
 ## Faults
 
