@@ -24,7 +24,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - 2 × 41.7 µA through a 1.2 kΩ tap moves vref by 75 mV, the trim reads 1.48 times high and sets fc = 1.35 MHz.
      - serious
      - A follower after the vref filter (≤ 25 Ω, ±200 µA), and the filter precharged during start-up (input ``pre`` of the bias cell).
-     - Development bench ``bias`` at tt prints the move of vref under the trim current and its settling with and without precharge. The sign-off row through the model bench is not built yet.
+     - Development bench ``bias`` at tt prints the move of vref under the trim current and its settling with and without precharge. Rows ``pump_trim_up`` and ``pump_trim_dn`` of ``signoff/pll.toml`` hold vp − vref under the two trim units within 5% of 2·I_unit·R at every corner, and the model bench's fit carries vref's settling into the cold start (row ``lock_time``).
    * - 3
      - The trim code range was too narrow, and an out-of-range trim kept the nominal code.
      - At half the nominal gain the code needed is 32, above a 4-bit range, and fc falls to 1.0 MHz.
@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - ss_hot band step 24.5 MHz at 2.50 GHz, with 31 MHz of range, leaves 9 MHz of overlap.
      - moderate
      - Kvi about 75 MHz/V at vmid and at least 40 MHz over 0.3 to 0.9 V at every corner, with Ci of 12.5 pF.
-     - Development bench ``vco_tune`` at tt prints the vi range of the lowest and highest band. The ``band_overlap`` row is not built yet.
+     - Development bench ``vco_tune`` at tt prints the vi range of the lowest and highest band, and row ``band_overlap`` of ``signoff/pll.toml`` holds the least overlap of adjacent bands to 10 MHz at every corner on the extracted bank (27.3 MHz at ss_hot).
    * - 7
      - CI cannot meet its 30-minute aim on the plan's own budgets.
      - About 170 core-minutes for a clean run plus 110 for the faults, with the tt lock run alone budgeted at 40 minutes.
