@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout extracted unit signoff test lock dev settle mixed logic model loop noise plots clean
+.PHONY: all setup netlists layout extracted unit signoff test lock dev settle mixed logic model loop noise plots datasheet clean
 
 all: netlists extracted
 
@@ -117,6 +117,13 @@ LOCK_RECORD ?= build/signoff/pll.sim.lock/spec/lock/tt/lock.dat
 plots: setup layout
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RECORD) doc/img/lock_transient.png "Transistor loop, tt, bank extracted"
 	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/layout/vco_bank.gds doc/img/bank_layout.png "make layout" --height 700
+
+# DATASHEET TABLES
+# From the last whole run of signoff/pll.toml; RUN names that run in the tables.
+RUN ?= the last signoff run of signoff/pll.toml
+datasheet: setup
+	test -f build/signoff/pll/spec/values.csv || { echo "datasheet: no signoff run of signoff/pll.toml in build/signoff/pll" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py build/signoff/pll "$(RUN)" doc/datasheet_tables.rst
 
 clean:
 	rm -rf build
