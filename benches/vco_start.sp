@@ -52,10 +52,20 @@ let vco_swing_v = swing
 let vco_cm_v = (pavg + navg)/2
 let vco_imbalance_mv = 1000*abs(pavg - navg)
 let vco_freq_ghz = 10/(t2 - t1)/1e9
+
+* LO AND DIVIDER CLOCK
+meas tran lo_top max v(lo_p) from=30n to=40n
+meas tran lo_bottom min v(lo_p) from=30n to=40n
+meas tran clk_top max v(clk_div) from=30n to=40n
+meas tran clk_bottom min v(clk_div) from=30n to=40n
+let lo_swing_v = lo_top - lo_bottom
+let clk_div_swing_v = clk_top - clk_bottom
 echo "vco_startup_ns = $&vco_startup_ns"
 echo "vco_swing_v = $&vco_swing_v"
 echo "vco_cm_v = $&vco_cm_v"
 echo "vco_imbalance_mv = $&vco_imbalance_mv"
 echo "vco_freq_ghz = $&vco_freq_ghz"
+echo "lo_swing_v = $&lo_swing_v"
+echo "clk_div_swing_v = $&clk_div_swing_v"
 .endc
 .end
