@@ -1,5 +1,8 @@
 PFD pulse widths, reset delay and lock flag at 80 MHz
 .option method=trap
+* Five PFDs share one operating point, which at ss and -40 C needs more than the default 100
+* Newton iterations. With the default, gmin stepping then ends in NaN and the run stops.
+.option itl1=400
 .param tref=12.5n tedge=100p tstart=2n
 .csparam vdd_half={vdd/2}
 .csparam vdd_value={vdd}
