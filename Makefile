@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout extracted unit signoff test lock dev settle mixed logic model loop noise plots clean
+.PHONY: all setup netlists layout extracted unit signoff test lock dev settle mixed logic model loop noise crossings plots clean
 
 all: netlists extracted
 
@@ -103,6 +103,12 @@ loop: setup netlists extracted
 noise: setup netlists extracted
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m wicktail.noise --corner $$corner --fit build/model/$$corner/fit.json --run build/noise/$$corner || exit 1; done
+
+# CROSSINGS
+# The shortest bench of each block at four corners beyond CI's three, outside CI. Every result is
+# written to build/crossings/results.md, and only a run that crashed fails the target.
+crossings: setup netlists extracted
+	scripts/crossings
 
 # PLOTS
 # The record defaults to the last make lock; make test leaves it in build/signoff/pll/spec/lock/tt.
