@@ -42,7 +42,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Vthn + \|Vthp\| reaches about 1.17 V at ss and −40 °C, above the supply before the tail takes any voltage.
      - serious
      - Both pairs are cross-coupled through cap_cmim, with their gates biased through rppd, so the stack needs only saturation voltages.
-     - Development bench ``vco_tune`` at tt prints the tail voltage, and the ``vco_start`` rows check start-up and swing at tt, ss_hot and ff_cold. The start-up run at ss, −40 °C and 1.14 V is not built yet.
+     - Development bench ``vco_tune`` at tt prints the tail voltage, and the ``vco_start`` rows check start-up and swing at tt, ss_hot and ff_cold. At ss, −40 °C and 1.14 V (``make crossings``) the tank starts in 12.4 ns but swings only 0.436 V, too little for the LO buffer, because the tail follows the beta multiplier down to 0.91 mA (``doc/crossings.rst``, ``signoff/pending``).
    * - 6
      - A vi range of 35 MHz at 60 MHz/V cannot give 10 MHz of overlap at ss_hot.
      - ss_hot band step 24.5 MHz at 2.50 GHz, with 31 MHz of range, leaves 9 MHz of overlap.

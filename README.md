@@ -103,7 +103,7 @@ The band figures come from the model bench's fit at tt on the extracted bank (`s
 | Start-up from a kick through a kit buffer, with the real bias and buffer | 8.28 ns (8.27 to 8.69 over ten mismatch samples) | ≤ 20 ns | vco_start at tt, extracted |
 | Trim chord of Kvp against its slope at vref, mean of the sixteen bands | 0.898 (tt), 0.810 (ss_hot), 0.91 (ff_cold) | | model bench fits, extracted |
 
-Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band range in the lowest band, where the C-V curve is not linear enough to give that range from 75 MHz/V. The integral pump therefore runs at code 5 (62.5 µA) instead of 8, which keeps Kvi·Ii at the plan's product. The tail runs at 1.4 mA, below the plan's 2 mA, because with the pairs coupled through capacitors the swing follows the tail current until the tail runs out of headroom (`doc/failures/vco-tail-current.rst`). The tail has no bias code. The swing row (vco_swing) and the jitter row are met at every corner with the fixed tail, so a code that sets the current from 1.5 to 3 mA would buy nothing that a row asks for. At ss_hot the trim offsets reach ±0.27 V, where the chord is flatter, so the trim reads a lower gain and sets a higher code than at tt. The controller's trim constant sits between the tt and ss_hot ratios for that reason (see Controller).
+Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band range in the lowest band, where the C-V curve is not linear enough to give that range from 75 MHz/V. The integral pump therefore runs at code 5 (62.5 µA) instead of 8, which keeps Kvi·Ii at the plan's product. The tail runs at 1.4 mA, below the plan's 2 mA, because with the pairs coupled through capacitors the swing follows the tail current until the tail runs out of headroom (`doc/failures/vco-tail-current.rst`). The tail has no bias code. The swing row (vco_swing) and the jitter row are met at the three CI corners with the fixed tail, but at ss, −40 °C and 1.14 V the tail follows the beta multiplier down to 0.91 mA and the tank swings only 0.436 V, too little for the LO buffer to switch (`make crossings`, `doc/crossings.rst`). A bias code that the controller raises when the band search counts no divider edges is the planned fix, and stands in `signoff/pending` with that crossing. At ss_hot the trim offsets reach ±0.27 V, where the chord is flatter, so the trim reads a lower gain and sets a higher code than at tt. The controller's trim constant sits between the tt and ss_hot ratios for that reason (see Controller).
 
 ### Switched bank and its layout
 
@@ -262,7 +262,7 @@ make lock     # the main job: the whole loop on transistors at tt (about 40 minu
 make test     # unit tests, then signoff run of signoff/vco_bank.toml and signoff/pll.toml, whole, then the pending list
 ```
 
-`make layout` draws the bank's GDS and `make extracted` extracts it and joins its fingers. `make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots` redraws `doc/img/lock_transient.png` from the last lock run and `doc/img/bank_layout.png` from the GDS (`scripts/plot_layout.py`, with the klayout module of `$PYTHON_EXE`). `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
+`make crossings` runs the shortest bench of each block at four corners beyond CI's three (ss, −40 °C and 1.14 V; ff, 125 °C and 1.14 V; typical transistors with wcs and with bcs passives) through `signoff sim` on `crossings/pll.toml` and `crossings/vco_bank.toml`, which add those corners to the sign-off configurations, and writes `build/crossings/results.md`. The results of its last run, misses included, are in `doc/crossings.rst` (about 30 minutes of CPU). `make layout` draws the bank's GDS and `make extracted` extracts it and joins its fingers. `make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots` redraws `doc/img/lock_transient.png` from the last lock run and `doc/img/bank_layout.png` from the GDS (`scripts/plot_layout.py`, with the klayout module of `$PYTHON_EXE`). `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
 
 The project needs `signoff`, the sign-off command that CI runs (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints. The project also needs ngspice, xschem, Magic, Icarus Verilog, Verilator and the IHP SG13G2 kit, and Python 3 with numpy, scipy, pytest, matplotlib and klayout.
 
