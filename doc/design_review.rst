@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With the NMOS gates at a fixed bias and the PMOS tail fixing its own current, a 5% current difference moves the drains by about 0.2 V, and the large-signal rise of the NMOS current pushes the NMOS pair into triode.
      - serious
      - The NMOS gates are biased through rppd from the tank common mode, sensed by two 41 kΩ rppd on outp and outn, so the NMOS pair is diode-connected for common mode only and the drains settle at its Vgs for its share of the tail current, tracking threshold. The coil also ties outp and outn together at DC.
-     - Rows ``vco_common_mode`` and ``vco_imbalance`` of ``signoff/pll.toml`` run the ``vco_start`` bench (real bias and LO buffer) over ten mismatch samples at tt, and ``vco_common_mode_corners``, ``vco_startup`` and ``vco_swing`` at every corner. A start-up run at ss, −40 °C and 1.14 V is not built yet.
+     - Rows ``vco_common_mode`` and ``vco_imbalance`` of ``signoff/pll.toml`` run the ``vco_start`` bench (real bias and LO buffer) over ten mismatch samples at tt, and ``vco_common_mode_corners``, ``vco_startup`` and ``vco_swing`` at every corner. The crossing run at ss, −40 °C and 1.14 V (``make crossings``) starts in 12.4 ns but swings only 0.436 V (``doc/crossings.rst``, ``signoff/pending``).
    * - 9
      - The trim ran while the pumps were disabled, so it measured nothing.
      - The trim units take their bias from the pumps' ibias, which en = 0 pulls to vdd. With the pumps off until the close, two units give about 55 nA instead of 83.4 µA, the count difference is 0 or 1, the code clamps at 63 with trim fail on every cold start, and fc is about 4.8 MHz.
