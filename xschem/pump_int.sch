@@ -360,11 +360,12 @@ C {lab_pin.sym} 460 2670 0 0 {name=l201 lab=xn}
 C {lab_pin.sym} 420 2700 0 0 {name=l202 lab=dn}
 C {lab_pin.sym} 460 2730 0 0 {name=l203 lab=vi}
 C {lab_pin.sym} 460 2700 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2700 0 0 {name=SDD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2700 0 0 {name=SDD l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 2670 0 0 {name=l205 lab=xn}
 C {lab_pin.sym} 640 2700 0 0 {name=l206 lab=dnb}
 C {lab_pin.sym} 680 2730 0 0 {name=l207 lab=dump}
 C {lab_pin.sym} 680 2700 0 0 {name=l208 lab=vss}
+T {3u against 4u in SDO, so xn dumps lower and each dn pulse takes a little more from vi, which cancels the up excess that the slow switch edges give at ss_hot} 640 2745 0 0 0.2 0.2 {}
 T {DUMP BUFFER} -400 3000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MBT l=1u w=4.864u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 0 {name=l209 lab=tail}
