@@ -2,7 +2,7 @@
 
 wicktail-lo is an integer-N charge-pump synthesizer IP in IHP SG13G2. It makes the 2.40 and 2.48 GHz local oscillator of a 2.4 GHz transceiver from an 80 MHz reference (N = 30 or 31), from 1.2 V ±5% over −40 to 125 °C. Its oscillator is a complementary LC VCO with a 2f0 tail noise filter, after Gil et al., "A −119.2 dBc/Hz at 1 MHz, 1.5 mW, Fully Integrated, 2.5-GHz, CMOS VCO Using Helical Inductors" (Section II), carried into this kit at 1.2 V. The loop is a type-II dual-path design: a proportional pump drives one varactor pair through R ∥ Cp, and an integral pump charges Ci, which drives a second pair.
 
-Every analog block is a transistor-level schematic, and the switched-capacitor bank of the VCO is also drawn in Magic, so that every bench of the loop simulates its extraction. The SystemVerilog controller picks the band, trims the loop bandwidth and watches lock. Each analog block has a real-number model fitted at every corner to block simulations that the model bench makes. The whole loop runs on transistors at tt and settles a 0.5 ns phase step in 143 ns. At every corner the loop bench settles the same step with a fitted oscillator and runs ten reference cycles all on transistors. Every unmet row and unbuilt part stands in `signoff/pending`.
+Every analog block is a transistor-level schematic, and the switched-capacitor bank of the VCO is also drawn in Magic, so that every bench of the loop simulates its extraction. The SystemVerilog controller picks the band, trims the loop bandwidth and watches lock. Each analog block has a real-number model fitted at every corner to block simulations that the model bench makes. The whole loop runs on transistors at tt and settles a 0.5 ns phase step in 131 ns. At every corner the loop bench settles the same step with a fitted oscillator and runs ten reference cycles all on transistors. Every unmet row and unbuilt part stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -51,30 +51,36 @@ Each figure names its run and says whether it comes from the model, the schemati
 | lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 64.8 | 65.2 | 64.7 | model bench ¹ | model |
 | jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.96 | 0.57 | 1.05 | model bench ¹ | model, estimate from simulated noise |
 | filter_benefit, phase noise at 1 MHz with the tail filter against without, N = 30 | ≥ 3 dB (stretch) | 6.3 | 5.5 | 6.3 | model bench ¹ | model, estimate from simulated noise |
-| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 587.5 ns | not settled, 39.3 ps over the last 40 cycles | 775 ns | loop bench ² | extracted and fitted oscillator |
+| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 725.0 ns | 162.5 ns | 812.5 ns | loop bench ² | extracted and fitted oscillator |
 | lock_count, divided minus reference edges over ten cycles | 0 | 0 | 0 | 0 | loop bench ² | extracted |
 | lock_sign, correction of a 100 ps offset | 1 | 1 | 1 | 1 | loop bench ² | extracted |
-| model_agreement, step response of model against transistors | ≤ 20% | 12.3% | 40.7% | 15.1% | loop bench ² | model and extracted |
+| model_agreement, step response of model against transistors | ≤ 20% | 14.1% | 43.9% | 14.3% | loop bench ² | model and extracted |
 | power of the loop over the ten cycles | ≤ 36 mW at tt | 8.41 mW | 8.17 mW | 9.17 mW | loop bench ² | extracted |
-| lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 143 ns | | | lock ³ | extracted |
-| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 10.3 ps | | | lock ³ | extracted |
+| vco_lo_swing, lo_p into 150 fF driven by the oscillator, band 9 | ≥ 1.0 V | 1.26 | 1.19 | 1.32 | vco_start ⁵ | extracted |
+| lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 130.8 ns | | | lock ³ | extracted |
+| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 2.0 ps | | | lock ³ | extracted |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 14 | | | logic, `tb/run_logic.sh` | model |
 | logic_reset, controller outputs X or Z after reset | 0 | 0 | | | reset, `tb/run_reset.sh` (Icarus) | RTL |
 | bank_q, every capacitor in, at 2.44 GHz | ≥ 40 | 53.7 | 47.0 | 54.2 | bank, `signoff run signoff/vco_bank.toml` | extracted |
-| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −64.2 | −64.4 | −64.7 | spur ⁴ | schematic, bank extracted |
-| static_phase_error, skew of zero integral charge, ten mismatch samples | ≤ 30 ps at tt | 1.7 to 8.9 ps | 27.9 to 51.5 ps (not judged) | | offset ⁴ | schematic |
+| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −61.9 | −53.8 | −58.4 | spur ⁴ | schematic, bank extracted |
+| static_phase_error, skew of zero integral charge, ten mismatch samples | ≤ 30 ps at tt | 0.1 to 17.1 ps | −16.2 ps nominal (not judged) | +10.3 ps nominal (not judged) | offset ⁴ | schematic |
 | logic_route / logic_setup / logic_hold, stock flow, slow and fast corners, 5% derate | 0 / ≥ 0 / ≥ 0 ns | 0 / 2.74 / 0.13 | | | flow, `flow/run.sh` | routed netlist |
 
-1. `signoff sim` of bench `model` at each corner on the current tree (trim constant 0.83). The jitter and filter figures come from the noise budget inside the same runs, at the codes of their cold starts.
-2. `signoff sim` of bench `loop` at each corner on the current tree (22.8, 22.8 and 26.1 min of CPU at tt, ss_hot and ff_cold). Power is judged at tt only. The model's step response differs from the settling run with the fitted oscillator by 6.4, 10.1 and 10.7%, and from the ten transistor cycles by 12.3, 40.7 and 15.1%.
-3. `signoff sim` of bench `lock` at tt on the current tree (2393 s of CPU, 8.62 mW over the hold window). It starts in band 8 with vi at 0.630 V, where the model bench's tt fit puts 2.400 GHz on the extracted bank (`doc/img/lock_transient.png`).
-4. `signoff sim` of benches `spur` and `offset` on commit 2939b4f (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge in three runs (skew 0, ±40 ps, then a secant step). The spur bench runs the same deck with nominal devices at that skew, takes the complex first harmonic of vp and vi over four reference periods, and weighs them by Kvp and Kvi from a 72 ns VCO run in band 8 (145.4, 133.9 and 166.1 MHz/V for Kvp). The row of the static phase error is judged on its samples at tt. At ss_hot the same bench gives −36.4 ps nominal, because the PFD's drivers leave the integral pump's up switch on 30 ps longer than its down switch there (`doc/failures/pfd-switch-timing-ss_hot.rst`); that stands in `signoff/pending` as `offset_ss_hot`.
+The figures come from the CI run of commit b940777 (`bash .ci/run` in a clean clone, `signoff run` of both configurations), except where a note says otherwise. `doc/datasheet.rst` gives every row at every corner from the same run, generated by `scripts/datasheet_tables.py`.
 
-The ss_hot loop pulls the step in but then holds a static phase error near −40 ps, so it never stays inside ±30 ps (`doc/failures/loop-ss_hot-static-error.rst`): the integral node takes about 0.26 µA of net upward current at 125 °C, which is leakage into vi or a mismatch of the integral pump while both of its switches are on. The model and the ten transistor cycles disagree at ss_hot (`doc/failures/loop-corner-agreement.rst`), while the settling runs with the fitted oscillator agree with the model within about 11% at every corner, so the fault lies in the oscillator's fitted gain at that corner or in its real gain inside the loop. Both rows stay in `signoff/pending`. On the extracted bank the ff_cold agreement is met (15.1%, against 33.2% on the schematic bank of 54 fF units).
+1. Bench `model` at each corner (trim constant 0.83). The jitter and filter figures come from the noise budget inside the same runs, at the codes of their cold starts.
+2. Bench `loop` at each corner (9.7, 9.8 and 11.1 min of CPU at tt, ss_hot and ff_cold, with the block decks taken from the deck cache). Power is judged at tt only. The model's step response differs from the settling run with the fitted oscillator by 6.0, 8.1 and 10.5%, and from the ten transistor cycles by 14.1, 43.9 and 14.3%. The settling runs hold 16.8, 11.4 and 27.8 ps over their last 40 cycles.
+3. Bench `lock` at tt (2378 s of wall time, sharing eight cores with the other benches, 8.62 mW over the hold window). It starts in band 8 with vi at 0.630 V, where the model bench's tt fit puts 2.400 GHz on the extracted bank (`doc/img/lock_transient.png`).
+4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge in three runs (skew 0, ±40 ps, then a secant step). The spur bench runs the same deck with nominal devices at that skew, takes the complex first harmonic of vp and vi over four reference periods, and weighs them by Kvp and Kvi from a 72 ns VCO run in band 8 (145.4, 133.9 and 166.1 MHz/V for Kvp). The row of the static phase error is judged on its samples at tt. The nominal figures at ss_hot and ff_cold come from `signoff sim` with `--samples 0` on the same tree.
+5. Bench `vco_start` at each corner, the oscillator driving the LO buffer and the divider's first stage.
+
+The loop at ss_hot held a static phase error near −40 ps until the integral pump's dump switch was narrowed (`doc/failures/loop-ss_hot-static-error.rst`, `doc/failures/pfd-switch-timing-ss_hot.rst`). At 125 °C with slow transistors the PFD's upb pulse, three inverters deep, outlasts its dn pulse, two inverters deep, by about 30 ps (283 against 253 ps), so the integral pump's switches delivered 17.8 fC up against 13.5 fC down each cycle. With the dump switch SDD at 3 µm against 4 µm in SDO, each dn pulse takes a little more from vi, and the offset bench gives −16.2 ps at ss_hot, +7.9 ps at tt and +10.3 ps at ff_cold with nominal devices (−36.4, −1.2 and +7.1 ps before). The loop now settles at every corner. Balancing the two driver chains themselves is the cleaner fix and has not been tried. The model and the ten transistor cycles still disagree at ss_hot (`doc/failures/loop-corner-agreement.rst`), while the settling runs with the fitted oscillator agree with the model within about 11% at every corner, so the fault lies in the oscillator's fitted gain at that corner or in its real gain inside the loop. That row stays in `signoff/pending`.
 
 ### Noise budget
 
 The budget (`wicktail/noise.py`, run inside the model bench and by `make noise`) takes the VCO's impulse sensitivity from one transient with 20 kicks on the tank and 20 on the tail node, the VCO's device noise from `.noise` at 16 bias points over the cycle, and `.noise` of the pumps with R and vref, the integral pump, the varactor gate bias, the bias taps, and kit-inverter estimates for the PFD, divider and buffer. Each source is shaped by the loop's transfer at the corner's fitted gains and trimmed code, and integrated from 10 kHz to 40 MHz. The reference is taken as ideal, as the specification's row does. Every figure is an estimate from simulated noise, not a periodic noise analysis.
+
+The table below comes from earlier runs on the schematic bank of 54 fF units and is kept for its breakdown by source. The CI run of b940777 gives the VCO at 1 MHz and N = 30 as −100.3 / −94.0, −108.7 / −103.2 and −98.7 / −92.4 dBc/Hz with the filter in / out at tt, ss_hot and ff_cold on the extracted bank (`doc/datasheet.rst`), and `doc/img/phase_noise.png` is redrawn from its worst budget (ff_cold, N = 31).
 
 | Corner, N | Jitter | VCO phase noise at 1 MHz, filter in / out | Largest source | Run |
 |---|---|---|---|---|
@@ -83,7 +89,7 @@ The budget (`wicktail/noise.py`, run inside the model bench and by `make noise`)
 | ff_cold, 30 | 0.69 ps | −101.7 / −94.4 dBc/Hz | VCO tail bias, 0.61 ps | as above at ff_cold |
 | ff_cold, 31 | 0.99 ps | −97.7 dBc/Hz (filter out not run) | VCO tail bias, 0.94 ps | as above, N = 31 |
 
-The VCO misses the plan's −112 dBc/Hz line at 1 MHz at tt and ff_cold, because the beta multiplier's noise reaches the tail through the unfiltered vbias_tail mirror (`doc/failures/vco-tail-bias-noise.rst`). An RC on the tail gate brought it to −115 dBc/Hz in a trial, but delayed the tail by 12 µs at power-up, so it was not kept. The fix (a filter bypassed during precharge) stands in `signoff/pending`. `doc/img/phase_noise.png` (`scripts/plot_noise.py`) shows the phase noise by source at ff_cold and N = 31, the worst of those runs.
+The VCO misses the plan's −112 dBc/Hz line at 1 MHz at tt and ff_cold, because the beta multiplier's noise reaches the tail through the unfiltered vbias_tail mirror (`doc/failures/vco-tail-bias-noise.rst`). An RC on the tail gate brought it to −115 dBc/Hz in a trial, but delayed the tail by 12 µs at power-up, so it was not kept. The fix (a filter bypassed during precharge) stands in `signoff/pending`. `doc/img/phase_noise.png` (`scripts/plot_noise.py`) shows the phase noise by source at ff_cold and N = 31, the worst budget of the CI run of b940777.
 
 ### Oscillator and tuning
 
@@ -215,7 +221,7 @@ One module a file in `model/`, each written as its equations with its parameters
 
 `benches/lock.sp` runs the whole loop on transistors at tt for 1.3 µs with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 8, pump codes 25 and 5, and vi preset to 0.630 V, near where the model bench's tt fit on the extracted bank puts 2.400 GHz in band 8 (0.606 V), with the 24 mV that the deck's own 40 ns runs needed above the fit on the earlier schematic bank. The reference enters through 50 Ω with 100 ps edges into a kit buffer. The divider leaves its power-up state with two early edges, so two short passes first find them and the first regular edge, a single reference pulse clears the early edges from the PFD, and the 80 MHz train then starts 0.5 ns after the first regular divider edge. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle. settle_ns is the time from the first reference edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
 
-The plan allows 2 µs, but a 2 µs run took 3024 s (50 min) of CPU, past the 45 minutes at which the run is to be shortened, so the run was cut to 1.3 µs, which would hold a settling of up to about 780 ns and its 40 hold cycles. Three earlier runs did not settle (`doc/failures/lock-settling-tail.rst`). After the cell repairs the same deck settled in 318 ns with 6.9 ps over the hold window on the schematic bank, and on the extracted bank it settles in 143 ns with 10.3 ps (`doc/img/lock_transient.png`, drawn by `scripts/plot_lock.py`). The PFD still starts with up asserted, so vp begins at 1.175 V; the loop bench's ten-cycle deck (`benches/loop/cycles.sp`) clears that start fault with the PFD's first-stage nodes set by `.ic` and a reference pulse for every power-up edge of the divider. The behavioural and mixed runs settle in 625 and 175 ns.
+The plan allows 2 µs, but a 2 µs run took 3024 s (50 min) of CPU, past the 45 minutes at which the run is to be shortened, so the run was cut to 1.3 µs, which would hold a settling of up to about 780 ns and its 40 hold cycles. Three earlier runs did not settle (`doc/failures/lock-settling-tail.rst`). After the cell repairs the same deck settled in 318 ns with 6.9 ps over the hold window on the schematic bank, and on the extracted bank it settles in 130.8 ns with 2.0 ps, after the integral pump's dump switch was narrowed (143 ns and 10.3 ps before, `doc/img/lock_transient.png`, drawn by `scripts/plot_lock.py`). The PFD still starts with up asserted, so vp begins at 1.175 V; the loop bench's ten-cycle deck (`benches/loop/cycles.sp`) clears that start fault with the PFD's first-stage nodes set by `.ic` and a reference pulse for every power-up edge of the divider. The behavioural and mixed runs settle in 625 and 175 ns.
 
 ## Faults
 
@@ -251,7 +257,7 @@ These are CPU times of runs that shared the eight cores with up to six others. T
 
 Block decks therefore go through a deck cache (`wicktail/deck_cache.py`, in `build/cache/decks`). A run is keyed by the deck's own text, the corner header, the subcircuits that the deck reaches through its instances, the project files that it includes, the simulator set-up and the ngspice binary, and a second run of the same key gets the first run's output files instead of a new simulation. The loop bench at a corner thus reuses the model bench's VCO staircase and other block decks (or the other way round, whichever starts first, since a key has one writer at a time), and a fault copy, which signoff makes with the build, reruns only the decks whose cells the patch changes. The model and noise logs name every run that came from the cache. At tt the loop bench took 515 s of CPU after the model bench had run (`signoff sim` on commit c23d91d, same figures as before), and the model bench in a copy with the integrating capacitor fault took 104 s of wall time. The overrun stands in `signoff/pending` as `model_bench_cpu`. Magic lists the bank's 217 transistor fingers one by one, and with them the VCO staircase ran about three times as long, so the joined netlist keeps the bank's share of the time near that of its schematic.
 
-The CI run of commit 7d4a831 (`bash .ci/run` in a clean clone with an empty HOME, eight cores, nothing else running) took 47.2 minutes: 1.7 minutes of unit tests (226 passed), under a minute for `signoff/vco_bank.toml` (SIGNOFF PASS, its fault caught), 44.4 minutes of benches in `signoff/pll.toml` with the lock run as the long pole, and 39 seconds of its fault. It ended SIGNOFF OPEN with 35 of 42 rows met, every open row on `signoff/pending`, and the controller fault caught.
+The CI run of commit b940777 (`bash .ci/run` in a clean clone with an empty HOME, eight cores, with two other simulations running beside it for part of the time) took 51.9 minutes and exited 0: 292 unit tests passed, `signoff/vco_bank.toml` ended SIGNOFF PASS with its fault caught, and `signoff/pll.toml` ended SIGNOFF OPEN with 42 of 43 rows met (model_agreement at ss_hot is the open one, on `signoff/pending`) and its three faults caught in 190 s. By the per-bench CPU above the run spends about 176 core-minutes, so a two-core machine would need about 90 minutes.
 
 ## Running it
 
