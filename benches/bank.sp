@@ -5,7 +5,7 @@ Switched bank differential admittance at 2.44 GHz, band 15, vp and vi at vmid, v
 vip vdd_ip 0 {vdd}
 ven en 0 {vdd}
 vpre pre 0 0
-xbias vdd_ip 0 en pre vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 en pre pre pre pre vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xpump_p ibias_p ibias_p vdd_ip vdd_ip sg13_lv_pmos w=2u l=0.5u ng=1
 xpump_i ibias_i ibias_i vdd_ip vdd_ip sg13_lv_pmos w=2u l=0.5u ng=1
 rtail vbias_tail 0 1meg

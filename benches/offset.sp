@@ -31,7 +31,7 @@ xdiv_buffer div div_in vdd_bench 0 sg13g2_buf_4
 
 * BIAS, PFD AND PUMPS
 * Ip code 25 and Ii code 5, at which the loop locks at tt, force 00 and no trim unit.
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xpfd vdd_ip 0 ref div up upb dn dnb late pfd
 xprop vdd_ip 0 up upb dn dnb high low low high high low low low high vref vp ibias_p pump_prop
 xint vdd_ip 0 up upb dn dnb high low high low low low high vlo vmid vhi vi ibias_i pump_int

@@ -30,7 +30,7 @@ xtrim_dn_buffer trim_dn trim_dn_in vdd_bench 0 sg13g2_buf_1
 
 * BIAS, PFD AND PUMPS
 * Codes 0, en high from the start, force = 10 holds vi on vmid.
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xpfd vdd_ip 0 ref_pfd div_pfd up upb dn dnb late pfd
 xprop vdd_ip 0 up upb dn dnb low low low low low low trim_up trim_dn high vref vp ibias_p pump_prop
 xint vdd_ip 0 up upb dn dnb low low low low low high high vlo vmid vhi vi ibias_i pump_int
@@ -46,7 +46,7 @@ xlate_load late_q late vdd_bench 0 sg13g2_buf_1
 * one with dn held. Their vp and vref pins share the follower output, so vp is held at vref and
 * the two currents nearly cancel there. The unit current is the steering switch current over 24,
 * read at the operating point, so it carries the switch drop of the code the loop runs at.
-xbias_unit vdd_unit 0 high low vbias_tail_unit vbp_unit vgate_unit ibias_up ibias_dn
+xbias_unit vdd_unit 0 high low low low low vbias_tail_unit vbp_unit vgate_unit ibias_up ibias_dn
 + vlo_unit vmid_unit vhi_unit vref_unit bias
 xunit_up vdd_unit 0 high low low high low low low high high low low low high vref_unit vref_unit ibias_up pump_prop
 xunit_dn vdd_unit 0 low high high low low low low high high low low low high vref_unit vref_unit ibias_dn pump_prop

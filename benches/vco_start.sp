@@ -11,7 +11,7 @@ xlo low vdd_bench 0 sg13g2_tielo
 
 * BIAS, OSCILLATOR AND BUFFER
 * vp sits on vref as it does through R in the proportional pump, vi on vmid.
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xvco vdd_ip 0 outp outn high low low high vref vmid vbias_tail vbp vgate vco
 xbuffer vdd_ip 0 outp outn lo_p lo_n clk_div lo_buffer
 

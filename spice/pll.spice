@@ -3,10 +3,11 @@
 .include spice/mmd.spice
 
 .subckt pll vdd vss ref lo_p lo_n b0 b1 b2 b3 p0 p1 p2 p3
-+ cp0 cp1 cp2 cp3 cp4 cp5 ci0 ci1 ci2 ci3 force0 force1 en en_pump pre trim_up trim_dn late vi_low vi_high
++ cp0 cp1 cp2 cp3 cp4 cp5 ci0 ci1 ci2 ci3 force0 force1 en en_pump pre tail0 tail1 tail_bypass
++ trim_up trim_dn late vi_low vi_high
 
 * BIAS AND REFERENCES
-xbias vdd vss en pre vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd vss en pre tail0 tail1 tail_bypass vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 
 * OSCILLATOR AND BUFFER
 xvco vdd vss outp outn b0 b1 b2 b3 vp vi vbias_tail vbp vgate vco

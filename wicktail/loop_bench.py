@@ -223,6 +223,7 @@ def settle_preset(fit, point, length=SETTLE_RUN_S):
 # Nets of the pll level's ports in the ten-cycle deck; a port not named here stops the bench.
 PLL_NETS = {"vdd": "vdd_ip", "vss": "0", "ref": "ref_pfd", "lo_p": "lo_p", "lo_n": "lo_n",
             "force0": "low", "force1": "low", "en": "high", "en_pump": "high", "pre": "low",
+            "tail0": "low", "tail1": "low", "tail_bypass": "low",
             "trim_up": "low", "trim_dn": "low"}
 PLL_OUTPUTS = ("late", "vi_low", "vi_high")
 

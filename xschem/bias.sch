@@ -8,6 +8,9 @@ C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -360 0 0 {name=p3 lab=en}
 C {ipin.sym} -600 -340 0 0 {name=p4 lab=pre}
+C {ipin.sym} -600 -330 0 0 {name=p15 lab=tail0}
+C {ipin.sym} -600 -325 0 0 {name=p16 lab=tail1}
+C {ipin.sym} -600 -322 0 0 {name=p17 lab=tail_bypass}
 C {opin.sym} -600 -320 0 0 {name=p5 lab=vbias_tail}
 C {opin.sym} -600 -300 0 0 {name=p6 lab=vbp}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=vgate}

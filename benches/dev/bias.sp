@@ -20,10 +20,11 @@ xinv_pre_a pre_a pre_a_in vddx 0 sg13g2_inv_1
 vpre_b pre_b_src 0 dc {vdd}
 rpre_b pre_b_src pre_b_in 50
 xinv_pre_b pre_b pre_b_in vddx 0 sg13g2_inv_1
+xtie_low low vddx 0 sg13g2_tielo
 
 * DEVICES UNDER TEST
-xa vdda 0 en pre_a tail_a vbp_a vgate_a ibp_a ibi_a vlo_a vmid_a vhi_a vref_a bias
-xb vddb 0 en pre_b tail_b vbp_b vgate_b ibp_b ibi_b vlo_b vmid_b vhi_b vref_b bias
+xa vdda 0 en pre_a low low low tail_a vbp_a vgate_a ibp_a ibi_a vlo_a vmid_a vhi_a vref_a bias
+xb vddb 0 en pre_b low low low tail_b vbp_b vgate_b ibp_b ibi_b vlo_b vmid_b vhi_b vref_b bias
 
 * PUMP REFERENCE LOADS
 vmeas_p ibp_a ibp_ad 0

@@ -18,7 +18,7 @@ xhi high vdd_bench 0 sg13g2_tiehi
 xlo low vdd_bench 0 sg13g2_tielo
 
 * TRANSISTOR BLOCKS
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xpfd vdd_ip 0 ref_pfd div up upb dn dnb late pfd
 xprop vdd_ip 0 up upb dn dnb low high low high high low low low high vref vp ibias_p pump_prop
 xint vdd_ip 0 up upb dn dnb high low high low low low high vlo vmid vhi vi ibias_i pump_int

@@ -17,14 +17,14 @@ xen_buffer en_pump en_in vdd_bench 0 sg13g2_buf_1
 * BIAS AND PUMPS
 * The bias is enabled from the operating point, as it is in start-up before the pumps.
 * Both outputs sit on the follower, so the unit current is read from the steering switch.
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xprop vdd_ip 0 high low low high high low low low low low low low en_pump vref vref ibias_p pump_prop
 xint vdd_ip 0 high low low high high low low low low low en_pump vlo vmid vhi vref ibias_i pump_int
 
 * NOMINAL CODES
 * A second bias cell feeds two proportional pumps at code 24, one up and one down, whose
 * currents nearly cancel on the shared follower output.
-xbias_nominal vdd_ip 0 high low vbias_tail_nominal vbp_nominal vgate_nominal ibias_up ibias_dn
+xbias_nominal vdd_ip 0 high low low low low vbias_tail_nominal vbp_nominal vgate_nominal ibias_up ibias_dn
 + vlo_nominal vmid_nominal vhi_nominal vref_nominal bias
 xprop_up vdd_ip 0 high low low high low low low high high low low low en_pump vref_nominal vref_nominal ibias_up pump_prop
 xprop_dn vdd_ip 0 low high high low low low low high high low low low en_pump vref_nominal vref_nominal ibias_dn pump_prop

@@ -13,7 +13,7 @@ rrefsrc ref_src ref_in 50
 xrefbuf ref_pfd ref_in vdd_bench 0 sg13g2_buf_4
 
 * TRANSISTOR BLOCKS
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xpfd vdd_ip 0 ref_pfd div up upb dn dnb late pfd
 xprop vdd_ip 0 up upb dn dnb cp0 cp1 cp2 cp3 cp4 cp5 low low high vref vp ibias_p pump_prop
 xint vdd_ip 0 up upb dn dnb ci0 ci1 ci2 ci3 low low high vlo vmid vhi vi ibias_i pump_int

@@ -16,9 +16,10 @@ xbuf_en en en_in vdd_bench 0 sg13g2_buf_1
 vpre pre_src 0 dc 0 pwl(0 0 {ten} 0 {ten+100p} {vdd} {ten+tpre} {vdd} {ten+tpre+100p} 0)
 rpre pre_src pre_in 50
 xbuf_pre pre pre_in vdd_bench 0 sg13g2_buf_1
+xtie_low low vdd_bench 0 sg13g2_tielo
 
 * BIAS WITH THE DIODES OF THE PUMP REFERENCES
-xbias vdd_ip 0 en pre vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 en pre low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xload_p ibias_p ibias_p vdd_ip vdd_ip sg13_lv_pmos w=23.856u l=1u ng=12
 xload_i ibias_i ibias_i vdd_ip vdd_ip sg13_lv_pmos w=32u l=2u ng=8
 .option method=trap

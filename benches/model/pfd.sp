@@ -26,7 +26,7 @@ clate late 0 5f
 * PUMPS AT THE NOMINAL CODES
 * vp rests on R to vref. vi is held at vmid through a kit resistor by a source standing for the
 * rest of the loop, since the phase errors under test would walk it away.
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xprop vdd_ip 0 up upb dn dnb low low low high high low low low high vref vp ibias_p pump_prop
 xint vdd_ip 0 up upb dn dnb high low high low low low high vlo vmid vhi vi ibias_i pump_int
 vhold hold 0 {vdd/2}

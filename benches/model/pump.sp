@@ -48,7 +48,7 @@ ren en_src en_in 50
 xbuf_en en en_in vdd_bench 0 sg13g2_buf_1
 
 * BIAS AND PUMPS
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xprop vdd_prop 0 up upb dn dnb pc0 pc1 pc2 pc3 pc4 pc5 low low en vref vp ibias_p pump_prop
 xint vdd_int 0 up upb dn dnb ic0 ic1 ic2 ic3 low low en vlo vmid vhi vi ibias_i pump_int
 

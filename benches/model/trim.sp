@@ -15,7 +15,7 @@ xinv_td trim_dn td_in vdd_bench 0 sg13g2_inv_1
 
 * BIAS AND PROPORTIONAL PUMP
 * Codes 0 and the pump idle, enabled as during the trim
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xprop vdd_prop 0 low high low high low low low low low low trim_up trim_dn high vref vp ibias_p pump_prop
 xload_i ibias_i ibias_i vdd_ip vdd_ip sg13_lv_pmos w=32u l=2u ng=8
 

@@ -25,7 +25,7 @@ xinv2 b2 bn2 vdd_bench 0 sg13g2_inv_1
 xinv3 b3 bn3 vdd_bench 0 sg13g2_inv_1
 
 * BIAS WITH THE DIODES OF THE PUMP REFERENCES
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xload_p ibias_p ibias_p vdd_ip vdd_ip sg13_lv_pmos w=23.856u l=1u ng=12
 xload_i ibias_i ibias_i vdd_ip vdd_ip sg13_lv_pmos w=32u l=2u ng=8
 

@@ -8,7 +8,7 @@ xtie_lo tie_lo vdd_bench 0 sg13g2_tielo
 
 * BIAS AND WINDOW
 * vi is set through a kit resistor by a source standing for the integral pump.
-xbias vdd_ip 0 tie_hi tie_lo vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 tie_hi tie_lo tie_lo tie_lo tie_lo vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xload_p ibias_p ibias_p vdd_ip vdd_ip sg13_lv_pmos w=23.856u l=1u ng=12
 xload_i ibias_i ibias_i vdd_ip vdd_ip sg13_lv_pmos w=32u l=2u ng=8
 xwindow vdd_win 0 tie_hi vi vlo vhi low high vi_window

@@ -20,7 +20,7 @@ xi3 b3 bn3 vdd_bench 0 sg13g2_inv_1
 
 * BIAS, OSCILLATOR AND BUFFER
 * vp sits on vref as it does through R in the proportional pump, vi on vmid.
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xvco vdd_ip 0 outp outn b0 b1 b2 b3 vref vmid vbias_tail vbp vgate vco
 xbuffer vdd_ip 0 outp outn lo_p lo_n clk_div lo_buffer
 

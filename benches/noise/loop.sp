@@ -50,7 +50,7 @@ xdn dn pulse_n vdd_bench 0 sg13g2_inv_2
 xdnb dnb pulse_p vdd_bench 0 sg13g2_inv_2
 
 * BIAS AND PUMPS
-xbias vdd_ip 0 high low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
+xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xprop vdd_ip 0 up upb dn dnb pc0 pc1 pc2 pc3 pc4 pc5 low low high vref vp ibias_p pump_prop
 xint vdd_ip 0 up upb dn dnb ic0 ic1 ic2 ic3 low low high vlo vmid vhi vi ibias_i pump_int
 
