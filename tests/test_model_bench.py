@@ -141,12 +141,13 @@ def test_failed_ngspice_log_fails(tmp_path, monkeypatch):
 
 
 # NOISE
-def fake_budget(calls, gain, worst_n=31):
+def fake_budget(calls, gain, worst_n=31, noisy_n=31):
     def budget(folder, fit_tree, env, ip_code, n, filter_off=True):
         calls[n] = (ip_code, filter_off)
         return {"jitter_ps": 0.9 if n == worst_n else 0.8, "n": n,
                 "filter_gain_db": gain if filter_off else None,
-                "vco_pn_1mhz_dbc": -110.0 - n, "vco_pn_1mhz_nofilter_dbc": -102.0 if filter_off else None}
+                "vco_pn_1mhz_dbc": -113.0 if n == noisy_n else -118.0,
+                "vco_pn_1mhz_nofilter_dbc": -102.0 if filter_off else None}
     return budget
 
 
@@ -154,13 +155,23 @@ def fake_budget(calls, gain, worst_n=31):
 def test_noise_filter_gain_from_n30_only(tmp_path, monkeypatch, worst_n):
     from wicktail import noise
     calls = {}
-    monkeypatch.setattr(noise, "budget", fake_budget(calls, 8.1, worst_n))
+    monkeypatch.setattr(noise, "budget", fake_budget(calls, 8.1, worst_n, noisy_n=30))
     worst = model_bench.noise_budget(tmp_path, {}, {30: 28, 31: 27})
     assert calls == {30: (28, True), 31: (27, False)}
     assert worst["n"] == worst_n and worst["jitter_ps"] == 0.9
     assert worst["filter_gain_db"] == 8.1
-    assert worst["vco_pn_1mhz_dbc"] == -140.0 and worst["vco_pn_1mhz_nofilter_dbc"] == -102.0
+    assert worst["vco_pn_1mhz_filter_n_dbc"] == -113.0 and worst["vco_pn_1mhz_nofilter_dbc"] == -102.0
     assert (tmp_path / "noise_n31" / "noise.json").exists()
+
+
+# The VCO row takes the noisier N, whichever it is and whichever N has the most jitter.
+@pytest.mark.parametrize("worst_n, noisy_n", [(30, 31), (31, 30), (31, 31)])
+def test_vco_phase_noise_is_the_worse_n(tmp_path, monkeypatch, worst_n, noisy_n):
+    from wicktail import noise
+    monkeypatch.setattr(noise, "budget", fake_budget({}, 8.1, worst_n, noisy_n))
+    worst = model_bench.noise_budget(tmp_path, {}, {30: 28, 31: 27})
+    assert worst["vco_pn_1mhz_dbc"] == -113.0
+    assert worst["vco_pn_1mhz_filter_n_dbc"] == (-113.0 if noisy_n == 30 else -118.0)
 
 
 def test_noise_without_filter_gain_fails(tmp_path, monkeypatch):

@@ -443,7 +443,8 @@ def noise_budget(run_dir, fit_tree, ip_code):
     worst["filter_gain_db"] = results[FILTER_N]["filter_gain_db"]
     if worst["filter_gain_db"] is None:
         raise StageError(f"the noise run at N = {FILTER_N} gave no filter gain")
-    worst["vco_pn_1mhz_dbc"] = results[FILTER_N]["vco_pn_1mhz_dbc"]
+    worst["vco_pn_1mhz_dbc"] = max(result["vco_pn_1mhz_dbc"] for result in results.values())
+    worst["vco_pn_1mhz_filter_n_dbc"] = results[FILTER_N]["vco_pn_1mhz_dbc"]
     worst["vco_pn_1mhz_nofilter_dbc"] = results[FILTER_N]["vco_pn_1mhz_nofilter_dbc"]
     return worst
 
@@ -548,7 +549,8 @@ def main(argv=None):
         print("note: jitter and phase noise are estimates from simulated device noise and the VCO's impulse sensitivity")
         print_figure("jitter_ps", worst["jitter_ps"], 4)
         print_figure("filter_gain_db", worst["filter_gain_db"], 3)
-        print(f"note: VCO phase noise at 1 MHz, N = {FILTER_N}: {worst['vco_pn_1mhz_dbc']:.2f} dBc/Hz with the tail "
+        print_figure("vco_pn_1mhz_dbc", worst["vco_pn_1mhz_dbc"], 2)
+        print(f"note: VCO phase noise at 1 MHz, N = {FILTER_N}: {worst['vco_pn_1mhz_filter_n_dbc']:.2f} dBc/Hz with the tail "
               f"filter and {worst['vco_pn_1mhz_nofilter_dbc']:.2f} without it")
         print_figure("cpu_noise_s", children_cpu() - before, 1)
         if not ip_code:
