@@ -99,7 +99,8 @@ alterparam tdref = $&tnew
 reset
 
 * THIRD PASS: SETTLING
-tran 8p 1.3u 0 8p
+* The loop settles near 130 ns, so 0.8 us holds a settling of up to 300 ns and its 40 hold cycles.
+tran 8p 0.8u 0 8p
 let ref = v(ref_pfd)
 let div = v(xpll.div)
 let vp = v(xpll.vp)

@@ -199,3 +199,72 @@ def test_bank_view_reads_every_comment_line_above_the_bank():
     text = "* The cells of bench model\n* vco_bank, extracted by the project\n* vco_bank\n.subckt vco_bank a b\n.ends\n"
     assert blocks.bank_view(text) == "extracted"
     assert blocks.bank_view("* extracted pfd\n.subckt pfd a\n.ends\n\n.subckt vco_bank a b\n.ends\n") == "schematic"
+
+
+# BIAS TAIL STEPS
+# A record of the tail current as benches/model/bias.sp makes it: codes 1 to 3 from 3 us, one a
+# microsecond, each with a fast settling, then code 0 with a slow one.
+def tail_record(ratios=(1.0, 1.2, 1.4, 1.6), fast=40e-9, slow=8e-6, i0=1.4e-3):
+    time = np.linspace(0.0, 10e-6, 20001)
+    current = np.full_like(time, i0 * ratios[0])
+    for code in (1, 2, 3):
+        step = 3e-6 + (code - 1) * 1e-6
+        after = time >= step
+        previous = i0 * ratios[code - 1]
+        current[after] = i0 * ratios[code] + (previous - i0 * ratios[code]) * np.exp(-(time[after] - step) / fast)
+    after = time >= 6e-6
+    current[after] = i0 * ratios[0] + (i0 * ratios[3] - i0 * ratios[0]) * np.exp(-(time[after] - 6e-6) / slow)
+    return time, current
+
+
+def test_tail_steps_known_answer():
+    time, current = tail_record()
+    result = model_bench.tail_steps(time, current)
+    assert result["tail_ratio"] == pytest.approx([1.0, 1.2, 1.4, 1.6], rel=1e-3)
+    assert result["tail_fast_tau_s"] == pytest.approx(40e-9, rel=0.05)
+    assert result["tail_slow_tau_s"] == pytest.approx(8e-6, rel=0.02)
+
+
+def test_tail_steps_tell_fast_from_slow():
+    time, current = tail_record(fast=80e-9, slow=4e-6)
+    result = model_bench.tail_steps(time, current)
+    assert result["tail_fast_tau_s"] == pytest.approx(80e-9, rel=0.05)
+    assert result["tail_slow_tau_s"] == pytest.approx(4e-6, rel=0.02)
+
+
+def test_tail_steps_swapped_constants_fail():
+    time, current = tail_record(fast=8e-6, slow=40e-9)
+    with pytest.raises(FitError):
+        model_bench.tail_steps(time, current)
+
+
+def test_tail_steps_code_that_does_not_raise_the_tail_fails():
+    time, current = tail_record(ratios=(1.0, 1.4, 1.2, 1.6))
+    with pytest.raises(FitError):
+        model_bench.tail_steps(time, current)
+
+
+def test_tail_steps_short_record_fails():
+    time, current = tail_record()
+    keep = time < 4.5e-6
+    with pytest.raises(FitError):
+        model_bench.tail_steps(time[keep], current[keep])
+
+
+# SWING DETECTOR
+def swing_run(**figures):
+    return blocks.Run("swing_detect", Path("."), 0.0, figures)
+
+
+def test_swing_fit_known_answer():
+    result = model_bench.measure_swing(swing_run(swing_threshold_v=0.652, swing_ok_time_ns=140.0))
+    assert result == {"threshold_v": 0.652, "delay_s": pytest.approx(140e-9)}
+
+
+@pytest.mark.parametrize("figures", [dict(swing_threshold_v=0.652),
+                                     dict(swing_ok_time_ns=140.0),
+                                     dict(swing_threshold_v=65.2, swing_ok_time_ns=140.0),
+                                     dict(swing_threshold_v=0.652, swing_ok_time_ns=-140.0)])
+def test_swing_fit_missing_or_garbled_fails(figures):
+    with pytest.raises((BenchError, FitError)):
+        model_bench.measure_swing(swing_run(**figures))

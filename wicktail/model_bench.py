@@ -26,6 +26,7 @@ PFD_TEDGE_S = 100e-12
 PFD_ALIGNED_CYCLES = 3
 PUMP_CODES = dict(pcode=24, icode=5)
 VREF_TOLERANCE_V = 1e-3
+TAIL_STEPS = dict(start_s=3e-6, dwell_s=1e-6)   # as benches/model/bias.sp sets tcode and tdwell
 LOOP = dict(fref_hz=80e6, n_nominal=30, ip_code_nominal=24, ii_code=5, ip_unit_codes=63,
             ii_unit_codes=15)
 N_VALUES = (30, 31)
@@ -180,7 +181,55 @@ def measure_bias(run):
     if len(rising) != 1:
         raise FitError(f"en rises {len(rising)} times in the bias run")
     settle = fit.settle_time(record["time"], record["vref_node"], rising[0], VREF_TOLERANCE_V)
-    return {"current_a": run.figure("bias_current"), "vref_settle_s": settle}
+    return {"current_a": run.figure("bias_current"), "vref_settle_s": settle,
+            **tail_steps(record["time"], record["tail_a"])}
+
+
+def tail_steps(time, current, start=TAIL_STEPS["start_s"], dwell=TAIL_STEPS["dwell_s"]):
+    """Tail current ratio of each code to code 0, and the time constants with and without the bypass.
+
+    Codes 1 to 3 follow each other from start, one a dwell, each with the bypass closed, and code 0
+    follows with the bypass open. Each level is read over the last tenth of its dwell.
+    """
+    def level(end):
+        return fit.window_mean(time, current, end - 0.1 * dwell, end)
+
+    levels = [level(start + k * dwell) for k in range(4)]
+    ratio = [value / levels[0] for value in levels]
+    if levels[0] <= 0 or any(b <= a for a, b in zip(ratio, ratio[1:])):
+        raise FitError(f"tail currents {levels} A do not rise with the code")
+
+    # Fast: the step from code 2 to 3, to 63% of its height.
+    step = start + 2 * dwell
+    mask = time >= step
+    reached = fit.crossings(time[mask], current[mask], levels[2] + 0.632 * (levels[3] - levels[2]))
+    if not len(reached):
+        raise FitError("the tail current never reaches 63% of the step from code 2 to 3")
+    fast = float(reached[0] - step)
+
+    # Slow: the step back to code 0, fitted as an exponential towards the code 0 level.
+    step = start + 3 * dwell
+    mask = (time > step + 0.05 * dwell) & (time <= time[-1])
+    remaining = (current[mask] - levels[0]) / (levels[3] - levels[0])
+    if not np.any(mask) or np.any(remaining <= 0) or np.any(remaining > 1.0):
+        raise FitError("the tail current after the step back to code 0 is not a decay towards code 0")
+    slope = np.polyfit(time[mask] - step, np.log(remaining), 1)[0]
+    if slope >= 0:
+        raise FitError("the tail current does not decay after the step back to code 0")
+    slow = float(-1.0 / slope)
+    if slow <= fast:
+        raise FitError(f"the filtered tail settles faster ({slow:.3g} s) than the bypassed one ({fast:.3g} s)")
+    return {"tail_ratio": ratio, "tail_fast_tau_s": fast, "tail_slow_tau_s": slow}
+
+
+# SWING DETECTOR
+# The sign-off deck of the detector, simulated again in this run folder.
+def measure_swing(run):
+    threshold = run.figure("swing_threshold_v")
+    delay = run.figure("swing_ok_time_ns") * 1e-9
+    if not 0.3 < threshold < 1.2 or delay <= 0:
+        raise FitError(f"swing detector threshold {threshold} V or delay {delay} s out of range")
+    return {"threshold_v": threshold, "delay_s": delay}
 
 
 # PFD
@@ -322,6 +371,7 @@ def prepare(run_dir, corner=None, log=None):
             "trim": pool.submit(setup, "trim.sp", "trim"),
             "bias": pool.submit(setup, "bias.sp", "bias"),
             "mmd": pool.submit(setup, "mmd.sp", "mmd"),
+            "swing": pool.submit(setup, "../swing_detect.sp", "swing_detect"),
         }
         window = window_cell_ready(setup)
         if window:
@@ -357,6 +407,7 @@ def prepare(run_dir, corner=None, log=None):
         "pump_int": integral,
         "vi_window": vi_window,
         "bias": measure_bias(others["bias"]),
+        "swing_detect": measure_swing(others["swing"]),
         "loop": dict(LOOP),
     }
     fit.check_tree(result)
