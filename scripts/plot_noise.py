@@ -18,6 +18,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase noise by source at the worst corner.")
     parser.add_argument("results", nargs="+", type=Path, help="noise.json of each corner's budget run")
     parser.add_argument("--out", type=Path, default=Path("doc/img/phase_noise.png"))
+    parser.add_argument("--run", required=True, help="the run that made the budgets, by commit, for the title")
     args = parser.parse_args(argv)
 
     results = []
@@ -47,8 +48,8 @@ def main(argv=None):
     axes.set_xlabel(f"offset from {chosen['carrier_hz'] / 1e9:.2f} GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     n = round(chosen["carrier_hz"] / 80e6)
-    axes.set_title(f"Phase noise by source at {chosen['corner']}, N = {n} (worst of {len(results)} runs), run {chosen['run']}\n"
-                   "model loop, estimate from simulated device noise", fontsize=9)
+    axes.set_title(f"Phase noise by source at {chosen['corner']}, N = {n}, worst of {len(results)} budgets\n"
+                   f"{args.run}, model loop, estimate from simulated device noise", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
