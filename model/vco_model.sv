@@ -9,7 +9,9 @@ module vco_model (
   input  logic [3:0] band,
   input  real        vp,
   input  real        vi,
-  output logic       outp
+  input  real        tail_ratio,
+  output logic       outp,
+  output real        swing
 );
 
   import fit_params::*;
@@ -74,6 +76,7 @@ module vco_model (
           else $fatal(1, "vco_model: vp table of band %0d does not rise at point %0d", b, k);
     end
     assert (VCO_STARTUP_S >= 0.0) else $fatal(1, "vco_model: start-up time %g s", VCO_STARTUP_S);
+    assert (VCO_SWING_V > 0.0) else $fatal(1, "vco_model: swing %g V", VCO_SWING_V);
   end
 
   // INPUT CHECKS
@@ -82,6 +85,12 @@ module vco_model (
 
   always @(vp, vi, band, running, kvp_scale)
     freq_hz = running && !$isunknown(band) ? tuning(int'(band), vp, vi) : 0.0;
+
+  // SWING
+  // The tank is current limited, so the peak swing scales with the tail current.
+  initial swing = 0.0;
+
+  always @(en, tail_ratio) swing = en === 1'b1 ? VCO_SWING_V * tail_ratio : 0.0;
 
   // OSCILLATION
   // Every half period is scheduled from the frequency at its start, so the phase follows vp and vi.

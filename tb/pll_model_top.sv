@@ -69,30 +69,43 @@ module pll_model_top (
   );
 
   // BIAS
-  real vlo, vmid, vhi, vref, vgate;
+  // The controller has no amplitude step yet, so the tail code is held at 0 with the filter in.
+  real vlo, vmid, vhi, vref, vgate, tail_ratio;
 
   bias_model bias (
-    .en    (en_bias),
-    .pre   (pre),
-    .vlo   (vlo),
-    .vmid  (vmid),
-    .vhi   (vhi),
-    .vref  (vref),
-    .vgate (vgate)
+    .en          (en_bias),
+    .pre         (pre),
+    .tail        (2'd0),
+    .tail_bypass (1'b0),
+    .vlo         (vlo),
+    .vmid        (vmid),
+    .vhi         (vhi),
+    .vref        (vref),
+    .vgate       (vgate),
+    .tail_ratio  (tail_ratio)
   );
 
   // OSCILLATOR AND DIVIDER
-  real  vp, vi, vi_vco;
-  logic outp, lo_p, lo_n, clk_div;
+  real  vp, vi, vi_vco, swing;
+  logic outp, lo_p, lo_n, clk_div, swing_ok;
 
   assign vi_vco = vi_pin ? vi_pin_v : vi;
 
   vco_model vco (
-    .en   (en_bias),
-    .band (band),
-    .vp   (vp),
-    .vi   (vi_vco),
-    .outp (outp)
+    .en         (en_bias),
+    .band       (band),
+    .vp         (vp),
+    .vi         (vi_vco),
+    .tail_ratio (tail_ratio),
+    .outp       (outp),
+    .swing      (swing)
+  );
+
+  // swing_ok is not read by the controller yet.
+  swing_detect_model swing_detect (
+    .en    (en_bias),
+    .swing (swing),
+    .ok    (swing_ok)
   );
 
   lo_buffer_model lo_buffer (

@@ -23,7 +23,7 @@ module step_model;
   logic [3:0] ii_code;
 
   // NETS
-  real  vlo, vmid, vhi, vref, vgate, vp, vi;
+  real  vlo, vmid, vhi, vref, vgate, tail_ratio, vp, vi, swing;
   logic outp, lo_p, lo_n, clk_div, div, up, dn, late;
   logic en = 1'b0;
   logic pre = 1'b0;
@@ -35,8 +35,8 @@ module step_model;
   assign div_pfd = div & gate;
 
   // LOOP
-  bias_model      bias   (.en, .pre, .vlo, .vmid, .vhi, .vref, .vgate);
-  vco_model       vco    (.en, .band(band_bits), .vp, .vi, .outp);
+  bias_model      bias   (.en, .pre, .tail(2'd0), .tail_bypass(1'b0), .vlo, .vmid, .vhi, .vref, .vgate, .tail_ratio);
+  vco_model       vco    (.en, .band(band_bits), .vp, .vi, .tail_ratio, .outp, .swing);
   lo_buffer_model buffer (.inp(outp), .lo_p, .lo_n, .clk_div);
   mmd_model       mmd    (.clk(clk_div), .p, .out(div));
   pfd_model       pfd    (.ref_clk, .div(div_pfd), .up, .dn, .late);

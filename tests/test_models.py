@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from wicktail import fit as fit_tree
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 MODELS = sorted((ROOT / "model").glob("*_model.sv"))
@@ -145,6 +147,15 @@ def test_vco_phase_follows_vp_step(bench):
     cycles = before * 123.456e-12 + after * (values["step_last_edge_ps"] - values["step_start_ps"]) * 1e-12
     assert abs(values["step_edges"] - cycles) <= 1.0
     assert values["step_last_edge_ps"] > window_start
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.4])
+def test_vco_swing_follows_tail_ratio(bench, ratio):
+    values = bench("vco").clean(f"+tail_ratio={ratio}")
+    assert values["swing_v"] == pytest.approx(VCO["swing_v"] * ratio, rel=1e-9)
+    assert values["swing_stepped_v"] == pytest.approx(VCO["swing_v"] * ratio * 1.5, rel=1e-9)
+    assert values["swing_disabled_v"] == 0.0
+    assert values["swing_after_disable_v"] == 0.0
 
 
 def test_vco_band_unknown_is_fatal(bench):
@@ -351,6 +362,106 @@ def test_bias_vref_slow_without_precharge(bench):
     assert values["vref_40us_v"] < 0.8 * vref
 
 
+# TAIL CODE
+
+TAIL = PLACEHOLDER["bias"]["tail_ratio"]
+FAST_TAU = PLACEHOLDER["bias"]["tail_fast_tau_s"]
+SLOW_TAU = PLACEHOLDER["bias"]["tail_slow_tau_s"]
+
+
+def test_bias_tail_ratio_at_each_code(bench):
+    values = bench("bias_tail").clean()
+    assert [values[f"ratio_code_{code}"] for code in range(4)] == pytest.approx(TAIL, abs=1e-5)
+    assert values["ratio_slow_settled"] == pytest.approx(TAIL[0], abs=1e-5)
+    assert values["ratio_code_2_filtered"] == pytest.approx(TAIL[2], abs=1e-5)
+
+
+# The ratio is updated at ticks of a fiftieth of the time constant, so each 63% point is the
+# first tick past 1 - 1/e, and its value is checked against the exponential at that tick.
+@pytest.mark.parametrize("name, start, end, tau", [
+    ("enable_63", 0.0, TAIL[0], FAST_TAU),
+    ("fast_63", TAIL[0], TAIL[3], FAST_TAU),
+    ("slow_63", TAIL[3], TAIL[0], SLOW_TAU),
+    ("slow_rise_63", TAIL[0], TAIL[2], SLOW_TAU),
+])
+def test_bias_tail_63_point(bench, name, start, end, tau):
+    values = bench("bias_tail").clean()
+    elapsed = values[f"{name}_ps"] * 1e-12
+    assert tau * (1 - 1e-6) <= elapsed <= tau * 1.021
+    assert values[f"{name}_ratio"] == pytest.approx(end + (start - end) * math.exp(-elapsed / tau), abs=1e-9)
+
+
+def test_bias_tail_filtered_step_holds_over_the_fast_constant(bench):
+    values = bench("bias_tail").clean()
+    assert values["slow_at_fast_tau"] > TAIL[3] - 0.01 * (TAIL[3] - TAIL[0])
+
+
+def test_bias_tail_zero_with_en_low(bench):
+    values = bench("bias_tail").clean()
+    assert values["ratio_disabled"] == 0.0
+    assert values["ratio_off"] == 0.0
+
+
+@pytest.mark.parametrize("case, text", [("tail_x", "bias_model: tail xx, tail_bypass 0 with en high"),
+                                        ("bypass_x", "bias_model: tail 10, tail_bypass x with en high")])
+def test_bias_tail_unknown_reported(bench, case, text):
+    code, output, values = bench("bias_tail").run(f"+{case}")
+    assert output.count(text) == 1, output
+    assert values["ratio_held"] == pytest.approx(TAIL[2], abs=1e-5)
+
+
+# SWING DETECTOR
+
+DETECT = PLACEHOLDER["swing_detect"]
+DELAY_PS = DETECT["delay_s"] * 1e12
+
+
+def edges(values, name):
+    return values[f"{name}_rises"], values[f"{name}_falls"]
+
+
+def test_swing_detect_delay_both_ways(bench):
+    values = bench("swing_detect").clean()
+    assert values["ok_before_delay"] == 0
+    assert edges(values, "enable") == (1, 0)
+    assert values["enable_rise_ps"] == pytest.approx(DELAY_PS, abs=0.01)
+    assert edges(values, "drop") == (0, 1)
+    assert values["drop_fall_ps"] == pytest.approx(DELAY_PS, abs=0.01)
+    assert edges(values, "return") == (1, 0)
+    assert values["return_rise_ps"] == pytest.approx(DELAY_PS, abs=0.01)
+
+
+def test_swing_detect_only_above_the_threshold(bench):
+    values = bench("swing_detect").clean()
+    assert DETECT["threshold_v"] == 0.65
+    assert edges(values, "below") == (0, 1)
+
+
+def test_swing_detect_held_low_with_en_low(bench):
+    values = bench("swing_detect").clean()
+    assert edges(values, "disabled") == (0, 0)
+    assert values["ok_disabled"] == 0
+    assert edges(values, "reenable") == (1, 1)
+    assert values["reenable_fall_ps"] == 0.0
+    assert values["reenable_rise_ps"] == pytest.approx(1.5 * DELAY_PS, abs=0.01)
+    assert edges(values, "pending") == (1, 0)
+    assert values["pending_rise_ps"] == pytest.approx(1.5 * DELAY_PS, abs=0.01)
+    assert values["ok_off"] == 0
+
+
+def test_swing_detect_passes_an_excursion_shorter_than_the_delay(bench):
+    values = bench("swing_detect").clean()
+    assert edges(values, "short") == (1, 1)
+    assert values["short_rise_ps"] == pytest.approx(DELAY_PS, abs=0.01)
+    assert values["short_fall_ps"] - values["short_rise_ps"] == pytest.approx(values["short_width_ps"], abs=0.01)
+
+
+def test_swing_detect_en_unknown_reported(bench):
+    code, output, values = bench("swing_detect").run("+en_x")
+    assert output.count("swing_detect_model: en is x") == 1, output
+    assert values["ok_off"] == 0
+
+
 # CLOSED LOOP
 
 def test_loop_locks_at_n_times_fref(bench):
@@ -358,6 +469,8 @@ def test_loop_locks_at_n_times_fref(bench):
     assert values["mean_freq_hz"] == pytest.approx(30 * 80e6, rel=1e-6)
     assert values["late_cycles"] == 0
     assert values["window"] == 0
+    assert values["swing_v"] == pytest.approx(VCO["swing_v"] * TAIL[0], rel=1e-6)
+    assert values["swing_ok"] == 1
 
 
 def test_loop_out_of_band_target_flagged(bench):
@@ -403,10 +516,44 @@ def test_fit_out_of_range_is_fatal(tmp_path):
     assert "pump_prop_model: fitted parameters out of range" in output
 
 
+@pytest.mark.parametrize("block, key, value, text", [
+    ("bias", "tail_ratio", [1.0, 1.4, 1.2, 1.6], "bias_model: tail ratio does not rise at code 2"),
+    ("bias", "tail_ratio", [0.0, 1.2, 1.4, 1.6], "bias_model: tail ratio 0 at code 0"),
+    ("bias", "tail_ratio", [1.0, 1.2, 1.4], "bias_model: 3 tail ratios, not 4"),
+    ("bias", "tail_slow_tau_s", 20e-9, "bias_model: tail filter time constants"),
+    ("bias", "tail_fast_tau_s", -40e-9, "bias_model: tail filter time constants"),
+    ("swing_detect", "threshold_v", 0.9, "swing_detect_model: threshold 0.9 V"),
+    ("swing_detect", "delay_s", 0.0, "swing_detect_model: threshold 0.65 V, delay 0 s"),
+])
+def test_fit_tail_and_detector_out_of_range_are_fatal(tmp_path, block, key, value, text):
+    fit = json.loads(json.dumps(PLACEHOLDER))
+    fit[block][key] = value
+    result, image = compile_bench("bias_tail", write_fit(tmp_path / "fit", fit), tmp_path)
+    assert result.returncode == 0, result.stderr
+    code, output, _ = Bench(image).run()
+    assert code != 0
+    assert text in output, output
+
+
+@pytest.mark.parametrize("block, key", [("bias", "tail_ratio"), ("bias", "tail_slow_tau_s"),
+                                        ("swing_detect", "threshold_v")])
+def test_fit_tail_or_detector_key_missing_fails_compile(tmp_path, block, key):
+    fit = json.loads(json.dumps(PLACEHOLDER))
+    del fit[block][key]
+    result, _ = compile_bench("swing_detect", write_fit(tmp_path / "fit", fit), tmp_path)
+    assert result.returncode != 0
+
+
+def test_fit_tree_rejects_three_tail_ratios():
+    fit_tree.check_tree({"bias": {"tail_ratio": TAIL}})
+    with pytest.raises(fit_tree.FitError, match="bias.tail_ratio has shape"):
+        fit_tree.check_tree({"bias": {"tail_ratio": [1.0, 1.2, 1.4]}})
+
+
 # VERILATOR
 
 @pytest.mark.parametrize("name, plusargs", [("pfd", ["+skew_ps=-3000", "+once"]), ("vco", ["+band=3", "+step"]),
-                                            ("pump_prop", [])])
+                                            ("pump_prop", []), ("bias_tail", []), ("swing_detect", [])])
 def test_verilator_matches_icarus(bench, placeholder_fit, tmp_path, name, plusargs):
     build = tmp_path / "obj"
     result = subprocess.run([tool("verilator"), "--binary", "--timing", f"-I{placeholder_fit}",

@@ -382,11 +382,11 @@ def late_gaps(points):
 
 # FIT FILE
 SHAPES = {("vco", "f_vi_hz"): (16, 7), ("vco", "f_vp_hz"): (16, 7), ("vco", "vi_v"): (7,),
-          ("vco", "vp_v"): (7,)}
+          ("vco", "vp_v"): (7,), ("bias", "tail_ratio"): (4,)}
 
 
 def check_tree(tree, path=()):
-    """Every leaf a finite number or a string, and the VCO tables of the agreed shapes."""
+    """Every leaf a finite number or a string, and the VCO tables and tail ratios of the agreed shapes."""
     for key, value in tree.items():
         where = path + (key,)
         if isinstance(value, dict):

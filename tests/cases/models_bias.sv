@@ -8,9 +8,10 @@ module models_bias;
 
   logic en = 1'b0;
   logic pre = 1'b0;
-  real  vlo, vmid, vhi, vref, vgate;
+  real  vlo, vmid, vhi, vref, vgate, tail_ratio;
 
-  bias_model bias (.en(en), .pre(pre), .vlo(vlo), .vmid(vmid), .vhi(vhi), .vref(vref), .vgate(vgate));
+  bias_model bias (.en(en), .pre(pre), .tail(2'd0), .tail_bypass(1'b0), .vlo(vlo), .vmid(vmid), .vhi(vhi),
+                   .vref(vref), .vgate(vgate), .tail_ratio(tail_ratio));
 
   localparam real SETTLE_PS = BIAS_VREF_SETTLE_S * 1.0e12;
 

@@ -11,15 +11,18 @@ module models_loop;
   logic [5:0] ip_code = 6'd24;
   logic [3:0] ii_code = 4'd5;
   logic [1:0] force_tap = 2'b10;
-  real        vlo, vmid, vhi, vref, vgate, vp, vi;
-  logic       outp, lo_p, lo_n, clk_div, div, up, dn, late, low, high;
+  real        vlo, vmid, vhi, vref, vgate, tail_ratio, vp, vi, swing;
+  logic       outp, lo_p, lo_n, clk_div, div, up, dn, late, low, high, swing_ok;
 
   always #6250 ref_clk = ~ref_clk;
 
   // MODEL CHAIN
-  bias_model bias (.en(en), .pre(pre), .vlo(vlo), .vmid(vmid), .vhi(vhi), .vref(vref), .vgate(vgate));
+  bias_model bias (.en(en), .pre(pre), .tail(2'd0), .tail_bypass(1'b0), .vlo(vlo), .vmid(vmid), .vhi(vhi),
+                   .vref(vref), .vgate(vgate), .tail_ratio(tail_ratio));
 
-  vco_model vco (.en(en), .band(band), .vp(vp), .vi(vi), .outp(outp));
+  vco_model vco (.en(en), .band(band), .vp(vp), .vi(vi), .tail_ratio(tail_ratio), .outp(outp), .swing(swing));
+
+  swing_detect_model swing_detect (.en(en), .swing(swing), .ok(swing_ok));
 
   lo_buffer_model buffer (.inp(outp), .lo_p(lo_p), .lo_n(lo_n), .clk_div(clk_div));
 
@@ -65,6 +68,8 @@ module models_loop;
     $display("vi_v = %0.6f", vi);
     $display("late_cycles = %0d", late_cycles);
     $display("window = %0d", {low, high});
+    $display("swing_v = %0.9f", swing);
+    $display("swing_ok = %0d", swing_ok);
     $finish;
   end
 

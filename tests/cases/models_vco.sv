@@ -6,9 +6,11 @@ module models_vco;
   logic [3:0] band = 4'd7;
   real        vp = 0.6;
   real        vi = 0.6;
+  real        tail_ratio = 1.0;
   logic       outp;
+  real        swing;
 
-  vco_model vco (.en(en), .band(band), .vp(vp), .vi(vi), .outp(outp));
+  vco_model vco (.en(en), .band(band), .vp(vp), .vi(vi), .tail_ratio(tail_ratio), .outp(outp), .swing(swing));
 
   // EDGE RECORD
   realtime edges [$];
@@ -25,10 +27,12 @@ module models_vco;
     if ($value$plusargs("vp=%f", level)) vp = level;
     if ($value$plusargs("vi=%f", level)) vi = level;
     if ($value$plusargs("kvp_scale=%f", level)) vco.kvp_scale = level;
+    if ($value$plusargs("tail_ratio=%f", level)) tail_ratio = level;
 
     #1000;
     if ($test$plusargs("band_x")) band = 4'bx;
     $display("edges_disabled = %0d", edges.size());
+    $display("swing_disabled_v = %0.9f", swing);
 
     en = 1'b1;
     enabled = $realtime;
@@ -36,6 +40,12 @@ module models_vco;
     $display("first_edge_ps = %0.6f", edges[0] - enabled);
     $display("period_ps = %0.9f", (edges[edges.size() - 1] - edges[100]) / (edges.size() - 101));
     $display("freq_hz = %0.3f", vco.freq_hz);
+    $display("swing_v = %0.9f", swing);
+
+    // The swing follows a step of the tail current at once.
+    tail_ratio = 1.5 * tail_ratio;
+    #1 $display("swing_stepped_v = %0.9f", swing);
+    tail_ratio = tail_ratio / 1.5;
 
     // A step of vp that does not fall on an edge, then the count over a window across it.
     if ($test$plusargs("step")) begin
@@ -56,6 +66,7 @@ module models_vco;
     edges.delete();
     #10000;
     $display("edges_after_disable = %0d", edges.size());
+    $display("swing_after_disable_v = %0.9f", swing);
     $finish;
   end
 
