@@ -120,13 +120,13 @@ C {lab_pin.sym} 1320 170 0 0 {name=l81 lab=nsrc}
 C {lab_pin.sym} 1320 230 0 0 {name=l82 lab=vss}
 T {CURRENT OUTPUTS} 1740 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MT1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -370 0 0 {name=l83 lab=vbias_tail}
-C {lab_pin.sym} 1780 -400 0 0 {name=l84 lab=vbias_tail}
+C {lab_pin.sym} 1820 -370 0 0 {name=l83 lab=tail_ref}
+C {lab_pin.sym} 1780 -400 0 0 {name=l84 lab=tail_ref}
 C {lab_pin.sym} 1820 -430 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1820 -400 0 0 {name=l86 lab=vdd}
-T {VCO tail unit, 50 uA} 1850 -440 0 0 0.2 0.2 {}
+T {VCO tail unit, 50 uA, drives the tail through RT} 1850 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -400 0 0 {name=MT3 l=0.5u w=4u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2240 -430 0 0 {name=l87 lab=vbias_tail}
+C {lab_pin.sym} 2240 -430 0 0 {name=l87 lab=tail_ref}
 C {lab_pin.sym} 2200 -400 0 0 {name=l88 lab=ncas}
 C {lab_pin.sym} 2240 -370 0 0 {name=l89 lab=tail_sink}
 C {lab_pin.sym} 2240 -400 0 0 {name=l90 lab=vss}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1780 600 0 0 {name=l124 lab=enb}
 C {lab_pin.sym} 1820 630 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 1820 600 0 0 {name=l126 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2220 600 0 0 {name=ME3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2240 630 0 0 {name=l127 lab=vbias_tail}
+C {lab_pin.sym} 2240 630 0 0 {name=l127 lab=tail_ref}
 C {lab_pin.sym} 2200 600 0 0 {name=l128 lab=en}
 C {lab_pin.sym} 2240 570 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 2240 600 0 0 {name=l130 lab=vdd}
@@ -346,30 +346,30 @@ C {lab_pin.sym} 4900 -200 0 0 {name=l220 lab=preb}
 C {lab_pin.sym} 4940 -230 0 0 {name=l221 lab=vmid}
 C {lab_pin.sym} 4940 -200 0 0 {name=l222 lab=vdd}
 T {twice the NMOS width, both conduct weakly at vmid} 4970 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 0 0 0 {name=MA0 l=2u w=4u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 0 0 0 {name=MA0 l=2u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 -30 0 0 {name=l223 lab=ota_tail}
-C {lab_pin.sym} 4480 0 0 0 {name=l224 lab=nb}
+C {lab_pin.sym} 4480 0 0 0 {name=l224 lab=nb_ota}
 C {lab_pin.sym} 4520 30 0 0 {name=l225 lab=vss}
 C {lab_pin.sym} 4520 0 0 0 {name=l226 lab=vss}
-T {30 uA for low thermal noise} 4550 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4920 0 0 0 {name=MA1 l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {60 uA for low thermal noise} 4550 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4920 0 0 0 {name=MA1 l=4u w=160u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4940 -30 0 0 {name=l227 lab=ota_x}
 C {lab_pin.sym} 4900 0 0 0 {name=l228 lab=vref}
 C {lab_pin.sym} 4940 30 0 0 {name=l229 lab=ota_tail}
 C {lab_pin.sym} 4940 0 0 0 {name=l230 lab=vss}
-T {near weak inversion for gm, large area against flicker} 4970 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 200 0 0 {name=MA2 l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {near weak inversion for gm at 30 uA a side, large area against flicker} 4970 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 200 0 0 {name=MA2 l=4u w=160u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 170 0 0 {name=l231 lab=ota_out}
 C {lab_pin.sym} 4480 200 0 0 {name=l232 lab=vfilt}
 C {lab_pin.sym} 4520 230 0 0 {name=l233 lab=ota_tail}
 C {lab_pin.sym} 4520 200 0 0 {name=l234 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4920 200 0 0 {name=MA3 l=4u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4920 200 0 0 {name=MA3 l=4u w=16u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 230 0 0 {name=l235 lab=ota_x}
 C {lab_pin.sym} 4900 200 0 0 {name=l236 lab=ota_x}
 C {lab_pin.sym} 4940 170 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 4940 200 0 0 {name=l238 lab=vdd}
-T {long L for low flicker, two units keep headroom at ss_hot} 4970 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 400 0 0 {name=MA4 l=4u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {long L for low flicker, four units keep headroom at ss_hot} 4970 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 400 0 0 {name=MA4 l=4u w=16u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 430 0 0 {name=l239 lab=ota_out}
 C {lab_pin.sym} 4480 400 0 0 {name=l240 lab=ota_x}
 C {lab_pin.sym} 4520 370 0 0 {name=l241 lab=vdd}
@@ -380,18 +380,12 @@ C {lab_pin.sym} 4900 400 0 0 {name=l244 lab=ota_out}
 C {lab_pin.sym} 4940 370 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 4940 400 0 0 {name=l246 lab=vdd}
 T {wide for gm, sets the output resistance} 4970 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 600 0 0 {name=MO3 l=0.5u w=4u ng=1 m=46 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 570 0 0 {name=l247 lab=vref}
-C {lab_pin.sym} 4480 600 0 0 {name=l248 lab=ncas}
-C {lab_pin.sym} 4520 630 0 0 {name=l249 lab=out_sink}
-C {lab_pin.sym} 4520 600 0 0 {name=l250 lab=vss}
-T {cascode keeps the sink current flat with vref} 4550 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4920 600 0 0 {name=MO2 l=2u w=4u ng=1 m=46 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4940 570 0 0 {name=l251 lab=out_sink}
-C {lab_pin.sym} 4900 600 0 0 {name=l252 lab=nb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4920 600 0 0 {name=MO2 l=1u w=4u ng=1 m=23 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4940 570 0 0 {name=l251 lab=vref}
+C {lab_pin.sym} 4900 600 0 0 {name=l252 lab=ngate}
 C {lab_pin.sym} 4940 630 0 0 {name=l253 lab=vss}
 C {lab_pin.sym} 4940 600 0 0 {name=l254 lab=vss}
-T {230 uA, so 200 uA into vref leaves MO1 in control} 4970 560 0 0 0.2 0.2 {}
+T {23 units of MO7, about 180 uA at rest and 500 uA when MO1 lets go} 4970 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4500 800 0 0 {name=CV model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 4500 770 0 0 {name=l255 lab=vref}
 C {lab_pin.sym} 4500 830 0 0 {name=l256 lab=vss}
@@ -430,5 +424,123 @@ C {sg13g2_pr/cap_cpara.sym} 4920 1600 0 0 {name=CW21 model=cparasitic C=30f spic
 C {lab_pin.sym} 4920 1570 0 0 {name=l277 lab=vref}
 C {lab_pin.sym} 4920 1630 0 0 {name=l278 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 4500 1800 0 0 {name=CW26 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4500 1770 0 0 {name=l279 lab=out_sink}
+C {lab_pin.sym} 4500 1770 0 0 {name=l279 lab=ngate}
 C {lab_pin.sym} 4500 1830 0 0 {name=l280 lab=vss}
+T {TAIL CODE AND FILTER} 5340 -520 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -400 0 0 {name=MT4 l=0.5u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 -430 0 0 {name=l301 lab=tail_ref}
+C {lab_pin.sym} 5380 -400 0 0 {name=l302 lab=tail0}
+C {lab_pin.sym} 5420 -370 0 0 {name=l303 lab=code_sink0}
+C {lab_pin.sym} 5420 -400 0 0 {name=l304 lab=vss}
+T {tail0 drives the gate, the branch sits off at 0 V and on as a closed switch} 5450 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5820 -400 0 0 {name=MT5 l=2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5840 -430 0 0 {name=l305 lab=code_sink0}
+C {lab_pin.sym} 5800 -400 0 0 {name=l306 lab=nb}
+C {lab_pin.sym} 5840 -370 0 0 {name=l307 lab=vss}
+C {lab_pin.sym} 5840 -400 0 0 {name=l308 lab=vss}
+T {2 units} 5870 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -200 0 0 {name=MT6 l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 -230 0 0 {name=l309 lab=tail_ref}
+C {lab_pin.sym} 5380 -200 0 0 {name=l310 lab=tail1}
+C {lab_pin.sym} 5420 -170 0 0 {name=l311 lab=code_sink1}
+C {lab_pin.sym} 5420 -200 0 0 {name=l312 lab=vss}
+T {as MT4 for tail1} 5450 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5820 -200 0 0 {name=MT7 l=2u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5840 -230 0 0 {name=l313 lab=code_sink1}
+C {lab_pin.sym} 5800 -200 0 0 {name=l314 lab=nb}
+C {lab_pin.sym} 5840 -170 0 0 {name=l315 lab=vss}
+C {lab_pin.sym} 5840 -200 0 0 {name=l316 lab=vss}
+T {4 units} 5870 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5400 0 0 0 {name=RT w=0.5u l=97u model=rppd body=vss spiceprefix=X b=6 m=1}
+C {lab_pin.sym} 5400 -30 0 0 {name=l317 lab=tail_ref}
+C {lab_pin.sym} 5400 30 0 0 {name=l318 lab=vbias_tail}
+T {350 kOhm, kept low because the tail gate leaks up to 4 nA when hot} 5450 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5820 0 0 0 {name=CT model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {lab_pin.sym} 5820 -30 0 0 {name=l319 lab=vbias_tail}
+C {lab_pin.sym} 5820 30 0 0 {name=l320 lab=vdd}
+T {20 pF to the tail source, corner near 20 kHz with RT} 5870 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 200 0 0 {name=MP5 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 170 0 0 {name=l321 lab=tail_ref}
+C {lab_pin.sym} 5380 200 0 0 {name=l322 lab=pre}
+C {lab_pin.sym} 5420 230 0 0 {name=l323 lab=vbias_tail}
+C {lab_pin.sym} 5420 200 0 0 {name=l324 lab=vss}
+T {shorts RT while pre is high} 5450 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5820 200 0 0 {name=MP6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5840 230 0 0 {name=l325 lab=vbias_tail}
+C {lab_pin.sym} 5800 200 0 0 {name=l326 lab=preb}
+C {lab_pin.sym} 5840 170 0 0 {name=l327 lab=tail_ref}
+C {lab_pin.sym} 5840 200 0 0 {name=l328 lab=vdd}
+T {NMOS wider than PMOS, their junction leakage offsets at vbias_tail} 5870 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 400 0 0 {name=MP7 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 370 0 0 {name=l329 lab=tail_ref}
+C {lab_pin.sym} 5380 400 0 0 {name=l330 lab=tail_bypass}
+C {lab_pin.sym} 5420 430 0 0 {name=l331 lab=vbias_tail}
+C {lab_pin.sym} 5420 400 0 0 {name=l332 lab=vss}
+T {shorts RT while tail_bypass is high} 5450 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5820 400 0 0 {name=MP8 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5840 430 0 0 {name=l333 lab=vbias_tail}
+C {lab_pin.sym} 5800 400 0 0 {name=l334 lab=bypassb}
+C {lab_pin.sym} 5840 370 0 0 {name=l335 lab=tail_ref}
+C {lab_pin.sym} 5840 400 0 0 {name=l336 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 600 0 0 {name=MI5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 630 0 0 {name=l337 lab=bypassb}
+C {lab_pin.sym} 5380 600 0 0 {name=l338 lab=tail_bypass}
+C {lab_pin.sym} 5420 570 0 0 {name=l339 lab=vdd}
+C {lab_pin.sym} 5420 600 0 0 {name=l340 lab=vdd}
+T {drives only switch gates} 5450 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5820 600 0 0 {name=MI6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5840 570 0 0 {name=l341 lab=bypassb}
+C {lab_pin.sym} 5800 600 0 0 {name=l342 lab=tail_bypass}
+C {lab_pin.sym} 5840 630 0 0 {name=l343 lab=vss}
+C {lab_pin.sym} 5840 600 0 0 {name=l344 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5400 800 0 0 {name=CW30 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 5400 770 0 0 {name=l345 lab=tail_ref}
+C {lab_pin.sym} 5400 830 0 0 {name=l346 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5820 800 0 0 {name=CW32 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 5820 770 0 0 {name=l347 lab=bypassb}
+C {lab_pin.sym} 5820 830 0 0 {name=l348 lab=vss}
+T {VREF SINK AND AMPLIFIER TAIL} 6240 -520 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 -400 0 0 {name=MO4 l=1u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6320 -370 0 0 {name=l349 lab=sense}
+C {lab_pin.sym} 6280 -400 0 0 {name=l350 lab=ota_out}
+C {lab_pin.sym} 6320 -430 0 0 {name=l351 lab=vdd}
+C {lab_pin.sym} 6320 -400 0 0 {name=l352 lab=vdd}
+T {1:14 copy of the MO1 current} 6350 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6720 -400 0 0 {name=MO5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6740 -430 0 0 {name=l353 lab=sense}
+C {lab_pin.sym} 6700 -400 0 0 {name=l354 lab=sense}
+C {lab_pin.sym} 6740 -370 0 0 {name=l355 lab=vss}
+C {lab_pin.sym} 6740 -400 0 0 {name=l356 lab=vss}
+T {mirrors the copy out of ngate} 6770 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 -200 0 0 {name=MO6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 -230 0 0 {name=l357 lab=ngate}
+C {lab_pin.sym} 6280 -200 0 0 {name=l358 lab=sense}
+C {lab_pin.sym} 6320 -170 0 0 {name=l359 lab=vss}
+C {lab_pin.sym} 6320 -200 0 0 {name=l360 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6720 -200 0 0 {name=MO7 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6740 -230 0 0 {name=l361 lab=ngate}
+C {lab_pin.sym} 6700 -200 0 0 {name=l362 lab=ngate}
+C {lab_pin.sym} 6740 -170 0 0 {name=l363 lab=vss}
+C {lab_pin.sym} 6740 -200 0 0 {name=l364 lab=vss}
+T {carries RO current less the copy} 6770 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6300 0 0 0 {name=RO w=1u l=162u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -30 0 0 {name=l365 lab=vtop}
+C {lab_pin.sym} 6300 30 0 0 {name=l366 lab=ngate}
+T {42 kOhm, about 20 uA, quieter than a mirror of the beta multiplier} 6350 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6720 0 0 0 {name=RA w=0.5u l=97u model=rppd body=vss spiceprefix=X b=79 m=1}
+C {lab_pin.sym} 6720 -30 0 0 {name=l367 lab=nb}
+C {lab_pin.sym} 6720 30 0 0 {name=l368 lab=nb_ota}
+T {4 MOhm with CA, the tail current noise would reach vfilt through the MA2 gate} 6770 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6300 200 0 0 {name=CA model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 6300 170 0 0 {name=l369 lab=nb_ota}
+C {lab_pin.sym} 6300 230 0 0 {name=l370 lab=vss}
+T {2 pF, more would slow nb at start-up} 6350 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6720 200 0 0 {name=MP9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6740 170 0 0 {name=l371 lab=nb}
+C {lab_pin.sym} 6700 200 0 0 {name=l372 lab=pre}
+C {lab_pin.sym} 6740 230 0 0 {name=l373 lab=nb_ota}
+C {lab_pin.sym} 6740 200 0 0 {name=l374 lab=vss}
+T {shorts RA while pre is high} 6770 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6300 400 0 0 {name=CW31 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 6300 370 0 0 {name=l375 lab=sense}
+C {lab_pin.sym} 6300 430 0 0 {name=l376 lab=vss}

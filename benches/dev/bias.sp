@@ -1,5 +1,6 @@
 Bias block testbench
 .param ten=2u tpre=2u tstep={ten + 6u} itrim=83.4u
+.param tbypass={ten + 13u} tcode={ten + 14u} topen={ten + 16u}
 
 * SUPPLIES
 * Instance a (precharge used) is measured, instance b (pre held low) only for the settling comparison.
@@ -22,8 +23,20 @@ rpre_b pre_b_src pre_b_in 50
 xinv_pre_b pre_b pre_b_in vddx 0 sg13g2_inv_1
 xtie_low low vddx 0 sg13g2_tielo
 
+* TAIL CODE AND BYPASS THROUGH KIT BUFFERS
+* The DC values hold code 0 with the bypass open. The code steps from 0 to 3 with the bypass closed.
+vtail0 tail0_src 0 dc 0 pwl(0 0 {tcode} 0 {tcode + 100p} {vdd})
+rtail0 tail0_src tail0_in 50
+xbuf_tail0 tail0_a tail0_in vddx 0 sg13g2_buf_1
+vtail1 tail1_src 0 dc 0 pwl(0 0 {tcode} 0 {tcode + 100p} {vdd})
+rtail1 tail1_src tail1_in 50
+xbuf_tail1 tail1_a tail1_in vddx 0 sg13g2_buf_1
+vbypass bypass_src 0 dc 0 pwl(0 0 {tbypass} 0 {tbypass + 100p} {vdd} {topen} {vdd} {topen + 100p} 0)
+rbypass bypass_src bypass_in 50
+xbuf_bypass bypass_a bypass_in vddx 0 sg13g2_buf_1
+
 * DEVICES UNDER TEST
-xa vdda 0 en pre_a low low low tail_a vbp_a vgate_a ibp_a ibi_a vlo_a vmid_a vhi_a vref_a bias
+xa vdda 0 en pre_a tail0_a tail1_a bypass_a tail_a vbp_a vgate_a ibp_a ibi_a vlo_a vmid_a vhi_a vref_a bias
 xb vddb 0 en pre_b low low low tail_b vbp_b vgate_b ibp_b ibi_b vlo_b vmid_b vhi_b vref_b bias
 
 * PUMP REFERENCE LOADS
@@ -136,6 +149,35 @@ echo vref_move_source_200u_mv = $&move
 echo vref_rout_source_200u_ohm = $&rout
 alter itrim_a dc = 0
 
+* TAIL CODE
+* Each operating point starts a new plot, so the currents are kept as variables.
+let vsupply = v(vdda)
+set vhigh = $&vsupply
+op
+let code_ma = i(vtd)*1e3
+set tail_code0 = $&code_ma
+alter vtail0 dc = $vhigh
+op
+let code_ma = i(vtd)*1e3
+set tail_code1 = $&code_ma
+alter vtail0 dc = 0
+alter vtail1 dc = $vhigh
+op
+let code_ma = i(vtd)*1e3
+set tail_code2 = $&code_ma
+alter vtail0 dc = $vhigh
+op
+let code_ma = i(vtd)*1e3
+set tail_code3 = $&code_ma
+let ratio = $tail_code3/$tail_code0
+alter vtail0 dc = 0
+alter vtail1 dc = 0
+echo tail_ma_code0 = $tail_code0
+echo tail_ma_code1 = $tail_code1
+echo tail_ma_code2 = $tail_code2
+echo tail_ma_code3 = $tail_code3
+echo tail_ratio_code3 = $&ratio
+
 * VREF NOISE
 * Twenty points a decade from 10 kHz put 100 kHz and 1 MHz at indices 20 and 40.
 noise v(vref_a) vsa dec 20 10k 10meg
@@ -145,15 +187,25 @@ let nv1meg = onoise_spectrum[40]*1e9
 echo vref_noise_100k_nv = $&nv100k
 echo vref_noise_1meg_nv = $&nv1meg
 
+* TAIL GATE NOISE
+noise v(vdda,tail_a) vsa dec 20 10k 10meg
+setplot previous
+let nt100k = onoise_spectrum[20]*1e9
+let nt1meg = onoise_spectrum[40]*1e9
+echo tail_gate_noise_100k_nv = $&nt100k
+echo tail_gate_noise_1m_nv = $&nt1meg
+
 * START-UP AND PRECHARGE
+* Start-up is judged before the bypass closes for the code step.
 tran 1n 250u 0 10n
 meas tran t_en when v(en)=0.6 rise=1
-meas tran vtail_end find v(tail_a) at=250u
+let t_quiet = t_en + 12.9u
+meas tran vtail_end find v(tail_a) at=$&t_quiet
 let thr_hi = vtail_end*1.01
 let thr_lo = vtail_end*0.99
-meas tran t_tail_hi when v(tail_a)=$&thr_hi fall=last
+meas tran t_tail_hi when v(tail_a)=$&thr_hi fall=last to=$&t_quiet
 let t_tail_lo = 0
-meas tran t_tail_lo when v(tail_a)=$&thr_lo cross=last
+meas tran t_tail_lo when v(tail_a)=$&thr_lo cross=last to=$&t_quiet
 let t_lo = t_tail_lo
 if t_tail_lo < t_en
   let t_lo = t_en
@@ -193,5 +245,28 @@ let settled_up = (vref_up_end - vref_before)*1e3
 echo vref_trim_step_peak_up_mv = $&peak_up
 echo vref_trim_step_peak_down_mv = $&peak_down
 echo vref_trim_step_settled_up_mv = $&settled_up
+
+* TAIL CODE STEP AND BYPASS RELEASE
+* The tail current settles with the bypass closed, then the release is judged against the end of the run.
+let t_step = t_en + 14u
+let t_release = t_en + 16u
+let t_final = t_release - 10n
+meas tran itail_code3 find i(vtd) at=$&t_final
+let step_error = abs(i(vtd)/itail_code3 - 1)
+meas tran t_step_settle when step_error=0.02 cross=last from=$&t_step to=$&t_final
+let tail_settle_ns = (t_step_settle - t_step)*1e9
+echo tail_settle_ns = $&tail_settle_ns
+meas tran itail_open_max max i(vtd) from=$&t_release to=250u
+meas tran itail_open_min min i(vtd) from=$&t_release to=250u
+meas tran itail_open_end find i(vtd) at=250u
+let rise = (itail_open_max - itail_code3)/itail_code3*100
+let fall = (itail_open_min - itail_code3)/itail_code3*100
+let tail_bypass_step_pct = rise
+if abs(fall) > abs(rise)
+  let tail_bypass_step_pct = fall
+end
+let tail_bypass_end_pct = (itail_open_end - itail_code3)/itail_code3*100
+echo tail_bypass_step_pct = $&tail_bypass_step_pct
+echo tail_bypass_end_pct = $&tail_bypass_end_pct
 .endc
 .end
