@@ -380,7 +380,7 @@ C {lab_pin.sym} 4900 400 0 0 {name=l244 lab=ota_out}
 C {lab_pin.sym} 4940 370 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 4940 400 0 0 {name=l246 lab=vdd}
 T {wide for gm, sets the output resistance} 4970 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4920 600 0 0 {name=MO2 l=1u w=4u ng=1 m=23 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4920 600 0 0 {name=MO2 l=2u w=4u ng=1 m=23 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4940 570 0 0 {name=l251 lab=vref}
 C {lab_pin.sym} 4900 600 0 0 {name=l252 lab=ngate}
 C {lab_pin.sym} 4940 630 0 0 {name=l253 lab=vss}
@@ -390,10 +390,10 @@ C {sg13g2_pr/cap_cmim.sym} 4500 800 0 0 {name=CV model=cap_cmim w=57.7u l=57.7u 
 C {lab_pin.sym} 4500 770 0 0 {name=l255 lab=vref}
 C {lab_pin.sym} 4500 830 0 0 {name=l256 lab=vss}
 T {5 pF for edges faster than the follower loop} 4550 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4920 800 0 0 {name=CC model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4920 800 0 0 {name=CC model=cap_cmim w=66u l=66u m=1 spiceprefix=X}
 C {lab_pin.sym} 4920 770 0 0 {name=l257 lab=ota_out}
 C {lab_pin.sym} 4920 830 0 0 {name=l258 lab=comp}
-T {2 pF Miller, a trim step settles in about 150 ns} 4970 760 0 0 0.2 0.2 {}
+T {6.6 pF Miller, the doubled amplifier gm left 26 degrees of phase margin with 2 pF} 4970 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4500 1000 0 0 {name=RZ w=1u l=7.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4500 970 0 0 {name=l259 lab=comp}
 C {lab_pin.sym} 4500 1030 0 0 {name=l260 lab=vref}
@@ -517,12 +517,12 @@ C {lab_pin.sym} 6320 -230 0 0 {name=l357 lab=ngate}
 C {lab_pin.sym} 6280 -200 0 0 {name=l358 lab=sense}
 C {lab_pin.sym} 6320 -170 0 0 {name=l359 lab=vss}
 C {lab_pin.sym} 6320 -200 0 0 {name=l360 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6720 -200 0 0 {name=MO7 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6720 -200 0 0 {name=MO7 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6740 -230 0 0 {name=l361 lab=ngate}
 C {lab_pin.sym} 6700 -200 0 0 {name=l362 lab=ngate}
 C {lab_pin.sym} 6740 -170 0 0 {name=l363 lab=vss}
 C {lab_pin.sym} 6740 -200 0 0 {name=l364 lab=vss}
-T {carries RO current less the copy} 6770 -240 0 0 0.2 0.2 {}
+T {carries RO current less the copy, L = 2u keeps the sink path and its noise below the loop bandwidth} 6770 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 6300 0 0 0 {name=RO w=1u l=162u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6300 -30 0 0 {name=l365 lab=vtop}
 C {lab_pin.sym} 6300 30 0 0 {name=l366 lab=ngate}
