@@ -544,3 +544,7 @@ T {shorts RA while pre is high} 6770 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 6300 400 0 0 {name=CW31 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 6300 370 0 0 {name=l375 lab=sense}
 C {lab_pin.sym} 6300 430 0 0 {name=l376 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 6720 400 0 0 {name=CN model=cap_cmim w=57u l=57u m=1 spiceprefix=X}
+C {lab_pin.sym} 6720 370 0 0 {name=l380 lab=ngate}
+C {lab_pin.sym} 6720 430 0 0 {name=l381 lab=vss}
+T {5 pF, holds the mirrored noise of MO4 to MO7 off vref above the loop bandwidth} 6770 360 0 0 0.2 0.2 {}
