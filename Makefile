@@ -1,4 +1,4 @@
-CELLS := vco_core vco_bank lo_buffer div23 pfd pump_prop pump_int bias vi_window
+CELLS := vco_core vco_bank lo_buffer div23 pfd pump_prop pump_int bias vi_window swing_detect
 DEV_BENCHES := vco_tune lo_buffer mmd pfd pump pump_offset pump_enable bias
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

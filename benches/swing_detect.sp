@@ -1,0 +1,206 @@
+Swing detector rising and falling thresholds, response times, tank load and supply current
+
+* SUPPLIES
+vip vdd_ip 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* STATIC INPUTS
+xhi high vdd_bench 0 sg13g2_tiehi
+xlo low vdd_bench 0 sg13g2_tielo
+
+* ENABLE
+* en0 is the level before 2 ns and en1 the level after it.
+.param en0={vdd} en1={vdd}
+ven en_src 0 pwl(0 {en0} 2n {en0} 2.1n {en1})
+ren en_src en_in 50
+xen_buffer en en_in vdd_bench 0 sg13g2_buf_1
+
+* TANK
+* A differential sine at 2.44 GHz around 0.5 V, each side through half the tank's parallel
+* resistance. The differential amplitude steps from a0 to a1 at t1 and to a2 at t2.
+.param cm=0.5 freq=2.44e9 a0=0.65 a1=0.65 a2=0.65 t1=100n t2=200n
+vamp amp 0 pwl(0 {a0} {t1} {a0} {t1+0.1n} {a1} {t2} {a1} {t2+0.1n} {a2})
+bdrive_p drive_p 0 v = {cm} + 0.5*v(amp)*sin(6.283185307*{freq}*time)
+bdrive_n drive_n 0 v = {cm} - 0.5*v(amp)*sin(6.283185307*{freq}*time)
+vac_p drive_p source_p dc 0 ac 0.5
+vac_n drive_n source_n dc 0 ac -0.5
+rtank_p source_p outp 250
+rtank_n source_n outn 250
+
+* DETECTOR AND ITS FLOP
+xdut vdd_ip 0 en outp outn ok swing_detect
+xflop flop_q flop_qn low ok high vdd_bench 0 sg13g2_dfrbp_1
+
+.option method=trap
+
+.control
+set num_threads=1
+
+* RESULTS KEPT ACROSS RUNS
+* Vectors made before the first analysis sit in the constant plot, so every run can read them.
+let half = 0
+let bracket_low = 0
+let bracket_high = 0
+let mid = 0
+let peak_low = 0
+let peak_high = 0
+let trial = 0
+let source_rise = 0
+let above = 0
+let below = 0
+let swing_load_ff = 0
+let swing_threshold_v = 0
+let swing_threshold_fall_v = 0
+let swing_current_ua = 0
+let current_off_ua = 0
+let swing_off = 0
+let current_idle_ua = 0
+let t_en = 1e-3
+let t_fall = 1e-3
+let t_rise = 1e-3
+
+* LOAD ON EACH TANK SIDE
+op
+let half = 0.5*v(vdd_ip)
+let current_idle_ua = -1e6*i(vip)
+ac lin 1 2.44e9 2.44e9
+let c_p = imag(i(vac_p)/v(outp))/(6.283185307*2.44e9)
+let c_n = imag(i(vac_n)/v(outn))/(6.283185307*2.44e9)
+let swing_load_ff = 1e15*real(c_p)
+if real(c_n) gt real(c_p)
+  let swing_load_ff = 1e15*real(c_n)
+end
+
+* RISING THRESHOLD
+* Each run starts from the operating point with en high and reads ok after 40 ns.
+let bracket_low = 0.60
+let bracket_high = 0.72
+let peak_low = 0
+let peak_high = 10
+let trial = 0
+while trial < 6
+  let mid = (bracket_low + bracket_high)/2
+  alterparam a0 = $&mid
+  alterparam a1 = $&mid
+  alterparam a2 = $&mid
+  reset
+  tran 16p 40n 0 16p
+  let diff = v(outp) - v(outn)
+  meas tran peak max diff from=20n to=40n > /dev/null
+  meas tran ok_end find v(ok) at=40n > /dev/null
+  if ok_end gt half
+    let bracket_high = mid
+    let peak_high = peak
+  else
+    let bracket_low = mid
+    let peak_low = peak
+  end
+  let trial = trial + 1
+end
+let swing_threshold_v = (peak_low + peak_high)/2
+let source_rise = (bracket_low + bracket_high)/2
+
+* FALLING THRESHOLD
+* Each run sets ok with 20 mV more than the rising threshold, then steps down at 20 ns.
+let bracket_low = source_rise - 0.03
+let bracket_high = source_rise
+let peak_low = 0
+let peak_high = 10
+let above = source_rise + 0.02
+alterparam a0 = $&above
+alterparam t1 = 20n
+alterparam t2 = 100n
+let trial = 0
+while trial < 4
+  let mid = (bracket_low + bracket_high)/2
+  alterparam a1 = $&mid
+  alterparam a2 = $&mid
+  reset
+  tran 16p 50n 0 16p
+  let diff = v(outp) - v(outn)
+  meas tran peak max diff from=30n to=50n > /dev/null
+  meas tran ok_end find v(ok) at=50n > /dev/null
+  if ok_end gt half
+    let bracket_high = mid
+    let peak_high = peak
+  else
+    let bracket_low = mid
+    let peak_low = peak
+  end
+  let trial = trial + 1
+end
+let swing_threshold_fall_v = (peak_low + peak_high)/2
+
+* EN LOW
+* A swing of 1 V must leave ok low.
+alterparam en0 = 0
+alterparam en1 = 0
+alterparam a0 = 1.0
+alterparam a1 = 1.0
+alterparam a2 = 1.0
+reset
+tran 16p 30n 0 16p
+meas tran ok_max max v(ok) from=5n to=30n > /dev/null
+meas tran i_off avg i(vip) from=10n to=30n > /dev/null
+if ok_max gt half
+  let swing_off = 1
+end
+let current_off_ua = -1e6*i_off
+
+* RESPONSE TIMES
+* en rises at 2 ns with the swing 30 mV above the rising threshold, the swing falls 30 mV
+* below it at 200 ns and rises again at 300 ns. Each time is that of the last edge of ok in
+* its window, and a window that ends with ok wrong counts as 1 ms.
+let above = source_rise + 0.03
+let below = source_rise - 0.03
+alterparam en1 = {vdd}
+alterparam a0 = $&above
+alterparam a1 = $&below
+alterparam a2 = $&above
+alterparam t1 = 200n
+alterparam t2 = 300n
+reset
+tran 16p 400n 0 16p
+meas tran t_en when v(ok)=half rise=last from=2n to=200n > /dev/null
+meas tran t_fall when v(ok)=half fall=last from=200n to=300n > /dev/null
+meas tran t_rise when v(ok)=half rise=last from=300n to=400n > /dev/null
+meas tran ok_en find v(ok) at=199n > /dev/null
+meas tran ok_fall find v(ok) at=299n > /dev/null
+meas tran ok_rise find v(ok) at=399n > /dev/null
+meas tran i_on avg i(vip) from=350n to=400n > /dev/null
+let time_en_ns = 1e9*(t_en - 2.1e-9)
+let time_fall_ns = 1e9*(t_fall - 200e-9)
+let time_rise_ns = 1e9*(t_rise - 300e-9)
+if ok_en lt half
+  let time_en_ns = 1e6
+end
+if ok_fall gt half
+  let time_fall_ns = 1e6
+end
+if ok_rise lt half
+  let time_rise_ns = 1e6
+end
+let swing_ok_time_ns = time_en_ns
+if time_fall_ns gt swing_ok_time_ns
+  let swing_ok_time_ns = time_fall_ns
+end
+if time_rise_ns gt swing_ok_time_ns
+  let swing_ok_time_ns = time_rise_ns
+end
+let swing_current_ua = -1e6*i_on
+if current_idle_ua gt swing_current_ua
+  let swing_current_ua = current_idle_ua
+end
+
+echo "swing_threshold_v = $&swing_threshold_v"
+echo "swing_threshold_fall_v = $&swing_threshold_fall_v"
+echo "swing_load_ff = $&swing_load_ff"
+echo "swing_current_ua = $&swing_current_ua"
+echo "swing_ok_time_ns = $&swing_ok_time_ns"
+echo "swing_off = $&swing_off"
+echo "time_en_ns = $&time_en_ns"
+echo "time_fall_ns = $&time_fall_ns"
+echo "time_rise_ns = $&time_rise_ns"
+echo "current_off_ua = $&current_off_ua"
+.endc
+.end
