@@ -256,67 +256,79 @@ C {lab_pin.sym} 20 3830 0 0 {name=l149 lab=nor_ok}
 C {lab_pin.sym} -20 3800 0 0 {name=l150 lab=enb}
 C {lab_pin.sym} 20 3770 0 0 {name=l151 lab=vdd}
 C {lab_pin.sym} 20 3800 0 0 {name=l152 lab=vdd}
-T {NOR with enb, ok is 0 when en=0} 50 3760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 3800 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 3830 0 0 {name=l153 lab=ok}
-C {lab_pin.sym} 400 3800 0 0 {name=l154 lab=o2}
+T {NOR with enb and su, ok is 0 when en=0} 50 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3800 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3830 0 0 {name=l153 lab=nor_su}
+C {lab_pin.sym} 400 3800 0 0 {name=l154 lab=su}
 C {lab_pin.sym} 440 3770 0 0 {name=l155 lab=nor_ok}
 C {lab_pin.sym} 440 3800 0 0 {name=l156 lab=vdd}
-T {as MN1} 470 3760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 3800 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 3770 0 0 {name=l157 lab=ok}
+T {ok is 0 while the start-up is active, so a reference that has not started never passes a swing} 470 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 3800 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3830 0 0 {name=l157 lab=ok}
 C {lab_pin.sym} 820 3800 0 0 {name=l158 lab=o2}
-C {lab_pin.sym} 860 3830 0 0 {name=l159 lab=vss}
-C {lab_pin.sym} 860 3800 0 0 {name=l160 lab=vss}
-T {NMOS half of the NOR} 890 3760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3800 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 3770 0 0 {name=l159 lab=nor_su}
+C {lab_pin.sym} 860 3800 0 0 {name=l160 lab=vdd}
+T {as MN1} 890 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3800 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 3770 0 0 {name=l161 lab=ok}
-C {lab_pin.sym} 1240 3800 0 0 {name=l162 lab=enb}
+C {lab_pin.sym} 1240 3800 0 0 {name=l162 lab=o2}
 C {lab_pin.sym} 1280 3830 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 1280 3800 0 0 {name=l164 lab=vss}
-T {as MN3} 1310 3760 0 0 0.2 0.2 {}
-T {WIRE LOADS} -60 4080 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4200 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 4170 0 0 {name=l165 lab=outp}
-C {lab_pin.sym} 0 4230 0 0 {name=l166 lab=vss}
-T {short runs from the tank} -40 4245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 4200 0 0 {name=CW2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 420 4170 0 0 {name=l167 lab=outn}
-C {lab_pin.sym} 420 4230 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 4200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 4170 0 0 {name=l169 lab=ok}
-C {lab_pin.sym} 840 4230 0 0 {name=l170 lab=vss}
-T {output runs to the controller} 800 4245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 4200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 4170 0 0 {name=l171 lab=pg}
-C {lab_pin.sym} 1260 4230 0 0 {name=l172 lab=vss}
-T {mirror gate line across the bandgap} 1220 4245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4400 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 4370 0 0 {name=l173 lab=nb}
+T {NMOS half of the NOR} 1310 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3970 0 0 {name=l165 lab=ok}
+C {lab_pin.sym} -20 4000 0 0 {name=l166 lab=enb}
+C {lab_pin.sym} 20 4030 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 20 4000 0 0 {name=l168 lab=vss}
+T {as MN3} 50 3960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4000 0 0 {name=MN6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3970 0 0 {name=l169 lab=ok}
+C {lab_pin.sym} 400 4000 0 0 {name=l170 lab=su}
+C {lab_pin.sym} 440 4030 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 440 4000 0 0 {name=l172 lab=vss}
+T {as MN3} 470 3960 0 0 0.2 0.2 {}
+T {WIRE LOADS} -60 4280 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4400 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 0 4370 0 0 {name=l173 lab=outp}
 C {lab_pin.sym} 0 4430 0 0 {name=l174 lab=vss}
-T {bias line to every tail} -40 4445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 4400 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 420 4370 0 0 {name=l175 lab=gref}
+T {short runs from the tank} -40 4445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 4400 0 0 {name=CW2 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 420 4370 0 0 {name=l175 lab=outn}
 C {lab_pin.sym} 420 4430 0 0 {name=l176 lab=vss}
-T {short local nets} 380 4445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 4400 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 840 4370 0 0 {name=l177 lab=cms}
+C {sg13g2_pr/cap_cpara.sym} 840 4400 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 840 4370 0 0 {name=l177 lab=ok}
 C {lab_pin.sym} 840 4430 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1260 4400 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1260 4370 0 0 {name=l179 lab=tail}
+T {output runs to the controller} 800 4445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 4400 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1260 4370 0 0 {name=l179 lab=pg}
 C {lab_pin.sym} 1260 4430 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 4600 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 4570 0 0 {name=l181 lab=dd}
+T {mirror gate line across the bandgap} 1220 4445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4600 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 4570 0 0 {name=l181 lab=nb}
 C {lab_pin.sym} 0 4630 0 0 {name=l182 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 4600 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 420 4570 0 0 {name=l183 lab=o1}
+T {bias line to every tail} -40 4645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 4600 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 420 4570 0 0 {name=l183 lab=gref}
 C {lab_pin.sym} 420 4630 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 4600 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 840 4570 0 0 {name=l185 lab=o2}
+T {short local nets} 380 4645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 4600 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 840 4570 0 0 {name=l185 lab=cms}
 C {lab_pin.sym} 840 4630 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1260 4600 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1260 4570 0 0 {name=l187 lab=va}
+C {sg13g2_pr/cap_cpara.sym} 1260 4600 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1260 4570 0 0 {name=l187 lab=tail}
 C {lab_pin.sym} 1260 4630 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 4800 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 4770 0 0 {name=l189 lab=vb}
+C {sg13g2_pr/cap_cpara.sym} 0 4800 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 4770 0 0 {name=l189 lab=dd}
 C {lab_pin.sym} 0 4830 0 0 {name=l190 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 4800 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 420 4770 0 0 {name=l191 lab=o1}
+C {lab_pin.sym} 420 4830 0 0 {name=l192 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 840 4800 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 840 4770 0 0 {name=l193 lab=o2}
+C {lab_pin.sym} 840 4830 0 0 {name=l194 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1260 4800 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1260 4770 0 0 {name=l195 lab=va}
+C {lab_pin.sym} 1260 4830 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 5000 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 4970 0 0 {name=l197 lab=vb}
+C {lab_pin.sym} 0 5030 0 0 {name=l198 lab=vss}
