@@ -28,13 +28,13 @@ xlo low vdd_bench 0 sg13g2_tielo
 
 * DUT
 * ports: vdd vss ref lo_p lo_n b0-b3 p0-p3 cp0-cp5 ci0-ci3 force0 force1 en en_pump pre tail0 tail1 tail_bypass
-* trim_up trim_dn late
+* trim_up trim_dn late vi_low vi_high swing_ok
 xpll vdd_ip 0 ref_pfd lo_p lo_n low low low high
 + low high high high
 + high low low high high low
 + high low high low
 + low low high high low low low low low
-+ low late vi_low vi_high pll
++ low late vi_low vi_high swing_ok pll
 
 * MIXER LO PORT
 clop lo_p 0 150f

@@ -1,7 +1,11 @@
 VCO amplitude step: tail code raised from start_code until the swing detector passes, band 9 at vmid
 .include spice/vco.spice
-.param start_code=0 tfirst=300n tstep=600n tend=2.4u
+.param start_code=0 tfirst=150n tstep=400n tend=1.6u
 .param start0={start_code - 2*floor(start_code/2)} start1={floor(start_code/2)}
+.csparam start_code_value={start_code}
+.csparam tfirst_value={tfirst}
+.csparam tstep_value={tstep}
+.csparam tend_value={tend}
 
 * SUPPLIES
 vip vdd_ip 0 {vdd}
@@ -77,21 +81,21 @@ set wr_vecnames
 * STEPS
 * The run pauses just before each reading edge and ends at the first one that finds ok high
 * or the code at 3, so a corner whose start code passes runs only to tfirst.
-let reading = $&tfirst - 2n
-let code = $&start_code
+let reading = $&tfirst_value - 2n
+let code = $&start_code_value
 let steps = 0
 let done = 0
 stop when time > $&reading
-tran 8p $&tend 0 8p
+tran 8p $&tend_value 0 8p
 while done = 0
   let half = v(vdd_ip)[length(time) - 1]/2
-  let ok_now = v(ok)[length(time) - 1] > half
-  let code = 2*(v(tail1)[length(time) - 1] > half) + (v(tail0)[length(time) - 1] > half)
-  if ok_now | code >= 3 | time[length(time) - 1] > $&tend - $&tstep
+  let ok_now = v(ok)[length(time) - 1] gt half
+  let code = 2*(v(tail1)[length(time) - 1] gt half) + (v(tail0)[length(time) - 1] gt half)
+  if ok_now | code ge 3 | time[length(time) - 1] gt $&tend_value - $&tstep_value
     let done = 1
   else
     let steps = steps + 1
-    let reading = reading + $&tstep
+    let reading = reading + $&tstep_value
     delete all
     stop when time > $&reading
     resume

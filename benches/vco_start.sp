@@ -14,6 +14,7 @@ xlo low vdd_bench 0 sg13g2_tielo
 xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xvco vdd_ip 0 outp outn high low low high vref vmid vbias_tail vbp vgate vco
 xbuffer vdd_ip 0 outp outn lo_p lo_n clk_div lo_buffer
+xswing vdd_ip 0 high outp outn swing_ok swing_detect
 
 * LOADS
 * The pump references, the mixer LO port (150 fF a side) and the first divider cell.

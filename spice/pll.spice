@@ -4,7 +4,7 @@
 
 .subckt pll vdd vss ref lo_p lo_n b0 b1 b2 b3 p0 p1 p2 p3
 + cp0 cp1 cp2 cp3 cp4 cp5 ci0 ci1 ci2 ci3 force0 force1 en en_pump pre tail0 tail1 tail_bypass
-+ trim_up trim_dn late vi_low vi_high
++ trim_up trim_dn late vi_low vi_high swing_ok
 
 * BIAS AND REFERENCES
 xbias vdd vss en pre tail0 tail1 tail_bypass vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
@@ -12,6 +12,7 @@ xbias vdd vss en pre tail0 tail1 tail_bypass vbias_tail vbp vgate ibias_p ibias_
 * OSCILLATOR AND BUFFER
 xvco vdd vss outp outn b0 b1 b2 b3 vp vi vbias_tail vbp vgate vco
 xbuffer vdd vss outp outn lo_p lo_n clk_div lo_buffer
+xswing vdd vss en outp outn swing_ok swing_detect
 
 * DIVIDER
 xmmd vdd vss clk_div p0 p1 p2 p3 div mmd

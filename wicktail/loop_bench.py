@@ -225,7 +225,7 @@ PLL_NETS = {"vdd": "vdd_ip", "vss": "0", "ref": "ref_pfd", "lo_p": "lo_p", "lo_n
             "force0": "low", "force1": "low", "en": "high", "en_pump": "high", "pre": "low",
             "tail0": "low", "tail1": "low", "tail_bypass": "low",
             "trim_up": "low", "trim_dn": "low"}
-PLL_OUTPUTS = ("late", "vi_low", "vi_high")
+PLL_OUTPUTS = ("late", "vi_low", "vi_high", "swing_ok")
 
 
 def pll_ports(path=ROOT / "spice" / "pll.spice"):

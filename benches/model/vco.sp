@@ -32,6 +32,8 @@ xload_i ibias_i ibias_i vdd_ip vdd_ip sg13_lv_pmos w=32u l=2u ng=8
 * OSCILLATOR, BUFFER AND LOADS
 xvco vdd_vco 0 outp outn b0 b1 b2 b3 vp vi vbias_tail vbp vgate vco
 xbuffer vdd_buf 0 outp outn lo_p lo_n clk_div lo_buffer
+vdetector vdd_detector 0 {vdd}
+xswing vdd_detector 0 high outp outn swing_ok swing_detect
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 xdiv vdd_bench 0 clk_div low low div_mod div_out div23

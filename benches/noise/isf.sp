@@ -23,6 +23,7 @@ xi3 b3 bn3 vdd_bench 0 sg13g2_inv_1
 xbias vdd_ip 0 high low low low low vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref bias
 xvco vdd_ip 0 outp outn b0 b1 b2 b3 vref vmid vbias_tail vbp vgate vco
 xbuffer vdd_ip 0 outp outn lo_p lo_n clk_div lo_buffer
+xswing vdd_ip 0 high outp outn swing_ok swing_detect
 
 * LOADS
 xpump_p ibias_p ibias_p vdd_ip vdd_ip sg13_lv_pmos w=2u l=0.5u ng=1
