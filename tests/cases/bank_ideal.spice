@@ -1,6 +1,6 @@
 * Ideal stand-ins for the bank admittance deck: a bias with fixed outputs and a bank of known
 * differential admittance, 1 pF with 2609 Ohm across the tank, Q = 2 pi 2.44 GHz 1 pF 2609 Ohm = 40.0.
-.subckt bias vdd vss en pre vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref
+.subckt bias vdd vss en pre tail0 tail1 tail_bypass vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref
 vmid_src vmid vss 0.6
 vgate_src vgate vss 1.0
 rtail vbias_tail vss 1meg
