@@ -19,238 +19,97 @@ How it runs
 .. csv-table::
    :header: "Block", "Bench", "Limits from"
 
-   "vco_core with bias and lo_buffer", "``vco_start``, bank extracted", "rows of ``signoff/pll.toml``, and ``vco_lo_swing`` from the LO swing of 1.0 V in the architecture's block table"
+   "vco_core with bias and lo_buffer", "``vco_amplitude``, bank extracted", "rows of ``signoff/pll.toml`` at the tail code that the amplitude step reaches"
+   "swing_detect", "``swing_detect``", "rows of ``signoff/pll.toml``"
    "pfd", "``pfd`` (``benches/dev/pfd.sp``)", "rows of ``signoff/pll.toml``"
    "vi_window", "``vi_window``", "rows of ``signoff/pll.toml``"
    "pump_prop, pump_int", "``pump`` (``benches/dev/pump.sp``)", "±5% up/down match of pump_prop, architecture's block table"
    "div23", "``mmd`` (``benches/dev/mmd.sp``)", "N = 16, 30 and 31 at 2.6 GHz to within 0.01, the tolerance of the deck's own clock search, and the first cell at 3.0 GHz or more (architecture's block table)"
-   "bias", "``bias`` (``benches/dev/bias.sp``)", "vref follower of 25 Ω or less sinking and sourcing 200 µA (architecture, Loop), vref noise of 20 nV/√Hz or less above 100 kHz (architecture, Blocks)"
+   "bias", "``bias`` (``benches/dev/bias.sp``)", "vref follower of 25 Ω or less sinking and sourcing 200 µA (architecture, Loop), vref noise of 20 nV/√Hz or less above 100 kHz (architecture, Blocks), the tail code ratio, the tail's settling with the bypass and the tail gate noise"
    "lo_buffer", "``lo_buffer`` (``benches/dev/lo_buffer.sp``)", "50 fF or less per tank side, LO swing 1.0 V or more, duty 50 ± 3% (architecture's block table), at 0.45 V and at 0.3 V a side, the least tank swing that ``vco_swing`` allows"
    "vco_bank", "``bank`` of ``signoff/vco_bank.toml``, extracted", "``bank_q`` of the locked limits"
 
-For the pumps we run ``benches/dev/pump.sp`` rather than the pump_trim bench. It takes under two minutes a corner against 4.2 minutes, and it judges the pumps' own currents. It feeds both pumps from 20 µA references and holds vp and vi, so it sees the pump cells alone, and the bias cell's spread is judged by bench bias. The integral pump's currents are printed but not judged, because the architecture sets no match for it. Its mismatch belongs to the static phase error row, whose offset bench is not built yet. The bias cell's supply current is printed and not judged, since its 0.5 mA is a budget at tt and ``--corner`` would hold a row to it at every crossing.
+For the pumps we run ``benches/dev/pump.sp`` rather than the pump_trim bench. It takes under two minutes a corner against 4.2 minutes, and it judges the pumps' own currents. It feeds both pumps from 20 µA references and holds vp and vi, so it sees the pump cells alone, and the bias cell's spread is judged by bench bias. The integral pump's currents are printed but not judged, because the architecture sets no match for it. Its mismatch belongs to the static phase error row and its offset bench. The bias cell's supply current is printed and not judged, since its 0.5 mA is a budget at tt and ``--corner`` would hold a row to it at every crossing.
 
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on commit b81eb30, with the bank as its joined extraction and every other cell as its schematic. The whole target took 1826 s of CPU (30.4 minutes) and 16.1 minutes of wall time on two cores, sharing the machine with other runs. Each corner's run of ``crossings/pll.toml`` took 222 to 270 s of wall time and that of the bank 3 s.
+Every figure below comes from one run of ``make crossings`` on the tree of commit 743c474, with the bank as its joined extraction and every other cell as its schematic. The whole target took 60.5 minutes of CPU and 36.4 minutes of wall time on two cores, sharing the machine with other runs, most of it the amplitude step at ss_cold_low, which steps the tail code three times. Each corner has its own run of ``crossings/pll.toml`` (``signoff sim crossings/pll.toml vco_amplitude swing_detect pfd vi_window pump mmd bias lo_buffer --corner C --samples 0 -j 2``) and of ``crossings/vco_bank.toml``. The table gives each row's worst figure at each corner, as ``build/crossings/results.md`` of that run lists it.
 
-ss_cold_low (ss, 1.14 V, −40 °C, wcs)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The corner was run by ``signoff sim crossings/pll.toml vco_start pfd vi_window pump mmd bias lo_buffer --corner ss_cold_low --samples 0 -j 2 --out build/crossings/pll-ss_cold_low`` and ``signoff sim crossings/vco_bank.toml bank --corner ss_cold_low --samples 0 -j 2 --out build/crossings/vco_bank-ss_cold_low``.
+The oscillator is judged at the tail code that the amplitude step reaches (bench ``vco_amplitude``, kit flops standing for the controller's step). It reaches code 0 at ff_hot_low, tt_wcs and tt_bcs and code 3 at ss_cold_low, where the tank then swings 0.688 V and lo_p 1.21 V. The swing detector's rows come from its own bench (``swing_detect``). The bias rows cover the tail code, the filtered tail gate and the vref follower.
 
 .. csv-table::
-   :header: "Block", "Row", "Figure", "Limit", "Result", "Source"
+   :header: "Row", "Limit", "ss_cold_low", "ff_hot_low", "tt_wcs", "tt_bcs", "Unit"
 
-   "vco_core, bias, lo_buffer", ``vco_startup``, 12.4 ns, ≤ 20 ns, pass, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_swing``, 0.436 V, ≥ 0.6 V, miss, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_common_mode_corners``, 0.539 V, 0.35 to 0.65 V, pass, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_lo_swing``, 0.355 V, ≥ 1 V, miss, "schematic, bank extracted"
-   "pfd", ``pfd_reset_delay``, 261.8 ps, 150 to 300 ps, pass, "schematic"
-   "pfd", ``pfd_late_lead``, 1, ≥ 1, pass, "schematic"
-   "pfd", ``pfd_late_lag``, 1, ≥ 1, pass, "schematic"
-   "pfd", ``pfd_late_clear_lead``, 0, ≤ 0, pass, "schematic"
-   "pfd", ``pfd_late_clear_lag``, 0, ≤ 0, pass, "schematic"
-   "pfd", ``pfd_late_clear_aligned``, 0, ≤ 0, pass, "schematic"
-   "vi_window", ``vi_window_low_offset``, −0.545 mV, −20 to 20 mV, pass, "schematic"
-   "vi_window", ``vi_window_high_offset``, 0.782 mV, −20 to 20 mV, pass, "schematic"
-   "vi_window", ``vi_window_hysteresis_low``, 7.43 mV, ≥ 2 mV, pass, "schematic"
-   "vi_window", ``vi_window_hysteresis_high``, 4.64 mV, ≥ 2 mV, pass, "schematic"
-   "vi_window", ``vi_window_current``, 7.31 µA, ≤ 20 µA, pass, "schematic"
-   "vi_window", ``vi_window_off``, 0, ≤ 0, pass, "schematic"
-   "pump_prop", ``pump_prop_match``, 3.46 %, −5 to 5 %, pass, "schematic"
-   "pump_prop", ``pump_prop_pulse_match``, 1.41 %, −5 to 5 %, pass, "schematic"
-   "div23", ``div23_ratio_16``, 16, 15.99 to 16.01, pass, "schematic"
-   "div23", ``div23_ratio_30``, 30, 29.99 to 30.01, pass, "schematic"
-   "div23", ``div23_ratio_31``, 31, 30.99 to 31.01, pass, "schematic"
-   "div23", ``div23_fmax``, 4.5 GHz, ≥ 3.0 GHz, pass, "schematic"
-   "bias", ``bias_vref_sink``, 4826 Ω, ≤ 25 Ω, miss, "schematic"
-   "bias", ``bias_vref_source``, 8.78 Ω, ≤ 25 Ω, pass, "schematic"
-   "bias", ``bias_vref_noise``, 14.8 nV/√Hz, ≤ 20 nV/√Hz, pass, "schematic"
-   "lo_buffer", ``lo_buffer_input``, 17.7 fF, ≤ 50 fF, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_p``, 1.23 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_n``, 1.23 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_p``, 49.9 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_n``, 49.9 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_p_low_drive``, 1.19 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_n_low_drive``, 1.19 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_p_low_drive``, 52.5 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_n_low_drive``, 52.3 %, 47 to 53 %, pass, "schematic"
-   "vco_bank", ``bank_q``, 51.3, ≥ 40, pass, "extracted"
-
-ff_hot_low (ff, 1.14 V, 125 °C, bcs)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The corner was run by ``signoff sim crossings/pll.toml vco_start pfd vi_window pump mmd bias lo_buffer --corner ff_hot_low --samples 0 -j 2 --out build/crossings/pll-ff_hot_low`` and ``signoff sim crossings/vco_bank.toml bank --corner ff_hot_low --samples 0 -j 2 --out build/crossings/vco_bank-ff_hot_low``.
-
-.. csv-table::
-   :header: "Block", "Row", "Figure", "Limit", "Result", "Source"
-
-   "vco_core, bias, lo_buffer", ``vco_startup``, 8.05 ns, ≤ 20 ns, pass, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_swing``, 0.829 V, ≥ 0.6 V, pass, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_common_mode_corners``, 0.466 V, 0.35 to 0.65 V, pass, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_lo_swing``, 1.19 V, ≥ 1 V, pass, "schematic, bank extracted"
-   "pfd", ``pfd_reset_delay``, 163.7 ps, 150 to 300 ps, pass, "schematic"
-   "pfd", ``pfd_late_lead``, 1, ≥ 1, pass, "schematic"
-   "pfd", ``pfd_late_lag``, 1, ≥ 1, pass, "schematic"
-   "pfd", ``pfd_late_clear_lead``, 0, ≤ 0, pass, "schematic"
-   "pfd", ``pfd_late_clear_lag``, 0, ≤ 0, pass, "schematic"
-   "pfd", ``pfd_late_clear_aligned``, 0, ≤ 0, pass, "schematic"
-   "vi_window", ``vi_window_low_offset``, 1.78 mV, −20 to 20 mV, pass, "schematic"
-   "vi_window", ``vi_window_high_offset``, −1.59 mV, −20 to 20 mV, pass, "schematic"
-   "vi_window", ``vi_window_hysteresis_low``, 9.43 mV, ≥ 2 mV, pass, "schematic"
-   "vi_window", ``vi_window_hysteresis_high``, 7.61 mV, ≥ 2 mV, pass, "schematic"
-   "vi_window", ``vi_window_current``, 11.0 µA, ≤ 20 µA, pass, "schematic"
-   "vi_window", ``vi_window_off``, 0, ≤ 0, pass, "schematic"
-   "pump_prop", ``pump_prop_match``, −0.592 %, −5 to 5 %, pass, "schematic"
-   "pump_prop", ``pump_prop_pulse_match``, −2.51 %, −5 to 5 %, pass, "schematic"
-   "div23", ``div23_ratio_16``, 16, 15.99 to 16.01, pass, "schematic"
-   "div23", ``div23_ratio_30``, 30, 29.99 to 30.01, pass, "schematic"
-   "div23", ``div23_ratio_31``, 31, 30.99 to 31.01, pass, "schematic"
-   "div23", ``div23_fmax``, 7.0 GHz, ≥ 3.0 GHz, pass, "schematic"
-   "bias", ``bias_vref_sink``, 16.3 Ω, ≤ 25 Ω, pass, "schematic"
-   "bias", ``bias_vref_source``, 11.5 Ω, ≤ 25 Ω, pass, "schematic"
-   "bias", ``bias_vref_noise``, 22.3 nV/√Hz, ≤ 20 nV/√Hz, miss, "schematic"
-   "lo_buffer", ``lo_buffer_input``, 21.4 fF, ≤ 50 fF, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_p``, 1.19 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_n``, 1.19 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_p``, 50.1 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_n``, 50.1 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_p_low_drive``, 1.18 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_n_low_drive``, 1.18 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_p_low_drive``, 50.2 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_n_low_drive``, 50.2 %, 47 to 53 %, pass, "schematic"
-   "vco_bank", ``bank_q``, 49.1, ≥ 40, pass, "extracted"
-
-tt_wcs (tt, 1.2 V, 27 °C, wcs)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The corner was run by ``signoff sim crossings/pll.toml vco_start pfd vi_window pump mmd bias lo_buffer --corner tt_wcs --samples 0 -j 2 --out build/crossings/pll-tt_wcs`` and ``signoff sim crossings/vco_bank.toml bank --corner tt_wcs --samples 0 -j 2 --out build/crossings/vco_bank-tt_wcs``.
-
-.. csv-table::
-   :header: "Block", "Row", "Figure", "Limit", "Result", "Source"
-
-   "vco_core, bias, lo_buffer", ``vco_startup``, 9.86 ns, ≤ 20 ns, pass, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_swing``, 0.622 V, ≥ 0.6 V, pass, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_common_mode_corners``, 0.46 V, 0.35 to 0.65 V, pass, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_lo_swing``, 1.25 V, ≥ 1 V, pass, "schematic, bank extracted"
-   "pfd", ``pfd_reset_delay``, 211.2 ps, 150 to 300 ps, pass, "schematic"
-   "pfd", ``pfd_late_lead``, 1, ≥ 1, pass, "schematic"
-   "pfd", ``pfd_late_lag``, 1, ≥ 1, pass, "schematic"
-   "pfd", ``pfd_late_clear_lead``, 0, ≤ 0, pass, "schematic"
-   "pfd", ``pfd_late_clear_lag``, 0, ≤ 0, pass, "schematic"
-   "pfd", ``pfd_late_clear_aligned``, 0, ≤ 0, pass, "schematic"
-   "vi_window", ``vi_window_low_offset``, −0.278 mV, −20 to 20 mV, pass, "schematic"
-   "vi_window", ``vi_window_high_offset``, 0.519 mV, −20 to 20 mV, pass, "schematic"
-   "vi_window", ``vi_window_hysteresis_low``, 8.99 mV, ≥ 2 mV, pass, "schematic"
-   "vi_window", ``vi_window_hysteresis_high``, 6.85 mV, ≥ 2 mV, pass, "schematic"
-   "vi_window", ``vi_window_current``, 8.95 µA, ≤ 20 µA, pass, "schematic"
-   "vi_window", ``vi_window_off``, 0, ≤ 0, pass, "schematic"
-   "pump_prop", ``pump_prop_match``, 0.235 %, −5 to 5 %, pass, "schematic"
-   "pump_prop", ``pump_prop_pulse_match``, −1.75 %, −5 to 5 %, pass, "schematic"
-   "div23", ``div23_ratio_16``, 16, 15.99 to 16.01, pass, "schematic"
-   "div23", ``div23_ratio_30``, 30, 29.99 to 30.01, pass, "schematic"
-   "div23", ``div23_ratio_31``, 31, 30.99 to 31.01, pass, "schematic"
-   "div23", ``div23_fmax``, 6.0 GHz, ≥ 3.0 GHz, pass, "schematic"
-   "bias", ``bias_vref_sink``, 758.1 Ω, ≤ 25 Ω, miss, "schematic"
-   "bias", ``bias_vref_source``, 10.2 Ω, ≤ 25 Ω, pass, "schematic"
-   "bias", ``bias_vref_noise``, 17.1 nV/√Hz, ≤ 20 nV/√Hz, pass, "schematic"
-   "lo_buffer", ``lo_buffer_input``, 21.1 fF, ≤ 50 fF, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_p``, 1.26 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_n``, 1.26 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_p``, 49.7 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_n``, 49.7 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_p_low_drive``, 1.25 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_n_low_drive``, 1.25 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_p_low_drive``, 50.1 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_n_low_drive``, 50.0 %, 47 to 53 %, pass, "schematic"
-   "vco_bank", ``bank_q``, 54.5, ≥ 40, pass, "extracted"
-
-tt_bcs (tt, 1.2 V, 27 °C, bcs)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The corner was run by ``signoff sim crossings/pll.toml vco_start pfd vi_window pump mmd bias lo_buffer --corner tt_bcs --samples 0 -j 2 --out build/crossings/pll-tt_bcs`` and ``signoff sim crossings/vco_bank.toml bank --corner tt_bcs --samples 0 -j 2 --out build/crossings/vco_bank-tt_bcs``.
-
-.. csv-table::
-   :header: "Block", "Row", "Figure", "Limit", "Result", "Source"
-
-   "vco_core, bias, lo_buffer", ``vco_startup``, 7.17 ns, ≤ 20 ns, pass, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_swing``, 0.836 V, ≥ 0.6 V, pass, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_common_mode_corners``, 0.48 V, 0.35 to 0.65 V, pass, "schematic, bank extracted"
-   "vco_core, bias, lo_buffer", ``vco_lo_swing``, 1.27 V, ≥ 1 V, pass, "schematic, bank extracted"
-   "pfd", ``pfd_reset_delay``, 182.5 ps, 150 to 300 ps, pass, "schematic"
-   "pfd", ``pfd_late_lead``, 1, ≥ 1, pass, "schematic"
-   "pfd", ``pfd_late_lag``, 1, ≥ 1, pass, "schematic"
-   "pfd", ``pfd_late_clear_lead``, 0, ≤ 0, pass, "schematic"
-   "pfd", ``pfd_late_clear_lag``, 0, ≤ 0, pass, "schematic"
-   "pfd", ``pfd_late_clear_aligned``, 0, ≤ 0, pass, "schematic"
-   "vi_window", ``vi_window_low_offset``, −0.115 mV, −20 to 20 mV, pass, "schematic"
-   "vi_window", ``vi_window_high_offset``, 0.235 mV, −20 to 20 mV, pass, "schematic"
-   "vi_window", ``vi_window_hysteresis_low``, 9.04 mV, ≥ 2 mV, pass, "schematic"
-   "vi_window", ``vi_window_hysteresis_high``, 6.52 mV, ≥ 2 mV, pass, "schematic"
-   "vi_window", ``vi_window_current``, 10.6 µA, ≤ 20 µA, pass, "schematic"
-   "vi_window", ``vi_window_off``, 0, ≤ 0, pass, "schematic"
-   "pump_prop", ``pump_prop_match``, 0.235 %, −5 to 5 %, pass, "schematic"
-   "pump_prop", ``pump_prop_pulse_match``, −1.82 %, −5 to 5 %, pass, "schematic"
-   "div23", ``div23_ratio_16``, 16, 15.99 to 16.01, pass, "schematic"
-   "div23", ``div23_ratio_30``, 30, 29.99 to 30.01, pass, "schematic"
-   "div23", ``div23_ratio_31``, 31, 30.99 to 31.01, pass, "schematic"
-   "div23", ``div23_fmax``, 6.5 GHz, ≥ 3.0 GHz, pass, "schematic"
-   "bias", ``bias_vref_sink``, 15.3 Ω, ≤ 25 Ω, pass, "schematic"
-   "bias", ``bias_vref_source``, 9.21 Ω, ≤ 25 Ω, pass, "schematic"
-   "bias", ``bias_vref_noise``, 18.5 nV/√Hz, ≤ 20 nV/√Hz, pass, "schematic"
-   "lo_buffer", ``lo_buffer_input``, 19.8 fF, ≤ 50 fF, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_p``, 1.26 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_n``, 1.26 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_p``, 49.8 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_n``, 49.7 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_p_low_drive``, 1.25 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_swing_n_low_drive``, 1.25 V, ≥ 1 V, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_p_low_drive``, 50.1 %, 47 to 53 %, pass, "schematic"
-   "lo_buffer", ``lo_buffer_duty_n_low_drive``, 50.1 %, 47 to 53 %, pass, "schematic"
-   "vco_bank", ``bank_q``, 52.2, ≥ 40, pass, "extracted"
-
-Figures printed but not judged
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-These come from the same runs.
-
-.. csv-table::
-   :header: "Figure", "ss_cold_low", "ff_hot_low", "tt_wcs", "tt_bcs", "Bench"
-
-   "Beta multiplier branch current", 3.32 µA, 8.22 µA, 4.50 µA, 5.82 µA, bias
-   "VCO tail current (copy of the tail device)", 0.91 mA, 2.24 mA, 1.25 mA, 1.61 mA, bias
-   "Supply current of the bias cell (0.5 mA budget at tt)", 270 µA, 650 µA, 366 µA, 470 µA, bias
-   "clk_div swing with the tank driving the LO buffer", 0.13 V, 1.20 V, 1.27 V, 1.28 V, vco_start
-   "pump_int up against down current at code 8, vlo / vmid / vhi", "1.2 / 0.2 / −1.7%", "4.1 / −1.2 / −3.8%", "1.7 / 0.1 / −2.0%", "1.7 / 0.1 / −2.0%", pump
-   "pump_prop up / down current at code 24, held, 20 µA reference", 976 / 943 µA, 1008 / 1014 µA, 1000 / 997 µA, 1000 / 997 µA, pump
+   "Start-up from a 2 fC kick to 90% of the swing at the start code, band 9, real bias and LO buffer (schematic, bank extracted)", "at most 20", "12.86", "8.055", "10.304", "7.1859", "ns"
+   "Differential peak swing of the tank at the tail code reached, band 9 (schematic, bank extracted)", "at least 0.6", "0.68828", "0.82243", "0.72718", "0.82285", "V"
+   "Swing detector passing at the tail code reached, 1 when it does (schematic, bank extracted)", "at least 1", "0 (miss)", "1", "1", "1", ""
+   "Mean tank common mode while oscillating (schematic, bank extracted)", "at least 0.35, at most 0.65", "0.54155", "0.46508", "0.46205", "0.47929", "V"
+   "Swing of lo_p into 150 fF with the oscillator driving the LO buffer at the tail code reached, band 9 (schematic, bank extracted)", "at least 1", "1.2091", "1.1865", "1.2576", "1.2661", "V"
+   "Width of the up and dn pulses with ref and div aligned, longer than the pumps' turn-on (schematic)", "at least 150, at most 300", "261.77", "163.71", "211.19", "182.53", "ps"
+   "late set in the cycle after div leads ref by 3 ns (schematic)", "at least 1", "1", "1", "1", "1", ""
+   "late set in the cycle after div lags ref by 3 ns (schematic)", "at least 1", "1", "1", "1", "1", ""
+   "late clear with div 0.5 ns ahead of ref (schematic)", "at most 0", "0", "0", "0", "0", ""
+   "late clear with div 0.5 ns behind ref (schematic)", "at most 0", "0", "0", "0", "0", ""
+   "late clear with ref and div aligned (schematic)", "at most 0", "0", "0", "0", "0", ""
+   "vi at which low sets, less the vlo tap, on a slow ramp through the integral node (schematic)", "at least -20, at most 20", "-0.469", "1.6771", "-0.1798", "-0.2564", "mV"
+   "vi at which high sets, less the vhi tap (schematic)", "at least -20, at most 20", "0.7572", "-1.5082", "0.4541", "0.2557", "mV"
+   "Hysteresis of the low comparator (schematic)", "at least 2", "7.3423", "9.4911", "8.8749", "9.1474", "mV"
+   "Hysteresis of the high comparator (schematic)", "at least 2", "4.6122", "7.7252", "6.8046", "6.6289", "mV"
+   "Supply current of the vi window (schematic)", "at most 20", "7.3027", "10.952", "8.9456", "10.604", "uA"
+   "low and high stay 0 with en = 0 (schematic)", "at most 0", "0", "0", "0", "0", ""
+   "Differential peak at which ok sets, 2.44 GHz around a 0.5 V common mode, to 2 mV (schematic)", "at least 0.6175, at most 0.6825", "0.65137", "0.65054", "0.65883", "0.64839", "V"
+   "Capacitance on the larger tank side at 2.44 GHz, wire estimate included (schematic)", "at most 10", "6.6688", "5.9184", "6.7001", "5.903", "fF"
+   "Supply current with en high, with and without a swing (schematic)", "at most 50", "21.898", "26.753", "22.378", "26.771", "uA"
+   "Time to a settled ok after en rises and after the swing steps 30 mV across the threshold either way (schematic)", "at most 300", "116.3", "96.506", "100.62", "89.361", "ns"
+   "ok stays 0 with en = 0 and a 1 V swing (schematic)", "at most 0", "0", "0", "0", "0", ""
+   "Mean division over four output periods at 2.6 GHz, N = 16 (schematic)", "at least 15.99, at most 16.01", "16", "16", "16", "16", ""
+   "Mean division over four output periods at 2.6 GHz, N = 30 (schematic)", "at least 29.99, at most 30.01", "30", "30", "30", "30", ""
+   "Mean division over four output periods at 2.6 GHz, N = 31 (schematic)", "at least 30.99, at most 31.01", "31", "31", "31", "31", ""
+   "Highest clock on a 0.5 GHz grid that N = 16 still counts, first cell at 3.0 GHz or more (schematic)", "at least 3e+09", "4.5e+09", "7e+09", "6e+09", "6.5e+09", "Hz"
+   "Output resistance of the vref follower sinking 200 uA, 25 Ohm or less (schematic)", "at most 25", "6.3406", "12.079", "7.4319", "6.6177", "Ohm"
+   "Output resistance of the vref follower sourcing 200 uA, 25 Ohm or less (schematic)", "at most 25", "5.0062", "8.8072", "5.9893", "5.584", "Ohm"
+   "Noise of vref at 100 kHz, 20 nV/rtHz or less (schematic)", "at most 20", "11.802", "18.018", "13.382", "15.148", "nV/rtHz"
+   "Tail current at code 3 over code 0 in a copy of the VCO tail, 1.6 by the unit count (schematic)", "at least 1.5, at most 1.7", "1.6377", "1.5317", "1.64", "1.6113", ""
+   "Tail current within 2% after a code step from 0 to 3 with tail_bypass high (schematic)", "at most 200", "163.76", "72.775", "116.18", "79.108", "ns"
+   "Largest tail current change after tail_bypass falls, to the end of the run (schematic)", "at least -1, at most 1", "0.28345", "-0.7245", "0.24289", "0.25838", "%"
+   "Noise of vbias_tail against vdd at 1 MHz, code 0, filter in (schematic)", "at most 5", "1.519", "3.5798", "2.3215", "3.3126", "nV/rtHz"
+   "Input capacitance on one tank side, 50 fF or less (schematic)", "at most 50", "17.738", "21.374", "21.06", "19.767", "fF"
+   "LO swing of lo_p into 150 fF, 0.45 V drive a side (schematic)", "at least 1", "1.2269", "1.1856", "1.2647", "1.2645", "V"
+   "LO swing of lo_n into 150 fF, 0.45 V drive a side (schematic)", "at least 1", "1.2267", "1.1856", "1.2647", "1.2645", "V"
+   "Duty cycle of lo_p, 0.45 V drive a side (schematic)", "at least 47, at most 53", "49.914", "50.076", "49.741", "49.781", "%"
+   "Duty cycle of lo_n, 0.45 V drive a side (schematic)", "at least 47, at most 53", "49.853", "50.097", "49.71", "49.741", "%"
+   "LO swing of lo_p into 150 fF, 0.3 V drive a side (schematic)", "at least 1", "1.1932", "1.1785", "1.254", "1.2536", "V"
+   "LO swing of lo_n into 150 fF, 0.3 V drive a side (schematic)", "at least 1", "1.1913", "1.1785", "1.254", "1.2536", "V"
+   "Duty cycle of lo_p, 0.3 V drive a side (schematic)", "at least 47, at most 53", "52.526", "50.208", "50.056", "50.086", "%"
+   "Duty cycle of lo_n, 0.3 V drive a side (schematic)", "at least 47, at most 53", "52.282", "50.219", "50.046", "50.066", "%"
+   "Up against down current of pump_prop at code 24, vp at vmid, held (schematic)", "at least -5, at most 5", "3.4581", "-0.59166", "0.23515", "0.23515", "%"
+   "Up against down charge of pump_prop at code 24 in 1 ns pulses, vp at vmid (schematic)", "at least -5, at most 5", "1.3753", "-2.5655", "-1.7927", "-1.8624", "%"
+   "Quality factor of the bank's differential admittance at 2.44 GHz, band 15 (every capacitor in), vp and vi at vmid, vgate at its bias (extracted bank)", "at least 40", "51.315", "49.174", "54.562", "52.27", ""
 
 Misses and their causes
 -----------------------
 
-Five rows were missed, at three of the four corners, and tt_bcs met every row. No run crashed.
+One row was missed and no run crashed.
 
-- ``vco_swing`` and ``vco_lo_swing`` at ss_cold_low. The tank settles at 0.436 V differential peak, and with 0.22 V a side the LO buffer no longer switches (lo_p 0.355 V, clk_div 0.13 V), so the synthesizer has no LO and no divider clock at this corner. The tail current follows the beta multiplier, whose branch current falls to 3.32 µA at −40 °C with wcs resistors, so the tail carries 0.91 mA. A tail reference raised by half restored 0.669 V and full LO swing in a scratch run, but at tt the tail would run out of headroom. No fix has been made (``doc/failures/vco-swing-ss_cold_low.rst``).
-- ``bias_vref_sink`` at ss_cold_low (4826 Ω) and tt_wcs (758 Ω). The vref follower sinks against a fixed sink of 46 bias units, which comes to 153 and 207 µA there, and its output resistance passes 25 Ω at 144 and 190 µA sunk. The trim's two pump units scale with the same bias unit, so the follower still holds the trim current, and the pump_trim bench run by hand at tt_wcs meets both rows (−0.19% and −1.43%). No fix has been made, because more sink units would take the bias cell past its 0.5 mA budget at tt (``doc/failures/bias-vref-sink-cold.rst``).
-- ``bias_vref_noise`` at ff_hot_low (22.3 nV/√Hz). The bias bench is a development deck that CI does not run, and at ss_hot it gives 21.3 nV/√Hz as well (``signoff sim crossings/pll.toml bias --corner ss_hot``, run folder build/runs/bias_before). About 18 nV/√Hz of it is the follower amplifier's own noise at 125 °C. A 28 pF filter capacitor met the target at every corner run but slowed the precharge, and a 4 MΩ filter resistor was not enough, so neither was kept (``doc/failures/bias-vref-noise-hot.rst``).
+- ``vco_amplitude_ok`` at ss_cold_low. The step raises the code from 0 to 3 as the swing falls short, and at code 3 the tank swings 0.688 V, so vco_swing (0.6 V) and vco_lo_swing (1.0 V) are met. The detector still reads low at the reading 400 ns after the last step, although its own bench puts the rising threshold at 0.651 V at that corner with a 0.5 V common mode. The tank's common mode there is 0.542 V, which lowers the threshold in the detector's own scratch runs, so the common mode alone does not explain it. The cause is not found yet, and the row stands in ``signoff/pending``.
 
-The lo_buffer duty at 0.3 V a side comes closest to its limit at ss_cold_low (52.5% against 53%), and the divider's first cell still counts at 4.5 GHz there against 3.0 GHz.
+The rows that were missed in the earlier run are met. The tank at ss_cold_low had 0.436 V with a fixed tail (``doc/failures/vco-swing-ss_cold_low.rst``), the vref follower had 4826 Ω sinking at ss_cold_low and 758 Ω at tt_wcs (``doc/failures/bias-vref-sink-cold.rst``), and vref had 22.3 nV/√Hz at ff_hot_low (``doc/failures/bias-vref-noise-hot.rst``).
 
 Changes to the benches
 ----------------------
 
 In the first run of the target the pfd bench stopped at ss_cold_low before its transient, because the operating point of its five PFDs needs more than the default 100 Newton iterations with slow cold transistors (``doc/failures/pfd-bench-cold-operating-point.rst``). The deck now sets ``.option itl1=400``. At ss_cold_low it then meets all six pfd rows (reset delay 261.8 ps). At tt, ss_hot and ff_cold the 21 printed figures of the deck are the same as without the option, except two at ff_cold that differ in their last digit (``signoff sim signoff/pll.toml pfd``, run folders build/runs/pfd_tt, pfd_ss_hot and pfd_ff_cold).
 
-The vco_start deck now also prints the swings of lo_p and clk_div, which row ``vco_lo_swing`` of ``crossings/pll.toml`` judges. The new measures come after the transient, and its rows at tt, ss_hot and ff_cold still hold (startup 8.28, 12.53 and 6.76 ns). The LO swings there are 1.26, 1.19 and 1.32 V (``signoff sim signoff/pll.toml vco_start --samples 0``, run folders build/runs/vco_start_tt, vco_start_ss_hot and vco_start_ff_cold).
+The start-up, swing, common-mode and LO rows of the oscillator moved from vco_start to the amplitude-step bench ``vco_amplitude``, which judges them at the tail code reached. vco_start keeps the two rows with mismatch samples.
 
 The bench pump_trim, run by hand at ss_cold_low, found no operating point either, and more Newton iterations do not help there. It converges with the PFD's state nodes set by ``.ic``, as in the loop bench, but the deck has not been changed (``doc/failures/pump-trim-bench-cold-operating-point.rst``).
 
 What was not run
 ----------------
 
-- The rows with mismatch samples (``vco_common_mode``, ``vco_imbalance``), since every run uses ``--samples 0``.
-- The model, loop and lock benches, which are not the shortest bench of any block, and the spur and offset benches, which are not built.
+- The rows with mismatch samples (``vco_common_mode``, ``vco_imbalance``), since every run uses ``--samples 0``. The swing detector has no mismatch row yet.
+- The model, loop and lock benches, which are not the shortest bench of any block, and the spur and offset benches, which judge the loop's pumps rather than a block.
 - The pump_trim bench at ff_hot_low and tt_bcs. It was run by hand at tt_wcs (met) and at ss_cold_low (no operating point).
 - The development decks vco_tune, pump_offset, pump_enable and loop_mixed.
 - The logic and reset benches, which have no analog corner, and the controller's flow.

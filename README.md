@@ -26,8 +26,9 @@ Every analog block is a transistor-level schematic, and the switched-capacitor b
 | pfd | xschem | vdd vss ref div up upb dn dnb late |
 | pump_prop | xschem | vdd vss up upb dn dnb c0–c5 trim_up trim_dn en vref vp ibias |
 | pump_int | xschem | vdd vss up upb dn dnb c0–c3 f0 f1 en vlo vmid vhi vi ibias |
-| bias | xschem | vdd vss en pre vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref |
+| bias | xschem | vdd vss en pre tail0 tail1 tail_bypass vbias_tail vbp vgate ibias_p ibias_i vlo vmid vhi vref |
 | vi_window | xschem | vdd vss en vi vlo vhi low high |
+| swing_detect | xschem | vdd vss en outp outn ok |
 | vco | SPICE (`spice/vco.spice`) | vco_core, vco_bank, 3 nH tank coil and 5.6 nH tail filter coil as pi models |
 | mmd | SPICE (`spice/mmd.spice`) | four div23, N = 16 + P |
 | pll | SPICE (`spice/pll.spice`) | the whole analog synthesizer (the controller is outside it) |
@@ -56,7 +57,11 @@ Each figure names its run and says whether it comes from the model, the schemati
 | lock_sign, correction of a 100 ps offset | 1 | 1 | 1 | 1 | loop bench ² | extracted |
 | model_agreement, step response of model against transistors | ≤ 20% | 14.1% | 43.9% | 14.3% | loop bench ² | model and extracted |
 | power of the loop over the ten cycles | ≤ 36 mW at tt | 8.41 mW | 8.17 mW | 9.17 mW | loop bench ² | extracted |
-| vco_lo_swing, lo_p into 150 fF driven by the oscillator, band 9 | ≥ 1.0 V | 1.26 | 1.19 | 1.32 | vco_start ⁵ | extracted |
+| vco_swing, tank differential peak at the tail code reached, band 9 | ≥ 0.6 V | 0.716 (code 0) | 0.680 (code 0) | 0.719 (code 0) | vco_amplitude ⁵ | extracted |
+| vco_lo_swing, lo_p into 150 fF driven by the oscillator at the code reached, band 9 | ≥ 1.0 V | 1.26 | 1.19 | 1.32 | vco_amplitude ⁵ | extracted |
+| vco_phase_noise, free-running VCO at 1 MHz, worse of N = 30 and 31 | ≤ −112 dBc/Hz | −113.7 | see note 6 | −114.6 | model bench ⁶ | model, estimate from simulated noise |
+| swing_threshold, differential peak at which ok sets | 0.6175 to 0.6825 V | 0.654 | 0.644 | 0.665 | swing_detect ⁷ | schematic |
+| swing_load / swing_current / swing_ok_time | ≤ 10 fF / ≤ 50 µA / ≤ 300 ns | 6.30 / 24.3 / 94.6 | 6.65 / 21.6 / 132.5 | 5.97 / 27.6 / 65.0 | swing_detect ⁷ | schematic |
 | lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 130.8 ns | | | lock ³ | extracted |
 | lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 2.0 ps | | | lock ³ | extracted |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 14 | | | logic, `tb/run_logic.sh` | model |
@@ -72,7 +77,9 @@ The figures come from the CI run of commit b940777 (`bash .ci/run` in a clean cl
 2. Bench `loop` at each corner (9.7, 9.8 and 11.1 min of CPU at tt, ss_hot and ff_cold, with the block decks taken from the deck cache). Power is judged at tt only. The model's step response differs from the settling run with the fitted oscillator by 6.0, 8.1 and 10.5%, and from the ten transistor cycles by 14.1, 43.9 and 14.3%. The settling runs hold 16.8, 11.4 and 27.8 ps over their last 40 cycles.
 3. Bench `lock` at tt (2378 s of wall time, sharing eight cores with the other benches, 8.62 mW over the hold window). It starts in band 8 with vi at 0.630 V, where the model bench's tt fit puts 2.400 GHz on the extracted bank (`doc/img/lock_transient.png`).
 4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge in three runs (skew 0, ±40 ps, then a secant step). The spur bench runs the same deck with nominal devices at that skew, takes the complex first harmonic of vp and vi over four reference periods, and weighs them by Kvp and Kvi from a 72 ns VCO run in band 8 (145.4, 133.9 and 166.1 MHz/V for Kvp). The row of the static phase error is judged on its samples at tt. The nominal figures at ss_hot and ff_cold come from `signoff sim` with `--samples 0` on the same tree.
-5. Bench `vco_start` at each corner, the oscillator driving the LO buffer and the divider's first stage.
+5. Bench `vco_amplitude` at each corner (`signoff sim` on the tree of commit 743c474): the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V.
+6. Bench `model` at tt and ff_cold (`signoff sim` on the tree of commit 743c474). The run at ss_hot on that tree stopped in the VCO staircase with a time step too small, which `.option reltol=2e-3` in `benches/model/vco.sp` mends, so its figure comes from a later run. The jitter at tt and ff_cold is 0.40 and 0.33 ps in those runs, against 0.96 and 1.05 ps before the tail gate was filtered.
+7. Bench `swing_detect` at each corner (`signoff sim` of the detector's sign-off deck).
 
 The loop at ss_hot held a static phase error near −40 ps until the integral pump's dump switch was narrowed (`doc/failures/loop-ss_hot-static-error.rst`, `doc/failures/pfd-switch-timing-ss_hot.rst`). At 125 °C with slow transistors the PFD's upb pulse, three inverters deep, outlasts its dn pulse, two inverters deep, by about 30 ps (283 against 253 ps), so the integral pump's switches delivered 17.8 fC up against 13.5 fC down each cycle. With the dump switch SDD at 3 µm against 4 µm in SDO, each dn pulse takes a little more from vi, and the offset bench gives −16.2 ps at ss_hot, +7.9 ps at tt and +10.3 ps at ff_cold with nominal devices (−36.4, −1.2 and +7.1 ps before). The loop now settles at every corner. Balancing the two driver chains in the PFD was tried first on the settling run alone and settled ss_hot, but it pushed tt out of its window (+34.6 ps), because the pump's own offset of about 1 fC a cycle then shows at tt and ff_cold. So the trim is at the pump, as the note records. The model and the ten transistor cycles still disagree at ss_hot (`doc/failures/loop-corner-agreement.rst`), while the settling runs with the fitted oscillator agree with the model within about 11% at every corner, so the fault lies in the oscillator's fitted gain at that corner or in its real gain inside the loop. That row stays in `signoff/pending`.
 
@@ -80,7 +87,7 @@ The loop at ss_hot held a static phase error near −40 ps until the integral pu
 
 The budget (`wicktail/noise.py`, run inside the model bench and by `make noise`) takes the VCO's impulse sensitivity from one transient with 20 kicks on the tank and 20 on the tail node, the VCO's device noise from `.noise` at 16 bias points over the cycle, and `.noise` of the pumps with R and vref, the integral pump, the varactor gate bias, the bias taps, and kit-inverter estimates for the PFD, divider and buffer. Each source is shaped by the loop's transfer at the corner's fitted gains and trimmed code, and integrated from 10 kHz to 40 MHz. The reference is taken as ideal, as the specification's row does. Every figure is an estimate from simulated noise, not a periodic noise analysis.
 
-The table below comes from earlier runs on the schematic bank of 54 fF units and is kept for its breakdown by source. The CI run of b940777 gives the VCO at 1 MHz and N = 30 as −100.3 / −94.0, −108.7 / −103.2 and −98.7 / −92.4 dBc/Hz with the filter in / out at tt, ss_hot and ff_cold on the extracted bank (`doc/datasheet.rst`), and `doc/img/phase_noise.png` is redrawn from its worst budget (ff_cold, N = 31).
+The table below comes from earlier runs on the schematic bank of 54 fF units, before the tail gate was filtered, and is kept for its breakdown by source. The CI run of b940777 gives the VCO at 1 MHz and N = 30 as −100.3 / −94.0, −108.7 / −103.2 and −98.7 / −92.4 dBc/Hz with the filter in / out at tt, ss_hot and ff_cold on the extracted bank (`doc/datasheet.rst`), and `doc/img/phase_noise.png` is redrawn from its worst budget (ff_cold, N = 31).
 
 | Corner, N | Jitter | VCO phase noise at 1 MHz, filter in / out | Largest source | Run |
 |---|---|---|---|---|
@@ -89,7 +96,7 @@ The table below comes from earlier runs on the schematic bank of 54 fF units and
 | ff_cold, 30 | 0.69 ps | −101.7 / −94.4 dBc/Hz | VCO tail bias, 0.61 ps | as above at ff_cold |
 | ff_cold, 31 | 0.99 ps | −97.7 dBc/Hz (filter out not run) | VCO tail bias, 0.94 ps | as above, N = 31 |
 
-The VCO misses the plan's −112 dBc/Hz line at 1 MHz at tt and ff_cold, because the beta multiplier's noise reaches the tail through the unfiltered vbias_tail mirror (`doc/failures/vco-tail-bias-noise.rst`). An RC on the tail gate brought it to −115 dBc/Hz in a trial, but delayed the tail by 12 µs at power-up, so it was not kept. The fix (a filter bypassed during precharge) stands in `signoff/pending`. `doc/img/phase_noise.png` (`scripts/plot_noise.py`) shows the phase noise by source at ff_cold and N = 31, the worst budget of the CI run of b940777.
+The VCO missed the plan's −112 dBc/Hz line at 1 MHz at tt and ff_cold in those runs, because the beta multiplier's noise reached the tail through the unfiltered vbias_tail mirror (`doc/failures/vco-tail-bias-noise.rst`). The bias cell now feeds the tail gate through 350 kΩ of rppd with 20 pF of cap_cmim to vdd (a corner near 20 kHz), shorted by two transmission gates while pre or tail_bypass is high, so start-up and a code step settle in 164 ns or less at every corner and crossing. The tail gate then carries 2.6 to 2.9 nV/√Hz at 1 MHz at the CI corners, against 89 nV/√Hz before (bias bench, `signoff sim crossings/pll.toml bias`). The budget's tail copy is driven from the vbias_tail port and so sees the filter. On the tree of commit 743c474 the model bench gives the VCO at −113.7 dBc/Hz at 1 MHz at tt and −114.6 at ff_cold, worse of N = 30 and 31, and the jitter at 0.40 and 0.33 ps. The largest sources at tt are now the proportional pump (0.24 ps), the integral pump (0.21 ps), the NMOS pair (0.10 ps) and the bias taps (0.10 ps), and the tail filter still lowers the VCO's phase noise at 1 MHz by 5.0 dB (4.7 dB at ff_cold). The row vco_phase_noise holds the VCO to −112 dBc/Hz at every corner. `doc/img/phase_noise.png` (`scripts/plot_noise.py`) still shows the budget of the CI run of b940777, before the filter, at ff_cold and N = 31.
 
 ### Oscillator and tuning
 
@@ -109,7 +116,7 @@ The band figures come from the model bench's fit at tt on the extracted bank (`s
 | Start-up from a kick through a kit buffer, with the real bias and buffer | 8.28 ns (8.27 to 8.69 over ten mismatch samples) | ≤ 20 ns | vco_start at tt, extracted |
 | Trim chord of Kvp against its slope at vref, mean of the sixteen bands | 0.898 (tt), 0.810 (ss_hot), 0.91 (ff_cold) | | model bench fits, extracted |
 
-Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band range in the lowest band, where the C-V curve is not linear enough to give that range from 75 MHz/V. The integral pump therefore runs at code 5 (62.5 µA) instead of 8, which keeps Kvi·Ii at the plan's product. The tail runs at 1.4 mA, below the plan's 2 mA, because with the pairs coupled through capacitors the swing follows the tail current until the tail runs out of headroom (`doc/failures/vco-tail-current.rst`). The tail has no bias code. The swing row (vco_swing) and the jitter row are met at the three CI corners with the fixed tail, but at ss, −40 °C and 1.14 V the tail follows the beta multiplier down to 0.91 mA and the tank swings only 0.436 V, too little for the LO buffer to switch (`make crossings`, `doc/crossings.rst`). A bias code that the controller raises when the band search counts no divider edges is the planned fix, and stands in `signoff/pending` with that crossing. At ss_hot the trim offsets reach ±0.27 V, where the chord is flatter, so the trim reads a lower gain and sets a higher code than at tt. The controller's trim constant sits between the tt and ss_hot ratios for that reason (see Controller).
+Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band range in the lowest band, where the C-V curve is not linear enough to give that range from 75 MHz/V. The integral pump therefore runs at code 5 (62.5 µA) instead of 8, which keeps Kvi·Ii at the plan's product. The tail runs at 1.4 mA, below the plan's 2 mA, because with the pairs coupled through capacitors the swing follows the tail current until the tail runs out of headroom (`doc/failures/vco-tail-current.rst`). The tail has a 2-bit code in the bias cell (10, 12, 14 or 16 units of the beta multiplier's branch current, 1.41 to 2.29 mA at tt), and the swing detector reads the tank. At ss, −40 °C and 1.14 V the tail follows the beta multiplier down to 0.91 mA at code 0 and the tank swings only 0.44 V, too little for the LO buffer. The amplitude-step bench raises the code to 3 there, and the tank then swings 0.688 V with lo_p at 1.21 V (`make crossings`, `doc/crossings.rst`). Every CI corner keeps code 0. The detector itself still reads low at code 3 at that crossing, which stands in `signoff/pending`, and the controller's amplitude step is not built yet. At ss_hot the trim offsets reach ±0.27 V, where the chord is flatter, so the trim reads a lower gain and sets a higher code than at tt. The controller's trim constant sits between the tt and ss_hot ratios for that reason (see Controller).
 
 ### Switched bank and its layout
 
@@ -146,9 +153,16 @@ The oscillator figures come from the fits of `signoff sim signoff/pll.toml model
 | pump_int | Up / down current at code 8, vi = vmid | 99.5 / 99.5 µA | 100 µA | pump |
 | pfd and pumps | Static phase error, no mismatch, loaded by the varactor pairs | +7.9 ps | ≤ 30 ps with mismatch | offset, `signoff sim --samples 0` at tt on b940777 |
 | vi_window | Threshold offsets from vlo / vhi, hysteresis, current | −0.16 / +0.32 mV, 8.9 / 6.6 mV, 9.7 µA | ±20 mV, ≤ 20 µA | vi_window, `signoff sim` at tt |
-| bias | vref move under two trim units (83.4 µA) | 1.08 mV | < 2.1 mV | bias |
-| bias | vref noise at 100 kHz | 17.6 nV/√Hz | ≤ 20 nV/√Hz | bias |
-| bias | Supply current | 412 µA | ≤ 0.5 mA | bias |
+| bias | vref move under two trim units (83.4 µA) | 0.54 mV | < 2.1 mV | bias |
+| bias | vref output resistance sinking / sourcing 200 µA | 7.0 / 5.8 Ω | ≤ 25 Ω at every corner and crossing | bias |
+| bias | vref noise at 100 kHz | 14.1 nV/√Hz | ≤ 20 nV/√Hz | bias |
+| bias | Tail current at codes 0 and 3, ratio | 1.409 / 2.293 mA, 1.627 | 1.6 | bias |
+| bias | Tail settling to 2% after a code step with the bypass, step when the bypass opens | 96 ns, +0.25% | | bias |
+| bias | Tail gate noise at 1 MHz | 2.75 nV/√Hz | | bias |
+| bias | Supply current | 430 µA | ≤ 0.5 mA | bias |
+| swing_detect | Rising / falling threshold, load a side, current | 0.654 / 0.636 V, 6.30 fF, 24.3 µA | 0.65 V ± 5%, ≤ 10 fF, ≤ 50 µA | swing_detect, `signoff sim` at tt |
+
+The bias figures come from `signoff sim crossings/pll.toml bias` at tt on the tree of commit 743c474, and its rows hold at all seven corners (`doc/crossings.rst`). The vref follower's sink now follows its load: MO4 copies the output device's current at 1:14 and the sink mirror takes what it no longer carries, so the follower holds 13.9 Ω at worst (ss_hot) where the fixed sink of 46 units gave 4826 Ω at ss_cold_low. The swing detector has a current-mode bandgap on npn13G2 of its own, since the bias cell's taps move with the supply, and its current sets the replica's gate above the tank's common mode. Its NMOS peak detector is compared with a replica a fifth of its width, which cancels most of the rectifier's temperature drift (`doc/failures/swing_detect-threshold-temperature.rst`). The threshold stays within 0.628 to 0.672 V over a common mode of 0.4 to 0.6 V and 2.2 to 2.7 GHz at every corner in scratch runs of its deck.
 
 The vi_window rows hold at every corner in `signoff sim` runs (offsets within 0.9 mV, hysteresis 5.5 mV or more, current 12.1 µA at most), and so do the pump_trim rows (−3.3% at worst, trim_dn at ss_hot, where the sinks' bias line is still recovering from the step of vp).
 
@@ -208,20 +222,21 @@ One module a file in `model/`, each written as its equations with its parameters
 
 | Model | Equations | Assertions |
 |---|---|---|
-| vco_model | f = f_vi(band, vi) + f_vp(band, vp) − f_vp(band, vmid), piecewise linear on the fitted points (seven on each), each half period scheduled from f | band X, vp or vi off the table by 20 mV for 1 µs, run while en is low |
+| vco_model | f = f_vi(band, vi) + f_vp(band, vp) − f_vp(band, vmid), piecewise linear on the fitted points (seven on each), each half period scheduled from f; swing = fitted code-0 swing × tail_ratio, the tank being current-limited | band X, vp or vi off the table by 20 mV for 1 µs, run while en is low |
 | lo_buffer_model | lo_p = inp, lo_n and clk_div inverted, after the fitted delay | inp X |
 | mmd_model | one output edge every 16 + p input edges, p taken at the output edge | p or clk X |
 | pfd_model | tristate, reset after the fitted reset delay; late set when up or dn stays high longer than the fitted threshold from its own rise, held for the next cycle | inputs X, up and dn both high too long |
 | pump_prop_model | vp = vref + I·R + (vp0 − vref − I·R)·exp(−Δt/(R·Cp)), I from the code and the two trim units, current after the fitted enable time | code X, up and dn both high past the reset delay, both trims held, vp at compliance for 1 µs |
 | pump_int_model | dvi/dt = I/Ci; force ties vi to a tap with 250 ns | as pump_prop |
 | vi_window_model | thresholds at the fitted offsets from vlo and vhi | en X, taps missing |
-| bias_model | taps at their fitted values after en, vref settling with and without precharge | en or pre X |
+| bias_model | taps at their fitted values after en, vref settling with and without precharge; tail_ratio lags to the fitted ratio of the code with the bypassed time constant while pre or tail_bypass is high, else the filter's, and is 0 with en low | en or pre X, tail code or bypass X with en high, ratios positive and rising, 0 < fast < slow time constant |
+| swing_detect_model | ok = swing > fitted threshold, delayed by the fitted time to a valid ok on both edges, 0 with en low | en X, threshold within 0.5 to 0.8 V, delay positive |
 
 ## The lock bench
 
-`benches/lock.sp` runs the whole loop on transistors at tt for 1.3 µs with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 8, pump codes 25 and 5, and vi preset to 0.630 V, near where the model bench's tt fit on the extracted bank puts 2.400 GHz in band 8 (0.606 V), with the 24 mV that the deck's own 40 ns runs needed above the fit on the earlier schematic bank. The reference enters through 50 Ω with 100 ps edges into a kit buffer. The divider leaves its power-up state with two early edges, so two short passes first find them and the first regular edge, a single reference pulse clears the early edges from the PFD, and the 80 MHz train then starts 0.5 ns after the first regular divider edge. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle. settle_ns is the time from the first reference edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
+`benches/lock.sp` runs the whole loop on transistors at tt for 0.8 µs with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 8, pump codes 25 and 5, and vi preset to 0.630 V, near where the model bench's tt fit on the extracted bank puts 2.400 GHz in band 8 (0.606 V), with the 24 mV that the deck's own 40 ns runs needed above the fit on the earlier schematic bank. The reference enters through 50 Ω with 100 ps edges into a kit buffer. The divider leaves its power-up state with two early edges, so two short passes first find them and the first regular edge, a single reference pulse clears the early edges from the PFD, and the 80 MHz train then starts 0.5 ns after the first regular divider edge. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle. settle_ns is the time from the first reference edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
 
-The plan allows 2 µs, but a 2 µs run took 3024 s (50 min) of CPU, past the 45 minutes at which the run is to be shortened, so the run was cut to 1.3 µs, which would hold a settling of up to about 780 ns and its 40 hold cycles. Three earlier runs did not settle (`doc/failures/lock-settling-tail.rst`). After the cell repairs the same deck settled in 318 ns with 6.9 ps over the hold window on the schematic bank, and on the extracted bank it settles in 130.8 ns with 2.0 ps, after the integral pump's dump switch was narrowed (143 ns and 10.3 ps before, `doc/img/lock_transient.png`, drawn by `scripts/plot_lock.py`). The PFD still starts with up asserted, so vp begins at 1.175 V; the loop bench's ten-cycle deck (`benches/loop/cycles.sp`) clears that start fault with the PFD's first-stage nodes set by `.ic` and a reference pulse for every power-up edge of the divider. The behavioural and mixed runs settle in 625 and 175 ns.
+The plan allows 2 µs, but a 2 µs run took 3024 s (50 min) of CPU, past the 45 minutes at which the run is to be shortened, so the run was cut to 1.3 µs. Since the loop now settles near 130 ns, the run is 0.8 µs, which holds a settling of up to 300 ns and its 40 hold cycles. Three earlier runs did not settle (`doc/failures/lock-settling-tail.rst`). After the cell repairs the same deck settled in 318 ns with 6.9 ps over the hold window on the schematic bank, and on the extracted bank it settles in 130.8 ns with 2.0 ps, after the integral pump's dump switch was narrowed (143 ns and 10.3 ps before, `doc/img/lock_transient.png`, drawn by `scripts/plot_lock.py`). The PFD still starts with up asserted, so vp begins at 1.175 V; the loop bench's ten-cycle deck (`benches/loop/cycles.sp`) clears that start fault with the PFD's first-stage nodes set by `.ic` and a reference pulse for every power-up edge of the divider. The behavioural and mixed runs settle in 625 and 175 ns.
 
 ## Faults
 
