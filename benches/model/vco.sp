@@ -54,9 +54,10 @@ xci vi 0 cap_cmim w=45.6u l=45.6u m=4
 .ic v(outp)={cm+kick} v(outn)={cm-kick} v(clk_div)=0
 .option rshunt=1e10
 .option method=trap
-* At ss_hot the band step at 64 ns in the upper staircase stopped on a time step too small with the
-* default relative tolerance, since the swing detector was added on the tank; 2e-3 runs it through.
-.option reltol=2e-3
+* At ss_hot the band step at 64 ns in the upper staircase stopped on a time step too small, since
+* the swing detector was added on the tank. A finer charge tolerance runs it through and keeps the
+* default relative tolerance, which moved the fitted bands by up to 1.3 MHz.
+.option chgtol=1e-16
 .save v(outp) v(outn) v(vp) v(vi) v(clk_div) i(vvco) i(vbuf) i(vip)
 .save v(vlo) v(vmid) v(vhi) v(vref) v(vgate)
 

@@ -59,7 +59,7 @@ Each figure names its run and says whether it comes from the model, the schemati
 | power of the loop over the ten cycles | ≤ 36 mW at tt | 8.41 mW | 8.17 mW | 9.17 mW | loop bench ² | extracted |
 | vco_swing, tank differential peak at the tail code reached, band 9 | ≥ 0.6 V | 0.716 (code 0) | 0.680 (code 0) | 0.719 (code 0) | vco_amplitude ⁵ | extracted |
 | vco_lo_swing, lo_p into 150 fF driven by the oscillator at the code reached, band 9 | ≥ 1.0 V | 1.26 | 1.19 | 1.32 | vco_amplitude ⁵ | extracted |
-| vco_phase_noise, free-running VCO at 1 MHz, worse of N = 30 and 31 | ≤ −112 dBc/Hz | −113.7 | see note 6 | −114.6 | model bench ⁶ | model, estimate from simulated noise |
+| vco_phase_noise, free-running VCO at 1 MHz, worse of N = 30 and 31 | ≤ −112 dBc/Hz | −113.7 | −115.1 | −114.6 | model bench ⁶ | model, estimate from simulated noise |
 | swing_threshold, differential peak at which ok sets | 0.6175 to 0.6825 V | 0.654 | 0.644 | 0.665 | swing_detect ⁷ | schematic |
 | swing_load / swing_current / swing_ok_time | ≤ 10 fF / ≤ 50 µA / ≤ 300 ns | 6.30 / 24.3 / 94.6 | 6.65 / 21.6 / 132.5 | 5.97 / 27.6 / 65.0 | swing_detect ⁷ | schematic |
 | lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 130.8 ns | | | lock ³ | extracted |
@@ -78,7 +78,7 @@ The figures come from the CI run of commit b940777 (`bash .ci/run` in a clean cl
 3. Bench `lock` at tt (2378 s of wall time, sharing eight cores with the other benches, 8.62 mW over the hold window). It starts in band 8 with vi at 0.630 V, where the model bench's tt fit puts 2.400 GHz on the extracted bank (`doc/img/lock_transient.png`).
 4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge in three runs (skew 0, ±40 ps, then a secant step). The spur bench runs the same deck with nominal devices at that skew, takes the complex first harmonic of vp and vi over four reference periods, and weighs them by Kvp and Kvi from a 72 ns VCO run in band 8 (145.4, 133.9 and 166.1 MHz/V for Kvp). The row of the static phase error is judged on its samples at tt. The nominal figures at ss_hot and ff_cold come from `signoff sim` with `--samples 0` on the same tree.
 5. Bench `vco_amplitude` at each corner (`signoff sim` on the tree of commit 743c474): the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V.
-6. Bench `model` at tt and ff_cold (`signoff sim` on the tree of commit 743c474). The run at ss_hot on that tree stopped in the VCO staircase with a time step too small, which `.option reltol=2e-3` in `benches/model/vco.sp` mends, so its figure comes from a later run. The jitter at tt and ff_cold is 0.40 and 0.33 ps in those runs, against 0.96 and 1.05 ps before the tail gate was filtered.
+6. Bench `model` at tt and ff_cold (`signoff sim` on the tree of commit 743c474). The run at ss_hot on that tree stopped in the VCO staircase with a time step too small, which `.option chgtol=1e-16` in `benches/model/vco.sp` mends; the ss_hot figure comes from `signoff sim` with it (jitter 0.42 ps). The jitter at tt and ff_cold is 0.40 and 0.33 ps in those runs, against 0.96 and 1.05 ps before the tail gate was filtered.
 7. Bench `swing_detect` at each corner (`signoff sim` of the detector's sign-off deck).
 
 The loop at ss_hot held a static phase error near −40 ps until the integral pump's dump switch was narrowed (`doc/failures/loop-ss_hot-static-error.rst`, `doc/failures/pfd-switch-timing-ss_hot.rst`). At 125 °C with slow transistors the PFD's upb pulse, three inverters deep, outlasts its dn pulse, two inverters deep, by about 30 ps (283 against 253 ps), so the integral pump's switches delivered 17.8 fC up against 13.5 fC down each cycle. With the dump switch SDD at 3 µm against 4 µm in SDO, each dn pulse takes a little more from vi, and the offset bench gives −16.2 ps at ss_hot, +7.9 ps at tt and +10.3 ps at ff_cold with nominal devices (−36.4, −1.2 and +7.1 ps before). The loop now settles at every corner. Balancing the two driver chains in the PFD was tried first on the settling run alone and settled ss_hot, but it pushed tt out of its window (+34.6 ps), because the pump's own offset of about 1 fC a cycle then shows at tt and ff_cold. So the trim is at the pump, as the note records. The model and the ten transistor cycles still disagree at ss_hot (`doc/failures/loop-corner-agreement.rst`), while the settling runs with the fitted oscillator agree with the model within about 11% at every corner, so the fault lies in the oscillator's fitted gain at that corner or in its real gain inside the loop. That row stays in `signoff/pending`.
@@ -273,6 +273,8 @@ These are CPU times of runs that shared the eight cores with up to six others. T
 Block decks therefore go through a deck cache (`wicktail/deck_cache.py`, in `build/cache/decks`). A run is keyed by the deck's own text, the corner header, the subcircuits that the deck reaches through its instances, the project files that it includes, the simulator set-up and the ngspice binary, and a second run of the same key gets the first run's output files instead of a new simulation. The loop bench at a corner thus reuses the model bench's VCO staircase and other block decks (or the other way round, whichever starts first, since a key has one writer at a time), and a fault copy, which signoff makes with the build, reruns only the decks whose cells the patch changes. The model and noise logs name every run that came from the cache. At tt the loop bench took 515 s of CPU after the model bench had run (`signoff sim` on commit c23d91d, same figures as before), and the model bench in a copy with the integrating capacitor fault took 104 s of wall time. The overrun stands in `signoff/pending` as `model_bench_cpu`. Magic lists the bank's 217 transistor fingers one by one, and with them the VCO staircase ran about three times as long, so the joined netlist keeps the bank's share of the time near that of its schematic.
 
 The CI run of commit b940777 (`bash .ci/run` in a clean clone with an empty HOME, eight cores, with two other simulations running beside it for part of the time) took 51.9 minutes and exited 0: 292 unit tests passed, `signoff/vco_bank.toml` ended SIGNOFF PASS with its fault caught, and `signoff/pll.toml` ended SIGNOFF OPEN with 42 of 43 rows met (model_agreement at ss_hot is the open one, on `signoff/pending`) and its three faults caught in 190 s. By the per-bench CPU above the run spends about 176 core-minutes, so a two-core machine would need about 90 minutes.
+
+The whole `bash .ci/run` of commit e67dc49 in a clean clone with an empty HOME, on eight cores with nothing else running for most of it, took 33.0 minutes of wall time and 184 core-minutes of CPU (user and system time of every process, faults included), so a two-core machine would need about 92 minutes. It exited 2: the model bench at ss_hot stopped in its cold start at N = 30 (vi left the fitted table of band 4), so no model row had a value there, and the integrating-capacitor fault could not be judged. That tree fitted the VCO with `.option reltol=2e-3`, which moved the fitted bands by up to 1.3 MHz against the default. The VCO deck now keeps the default relative tolerance and uses a finer charge tolerance (`.option chgtol=1e-16`), and with it `signoff sim signoff/pll.toml model` meets every model row at ss_hot (lock 65.2 µs, bandwidth 2.05 to 2.39 MHz, phase margin 67.9°, jitter 0.42 ps, VCO −115.1 dBc/Hz at 1 MHz) and at tt. In the same CI run lock_sign missed at ff_cold (correction sign 0) and model_agreement gave 33.2% there (38.4% at ss_hot, 5.8% at tt); the ten-cycle preset follows the fit, which the relaxed tolerance had moved. The whole CI has not been rerun on the finer tolerance. The lock run is now 0.8 µs, and the amplitude step adds 6.6 core-minutes and the swing detector's bench 3 core-minutes at the three corners. 184 core-minutes is over the aim of 180, so `model_bench_cpu` stays in `signoff/pending`.
 
 ## Running it
 
