@@ -274,7 +274,7 @@ Block decks therefore go through a deck cache (`wicktail/deck_cache.py`, in `bui
 
 The CI run of commit b940777 (`bash .ci/run` in a clean clone with an empty HOME, eight cores, with two other simulations running beside it for part of the time) took 51.9 minutes and exited 0: 292 unit tests passed, `signoff/vco_bank.toml` ended SIGNOFF PASS with its fault caught, and `signoff/pll.toml` ended SIGNOFF OPEN with 42 of 43 rows met (model_agreement at ss_hot is the open one, on `signoff/pending`) and its three faults caught in 190 s. By the per-bench CPU above the run spends about 176 core-minutes, so a two-core machine would need about 90 minutes.
 
-The whole `bash .ci/run` of commit e67dc49 in a clean clone with an empty HOME, on eight cores with nothing else running for most of it, took 33.0 minutes of wall time and 184 core-minutes of CPU (user and system time of every process, faults included), so a two-core machine would need about 92 minutes. It exited 2: the model bench at ss_hot stopped in its cold start at N = 30 (vi left the fitted table of band 4), so no model row had a value there, and the integrating-capacitor fault could not be judged. That tree fitted the VCO with `.option reltol=2e-3`, which moved the fitted bands by up to 1.3 MHz against the default. The VCO deck now keeps the default relative tolerance and uses a finer charge tolerance (`.option chgtol=1e-16`), and with it `signoff sim signoff/pll.toml model` meets every model row at ss_hot (lock 65.2 µs, bandwidth 2.05 to 2.39 MHz, phase margin 67.9°, jitter 0.42 ps, VCO −115.1 dBc/Hz at 1 MHz) and at tt. In the same CI run lock_sign missed at ff_cold (correction sign 0) and model_agreement gave 33.2% there (38.4% at ss_hot, 5.8% at tt); the ten-cycle preset follows the fit, which the relaxed tolerance had moved. The whole CI has not been rerun on the finer tolerance. The lock run is now 0.8 µs, and the amplitude step adds 6.6 core-minutes and the swing detector's bench 3 core-minutes at the three corners. 184 core-minutes is over the aim of 180, so `model_bench_cpu` stays in `signoff/pending`.
+The whole `bash .ci/run` of commit e67dc49 in a clean clone with an empty HOME, on eight cores with nothing else running for most of it, took 33.0 minutes of wall time and 184 core-minutes of CPU (user and system time of every process, faults included), so a two-core machine would need about 92 minutes. It exited 2: the model bench at ss_hot stopped in its cold start at N = 30 (vi left the fitted table of band 4), so no model row had a value there, and the integrating-capacitor fault could not be judged. That tree fitted the VCO with `.option reltol=2e-3`, which moved the fitted bands by up to 1.3 MHz against the default. The VCO deck now keeps the default relative tolerance and uses a finer charge tolerance (`.option chgtol=1e-16`), and with it `signoff sim signoff/pll.toml model` meets every model row at ss_hot (lock 65.2 µs, bandwidth 2.05 to 2.39 MHz, phase margin 67.9°, jitter 0.42 ps, VCO −115.1 dBc/Hz at 1 MHz) and at tt. In the same CI run lock_sign missed at ff_cold (correction sign 0) and model_agreement gave 33.2% there (38.4% at ss_hot, 5.8% at tt); the ten-cycle preset follows the fit, which the relaxed tolerance had moved. With the finer charge tolerance the loop bench at ff_cold meets lock_sign again and gives 10.2% of agreement, with lock_corners at 800 ns (`signoff sim signoff/pll.toml loop --corner ff_cold` on commit 9344a7d). The whole CI has not been rerun on the finer tolerance. The lock run is now 0.8 µs, and the amplitude step adds 6.6 core-minutes and the swing detector's bench 3 core-minutes at the three corners. 184 core-minutes is over the aim of 180, so `model_bench_cpu` stays in `signoff/pending`.
 
 ## Running it
 
