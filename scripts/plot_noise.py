@@ -49,7 +49,7 @@ def main(argv=None):
     axes.set_ylabel("L(f) (dBc/Hz)")
     n = round(chosen["carrier_hz"] / 80e6)
     axes.set_title(f"Phase noise by source at {chosen['corner']}, N = {n}, worst of {len(results)} budgets\n"
-                   f"{args.run}, model loop, estimate from simulated device noise", fontsize=9)
+                   f"{args.run}\nmodel loop, estimate from simulated device noise", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

@@ -96,7 +96,7 @@ The table below comes from earlier runs on the schematic bank of 54 fF units, be
 | ff_cold, 30 | 0.69 ps | −101.7 / −94.4 dBc/Hz | VCO tail bias, 0.61 ps | as above at ff_cold |
 | ff_cold, 31 | 0.99 ps | −97.7 dBc/Hz (filter out not run) | VCO tail bias, 0.94 ps | as above, N = 31 |
 
-The VCO missed the plan's −112 dBc/Hz line at 1 MHz at tt and ff_cold in those runs, because the beta multiplier's noise reached the tail through the unfiltered vbias_tail mirror (`doc/failures/vco-tail-bias-noise.rst`). The bias cell now feeds the tail gate through 350 kΩ of rppd with 20 pF of cap_cmim to vdd (a corner near 20 kHz), shorted by two transmission gates while pre or tail_bypass is high, so start-up and a code step settle in 164 ns or less at every corner and crossing. The tail gate then carries 2.6 to 2.9 nV/√Hz at 1 MHz at the CI corners, against 89 nV/√Hz before (bias bench, `signoff sim crossings/pll.toml bias`). The budget's tail copy is driven from the vbias_tail port and so sees the filter. On the tree of commit 743c474 the model bench gives the VCO at −113.7 dBc/Hz at 1 MHz at tt and −114.6 at ff_cold, worse of N = 30 and 31, and the jitter at 0.40 and 0.33 ps. The largest sources at tt are now the proportional pump (0.24 ps), the integral pump (0.21 ps), the NMOS pair (0.10 ps) and the bias taps (0.10 ps), and the tail filter still lowers the VCO's phase noise at 1 MHz by 5.0 dB (4.7 dB at ff_cold). The row vco_phase_noise holds the VCO to −112 dBc/Hz at every corner. `doc/img/phase_noise.png` (`scripts/plot_noise.py`) still shows the budget of the CI run of b940777, before the filter, at ff_cold and N = 31.
+The VCO missed the plan's −112 dBc/Hz line at 1 MHz at tt and ff_cold in those runs, because the beta multiplier's noise reached the tail through the unfiltered vbias_tail mirror (`doc/failures/vco-tail-bias-noise.rst`). The bias cell now feeds the tail gate through 350 kΩ of rppd with 20 pF of cap_cmim to vdd (a corner near 20 kHz), shorted by two transmission gates while pre or tail_bypass is high, so start-up and a code step settle in 164 ns or less at every corner and crossing. The tail gate then carries 2.6 to 2.9 nV/√Hz at 1 MHz at the CI corners, against 89 nV/√Hz before (bias bench, `signoff sim crossings/pll.toml bias`). The budget's tail copy is driven from the vbias_tail port and so sees the filter. On the tree of commit 743c474 the model bench gives the VCO at −113.7 dBc/Hz at 1 MHz at tt and −114.6 at ff_cold, worse of N = 30 and 31, and the jitter at 0.40 and 0.33 ps. The largest sources at tt are now the proportional pump (0.24 ps), the integral pump (0.21 ps), the NMOS pair (0.10 ps) and the bias taps (0.10 ps), and the tail filter still lowers the VCO's phase noise at 1 MHz by 5.0 dB (4.7 dB at ff_cold). The row vco_phase_noise holds the VCO to −112 dBc/Hz at every corner. `doc/img/phase_noise.png` (`scripts/plot_noise.py`) shows the phase noise by source at ss_hot and N = 31, the worst of the four budgets of the model bench at tt and ss_hot on commit 9344a7d (0.42 ps). ff_cold is not in it, since its budget on that commit was not run.
 
 ### Oscillator and tuning
 
