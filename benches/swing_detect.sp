@@ -18,10 +18,17 @@ xen_buffer en en_in vdd_bench 0 sg13g2_buf_1
 * TANK
 * A differential sine at 2.44 GHz around 0.5 V, each side through half the tank's parallel
 * resistance. The differential amplitude steps from a0 to a1 at t1 and to a2 at t2.
-.param cm=0.5 freq=2.44e9 a0=0.65 a1=0.65 a2=0.65 t1=100n t2=200n
+* The tank's common mode is not flat: it dips at each peak of the swing and rises at each zero
+* crossing. In the oscillator's own runs (benches/vco_amplitude.sp at tt and ss_hot, and at ss,
+* -40 C and 1.14 V at code 3) the dip at the peaks is 3.4 to 5.1% of the differential peak and
+* the rise 4.1 to 6.6%. The detector's pair conducts at the peaks, so it sees the dip. The drive
+* carries that ripple as a 2f0 cosine of 3% of the differential amplitude, which puts this
+* bench's rising threshold at ss, -40 C and 1.14 V where the oscillator's own run found it
+* (ok low at 0.688 V and high at 0.694 V on the cell before the replica offset was set with it).
+.param cm=0.5 ripple=0.03 freq=2.44e9 a0=0.65 a1=0.65 a2=0.65 t1=100n t2=200n
 vamp amp 0 pwl(0 {a0} {t1} {a0} {t1+0.1n} {a1} {t2} {a1} {t2+0.1n} {a2})
-bdrive_p drive_p 0 v = {cm} + 0.5*v(amp)*sin(6.283185307*{freq}*time)
-bdrive_n drive_n 0 v = {cm} - 0.5*v(amp)*sin(6.283185307*{freq}*time)
+bdrive_p drive_p 0 v = {cm} + {ripple}*v(amp)*cos(12.566370614*{freq}*time) + 0.5*v(amp)*sin(6.283185307*{freq}*time)
+bdrive_n drive_n 0 v = {cm} + {ripple}*v(amp)*cos(12.566370614*{freq}*time) - 0.5*v(amp)*sin(6.283185307*{freq}*time)
 vac_p drive_p source_p dc 0 ac 0.5
 vac_n drive_n source_n dc 0 ac -0.5
 rtank_p source_p outp 250
@@ -73,12 +80,12 @@ end
 
 * RISING THRESHOLD
 * Each run starts from the operating point with en high and reads ok after 40 ns.
-let bracket_low = 0.60
-let bracket_high = 0.72
+let bracket_low = 0.55
+let bracket_high = 0.80
 let peak_low = 0
 let peak_high = 10
 let trial = 0
-while trial < 6
+while trial < 7
   let mid = (bracket_low + bracket_high)/2
   alterparam a0 = $&mid
   alterparam a1 = $&mid

@@ -152,10 +152,10 @@ C {lab_pin.sym} -20 2000 0 0 {name=l86 lab=pg}
 C {lab_pin.sym} 20 1970 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 20 2000 0 0 {name=l88 lab=vdd}
 T {as MP1, about 3.3 uA into the offset ladder} 50 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2000 0 0 {name=ROF w=0.5u l=22.8u model=rppd body=vss spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rppd.sym} 420 2000 0 0 {name=ROF w=0.5u l=21.8u model=rppd body=vss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} 420 1970 0 0 {name=l89 lab=gref}
 C {lab_pin.sym} 420 2030 0 0 {name=l90 lab=cms}
-T {97 kOhm, the threshold offset above the tank common mode} 380 2045 0 0 0.2 0.2 {}
+T {about 93 kOhm, the threshold offset above the tank common mode, set with the tank's 2f0 common-mode ripple in the bench} 380 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 2000 0 0 {name=RS1 w=0.5u l=19.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 1970 0 0 {name=l91 lab=outp}
 C {lab_pin.sym} 840 2030 0 0 {name=l92 lab=cms}
@@ -166,8 +166,8 @@ C {lab_pin.sym} 1260 2030 0 0 {name=l94 lab=cms}
 T {as RS1} 1220 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CG model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l95 lab=gref}
-C {lab_pin.sym} 0 2230 0 0 {name=l96 lab=vss}
-T {100 fF, keeps the replica gate quiet} -40 2245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2230 0 0 {name=l96 lab=cms}
+T {100 fF across ROF: filters the offset current's noise and lets the replica gate follow the tank's common mode at 2f0} -40 2245 0 0 0.2 0.2 {}
 T {DETECTOR AND REPLICA} -60 2480 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l97 lab=dd}
