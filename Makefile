@@ -121,7 +121,7 @@ crossings: setup netlists extracted
 LOCK_RECORD ?= build/signoff/pll.sim.lock/spec/lock/tt/lock.dat
 
 plots: setup layout
-	$(PYTHON) scripts/plot_lock.py $(LOCK_RECORD) doc/img/lock_transient.png "Transistor loop, tt, bank extracted"
+	$(PYTHON) scripts/plot_lock.py $(LOCK_RECORD) doc/img/lock_transient.png "tt, bank extracted"
 	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/layout/vco_bank.gds doc/img/bank_layout.png "make layout" --height 700
 
 # DATASHEET TABLES

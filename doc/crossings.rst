@@ -34,17 +34,17 @@ For the pumps we run ``benches/dev/pump.sp`` rather than the pump_trim bench. It
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on the tree of commit 743c474, with the bank as its joined extraction and every other cell as its schematic. The whole target took 60.5 minutes of CPU and 36.4 minutes of wall time on two cores, sharing the machine with other runs, most of it the amplitude step at ss_cold_low, which steps the tail code three times. Each corner has its own run of ``crossings/pll.toml`` (``signoff sim crossings/pll.toml vco_amplitude swing_detect pfd vi_window pump mmd bias lo_buffer --corner C --samples 0 -j 2``) and of ``crossings/vco_bank.toml``. The table gives each row's worst figure at each corner, as ``build/crossings/results.md`` of that run lists it.
+Every figure below comes from one run of ``make crossings`` on the tree of commit a7ebd75, with the bank as its joined extraction and every other cell as its schematic. The whole target took 74.6 minutes of CPU and 50.2 minutes of wall time on two cores (``/usr/bin/time``), sharing the machine with a CI run, most of it the amplitude step at ss_cold_low (1599 s of wall time for that corner's pll runs), which steps the tail code three times. Each corner has its own run of ``crossings/pll.toml`` (``signoff sim crossings/pll.toml vco_amplitude swing_detect pfd vi_window pump mmd bias lo_buffer --corner C --samples 0 -j 2``) and of ``crossings/vco_bank.toml``. The table gives each row's worst figure at each corner, as ``build/crossings/results.md`` of that run lists it.
 
 The oscillator is judged at the tail code that the amplitude step reaches (bench ``vco_amplitude``, kit flops standing for the controller's step). It reaches code 0 at ff_hot_low, tt_wcs and tt_bcs and code 3 at ss_cold_low, where the tank then swings 0.688 V and lo_p 1.21 V. The swing detector's rows come from its own bench (``swing_detect``). The bias rows cover the tail code, the filtered tail gate and the vref follower.
 
 .. csv-table::
    :header: "Row", "Limit", "ss_cold_low", "ff_hot_low", "tt_wcs", "tt_bcs", "Unit"
 
-   "Start-up from a 2 fC kick to 90% of the swing at the start code, band 9, real bias and LO buffer (schematic, bank extracted)", "at most 20", "12.86", "8.055", "10.304", "7.1859", "ns"
-   "Differential peak swing of the tank at the tail code reached, band 9 (schematic, bank extracted)", "at least 0.6", "0.68828", "0.82243", "0.72718", "0.82285", "V"
-   "Swing detector passing at the tail code reached, 1 when it does (schematic, bank extracted)", "at least 1", "0 (miss)", "1", "1", "1", ""
-   "Mean tank common mode while oscillating (schematic, bank extracted)", "at least 0.35, at most 0.65", "0.54155", "0.46508", "0.46205", "0.47929", "V"
+   "Start-up from a 2 fC kick to 90% of the swing at the start code, band 9, real bias and LO buffer (schematic, bank extracted)", "at most 20", "12.859", "8.055", "10.304", "7.1858", "ns"
+   "Differential peak swing of the tank at the tail code reached, band 9 (schematic, bank extracted)", "at least 0.6", "0.68824", "0.82244", "0.72716", "0.82283", "V"
+   "Swing detector passing at the tail code reached, 1 when it does (schematic, bank extracted)", "at least 1", "1", "1", "1", "1", ""
+   "Mean tank common mode while oscillating (schematic, bank extracted)", "at least 0.35, at most 0.65", "0.54155", "0.46507", "0.46205", "0.4793", "V"
    "Swing of lo_p into 150 fF with the oscillator driving the LO buffer at the tail code reached, band 9 (schematic, bank extracted)", "at least 1", "1.2091", "1.1865", "1.2576", "1.2661", "V"
    "Width of the up and dn pulses with ref and div aligned, longer than the pumps' turn-on (schematic)", "at least 150, at most 300", "261.77", "163.71", "211.19", "182.53", "ps"
    "late set in the cycle after div leads ref by 3 ns (schematic)", "at least 1", "1", "1", "1", "1", ""
@@ -58,10 +58,10 @@ The oscillator is judged at the tail code that the amplitude step reaches (bench
    "Hysteresis of the high comparator (schematic)", "at least 2", "4.6122", "7.7252", "6.8046", "6.6289", "mV"
    "Supply current of the vi window (schematic)", "at most 20", "7.3027", "10.952", "8.9456", "10.604", "uA"
    "low and high stay 0 with en = 0 (schematic)", "at most 0", "0", "0", "0", "0", ""
-   "Differential peak at which ok sets, 2.44 GHz around a 0.5 V common mode, to 2 mV (schematic)", "at least 0.6175, at most 0.6825", "0.65137", "0.65054", "0.65883", "0.64839", "V"
-   "Capacitance on the larger tank side at 2.44 GHz, wire estimate included (schematic)", "at most 10", "6.6688", "5.9184", "6.7001", "5.903", "fF"
-   "Supply current with en high, with and without a swing (schematic)", "at most 50", "21.898", "26.753", "22.378", "26.771", "uA"
-   "Time to a settled ok after en rises and after the swing steps 30 mV across the threshold either way (schematic)", "at most 300", "116.3", "96.506", "100.62", "89.361", "ns"
+   "Differential peak at which ok sets, 2.44 GHz around a 0.5 V common mode with the tank's 2f0 common-mode ripple (3% of the differential amplitude), to 2 mV (schematic)", "at least 0.6175, at most 0.6825", "0.65103", "0.64457", "0.6588", "0.64615", "V"
+   "Capacitance on the larger tank side at 2.44 GHz, wire estimate included (schematic)", "at most 10", "6.6826", "5.9216", "6.7061", "5.91", "fF"
+   "Supply current with en high, with and without a swing (schematic)", "at most 50", "21.872", "26.947", "22.367", "26.751", "uA"
+   "Time to a settled ok after en rises and after the swing steps 30 mV across the threshold either way (schematic)", "at most 300", "114.13", "95.558", "97.423", "87.109", "ns"
    "ok stays 0 with en = 0 and a 1 V swing (schematic)", "at most 0", "0", "0", "0", "0", ""
    "Mean division over four output periods at 2.6 GHz, N = 16 (schematic)", "at least 15.99, at most 16.01", "16", "16", "16", "16", ""
    "Mean division over four output periods at 2.6 GHz, N = 30 (schematic)", "at least 29.99, at most 30.01", "30", "30", "30", "30", ""
@@ -90,11 +90,11 @@ The oscillator is judged at the tail code that the amplitude step reaches (bench
 Misses and their causes
 -----------------------
 
-One row was missed and no run crashed.
+No row was missed and no run crashed.
 
-- ``vco_amplitude_ok`` at ss_cold_low. The step raises the code from 0 to 3 as the swing falls short, and at code 3 the tank swings 0.688 V, so vco_swing (0.6 V) and vco_lo_swing (1.0 V) are met. The detector still reads low at the reading 400 ns after the last step, although its own bench puts the rising threshold at 0.651 V at that corner with a 0.5 V common mode. The tank's common mode there is 0.542 V, which lowers the threshold in the detector's own scratch runs, so the common mode alone does not explain it. The cause is not found yet, and the row stands in ``signoff/pending``.
+In the run on the tree of commit 743c474 the swing detector still read low at ss_cold_low at code 3, with the tank at 0.688 V. The tank's common mode dips at each peak of the swing, which the detector's pair sees, and the detector's bench drove a pure sine; the bench now carries that ripple and the replica offset is set with it (``doc/failures/swing_detect-tank-common-mode.rst``). At code 3 the detector now passes there.
 
-The rows that were missed in the earlier run are met. The tank at ss_cold_low had 0.436 V with a fixed tail (``doc/failures/vco-swing-ss_cold_low.rst``), the vref follower had 4826 Ω sinking at ss_cold_low and 758 Ω at tt_wcs (``doc/failures/bias-vref-sink-cold.rst``), and vref had 22.3 nV/√Hz at ff_hot_low (``doc/failures/bias-vref-noise-hot.rst``).
+The rows that were missed in the runs before are met. The tank at ss_cold_low had 0.436 V with a fixed tail (``doc/failures/vco-swing-ss_cold_low.rst``), the vref follower had 4826 Ω sinking at ss_cold_low and 758 Ω at tt_wcs (``doc/failures/bias-vref-sink-cold.rst``), and vref had 22.3 nV/√Hz at ff_hot_low (``doc/failures/bias-vref-noise-hot.rst``).
 
 Changes to the benches
 ----------------------

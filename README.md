@@ -44,42 +44,42 @@ Each figure names its run and says whether it comes from the model, the schemati
 
 | Row | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
-| band_low, lowest frequency of the sixteen bands | ≤ 2.38 GHz | 2.2392 | 2.1631 | 2.3216 | model bench ¹ | extracted |
-| band_high, highest frequency | ≥ 2.50 GHz | 2.6297 | 2.5533 | 2.7105 | model bench ¹ | extracted |
-| band_overlap, least overlap of adjacent bands | ≥ 10 MHz | 35.0 | 27.3 | 42.4 | model bench ¹ | extracted |
-| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.82 to 1.97 | 2.00 to 2.39 | 1.83 to 2.02 | model bench ¹ | model |
-| phase_margin, least | ≥ 55° | 68.6 | 68.0 | 68.3 | model bench ¹ | model |
-| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 64.8 | 65.2 | 64.7 | model bench ¹ | model |
-| jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.96 | 0.57 | 1.05 | model bench ¹ | model, estimate from simulated noise |
-| filter_benefit, phase noise at 1 MHz with the tail filter against without, N = 30 | ≥ 3 dB (stretch) | 6.3 | 5.5 | 6.3 | model bench ¹ | model, estimate from simulated noise |
-| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 725.0 ns | 162.5 ns | 812.5 ns | loop bench ² | extracted and fitted oscillator |
+| band_low, lowest frequency of the sixteen bands | ≤ 2.38 GHz | 2.2373 | 2.1609 | 2.3199 | model bench ¹ | extracted |
+| band_high, highest frequency | ≥ 2.50 GHz | 2.6278 | 2.5506 | 2.7092 | model bench ¹ | extracted |
+| band_overlap, least overlap of adjacent bands | ≥ 10 MHz | 35.1 | 27.4 | 42.5 | model bench ¹ | extracted |
+| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.84 to 2.02 | 2.05 to 2.39 | 1.83 to 2.04 | model bench ¹ | model |
+| phase_margin, least | ≥ 55° | 68.2 | 67.9 | 67.2 | model bench ¹ | model |
+| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 64.7 | 65.2 | 64.6 | model bench ¹ | model |
+| jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.40 | 0.42 | 0.33 | model bench ¹ | model, estimate from simulated noise |
+| filter_benefit, phase noise at 1 MHz with the tail filter against without, N = 30 | ≥ 3 dB (stretch) | 4.8 | 2.2 (stretch missed) | 4.6 | model bench ¹ | model, estimate from simulated noise |
+| vco_phase_noise, free-running VCO at 1 MHz, worse of N = 30 and 31 | ≤ −112 dBc/Hz | −113.6 | −115.1 | −114.6 | model bench ¹ | model, estimate from simulated noise |
+| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 712.5 ns | 162.5 ns | 787.5 ns | loop bench ² | extracted and fitted oscillator |
 | lock_count, divided minus reference edges over ten cycles | 0 | 0 | 0 | 0 | loop bench ² | extracted |
 | lock_sign, correction of a 100 ps offset | 1 | 1 | 1 | 1 | loop bench ² | extracted |
-| model_agreement, step response of model against transistors | ≤ 20% | 14.1% | 43.9% | 14.3% | loop bench ² | model and extracted |
-| power of the loop over the ten cycles | ≤ 36 mW at tt | 8.41 mW | 8.17 mW | 9.17 mW | loop bench ² | extracted |
+| model_agreement, step response of model against transistors | ≤ 20% | 24.1% | 47.6% | 10.5% | loop bench ² | model and extracted |
+| power of the loop over the ten cycles | ≤ 36 mW at tt | 8.46 mW | 8.13 mW | 9.21 mW | loop bench ² | extracted |
 | vco_swing, tank differential peak at the tail code reached, band 9 | ≥ 0.6 V | 0.716 (code 0) | 0.680 (code 0) | 0.719 (code 0) | vco_amplitude ⁵ | extracted |
 | vco_lo_swing, lo_p into 150 fF driven by the oscillator at the code reached, band 9 | ≥ 1.0 V | 1.26 | 1.19 | 1.32 | vco_amplitude ⁵ | extracted |
-| vco_phase_noise, free-running VCO at 1 MHz, worse of N = 30 and 31 | ≤ −112 dBc/Hz | −113.7 | −115.1 | −114.6 | model bench ⁶ | model, estimate from simulated noise |
-| swing_threshold, differential peak at which ok sets | 0.6175 to 0.6825 V | 0.654 | 0.644 | 0.665 | swing_detect ⁷ | schematic |
-| swing_load / swing_current / swing_ok_time | ≤ 10 fF / ≤ 50 µA / ≤ 300 ns | 6.30 / 24.3 / 94.6 | 6.65 / 21.6 / 132.5 | 5.97 / 27.6 / 65.0 | swing_detect ⁷ | schematic |
-| lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 130.8 ns | | | lock ³ | extracted |
-| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 2.0 ps | | | lock ³ | extracted |
+| vco_amplitude_ok, swing detector passing at the code reached | 1 | 1 | 1 | 1 | vco_amplitude ⁵ | extracted |
+| swing_threshold, differential peak at which ok sets, with the tank's 2f0 common-mode ripple | 0.6175 to 0.6825 V | 0.652 | 0.640 | 0.663 | swing_detect ⁶ | schematic |
+| swing_load / swing_current / swing_ok_time | ≤ 10 fF / ≤ 50 µA / ≤ 300 ns | 6.31 / 24.3 / 92.2 | 6.66 / 21.6 / 131.1 | 5.98 / 27.6 / 63.2 | swing_detect ⁶ | schematic |
+| lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 243.3 ns | | | lock ³ | extracted |
+| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 11.8 ps | | | lock ³ | extracted |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 14 | | | logic, `tb/run_logic.sh` | model |
 | logic_reset, controller outputs X or Z after reset | 0 | 0 | | | reset, `tb/run_reset.sh` (Icarus) | RTL |
-| bank_q, every capacitor in, at 2.44 GHz | ≥ 40 | 53.7 | 47.0 | 54.2 | bank, `signoff run signoff/vco_bank.toml` | extracted |
-| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −61.9 | −53.8 | −58.4 | spur ⁴ | schematic, bank extracted |
-| static_phase_error, skew of zero integral charge, ten mismatch samples | ≤ 30 ps at tt | 0.1 to 17.1 ps | −16.2 ps nominal (not judged) | +10.3 ps nominal (not judged) | offset ⁴ | schematic |
+| bank_q, every capacitor in, at 2.44 GHz | ≥ 40 | 53.7 | 47.1 | 54.2 | bank, `signoff run signoff/vco_bank.toml` | extracted |
+| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −58.2 | −53.7 | −61.7 | spur ⁴ | schematic, bank extracted |
+| static_phase_error, skew of zero integral charge, ten mismatch samples | ≤ 30 ps at tt | 1.9 to 21.2 ps | −16.2 ps nominal (not judged) | +10.3 ps nominal (not judged) | offset ⁴ | schematic |
 | logic_route / logic_setup / logic_hold, stock flow, slow and fast corners, 5% derate | 0 / ≥ 0 / ≥ 0 ns | 0 / 2.74 / 0.13 | | | flow, `flow/run.sh` | routed netlist |
 
-The figures come from the CI run of commit b940777 (`bash .ci/run` in a clean clone, `signoff run` of both configurations), except where a note says otherwise. `doc/datasheet.rst` gives every row at every corner from the same run, generated by `scripts/datasheet_tables.py`.
+The figures come from the CI run of commit a7ebd75 (`bash .ci/run` in a clean clone with an empty HOME, `signoff run` of both configurations, which exited 0), except where a note says otherwise. `doc/datasheet.rst` gives every row at every corner from the same run, generated by `scripts/datasheet_tables.py`.
 
-1. Bench `model` at each corner (trim constant 0.83). The jitter and filter figures come from the noise budget inside the same runs, at the codes of their cold starts.
-2. Bench `loop` at each corner (9.7, 9.8 and 11.1 min of CPU at tt, ss_hot and ff_cold, with the block decks taken from the deck cache). Power is judged at tt only. The model's step response differs from the settling run with the fitted oscillator by 6.0, 8.1 and 10.5%, and from the ten transistor cycles by 14.1, 43.9 and 14.3%. The settling runs hold 16.8, 11.4 and 27.8 ps over their last 40 cycles.
-3. Bench `lock` at tt (2378 s of wall time, sharing eight cores with the other benches, 8.62 mW over the hold window). It starts in band 8 with vi at 0.630 V, where the model bench's tt fit puts 2.400 GHz on the extracted bank (`doc/img/lock_transient.png`).
-4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge in three runs (skew 0, ±40 ps, then a secant step). The spur bench runs the same deck with nominal devices at that skew, takes the complex first harmonic of vp and vi over four reference periods, and weighs them by Kvp and Kvi from a 72 ns VCO run in band 8 (145.4, 133.9 and 166.1 MHz/V for Kvp). The row of the static phase error is judged on its samples at tt. The nominal figures at ss_hot and ff_cold come from `signoff sim` with `--samples 0` on the same tree.
-5. Bench `vco_amplitude` at each corner (`signoff sim` on the tree of commit 743c474): the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V.
-6. Bench `model` at tt and ff_cold (`signoff sim` on the tree of commit 743c474). The run at ss_hot on that tree stopped in the VCO staircase with a time step too small, which `.option chgtol=1e-16` in `benches/model/vco.sp` mends; the ss_hot figure comes from `signoff sim` with it (jitter 0.42 ps). The jitter at tt and ff_cold is 0.40 and 0.33 ps in those runs, against 0.96 and 1.05 ps before the tail gate was filtered.
-7. Bench `swing_detect` at each corner (`signoff sim` of the detector's sign-off deck).
+1. Bench `model` at each corner (trim constant 0.83). The jitter, filter and VCO noise figures come from the noise budget inside the same runs, at the codes of their cold starts.
+2. Bench `loop` at each corner, with the block decks taken from the deck cache. Power is judged at tt only. The model's step response differs from the settling run with the fitted oscillator by 6.0, 8.2 and 10.5% at tt, ss_hot and ff_cold; and from the ten transistor cycles by 24.1, 47.6 and 8.3%; the row takes the larger of the two. The settling runs hold 16.2, 11.9 and 27.3 ps over their last 40 cycles.
+3. Bench `lock` at tt (1814 s of wall time, sharing eight cores with the other benches, 8.68 mW over the hold window). It starts in band 8 with vi at 0.630 V, where the model bench's tt fit puts 2.400 GHz on the extracted bank (`doc/img/lock_transient.png`, from an earlier run). Its first error is −433 ps and it settles in 243 ns, against 131 ns in the CI run of commit b940777; the bias, the filtered tail and the swing detector on the tank changed between the two, and which of them slowed the first cycles was not looked into.
+4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge in three runs (skew 0, ±40 ps, then a secant step). The spur bench runs the same deck with nominal devices at that skew, takes the complex first harmonic of vp and vi over four reference periods, and weighs them by Kvp and Kvi from a 72 ns VCO run in band 8. The row of the static phase error is judged on its samples at tt. The nominal figures at ss_hot and ff_cold come from `signoff sim` with `--samples 0` after the integral pump's dump switch was narrowed to 3 µm.
+5. Bench `vco_amplitude` at each corner: the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V. At ss, −40 °C and 1.14 V the step reaches code 3, where the tank swings 0.688 V, lo_p 1.21 V and the detector passes; the other three crossings keep code 0 (`make crossings` on the tree of commit a7ebd75, `doc/crossings.rst`).
+6. Bench `swing_detect` at each corner. The drive carries the tank's common-mode ripple at 2f0, 3% of the differential amplitude, since the detector's pair sees the dip of the common mode at each peak (`doc/failures/swing_detect-tank-common-mode.rst`).
 
 The loop at ss_hot held a static phase error near −40 ps until the integral pump's dump switch was narrowed (`doc/failures/loop-ss_hot-static-error.rst`, `doc/failures/pfd-switch-timing-ss_hot.rst`). At 125 °C with slow transistors the PFD's upb pulse, three inverters deep, outlasts its dn pulse, two inverters deep, by about 30 ps (283 against 253 ps), so the integral pump's switches delivered 17.8 fC up against 13.5 fC down each cycle. With the dump switch SDD at 3 µm against 4 µm in SDO, each dn pulse takes a little more from vi, and the offset bench gives −16.2 ps at ss_hot, +7.9 ps at tt and +10.3 ps at ff_cold with nominal devices (−36.4, −1.2 and +7.1 ps before). The loop now settles at every corner. Balancing the two driver chains in the PFD was tried first on the settling run alone and settled ss_hot, but it pushed tt out of its window (+34.6 ps), because the pump's own offset of about 1 fC a cycle then shows at tt and ff_cold. So the trim is at the pump, as the note records. The model and the ten transistor cycles still disagree at ss_hot (`doc/failures/loop-corner-agreement.rst`), while the settling runs with the fitted oscillator agree with the model within about 11% at every corner, so the fault lies in the oscillator's fitted gain at that corner or in its real gain inside the loop. That row stays in `signoff/pending`.
 
@@ -87,16 +87,20 @@ The loop at ss_hot held a static phase error near −40 ps until the integral pu
 
 The budget (`wicktail/noise.py`, run inside the model bench and by `make noise`) takes the VCO's impulse sensitivity from one transient with 20 kicks on the tank and 20 on the tail node, the VCO's device noise from `.noise` at 16 bias points over the cycle, and `.noise` of the pumps with R and vref, the integral pump, the varactor gate bias, the bias taps, and kit-inverter estimates for the PFD, divider and buffer. Each source is shaped by the loop's transfer at the corner's fitted gains and trimmed code, and integrated from 10 kHz to 40 MHz. The reference is taken as ideal, as the specification's row does. Every figure is an estimate from simulated noise, not a periodic noise analysis.
 
-The table below comes from earlier runs on the schematic bank of 54 fF units, before the tail gate was filtered, and is kept for its breakdown by source. The CI run of b940777 gives the VCO at 1 MHz and N = 30 as −100.3 / −94.0, −108.7 / −103.2 and −98.7 / −92.4 dBc/Hz with the filter in / out at tt, ss_hot and ff_cold on the extracted bank (`doc/datasheet.rst`), and `doc/img/phase_noise.png` is redrawn from its worst budget (ff_cold, N = 31).
+The table below comes from the noise budgets inside the model bench of the CI run of commit a7ebd75, with the bank extracted, the tail gate filtered and the tail code at 0, at the band and pump code of each cold start. "Filter out" is the VCO with its 2f0 tail filter removed; the budget runs it for N = 30 only.
 
-| Corner, N | Jitter | VCO phase noise at 1 MHz, filter in / out | Largest source | Run |
+| Corner, N | Band, pump code | Jitter | VCO phase noise at 1 MHz, filter in / out | Largest sources | 
 |---|---|---|---|---|
-| tt, 30 | 0.63 ps | −103.1 / −95.0 dBc/Hz | VCO tail bias, 0.51 ps | `python3 -m wicktail.noise --corner tt`, code 24, schematic |
-| ss_hot, 30 | 0.42 ps | −110.5 / −103.7 dBc/Hz | proportional pump, 0.22 ps | as above at ss_hot |
-| ff_cold, 30 | 0.69 ps | −101.7 / −94.4 dBc/Hz | VCO tail bias, 0.61 ps | as above at ff_cold |
-| ff_cold, 31 | 0.99 ps | −97.7 dBc/Hz (filter out not run) | VCO tail bias, 0.94 ps | as above, N = 31 |
+| tt, 30 | 8, 23 | 0.38 ps | −115.0 / −110.2 dBc/Hz | proportional pump 0.24 ps, integral pump 0.21, NMOS pair 0.10, bias taps 0.10 |
+| tt, 31 | 4, 22 | 0.40 ps | −113.6 dBc/Hz | proportional pump 0.24 ps, integral pump 0.22, NMOS pair 0.13, bias taps 0.10 |
+| ss_hot, 30 | 5, 21 | 0.41 ps | −115.6 / −113.4 dBc/Hz | proportional pump 0.25 ps, integral pump 0.21, PFD and divider 0.15, bias taps 0.11 |
+| ss_hot, 31 | 1, 20 | 0.42 ps | −115.1 dBc/Hz | proportional pump 0.26 ps, integral pump 0.21, PFD and divider 0.15, bias taps 0.11 |
+| ff_cold, 30 | 12, 25 | 0.33 ps | −114.6 / −110.0 dBc/Hz | integral pump 0.19 ps, proportional pump 0.18, NMOS pair 0.13, bias taps 0.08 |
+| ff_cold, 31 | 8, 24 | 0.33 ps | −114.7 dBc/Hz | integral pump 0.19 ps, proportional pump 0.18, NMOS pair 0.10, PMOS pair 0.09 |
 
-The VCO missed the plan's −112 dBc/Hz line at 1 MHz at tt and ff_cold in those runs, because the beta multiplier's noise reached the tail through the unfiltered vbias_tail mirror (`doc/failures/vco-tail-bias-noise.rst`). The bias cell now feeds the tail gate through 350 kΩ of rppd with 20 pF of cap_cmim to vdd (a corner near 20 kHz), shorted by two transmission gates while pre or tail_bypass is high, so start-up and a code step settle in 164 ns or less at every corner and crossing. The tail gate then carries 2.6 to 2.9 nV/√Hz at 1 MHz at the CI corners, against 89 nV/√Hz before (bias bench, `signoff sim crossings/pll.toml bias`). The budget's tail copy is driven from the vbias_tail port and so sees the filter. On the tree of commit 743c474 the model bench gives the VCO at −113.7 dBc/Hz at 1 MHz at tt and −114.6 at ff_cold, worse of N = 30 and 31, and the jitter at 0.40 and 0.33 ps. The largest sources at tt are now the proportional pump (0.24 ps), the integral pump (0.21 ps), the NMOS pair (0.10 ps) and the bias taps (0.10 ps), and the tail filter still lowers the VCO's phase noise at 1 MHz by 5.0 dB (4.7 dB at ff_cold). The row vco_phase_noise holds the VCO to −112 dBc/Hz at every corner. `doc/img/phase_noise.png` (`scripts/plot_noise.py`) shows the phase noise by source at ss_hot and N = 31, the worst of the four budgets of the model bench at tt and ss_hot on commit 9344a7d (0.42 ps). ff_cold is not in it, since its budget on that commit was not run.
+Before the tail gate was filtered, on the schematic bank of 54 fF units, the VCO tail bias was the largest source at tt and ff_cold (0.51 and 0.61 ps at N = 30, jitter 0.63 and 0.69 ps, `python3 -m wicktail.noise`), and the CI run of b940777 gave the VCO at 1 MHz and N = 30 as −100.3, −108.7 and −98.7 dBc/Hz at tt, ss_hot and ff_cold on the extracted bank.
+
+The VCO missed the plan's −112 dBc/Hz line at 1 MHz at tt and ff_cold in those runs, because the beta multiplier's noise reached the tail through the unfiltered vbias_tail mirror (`doc/failures/vco-tail-bias-noise.rst`). The bias cell now feeds the tail gate through 350 kΩ of rppd with 20 pF of cap_cmim to vdd (a corner near 20 kHz), shorted by two transmission gates while pre or tail_bypass is high, so start-up and a code step settle in 164 ns or less at every corner and crossing. The tail gate then carries 2.6 to 2.9 nV/√Hz at 1 MHz at the CI corners, against 89 nV/√Hz before (bias bench, `signoff sim crossings/pll.toml bias`). The budget's tail copy is driven from the vbias_tail port and so sees the filter. With it the pumps and the bias taps lead the budget at every corner (table above), the VCO meets −112 dBc/Hz at 1 MHz at every corner (row vco_phase_noise), and the 2f0 tail filter still lowers the VCO's phase noise at 1 MHz by 4.8 dB at tt and 4.6 dB at ff_cold but only 2.2 dB at ss_hot, under the stretch row's 3 dB (`signoff/pending`). `doc/img/phase_noise.png` (`scripts/plot_noise.py`) shows the phase noise by source at ss_hot and N = 31, the worst of the six budgets of the CI run of commit a7ebd75 (0.42 ps).
 
 ### Oscillator and tuning
 
@@ -160,7 +164,7 @@ The oscillator figures come from the fits of `signoff sim signoff/pll.toml model
 | bias | Tail settling to 2% after a code step with the bypass, step when the bypass opens | 96 ns, +0.25% | | bias |
 | bias | Tail gate noise at 1 MHz | 2.75 nV/√Hz | | bias |
 | bias | Supply current | 430 µA | ≤ 0.5 mA | bias |
-| swing_detect | Rising / falling threshold, load a side, current | 0.654 / 0.636 V, 6.30 fF, 24.3 µA | 0.65 V ± 5%, ≤ 10 fF, ≤ 50 µA | swing_detect, `signoff sim` at tt |
+| swing_detect | Rising / falling threshold with the tank's common-mode ripple, load a side, current | 0.652 / 0.632 V, 6.31 fF, 24.3 µA | 0.65 V ± 5%, ≤ 10 fF, ≤ 50 µA | swing_detect, CI run of commit a7ebd75 at tt |
 
 The bias figures come from `signoff sim crossings/pll.toml bias` at tt on the tree of commit 743c474, and its rows hold at all seven corners (`doc/crossings.rst`). The vref follower's sink now follows its load: MO4 copies the output device's current at 1:14 and the sink mirror takes what it no longer carries, so the follower holds 13.9 Ω at worst (ss_hot) where the fixed sink of 46 units gave 4826 Ω at ss_cold_low. The swing detector has a current-mode bandgap on npn13G2 of its own, since the bias cell's taps move with the supply, and its current sets the replica's gate above the tank's common mode. Its NMOS peak detector is compared with a replica a fifth of its width, which cancels most of the rectifier's temperature drift (`doc/failures/swing_detect-threshold-temperature.rst`). The threshold stays within 0.628 to 0.672 V over a common mode of 0.4 to 0.6 V and 2.2 to 2.7 GHz at every corner in scratch runs of its deck.
 
@@ -285,7 +289,7 @@ make lock     # the main job: the whole loop on transistors at tt (about 40 minu
 make test     # unit tests, then signoff run of signoff/vco_bank.toml and signoff/pll.toml, whole, then the pending list
 ```
 
-`make crossings` runs the shortest bench of each block at four corners beyond CI's three (ss, −40 °C and 1.14 V; ff, 125 °C and 1.14 V; typical transistors with wcs and with bcs passives) through `signoff sim` on `crossings/pll.toml` and `crossings/vco_bank.toml`, which add those corners to the sign-off configurations, and writes `build/crossings/results.md`. The results of its last run, misses included, are in `doc/crossings.rst` (about 30 minutes of CPU). `make layout` draws the bank's GDS and `make extracted` extracts it and joins its fingers. `make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots` redraws `doc/img/lock_transient.png` from the last lock run and `doc/img/bank_layout.png` from the GDS (`scripts/plot_layout.py`, with the klayout module of `$PYTHON_EXE`). `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
+`make crossings` runs the shortest bench of each block at four corners beyond CI's three (ss, −40 °C and 1.14 V; ff, 125 °C and 1.14 V; typical transistors with wcs and with bcs passives) through `signoff sim` on `crossings/pll.toml` and `crossings/vco_bank.toml`, which add those corners to the sign-off configurations, and writes `build/crossings/results.md`. The results of its last run, misses included, are in `doc/crossings.rst` (74.6 minutes of CPU and 50.2 minutes of wall time on two cores, on the tree of commit a7ebd75). `make layout` draws the bank's GDS and `make extracted` extracts it and joins its fingers. `make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots` redraws `doc/img/lock_transient.png` from the last lock run and `doc/img/bank_layout.png` from the GDS (`scripts/plot_layout.py`, with the klayout module of `$PYTHON_EXE`). `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
 
 The project needs `signoff`, the sign-off command that CI runs (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints. The project also needs ngspice, xschem, Magic, Icarus Verilog, Verilator and the IHP SG13G2 kit, and Python 3 with numpy, scipy, pytest, matplotlib and klayout.
 
