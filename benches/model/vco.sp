@@ -32,7 +32,10 @@ xload_i ibias_i ibias_i vdd_ip vdd_ip sg13_lv_pmos w=32u l=2u ng=8
 * OSCILLATOR, BUFFER AND LOADS
 xvco vdd_vco 0 outp outn b0 b1 b2 b3 vp vi vbias_tail vbp vgate vco
 xbuffer vdd_buf 0 outp outn lo_p lo_n clk_div lo_buffer
-vdetector vdd_detector 0 {vdd}
+* The detector has a supply of its own with 1 ohm of wiring: on an ideal source its supply
+* branch stopped the band step at 64 ns of the upper staircase at ss_hot on a time step too small.
+vdetector vdd_detector_source 0 {vdd}
+rdetector vdd_detector_source vdd_detector 1
 xswing vdd_detector 0 high outp outn swing_ok swing_detect
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
@@ -54,10 +57,6 @@ xci vi 0 cap_cmim w=45.6u l=45.6u m=4
 .ic v(outp)={cm+kick} v(outn)={cm-kick} v(clk_div)=0
 .option rshunt=1e10
 .option method=trap
-* At ss_hot the band step at 64 ns in the upper staircase stopped on a time step too small, since
-* the swing detector was added on the tank. A finer charge tolerance runs it through and keeps the
-* default relative tolerance, which moved the fitted bands by up to 1.3 MHz.
-.option chgtol=1e-16
 .save v(outp) v(outn) v(vp) v(vi) v(clk_div) i(vvco) i(vbuf) i(vip)
 .save v(vlo) v(vmid) v(vhi) v(vref) v(vgate)
 
