@@ -120,9 +120,11 @@ crossings: setup netlists extracted
 # The record defaults to the last make lock; make test leaves it in build/signoff/pll/spec/lock/tt.
 LOCK_RECORD ?= build/signoff/pll.sim.lock/spec/lock/tt/lock.dat
 
+# PLOT_RUN names, by commit, the run of the lock record and the tree of the layout, for the titles.
 plots: setup layout
-	$(PYTHON) scripts/plot_lock.py $(LOCK_RECORD) doc/img/lock_transient.png "tt, bank extracted"
-	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/layout/vco_bank.gds doc/img/bank_layout.png "make layout" --height 700
+	test -n "$(PLOT_RUN)" || { echo "plots: set PLOT_RUN to the run by commit, such as PLOT_RUN='CI of 1234abc'" >&2; exit 1; }
+	$(PYTHON) scripts/plot_lock.py $(LOCK_RECORD) doc/img/lock_transient.png "tt, $(PLOT_RUN)"
+	$(PYTHON) scripts/plot_layout.py build/layout/vco_bank.gds doc/img/bank_layout.png "make layout, $(PLOT_RUN)" --height 700
 
 # DATASHEET TABLES
 # From the last whole run of signoff/pll.toml; RUN names that run in the tables.

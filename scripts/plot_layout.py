@@ -1,14 +1,22 @@
 #!/usr/bin/env python3
-"""Draw the bank's GDS as a small PNG, one colour a layer, with the port labels.
+"""Draw the bank's GDS as a small PNG, one colour a layer, with the port labels and a title that
+names the run.
 
-Run with the Python that has the klayout module ($PYTHON_EXE):
-    $PYTHON_EXE scripts/plot_layout.py build/layout/vco_bank.gds doc/img/bank_layout.png "make layout"
+Run with the project's Python, which has the klayout module and matplotlib (requirements.txt):
+    python3 scripts/plot_layout.py build/layout/vco_bank.gds doc/img/bank_layout.png "make layout, tree of 1234abc"
 """
 import argparse
 import sys
+import tempfile
+from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.image as image  # noqa: E402
+import matplotlib.pyplot as plt  # noqa: E402
 
 # IHP SG13G2 layer numbers, drawn from the bottom up; MIM and TopMetal on top so the bank's structure shows.
 LAYERS = [
@@ -79,7 +87,21 @@ def main(argv=None):
     frame = box.enlarged(0.04 * box.width(), 0.02 * box.height())   # room for the port labels
     view.zoom_box(frame)
     width = max(1, round(args.height * frame.width() / frame.height()))
-    view.save_image(args.output, width, args.height)
+
+    # TITLE
+    # KLayout draws the layout alone; matplotlib sets it under a title that fits the picture.
+    with tempfile.TemporaryDirectory() as folder:
+        drawing = Path(folder) / "layout.png"
+        view.save_image(str(drawing), width, args.height)
+        pixels = image.imread(drawing)
+    dpi = 100
+    figure = plt.figure(figsize=(max(width, 360) / dpi, (args.height + 50) / dpi), dpi=dpi)
+    axis = figure.add_axes([0, 0, 1, args.height / (args.height + 50)])
+    axis.imshow(pixels)
+    axis.axis("off")
+    figure.suptitle(f"{top.name}, {box.width():.1f} x {box.height():.1f} um\n{args.run}", fontsize=8, y=0.995)
+    figure.savefig(args.output, dpi=dpi)
+    plt.close(figure)
     print(f"plot_layout: {top.name} {box.width():.1f} x {box.height():.1f} um from {args.run}, wrote {args.output}")
     return 0
 

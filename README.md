@@ -76,7 +76,7 @@ The figures come from the CI run of commit bf61b14 (`bash .ci/run` in a clean cl
 
 1. Bench `model` at each corner (trim constant 0.83). The jitter, filter and VCO noise figures come from the noise budget inside the same runs, at the codes of their cold starts.
 2. Bench `loop` at each corner, with the block decks taken from the deck cache. Power is judged at tt only. The model's step response differs from the settling run with the fitted oscillator by 6.1, 7.8 and 10.6% at tt, ss_hot and ff_cold, and from the ten transistor cycles by 11.1, 44.1 and 23.1%; the row takes the larger of the two. The ten-cycle figure moves with small shifts of the fit, as the two CI runs show, since the run starts from a preset taken from the fit. The settling runs hold 16.0, 11.9 and 27.7 ps over their last 40 cycles.
-3. Bench `lock` at tt (1997 s of wall time, sharing eight cores with the other benches, 8.68 mW over the hold window). It starts in band 8 with vi at 0.630 V, where the model bench's tt fit puts 2.400 GHz on the extracted bank (`doc/img/lock_transient.png`, from an earlier run). Its first error is −433 ps and it settles in 243 ns, against 131 ns in the CI run of commit b940777; the bias, the filtered tail and the swing detector on the tank changed between the two, and which of them slowed the first cycles was not looked into.
+3. Bench `lock` at tt (1997 s of wall time, sharing eight cores with the other benches, 8.68 mW over the hold window). It starts in band 8 with vi at 0.630 V, where the model bench's tt fit puts 2.400 GHz on the extracted bank (`doc/img/lock_transient.png`, from the lock run of the CI run of commit a7ebd75, the same deck and cells, which gave the same settling and hold). Its first error is −433 ps and it settles in 243 ns, against 131 ns in the CI run of commit b940777; the bias, the filtered tail and the swing detector on the tank changed between the two, and which of them slowed the first cycles was not looked into.
 4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge in three runs (skew 0, ±40 ps, then a secant step). The spur bench runs the same deck with nominal devices at that skew, takes the complex first harmonic of vp and vi over four reference periods, and weighs them by Kvp and Kvi from a 72 ns VCO run in band 8. The row of the static phase error is judged on its samples at tt. The nominal figures at ss_hot and ff_cold come from `signoff sim` with `--samples 0` after the integral pump's dump switch was narrowed to 3 µm.
 5. Bench `vco_amplitude` at each corner: the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V. At ss, −40 °C and 1.14 V the step reaches code 3, where the tank swings 0.688 V, lo_p 1.21 V and the detector passes; the other three crossings keep code 0 (`make crossings` on the tree of commit a7ebd75, `doc/crossings.rst`).
 6. Bench `swing_detect` at each corner. The drive carries the tank's common-mode ripple at 2f0, 3% of the differential amplitude, since the detector's pair sees the dip of the common mode at each peak (`doc/failures/swing_detect-tank-common-mode.rst`).
@@ -288,7 +288,7 @@ make lock     # the main job: the whole loop on transistors at tt (about 40 minu
 make test     # unit tests, then signoff run of signoff/vco_bank.toml and signoff/pll.toml, whole, then the pending list
 ```
 
-`make crossings` runs the shortest bench of each block at four corners beyond CI's three (ss, −40 °C and 1.14 V; ff, 125 °C and 1.14 V; typical transistors with wcs and with bcs passives) through `signoff sim` on `crossings/pll.toml` and `crossings/vco_bank.toml`, which add those corners to the sign-off configurations, and writes `build/crossings/results.md`. The results of its last run, misses included, are in `doc/crossings.rst` (74.6 minutes of CPU and 50.2 minutes of wall time on two cores, on the tree of commit a7ebd75). `make layout` draws the bank's GDS and `make extracted` extracts it and joins its fingers. `make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots` redraws `doc/img/lock_transient.png` from the last lock run and `doc/img/bank_layout.png` from the GDS (`scripts/plot_layout.py`, with the klayout module of `$PYTHON_EXE`). `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
+`make crossings` runs the shortest bench of each block at four corners beyond CI's three (ss, −40 °C and 1.14 V; ff, 125 °C and 1.14 V; typical transistors with wcs and with bcs passives) through `signoff sim` on `crossings/pll.toml` and `crossings/vco_bank.toml`, which add those corners to the sign-off configurations, and writes `build/crossings/results.md`. The results of its last run, misses included, are in `doc/crossings.rst` (74.6 minutes of CPU and 50.2 minutes of wall time on two cores, on the tree of commit a7ebd75). `make layout` draws the bank's GDS and `make extracted` extracts it and joins its fingers. `make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots PLOT_RUN='CI of 1234abc'` redraws `doc/img/lock_transient.png` from the last lock run and `doc/img/bank_layout.png` from the GDS (`scripts/plot_layout.py`, with the klayout module and matplotlib of the project's Python), with PLOT_RUN naming the run by commit in both titles. `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
 
 The project needs `signoff`, the sign-off command that CI runs (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints. The project also needs ngspice, xschem, Magic, Icarus Verilog, Verilator and the IHP SG13G2 kit, and Python 3 with numpy, scipy, pytest, matplotlib and klayout.
 
