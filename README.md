@@ -87,7 +87,7 @@ The loop at ss_hot held a static phase error near −40 ps until the integral pu
 
 The budget (`wicktail/noise.py`, run inside the model bench and by `make noise`) takes the VCO's impulse sensitivity from one transient with 20 kicks on the tank and 20 on the tail node, the VCO's device noise from `.noise` at 16 bias points over the cycle, and `.noise` of the pumps with R and vref, the integral pump, the varactor gate bias, the bias taps, and kit-inverter estimates for the PFD, divider and buffer. Each source is shaped by the loop's transfer at the corner's fitted gains and trimmed code, and integrated from 10 kHz to 40 MHz. The reference is taken as ideal, as the specification's row does. Every figure is an estimate from simulated noise, not a periodic noise analysis.
 
-The table below comes from the noise budgets inside the model bench of the CI run of commit a7ebd75, with the bank extracted, the tail gate filtered and the tail code at 0, at the band and pump code of each cold start. "Filter out" is the VCO with its 2f0 tail filter removed; the budget runs it for N = 30 only.
+The table below comes from the noise budgets inside the model bench of the CI run of commit a7ebd75 (model fitted to the schematic with the bank extracted; estimates from simulated noise), the tail gate filtered and the tail code at 0, at the band and pump code of each cold start. "Filter out" is the VCO with its 2f0 tail filter removed; the budget runs it for N = 30 only.
 
 | Corner, N | Band, pump code | Jitter | VCO phase noise at 1 MHz, filter in / out | Largest sources | 
 |---|---|---|---|---|
