@@ -257,7 +257,7 @@ The first, third and fourth are judged in `signoff/pll.toml` and the second in `
 
 ## CPU time
 
-The whole `bash .ci/run` of commit bf61b14 in a clean clone with an empty HOME, on eight cores with nothing else running, took 45.0 minutes of wall time and 263 core-minutes of CPU (user and system time of every process, faults included, `/usr/bin/time -v`), so a two-core machine would need about 132 minutes, over CI's 120. It exited 0: the unit tests passed, `signoff/vco_bank.toml` ended SIGNOFF PASS with its fault caught, and `signoff/pll.toml` ended SIGNOFF OPEN with model_agreement as its open row (11.1% at tt, 44.1% at ss_hot, 23.1% at ff_cold) and its three faults caught in 256 s. This is far over the aim of 180 core-minutes and stands in `signoff/pending` as `model_bench_cpu`.
+The whole `bash .ci/run` of commit bf61b14 in a clean clone with an empty HOME, on eight cores with nothing else running, took 45.0 minutes of wall time and 263 core-minutes of CPU (user and system time of every process, faults included, `/usr/bin/time -v`), so a two-core machine would need about 132 minutes, over CI's 120. It exited 0: the unit tests passed, `signoff/vco_bank.toml` ended SIGNOFF PASS with its fault caught, and `signoff/pll.toml` ended SIGNOFF OPEN with model_agreement as its open row (11.1% at tt, 44.1% at ss_hot, 23.1% at ff_cold) and its three faults caught in 256 s. The same command in a clean clone of commit 2ca7729, which changed only documents, plots and `signoff/pending` after it, exited 0 with the same figures in 46.8 minutes and 274 core-minutes. This is far over the aim of 180 core-minutes and stands in `signoff/pending` as `model_bench_cpu`.
 
 The speed of this machine moves from run to run. The CI run of commit a7ebd75, one commit earlier with the same benches, took 218 core-minutes and 41.6 minutes with a `make crossings` run beside it, and the swing detector's bench at three corners took 197 s of CPU at 16:40 and 227 s at 19:05 on the same tree with the machine otherwise idle. The block decks of the model bench took more CPU in the bf61b14 run than in the a7ebd75 run, the VCO staircases 13 to 33% and the coarse PFD decks about 40%, although only the VCO deck changed between the two.
 
