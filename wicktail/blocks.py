@@ -8,8 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-from wicktail import deck_cache
-
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
@@ -47,7 +45,6 @@ class Run:
     folder: Path
     cpu_s: float
     figures: dict = field(default_factory=dict)
-    cached: bool = False
 
     def figure(self, name):
         if name not in self.figures:
@@ -171,7 +168,6 @@ def run_deck(setup, deck, name, fills=None, **params):
     folder = setup.run_dir / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    title, body = deck_parts(deck, params, fills)
     (folder / "run.sp").write_text(deck_text(setup, deck, params, fills))
     log = folder / "run.log"
     for stale in folder.glob("*.dat"):
@@ -189,16 +185,9 @@ def run_deck(setup, deck, name, fills=None, **params):
         usage["cpu_s"] = resources.ru_utime + resources.ru_stime
         check_log(name, folder, os.waitstatus_to_exitcode(status))
 
-    try:
-        key = deck_cache.deck_key(title + "\n" + body, Path(setup.header).read_text(),
-                                  Path(setup.netlist).read_text(), (folder / ".spiceinit").read_text(), ROOT)
-        cached = deck_cache.DeckCache().run(key, folder, simulate)
-    except (deck_cache.CacheError, OSError) as error:
-        raise BenchError(f"{name}: {error}")
-    if cached:
-        check_log(name, folder, 0)
+    simulate()
     text = log.read_text(errors="replace")
-    return Run(name, folder, usage.get("cpu_s", 0.0), read_figures(text, name), cached)
+    return Run(name, folder, usage["cpu_s"], read_figures(text, name))
 
 
 def check_log(name, folder, exit_code):
@@ -247,21 +236,18 @@ def read_table(path):
 
 
 class Pool:
-    """At most `slots` ngspice runs at a time, with their CPU added up and the reused runs named."""
+    """At most `slots` ngspice runs at a time, with their CPU added up."""
 
     def __init__(self, slots=2):
         self.executor = ThreadPoolExecutor(max_workers=slots)
         self.lock = threading.Lock()
         self.cpu_s = {}
-        self.cached = set()
 
     def submit(self, setup, deck, name, fills=None, **params):
         def job():
             run = run_deck(setup, deck, name, fills, **params)
             with self.lock:
                 self.cpu_s[name] = run.cpu_s
-                if run.cached:
-                    self.cached.add(name)
             return run
         return self.executor.submit(job)
 

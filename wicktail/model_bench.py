@@ -415,8 +415,6 @@ def prepare(run_dir, corner=None, log=None):
     (setup.run_dir / "fit.svh").write_text(fitfile.render(result))
     cpu = dict(pool.cpu_s)
     (setup.run_dir / "cpu.json").write_text(json.dumps(cpu, indent=1) + "\n")
-    for name in sorted(pool.cached):
-        notes.append(f"note: run {name} is the output of an earlier run of the same deck and cells (deck cache)")
     return result
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wicktail import deck_cache, extraction, loop
+from wicktail import extraction, loop
 from wicktail.blocks import CORNERS, corner_header
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -336,36 +336,26 @@ class Runner:
         self.header = header
         self.netlist = Path(netlist)
         self.cpu_s = 0.0
-        self.cached = []
 
     def run(self, name, deck_text, outputs=()):
+        """Simulates the deck in the run folder; its CPU time is that of its own ngspice process."""
         for output in outputs:
             (self.run_dir / output).unlink(missing_ok=True)
         title, _, body = deck_text.partition("\n")
         text = f"{title}\n{self.header}.include {self.netlist}\n{body}"
         (self.run_dir / f"{name}.sp").write_text(text)
         log_name = f"{name}.log"
-
-        def simulate():
-            before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            with open(self.run_dir / log_name, "w") as log:
-                done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.run_dir, stdout=log,
-                                      stderr=subprocess.STDOUT, env=dict(os.environ, SPICE_USERINIT_DIR=str(self.run_dir)))
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu_s += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-            check_log(self.run_dir / log_name, done.returncode)
-
         try:
-            spiceinit = self.run_dir / ".spiceinit"
-            key = deck_cache.deck_key(f"{name}\n{deck_text}", self.header, self.netlist.read_text(),
-                                      spiceinit.read_text() if spiceinit.exists() else "", ROOT)
-            if deck_cache.DeckCache().run(key, self.run_dir, simulate, [log_name, *outputs]):
-                self.cached.append(name)
-                check_log(self.run_dir / log_name, 0)
-        except (deck_cache.CacheError, OSError) as error:
+            with open(self.run_dir / log_name, "w") as log:
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.run_dir, stdout=log,
+                                           stderr=subprocess.STDOUT,
+                                           env=dict(os.environ, SPICE_USERINIT_DIR=str(self.run_dir)))
+                _, status, usage = os.wait4(process.pid, 0)
+        except OSError as error:
             raise NoiseError(f"{name}: {error}")
-        log_text = (self.run_dir / log_name).read_text(errors="replace")
-        return log_text
+        self.cpu_s += usage.ru_utime + usage.ru_stime
+        check_log(self.run_dir / log_name, os.waitstatus_to_exitcode(status))
+        return (self.run_dir / log_name).read_text(errors="replace")
 
 
 def subckt(netlist_text, name):
@@ -837,7 +827,6 @@ def budget(run_dir, fit, env=None, ip_code=None, n=N_NOMINAL, filter_off=True):
         isf={variant: {"tank_rad_per_c": isf[variant]["tank"].tolist(), "tail_rad_per_c": isf[variant]["tail"].tolist()}
              for variant in isf},
         cpu_s=runner.cpu_s + time.process_time() - start_cpu,
-        cached_runs=list(runner.cached),
     )
     return result
 
@@ -870,8 +859,6 @@ def report(result):
         f"isf_tank_linearity = {result['isf_tank_linearity']:.4f}",
         f"isf_tail_linearity = {result['isf_tail_linearity']:.4f}",
         f"noise_cpu_s = {result['cpu_s']:.1f}",
-        *[f"note: run {name} is the output of an earlier run of the same deck and cells (deck cache)"
-          for name in result.get("cached_runs", [])],
     ]
     return "\n".join(lines)
 
