@@ -67,7 +67,7 @@ module vco_model (
 
   // FIT CHECKS
   initial begin
-    for (int b = 0; b < 16; b++) begin
+    for (int b = 0; b < $size(VCO_F_VI_HZ); b++) begin
       for (int k = 1; k < $size(VCO_VI_V); k++)
         assert (VCO_VI_V[k] > VCO_VI_V[k - 1] && VCO_F_VI_HZ[b][k] > VCO_F_VI_HZ[b][k - 1])
           else $fatal(1, "vco_model: vi table of band %0d does not rise at point %0d", b, k);
@@ -124,18 +124,19 @@ module vco_model (
 
   // TABLE RANGE
   // vp leaves the table for a few hundred ns while the loop acquires, so only an excursion
-  // longer than 1 us is reported, and once.
+  // longer than 1 us is reported, and once. It is a note and not an error, since a band that
+  // misses its target rails vi, and the controller must still be able to report the miss.
   task automatic check_table();
     if (in_table(vp, vi, 0.0)) begin
       outside_ps = -1.0;
       outside_reported = 1'b0;
     end else if (outside_ps >= 0.0 || !in_table(vp, vi, TABLE_MARGIN_V)) begin
       if (outside_ps < 0.0) outside_ps = $realtime;
-      assert (outside_reported || $realtime - outside_ps <= DWELL_PS)
-        else begin
-          outside_reported = 1'b1;
-          $error("vco_model: vp %.3f V or vi %.3f V outside the fitted table of band %0d", vp, vi, band);
-        end
+      if (!outside_reported && $realtime - outside_ps > DWELL_PS) begin
+        outside_reported = 1'b1;
+        $display("note: vco_model: vp %.3f V or vi %.3f V outside the fitted table of band %0d at %.3f us, curves held",
+                 vp, vi, band, $realtime * 1.0e-6);
+      end
     end
   endtask
 

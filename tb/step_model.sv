@@ -81,10 +81,17 @@ module step_model;
   end
 
   // REFERENCE
-  // The first reference edge comes one step after the first divided edge at the PFD.
+  // The first reference edge comes one step after the first divided edge at the PFD, or at
+  // ref_at_ps where that is given, which lets it lead a divided edge whose time an earlier run
+  // of the same set-up has shown.
   initial begin
-    @(posedge div_pfd);
-    #(step_ps);
+    real ref_at_ps;
+    if ($value$plusargs("ref_at_ps=%f", ref_at_ps))
+      #(ref_at_ps);
+    else begin
+      @(posedge div_pfd);
+      #(step_ps);
+    end
     repeat (cycles + 1) begin
       ref_clk = 1'b1;
       #(0.5e12 / LOOP_FREF_HZ);

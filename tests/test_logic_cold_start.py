@@ -18,10 +18,40 @@ CLOSE_US = 61.6
 ACQUIRE_US = 8.0
 
 
-def make_fit(folder):
+def make_fit(folder, tree=None):
     folder.mkdir(parents=True, exist_ok=True)
-    subprocess.run([sys.executable, "-m", "wicktail.fitfile", str(FIT), str(folder / "fit.svh")], cwd=ROOT, check=True)
+    source = FIT
+    if tree is not None:
+        source = folder / "fit.json"
+        source.write_text(json.dumps(tree))
+    subprocess.run([sys.executable, "-m", "wicktail.fitfile", str(source), str(folder / "fit.svh")], cwd=ROOT, check=True)
     return folder
+
+
+# BAD BANKS
+# Bands 0 to 9 raised by 15 MHz and 10 to 15 lowered by 35 MHz leave 2400 MHz (N = 30) between
+# bands 9 and 10.
+def gapped_fit():
+    tree = json.loads(FIT.read_text())
+    for band in range(16):
+        shift = 15e6 if band < 10 else -35e6
+        for key in ("f_vi_hz", "f_vp_hz"):
+            tree["vco"][key][band] = [value + shift for value in tree["vco"][key][band]]
+    return tree
+
+
+# Bank bits 1 and 2 swapped, so that codes 9 and 12 hold the two bands around 2400 MHz.
+def swapped_fit():
+    tree = json.loads(FIT.read_text())
+    vco = tree["vco"]
+
+    def physical(code):
+        return (code & 0b1001) | ((code >> 1) & 1) << 2 | ((code >> 2) & 1) << 1
+
+    for key, value in vco.items():
+        if isinstance(value, list) and len(value) == 16 and key not in ("vi_v", "vp_v"):
+            vco[key] = [value[physical(code)] for code in range(16)]
+    return tree
 
 
 def run(fit_folder, build_folder, *plusargs):
@@ -82,10 +112,61 @@ def test_forced_band_stops_at_close(built):
     assert found["search_fail"] == 1
 
 
-def test_unreachable_target_fails_without_figures(built):
+def test_cold_start_reports_its_lock(built):
+    found = figures(run(*built, "+n=30").stdout)
+    assert found["locked"] == 1 and found["settled"] == 1 and found["railed"] == 0
+    assert found["lock_time_us"] < found["watch_us"]
+    fit = json.loads(FIT.read_text())
+    assert fit["vi_window"]["low_v"] < found["vi_v"] < fit["vi_window"]["high_v"]
+
+
+def test_unreachable_target_ends_with_search_fail(built):
     result = run(*built, "+n=27")
-    assert result.returncode != 0
-    assert "lock_time_us" not in figures(result.stdout)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert "lock_time_us" not in found
+    assert found["search_fail"] == 1 and found["locked"] == 0 and found["settled"] == 0
+    assert found["band"] == 15
+    assert CLOSE_US < found["watch_us"] < CLOSE_US + ACQUIRE_US
+
+
+# vi held above the window leaves the search a band it passes, and the integrator then rails.
+def test_railed_integrator_ends_the_watch(built):
+    result = run(*built, "+n=30", "+vi_pin=1.0")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert "lock_time_us" not in found
+    assert found["search_fail"] == 0 and found["railed"] == 1 and found["locked"] == 0
+    assert CLOSE_US < found["watch_us"] < CLOSE_US + ACQUIRE_US
+
+
+def test_gap_between_bands_ends_with_search_fail(tmp_path):
+    folder = make_fit(tmp_path / "fit", gapped_fit())
+    result = run(folder, tmp_path / "build", "+n=30")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert "lock_time_us" not in found
+    assert found["search_fail"] == 1 and found["locked"] == 0
+    assert found["band"] in (9, 10)
+
+
+def test_gap_keeps_the_other_target(tmp_path):
+    folder = make_fit(tmp_path / "fit", gapped_fit())
+    found = figures(run(folder, tmp_path / "build", "+n=31").stdout)
+    assert found["search_fail"] == 0 and found["locked"] == 1
+    assert found["band"] == 7
+
+
+# The search at N = 30 ends in code 9, 16 MHz above the target at vmid, within the mean
+# tolerance, so the loop locks there with vi well below vmid.
+def test_swapped_bits_lock_near_the_window_edge(tmp_path):
+    folder = make_fit(tmp_path / "fit", swapped_fit())
+    result = run(folder, tmp_path / "build", "+n=30")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["band"] == 9 and found["search_fail"] == 0
+    assert found["locked"] == 1 and CLOSE_US < found["lock_time_us"]
+    assert found["vi_v"] < 0.5
 
 
 def test_modulus_out_of_range_fails(built):

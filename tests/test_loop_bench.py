@@ -199,7 +199,102 @@ def model_text(errors, step=500e-12):
 
 def test_model_edges_read():
     errors = -500e-12 * 0.9 ** np.arange(12)
-    assert loop_bench.model_errors(model_text(errors), 0, 500e-12, 12) == pytest.approx(errors, abs=1e-14)
+    read, first_div = loop_bench.model_errors(model_text(errors), 0, 500e-12, 12)
+    assert read == pytest.approx(errors, abs=1e-14)
+    assert first_div == pytest.approx(1e-6, abs=1e-15)
+
+
+def test_model_edges_read_with_the_reference_early():
+    errors = 100e-12 * 0.8 ** np.arange(12)
+    read, _ = loop_bench.model_errors(model_text(errors), 0, -100e-12, 12)
+    assert read == pytest.approx(errors, abs=1e-14)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.model_errors(model_text(errors), 0, 100e-12, 12)
+
+
+def test_half_difference_cancels_a_common_drift():
+    drift = 3e-12 * np.arange(10)
+    late = -100e-12 * 0.8 ** np.arange(10) + drift
+    early = 100e-12 * 0.8 ** np.arange(10) + drift
+    assert loop_bench.half_difference(late, early) == pytest.approx(-100e-12 * 0.8 ** np.arange(10), abs=1e-18)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.half_difference(late, early[:9])
+
+
+def test_ten_cycles_with_the_reference_early():
+    figures, errors = loop_bench.ten_cycles(cycles_record(correcting(offset=100e-12)), START, -100e-12)
+    assert errors[0] == pytest.approx(100e-12, abs=2e-12)
+    assert figures["correction_sign"] == 1
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.ten_cycles(cycles_record(correcting(offset=100e-12)), START, 100e-12)
+
+
+# LOCKING BAND
+def test_locking_band_from_a_known_tank():
+    # 1/f^2 linear in the code: f = 2.7 GHz / sqrt(1 + 0.02 code)
+    curve = {code: 2.7e9 / np.sqrt(1 + 0.02 * code) for code in (0, 5, 10, 15)}
+    band, predicted = loop_bench.locking_band(curve, 2.4e9)
+    exact = 2.7e9 / np.sqrt(1 + 0.02 * np.arange(16))
+    assert band == int(np.argmin(np.abs(exact - 2.4e9))) == 13
+    assert predicted == pytest.approx(exact, rel=1e-9)
+    assert loop_bench.locking_band(curve, 2.6e9)[0] == int(np.argmin(np.abs(exact - 2.6e9))) == 4
+
+
+@pytest.mark.parametrize("curve", [
+    {0: 2.6e9, 5: 2.5e9},
+    {0: 2.4e9, 5: 2.5e9, 10: 2.3e9},
+    {0: 2.6e9, 5: -2.5e9, 10: 2.3e9},
+])
+def test_locking_band_bad_scans_fail(curve):
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.locking_band(curve, 2.4e9)
+
+
+def scan_table(frequencies, plateaus, vi=0.6, vp=0.6, step=5e-12):
+    time = np.arange(0, plateaus[-1][2] + step / 2, step)
+    phase = np.zeros_like(time)
+    start = 0.0
+    for band, _, end in plateaus:
+        mask = (time > start) & (time <= end)
+        phase[mask] = 2 * np.pi * frequencies[band] * (time[mask] - start)
+        start = end
+    return {"time": time, "vd": np.sin(phase + 0.1), "v(vi)": np.full_like(time, vi), "v(vp)": np.full_like(time, vp)}
+
+
+TAPS = {"vlo_v": 0.3, "vmid_v": 0.6, "vhi_v": 0.9, "vref_v": 0.6}
+
+
+def test_scan_frequencies_known():
+    plateaus = loop_bench.scan_plateaus()
+    frequencies = {0: 2.7e9, 5: 2.55e9, 10: 2.41e9, 15: 2.3e9}
+    read = loop_bench.scan_frequencies(scan_table(frequencies, plateaus), TAPS, plateaus)
+    assert {band: read[band] for band in frequencies} == pytest.approx(frequencies, rel=2e-4)
+
+
+def test_scan_with_control_nodes_off_target_fails():
+    plateaus = loop_bench.scan_plateaus()
+    frequencies = {0: 2.7e9, 5: 2.55e9, 10: 2.41e9, 15: 2.3e9}
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.scan_frequencies(scan_table(frequencies, plateaus, vi=0.62), TAPS, plateaus)
+    short = [(band, point, end) for band, point, end in plateaus[:-1]] + [(15, "mid", plateaus[-1][2] + 5e-9)]
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.scan_frequencies(scan_table(frequencies, plateaus), TAPS, short)
+
+
+def test_one_band_fit_keeps_the_band_code():
+    fit = linear_fit()
+    whole = loop_bench.operating_point(fit, trim_code=24)
+    narrow = json.loads(json.dumps(fit))
+    for key, value in fit["vco"].items():
+        if isinstance(value, list) and len(value) == len(fit["vco"]["f_vi_hz"]):
+            narrow["vco"][key] = [value[whole["band"]]]
+    narrow["vco"]["bands"] = [whole["band"]]
+    point = loop_bench.operating_point(narrow, trim_code=24)
+    assert (point["band"], point["row"]) == (whole["band"], 0)
+    assert point["vi_preset_v"] == pytest.approx(whole["vi_preset_v"], abs=1e-9)
+    narrow["vco"]["bands"] = [whole["band"], 3]
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.operating_point(narrow, trim_code=24)
 
 
 @pytest.mark.parametrize("text,status", [

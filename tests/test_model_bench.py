@@ -73,7 +73,7 @@ def test_trim_chord_outside_the_table_fails():
 
 # LOOP FIGURES
 def test_loop_figures_of_the_plan():
-    trims = {("+n=30", f"+band={band}"): {"ip_code": 24.0} for band in range(16)}
+    trims = {("+n=30", f"+band={band}"): {"ip_code": 24.0, "trim_fail": 0.0} for band in range(16)}
     points = model_bench.loop_figures(linear_fit(), trims)
     assert len(points) == 16
     fc = [point[3] for point in points]
@@ -86,7 +86,8 @@ def test_loop_figures_of_the_plan():
 def test_loop_figures_follow_the_code_and_band():
     tree = linear_fit()
     tree["vco"]["kvp_hz_per_v"][3] = 70e6
-    trims = {("+n=30", "+band=3"): {"ip_code": 24.0}, ("+n=31", "+band=4"): {"ip_code": 48.0}}
+    trims = {("+n=30", "+band=3"): {"ip_code": 24.0, "trim_fail": 0.0},
+             ("+n=31", "+band=4"): {"ip_code": 48.0, "trim_fail": 0.0}}
     points = {point[0]: point for point in model_bench.loop_figures(tree, trims)}
     assert points[3][3] < points[4][3]
 
@@ -95,7 +96,89 @@ def test_loop_figures_need_a_trim_code():
     with pytest.raises(StageError):
         model_bench.loop_figures(linear_fit(), {("+n=30", "+band=0"): {"band": 0.0}})
     with pytest.raises(StageError):
-        model_bench.loop_figures(linear_fit(), {("+n=30", "+band=0"): {"ip_code": 0.0}})
+        model_bench.loop_figures(linear_fit(), {("+n=30", "+band=0"): {"ip_code": 0.0, "trim_fail": 0.0}})
+    with pytest.raises(StageError):
+        model_bench.loop_figures(linear_fit(), {("+n=30", "+band=0"): {"ip_code": 24.0}})
+
+
+def test_loop_figures_note_a_failed_trim():
+    trims = {("+n=30", "+band=2"): {"ip_code": 63.0, "trim_fail": 1.0},
+             ("+n=30", "+band=3"): {"ip_code": 24.0, "trim_fail": 0.0}}
+    notes = []
+    points = model_bench.loop_figures(linear_fit(), trims, notes)
+    assert [point[2] for point in points] == [63, 24]
+    assert len(notes) == 1 and "band 2" in notes[0] and "63" in notes[0]
+
+
+# COLD START
+WINDOW = {"low_v": 0.3, "high_v": 0.9}
+
+
+def start_figures(lock_time=64.8, **changes):
+    figures = {"locked": 1.0, "settled": 1.0, "railed": 0.0, "lock_time_us": lock_time, "watch_us": 85.7,
+               "vi_v": 0.62, "band": 8.0, "ip_code": 23.0, "search_fail": 0.0, "trim_fail": 0.0}
+    figures.update(changes)
+    return {name: value for name, value in figures.items() if value is not None}
+
+
+@pytest.mark.parametrize("times", [(64.8, 71.2), (71.2, 64.8)])
+def test_lock_figure_takes_the_slower_start(times):
+    starts = {("+n=30",): start_figures(times[0]), ("+n=31",): start_figures(times[1])}
+    value, notes = model_bench.lock_figure(starts, WINDOW)
+    assert value == 71.2
+    assert len(notes) == 2 and all("locked in band 8" in note for note in notes)
+
+
+@pytest.mark.parametrize("failed", [0, 1])
+def test_search_fail_gives_no_lock_figure(failed):
+    missed = start_figures(lock_time=None, locked=0.0, settled=0.0, search_fail=1.0, watch_us=61.6, vi_v=0.52)
+    starts = {("+n=30",): start_figures(), ("+n=31",): start_figures()}
+    starts[[("+n=30",), ("+n=31",)][failed]] = missed
+    value, notes = model_bench.lock_figure(starts, WINDOW)
+    assert value == model_bench.NO_LOCK_US and value < 0
+    assert "found no lock" in notes[failed] and "search_fail 1" in notes[failed]
+
+
+def test_railed_integrator_gives_no_lock_figure():
+    railed = start_figures(lock_time=None, locked=0.0, settled=0.0, railed=1.0)
+    starts = {("+n=30",): start_figures(), ("+n=31",): railed}
+    value, notes = model_bench.lock_figure(starts, WINDOW)
+    assert value == model_bench.NO_LOCK_US
+    assert "railed 1" in notes[1]
+
+
+def test_no_lock_without_its_watch_fails():
+    missed = start_figures(lock_time=None, locked=0.0, settled=0.0, search_fail=1.0, railed=None)
+    with pytest.raises(StageError):
+        model_bench.lock_figure({("+n=30",): start_figures(), ("+n=31",): missed}, WINDOW)
+
+
+def test_lock_without_settling_gives_no_lock_figure():
+    starts = {("+n=30",): start_figures(settled=0.0), ("+n=31",): start_figures()}
+    assert model_bench.lock_figure(starts, WINDOW)[0] == model_bench.NO_LOCK_US
+
+
+def test_search_fail_outweighs_a_printed_lock_time():
+    starts = {("+n=30",): start_figures(search_fail=1.0), ("+n=31",): start_figures()}
+    assert model_bench.lock_figure(starts, WINDOW)[0] == model_bench.NO_LOCK_US
+
+
+@pytest.mark.parametrize("name", ["locked", "settled", "search_fail", "vi_v", "lock_time_us"])
+def test_lock_figure_missing_figure_fails(name):
+    starts = {("+n=30",): start_figures(**{name: None}), ("+n=31",): start_figures()}
+    with pytest.raises(StageError):
+        model_bench.lock_figure(starts, WINDOW)
+
+
+def test_lock_figure_without_starts_fails():
+    with pytest.raises(StageError):
+        model_bench.lock_figure({}, WINDOW)
+
+
+def test_failed_harness_run_fails_the_stage():
+    results = {("+n=30",): start_figures(), ("+n=31",): StageError("cold start +n=31 failed: vco_model")}
+    with pytest.raises(StageError):
+        model_bench.successful(results, [("+n=30",), ("+n=31",)])
 
 
 def test_band_figures_print(capsys):
@@ -249,6 +332,41 @@ def test_tail_steps_short_record_fails():
     keep = time < 4.5e-6
     with pytest.raises(FitError):
         model_bench.tail_steps(time[keep], current[keep])
+
+
+# LO BUFFER DELAY SECTION
+def delay_section(delay=150e-12, current=2e-3, stop=40e-9, frequency=2.4e9):
+    time = np.arange(0.0, stop + 1e-15, 2e-12)
+    vd = np.sin(2 * np.pi * frequency * time)
+    clk_div = np.where(np.sin(2 * np.pi * frequency * (time - delay)) < 0, 1.2, 0.0)
+    ibuf = np.where(time > stop - 2e-9, current, 3 * current)
+    return {"time": time, "vd": vd, "v(clk_div)": clk_div, "ibuf": ibuf}
+
+
+@pytest.mark.parametrize("delay", [120e-12, 240e-12])
+def test_buffer_section_known_answer(delay):
+    found, current = model_bench.buffer_section(delay_section(delay=delay), 1.2)
+    assert found == pytest.approx(delay, abs=3e-12)
+    assert current == pytest.approx(2e-3)
+
+
+def test_buffer_section_reads_clk_div_after_vd():
+    table = delay_section(delay=150e-12)
+    table["vd"] = -table["vd"]
+    found, _ = model_bench.buffer_section(table, 1.2)
+    assert found == pytest.approx(150e-12 + 1 / 4.8e9, abs=3e-12)
+
+
+def test_buffer_section_that_stops_early_fails():
+    with pytest.raises(FitError):
+        model_bench.buffer_section(delay_section(stop=30e-9), 1.2)
+
+
+def test_buffer_section_without_divider_edges_fails():
+    table = delay_section()
+    table["v(clk_div)"] = np.zeros_like(table["time"])
+    with pytest.raises(FitError):
+        model_bench.buffer_section(table, 1.2)
 
 
 # SWING DETECTOR

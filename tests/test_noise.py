@@ -166,6 +166,18 @@ def test_kicked_run_that_slips_a_cycle_is_refused():
         noise.phase_shifts(reference, kicked[1:], times)
 
 
+@pytest.mark.parametrize("ratio, fits", [(1.0, True), (0.992, True), (0.9, False)])
+def test_isf_record_holds_the_kicks_of_a_band_below_the_carrier(ratio, fits):
+    frequency = ratio * CARRIER
+    crossings = np.arange(0.1e-9, noise.isf_stop(CARRIER), 1 / frequency)
+    if fits:
+        plan = noise.plan_kicks(crossings)
+        assert max(plan["tank"][0]) < crossings[-1] - 4 / frequency
+    else:
+        with pytest.raises(noise.NoiseError):
+            noise.plan_kicks(crossings)
+
+
 def test_kicks_in_one_half_cycle_are_refused():
     phase = np.linspace(0, np.pi, 20)
     with pytest.raises(noise.NoiseError):
@@ -241,6 +253,26 @@ def test_failed_simulation_is_an_error(tmp_path):
     runner.run("good", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n")
     with pytest.raises(noise.NoiseError):
         runner.run("bad", "divider\nv1 a 0 1\nr1 a b 1k\nxr2 b 0 nosuchcell\n.control\nop\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("drawn", [True, False])
+def test_run_by_hand_takes_the_joined_bank_extraction(tmp_path, monkeypatch, drawn):
+    root = tmp_path / "tree"
+    (root / "build/xschem").mkdir(parents=True)
+    (root / "build/xschem/vco_bank.spice").write_text(".subckt vco_bank a\n* schematic\n.ends\n.end\n")
+    (root / "build/xschem/vco_core.spice").write_text(".subckt vco_core a\n.ends\n.end\n")
+    if drawn:
+        (root / "build/extracted").mkdir(parents=True)
+        (root / "build/extracted/vco_bank_joined.spice").write_text(".subckt vco_bank a\n* joined\n.ends\n")
+    kit = tmp_path / "pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+    kit.mkdir(parents=True)
+    (kit / "psp103.osdi").write_text("")
+    monkeypatch.setattr(noise, "ROOT", root)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    _, netlist, temp, vdd = noise.corner_setup(tmp_path / "run", {}, "ss_hot")
+    text = netlist.read_text()
+    assert ("* joined" in text) == drawn and ("* schematic" in text) != drawn
+    assert ".subckt vco_core" in text and (temp, vdd) == (125.0, 1.14)
 
 
 # BANK GATE RESISTORS

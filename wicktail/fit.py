@@ -385,19 +385,25 @@ SHAPES = {("vco", "f_vi_hz"): (16, 7), ("vco", "f_vp_hz"): (16, 7), ("vco", "vi_
           ("vco", "vp_v"): (7,), ("bias", "tail_ratio"): (4,)}
 
 
-def check_tree(tree, path=()):
-    """Every leaf a finite number or a string, and the VCO tables and tail ratios of the agreed shapes."""
+def check_tree(tree, path=(), bands=16):
+    """Every leaf a finite number or a string, and the VCO tables and tail ratios of the agreed shapes.
+
+    A fit of fewer bands (the loop bench fits the locking band alone) has that many rows instead of 16.
+    """
     for key, value in tree.items():
         where = path + (key,)
         if isinstance(value, dict):
-            check_tree(value, where)
+            check_tree(value, where, bands)
         elif isinstance(value, str):
             continue
         else:
             array = np.asarray(value, dtype=float)
             if not np.all(np.isfinite(array)):
                 raise FitError(f"{'.'.join(where)} holds a value that is not finite")
-            if where in SHAPES and array.shape != SHAPES[where]:
-                raise FitError(f"{'.'.join(where)} has shape {array.shape}, not {SHAPES[where]}")
-            if where[0] == "vco" and where[-1].endswith("_per_v") and array.shape != (16,):
-                raise FitError(f"{'.'.join(where)} has shape {array.shape}, not (16,)")
+            shape = SHAPES.get(where)
+            if shape and where[0] == "vco" and len(shape) == 2:
+                shape = (bands,) + shape[1:]
+            if shape and array.shape != shape:
+                raise FitError(f"{'.'.join(where)} has shape {array.shape}, not {shape}")
+            if where[0] == "vco" and where[-1].endswith("_per_v") and array.shape != (bands,):
+                raise FitError(f"{'.'.join(where)} has shape {array.shape}, not ({bands},)")

@@ -11,12 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from wicktail import fitfile, lock
+from wicktail import blocks, fit as fitting, fitfile, lock, model_bench
 from wicktail.blocks import CORNERS, corner_header
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ("bias", "vco", "lo_buffer", "mmd", "pfd", "pump_prop", "pump_int")
-CELLS = ("vco_core", "vco_bank", "lo_buffer", "div23", "pfd", "pump_prop", "pump_int", "bias", "vi_window")
+CELLS = ("vco_core", "vco_bank", "lo_buffer", "div23", "pfd", "pump_prop", "pump_int", "bias", "vi_window", "swing_detect")
 
 STEP_S = 0.5e-9
 OFFSET_S = 100e-12
@@ -71,6 +71,10 @@ def corner_by_hand(name, folder):
         raise BenchError(f"unknown corner {name}")
     setting = CORNERS[name]
     cells = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in CELLS]
+    # The drawn bank is simulated on its joined extraction, as signoff does, once make extracted has run.
+    joined = ROOT / "build" / "extracted" / "vco_bank_joined.spice"
+    if joined.exists():
+        cells = [joined if path.name == "vco_bank.spice" else path for path in cells]
     absent = [str(path) for path in cells if not path.is_file()]
     if absent:
         raise BenchError(f"no netlist {absent[0]}, run make netlists")
@@ -144,15 +148,23 @@ def interpolate(points, values, x):
 
 
 def operating_point(fit, trim_code=None):
-    """Band nearest to N*fref at vmid, the vi at which it sits there, and the pump codes."""
+    """Band nearest to N*fref at vmid, the vi at which it sits there, and the pump codes.
+
+    row is the band's row in the fit's tables, which hold the bands listed under vco.bands (all
+    sixteen when that key is absent).
+    """
     loop, taps, vco = fit["loop"], fit["taps"], fit["vco"]
     n = int(loop["n_nominal"])
     target = n * loop["fref_hz"]
     vi_v = np.asarray(vco["vi_v"], float)
+    bands = [int(band) for band in vco.get("bands", range(len(vco["f_vi_hz"])))]
+    if len(bands) != len(vco["f_vi_hz"]):
+        raise BenchError(f"fit: {len(bands)} bands listed for {len(vco['f_vi_hz'])} rows")
     at_vmid = [float(np.interp(taps["vmid_v"], vi_v, row)) for row in vco["f_vi_hz"]]
-    band = int(np.argmin([abs(f - target) for f in at_vmid]))
+    row = int(np.argmin([abs(f - target) for f in at_vmid]))
+    band = bands[row]
 
-    (vi_points, vi_offsets), (vp_points, vp_offsets) = band_offset_tables(fit, band, n)
+    (vi_points, vi_offsets), (vp_points, vp_offsets) = band_offset_tables(fit, row, n)
     if np.any(np.diff(vi_offsets) <= 0):
         raise BenchError(f"fit: band {band} does not rise with vi")
     offset = vi_offsets + float(interpolate(vp_points, vp_offsets, taps["vref_v"]))
@@ -160,8 +172,8 @@ def operating_point(fit, trim_code=None):
         raise BenchError(f"fit: band {band} does not reach {target / 1e9:.4f} GHz between vlo and vhi")
     vi_preset = float(np.interp(0.0, offset, vi_points))
 
-    ip_code = trim_code if trim_code is not None else trimmed_ip_code(fit, band, n)
-    return {"n": n, "p": n - 16, "band": band, "vi_preset_v": vi_preset, "ip_code": int(ip_code),
+    ip_code = trim_code if trim_code is not None else trimmed_ip_code(fit, row, n)
+    return {"n": n, "p": n - 16, "band": band, "row": row, "vi_preset_v": vi_preset, "ip_code": int(ip_code),
             "ii_code": II_CODE, "fref_hz": float(loop["fref_hz"]), "startup_s": float(vco["startup_s"])}
 
 
@@ -203,7 +215,7 @@ def pwl(points, values):
 
 
 def settle_preset(fit, point, length=SETTLE_RUN_S):
-    (vi_points, vi_offsets), (vp_points, vp_offsets) = band_offset_tables(fit, point["band"], point["n"])
+    (vi_points, vi_offsets), (vp_points, vp_offsets) = band_offset_tables(fit, point["row"], point["n"])
     lines = [
         f"* BAND {point['band']}, N = {point['n']}, PUMP CODES {point['ip_code']} AND {point['ii_code']}",
         f".param fref={point['fref_hz']:.9g} n={point['n']} step={STEP_S:.6g} tdref=4n",
@@ -317,7 +329,7 @@ def ten_cycles(record, train_start, offset=OFFSET_S, cycles=CYCLES):
     # A missing or extra edge leaves a cycle without a divided edge near it, which the count
     # reports, so the sign is taken from the cycles that have one.
     errors = lock.phase_errors(ref_edges, div_edges)
-    if not abs(errors[0] + offset) < 0.5 * offset:
+    if not abs(errors[0] + offset) < 0.5 * abs(offset):
         raise BenchError(f"first phase error {errors[0] * 1e12:.0f} ps, the bench set {-offset * 1e12:.0f} ps")
     sign = correction_sign(errors)
 
@@ -361,18 +373,116 @@ def step_error(model_step, settle, model_offset, cycles):
     return max(response_difference(model_step, settle, COMPARE_CYCLES), response_difference(model_offset, cycles, CYCLES))
 
 
+# FIT OF THE LOCKING BAND
+# Four bands at vmid pick the band, since 1/f^2 is close to a quadratic in the band code, and that
+# band alone is then fitted with the divider, PFD, pumps and bias that the settling run and the
+# model's step response use.
+SCAN_BANDS = (0, 5, 10, 15)
+SCAN_TIMING = dict(first_s=40e-9, band_s=12e-9)
+PFD_SKEWS_S = (1e-9, 2e-9, 3e-9)
+
+
+def scan_plateaus(bands=SCAN_BANDS, first=SCAN_TIMING["first_s"], step=SCAN_TIMING["band_s"]):
+    return [(band, "mid", first + k * step) for k, band in enumerate(bands)]
+
+
+def scan_frequencies(table, taps, plateaus):
+    """Frequency at the end of each scan plateau, with the control nodes checked on vmid and vref."""
+    time, vd = table["time"], table["vd"]
+    if time[-1] < plateaus[-1][2] - 1e-12:
+        raise BenchError(f"scan record stops at {time[-1]:.4g} s, before the last plateau ends")
+    result = {}
+    for band, point, end in plateaus:
+        vi_target, vp_target = fitting.point_voltages(point, taps)
+        for node, target in (("v(vi)", vi_target), ("v(vp)", vp_target)):
+            level = fitting.window_mean(time, table[node], end - fitting.WINDOW_S, end)
+            if abs(level - target) > fitting.SETTLE_TOLERANCE_V:
+                raise BenchError(f"scan: {node} at {level:.4f} V in band {band}, not {target:.4f} V")
+        result[band] = fitting.frequency(time, vd, end - fitting.WINDOW_S, end)
+    return result
+
+
+def locking_band(frequencies, target, bands=16):
+    """The band whose frequency at vmid comes nearest the target, from 1/f^2 fitted as a quadratic in the code."""
+    codes = sorted(frequencies)
+    if len(codes) < 3:
+        raise BenchError(f"{len(codes)} scanned bands, three or more needed")
+    values = np.array([frequencies[code] for code in codes], float)
+    if np.any(values <= 0) or np.any(np.diff(values) >= 0):
+        raise BenchError(f"scanned frequencies {values / 1e9} GHz do not fall with the band code")
+    curve = np.polyfit(codes, values ** -2.0, 2)
+    predicted = np.polyval(curve, np.arange(bands)) ** -0.5
+    return int(np.argmin(np.abs(predicted - target))), predicted
+
+
+def narrow_fit(corner):
+    """Block decks of the locking band, in this bench's own run folder, and their fit."""
+    setup = blocks.setup_from_environment(None, corner.folder)
+    setup.run_dir = corner.folder.resolve()
+    pool = blocks.Pool(2)
+    try:
+        side = {
+            "pump": pool.submit(setup, "pump.sp", "pump", **model_bench.PUMP_CODES),
+            "trim": pool.submit(setup, "trim.sp", "trim"),
+            "bias": pool.submit(setup, "bias.sp", "bias"),
+            "mmd": pool.submit(setup, "mmd.sp", "mmd"),
+        }
+        skews = [sign * skew for skew in PFD_SKEWS_S for sign in (1, -1)]
+        pfd_job, tests = model_bench.pfd_run(pool, setup, "pfd", skews)
+        plateaus = scan_plateaus()
+        scan = pool.submit(setup, "vco.sp", "vco_scan", fills=fitting.staircase_fills(plateaus),
+                           tstop=plateaus[-1][2]).result()
+        taps = {"vlo_v": scan.figure("tap_vlo"), "vmid_v": scan.figure("tap_vmid"), "vhi_v": scan.figure("tap_vhi"),
+                "vref_v": scan.figure("tap_vref"), "vgate_v": scan.figure("tap_vgate")}
+        target = model_bench.LOOP["n_nominal"] * model_bench.LOOP["fref_hz"]
+        band, _ = locking_band(scan_frequencies(scan.table("vco.dat"), taps, plateaus), target)
+        schedule = {"vco_band": [band]}
+        band_plateaus = model_bench.vco_plateaus([band])
+        staircase = pool.submit(setup, "vco.sp", "vco_band", fills=fitting.staircase_fills(band_plateaus),
+                                tstop=band_plateaus[-1][2]).result()
+        pfd_run = pfd_job.result()
+        others = {name: job.result() for name, job in side.items()}
+    finally:
+        pool.close()
+
+    taps, vco, lo_buffer = model_bench.measure_vco({"vco_band": staircase}, setup.vdd, schedule)
+    prop, integral = model_bench.measure_pumps(others["pump"], others["trim"], taps["vmid_v"])
+    vco = model_bench.with_trim_chord(vco, taps, prop)
+    vco["bands"] = [band]
+    flags = model_bench.late_flags(pfd_run, tests, setup.vdd)
+    thresholds = [fitting.threshold([(abs(skew), flag) for skew, flag in zip(skews, flags) if skew * sign > 0])
+                  for sign in (1, -1)]
+    pfd = dict(model_bench.pfd_timing(pfd_run, setup.vdd), late_threshold_s=min(thresholds))
+    result = {
+        "corner": setup.corner,
+        "source": f"loop bench block decks of band {band} at {setup.corner}",
+        "vdd_v": setup.vdd,
+        "temp_c": setup.temp,
+        "taps": taps,
+        "vco": vco,
+        "lo_buffer": lo_buffer,
+        "mmd": model_bench.measure_mmd(others["mmd"], setup.vdd),
+        "pfd": {key: pfd[key] for key in ("reset_delay_s", "late_threshold_s", "delay_s", "current_a")},
+        "pump_prop": prop,
+        "pump_int": integral,
+        "bias": model_bench.measure_bias(others["bias"]),
+        "loop": dict(model_bench.LOOP),
+    }
+    fitting.check_tree(result, bands=1)
+    cpu = dict(pool.cpu_s)
+    (corner.folder / "cpu.json").write_text(json.dumps(cpu, indent=1) + "\n")
+    return result
+
+
 # BENCH
 def fit_for(corner, fit_path):
     if fit_path:
         fit = json.loads(Path(fit_path).read_text())
-        shutil.copy(fit_path, corner.folder / "fit.json")
     else:
-        # The model bench reports its own failures; any exception of its own ends this bench too.
         try:
-            from wicktail import model_bench
-            fit = model_bench.prepare(str(corner.folder))
-        except Exception as error:
-            raise BenchError(f"model bench: {type(error).__name__}: {error}")
+            fit = narrow_fit(corner)
+        except (blocks.BenchError, fitting.FitError, fitfile.FitError) as error:
+            raise BenchError(f"fit: {error}")
     (corner.folder / "fit.json").write_text(json.dumps(fit, indent=1))
     (corner.folder / "fit.svh").write_text(fitfile.render(fit))
     return fit
@@ -462,11 +572,32 @@ def settle_run_length(model_step, period):
 
 
 def stage_cycles(corner, fit, point, responses):
-    folder, text = run_deck(corner, "loop_cycles", "cycles.sp", cycles_preset(point, pll_ports()), "cycles.dat")
-    train_start = logged(text, "train_start_ns") * 1e-9
-    figures, errors = ten_cycles(lock.read_record(folder / "cycles.dat"), train_start)
-    np.savetxt(folder / "errors.txt", errors, header="error_s")
-    return figures, errors
+    """Ten cycles with the reference late by the offset and ten with it early, from the same state.
+
+    The response is half the difference of the two runs, so a frequency error of the preset,
+    which drifts the phase the same way in both, drops out. The count and the sign are judged
+    on both runs, and the power is their mean.
+    """
+    folder, text = run_deck(corner, "loop_cycles", "cycles.sp", cycles_preset(point, pll_ports()), "cycles_early.dat")
+    runs = {}
+    for name, sign in (("late", 1.0), ("early", -1.0)):
+        train_start = logged(text, f"train_start_{name}_ns") * 1e-9
+        runs[name] = ten_cycles(lock.read_record(folder / f"cycles_{name}.dat"), train_start, sign * OFFSET_S)
+    counts = [figures["count_error"] for figures, _ in runs.values()]
+    figures = {"count_error": max(counts, key=abs),
+               "correction_sign": min(figures["correction_sign"] for figures, _ in runs.values()),
+               "power_mw": float(np.mean([figures["power_mw"] for figures, _ in runs.values()]))}
+    response = half_difference(runs["late"][1], runs["early"][1])
+    np.savetxt(folder / "errors.txt", np.column_stack([runs["late"][1], runs["early"][1], response]),
+               header="late_error_s early_error_s half_difference_s")
+    return figures, response
+
+
+def half_difference(late, early):
+    late, early = np.asarray(late, float), np.asarray(early, float)
+    if late.shape != early.shape:
+        raise BenchError(f"the late and early runs have {len(late)} and {len(early)} cycles")
+    return (late - early) / 2
 
 
 def stage_model(corner, fit, point, responses):
@@ -483,9 +614,11 @@ def stage_model(corner, fit, point, responses):
 
     cycles = round(SETTLE_RUN_S * point["fref_hz"])
     step = model_response(folder, point, STEP_S, cycles)
-    offset = model_response(folder, point, OFFSET_S, CYCLES)
+    late, first_div = model_response(folder, point, OFFSET_S, CYCLES, with_first_div=True)
+    early = model_response(folder, point, -OFFSET_S, CYCLES, ref_at=first_div - OFFSET_S)
+    offset = half_difference(late, early)
     np.savetxt(folder / "errors.txt", np.column_stack([step, np.r_[offset, np.full(len(step) - len(offset), np.nan)]]),
-               header="step_error_s offset_error_s")
+               header="step_error_s offset_half_difference_s")
     return {}, (step, offset)
 
 
@@ -499,14 +632,20 @@ def stage_compare(corner, fit, point, responses):
             "step_error_cycles_pct": response_difference(offset, responses["cycles"], CYCLES)}, None
 
 
-def model_response(folder, point, step, cycles):
-    """Per-cycle phase error of the model loop after a reference edge moved late by step."""
+def model_response(folder, point, step, cycles, with_first_div=False, ref_at=None):
+    """Per-cycle phase error of the model loop after a reference edge moved late by step (early
+    when negative, which needs ref_at, the time of that first reference edge)."""
     name = f"step_{round(step * 1e12)}ps"
-    arguments = [f"+band={point['band']}", f"+n={point['n']}", f"+ip={point['ip_code']}", f"+ii={point['ii_code']}",
+    arguments = [f"+band={point['row']}", f"+n={point['n']}", f"+ip={point['ip_code']}", f"+ii={point['ii_code']}",
                  f"+vi_preset={point['vi_preset_v']:.6f}", f"+step_ps={step * 1e12:.3f}", f"+cycles={cycles}"]
+    if ref_at is not None:
+        arguments.append(f"+ref_at_ps={ref_at * 1e12:.3f}")
+    elif step < 0:
+        raise BenchError("model: an early reference edge needs its time")
     run = subprocess.run(["vvp", "-n", str(folder / "step.vvp")] + arguments, cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    return model_errors(run.stdout + run.stderr, run.returncode, step, cycles)
+    errors, first_div = model_errors(run.stdout + run.stderr, run.returncode, step, cycles)
+    return (errors, first_div) if with_first_div else errors
 
 
 def model_errors(text, status, step, cycles):
@@ -524,9 +663,9 @@ def model_errors(text, status, step, cycles):
     errors = lock.phase_errors(ref_edges, div_edges)[:cycles]
     if np.isnan(errors).any():
         raise BenchError("model: a reference cycle has no divided edge within half a period")
-    if not abs(errors[0] + step) < 0.2 * step:
+    if not abs(errors[0] + step) < 0.2 * abs(step):
         raise BenchError(f"model: first phase error {errors[0] * 1e12:.0f} ps, the step is {-step * 1e12:.0f} ps")
-    return errors
+    return errors, float(ref_edges[0] + errors[0])
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ from wicktail.fit import FitError
 BANDS = 16
 VCO_RUNS = {"vco_low": list(range(8)), "vco_high": list(range(15, 7, -1))}
 VCO_TIMING = dict(tfirst=40e-9, tband=12e-9, tstep=8e-9, tlong=12e-9)
+VCO_SECTION_S = 40e-9   # delay section, as benches/model/vco.sp sets tsection
 PFD_STEP_S = 0.25e-9
 PFD_COARSE_S = [PFD_STEP_S * k for k in range(1, 9)]
 PFD_FINE_STEPS = 5
@@ -30,6 +31,7 @@ TAIL_STEPS = dict(start_s=3e-6, dwell_s=1e-6)   # as benches/model/bias.sp sets 
 LOOP = dict(fref_hz=80e6, n_nominal=30, ip_code_nominal=24, ii_code=5, ip_unit_codes=63,
             ii_unit_codes=15)
 N_VALUES = (30, 31)
+NO_LOCK_US = -1.0   # lock_time_us of a cold start without lock, which a maximum of lock time refuses as negative
 FILTER_N = 30
 HARNESS = ROOT / "tb" / "run_cold_start.sh"
 HARNESS_FILES = ("tb/cold_start.sv", "tb/pll_model_top.sv", "tb/run_cold_start.sh")
@@ -52,7 +54,8 @@ def plateau_window(plateaus, band, point):
     raise FitError(f"no plateau {point} in band {band}")
 
 
-def measure_vco(runs, vdd):
+def measure_vco(runs, vdd, schedule=VCO_RUNS):
+    """Taps, VCO tables and LO buffer from staircase runs; schedule gives each run's bands."""
     taps = None
     f_vi, f_vp = {}, {}
     swings, currents, startups, delays, buffer_currents = [], [], [], [], []
@@ -63,7 +66,7 @@ def measure_vco(runs, vdd):
             "vgate_v": run.figure("tap_vgate"),
         }
         taps = taps or run_taps
-        plateaus = vco_plateaus(VCO_RUNS[name])
+        plateaus = vco_plateaus(schedule[name])
         table = run.table("vco.dat")
         for band, (vi_row, vp_row) in fit.vco_bands(table, run_taps, plateaus).items():
             f_vi[band], f_vp[band] = vi_row, vp_row
@@ -72,15 +75,16 @@ def measure_vco(runs, vdd):
         start, end = plateau_window(plateaus, plateaus[0][0], plateaus[0][1])
         first_swing = fit.peak(time_s, vd, end - fit.WINDOW_S, end)
         startups.append(fit.startup_time(time_s, vd, first_swing))
-        for band in VCO_RUNS[name]:
+        for band in schedule[name]:
             start, end = plateau_window(plateaus, band, "mid")
             swings.append(fit.peak(time_s, vd, end - fit.WINDOW_S, end))
             currents.append(fit.window_mean(time_s, table["ivco"], end - fit.WINDOW_S, end))
-            buffer_currents.append(fit.window_mean(time_s, table["ibuf"], end - fit.WINDOW_S, end))
-            delays.append(fit.edge_delay(time_s, vd, table["v(clk_div)"], vdd / 2,
-                                         end - fit.WINDOW_S, end))
+        delay, buffer_current = buffer_section(run.table("delay.dat"), vdd)
+        delays.append(delay)
+        buffer_currents.append(buffer_current)
 
-    missing = sorted(set(range(BANDS)) - set(f_vi))
+    bands = sorted({band for listed in schedule.values() for band in listed})
+    missing = sorted(set(bands) - set(f_vi))
     if missing:
         raise FitError(f"no staircase for bands {missing}")
     vco = {
@@ -89,15 +93,26 @@ def measure_vco(runs, vdd):
         "vp_v": [taps["vmid_v"] - fit.WIDE_V, taps["vmid_v"] - fit.FAR_V, taps["vmid_v"] - fit.NEAR_V,
                  taps["vmid_v"], taps["vmid_v"] + fit.NEAR_V, taps["vmid_v"] + fit.FAR_V,
                  taps["vmid_v"] + fit.WIDE_V],
-        "f_vi_hz": [f_vi[band] for band in range(BANDS)],
-        "f_vp_hz": [f_vp[band] for band in range(BANDS)],
+        "f_vi_hz": [f_vi[band] for band in bands],
+        "f_vp_hz": [f_vp[band] for band in bands],
     }
-    per_band = [fit.gains(f_vi[band], f_vp[band]) for band in range(BANDS)]
+    per_band = [fit.gains(f_vi[band], f_vp[band]) for band in bands]
     for key in ("kvp_hz_per_v", "kvp_chord_hz_per_v", "kvi_hz_per_v", "kvi_chord_hz_per_v"):
         vco[key] = [gains[key] for gains in per_band]
     vco.update(swing_v=min(swings), current_a=max(currents), startup_s=max(startups))
     lo_buffer = {"delay_s": float(np.mean(delays)), "current_a": max(buffer_currents)}
     return taps, vco, lo_buffer
+
+
+def buffer_section(table, vdd, end=VCO_SECTION_S):
+    """LO buffer delay into the running divider and buffer current over the last window of the
+    delay section, which holds the run's first band at its middle point."""
+    time_s = table["time"]
+    if time_s[-1] < end - 1e-12:
+        raise FitError(f"delay section stops at {time_s[-1]:.4g} s, before {end:.4g} s")
+    start = end - fit.WINDOW_S
+    delay = fit.edge_delay(time_s, table["vd"], table["v(clk_div)"], vdd / 2, start, end)
+    return delay, fit.window_mean(time_s, table["ibuf"], start, end)
 
 
 def with_trim_chord(vco, taps, prop):
@@ -364,7 +379,7 @@ def prepare(run_dir, corner=None, log=None):
     try:
         pfd_start = start_pfd(pool, setup)
         jobs = {name: pool.submit(setup, "vco.sp", name, fills=fit.staircase_fills(vco_plateaus(bands)),
-                                  tstop=vco_plateaus(bands)[-1][2])
+                                  tstop=vco_plateaus(bands)[-1][2], tsection=VCO_SECTION_S)
                 for name, bands in VCO_RUNS.items()}
         side = {
             "pump": pool.submit(setup, "pump.sp", "pump", **PUMP_CODES),
@@ -474,6 +489,30 @@ def successful(results, jobs):
     return {args: results[args] for args in jobs}
 
 
+def lock_figure(starts, window):
+    """lock_time_us over the cold starts, with a note on each; NO_LOCK_US where one found no lock."""
+    times, notes, missed = [], [], False
+    for args, figures in starts.items():
+        n = int(args[0].split("=")[1])
+        locked, settled, search_fail = (harness_figure(figures, name, args)
+                                        for name in ("locked", "settled", "search_fail"))
+        band = int(harness_figure(figures, "band", args))
+        vi = harness_figure(figures, "vi_v", args)
+        if locked == 1 and settled == 1 and search_fail == 0:
+            times.append(harness_figure(figures, "lock_time_us", args))
+            notes.append(f"note: the cold start at N = {n} locked in band {band} with vi at {vi:.3f} V, "
+                         f"in a window of {window['low_v']:.3f} to {window['high_v']:.3f} V")
+        else:
+            missed = True
+            watch, railed = (harness_figure(figures, name, args) for name in ("watch_us", "railed"))
+            notes.append(f"note: the cold start at N = {n} found no lock in {watch:.1f} us (band {band}, "
+                         f"search_fail {search_fail:.0f}, locked {locked:.0f}, settled {settled:.0f}, "
+                         f"railed {railed:.0f}, vi at {vi:.3f} V)")
+    if not times and not missed:
+        raise StageError("no cold start to judge")
+    return (NO_LOCK_US if missed else max(times)), notes
+
+
 def noise_budget(run_dir, fit_tree, ip_code):
     """The worst jitter over both N, and the tail filter gain from the run at N = 30."""
     from wicktail import noise
@@ -498,8 +537,12 @@ def noise_budget(run_dir, fit_tree, ip_code):
     return worst
 
 
-def loop_figures(fit_tree, trims):
-    """Bandwidth and phase margin of every band and N at the Ip code that the trim chose."""
+def loop_figures(fit_tree, trims, notes=None):
+    """Bandwidth and phase margin of every band and N at the Ip code that the trim chose.
+
+    A forced band sets search_fail wherever the target is out of its reach, so that flag is not
+    read here. A trim that fails is taken at the code it was clamped to, as the controller applies it.
+    """
     points = []
     for (n_arg, band_arg), figures in trims.items():
         n = int(n_arg.split("=")[1])
@@ -507,6 +550,8 @@ def loop_figures(fit_tree, trims):
         code = int(harness_figure(figures, "ip_code", (n_arg, band_arg)))
         if code <= 0:
             raise StageError(f"trim chose Ip code {code} in band {band} at N = {n}")
+        if harness_figure(figures, "trim_fail", (n_arg, band_arg)) != 0 and notes is not None:
+            notes.append(f"note: the trim in band {band} at N = {n} failed, and its Ip code was clamped to {code}")
         params = loop.from_fit(fit_tree, band, code, n)
         fc, margin = loop.crossover(params)
         points.append((band, n, code, fc, margin))
@@ -566,20 +611,28 @@ def main(argv=None):
         print(f"model_bench: cold start harness failed: {error}", file=sys.stderr)
         failed.append("harness")
 
+    # A cold start that ends without lock is a design failure with a figure, while a harness
+    # that exits non-zero is a simulation failure and fails the bench.
     if runs:
         starts = [(f"+n={n}",) for n in N_VALUES]
         try:
             figures = successful(runs, starts)
-            lock_times = [harness_figure(figures[args], "lock_time_us", args) for args in starts]
-            ip_code = {n: int(harness_figure(figures[(f"+n={n}",)], "ip_code", (f"+n={n}",))) for n in N_VALUES}
-            print_figure("lock_time_us", max(lock_times), 3)
-        except (StageError, BenchError) as error:
+            lock_time, lock_notes = lock_figure(figures, fit_tree["vi_window"])
+            for line in lock_notes:
+                print(line)
+            print_figure("lock_time_us", lock_time, 3)
+            if lock_time != NO_LOCK_US:
+                ip_code = {n: int(harness_figure(figures[(f"+n={n}",)], "ip_code", (f"+n={n}",))) for n in N_VALUES}
+        except (StageError, BenchError, KeyError) as error:
             print(f"model_bench: cold start failed: {error}", file=sys.stderr)
             failed.append("cold start")
 
         trims = [args for args in runs if len(args) == 2]
         try:
-            points = loop_figures(fit_tree, successful(runs, trims))
+            trim_notes = []
+            points = loop_figures(fit_tree, successful(runs, trims), trim_notes)
+            for line in trim_notes:
+                print(line)
             print_figure("bw_min_mhz", min(point[3] for point in points) / 1e6, 4)
             print_figure("bw_max_mhz", max(point[3] for point in points) / 1e6, 4)
             print_figure("pm_min_deg", min(point[4] for point in points), 2)

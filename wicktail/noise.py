@@ -324,6 +324,11 @@ def corner_setup(run_dir, env, corner):
     cells = sorted((ROOT / "build/xschem").glob("*.spice"))
     if not cells:
         raise NoiseError("no netlists in build/xschem, run make netlists")
+    # The drawn bank is simulated on its joined extraction, as signoff and the block decks do. On the
+    # schematic bank the VCO of this bench ran 60 MHz high at tt and the budget took other bands.
+    joined = ROOT / "build/extracted/vco_bank_joined.spice"
+    if joined.exists():
+        cells = [joined if cell.name == "vco_bank.spice" else cell for cell in cells]
     netlist = run_dir / "cells.spice"
     netlist.write_text("".join(re.sub(r"(?m)^\.end\s*$", "", path.read_text()) for path in cells))
     header = corner_header(corner, kit)
@@ -449,8 +454,9 @@ def plan_kicks(crossings):
 
 
 def isf_stop(carrier_hz):
+    # 4% of margin covers a band that runs up to 0.75 of a band step, about 0.8%, below the carrier.
     cycles = 4 * LINEARITY_CYCLES + (TANK_KICKS + TAIL_KICKS - 2) * STRETCH_CYCLES + 4
-    return START_S + cycles / carrier_hz * 1.1
+    return START_S + cycles / carrier_hz * 1.04
 
 
 def bias_points(record, crossings, before_s):

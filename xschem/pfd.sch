@@ -178,10 +178,10 @@ C {lab_pin.sym} 870 -330 0 0 {name=l122 lab=both_t}
 C {lab_pin.sym} 830 -300 0 0 {name=l123 lab=qup}
 C {lab_pin.sym} 870 -270 0 0 {name=l124 lab=vss}
 C {lab_pin.sym} 870 -300 0 0 {name=l125 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=r_reset w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=r_reset w=0.5u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -480 0 0 {name=l126 lab=both_b}
 C {lab_pin.sym} 1000 -420 0 0 {name=l127 lab=both_rc}
-T {about 5 kohm into the 9 um gate of the rst inverter, about 120 ps of the reset pulse. The gate is the capacitor because it moves less over corners than cap_cmim, which keeps the reset pulse at 170 to 270 ps from ff_cold to ss_hot} 1040 -410 0 0 0.2 0.2 {}
+T {about 3.7 kohm into the 9 um gate of the rst inverter. The gate is the capacitor because it moves less over corners than cap_cmim. Shortened from 9.5u when the drivers were made fast, since up and dn then keep the whole flop pulse, which put the reset delay at 305 ps at ss_hot} 1040 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -500 0 0 {name=mp_rst l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -470 0 0 {name=l128 lab=rst}
 C {lab_pin.sym} 1230 -500 0 0 {name=l129 lab=both_rc}
@@ -203,18 +203,18 @@ C {sg13g2_pr/cap_cpara.sym} 1120 -250 0 0 {name=c_reset2 model=cparasitic C=3f s
 C {lab_pin.sym} 1120 -280 0 0 {name=l140 lab=rst}
 C {lab_pin.sym} 1120 -220 0 0 {name=l141 lab=vss}
 T {UP DRIVER} 1600 -860 0 0 0.2 0.2 {}
-T {up is two inverters from qup and upb is three, sized so that upb and dn, which turn on the output switches of both pumps, switch together} 1600 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -700 0 0 {name=mn_up_a l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {up is two inverters from qup and upb is three, each stage at a fanout of 4 or less so that every output swings fully within the shortest pulse} 1600 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -700 0 0 {name=mn_up_a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -730 0 0 {name=l1001 lab=up_mid}
 C {lab_pin.sym} 1580 -700 0 0 {name=l1002 lab=qup}
 C {lab_pin.sym} 1620 -670 0 0 {name=l1003 lab=vss}
 C {lab_pin.sym} 1620 -700 0 0 {name=l1004 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -780 0 0 {name=mp_up_a l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -780 0 0 {name=mp_up_a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -750 0 0 {name=l1005 lab=up_mid}
 C {lab_pin.sym} 1580 -780 0 0 {name=l1006 lab=qup}
 C {lab_pin.sym} 1620 -810 0 0 {name=l1007 lab=vdd}
 C {lab_pin.sym} 1620 -780 0 0 {name=l1008 lab=vdd}
-T {1.6u/0.8u, fanout 15 slows the two-gate path to the three-gate upb path} 1640 -660 0 0 0.2 0.2 {}
+T {4u/2u, fanout 4 into the output stage. At fanout 15 up_mid had not swung fully inside a pulse of about 300 ps, so the width of up grew 1.5 ps for each ps of phase error near zero at ss_hot} 1640 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -700 0 0 {name=mn_up_b l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -730 0 0 {name=l1009 lab=up}
 C {lab_pin.sym} 1730 -700 0 0 {name=l1010 lab=up_mid}
@@ -278,18 +278,18 @@ C {sg13g2_pr/cap_cpara.sym} 2700 -700 0 0 {name=c_up_out5 model=cparasitic C=5f 
 C {lab_pin.sym} 2700 -730 0 0 {name=l1051 lab=upb}
 C {lab_pin.sym} 2700 -670 0 0 {name=l1052 lab=vss}
 T {DN DRIVER} 1600 -410 0 0 0.2 0.2 {}
-T {dn is two inverters from qdn and dnb is three, sized so that upb and dn, which turn on the output switches of both pumps, switch together} 1600 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=mn_dn_a l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dn is two inverters from qdn and dnb is three, each stage at a fanout of 4 or less so that every output swings fully within the shortest pulse} 1600 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=mn_dn_a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -280 0 0 {name=l1053 lab=dn_mid}
 C {lab_pin.sym} 1580 -250 0 0 {name=l1054 lab=qdn}
 C {lab_pin.sym} 1620 -220 0 0 {name=l1055 lab=vss}
 C {lab_pin.sym} 1620 -250 0 0 {name=l1056 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -330 0 0 {name=mp_dn_a l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -330 0 0 {name=mp_dn_a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -300 0 0 {name=l1057 lab=dn_mid}
 C {lab_pin.sym} 1580 -330 0 0 {name=l1058 lab=qdn}
 C {lab_pin.sym} 1620 -360 0 0 {name=l1059 lab=vdd}
 C {lab_pin.sym} 1620 -330 0 0 {name=l1060 lab=vdd}
-T {1.1u/0.55u, sized so dn rises within about 10 ps of upb falling at tt} 1640 -210 0 0 0.2 0.2 {}
+T {2u/1u, fanout 4 into the output stage, for the same reason as mp_up_a} 1640 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -250 0 0 {name=mn_dn_b l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -280 0 0 {name=l1061 lab=dn}
 C {lab_pin.sym} 1730 -250 0 0 {name=l1062 lab=dn_mid}
@@ -400,7 +400,7 @@ C {lab_pin.sym} 20 -1030 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} -20 -1000 0 0 {name=l302 lab=ref}
 C {lab_pin.sym} 20 -970 0 0 {name=l303 lab=ref_b}
 C {lab_pin.sym} 20 -1000 0 0 {name=l304 lab=vdd}
-T {0.55u/0.84u, the only lock flag load on ref, drives both clock phases} 40 -960 0 0 0.2 0.2 {}
+T {0.55u/0.84u, the only lock flag load on ref} 40 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=mn_ref_in l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 0 {name=l305 lab=ref_b}
 C {lab_pin.sym} -20 -900 0 0 {name=l306 lab=ref}
@@ -417,202 +417,18 @@ C {lab_pin.sym} 320 -930 0 0 {name=l313 lab=div_dummy}
 C {lab_pin.sym} 280 -900 0 0 {name=l314 lab=div}
 C {lab_pin.sym} 320 -870 0 0 {name=l315 lab=vss}
 C {lab_pin.sym} 320 -900 0 0 {name=l316 lab=vss}
-T {LOCK FLAG CLOCKS} 0 250 0 0 0.2 0.2 {}
+T {LOCK FLAG CLOCK} 0 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=mp_ref_d l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l317 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l318 lab=ref_b}
 C {lab_pin.sym} 20 530 0 0 {name=l319 lab=ref_d}
 C {lab_pin.sym} 20 500 0 0 {name=l320 lab=vdd}
-T {second clock phase, one gate after ref_b} 40 540 0 0 0.2 0.2 {}
+T {clock of the flag flops, one gate after ref_b} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=mn_ref_d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l321 lab=ref_d}
 C {lab_pin.sym} -20 600 0 0 {name=l322 lab=ref_b}
 C {lab_pin.sym} 20 630 0 0 {name=l323 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l324 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 350 0 0 {name=mp_ref_db l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 320 0 0 {name=l325 lab=vdd}
-C {lab_pin.sym} 180 350 0 0 {name=l326 lab=ref_d}
-C {lab_pin.sym} 220 380 0 0 {name=l327 lab=ref_db}
-C {lab_pin.sym} 220 350 0 0 {name=l328 lab=vdd}
-T {0.3u, rises on the ref falling edge where nothing is timed} 240 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=mn_ref_db l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 570 0 0 {name=l329 lab=ref_db}
-C {lab_pin.sym} 180 600 0 0 {name=l330 lab=ref_d}
-C {lab_pin.sym} 220 630 0 0 {name=l331 lab=vss}
-C {lab_pin.sym} 220 600 0 0 {name=l332 lab=vss}
-T {0.15u/0.8u, its slow fall sets the clear pulse to 160 to 400 ps from ff_cold to ss_hot} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=mp_clear_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 470 0 0 {name=l333 lab=vdd}
-C {lab_pin.sym} 380 500 0 0 {name=l334 lab=ref_d}
-C {lab_pin.sym} 420 530 0 0 {name=l335 lab=clear_b}
-C {lab_pin.sym} 420 500 0 0 {name=l336 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 500 0 0 {name=mp_clear_b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 570 470 0 0 {name=l337 lab=vdd}
-C {lab_pin.sym} 530 500 0 0 {name=l338 lab=ref_db}
-C {lab_pin.sym} 570 530 0 0 {name=l339 lab=clear_b}
-C {lab_pin.sym} 570 500 0 0 {name=l340 lab=vdd}
-T {0.5u pull-ups, the end of the pulse is not critical} 590 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=mn_clear_a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l341 lab=clear_b}
-C {lab_pin.sym} 380 600 0 0 {name=l342 lab=ref_d}
-C {lab_pin.sym} 420 630 0 0 {name=l343 lab=clear_s}
-C {lab_pin.sym} 420 600 0 0 {name=l344 lab=vss}
-T {1u series pair, clear_b is low from ref_d rising to ref_db falling, which starts about 105 ps after the capture latch closes on ref_b at tt} 440 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=mn_clear_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 670 0 0 {name=l345 lab=clear_s}
-C {lab_pin.sym} 380 700 0 0 {name=l346 lab=ref_db}
-C {lab_pin.sym} 420 730 0 0 {name=l347 lab=vss}
-C {lab_pin.sym} 420 700 0 0 {name=l348 lab=vss}
-T {SEEN FLAG} 900 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 350 0 0 {name=mp_arm l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 320 0 0 {name=l349 lab=vdd}
-C {lab_pin.sym} 880 350 0 0 {name=l350 lab=long}
-C {lab_pin.sym} 920 380 0 0 {name=l351 lab=arm_s}
-C {lab_pin.sym} 920 350 0 0 {name=l352 lab=vdd}
-T {0.5u, arm has a whole reference period to recover} 940 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=mp_arm_hold l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l353 lab=arm_s}
-C {lab_pin.sym} 880 600 0 0 {name=l354 lab=seen}
-C {lab_pin.sym} 920 630 0 0 {name=l355 lab=arm}
-C {lab_pin.sym} 920 600 0 0 {name=l356 lab=vdd}
-T {arm is recharged only while long is low and seen is clear, so each long pulse sets seen once} 940 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=mn_disarm l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 720 0 0 {name=l357 lab=arm}
-C {lab_pin.sym} 880 750 0 0 {name=l358 lab=seen}
-C {lab_pin.sym} 920 780 0 0 {name=l359 lab=vss}
-C {lab_pin.sym} 920 750 0 0 {name=l360 lab=vss}
-T {0.5u, disarms one gate after seen is set} 940 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 350 0 0 {name=mp_arm_inv l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1170 320 0 0 {name=l361 lab=vdd}
-C {lab_pin.sym} 1130 350 0 0 {name=l362 lab=arm}
-C {lab_pin.sym} 1170 380 0 0 {name=l363 lab=arm_b}
-C {lab_pin.sym} 1170 350 0 0 {name=l364 lab=vdd}
-T {small inverter, only drives the keeper} 1190 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 450 0 0 {name=mn_arm_inv l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 420 0 0 {name=l365 lab=arm_b}
-C {lab_pin.sym} 1130 450 0 0 {name=l366 lab=arm}
-C {lab_pin.sym} 1170 480 0 0 {name=l367 lab=vss}
-C {lab_pin.sym} 1170 450 0 0 {name=l368 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 600 0 0 {name=mn_arm_keep l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 570 0 0 {name=l369 lab=arm}
-C {lab_pin.sym} 1130 600 0 0 {name=l370 lab=arm_b}
-C {lab_pin.sym} 1170 630 0 0 {name=l371 lab=vss}
-C {lab_pin.sym} 1170 600 0 0 {name=l372 lab=vss}
-T {0.15u/1u, holds arm low while long stays high over several reference cycles, weak next to the recharge path} 1190 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 350 0 0 {name=mp_seen_clr l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 320 0 0 {name=l373 lab=vdd}
-C {lab_pin.sym} 1380 350 0 0 {name=l374 lab=clear_b}
-C {lab_pin.sym} 1420 380 0 0 {name=l375 lab=seen_b}
-C {lab_pin.sym} 1420 350 0 0 {name=l376 lab=vdd}
-T {1u, clears seen well inside the shortest clear pulse} 1440 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=mn_seen_long l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 570 0 0 {name=l377 lab=seen_b}
-C {lab_pin.sym} 1380 600 0 0 {name=l378 lab=long}
-C {lab_pin.sym} 1420 630 0 0 {name=l379 lab=seen_s1}
-C {lab_pin.sym} 1420 600 0 0 {name=l380 lab=vss}
-T {1u stack, clear_b in it defers a long edge that falls inside the clear pulse to its end instead of losing it} 1440 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=mn_seen_arm l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 670 0 0 {name=l381 lab=seen_s1}
-C {lab_pin.sym} 1380 700 0 0 {name=l382 lab=arm}
-C {lab_pin.sym} 1420 730 0 0 {name=l383 lab=seen_s2}
-C {lab_pin.sym} 1420 700 0 0 {name=l384 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=mn_seen_en l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 770 0 0 {name=l385 lab=seen_s2}
-C {lab_pin.sym} 1380 800 0 0 {name=l386 lab=clear_b}
-C {lab_pin.sym} 1420 830 0 0 {name=l387 lab=vss}
-C {lab_pin.sym} 1420 800 0 0 {name=l388 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=mn_seen_keep l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=l389 lab=seen_b}
-C {lab_pin.sym} 1580 600 0 0 {name=l390 lab=seen}
-C {lab_pin.sym} 1620 630 0 0 {name=l391 lab=vss}
-C {lab_pin.sym} 1620 600 0 0 {name=l392 lab=vss}
-T {0.15u/1u, holds a set flag until the next clear, weak next to mp_seen_clr} 1640 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 750 0 0 {name=mp_seen l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 720 0 0 {name=l393 lab=vdd}
-C {lab_pin.sym} 1580 750 0 0 {name=l394 lab=seen_b}
-C {lab_pin.sym} 1620 780 0 0 {name=l395 lab=seen}
-C {lab_pin.sym} 1620 750 0 0 {name=l396 lab=vdd}
-T {0.6u/0.3u, drives only the arm gates and the keeper} 1640 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 850 0 0 {name=mn_seen l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 820 0 0 {name=l397 lab=seen}
-C {lab_pin.sym} 1580 850 0 0 {name=l398 lab=seen_b}
-C {lab_pin.sym} 1620 880 0 0 {name=l399 lab=vss}
-C {lab_pin.sym} 1620 850 0 0 {name=l400 lab=vss}
-T {LATE CAPTURE} 1900 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 500 0 0 {name=mp_cap_seen l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 470 0 0 {name=l401 lab=vdd}
-C {lab_pin.sym} 1880 500 0 0 {name=l402 lab=seen_b}
-C {lab_pin.sym} 1920 530 0 0 {name=l403 lab=cap_s}
-C {lab_pin.sym} 1920 500 0 0 {name=l404 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 500 0 0 {name=mp_long_n l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 470 0 0 {name=l405 lab=vdd}
-C {lab_pin.sym} 1730 500 0 0 {name=l406 lab=long}
-C {lab_pin.sym} 1770 530 0 0 {name=l407 lab=long_n}
-C {lab_pin.sym} 1770 500 0 0 {name=l408 lab=vdd}
-T {0.7u/0.5u, long_b is left to the timer alone and long carries about 2.7 um of gate, so the timer threshold stays at 1.12 ns at tt} 1790 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 600 0 0 {name=mn_long_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1770 570 0 0 {name=l409 lab=long_n}
-C {lab_pin.sym} 1730 600 0 0 {name=l410 lab=long}
-C {lab_pin.sym} 1770 630 0 0 {name=l411 lab=vss}
-C {lab_pin.sym} 1770 600 0 0 {name=l412 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2050 500 0 0 {name=mp_cap_long l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2070 470 0 0 {name=l413 lab=vdd}
-C {lab_pin.sym} 2030 500 0 0 {name=l414 lab=long_n}
-C {lab_pin.sym} 2070 530 0 0 {name=l415 lab=cap_s}
-C {lab_pin.sym} 2070 500 0 0 {name=l416 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 600 0 0 {name=mp_cap_clk l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 570 0 0 {name=l417 lab=cap_s}
-C {lab_pin.sym} 1880 600 0 0 {name=l418 lab=ref_d}
-C {lab_pin.sym} 1920 630 0 0 {name=l419 lab=cap}
-C {lab_pin.sym} 1920 600 0 0 {name=l420 lab=vdd}
-T {C2MOS master at 0.5u, transparent while ref is low, cap is seen or long} 1940 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 700 0 0 {name=mn_cap_clk l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 670 0 0 {name=l421 lab=cap}
-C {lab_pin.sym} 1880 700 0 0 {name=l422 lab=ref_b}
-C {lab_pin.sym} 1920 730 0 0 {name=l423 lab=cap_n1}
-C {lab_pin.sym} 1920 700 0 0 {name=l424 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 800 0 0 {name=mn_cap_seen l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 770 0 0 {name=l425 lab=cap_n1}
-C {lab_pin.sym} 1880 800 0 0 {name=l426 lab=seen_b}
-C {lab_pin.sym} 1920 830 0 0 {name=l427 lab=cap_n2}
-C {lab_pin.sym} 1920 800 0 0 {name=l428 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 900 0 0 {name=mn_cap_long l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 870 0 0 {name=l429 lab=cap_n2}
-C {lab_pin.sym} 1880 900 0 0 {name=l430 lab=long_n}
-C {lab_pin.sym} 1920 930 0 0 {name=l431 lab=vss}
-C {lab_pin.sym} 1920 900 0 0 {name=l432 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 500 0 0 {name=mp_hold l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 470 0 0 {name=l433 lab=vdd}
-C {lab_pin.sym} 2280 500 0 0 {name=l434 lab=cap}
-C {lab_pin.sym} 2320 530 0 0 {name=l435 lab=hold_s}
-C {lab_pin.sym} 2320 500 0 0 {name=l436 lab=vdd}
-T {C2MOS slave at 0.5u, transparent while ref is high, so late changes only after a ref rising edge} 2340 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=mp_hold_clk l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 570 0 0 {name=l437 lab=hold_s}
-C {lab_pin.sym} 2280 600 0 0 {name=l438 lab=ref_b}
-C {lab_pin.sym} 2320 630 0 0 {name=l439 lab=late_b}
-C {lab_pin.sym} 2320 600 0 0 {name=l440 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 700 0 0 {name=mn_hold_clk l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 670 0 0 {name=l441 lab=late_b}
-C {lab_pin.sym} 2280 700 0 0 {name=l442 lab=ref_d}
-C {lab_pin.sym} 2320 730 0 0 {name=l443 lab=hold_n}
-C {lab_pin.sym} 2320 700 0 0 {name=l444 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=mn_hold l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 770 0 0 {name=l445 lab=hold_n}
-C {lab_pin.sym} 2280 800 0 0 {name=l446 lab=cap}
-C {lab_pin.sym} 2320 830 0 0 {name=l447 lab=vss}
-C {lab_pin.sym} 2320 800 0 0 {name=l448 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 500 0 0 {name=mp_late l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 470 0 0 {name=l449 lab=vdd}
-C {lab_pin.sym} 2580 500 0 0 {name=l450 lab=late_b}
-C {lab_pin.sym} 2620 530 0 0 {name=l451 lab=late}
-C {lab_pin.sym} 2620 500 0 0 {name=l452 lab=vdd}
-T {1.2u/0.6u, static drive into the 20 fF controller input} 2640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=mn_late l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 570 0 0 {name=l453 lab=late}
-C {lab_pin.sym} 2580 600 0 0 {name=l454 lab=late_b}
-C {lab_pin.sym} 2620 630 0 0 {name=l455 lab=vss}
-C {lab_pin.sym} 2620 600 0 0 {name=l456 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 1100 0 0 {name=c_flag0 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 500 1070 0 0 {name=l457 lab=ref_b}
 C {lab_pin.sym} 500 1130 0 0 {name=l458 lab=vss}
@@ -622,30 +438,56 @@ C {lab_pin.sym} 580 1130 0 0 {name=l460 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 660 1100 0 0 {name=c_flag2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 660 1070 0 0 {name=l461 lab=ref_d}
 C {lab_pin.sym} 660 1130 0 0 {name=l462 lab=vss}
+T {LATE FLAG} 900 250 0 0 0.2 0.2 {}
+T {count toggles once for each long pulse and is sampled on ref, so a long edge at any time in the cycle is seen at the next ref edge and none falls between a capture and a clear} 900 270 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1000 400 0 0 {name=xcount VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 910 380 0 0 {name=l500 lab=long}
+C {lab_pin.sym} 910 400 0 0 {name=l501 lab=count_b}
+C {lab_pin.sym} 910 420 0 0 {name=l502 lab=vdd}
+C {lab_pin.sym} 1090 380 0 0 {name=l503 lab=count}
+C {lab_pin.sym} 1090 400 0 0 {name=l504 lab=count_b}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1300 400 0 0 {name=xcount_ref VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1210 380 0 0 {name=l505 lab=ref_d}
+C {lab_pin.sym} 1210 400 0 0 {name=l506 lab=count}
+C {lab_pin.sym} 1210 420 0 0 {name=l507 lab=vdd}
+C {lab_pin.sym} 1390 380 0 0 {name=l508 lab=count_ref}
+C {lab_pin.sym} 1390 400 0 0 {name=l509 lab=count_ref_b}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1600 400 0 0 {name=xcount_last VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1510 380 0 0 {name=l510 lab=ref_d}
+C {lab_pin.sym} 1510 400 0 0 {name=l511 lab=count_ref}
+C {lab_pin.sym} 1510 420 0 0 {name=l512 lab=vdd}
+C {lab_pin.sym} 1690 380 0 0 {name=l513 lab=count_last}
+C {lab_pin.sym} 1690 400 0 0 {name=l514 lab=count_last_b}
+C {sg13g2_stdcells/sg13g2_xor2_1.sym} 1900 400 0 0 {name=xchanged VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1840 380 0 0 {name=l515 lab=count_ref}
+C {lab_pin.sym} 1840 420 0 0 {name=l516 lab=count_last}
+C {lab_pin.sym} 1960 400 0 0 {name=l517 lab=changed}
+T {long still high at a ref edge keeps late set while up or dn stays high over several cycles and gives no toggle} 900 500 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1000 600 0 0 {name=xlong_ref VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 910 580 0 0 {name=l518 lab=ref_d}
+C {lab_pin.sym} 910 600 0 0 {name=l519 lab=long}
+C {lab_pin.sym} 910 620 0 0 {name=l520 lab=vdd}
+C {lab_pin.sym} 1090 580 0 0 {name=l521 lab=long_ref}
+C {lab_pin.sym} 1090 600 0 0 {name=l522 lab=long_ref_b}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 2200 400 0 0 {name=xlate VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2140 380 0 0 {name=l523 lab=changed}
+C {lab_pin.sym} 2140 420 0 0 {name=l524 lab=long_ref}
+C {lab_pin.sym} 2260 400 0 0 {name=l525 lab=late}
 C {sg13g2_pr/cap_cpara.sym} 740 1100 0 0 {name=c_flag3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 740 1070 0 0 {name=l463 lab=ref_db}
+C {lab_pin.sym} 740 1070 0 0 {name=l463 lab=count}
 C {lab_pin.sym} 740 1130 0 0 {name=l464 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 820 1100 0 0 {name=c_flag4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 820 1070 0 0 {name=l465 lab=clear_b}
+C {sg13g2_pr/cap_cpara.sym} 820 1100 0 0 {name=c_flag4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 820 1070 0 0 {name=l465 lab=count_ref}
 C {lab_pin.sym} 820 1130 0 0 {name=l466 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 1100 0 0 {name=c_flag5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 1070 0 0 {name=l467 lab=arm}
+C {lab_pin.sym} 900 1070 0 0 {name=l467 lab=count_last}
 C {lab_pin.sym} 900 1130 0 0 {name=l468 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 980 1100 0 0 {name=c_flag6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 980 1070 0 0 {name=l469 lab=seen_b}
+C {lab_pin.sym} 980 1070 0 0 {name=l469 lab=changed}
 C {lab_pin.sym} 980 1130 0 0 {name=l470 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 1100 0 0 {name=c_flag7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1060 1070 0 0 {name=l471 lab=seen}
+C {sg13g2_pr/cap_cpara.sym} 1060 1100 0 0 {name=c_flag7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1060 1070 0 0 {name=l471 lab=long_ref}
 C {lab_pin.sym} 1060 1130 0 0 {name=l472 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1140 1100 0 0 {name=c_flag8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1140 1070 0 0 {name=l473 lab=cap}
+C {sg13g2_pr/cap_cpara.sym} 1140 1100 0 0 {name=c_flag8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1140 1070 0 0 {name=l473 lab=late}
 C {lab_pin.sym} 1140 1130 0 0 {name=l474 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1220 1100 0 0 {name=c_flag9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1220 1070 0 0 {name=l475 lab=long_n}
-C {lab_pin.sym} 1220 1130 0 0 {name=l476 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 1100 0 0 {name=c_flag10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 1070 0 0 {name=l477 lab=late_b}
-C {lab_pin.sym} 1300 1130 0 0 {name=l478 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1380 1100 0 0 {name=c_flag11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1380 1070 0 0 {name=l479 lab=late}
-C {lab_pin.sym} 1380 1130 0 0 {name=l480 lab=vss}

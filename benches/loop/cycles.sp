@@ -1,4 +1,4 @@
-Ten reference cycles of the whole loop on transistors, started in lock with a small phase offset
+Ten reference cycles of the whole loop on transistors, started in lock with the reference late and then early
 .include spice/pll.spice
 .include preset.spice
 
@@ -89,16 +89,24 @@ reset
 * SECOND PASS: FIRST REGULAR EDGE
 tran 8p $&tsecond 0 8p
 meas tran tdiv when v(xpll.div)=$half_value rise=1 from=$tnext_value
-let tnew = tdiv + offset - $tdelay_value - 50p
 let tdiv_ns = tdiv*1e9
-let train_start_ns = (tnew + 50p)*1e9
 echo "divider_edge_ns = $&tdiv_ns"
-echo "train_start_ns = $&train_start_ns"
-alterparam tdref = $&tnew
-reset
 
-* THIRD PASS: TEN CYCLES
-let tend = tnew + (cycles + 0.5)/fref + 1n
+* TEN CYCLES WITH THE REFERENCE LATE, THEN EARLY
+* Both runs start from the same state, so half their difference holds no drift of the preset.
+* The second pass's vectors are gone once the next run starts, so both starts are kept first.
+let tlate = tdiv + offset - $tdelay_value - 50p
+let tearly = tdiv - offset - $tdelay_value - 50p
+let train_late_ns = (tlate + 50p)*1e9
+let train_early_ns = (tearly + 50p)*1e9
+echo "train_start_late_ns = $&train_late_ns"
+echo "train_start_early_ns = $&train_early_ns"
+set tearly_value = "$&tearly"
+let tend = tlate + (cycles + 0.5)/fref + 1n
+let tend_early = tearly + (cycles + 0.5)/fref + 1n
+set tend_early_value = "$&tend_early"
+alterparam tdref = $&tlate
+reset
 tran 8p $&tend 0 8p
 let ref = v(ref_pfd)
 let div = v(xpll.div)
@@ -106,7 +114,19 @@ let vp = v(xpll.vp)
 let vi = v(xpll.vi)
 let vdd = v(vdd_ip)
 let idd = i(vip)
-wrdata cycles.dat ref div vp vi vdd idd
+wrdata cycles_late.dat ref div vp vi vdd idd
+rusage
+
+alterparam tdref = $tearly_value
+reset
+tran 8p $tend_early_value 0 8p
+let ref = v(ref_pfd)
+let div = v(xpll.div)
+let vp = v(xpll.vp)
+let vi = v(xpll.vi)
+let vdd = v(vdd_ip)
+let idd = i(vip)
+wrdata cycles_early.dat ref div vp vi vdd idd
 rusage
 .endc
 .end

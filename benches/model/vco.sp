@@ -2,8 +2,9 @@ VCO tuning staircase over several bands with the bias cell, LO buffer and divide
 .include spice/vco.spice
 
 .param vlo_v={vdd/4} vmid_v={vdd/2} vhi_v={3*vdd/4} vref_v={vdd/2}
-.param near=0.1 far=0.21 wide=0.3 kick=1m cm=0.46 tstop=100n
+.param near=0.1 far=0.21 wide=0.3 kick=1m cm=0.46 tstop=100n tsection=40n divider=0
 .csparam tstop_value={tstop}
+.csparam tsection_value={tsection}
 
 * SUPPLIES
 vip vdd_ip 0 {vdd}
@@ -39,15 +40,25 @@ rdetector vdd_detector_source vdd_detector 1
 xswing vdd_detector 0 high outp outn swing_ok swing_detect
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
+* The divider runs in the delay section alone, since it loads the buffer and not the tank and
+* took a sixth of every time point of the staircase.
+.if (divider == 1)
 xdiv vdd_bench 0 clk_div low low div_mod div_out div23
+.endif
 
 * CONTROL NODES
 * Each node has the loop filter capacitor of its pump and is set by a source standing for the
 * pump through a low-value kit resistor, so that a step settles within a few ns.
+* The delay section holds both nodes at the middle point from the start.
+.if (divider == 1)
+vpump_p vp_src 0 {vref_v}
+vpump_i vi_src 0 {vmid_v}
+.else
 vpump_p vp_src 0 pwl({{VP}})
+vpump_i vi_src 0 pwl({{VI}})
+.endif
 xrp vp_src vp 0 rppd w=8u l=1u b=0 m=1
 xcp vp 0 cap_cmim w=40u l=40u m=2
-vpump_i vi_src 0 pwl({{VI}})
 xri vi_src vi 0 rppd w=8u l=1u b=0 m=1
 xci vi 0 cap_cmim w=45.6u l=45.6u m=4
 
@@ -55,7 +66,8 @@ xci vi 0 cap_cmim w=45.6u l=45.6u m=4
 * The tank is released from 2 mV of differential offset (about 2 fC) about its own common mode,
 * and the start-up is timed from there. clk_div is held low for the operating point.
 .ic v(outp)={cm+kick} v(outn)={cm-kick} v(clk_div)=0
-.option rshunt=1e10
+* KLU is named for the transient, since the deck holds no noise analysis, which it would break.
+.option rshunt=1e10 klu
 .option method=trap
 .save v(outp) v(outn) v(vp) v(vi) v(clk_div) i(vvco) i(vbuf) i(vip)
 .save v(vlo) v(vmid) v(vhi) v(vref) v(vgate)
@@ -92,5 +104,14 @@ let vd = v(outp) - v(outn)
 let ivco = -i(vvco)
 let ibuf = -i(vbuf)
 wrdata vco.dat vd v(vp) v(vi) v(clk_div) ivco ibuf
+
+* DELAY SECTION
+* The first band at its middle point, started again with the divider on clk_div.
+alterparam divider = 1
+reset
+tran 8p $&tsection_value 0 8p
+let vd = v(outp) - v(outn)
+let ibuf = -i(vbuf)
+wrdata delay.dat vd v(clk_div) ibuf
 .endc
 .end
