@@ -51,22 +51,20 @@ xbias_unit vdd_unit 0 high low low low low vbias_tail_unit vbp_unit vgate_unit i
 xunit_up vdd_unit 0 high low low high low low low high high low low low high vref_unit vref_unit ibias_up pump_prop
 xunit_dn vdd_unit 0 low high high low low low low high high low low low high vref_unit vref_unit ibias_dn pump_prop
 
+* PFD START
+* The PFD's flops have dynamic nodes with no DC path, and with slow cold transistors Newton finds
+* no operating point while they drive the pump switches. Their state nodes are set with up and
+* dn low, so the operating point is the one of the transient and no separate op is run.
+.ic v(xpfd.up_x)=0 v(xpfd.up_y)={vdd} v(xpfd.qup)=0
+.ic v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd} v(xpfd.qdn)=0
+.ic v(xpfd.both_b)={vdd} v(xpfd.both_rc)={vdd} v(xpfd.rst)=0
+
 .option method=trap
+.save v(vp) v(vref) v(vi) v(vmid) @n.xprop.xrp.nr1[r_dc]
+.save @n.xunit_up.xsuo.nsg13_lv_pmos[ids] @n.xunit_dn.xsdo.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
-
-* UNIT CURRENT AND R
-op
-let r_ohm = @n.xprop.xrp.nr1[r_dc]
-let unit_up_a = abs(@n.xunit_up.xsuo.nsg13_lv_pmos[ids])/24
-let unit_dn_a = abs(@n.xunit_dn.xsdo.nsg13_lv_nmos[ids])/24
-let unit_up_ua = 1e6*unit_up_a
-let unit_dn_ua = 1e6*unit_dn_a
-echo "pump_r_ohm = $&r_ohm"
-echo "pump_unit_up_ua = $&unit_up_ua"
-echo "pump_unit_dn_ua = $&unit_dn_ua"
-set results = $curplot
 
 * TRIM OFFSETS
 * Each window is the 100 ns before the next step, eight reference and fifteen divider cycles.
@@ -83,9 +81,18 @@ meas tran up_early_v avg offset from=300n to=400n > /dev/null
 meas tran dn_early_v avg offset from=700n to=800n > /dev/null
 meas tran vi_error_max max vi_error from=50n to=900n > /dev/null
 meas tran vi_error_min min vi_error from=50n to=900n > /dev/null
-let r = {$results}.r_ohm
-let unit_up = {$results}.unit_up_a
-let unit_dn = {$results}.unit_dn_a
+
+* UNIT CURRENT AND R
+* Both are read at the first point of the transient, its operating point.
+let r = @n.xprop.xrp.nr1[r_dc][0]
+let unit_up = abs(@n.xunit_up.xsuo.nsg13_lv_pmos[ids][0])/24
+let unit_dn = abs(@n.xunit_dn.xsdo.nsg13_lv_nmos[ids][0])/24
+let unit_up_ua = 1e6*unit_up
+let unit_dn_ua = 1e6*unit_dn
+echo "pump_r_ohm = $&r"
+echo "pump_unit_up_ua = $&unit_up_ua"
+echo "pump_unit_dn_ua = $&unit_dn_ua"
+
 let trim_none_offset_mv = 1000*none_v
 let trim_up_offset_v = up_v
 let trim_dn_offset_v = dn_v

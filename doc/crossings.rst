@@ -103,14 +103,14 @@ In the first run of the target the pfd bench stopped at ss_cold_low before its t
 
 The start-up, swing, common-mode and LO rows of the oscillator moved from vco_start to the amplitude-step bench ``vco_amplitude``, which judges them at the tail code reached. vco_start keeps the two rows with mismatch samples.
 
-The bench pump_trim, run by hand at ss_cold_low, found no operating point either, and more Newton iterations do not help there. It converges with the PFD's state nodes set by ``.ic``, as in the loop bench, but the deck has not been changed (``doc/failures/pump-trim-bench-cold-operating-point.rst``).
+The bench pump_trim, run by hand at ss_cold_low, found no operating point either, and more Newton iterations do not help there. The deck now sets the PFD's state nodes by ``.ic``, as the loop benches do, and reads R and the unit current at the operating point of its transient (``doc/failures/pump-trim-bench-cold-operating-point.rst``). Run alone at ss_cold_low on a later tree than the table above (``signoff sim crossings/pll.toml pump_trim --corner ss_cold_low --samples 0 -j 1``, schematic, 5.3 minutes of CPU), it meets both rows, with trim_up at 0.854% and trim_dn at 1.794%.
 
 What was not run
 ----------------
 
 - The rows with mismatch samples (``vco_common_mode``, ``vco_imbalance``), since every run uses ``--samples 0``. The swing detector has no mismatch row yet.
 - The model, loop and lock benches, which are not the shortest bench of any block, and the spur and offset benches, which judge the loop's pumps rather than a block.
-- The pump_trim bench at ff_hot_low and tt_bcs. It was run by hand at tt_wcs (met) and at ss_cold_low (no operating point).
+- The pump_trim bench at ff_hot_low and tt_bcs. It was run by hand at tt_wcs (met, with the deck before the ``.ic`` change) and at ss_cold_low (met, above).
 - The development decks vco_tune, pump_offset, pump_enable and loop_mixed.
 - The logic and reset benches, which have no analog corner, and the controller's flow.
 - Other crossings of the ranges, such as ff at 125 °C with 1.26 V or ss at −40 °C with 1.26 V.

@@ -250,10 +250,12 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | controller_neighbour_compare | the neighbour count keeps the farther band | logic_failures (11 of 14 cases fail in a copy) |
 | bank_bit2_half_caps | the bit 2 capacitors drawn at 4.81 µm instead of 6.8 µm, half their area | lvs of `signoff/vco_bank.toml` (seconds) |
-| integrating_cap_one_square | the integrating capacitor placed as one 45.6 µm square where four are needed, so Ci is a quarter of 12.5 pF | phase_margin of the model (47.4° at tt against at least 55°, in a copy with the patch, `signoff sim` of the model bench, 104 s wall) |
+| integrating_cap_one_square | the integrating capacitor placed as one 45.6 µm square where four are needed, so Ci is a quarter of 12.5 pF | integral_capacitance of the loop filter bench (Ci at 1 MHz, 10.625 to 14.375 pF) |
 | pump_int_down_bit2_half | the integral pump's bit 2 down source placed with m = 2 instead of 4, so at code 5 it sinks three units and sources five | static_phase_error (93.2 and 104.6 ps over two samples at tt, in a copy with the patch, `signoff sim` of the offset bench) |
 
-The first, third and fourth are judged in `signoff/pll.toml` and the second in `signoff/vco_bank.toml`. The smaller Ci moves the loop zero up fourfold, so the margin falls at every corner (the loop arithmetic of `wicktail/loop.py` on the fits of the 7d4a831 runs gives 47.0, 48.9 and 45.3° at tt, ss_hot and ff_cold). Two more patches are listed misses in `signoff/pending`. `bank_msb_oversized.patch` places the bit 3 capacitors with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass. In the CI run of commit 51bd5f6 it took band_overlap to −19.0, −27.1 and −10.9 MHz at tt, ss_hot and ff_cold, but with the 70 fF units the gap between bands 7 and 8 also let the model's cold start run vi off the fitted table at tt and ff_cold, so the model bench exited 1 there, which signoff counts as a crash and not a catch. It was caught on the bank of 54 fF units. `bank_bits_swapped.patch` (bank bits 1 and 2 swapped on the VCO level) broke the model's cold start in the same way.
+The first, third and fourth are judged in `signoff/pll.toml` and the second in `signoff/vco_bank.toml`. Each fault is aimed at the cheapest row that catches it. The smaller Ci moves the loop zero up fourfold and lowers the phase margin at every corner (47.0, 48.9 and 45.3° at tt, ss_hot and ff_cold from the loop arithmetic of `wicktail/loop.py` on the fits of the 7d4a831 runs), but without a deck cache a fault on phase_margin reruns the whole model bench at three corners, so the fault is judged on the loop filter bench's own row, which reads Ci directly in about a second a corner.
+
+Two more patches are listed misses in `signoff/pending`. `bank_msb_oversized.patch` places the bit 3 capacitors with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass, and `bank_bits_swapped.patch` swaps bank bits 1 and 2 on the VCO level. The model bench now runs to its end on such a bank (`doc/failures/model-cold-start-bad-bank.rst`): in a patched copy at tt they gave band_overlap −18.9 and −6.2 MHz and lock_time −1 (a cold start ended in search_fail), all failing. They stay off the fault list because each would rerun the whole model bench at three corners.
 
 ## CPU time
 
