@@ -229,6 +229,20 @@ def test_ten_cycles_with_the_reference_early():
         loop_bench.ten_cycles(cycles_record(correcting(offset=100e-12)), START, 100e-12)
 
 
+def test_sign_from_the_half_difference_under_a_drift():
+    # The ten cycles of a CI run at ff_cold (ps): the preset's drift hides the late run's correction.
+    late = 1e-12 * np.array([-100.0, -96.2, -87.0, -76.9, -67.4, -58.6, -50.6, -43.5, -37.0, -31.2])
+    early = 1e-12 * np.array([99.8, 83.5, 65.6, 49.6, 35.4, 23.4, 13.4, 5.0, -1.6, -6.9])
+    signs = [loop_bench.correction_sign(late), loop_bench.correction_sign(early)]
+    assert signs == [0, 1]
+    response = loop_bench.half_difference(late, early)
+    assert loop_bench.combined_sign(response, signs) == 1
+    growing = -100e-12 * 1.1 ** np.arange(10)
+    assert loop_bench.combined_sign(growing, signs) == -1
+    assert loop_bench.combined_sign(response, [1, -1]) == -1
+    assert loop_bench.combined_sign(response, [-1, 1]) == -1
+
+
 # LOCKING BAND
 def test_locking_band_from_a_known_tank():
     # 1/f^2 linear in the code: f = 2.7 GHz / sqrt(1 + 0.02 code)

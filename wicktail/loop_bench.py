@@ -575,8 +575,10 @@ def stage_cycles(corner, fit, point, responses):
     """Ten cycles with the reference late by the offset and ten with it early, from the same state.
 
     The response is half the difference of the two runs, so a frequency error of the preset,
-    which drifts the phase the same way in both, drops out. The count and the sign are judged
-    on both runs, and the power is their mean.
+    which drifts the phase the same way in both, drops out. The count is judged on both runs and
+    the power is their mean. The sign is read from the half difference, since a drift of several
+    ps a cycle can hide the correction in a single run's fit, and a run that pushes its error
+    further still gives -1.
     """
     folder, text = run_deck(corner, "loop_cycles", "cycles.sp", cycles_preset(point, pll_ports()), "cycles_early.dat")
     runs = {}
@@ -584,13 +586,20 @@ def stage_cycles(corner, fit, point, responses):
         train_start = logged(text, f"train_start_{name}_ns") * 1e-9
         runs[name] = ten_cycles(lock.read_record(folder / f"cycles_{name}.dat"), train_start, sign * OFFSET_S)
     counts = [figures["count_error"] for figures, _ in runs.values()]
-    figures = {"count_error": max(counts, key=abs),
-               "correction_sign": min(figures["correction_sign"] for figures, _ in runs.values()),
-               "power_mw": float(np.mean([figures["power_mw"] for figures, _ in runs.values()]))}
     response = half_difference(runs["late"][1], runs["early"][1])
+    figures = {"count_error": max(counts, key=abs),
+               "correction_sign": combined_sign(response, [figures["correction_sign"] for figures, _ in runs.values()]),
+               "power_mw": float(np.mean([figures["power_mw"] for figures, _ in runs.values()]))}
     np.savetxt(folder / "errors.txt", np.column_stack([runs["late"][1], runs["early"][1], response]),
                header="late_error_s early_error_s half_difference_s")
     return figures, response
+
+
+def combined_sign(response, run_signs):
+    """Sign of the correction in the half difference, or -1 when either run alone pushes its error further."""
+    if min(run_signs) < 0:
+        return -1
+    return correction_sign(response)
 
 
 def half_difference(late, early):

@@ -11,7 +11,7 @@ The fix is a defined start for the PFD (its state nodes set by ``.ic`` with up a
 After the pump repair
 ---------------------
 
-The committed deck was run unchanged after the cell repairs that followed: the 5 kΩ varactor gates, the filtered vgate, the vi window, and the pump selects made transmission gates. Before the last of these, each code and trim select was a single NMOS pass device that took about 1 µs to settle a source gate (``pump-gate-select``), so the pumps delivered their code current late after every change of state, which is the repair that bears most directly on the loop's response. The run through ``signoff sim signoff/pll.toml lock --corner tt`` (2270 s of CPU) settled in 318 ns from an initial error of −433 ps, with hold_error_ps = 6.9 and 8.72 mW, so both rows are met. We have not run the deck with one repair at a time. The PFD still starts with up asserted (vp at 1.175 V at the first edge), which the deck can clear with the ``.ic`` of the loop bench's ten-cycle deck.
+The committed deck was run unchanged after the cell repairs that followed: the 5 kΩ varactor gates, the filtered vgate, the vi window, and the pump selects made transmission gates. Before the last of these, each code and trim select was a single NMOS pass device that took about 1 µs to settle a source gate (``pump-gate-select``), so the pumps delivered their code current late after every change of state, which is the repair that bears most directly on the loop's response. The run through ``signoff sim signoff/pll.toml lock --corner tt`` (2270 s of CPU) settled in 318 ns from an initial error of −433 ps, with hold_error_ps = 6.9 and 8.72 mW, so both rows are met. We have not run the deck with one repair at a time. That run still started with up asserted (vp at 1.175 V at the first edge). The deck now sets the PFD's state nodes as the loop bench's ten-cycle deck does (``lock-pfd-start.rst``).
 
 Recorded attempts at lock_typical and lock_typical_hold
 --------------------------------------------------------

@@ -19,3 +19,8 @@ PFD and pumps steeper near zero error
 -------------------------------------
 
 What remains is a loop gain that grows as the error shrinks. With ideal edges and vp and vi held, the transistor bias, PFD and pumps at ss_hot gave 1.62 times (proportional) and 1.82 times (integral) the charge per cycle of unit current times phase error within ±20 ps, 1.3 to 1.5 times at 50 to 100 ps and about 1.0 beyond 200 ps, and 1.36 and 1.48 times at tt. The PFD's output drivers are the cause, and their fix and the row that holds it are in ``pfd-charge-gain.rst``.
+
+Sign of the correction
+----------------------
+
+In the CI run of commit 68fb714 the ten cycles at ff_cold with the reference late gave −100, −96, −87, −77, −67, −59, −51, −44, −37 and −31 ps. The preset's drift of several ps a cycle, and a small change in the first cycle, left the fitted gain of that run alone under the threshold, so lock_sign read 0 although the half difference corrects the offset by about 12% a cycle. correction_sign is now read from the half difference, where the drift cancels, and is −1 whenever either run on its own pushes its error further.

@@ -6,3 +6,5 @@ The offset bench (``benches/offset.sp``) finds zero net charge on vi at −1.2 p
 It is not leakage. With the reference and divider held low, vi drifted by 0.65 µV a cycle at ss_hot, about 0.1 ps of skew, against 308 µV a cycle with both edges aligned. In a run of the same deck with a 5 ps step and the edges aligned, the drain currents of the output switches of pump_int carried 17.8 fC up and 13.5 fC down over one cycle at ss_hot, and 11.8 and 11.7 fC at tt. The PMOS output switch is gated by upb, three inverters after the flop, and the NMOS switch by dn, two inverters after it. Measured at 0.57 V, the low pulse of upb was 283 ps wide and the high pulse of dn 253 ps at ss_hot, against 218 and 213 ps at tt. The driver chains were sized so that upb falls and dn rises together at tt (pfd-driver-load), and that balance does not hold at the slow corner.
 
 No fix has been made. The gate drives of the two output switches need on-times that track over corners, which driver chains of different length tuned at tt do not give. After a change to the PFD or to the pump switches, the pfd rows, the pump_trim rows, the lock run and the loop bench must be run again.
+
+The PFD's first driver stages were later made four times larger for the linearity of the charge per cycle (``pfd-charge-gain.rst``). With them the nominal offset is +13.1 ps at ss_hot and +18.0 ps at tt (``signoff sim signoff/pll.toml offset --corner C --samples 0``), and the ten samples at tt give 1.3 to 24.5 ps.

@@ -81,7 +81,7 @@ The figures come from the CI run of commit bf61b14 (`bash .ci/run` in a clean cl
 5. Bench `vco_amplitude` at each corner: the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V. At ss, −40 °C and 1.14 V the step reaches code 3, where the tank swings 0.688 V, lo_p 1.21 V and the detector passes; the other three crossings keep code 0 (`make crossings` on the tree of commit a7ebd75, `doc/crossings.rst`).
 6. Bench `swing_detect` at each corner. The drive carries the tank's common-mode ripple at 2f0, 3% of the differential amplitude, since the detector's pair sees the dip of the common mode at each peak (`doc/failures/swing_detect-tank-common-mode.rst`).
 
-The loop at ss_hot held a static phase error near −40 ps until the integral pump's dump switch was narrowed (`doc/failures/loop-ss_hot-static-error.rst`, `doc/failures/pfd-switch-timing-ss_hot.rst`). At 125 °C with slow transistors the PFD's upb pulse, three inverters deep, outlasts its dn pulse, two inverters deep, by about 30 ps (283 against 253 ps), so the integral pump's switches delivered 17.8 fC up against 13.5 fC down each cycle. With the dump switch SDD at 3 µm against 4 µm in SDO, each dn pulse takes a little more from vi, and the offset bench gives −16.2 ps at ss_hot, +7.9 ps at tt and +10.3 ps at ff_cold with nominal devices (−36.4, −1.2 and +7.1 ps before). The loop now settles at every corner. Balancing the two driver chains in the PFD was tried first on the settling run alone and settled ss_hot, but it pushed tt out of its window (+34.6 ps), because the pump's own offset of about 1 fC a cycle then shows at tt and ff_cold. So the trim is at the pump, as the note records. The model and the ten transistor cycles still disagree at ss_hot (`doc/failures/loop-corner-agreement.rst`), while the settling runs with the fitted oscillator agree with the model within about 11% at every corner, so the fault lies in the oscillator's fitted gain at that corner or in its real gain inside the loop. That row stays in `signoff/pending`.
+The loop at ss_hot held a static phase error near −40 ps until the integral pump's dump switch was narrowed (`doc/failures/loop-ss_hot-static-error.rst`, `doc/failures/pfd-switch-timing-ss_hot.rst`). At 125 °C with slow transistors the PFD's upb pulse, three inverters deep, outlasts its dn pulse, two inverters deep, by about 30 ps (283 against 253 ps), so the integral pump's switches delivered 17.8 fC up against 13.5 fC down each cycle. With the dump switch SDD at 3 µm against 4 µm in SDO, each dn pulse takes a little more from vi, and the offset bench gives −16.2 ps at ss_hot, +7.9 ps at tt and +10.3 ps at ff_cold with nominal devices (−36.4, −1.2 and +7.1 ps before). With the PFD's larger driver stages that followed, the nominal figures are +18.0 ps at tt and +13.1 ps at ss_hot (`signoff sim` with `--samples 0`, ff_cold not run). The loop now settles at every corner. Balancing the two driver chains in the PFD was tried first on the settling run alone and settled ss_hot, but it pushed tt out of its window (+34.6 ps), because the pump's own offset of about 1 fC a cycle then shows at tt and ff_cold. So the trim is at the pump, as the note records. The model and the ten transistor cycles disagreed at ss_hot by 44 to 48% in earlier CI runs. The fitted oscillator gain was not the cause (`doc/failures/loop-corner-agreement.rst`). The ten-cycle run started from a preset about 2.6 MHz off the locked frequency at ss_hot, because the varactor gate bias sits at a different level in each deck after the tank's start-up, and the phase drifted from the first cycle. The loop bench now runs the ten cycles twice from the same state, with the reference 100 ps late and 100 ps early, and takes half their difference, which cancels that drift, and the model's response is taken the same way. The rest was a PFD whose charge per cycle rose 1.6 to 1.8 times as fast as unit current times phase error near zero at ss_hot. Its first driver stages are now four times larger, which brings that to 1.15 to 1.24 at every corner (`benches/pfd_charge.sp`, `doc/failures/pfd-charge-gain.rst`). The last 10 to 20% is in the switch timing of the pumps and stays in `signoff/pending`, as does a model of the PFD and pumps fitted to the measured charge per cycle.
 
 ### Noise budget
 
@@ -238,9 +238,9 @@ One module a file in `model/`, each written as its equations with its parameters
 
 ## The lock bench
 
-`benches/lock.sp` runs the whole loop on transistors at tt for 0.8 µs with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 8, pump codes 25 and 5, and vi preset to 0.630 V, near where the model bench's tt fit on the extracted bank puts 2.400 GHz in band 8 (0.606 V), with the 24 mV that the deck's own 40 ns runs needed above the fit on the earlier schematic bank. The reference enters through 50 Ω with 100 ps edges into a kit buffer. The divider leaves its power-up state with two early edges, so two short passes first find them and the first regular edge, a single reference pulse clears the early edges from the PFD, and the 80 MHz train then starts 0.5 ns after the first regular divider edge. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle. settle_ns is the time from the first reference edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
+`benches/lock.sp` runs the whole loop on transistors at tt with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 8, pump codes 25 and 5, and vi preset to 0.630 V, near where the model bench's tt fit on the extracted bank puts 2.400 GHz in band 8. The reference enters through 50 Ω with 100 ps edges into a kit buffer. The PFD's state nodes are set by `.ic` to the idle state, so vp starts at 0.614 V instead of the 1.175 V that an operating point with up asserted gave before (`doc/failures/lock-pfd-start.rst`). The divider leaves its power-up state with a few early edges, so a first pass finds them and a second the first regular edge, each early edge is met by its own 0.6 ns reference pulse so that it only resets the PFD, and the 80 MHz train then starts 0.5 ns after the first regular divider edge. The last pass ends half a cycle after the 61st train edge (about 767 ns), which holds the settling near 220 ns and its 40 hold cycles with four cycles to spare. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle. settle_ns is the time from the first reference edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
 
-The plan allows 2 µs, but a 2 µs run took 3024 s (50 min) of CPU, past the 45 minutes at which the run is to be shortened, so the run was cut to 1.3 µs. Since the loop now settles near 130 ns, the run is 0.8 µs, which holds a settling of up to 300 ns and its 40 hold cycles. Three earlier runs did not settle (`doc/failures/lock-settling-tail.rst`). After the cell repairs the same deck settled in 318 ns with 6.9 ps over the hold window on the schematic bank, and on the extracted bank it settles in 130.8 ns with 2.0 ps, after the integral pump's dump switch was narrowed (143 ns and 10.3 ps before, `doc/img/lock_transient.png`, drawn by `scripts/plot_lock.py`). The PFD still starts with up asserted, so vp begins at 1.175 V; the loop bench's ten-cycle deck (`benches/loop/cycles.sp`) clears that start fault with the PFD's first-stage nodes set by `.ic` and a reference pulse for every power-up edge of the divider. The behavioural and mixed runs settle in 625 and 175 ns.
+With the present PFD, `signoff sim signoff/pll.toml lock --corner tt` settles in 221.3 ns with 8.4 ps over the hold window and 8.68 mW, in 1842 s of CPU (30.7 minutes). The plan allows 2 µs, but a 2 µs run took 50 minutes of CPU, so the run is cut to what its settling and hold window need. Three early runs did not settle (`doc/failures/lock-settling-tail.rst`). The behavioural and mixed runs settle in 625 and 175 ns.
 
 ## Faults
 
