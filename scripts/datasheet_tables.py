@@ -25,6 +25,8 @@ SOURCES = {
     "pfd": "schematic",
     "vi_window": "schematic",
     "pump_trim": "schematic",
+    "pfd_charge": "schematic",
+    "loop_filter": "schematic",
     "spur": "schematic, oscillator gain with the bank extracted",
     "offset": "schematic with mismatch",
     "logic": "RTL around the model",
