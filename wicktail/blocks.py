@@ -101,14 +101,20 @@ def setup_from_environment(corner=None, run_dir=None):
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     if not cells:
         raise BenchError("no netlists in build/xschem, run make netlists")
-    # The drawn bank is simulated on its joined extraction, as signoff does, once make extracted has run.
-    joined = ROOT / "build" / "extracted" / "vco_bank_joined.spice"
-    if joined.exists():
-        cells = [joined if cell.name == "vco_bank.spice" else cell for cell in cells]
+    cells = with_joined_bank(cells)
     netlist = run_dir / "cells.spice"
     text = "".join(cell.read_text() for cell in cells)
     netlist.write_text("\n".join(line for line in text.splitlines() if line.strip() != ".end") + "\n")
     return Setup(corner, values["vdd"], values["temp"], header, netlist, run_dir)
+
+
+def with_joined_bank(cells, root=ROOT):
+    """The cell netlists with the drawn bank on its joined extraction, as signoff simulates it, once
+    make extracted has run in the tree at root."""
+    joined = Path(root) / "build" / "extracted" / "vco_bank_joined.spice"
+    if not joined.exists():
+        return list(cells)
+    return [joined if Path(cell).name == "vco_bank.spice" else cell for cell in cells]
 
 
 def corner_header(corner, kit_path):

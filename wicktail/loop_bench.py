@@ -70,11 +70,7 @@ def corner_by_hand(name, folder):
     if name not in CORNERS:
         raise BenchError(f"unknown corner {name}")
     setting = CORNERS[name]
-    cells = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in CELLS]
-    # The drawn bank is simulated on its joined extraction, as signoff does, once make extracted has run.
-    joined = ROOT / "build" / "extracted" / "vco_bank_joined.spice"
-    if joined.exists():
-        cells = [joined if path.name == "vco_bank.spice" else path for path in cells]
+    cells = blocks.with_joined_bank(ROOT / "build" / "xschem" / f"{cell}.spice" for cell in CELLS)
     absent = [str(path) for path in cells if not path.is_file()]
     if absent:
         raise BenchError(f"no netlist {absent[0]}, run make netlists")

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from wicktail import extraction, loop
-from wicktail.blocks import CORNERS, corner_header
+from wicktail.blocks import CORNERS, corner_header, with_joined_bank
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "noise"
@@ -324,11 +324,8 @@ def corner_setup(run_dir, env, corner):
     cells = sorted((ROOT / "build/xschem").glob("*.spice"))
     if not cells:
         raise NoiseError("no netlists in build/xschem, run make netlists")
-    # The drawn bank is simulated on its joined extraction, as signoff and the block decks do. On the
-    # schematic bank the VCO of this bench ran 60 MHz high at tt and the budget took other bands.
-    joined = ROOT / "build/extracted/vco_bank_joined.spice"
-    if joined.exists():
-        cells = [joined if cell.name == "vco_bank.spice" else cell for cell in cells]
+    # On the schematic bank the VCO of this bench ran 60 MHz high at tt and the budget took other bands.
+    cells = with_joined_bank(cells, ROOT)
     netlist = run_dir / "cells.spice"
     netlist.write_text("".join(re.sub(r"(?m)^\.end\s*$", "", path.read_text()) for path in cells))
     header = corner_header(corner, kit)
