@@ -1,13 +1,14 @@
 Static phase error of the PFD and both pumps at the loop codes, found by a skew search on the integral charge
 
 .param skew=0 tref=12.5n tedge=100p tstart=2n
-.param settle=1 count=2 vi_start=0.63 vtank=0.46 maxstep=50p
+.param settle=1 count=2 vi_start=0.63 vtank=0.46 maxstep=50p slope_guess=6.4
 .param spur_settle=6 spur_cycles=0 spur_step=10p
 .csparam tref_value={tref}
 .csparam tstart_value={tstart}
 .csparam settle_value={settle}
 .csparam count_value={count}
 .csparam maxstep_value={maxstep}
+.csparam slope_guess_value={slope_guess}
 .csparam spur_settle_value={spur_settle}
 .csparam spur_cycles_value={spur_cycles}
 .csparam spur_step_value={spur_step}
@@ -82,25 +83,43 @@ set last_to = "$&last_to"
 set tstop = "$&tstop"
 set step = "$&step"
 
+* SPUR RECORD
+* Only the spur bench sets spur_cycles. Its second run then goes on past the drift windows, at
+* the step spur_step, for spur_settle reference periods and spur_cycles more that are written
+* out. That run's skew lies within about 1 ps of the result.
+let spur_cycles = spur_cycles_value
+if spur_cycles > 0
+  let spur_from = tstart_value + spur_settle_value*tref - 1n
+  let spur_to = spur_from + spur_cycles*tref
+  let spur_stop = spur_to + 0.1n
+  let spur_step = spur_step_value
+  set spur_stop = "$&spur_stop"
+  set spur_step = "$&spur_step"
+  let spur_from_ns = 1e9*spur_from
+  let spur_to_ns = 1e9*spur_to
+  echo "spur_from_ns = $&spur_from_ns"
+  echo "spur_to_ns = $&spur_to_ns"
+end
+
 * SEARCH
-* The first run is at zero skew and the second 40 ps to the side that the first drift points to.
-* The third skew comes from the first two runs (secant), and the result from the closest runs on
-* either side of zero drift (false position), or from the last two runs if all drift one way.
-compose skews values 0 0 0
-compose drifts values 0 0 0
-let lo = 0
-let hi = 0
-let dlo = 0
-let dhi = 0
-let have_lo = 0
-let have_hi = 0
+* The first run is at zero skew. The second is at the skew that the first drift gives with a
+* slope of slope_guess uV a cycle for each ps (6.4 at tt), and the result is the secant through
+* both. The second run lands within a few ps of zero drift, so the secant's error from the
+* curvature of the drift is about 0.1 ps. It is kept at least 5 ps from the first.
+compose skews values 0 0
+compose drifts values 0 0
 let next = 0
 let k = 0
-while k < 3
+while k < 2
   let sk = skews[k]
   alterparam skew=$&sk
   reset
-  tran 10p $tstop 0 $step
+  if (k = 1) & (spur_cycles > 0)
+    tran 10p $spur_stop 0 $spur_step
+    wrdata spur.dat v(vp) v(vi) v(vref)
+  else
+    tran 10p $tstop 0 $step
+  end
   meas tran vi_first avg v(vi) from=$first_from to=$first_to > /dev/null
   meas tran vi_last avg v(vi) from=$last_from to=$last_to > /dev/null
   let d = (vi_last - vi_first)/count_value
@@ -108,31 +127,18 @@ while k < 3
   setplot const
   destroy all
   let drifts[k] = $d
-  if drifts[k] < 0
-    let lo = skews[k]
-    let dlo = drifts[k]
-    let have_lo = 1
-  else
-    let hi = skews[k]
-    let dhi = drifts[k]
-    let have_hi = 1
-  end
-  if have_lo & have_hi
-    let next = lo - dlo*(hi - lo)/(dhi - dlo)
-  else
-    if k = 0
-      let next = -40p
-      if drifts[0] < 0
-        let next = 40p
-      end
-    else
-      let next = skews[k] - drifts[k]*(skews[k] - skews[k-1])/(drifts[k] - drifts[k-1])
+  if k = 0
+    let next = -drifts[0]/(1e6*slope_guess_value)
+    if abs(next) < 5p
+      let next = 5p
     end
+  else
+    let next = skews[1] - drifts[1]*(skews[1] - skews[0])/(drifts[1] - drifts[0])
   end
   let shown_skew = 1e12*skews[k]
   let shown_drift = 1e6*drifts[k]
   echo "search run $&k: skew $&shown_skew ps, vi drift $&shown_drift uV a cycle"
-  if k < 2
+  if k < 1
     let skews[k+1] = next
   end
   let k = k + 1
@@ -142,29 +148,11 @@ end
 * Positive when the divider edge lags the reference edge. The row limits the size of the error.
 let phase_error_signed_ps = 1e12*next
 let phase_error_ps = abs(phase_error_signed_ps)
-let search_step_ps = 1e12*abs(next - skews[2])
+let search_step_ps = 1e12*abs(next - skews[1])
 let drift_slope_uv_per_ps = 1e-6*(drifts[1] - drifts[0])/(skews[1] - skews[0])
 echo "phase_error_signed_ps = $&phase_error_signed_ps"
 echo "phase_error_ps = $&phase_error_ps"
 echo "search_step_ps = $&search_step_ps"
 echo "drift_slope_uv_per_ps = $&drift_slope_uv_per_ps"
-
-* RECORD FOR THE SPUR
-* Only the spur bench sets spur_cycles, for a run at the skew found with that many reference
-* periods after spur_settle.
-if spur_cycles_value > 0
-  let spur_from = tstart_value + spur_settle_value*tref - 1n
-  let spur_to = spur_from + spur_cycles_value*tref
-  let spur_stop = spur_to + 0.1n
-  let spur_step = spur_step_value
-  let spur_from_ns = 1e9*spur_from
-  let spur_to_ns = 1e9*spur_to
-  echo "spur_from_ns = $&spur_from_ns"
-  echo "spur_to_ns = $&spur_to_ns"
-  alterparam skew=$&next
-  reset
-  tran 10p $&spur_stop 0 $&spur_step
-  wrdata spur.dat v(vp) v(vi) v(vref)
-end
 .endc
 .end
