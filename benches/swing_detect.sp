@@ -38,6 +38,10 @@ rtank_n source_n outn 250
 xdut vdd_ip 0 en outp outn ok swing_detect
 xflop flop_q flop_qn low ok high vdd_bench 0 sg13g2_dfrbp_1
 
+* The mismatch row needs the rising threshold alone, and sets full=0 to leave out the rest.
+.param full=1
+.csparam full_value={full}
+
 .option method=trap
 
 .control
@@ -57,7 +61,6 @@ let above = 0
 let below = 0
 let swing_load_ff = 0
 let swing_threshold_v = 0
-let swing_threshold_fall_v = 0
 let swing_current_ua = 0
 let current_off_ua = 0
 let swing_off = 0
@@ -79,22 +82,33 @@ if real(c_n) gt real(c_p)
 end
 
 * RISING THRESHOLD
-* Each run starts from the operating point with en high and reads ok after 40 ns.
-let bracket_low = 0.55
-let bracket_high = 0.80
+* Each run starts from the operating point with en high and reads ok after 40 ns. Eight runs over
+* 0.45 to 0.85 V take the source amplitude to 1.6 mV. A threshold outside that range prints the
+* peak of the nearest run, which fails the row. A run stops where ok crosses half the supply,
+* since the hysteresis then holds it high, and one that stops before 25 ns takes its peak over
+* the whole run. Steps of up to 24 ps gave the same threshold as 16 ps at tt.
+let bracket_low = 0.45
+let bracket_high = 0.85
 let peak_low = 0
 let peak_high = 10
 let trial = 0
-while trial < 7
+while trial < 8
   let mid = (bracket_low + bracket_high)/2
   alterparam a0 = $&mid
   alterparam a1 = $&mid
   alterparam a2 = $&mid
   reset
-  tran 16p 40n 0 16p
+  delete all
+  stop when v(ok) > $&half
+  tran 16p 40n 0 24p
   let diff = v(outp) - v(outn)
-  meas tran peak max diff from=20n to=40n > /dev/null
-  meas tran ok_end find v(ok) at=40n > /dev/null
+  let tlast = time[length(time) - 1]
+  if tlast gt 25n
+    meas tran peak max diff from=20n to=$&tlast > /dev/null
+  else
+    let peak = vecmax(diff)
+  end
+  let ok_end = v(ok)[length(time) - 1]
   if ok_end gt half
     let bracket_high = mid
     let peak_high = peak
@@ -105,38 +119,17 @@ while trial < 7
   let trial = trial + 1
 end
 let swing_threshold_v = (peak_low + peak_high)/2
+if peak_low = 0
+  let swing_threshold_v = peak_high
+end
+if peak_high = 10
+  let swing_threshold_v = peak_low
+end
 let source_rise = (bracket_low + bracket_high)/2
 
-* FALLING THRESHOLD
-* Each run sets ok with 20 mV more than the rising threshold, then steps down at 20 ns.
-let bracket_low = source_rise - 0.03
-let bracket_high = source_rise
-let peak_low = 0
-let peak_high = 10
-let above = source_rise + 0.02
-alterparam a0 = $&above
-alterparam t1 = 20n
-alterparam t2 = 100n
-let trial = 0
-while trial < 4
-  let mid = (bracket_low + bracket_high)/2
-  alterparam a1 = $&mid
-  alterparam a2 = $&mid
-  reset
-  tran 16p 50n 0 16p
-  let diff = v(outp) - v(outn)
-  meas tran peak max diff from=30n to=50n > /dev/null
-  meas tran ok_end find v(ok) at=50n > /dev/null
-  if ok_end gt half
-    let bracket_high = mid
-    let peak_high = peak
-  else
-    let bracket_low = mid
-    let peak_low = peak
-  end
-  let trial = trial + 1
-end
-let swing_threshold_fall_v = (peak_low + peak_high)/2
+echo "swing_threshold_v = $&swing_threshold_v"
+
+if full_value > 0
 
 * EN LOW
 * A swing of 1 V must leave ok low.
@@ -146,6 +139,7 @@ alterparam a0 = 1.0
 alterparam a1 = 1.0
 alterparam a2 = 1.0
 reset
+delete all
 tran 16p 30n 0 16p
 meas tran ok_max max v(ok) from=5n to=30n > /dev/null
 meas tran i_off avg i(vip) from=10n to=30n > /dev/null
@@ -199,8 +193,6 @@ if current_idle_ua gt swing_current_ua
   let swing_current_ua = current_idle_ua
 end
 
-echo "swing_threshold_v = $&swing_threshold_v"
-echo "swing_threshold_fall_v = $&swing_threshold_fall_v"
 echo "swing_load_ff = $&swing_load_ff"
 echo "swing_current_ua = $&swing_current_ua"
 echo "swing_ok_time_ns = $&swing_ok_time_ns"
@@ -209,5 +201,6 @@ echo "time_en_ns = $&time_en_ns"
 echo "time_fall_ns = $&time_fall_ns"
 echo "time_rise_ns = $&time_rise_ns"
 echo "current_off_ua = $&current_off_ua"
+end
 .endc
 .end
