@@ -1,8 +1,9 @@
 VCO amplitude step: tail code raised from start_code until the swing detector passes, band 9 at vmid
 .include spice/vco.spice
-.param start_code=0 tfirst=150n tstep=400n tend=1.6u
+.param start_code=0 tlook=60n tfirst=150n tstep=400n tend=1.6u
 .param start0={start_code - 2*floor(start_code/2)} start1={floor(start_code/2)}
 .csparam start_code_value={start_code}
+.csparam tlook_value={tlook}
 .csparam tfirst_value={tfirst}
 .csparam tstep_value={tstep}
 .csparam tend_value={tend}
@@ -80,25 +81,51 @@ set wr_vecnames
 
 * STEPS
 * The run pauses just before each reading edge and ends at the first one that finds ok high
-* or the code at 3, so a corner whose start code passes runs only to tfirst.
+* or the code at 3. Before the first reading edge it also pauses every 20 ns from tlook, and ends
+* there once ok has been high for the whole 20 ns before, so a corner whose start code passes
+* runs only to tlook or a little after.
 let reading = $&tfirst_value - 2n
+let look = $&tlook_value
 let code = $&start_code_value
 let steps = 0
 let done = 0
-stop when time > $&reading
+let ok_now = 0
+stop when time > $&look
 tran 8p $&tend_value 0 8p
 while done = 0
+  let now = time[length(time) - 1]
   let half = v(vdd_ip)[length(time) - 1]/2
   let ok_now = v(ok)[length(time) - 1] gt half
   let code = 2*(v(tail1)[length(time) - 1] gt half) + (v(tail0)[length(time) - 1] gt half)
-  if ok_now | code ge 3 | time[length(time) - 1] gt $&tend_value - $&tstep_value
-    let done = 1
+  if now lt reading
+    let held = 0
+    if ok_now
+      let look_from = now - 20n
+      meas tran ok_least min v(ok) from=$&look_from to=$&now > /dev/null
+      let held = ok_least gt half
+    end
+    if held
+      let done = 1
+    else
+      let look = look + 20n
+      delete all
+      if look lt reading
+        stop when time > $&look
+      else
+        stop when time > $&reading
+      end
+      resume
+    end
   else
-    let steps = steps + 1
-    let reading = reading + $&tstep_value
-    delete all
-    stop when time > $&reading
-    resume
+    if ok_now | code ge 3 | now gt $&tend_value - $&tstep_value
+      let done = 1
+    else
+      let steps = steps + 1
+      let reading = reading + $&tstep_value
+      delete all
+      stop when time > $&reading
+      resume
+    end
   end
 end
 let tlast = time[length(time) - 1]
