@@ -70,12 +70,14 @@ xedges_lead3 vdd vss ref_lead3 div_lead3 edges skew=-3n
 xpfd_lead3 vdd vss ref_lead3 div_lead3 up_lead3 upb_lead3 dn_lead3 dnb_lead3 late_lead3 pfd
 xloads_lead3 up_lead3 upb_lead3 dn_lead3 dnb_lead3 late_lead3 vdd loads
 
-.tran 4p 53n 0 8p
+* Widths are read at the third reference edge and late over the cycle after it. Steps of up to
+* 25 ps moved the reset delay by 0.7 ps and ref_to_up by 4 ps against 8 ps steps, at tt.
+.tran 4p 40.5n 0 25p
 
 .control
 run
 let half = vdd_half
-set window = 36n
+set window = 23.5n
 
 * Raw measures carry a prefix and go to /dev/null. A bare name such as up_lag3
 * would shadow the node of the same name, and only the figures below reach the log.
@@ -138,11 +140,11 @@ let long_delay_ps = (t_long - t_either)*1e12
 echo "long_delay_ps = $&long_delay_ps"
 
 * LATE FLAG
-* late is read over the fourth reference cycle, clear of the edges at 39.5 ns and 52 ns.
+* late is read over the third reference cycle, clear of the edges at 27 ns and 39.5 ns.
 * A late that changes inside that cycle prints as -1.
 foreach case aligned lag05 lead05 lag3 lead3
-  meas tran late_low min v(late_$case) from=40.8n to=51.8n > /dev/null
-  meas tran late_high max v(late_$case) from=40.8n to=51.8n > /dev/null
+  meas tran late_low min v(late_$case) from=28.3n to=39.3n > /dev/null
+  meas tran late_high max v(late_$case) from=28.3n to=39.3n > /dev/null
   let flag = (late_low gt half) - (late_high lt half) + 1
   if flag eq 2
     echo "late_$case = 1"
@@ -156,7 +158,7 @@ foreach case aligned lag05 lead05 lag3 lead3
 end
 
 * POWER
-meas tran i_pfd avg i(vpfd) from=14.5n to=52n > /dev/null
+meas tran i_pfd avg i(vpfd) from=14.5n to=39.5n > /dev/null
 let power_uw = -i_pfd*vdd_value*1e6
 echo "pfd_power_uw = $&power_uw"
 .endc
