@@ -111,7 +111,8 @@ alter @vdiv_src[pwl] = shape
 let tstop = tstart + cycles*tref
 let q_prop = vector(points)*0
 let q_int = vector(points)*0
-tran 10p $&tstop 0 20p
+* Steps of up to 50 ps moved the gains by 0.007 at most against 20 ps, at tt.
+tran 10p $&tstop 0 50p
 
 * CHARGE OF EACH ERROR CYCLE
 * The window of a cycle starts 3 ns before its reference edge, clear of the earliest divider edge.
