@@ -1,7 +1,7 @@
 Trim offsets of vp with the pumps enabled at code 0, vi forced and the PFD running off lock at N = 16
 
 .param tref=12.5n tdiv=6.6667n tedge=100p
-.param ttrim_up=100n ttrim_dn=500n tstop=900n
+.param ttrim_dn=200n tstop=600n
 
 * SUPPLIES
 vip vdd_ip 0 {vdd}
@@ -17,7 +17,7 @@ xlo low vdd_bench 0 sg13g2_tielo
 * 80 MHz, mostly dn pulses, as in the trim counts.
 vref_src ref_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
 vdiv_src div_src 0 pulse(0 {vdd} 1.3n {tedge} {tedge} {tdiv/2-tedge} {tdiv})
-vtrim_up_src trim_up_src 0 pulse(0 {vdd} {ttrim_up} {tedge} {tedge} {ttrim_dn-ttrim_up-tedge} {2*tstop})
+vtrim_up_src trim_up_src 0 pwl(0 {vdd} {ttrim_dn} {vdd} {ttrim_dn+tedge} 0)
 vtrim_dn_src trim_dn_src 0 pulse(0 {vdd} {ttrim_dn} {tedge} {tedge} {tstop} {2*tstop})
 rref ref_src ref_in 50
 rdiv div_src div_in 50
@@ -67,20 +67,20 @@ xunit_dn vdd_unit 0 low high high low low low low high high low low low high vre
 set num_threads=1
 
 * TRIM OFFSETS
-* Each window is the 100 ns before the next step, eight reference and fifteen divider cycles.
-* The trim_dn unit is switched at its source, which kicks nbias, and at ss_hot nbias takes about
-* 1 us to recover, so each offset is printed with its change over the window before.
+* trim_up is high from the operating point and its window is the second 100 ns. trim_dn is
+* switched at its source at 200 ns, which kicks nbias, and at ss_hot nbias takes about 1 us to
+* recover, so its window stays 300 ns after the step as it was, and each offset is printed with
+* its change over the window before. Each window holds eight reference and fifteen divider cycles.
 * Steps of up to 40 ps keep the pulse edges; the offsets are averages over 100 ns.
-tran 10p 900n 0 40p
+tran 10p 600n 0 40p
 let offset = v(vp) - v(vref)
 let vi_error = v(vi) - v(vmid)
-meas tran none_v avg offset from=0 to=100n > /dev/null
-meas tran up_v avg offset from=400n to=500n > /dev/null
-meas tran dn_v avg offset from=800n to=900n > /dev/null
-meas tran up_early_v avg offset from=300n to=400n > /dev/null
-meas tran dn_early_v avg offset from=700n to=800n > /dev/null
-meas tran vi_error_max max vi_error from=50n to=900n > /dev/null
-meas tran vi_error_min min vi_error from=50n to=900n > /dev/null
+meas tran up_v avg offset from=100n to=200n > /dev/null
+meas tran dn_v avg offset from=500n to=600n > /dev/null
+meas tran up_early_v avg offset from=0 to=100n > /dev/null
+meas tran dn_early_v avg offset from=400n to=500n > /dev/null
+meas tran vi_error_max max vi_error from=50n to=600n > /dev/null
+meas tran vi_error_min min vi_error from=50n to=600n > /dev/null
 
 * UNIT CURRENT AND R
 * Both are read at the first point of the transient, its operating point.
@@ -93,7 +93,6 @@ echo "pump_r_ohm = $&r"
 echo "pump_unit_up_ua = $&unit_up_ua"
 echo "pump_unit_dn_ua = $&unit_dn_ua"
 
-let trim_none_offset_mv = 1000*none_v
 let trim_up_offset_v = up_v
 let trim_dn_offset_v = dn_v
 let trim_up_error_pct = 100*(up_v/(2*unit_up*r) - 1)
@@ -104,7 +103,6 @@ let vi_force_error_mv = 1000*vi_error_max
 if abs(vi_error_min) > abs(vi_error_max)
   let vi_force_error_mv = 1000*vi_error_min
 end
-echo "trim_none_offset_mv = $&trim_none_offset_mv"
 echo "trim_up_offset_v = $&trim_up_offset_v"
 echo "trim_dn_offset_v = $&trim_dn_offset_v"
 echo "trim_up_error_pct = $&trim_up_error_pct"
