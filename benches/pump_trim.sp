@@ -71,8 +71,9 @@ set num_threads=1
 * switched at its source at 200 ns, which kicks nbias, and at ss_hot nbias takes about 1 us to
 * recover, so its window stays 300 ns after the step as it was, and each offset is printed with
 * its change over the window before. Each window holds eight reference and fifteen divider cycles.
-* Steps of up to 40 ps keep the pulse edges; the offsets are averages over 100 ns.
-tran 10p 600n 0 40p
+* The offsets are averages over 100 ns. Steps of up to 100 ps moved them by 0.015% of 2 I_unit R
+* at most against 40 ps, at tt.
+tran 10p 600n 0 100p
 let offset = v(vp) - v(vref)
 let vi_error = v(vi) - v(vmid)
 meas tran up_v avg offset from=100n to=200n > /dev/null
