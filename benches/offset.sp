@@ -84,9 +84,8 @@ set tstop = "$&tstop"
 set step = "$&step"
 
 * SPUR RECORD
-* Only the spur bench sets spur_cycles. Its second run then goes on past the drift windows, at
-* the step spur_step, for spur_settle reference periods and spur_cycles more that are written
-* out. That run's skew lies within about 1 ps of the result.
+* Only the spur bench sets spur_cycles, for a third run at the skew found, at the step spur_step,
+* with spur_cycles reference periods written out after spur_settle.
 let spur_cycles = spur_cycles_value
 if spur_cycles > 0
   let spur_from = tstart_value + spur_settle_value*tref - 1n
@@ -114,12 +113,7 @@ while k < 2
   let sk = skews[k]
   alterparam skew=$&sk
   reset
-  if (k = 1) & (spur_cycles > 0)
-    tran 10p $spur_stop 0 $spur_step
-    wrdata spur.dat v(vp) v(vi) v(vref)
-  else
-    tran 10p $tstop 0 $step
-  end
+  tran 10p $tstop 0 $step
   meas tran vi_first avg v(vi) from=$first_from to=$first_to > /dev/null
   meas tran vi_last avg v(vi) from=$last_from to=$last_to > /dev/null
   let d = (vi_last - vi_first)/count_value
@@ -154,5 +148,12 @@ echo "phase_error_signed_ps = $&phase_error_signed_ps"
 echo "phase_error_ps = $&phase_error_ps"
 echo "search_step_ps = $&search_step_ps"
 echo "drift_slope_uv_per_ps = $&drift_slope_uv_per_ps"
+
+if spur_cycles > 0
+  alterparam skew=$&next
+  reset
+  tran 10p $spur_stop 0 $spur_step
+  wrdata spur.dat v(vp) v(vi) v(vref)
+end
 .endc
 .end

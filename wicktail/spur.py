@@ -69,7 +69,7 @@ BAND = 8
 VI_LOCK_V = 0.63
 STEP_V = 0.05
 PLATEAUS = (("lock", 0, 0), ("vi_high", 1, 0), ("vi_low", -1, 0), ("vp_low", 0, -1), ("vp_high", 0, 1))
-FIRST_S = 40e-9
+FIRST_S = 30e-9
 PLATEAU_S = 8e-9
 
 
@@ -112,7 +112,8 @@ def oscillator_gains(table, vref, vi_lock=VI_LOCK_V, step=STEP_V):
 
 # PUMPS AT THE STATIC OFFSET
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
-SPUR_CYCLES = 4
+SPUR_SETTLE = 3
+SPUR_CYCLES = 2
 
 
 def ripple(run, fref=FREF_HZ):
@@ -146,7 +147,7 @@ def main(argv=None):
         pool = blocks.Pool(2)
         # The offset deck lies outside benches/model, so it is named by its whole path.
         vco_job = pool.submit(setup, "vco.sp", "vco_gain", fills=gain_fills(), tstop=plateau_ends()[-1])
-        pump_job = pool.submit(setup, OFFSET_DECK, "pumps", spur_cycles=SPUR_CYCLES)
+        pump_job = pool.submit(setup, OFFSET_DECK, "pumps", spur_settle=SPUR_SETTLE, spur_cycles=SPUR_CYCLES)
         vco_run, pump_run = vco_job.result(), pump_job.result()
         gains = oscillator_gains(vco_run.table("vco.dat"), vco_run.figure("tap_vref"))
         vp1, vi1 = ripple(pump_run)
