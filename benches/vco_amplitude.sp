@@ -82,8 +82,9 @@ set wr_vecnames
 * STEPS
 * The run pauses just before each reading edge and ends at the first one that finds ok high
 * or the code at 3. Before the first reading edge it also pauses every 20 ns from tlook, and ends
-* there once ok has been high for the whole 20 ns before, so a corner whose start code passes
-* runs only to tlook or a little after.
+* there once ok has been high for the whole 20 ns before and the peak swing of those 20 ns is
+* within 1 mV of the 20 ns before them. At ss_hot the swing rose by 4.6 mV between the windows
+* ending at 60 and 80 ns, so ending on ok alone read it low there.
 let reading = $&tfirst_value - 2n
 let look = $&tlook_value
 let code = $&start_code_value
@@ -101,8 +102,12 @@ while done = 0
     let held = 0
     if ok_now
       let look_from = now - 20n
+      let look_before = now - 40n
+      let vd_now = v(outp) - v(outn)
       meas tran ok_least min v(ok) from=$&look_from to=$&now > /dev/null
-      let held = ok_least gt half
+      meas tran swing_last max vd_now from=$&look_from to=$&now > /dev/null
+      meas tran swing_before max vd_now from=$&look_before to=$&look_from > /dev/null
+      let held = (ok_least gt half) & (abs(swing_last - swing_before) lt 1m)
     end
     if held
       let done = 1
