@@ -171,6 +171,22 @@ def test_ripple_of_a_written_record(tmp_path):
     assert abs(vi1) == pytest.approx(7e-6, rel=0.01)
 
 
+def test_ripple_over_the_bench_window_with_a_settling_tail(tmp_path):
+    # vp settles through R and Cp (about 11 ns) from the operating point, and the bench's window
+    # starts spur_settle periods after the first edge.
+    start = 2e-9 + spur.SPUR_SETTLE * PERIOD - 1e-9
+    stop = start + spur.SPUR_CYCLES * PERIOD
+    time = np.arange(0.0, stop + 1e-9, 10e-12)
+    ripple = 3.3e-3 * np.cos(2 * math.pi * FREF * time + 0.5)
+    vp = 0.6 + 3.6e-3 * (1 - np.exp(-time / 11.5e-9)) + ripple
+    vi = np.full_like(time, 0.63)
+    np.savetxt(tmp_path / "spur.dat", np.column_stack([time, vp, vi, np.full_like(time, 0.6)]),
+               header="time v(vp) v(vi) v(vref)", comments="")
+    vp1, _ = spur.ripple(pump_run(tmp_path, {"spur_from_ns": start * 1e9, "spur_to_ns": stop * 1e9}))
+    assert abs(vp1) == pytest.approx(3.3e-3, rel=0.002)
+    assert abs(vp1) != pytest.approx(1.65e-3, rel=0.1)
+
+
 def test_garbled_record_fails(tmp_path):
     shutil.copy(CASES / "spur_garbled.dat", tmp_path / "spur.dat")
     with pytest.raises(BenchError):
