@@ -70,7 +70,7 @@ set wr_vecnames
 * window settle to window settle+count, per cycle, is the net charge of a cycle over the
 * capacitance on vi. One cycle between the windows (count=1) saves a third of each run, but vp
 * is still settling then (R Cp is about 11 ns), and over the ten samples at tt and ss_hot it read
-* 0.1 to 0.5 ps lower than two cycles.
+* up to 0.5 ps lower than two cycles.
 let tref = tref_value
 let first_from = tstart_value + settle_value*tref - 1n
 let first_to = first_from + tref
