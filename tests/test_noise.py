@@ -1,3 +1,4 @@
+import json
 import math
 import subprocess
 import sys
@@ -306,3 +307,132 @@ def test_loop_groups_of_a_flat_bank():
     groups = noise.group_loop(one, off, off, 0.02, frozenset({"x7"}))
     assert groups["varactor_gates"][0] == pytest.approx(1.0)
     assert groups["bank"][0] == pytest.approx(5.0)
+
+
+# ISF SCALING
+TABLE = np.array([2.60e9 - 0.026e9 * band for band in range(16)])
+INDUCTANCE = 3e-9
+
+
+def tank_fit(table=TABLE):
+    return {"vco": {"vi_v": [0.3, 0.6, 0.9], "f_vi_hz": [[f * 0.99, f, f * 1.01] for f in table]},
+            "taps": {"vmid_v": 0.6}}
+
+
+def measured_vco(band=8, frequency=2.392e9, swing=0.7, with_off=True):
+    shape = np.array([-0.1, 1.0, 0.0, 0.0, 0.3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]) * 5e11
+    item = dict(tank=shape.copy(), tail=0.2 * shape, tank_linearity=1.0, tail_linearity=1.0, period=1 / frequency,
+                swing=swing, bias={"outp": np.full(16, 0.5)}, frequency=np.array([1e3, 1e9]),
+                table={role: np.ones((16, 2)) for role in ("mn", "mp", "mt")}, bias_part=np.ones(2))
+    variants = {"on": item}
+    if with_off:
+        variants["off"] = dict(item, tank=2 * shape, swing=0.8 * swing)
+    return dict(band=band, carrier_hz=2.4e9, edge_ratio=1e-30, variants=variants)
+
+
+def test_isf_scales_with_the_peak_tank_charge():
+    # Band 5 against band 8: C falls as 1/f², so q = C·V falls by the square of the frequency ratio.
+    scaling = noise.isf_scaling(TABLE, 8, 5, 2.392e9, 0.7, INDUCTANCE)
+    target_hz = 2.392e9 * TABLE[5] / TABLE[8]
+    assert close(scaling["frequency_hz"], target_hz, 1e-12)
+    c_source = 1 / ((2 * np.pi * 2.392e9) ** 2 * INDUCTANCE)
+    c_target = 1 / ((2 * np.pi * target_hz) ** 2 * INDUCTANCE)
+    expected = (c_source * 0.7) / (c_target * scaling["swing_v"])
+    assert close(scaling["ratio"], expected, 1e-9)
+    assert close(noise.tank_charge(2.392e9, 0.7, INDUCTANCE), c_source * 0.7, 1e-12)
+    assert not close(scaling["ratio"], 2 * expected, 0.2)
+    assert not close(scaling["ratio"], expected / 2, 0.2)
+
+
+def test_isf_scaling_of_the_same_band_is_one():
+    scaling = noise.isf_scaling(TABLE, 8, 8, 2.392e9, 0.7, INDUCTANCE)
+    assert scaling["ratio"] == pytest.approx(1.0, abs=1e-12)
+    assert scaling["swing_v"] == pytest.approx(0.7)
+
+
+def test_tank_swing_follows_the_tank_resistance():
+    swing = noise.tank_swing(0.7, 2.40e9, 2.48e9)
+    inductance, quality, quoted = noise.coil_values()
+    expected = 0.7 * noise.tank_resistance(2.48e9, inductance, quality, quoted) / \
+        noise.tank_resistance(2.40e9, inductance, quality, quoted)
+    assert close(swing, expected, 1e-12)
+    assert swing > 0.7
+    assert not close(swing, 2 * expected, 0.2)
+
+
+def test_scaled_vco_takes_the_band_of_the_other_carrier():
+    # The run found band 8 at 2.392 GHz, 0.4% under the table, so the table is shifted by that
+    # before the band nearest 2.48 GHz is picked.
+    fit = tank_fit()
+    measured = measured_vco()
+    scaled = noise.scale_vco(measured, fit, 2.48e9)
+    shifted = TABLE * 2.392e9 / TABLE[8]
+    band = int(np.argmin(np.abs(shifted - 2.48e9)))
+    assert scaled["band"] == band and scaled["measured_band"] == 8
+    on = scaled["variants"]["on"]
+    expected = noise.isf_scaling(TABLE, 8, band, 2.392e9, 0.7, noise.coil_values()[0])
+    assert np.allclose(on["tank"], measured["variants"]["on"]["tank"] * expected["ratio"], rtol=1e-12)
+    assert np.allclose(on["tail"], measured["variants"]["on"]["tail"] * expected["ratio"], rtol=1e-12)
+    assert close(1 / on["period"], shifted[band], 1e-12)
+    assert on["bias"] is measured["variants"]["on"]["bias"]
+    assert not np.allclose(on["tank"], 2 * measured["variants"]["on"]["tank"] * expected["ratio"], rtol=0.2)
+
+
+def test_scaled_vco_at_its_own_carrier_is_unchanged():
+    fit = tank_fit()
+    measured = measured_vco(band=8, frequency=TABLE[8])
+    scaled = noise.scale_vco(measured, fit, TABLE[8])
+    assert scaled["band"] == 8
+    for variant in ("on", "off"):
+        assert np.allclose(scaled["variants"][variant]["tank"], measured["variants"][variant]["tank"], rtol=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["nan_frequency", "negative_swing", "band_outside", "no_table", "short_row"])
+def test_scaling_refuses_a_missing_or_garbled_input(garble):
+    fit = tank_fit()
+    measured = measured_vco()
+    if garble == "nan_frequency":
+        fit["vco"]["f_vi_hz"][3][1] = float("nan")
+    elif garble == "negative_swing":
+        measured["variants"]["on"]["swing"] = -0.7
+    elif garble == "band_outside":
+        measured["band"] = 16
+    elif garble == "no_table":
+        del fit["vco"]["f_vi_hz"]
+    elif garble == "short_row":
+        fit["vco"]["f_vi_hz"][4] = [2.5e9]
+    with pytest.raises(noise.NoiseError):
+        noise.scale_vco(measured, fit, 2.48e9)
+
+
+def test_vco_part_survives_its_file(tmp_path):
+    measured = measured_vco()
+    path = tmp_path / "vco.json"
+    path.write_text(json.dumps(noise.vco_to_json(measured, "tt")))
+    read = noise.vco_from_json(path, "tt")
+    assert read["band"] == 8 and set(read["variants"]) == {"on", "off"}
+    assert np.array_equal(read["variants"]["off"]["tank"], measured["variants"]["off"]["tank"])
+    assert read["variants"]["on"]["table"]["mt"].shape == (16, 2)
+
+
+@pytest.mark.parametrize("garble", ["missing", "corner", "no_on", "nan", "no_period", "not_json", "band_text"])
+def test_garbled_vco_part_is_refused(tmp_path, garble):
+    tree = noise.vco_to_json(measured_vco(), "tt")
+    path = tmp_path / "vco.json"
+    corner = "tt"
+    if garble == "corner":
+        corner = "ss_hot"
+    elif garble == "no_on":
+        del tree["variants"]["on"]
+    elif garble == "nan":
+        tree["variants"]["on"]["tail"][3] = float("nan")
+    elif garble == "no_period":
+        del tree["variants"]["on"]["period"]
+    elif garble == "band_text":
+        tree["band"] = "8"
+    if garble == "not_json":
+        path.write_text('{"band": 8, "variants": {"on": [')
+    elif garble != "missing":
+        path.write_text(json.dumps(tree))
+    with pytest.raises(noise.NoiseError):
+        noise.vco_from_json(path, corner)

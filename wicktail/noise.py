@@ -6,7 +6,9 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -338,6 +340,8 @@ class Runner:
         self.header = header
         self.netlist = Path(netlist)
         self.cpu_s = 0.0
+        self.cpu_by_run_s = {}
+        self.lock = threading.Lock()
 
     def run(self, name, deck_text, outputs=()):
         """Simulates the deck in the run folder; its CPU time is that of its own ngspice process."""
@@ -355,7 +359,9 @@ class Runner:
                 _, status, usage = os.wait4(process.pid, 0)
         except OSError as error:
             raise NoiseError(f"{name}: {error}")
-        self.cpu_s += usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu_s += usage.ru_utime + usage.ru_stime
+            self.cpu_by_run_s[name] = usage.ru_utime + usage.ru_stime
         check_log(self.run_dir / log_name, os.waitstatus_to_exitcode(status))
         return (self.run_dir / log_name).read_text(errors="replace")
 
@@ -407,12 +413,12 @@ def kick_source(name, node, times, charges):
     return f"{name} 0 {node} pwl({' '.join(points)})"
 
 
-def isf_deck(band, stop_s, variant_text=None, kicks=None):
+def isf_deck(band, stop_s, variant_text=None, kicks=None, output="isf.dat"):
     deck = (DECKS / "isf.sp").read_text()
     deck = set_line(deck, r"^\.param band=.*$", f".param band={band}")
     deck = set_line(deck, r"^tran 2p \S+ 0 8p$", f"tran 2p {stop_s:.6e} 0 8p")
     probes = "vd outp outn xvco.xcore.gp1 xvco.xcore.gn1 xvco.tail_top xvco.tail_bot vbias_tail"
-    deck = set_line(deck, r"^wrdata isf\.dat vd$", f"wrdata isf.dat {probes}")
+    deck = set_line(deck, r"^wrdata isf\.dat vd$", f"wrdata {output} {probes}")
     if kicks:
         deck = set_line(deck, r"^ikick_tank .*$", kick_source("ikick_tank", "outp", *kicks["tank"]))
         deck = set_line(deck, r"^ikick_tail .*$", kick_source("ikick_tail", "xvco.tail_top", *kicks["tail"]))
@@ -467,8 +473,8 @@ def bias_points(record, crossings, before_s):
 
 
 def free_run(runner, band, text, variant, stop_s):
-    runner.run(f"isf_free_{variant}", isf_deck(band, stop_s, text), ["isf.dat"])
-    (runner.run_dir / "isf.dat").rename(runner.run_dir / f"isf_free_{variant}.dat")
+    runner.run(f"isf_free_{variant}", isf_deck(band, stop_s, text, output=f"isf_free_{variant}.dat"),
+               [f"isf_free_{variant}.dat"])
     record = read_columns(runner.run_dir / f"isf_free_{variant}.dat")
     crossings = rising_crossings(record["time"], record["vd"])
     if len(crossings) < 20:
@@ -476,57 +482,68 @@ def free_run(runner, band, text, variant, stop_s):
     return record, crossings
 
 
-def run_isf(runner, band, netlist_text, carrier_hz, band_step_hz, filter_off=True):
-    """Sensitivities and bias points of the VCO with and without its tail filter, and the band used.
+def kicked_run(runner, band, text, variant, stop_s, record, reference):
+    """Sensitivity of one variant from its kick-free record and a run with the kicks."""
+    plan = plan_kicks(reference)
+    runner.run(f"isf_kicked_{variant}", isf_deck(band, stop_s, text, plan, f"isf_kicked_{variant}.dat"),
+               [f"isf_kicked_{variant}.dat"])
+    kicked_record = read_columns(runner.run_dir / f"isf_kicked_{variant}.dat")
+    kicked = rising_crossings(kicked_record["time"], kicked_record["vd"])
+
+    tank_times, tank_charges = plan["tank"]
+    tail_times, tail_charges = plan["tail"]
+    times = np.array(tank_times + tail_times)
+    phase, step = phase_shifts(reference, kicked, times)
+    h = step / np.array(tank_charges + tail_charges)
+
+    single_tank = [0] + list(range(2, TANK_KICKS + 1))
+    single_tail = [TANK_KICKS + 1] + list(range(TANK_KICKS + 3, TANK_KICKS + TAIL_KICKS + 2))
+    first = times.min()
+    period = float(np.mean(np.diff(reference[reference < first][-10:])))
+    settled = (record["time"] > first - 5 * period) & (record["time"] < first)
+    return dict(
+        tank=fourier_fit(phase[single_tank], h[single_tank]),
+        tail=fourier_fit(phase[single_tail], h[single_tail]),
+        tank_linearity=float(h[1] / h[0]),
+        tail_linearity=float(h[TANK_KICKS + 2] / h[TANK_KICKS + 1]),
+        period=period,
+        bias=bias_points(record, reference, first),
+        swing=float(np.max(np.abs(record["vd"][settled]))),
+    )
+
+
+def run_isf(runner, band, netlist_text, carrier_hz, table_hz, filter_off=True, parallel=1):
+    """Sensitivities and bias points of the VCO with and without its tail filter, and the band run.
 
     Each variant runs twice, without and with kicks. The kick-free run gives the cycle on which
     the kicks are placed and the reference that their phase steps are read against, so the
-    slow settling of the bias network drops out.
+    slow settling of the bias network drops out. A band that is not the nearest to the carrier
+    is kept and scaled later, unless it runs too slow for the record to hold the kicks.
     """
     stop = isf_stop(carrier_hz)
-    results = {}
-    variants = [("on", None)] + ([("off", without_filter(netlist_text))] if filter_off else [])
-    for variant, text in variants:
-        record, reference = free_run(runner, band, text, variant, stop)
+    record, reference = free_run(runner, band, None, "on", stop)
+    try:
+        plan_kicks(reference)
+    except NoiseError:
+        frequency = 1 / float(np.mean(np.diff(reference[-10:])))
+        moved = nearest_band(table_hz * frequency / table_hz[band], carrier_hz)
+        if moved == band:
+            raise
+        band = moved
+        record, reference = free_run(runner, band, None, "on", stop)
 
-        # A band that misses the carrier by most of a step is moved, since a fit from another
-        # corner can point at the wrong one.
-        for _ in range(2 if variant == "on" else 0):
-            frequency = 1 / float(np.mean(np.diff(reference[-10:])))
-            moved = min(15, max(0, band + int(round((frequency - carrier_hz) / band_step_hz))))
-            if abs(frequency - carrier_hz) < 0.75 * abs(band_step_hz) or moved == band:
-                break
-            band = moved
-            record, reference = free_run(runner, band, text, variant, stop)
+    def variant_on():
+        return kicked_run(runner, band, None, "on", stop, record, reference)
 
-        plan = plan_kicks(reference)
-        runner.run(f"isf_kicked_{variant}", isf_deck(band, stop, text, plan), ["isf.dat"])
-        (runner.run_dir / "isf.dat").rename(runner.run_dir / f"isf_kicked_{variant}.dat")
-        kicked_record = read_columns(runner.run_dir / f"isf_kicked_{variant}.dat")
-        kicked = rising_crossings(kicked_record["time"], kicked_record["vd"])
+    def variant_off():
+        text = without_filter(netlist_text)
+        off_record, off_reference = free_run(runner, band, text, "off", stop)
+        return kicked_run(runner, band, text, "off", stop, off_record, off_reference)
 
-        tank_times, tank_charges = plan["tank"]
-        tail_times, tail_charges = plan["tail"]
-        times = np.array(tank_times + tail_times)
-        phase, step = phase_shifts(reference, kicked, times)
-        h = step / np.array(tank_charges + tail_charges)
-
-        single_tank = [0] + list(range(2, TANK_KICKS + 1))
-        single_tail = [TANK_KICKS + 1] + list(range(TANK_KICKS + 3, TANK_KICKS + TAIL_KICKS + 2))
-        first = times.min()
-        period = float(np.mean(np.diff(reference[reference < first][-10:])))
-        settled = (record["time"] > first - 5 * period) & (record["time"] < first)
-        results[variant] = dict(
-            tank=fourier_fit(phase[single_tank], h[single_tank]),
-            tail=fourier_fit(phase[single_tail], h[single_tail]),
-            tank_samples=(phase[single_tank], h[single_tank]),
-            tail_samples=(phase[single_tail], h[single_tail]),
-            tank_linearity=float(h[1] / h[0]),
-            tail_linearity=float(h[TANK_KICKS + 2] / h[TANK_KICKS + 1]),
-            period=period,
-            bias=bias_points(record, reference, first),
-            swing=float(np.max(np.abs(record["vd"][settled]))),
-        )
+    jobs = [("on", variant_on)] + ([("off", variant_off)] if filter_off else [])
+    with ThreadPoolExecutor(max_workers=max(1, parallel)) as executor:
+        futures = [(variant, executor.submit(job)) for variant, job in jobs]
+        results = {variant: future.result() for variant, future in futures}
     return results, band
 
 
@@ -572,9 +589,13 @@ def run_devices(runner, netlist_text, bias, variant, vdd):
     deck = set_line(deck, r"^\.param tail_top_v=.*$", f".param tail_top_v={float(np.mean(bias['xvco.tail_top'])):.6f}")
     deck = set_line(deck, r"^xref_m .*$", f"xref_m ref_d vbias_tail vdd_ip vdd_ip {' '.join(mt[4:])}")
     deck = set_line(deck, r"^btotal .*$", copies + total)
-    runner.run(f"devices_{variant}", deck, ["devices.raw"])
-    vectors = read_raw(runner.run_dir / "devices.raw")
-    (runner.run_dir / "devices.raw").rename(runner.run_dir / f"devices_{variant}.raw")
+    deck = set_line(deck, r"^write devices\.raw$", f"write devices_{variant}.raw")
+    runner.run(f"devices_{variant}", deck, [f"devices_{variant}.raw"])
+    return device_table(read_raw(runner.run_dir / f"devices_{variant}.raw"))
+
+
+def device_table(vectors):
+    """Noise of the pair and tail copies by role and bias point, and the bias cell's part."""
     frequency = vectors["frequency"]
     spectra = device_spectra(vectors)
 
@@ -735,10 +756,7 @@ def vco_sources(f, isf, devices_frequency, table, bias_part, temp_c, carrier_hz)
     h_tail = fourier_eval(isf["tail"], grid)
     h_diff = h_tank - fourier_eval(isf["tank"], grid + np.pi)
 
-    inductance, quality, quoted = coil_values()
-    series = 2 * np.pi * quoted * inductance / quality
-    parallel = ((2 * np.pi * carrier_hz * inductance) ** 2 + series ** 2) / series
-    coil_white = 4 * BOLTZMANN * (temp_c + 273.15) / parallel
+    coil_white = 4 * BOLTZMANN * (temp_c + 273.15) / tank_resistance(carrier_hz, *coil_values())
 
     bias_white, bias_low = split(bias_part)
     return {
@@ -750,7 +768,157 @@ def vco_sources(f, isf, devices_frequency, table, bias_part, temp_c, carrier_hz)
     }
 
 
+# ISF SCALING
+
+def band_table(fit):
+    """Frequency of every band at vmid, from the fitted table."""
+    try:
+        middle = middle_index(fit)
+        table = np.array([row[middle] for row in fit["vco"]["f_vi_hz"]], dtype=float)
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise NoiseError(f"the fit has no usable band table ({type(error).__name__}: {error})") from None
+    if table.ndim != 1 or len(table) < 2 or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise NoiseError("the fitted band table holds a frequency that is not positive and finite")
+    return table
+
+
+def nearest_band(table_hz, carrier_hz):
+    return int(np.argmin(np.abs(np.asarray(table_hz, dtype=float) - carrier_hz)))
+
+
+def tank_charge(frequency_hz, swing_v, inductance_h):
+    """Peak charge on the tank, C·V with C = 1/(ω²L) of the tank coil."""
+    return swing_v / ((2 * np.pi * frequency_hz) ** 2 * inductance_h)
+
+
+def tank_resistance(frequency_hz, inductance_h, quality, quoted_hz):
+    """Parallel resistance of the coil, whose series loss gives its Q at the quoted frequency."""
+    series = 2 * np.pi * quoted_hz * inductance_h / quality
+    return ((2 * np.pi * frequency_hz * inductance_h) ** 2 + series ** 2) / series
+
+
+def tank_swing(swing_v, source_hz, target_hz):
+    """Swing of another band, with the tail current fixed and the coil setting the tank's loss."""
+    coil = coil_values()
+    return swing_v * tank_resistance(target_hz, *coil) / tank_resistance(source_hz, *coil)
+
+
+def isf_scaling(table_hz, source_band, target_band, source_hz, source_swing_v, inductance_h):
+    """Factor on a sensitivity in rad/C from one band to another, with the other band's frequency and swing.
+
+    The measured band's frequency is carried to the target by the ratio of their rows in the
+    fitted table, so an offset of the whole table against this run drops out.
+    """
+    table = np.asarray(table_hz, dtype=float)
+    values = np.array([source_hz, source_swing_v, inductance_h], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise NoiseError(f"frequency {source_hz}, swing {source_swing_v} and inductance {inductance_h} must be positive")
+    if table.ndim != 1 or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise NoiseError("the band table holds a frequency that is not positive and finite")
+    for band in (source_band, target_band):
+        if not (isinstance(band, (int, np.integer)) and 0 <= band < len(table)):
+            raise NoiseError(f"band {band} is not in the table of {len(table)} bands")
+    target_hz = source_hz * table[target_band] / table[source_band]
+    target_swing = tank_swing(source_swing_v, source_hz, target_hz)
+    ratio = tank_charge(source_hz, source_swing_v, inductance_h) / tank_charge(target_hz, target_swing, inductance_h)
+    return dict(ratio=float(ratio), frequency_hz=float(target_hz), swing_v=float(target_swing))
+
+
+# VCO PART
+
+def measure_vco(runner, fit, netlist_text, carrier_hz, filter_off, vdd, parallel=1):
+    """Sensitivities, bias points and device noise of the VCO in the band picked for a carrier."""
+    table = band_table(fit)
+    isf, band = run_isf(runner, nearest_band(table, carrier_hz), netlist_text, carrier_hz, table, filter_off, parallel)
+
+    def devices(variant):
+        frequency, roles, bias_part = run_devices(runner, netlist_text, isf[variant]["bias"], variant, vdd)
+        return dict(isf[variant], frequency=frequency, table=roles, bias_part=bias_part)
+
+    with ThreadPoolExecutor(max_workers=max(1, parallel)) as executor:
+        variants = dict(zip(isf, executor.map(devices, list(isf))))
+    return dict(band=band, carrier_hz=carrier_hz, variants=variants, edge_ratio=run_edges(runner))
+
+
+VARIANT_KEYS = ("tank", "tail", "tank_linearity", "tail_linearity", "period", "swing", "bias", "frequency",
+                "table", "bias_part")
+
+
+def vco_to_json(vco, corner):
+    def plain(value):
+        if isinstance(value, dict):
+            return {key: plain(item) for key, item in value.items()}
+        return np.asarray(value, dtype=float).tolist()
+
+    return dict(corner=corner, band=vco["band"], carrier_hz=vco["carrier_hz"], edge_ratio=vco["edge_ratio"],
+                variants={variant: {key: plain(values[key]) for key in VARIANT_KEYS}
+                          for variant, values in vco["variants"].items()})
+
+
+def vco_from_json(path, corner):
+    """A VCO part written by vco_to_json, checked for its corner, its keys and finite values."""
+    try:
+        tree = json.loads(Path(path).read_text())
+        band = tree["band"]
+        if not isinstance(band, int):
+            raise TypeError(f"band {band!r}")
+        vco = dict(band=band, carrier_hz=float(tree["carrier_hz"]), edge_ratio=float(tree["edge_ratio"]), variants={})
+        for variant, values in tree["variants"].items():
+            item = {key: values[key] for key in VARIANT_KEYS}
+            for key in ("tank", "tail", "frequency", "bias_part"):
+                item[key] = np.array(item[key], dtype=float)
+            for key in ("bias", "table"):
+                item[key] = {name: np.array(array, dtype=float) for name, array in item[key].items()}
+            for key in ("tank_linearity", "tail_linearity", "period", "swing"):
+                item[key] = float(item[key])
+            vco["variants"][variant] = item
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise NoiseError(f"{path}: not a VCO part ({type(error).__name__}: {error})") from None
+    if tree.get("corner") != corner:
+        raise NoiseError(f"{path}: VCO part of corner {tree.get('corner')}, not {corner}")
+    if "on" not in vco["variants"]:
+        raise NoiseError(f"{path}: no VCO with its tail filter")
+    for variant, item in vco["variants"].items():
+        arrays = [item["tank"], item["tail"], item["frequency"], item["bias_part"], *item["bias"].values(),
+                  *item["table"].values()]
+        scalars = [item[key] for key in ("tank_linearity", "tail_linearity", "period", "swing")]
+        if not all(np.all(np.isfinite(array)) for array in arrays) or not np.all(np.isfinite(scalars)):
+            raise NoiseError(f"{path}: a value of the {variant} VCO is not finite")
+        if item["period"] <= 0 or item["swing"] <= 0 or set(item["table"]) != {"mn", "mp", "mt"}:
+            raise NoiseError(f"{path}: the {variant} VCO has no period, swing or device table")
+    return vco
+
+
+def scale_vco(measured, fit, carrier_hz):
+    """The VCO part in the band nearest a carrier, scaled from the band measured.
+
+    Bias points and device noise are those of the measured cycle. The sensitivities of both
+    nodes take the ratio of the peak tank charge, and the period that of the fitted table.
+    """
+    table = band_table(fit)
+    source = measured["band"]
+    if not (isinstance(source, (int, np.integer)) and 0 <= source < len(table)):
+        raise NoiseError(f"measured band {source} is not in the table of {len(table)} bands")
+    measured_hz = 1 / measured["variants"]["on"]["period"]
+    target = nearest_band(table * measured_hz / table[source], carrier_hz)
+    inductance = coil_values()[0]
+    variants, scalings = {}, {}
+    for variant, item in measured["variants"].items():
+        scaling = isf_scaling(table, source, target, 1 / item["period"], item["swing"], inductance)
+        variants[variant] = dict(item, tank=item["tank"] * scaling["ratio"], tail=item["tail"] * scaling["ratio"],
+                                 period=1 / scaling["frequency_hz"], swing=scaling["swing_v"])
+        scalings[variant] = scaling["ratio"]
+    return dict(measured, band=target, variants=variants, measured_band=source, isf_ratio=scalings)
+
+
+# BUDGET
+
 def budget(run_dir, fit, env=None, ip_code=None, n=N_NOMINAL, filter_off=True):
+    """Jitter and phase noise at one N.
+
+    With NOISE_VCO in env naming the vco.json of a budget run at another N of the same corner,
+    the VCO part is scaled from it, and only the loop sources are simulated here.
+    """
     env = dict(os.environ if env is None else env)
     start_cpu = time.process_time()
     corner = env.get("SIGNOFF_CORNER") or fit.get("corner", "tt")
@@ -761,20 +929,25 @@ def budget(run_dir, fit, env=None, ip_code=None, n=N_NOMINAL, filter_off=True):
     fref = fit["loop"]["fref_hz"]
     carrier = n * fref
     code = fit["loop"]["ip_code_nominal"] if ip_code is None else ip_code
-    bands = [row[middle_index(fit)] for row in fit["vco"]["f_vi_hz"]]
-    step = (bands[0] - bands[-1]) / (len(bands) - 1)
 
     # VCO
-    isf, band = run_isf(runner, pick_band(fit, carrier), netlist_text, carrier, step, filter_off)
+    if env.get("NOISE_VCO"):
+        measured = vco_from_json(env["NOISE_VCO"], corner)
+        if filter_off and "off" not in measured["variants"]:
+            raise NoiseError(f"{env['NOISE_VCO']} holds no VCO without its tail filter")
+    else:
+        measured = measure_vco(runner, fit, netlist_text, carrier, filter_off, vdd, parallel=2)
+        (Path(run_dir) / "vco.json").write_text(json.dumps(vco_to_json(measured, corner)) + "\n")
+    vco_part = scale_vco(measured, fit, carrier)
+    isf = {variant: item for variant, item in vco_part["variants"].items() if variant == "on" or filter_off}
+    band = vco_part["band"]
+
     params = loop.from_fit(fit, band, code, n)
     f = offsets()
     error = np.abs(loop.error_transfer(params, f)) ** 2
     closed = np.abs(loop.closed_loop(params, f)) ** 2
-    free = {}
-    for variant in isf:
-        bias = isf[variant]["bias"]
-        devices_frequency, table, bias_part = run_devices(runner, netlist_text, bias, variant, vdd)
-        free[variant] = vco_sources(f, isf[variant], devices_frequency, table, bias_part, temp_c, carrier)
+    free = {variant: vco_sources(f, item, item["frequency"], item["table"], item["bias_part"], temp_c, carrier)
+            for variant, item in isf.items()}
 
     # LOOP FILTER, PUMPS, BIAS AND VARACTOR GATES
     vcm = float(np.mean((isf["on"]["bias"]["outp"] + isf["on"]["bias"]["outn"]) / 2))
@@ -785,7 +958,7 @@ def budget(run_dir, fit, env=None, ip_code=None, n=N_NOMINAL, filter_off=True):
                  for name, power in frequency_noise.items()}
 
     # PFD, DIVIDER AND BUFFER EDGES
-    ratio = run_edges(runner)
+    ratio = vco_part["edge_ratio"]
     path_delay = 2 * fit["pfd"]["delay_s"] + fit["mmd"]["delay_s"]
     edge_variance = ratio * path_delay / 2
     reference_phase = (2 * np.pi * fref) ** 2 * 2 * edge_variance / fref
@@ -809,6 +982,9 @@ def budget(run_dir, fit, env=None, ip_code=None, n=N_NOMINAL, filter_off=True):
     result = dict(
         corner=corner,
         band=band,
+        measured_band=vco_part["measured_band"],
+        measured_n=round(measured["carrier_hz"] / fref),
+        isf_ratio=vco_part["isf_ratio"]["on"],
         ip_code=code,
         carrier_hz=carrier,
         fc_hz=fc,
@@ -829,6 +1005,7 @@ def budget(run_dir, fit, env=None, ip_code=None, n=N_NOMINAL, filter_off=True):
         vco_free={variant: ssb.tolist() for variant, ssb in vco.items()},
         isf={variant: {"tank_rad_per_c": isf[variant]["tank"].tolist(), "tail_rad_per_c": isf[variant]["tail"].tolist()}
              for variant in isf},
+        cpu_by_run_s=dict(runner.cpu_by_run_s),
         cpu_s=runner.cpu_s + time.process_time() - start_cpu,
     )
     return result
@@ -887,6 +1064,7 @@ def main(argv=None):
     parser.add_argument("--ip-code", type=int)
     parser.add_argument("--n", type=int, default=N_NOMINAL)
     parser.add_argument("--without-filter-off", action="store_true", help="skip the VCO without its tail filter")
+    parser.add_argument("--vco", type=Path, help="scale the VCO from the vco.json of a budget run at another N")
     parser.add_argument("--spectrum", type=Path, help="print the output noise of one noise run (ASCII raw)")
     args = parser.parse_args(argv)
 
@@ -908,6 +1086,8 @@ def main(argv=None):
         return 1
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env["SIGNOFF_CORNER"] = args.corner
+    if args.vco:
+        env["NOISE_VCO"] = str(args.vco.resolve())
     try:
         result = budget(args.run, fit, env, args.ip_code, args.n, not args.without_filter_off)
     except (NoiseError, loop.LoopError, KeyError, IndexError) as error:
@@ -916,6 +1096,9 @@ def main(argv=None):
     (args.run / "noise.json").write_text(json.dumps(result, indent=1))
     if fit.get("corner") != args.corner:
         print(f"note: loop gains and band table from the fit of corner {fit.get('corner')}, not {args.corner}")
+    if result["measured_band"] != result["band"] or args.vco:
+        print(f"note: VCO measured in band {result['measured_band']} at N = {result['measured_n']} and scaled "
+              f"to band {result['band']} by {result['isf_ratio']:.4f}")
     print(report(result))
     return 0
 
