@@ -361,19 +361,18 @@ def test_tank_swing_follows_the_tank_resistance():
 
 
 def test_scaled_vco_takes_the_band_of_the_other_carrier():
-    # The run found band 8 at 2.392 GHz, 0.4% under the table, so the table is shifted by that
-    # before the band nearest 2.48 GHz is picked.
+    # The run found band 8 at 2.392 GHz, 0.4% under the table; the target band is the table's
+    # nearest to 2.48 GHz, and its frequency the measured one times the ratio of the rows.
     fit = tank_fit()
     measured = measured_vco()
     scaled = noise.scale_vco(measured, fit, 2.48e9)
-    shifted = TABLE * 2.392e9 / TABLE[8]
-    band = int(np.argmin(np.abs(shifted - 2.48e9)))
-    assert scaled["band"] == band and scaled["measured_band"] == 8
+    band = int(np.argmin(np.abs(TABLE - 2.48e9)))
+    assert scaled["band"] == band == 5 and scaled["measured_band"] == 8
     on = scaled["variants"]["on"]
     expected = noise.isf_scaling(TABLE, 8, band, 2.392e9, 0.7, noise.coil_values()[0])
     assert np.allclose(on["tank"], measured["variants"]["on"]["tank"] * expected["ratio"], rtol=1e-12)
     assert np.allclose(on["tail"], measured["variants"]["on"]["tail"] * expected["ratio"], rtol=1e-12)
-    assert close(1 / on["period"], shifted[band], 1e-12)
+    assert close(1 / on["period"], 2.392e9 * TABLE[5] / TABLE[8], 1e-12)
     assert on["bias"] is measured["variants"]["on"]["bias"]
     assert not np.allclose(on["tank"], 2 * measured["variants"]["on"]["tank"] * expected["ratio"], rtol=0.2)
 

@@ -517,15 +517,14 @@ def noise_budget(run_dir, fit_tree, ip_code):
     """The worst jitter over both N, and the tail filter gain from the run at N = 30."""
     from wicktail import noise
 
-    # The VCO is simulated at N = 30 only, with and without its tail filter, and its sensitivity
-    # is scaled to the band of the other N, whose budget simulates the loop sources alone.
-    results = {}
-    source = run_dir / f"noise_n{FILTER_N}" / "vco.json"
-    for n in (FILTER_N,) + tuple(n for n in N_VALUES if n != FILTER_N):
+    # The VCO without its tail filter is run at N = 30 only, to save a second pair of runs.
+    def one(n):
         folder = run_dir / f"noise_n{n}"
         folder.mkdir(parents=True, exist_ok=True)
-        env = None if n == FILTER_N else dict(os.environ, NOISE_VCO=str(source))
-        results[n] = noise.budget(folder, fit_tree, env, ip_code[n], n, filter_off=(n == FILTER_N))
+        return noise.budget(folder, fit_tree, None, ip_code[n], n, filter_off=(n == FILTER_N))
+
+    with ThreadPoolExecutor(max_workers=2) as executor:
+        results = dict(zip(N_VALUES, executor.map(one, N_VALUES)))
     for n, result in results.items():
         (run_dir / f"noise_n{n}" / "noise.json").write_text(json.dumps(result) + "\n")
     worst = dict(noise.worst(list(results.values())))

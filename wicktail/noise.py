@@ -24,15 +24,15 @@ OFFSET_HIGH_HZ = 40e6
 N_NOMINAL = 30
 
 # ISF RUN
-TANK_KICKS = 20
-TAIL_KICKS = 20
+TANK_KICKS = 16
+TAIL_KICKS = 16
 STRETCH_CYCLES = 4       # cycles from one kick to the next
-LINEARITY_CYCLES = 10    # longer stretches for the single and doubled kick that are compared
 READ_CYCLES = 2          # crossings read at the end of each stretch
 TANK_CHARGE_C = 20e-15
 TAIL_CHARGE_C = 60e-15
 KICK_BASE_S = 8e-12
-START_S = 20e-9
+START_S = 14e-9         # the swing is within 0.7% of its level at 30 ns
+KICK_OFFSET = 0.5       # kicks sit half a kick spacing past the crossing
 BIAS_PHASES = 16
 HARMONICS = 5
 
@@ -439,7 +439,7 @@ def plan_kicks(crossings):
     start = int(np.searchsorted(crossings, START_S))
     fractions = {}
     for node, count in (("tank", TANK_KICKS), ("tail", TAIL_KICKS)):
-        points = [(k + 0.5) / count for k in range(count)]
+        points = [(k + KICK_OFFSET) / count for k in range(count)]
         fractions[node] = [points[0]] + points
     charges = {"tank": [TANK_CHARGE_C, 2 * TANK_CHARGE_C] + [TANK_CHARGE_C] * (TANK_KICKS - 1),
                "tail": [TAIL_CHARGE_C, 2 * TAIL_CHARGE_C] + [TAIL_CHARGE_C] * (TAIL_KICKS - 1)}
@@ -447,18 +447,17 @@ def plan_kicks(crossings):
     for node in ("tail", "tank"):
         times = []
         for index, fraction in enumerate(fractions[node]):
-            stretch = LINEARITY_CYCLES if index < 2 else STRETCH_CYCLES
-            if n + stretch + 1 >= len(crossings):
+            if n + STRETCH_CYCLES + 1 >= len(crossings):
                 raise NoiseError("the kick-free run is too short for the kicks")
             times.append(crossings[n] + fraction * (crossings[n + 1] - crossings[n]))
-            n += stretch
+            n += STRETCH_CYCLES
         plan[node] = (times, charges[node])
     return plan
 
 
 def isf_stop(carrier_hz):
     # 4% of margin covers a band that runs up to 0.75 of a band step, about 0.8%, below the carrier.
-    cycles = 4 * LINEARITY_CYCLES + (TANK_KICKS + TAIL_KICKS - 2) * STRETCH_CYCLES + 4
+    cycles = (TANK_KICKS + TAIL_KICKS + 2) * STRETCH_CYCLES + 4
     return START_S + cycles / carrier_hz * 1.04
 
 
@@ -517,18 +516,19 @@ def run_isf(runner, band, netlist_text, carrier_hz, table_hz, filter_off=True, p
 
     Each variant runs twice, without and with kicks. The kick-free run gives the cycle on which
     the kicks are placed and the reference that their phase steps are read against, so the
-    slow settling of the bias network drops out. A band that is not the nearest to the carrier
-    is kept and scaled later, unless it runs too slow for the record to hold the kicks.
+    slow settling of the bias network drops out.
     """
     stop = isf_stop(carrier_hz)
+    step = abs(table_hz[0] - table_hz[-1]) / (len(table_hz) - 1)
     record, reference = free_run(runner, band, None, "on", stop)
-    try:
-        plan_kicks(reference)
-    except NoiseError:
+
+    # A band that misses the carrier by most of a step is moved, since a fit from another
+    # corner can point at the wrong one.
+    for _ in range(2):
         frequency = 1 / float(np.mean(np.diff(reference[-10:])))
         moved = nearest_band(table_hz * frequency / table_hz[band], carrier_hz)
-        if moved == band:
-            raise
+        if abs(frequency - carrier_hz) < 0.75 * step or moved == band:
+            break
         band = moved
         record, reference = free_run(runner, band, None, "on", stop)
 
@@ -890,7 +890,7 @@ def vco_from_json(path, corner):
 
 
 def scale_vco(measured, fit, carrier_hz):
-    """The VCO part in the band nearest a carrier, scaled from the band measured.
+    """The VCO part in the band nearest a carrier in the fitted table, scaled from the band measured.
 
     Bias points and device noise are those of the measured cycle. The sensitivities of both
     nodes take the ratio of the peak tank charge, and the period that of the fitted table.
@@ -899,8 +899,7 @@ def scale_vco(measured, fit, carrier_hz):
     source = measured["band"]
     if not (isinstance(source, (int, np.integer)) and 0 <= source < len(table)):
         raise NoiseError(f"measured band {source} is not in the table of {len(table)} bands")
-    measured_hz = 1 / measured["variants"]["on"]["period"]
-    target = nearest_band(table * measured_hz / table[source], carrier_hz)
+    target = nearest_band(table, carrier_hz)
     inductance = coil_values()[0]
     variants, scalings = {}, {}
     for variant, item in measured["variants"].items():
@@ -913,11 +912,13 @@ def scale_vco(measured, fit, carrier_hz):
 
 # BUDGET
 
-def budget(run_dir, fit, env=None, ip_code=None, n=N_NOMINAL, filter_off=True):
-    """Jitter and phase noise at one N.
+def budget(run_dir, fit, env=None, ip_code=None, n=N_NOMINAL, filter_off=True, parallel=1):
+    """Jitter and phase noise at one N, with up to `parallel` ngspice runs at a time.
 
     With NOISE_VCO in env naming the vco.json of a budget run at another N of the same corner,
-    the VCO part is scaled from it, and only the loop sources are simulated here.
+    the VCO part is scaled from it, and only the loop sources are simulated here. That is a
+    check of the scaling and not the budget, since the sensitivity's mean over the cycle, which
+    upconverts flicker noise, does not scale with the band (doc/noise-isf-scaling.rst).
     """
     env = dict(os.environ if env is None else env)
     start_cpu = time.process_time()
@@ -936,7 +937,7 @@ def budget(run_dir, fit, env=None, ip_code=None, n=N_NOMINAL, filter_off=True):
         if filter_off and "off" not in measured["variants"]:
             raise NoiseError(f"{env['NOISE_VCO']} holds no VCO without its tail filter")
     else:
-        measured = measure_vco(runner, fit, netlist_text, carrier, filter_off, vdd, parallel=2)
+        measured = measure_vco(runner, fit, netlist_text, carrier, filter_off, vdd, parallel)
         (Path(run_dir) / "vco.json").write_text(json.dumps(vco_to_json(measured, corner)) + "\n")
     vco_part = scale_vco(measured, fit, carrier)
     isf = {variant: item for variant, item in vco_part["variants"].items() if variant == "on" or filter_off}
@@ -1089,7 +1090,7 @@ def main(argv=None):
     if args.vco:
         env["NOISE_VCO"] = str(args.vco.resolve())
     try:
-        result = budget(args.run, fit, env, args.ip_code, args.n, not args.without_filter_off)
+        result = budget(args.run, fit, env, args.ip_code, args.n, not args.without_filter_off, parallel=2)
     except (NoiseError, loop.LoopError, KeyError, IndexError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

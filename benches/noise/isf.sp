@@ -30,7 +30,9 @@ xpump_p ibias_p ibias_p vdd_ip vdd_ip sg13_lv_pmos w=2u l=0.5u ng=1
 xpump_i ibias_i ibias_i vdd_ip vdd_ip sg13_lv_pmos w=2u l=0.5u ng=1
 clop lo_p 0 150f
 clon lo_n 0 150f
-xdiv vdd_ip 0 clk_div low low div_mod div_out div23
+* 20 fF of the divider's clock input stands in for the divider. It loads the buffer and not the
+* tank, and its fast internal edges forced short time steps.
+cdiv clk_div 0 20f
 
 * START-UP
 vstart start 0 pulse(0 {vdd} 0.1n 20p 20p 100n 200n)
