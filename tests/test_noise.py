@@ -330,18 +330,40 @@ def measured_vco(band=8, frequency=2.392e9, swing=0.7, with_off=True):
     return dict(band=band, carrier_hz=2.4e9, edge_ratio=1e-30, variants=variants)
 
 
+def coil_resistance(frequency):
+    # 3 nH with Q = 11 quoted at 2.44 GHz, the tank coil of spice/vco.spice
+    series = 2 * np.pi * 2.44e9 * 3e-9 / 11
+    return ((2 * np.pi * frequency * 3e-9) ** 2 + series ** 2) / series
+
+
+def test_tank_coil_is_the_one_the_known_answers_assume():
+    assert noise.coil_values() == pytest.approx((3e-9, 11.0, 2.44e9))
+
+
 def test_isf_scales_with_the_peak_tank_charge():
-    # Band 5 against band 8: C falls as 1/f², so q = C·V falls by the square of the frequency ratio.
-    scaling = noise.isf_scaling(TABLE, 8, 5, 2.392e9, 0.7, INDUCTANCE)
-    target_hz = 2.392e9 * TABLE[5] / TABLE[8]
-    assert close(scaling["frequency_hz"], target_hz, 1e-12)
-    c_source = 1 / ((2 * np.pi * 2.392e9) ** 2 * INDUCTANCE)
+    # Band 8 at 2.392 GHz and 0.70 V to band 5: C = 1/(ω²L) falls as 1/f², and the swing rises
+    # with the coil's parallel resistance, so q = C·V barely moves.
+    source_hz, target_hz = 2.392e9, 2.392e9 * TABLE[5] / TABLE[8]
+    target_swing = 0.7 * coil_resistance(target_hz) / coil_resistance(source_hz)
+    c_source = 1 / ((2 * np.pi * source_hz) ** 2 * INDUCTANCE)
     c_target = 1 / ((2 * np.pi * target_hz) ** 2 * INDUCTANCE)
-    expected = (c_source * 0.7) / (c_target * scaling["swing_v"])
+    expected = (c_source * 0.7) / (c_target * target_swing)
+
+    scaling = noise.isf_scaling(TABLE, 8, 5, source_hz, 0.7, INDUCTANCE)
+    assert close(scaling["frequency_hz"], target_hz, 1e-12)
+    assert close(scaling["swing_v"], target_swing, 1e-9)
     assert close(scaling["ratio"], expected, 1e-9)
-    assert close(noise.tank_charge(2.392e9, 0.7, INDUCTANCE), c_source * 0.7, 1e-12)
+    assert close(noise.tank_charge(source_hz, 0.7, INDUCTANCE), c_source * 0.7, 1e-12)
     assert not close(scaling["ratio"], 2 * expected, 0.2)
     assert not close(scaling["ratio"], expected / 2, 0.2)
+
+
+def test_isf_scaling_with_a_fixed_swing_is_the_square_of_the_frequency_ratio(monkeypatch):
+    monkeypatch.setattr(noise, "tank_swing", lambda swing, source, target: swing)
+    scaling = noise.isf_scaling(TABLE, 8, 0, 2.392e9, 0.7, INDUCTANCE)
+    ratio = (TABLE[0] / TABLE[8]) ** 2
+    assert close(scaling["ratio"], ratio, 1e-9)
+    assert not close(scaling["ratio"], 1 / ratio, 0.05)
 
 
 def test_isf_scaling_of_the_same_band_is_one():
@@ -352,11 +374,9 @@ def test_isf_scaling_of_the_same_band_is_one():
 
 def test_tank_swing_follows_the_tank_resistance():
     swing = noise.tank_swing(0.7, 2.40e9, 2.48e9)
-    inductance, quality, quoted = noise.coil_values()
-    expected = 0.7 * noise.tank_resistance(2.48e9, inductance, quality, quoted) / \
-        noise.tank_resistance(2.40e9, inductance, quality, quoted)
+    expected = 0.7 * coil_resistance(2.48e9) / coil_resistance(2.40e9)
     assert close(swing, expected, 1e-12)
-    assert swing > 0.7
+    assert close(swing, 0.7 * (2.48 / 2.40) ** 2, 0.01)
     assert not close(swing, 2 * expected, 0.2)
 
 

@@ -24,8 +24,8 @@ OFFSET_HIGH_HZ = 40e6
 N_NOMINAL = 30
 
 # ISF RUN
-TANK_KICKS = 16
-TAIL_KICKS = 16
+TANK_KICKS = 20
+TAIL_KICKS = 20
 STRETCH_CYCLES = 4       # cycles from one kick to the next
 READ_CYCLES = 2          # crossings read at the end of each stretch
 TANK_CHARGE_C = 20e-15
@@ -936,10 +936,11 @@ def budget(run_dir, fit, env=None, ip_code=None, n=N_NOMINAL, filter_off=True, p
         measured = vco_from_json(env["NOISE_VCO"], corner)
         if filter_off and "off" not in measured["variants"]:
             raise NoiseError(f"{env['NOISE_VCO']} holds no VCO without its tail filter")
+        vco_part = scale_vco(measured, fit, carrier)
     else:
         measured = measure_vco(runner, fit, netlist_text, carrier, filter_off, vdd, parallel)
         (Path(run_dir) / "vco.json").write_text(json.dumps(vco_to_json(measured, corner)) + "\n")
-    vco_part = scale_vco(measured, fit, carrier)
+        vco_part = dict(measured, measured_band=measured["band"], isf_ratio={variant: 1.0 for variant in measured["variants"]})
     isf = {variant: item for variant, item in vco_part["variants"].items() if variant == "on" or filter_off}
     band = vco_part["band"]
 
