@@ -519,15 +519,15 @@ def run_isf(runner, band, netlist_text, carrier_hz, table_hz, filter_off=True, p
     slow settling of the bias network drops out.
     """
     stop = isf_stop(carrier_hz)
-    step = abs(table_hz[0] - table_hz[-1]) / (len(table_hz) - 1)
+    step = (table_hz[0] - table_hz[-1]) / (len(table_hz) - 1)
     record, reference = free_run(runner, band, None, "on", stop)
 
     # A band that misses the carrier by most of a step is moved, since a fit from another
     # corner can point at the wrong one.
     for _ in range(2):
         frequency = 1 / float(np.mean(np.diff(reference[-10:])))
-        moved = nearest_band(table_hz * frequency / table_hz[band], carrier_hz)
-        if abs(frequency - carrier_hz) < 0.75 * step or moved == band:
+        moved = min(len(table_hz) - 1, max(0, band + int(round((frequency - carrier_hz) / step))))
+        if abs(frequency - carrier_hz) < 0.75 * abs(step) or moved == band:
             break
         band = moved
         record, reference = free_run(runner, band, None, "on", stop)
@@ -731,8 +731,7 @@ def middle_index(fit):
 
 
 def pick_band(fit, target_hz):
-    middle = middle_index(fit)
-    return int(np.argmin([abs(row[middle] - target_hz) for row in fit["vco"]["f_vi_hz"]]))
+    return nearest_band(band_table(fit), target_hz)
 
 
 def vco_sources(f, isf, devices_frequency, table, bias_part, temp_c, carrier_hz):
@@ -829,7 +828,7 @@ def isf_scaling(table_hz, source_band, target_band, source_hz, source_swing_v, i
 def measure_vco(runner, fit, netlist_text, carrier_hz, filter_off, vdd, parallel=1):
     """Sensitivities, bias points and device noise of the VCO in the band picked for a carrier."""
     table = band_table(fit)
-    isf, band = run_isf(runner, nearest_band(table, carrier_hz), netlist_text, carrier_hz, table, filter_off, parallel)
+    isf, band = run_isf(runner, pick_band(fit, carrier_hz), netlist_text, carrier_hz, table, filter_off, parallel)
 
     def devices(variant):
         frequency, roles, bias_part = run_devices(runner, netlist_text, isf[variant]["bias"], variant, vdd)

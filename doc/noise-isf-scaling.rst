@@ -1,0 +1,118 @@
+VCO impulse sensitivity across bands
+====================================
+
+The noise budget (``wicktail/noise.py``) reads the VCO's impulse sensitivity h(φ) in rad/C from 20 charge kicks on outp and 20 on the tail node, each read against a kick-free run of the same deck (``benches/noise/isf.sp``). The model bench runs the budget at N = 30 and at N = 31, which lock in bands about four steps apart, and each N has its own pair of ISF runs. We looked at whether the second pair can be replaced by scaling the first, since the ISF runs are most of the budget's CPU time.
+
+Tank scaling
+------------
+
+A kick of charge Δq on a tank of peak charge q_max = C·V moves the phase by Γ(φ)·Δq/q_max, so h(φ) = Γ(φ)/q_max. The tank capacitance is C = 1/(ω²L) with the 3 nH coil, so h scales as ω²L/V between bands if the normalised shape Γ stays the same. The tail current is the same in every band and the coil's series loss sets most of the tank's loss, so the parallel resistance and with it the swing grow as ω², and q_max should be nearly the same in every band.
+
+The fitted table bears this out. The staircase of the model bench at tt gives the swing of every band at its middle point (the run of the table below), and V/(ω²L) stays within 1.040 to 1.080 pC over the sixteen bands, with the even and odd bands alternating by about 1%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Frequency at vmid (GHz)
+     - Swing (V)
+     - q_max (pC)
+   * - 0
+     - 2.5886
+     - 0.840
+     - 1.058
+   * - 4
+     - 2.4889
+     - 0.781
+     - 1.065
+   * - 8
+     - 2.3967
+     - 0.735
+     - 1.080
+   * - 12
+     - 2.3155
+     - 0.680
+     - 1.072
+   * - 15
+     - 2.2609
+     - 0.629
+     - 1.040
+
+``isf_scaling`` in ``wicktail/noise.py`` carries the measured band's frequency to the other band by the ratio of their rows in the fitted table (``f_vi_hz`` at vmid) and its swing by the ratio of the coil's parallel resistance, and scales h by the ratio of q_max. ``scale_vco`` applies it to both nodes and keeps the bias points and device noise of the measured cycle.
+
+Check against a direct run
+--------------------------
+
+At tt the budget at N = 30 runs band 8 and the one at N = 31 band 4. We compared the runs of band 4 with band 8 scaled to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band 4, tt
+     - Direct
+     - Scaled from band 8
+   * - Frequency (GHz)
+     - 2.4938
+     - 2.4949
+   * - Swing (V)
+     - 0.786
+     - 0.797
+   * - h of the tank, first harmonic (10⁹ rad/C)
+     - 481
+     - 472
+   * - h of the tank, mean over the cycle (10⁹ rad/C)
+     - −86
+     - −55
+   * - h of the tail, mean over the cycle (10⁹ rad/C)
+     - −127
+     - −81
+   * - VCO phase noise at 1 MHz (dBc/Hz)
+     - −113.55
+     - −114.92
+   * - Jitter at N = 31 (ps)
+     - 0.413
+     - 0.401
+
+The frequency, the swing and the first harmonic follow the tank within 2%. The mean of h over the cycle does not: it is 1.6 times larger in band 4 at both nodes. A repeat of band 8 with every kick moved by a quarter of the kick spacing moved the means by 7 and 2 (10⁹ rad/C), so the difference between the bands is not scatter of the kicks. The mean of h is what turns the flicker noise of the pair and the tail into phase noise, and it depends on the asymmetry of the waveform, which changes with the bank's switched units and is not a function of the tank's charge. Taking the direct ISF of band 4 with the device noise of band 8 gives −112.90 dBc/Hz, and the ISF of band 8 with the means of band 4 gives −112.45 dBc/Hz, so the device noise carries over between the bands and the error is in the mean of h alone.
+
+Scaled, the VCO at N = 31 came out 1.4 dB better than its direct run, on the row that judges the worse of the two N, and the jitter at N = 31 3% lower. The runs of the shorter record below give the same, −114.78 against −113.38 dBc/Hz and 0.402 against 0.415 ps. The budget therefore keeps its own ISF runs at both N. The scaling stays in the code as a check by hand (``python3 -m wicktail.noise ... --vco RUN/vco.json``), which the unit tests hold to its tank equations.
+
+Shorter ISF record
+------------------
+
+Every ISF run is now shorter:
+
+- The first kick follows the start-up at 14 ns instead of 20 ns. The swing at 14 ns is within 0.7% of its level at 30 ns.
+- The first kick of each node and its doubled repeat take stretches of 4 cycles like every other kick, instead of 10.
+- 20 fF on clk_div stands in for the divider, which loads the buffer and not the tank.
+
+The record falls from 105 to 89 ns and an ISF run from about 58 to about 42 s of CPU. The number of kicks was kept at 20 a node. With 16 a node (75 ns) the VCO at N = 31 moved from −113.55 to −114.24 dBc/Hz and the filter gain from 4.81 to 4.53 dB, because the fit's higher harmonics are then less certain, and with 12 a node the filter gain fell to 3.93 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt
+     - Before
+     - After
+   * - jitter_ps, worse of N = 30 and 31
+     - 0.4130 (N = 31)
+     - 0.4146 (N = 31)
+   * - vco_pn_1mhz_dbc, worse of N = 30 and 31
+     - −113.55 (N = 31)
+     - −113.38 (N = 31)
+   * - VCO at 1 MHz, N = 30, filter in / out (dBc/Hz)
+     - −114.98 / −110.16
+     - −114.83 / −110.04
+   * - filter_gain_db
+     - 4.814
+     - 4.785
+   * - CPU of the noise runs (s)
+     - 466.1
+     - 277.3
+
+The CPU is that of the budget's own ngspice processes, on the shared machine with other simulations running. The six ISF runs take 253 s of the 277 s, the two runs of the loop sources 20 s, and the device noise and edge runs the rest.
+
+Runs
+----
+
+All runs are at tt on the model fitted to the schematic with the bank extracted (the joined extraction), the noise decks on the schematic cells with the joined bank. The fit is that of ``python3 -m wicktail.model_bench --corner tt --run build/model/tt`` on the tree of commit 757d4da, which also gave the direct runs and the figures before the change. The cold starts chose Ip code 23 at N = 30 and 22 at N = 31, and every later run used those codes. The scaled and mixed figures come from the budget's arithmetic rerun on the files of those runs, without new simulations.
