@@ -361,7 +361,7 @@ class Runner:
             raise NoiseError(f"{name}: {error}")
         with self.lock:
             self.cpu_s += usage.ru_utime + usage.ru_stime
-            self.cpu_by_run_s[name] = usage.ru_utime + usage.ru_stime
+            self.cpu_by_run_s[name] = self.cpu_by_run_s.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         check_log(self.run_dir / log_name, os.waitstatus_to_exitcode(status))
         return (self.run_dir / log_name).read_text(errors="replace")
 
