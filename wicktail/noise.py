@@ -26,8 +26,8 @@ N_NOMINAL = 30
 # ISF RUN
 TANK_KICKS = 20
 TAIL_KICKS = 20
-STRETCH_CYCLES = 4       # cycles from one kick to the next
-READ_CYCLES = 2          # crossings read at the end of each stretch
+STRETCH_CYCLES = 3       # cycles from one kick to the next
+READ_CYCLES = 1          # crossings read at the end of each stretch
 TANK_CHARGE_C = 20e-15
 TAIL_CHARGE_C = 60e-15
 KICK_BASE_S = 8e-12
