@@ -75,7 +75,11 @@ At tt the budget at N = 30 runs band 8 and the one at N = 31 band 4. We compared
 
 The frequency, the swing and the first harmonic follow the tank within 2%. The mean of h over the cycle does not: it is 1.6 times larger in band 4 at both nodes. A repeat of band 8 with every kick moved by a quarter of the kick spacing moved the means by 7 and 2 (10⁹ rad/C), so the difference between the bands is not scatter of the kicks. The mean of h is what turns the flicker noise of the pair and the tail into phase noise, and it depends on the asymmetry of the waveform, which changes with the bank's switched units and is not a function of the tank's charge. Taking the direct ISF of band 4 with the device noise of band 8 gives −112.90 dBc/Hz, and the ISF of band 8 with the means of band 4 gives −112.45 dBc/Hz, so the device noise carries over between the bands and the error is in the mean of h alone.
 
-Scaled, the VCO at N = 31 came out 1.4 dB better than its direct run, on the row that judges the worse of the two N, and the jitter at N = 31 3% lower. The runs of the shorter record below give the same, −114.78 against −113.38 dBc/Hz and 0.402 against 0.415 ps. The budget therefore keeps its own ISF runs at both N. The scaling stays in the code as a check by hand (``python3 -m wicktail.noise ... --vco RUN/vco.json``), which the unit tests hold to its tank equations.
+Scaled, the VCO at N = 31 came out 1.4 dB better than its direct run, on the row that judges the worse of the two N, and the jitter at N = 31 3% lower. The runs of the shorter record below give the same, −114.72 against −113.37 dBc/Hz and 0.403 against 0.415 ps.
+
+At ss_hot, with the fit of tt and the shorter record, the runs ended in band 4 at N = 30 and band 1 at N = 31. Band 4 scaled to band 1 (a factor of 1.0005) put the frequency 0.15% and the swing 0.7% under the direct run of band 1, and the means of h again differed, −20 against −29 at the tank and −36 against −61 at the tail (10⁹ rad/C). The scaled VCO at N = 31 came out at −115.16 against −114.74 dBc/Hz and the jitter at 0.439 against 0.441 ps.
+
+The budget therefore keeps its own ISF runs at both N. The scaling stays in the code as a check by hand (``python3 -m wicktail.noise ... --vco RUN/vco.json``), which the unit tests hold to its tank equations.
 
 Shorter ISF record
 ------------------
@@ -83,10 +87,11 @@ Shorter ISF record
 Every ISF run is now shorter:
 
 - The first kick follows the start-up at 14 ns instead of 20 ns. The swing at 14 ns is within 0.7% of its level at 30 ns.
-- The first kick of each node and its doubled repeat take stretches of 4 cycles like every other kick, instead of 10.
+- Kicks are 3 cycles apart instead of 4, and each step is read at the last crossing of its stretch instead of the mean of the last two.
+- The first kick of each node and its doubled repeat take stretches like every other kick, instead of 10 cycles.
 - 20 fF on clk_div stands in for the divider, which loads the buffer and not the tank.
 
-The record falls from 105 to 89 ns and an ISF run from about 58 to about 42 s of CPU. The number of kicks was kept at 20 a node. With 16 a node (75 ns) the VCO at N = 31 moved from −113.55 to −114.24 dBc/Hz and the filter gain from 4.81 to 4.53 dB, because the fit's higher harmonics are then less certain, and with 12 a node the filter gain fell to 3.93 dB.
+The record falls from 105 to 70 ns and an ISF run from about 58 to about 33 s of CPU. The number of kicks was kept at 20 a node. With 16 a node the VCO at N = 31 moved from −113.55 to −114.24 dBc/Hz and the filter gain from 4.81 to 4.53 dB, because the fit's higher harmonics are then less certain, and with 12 a node the filter gain fell to 3.93 dB. Of the cuts that were kept, the shorter stretch is the one that moves a figure: with every other cut in place the filter gain was 4.785 dB with stretches of 4 cycles and is 4.591 dB with 3. The tank linearity (the doubled kick against the single one) is read from one crossing and scatters more (0.42 at N = 31), which is why it stays a printed check and not a figure.
 
 .. list-table::
    :header-rows: 1
@@ -99,20 +104,48 @@ The record falls from 105 to 89 ns and an ISF run from about 58 to about 42 s of
      - 0.4146 (N = 31)
    * - vco_pn_1mhz_dbc, worse of N = 30 and 31
      - −113.55 (N = 31)
-     - −113.38 (N = 31)
+     - −113.37 (N = 31)
    * - VCO at 1 MHz, N = 30, filter in / out (dBc/Hz)
      - −114.98 / −110.16
-     - −114.83 / −110.04
+     - −114.78 / −110.19
    * - filter_gain_db
      - 4.814
-     - 4.785
+     - 4.591
    * - CPU of the noise runs (s)
      - 466.1
-     - 277.3
+     - 229.4
 
-The CPU is that of the budget's own ngspice processes, on the shared machine with other simulations running. The six ISF runs take 253 s of the 277 s, the two runs of the loop sources 20 s, and the device noise and edge runs the rest.
+The CPU is that of the budget's own ngspice processes, on the shared machine with other simulations running. The six ISF runs take 201 s of the 229 s, the two runs of the loop sources 23 s, and the device noise and edge runs the rest.
+
+At ss_hot the budget ran with the fit of tt, so the band was moved once at each N after a first kick-free run, before and after the change alike, and that extra run adds its full length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss_hot, fit of tt
+     - Before
+     - After
+   * - jitter_ps, worse of N = 30 and 31
+     - 0.4404 (N = 31)
+     - 0.4414 (N = 31)
+   * - vco_pn_1mhz_dbc, worse of N = 30 and 31
+     - −114.93 (N = 31)
+     - −114.74 (N = 31)
+   * - VCO at 1 MHz, N = 30, filter in / out (dBc/Hz)
+     - −115.33 / −113.59
+     - −115.22 / −113.53
+   * - filter_gain_db
+     - 1.747
+     - 1.686
+   * - CPU of the budget, both N (s)
+     - 432.5
+     - 229.9
 
 Runs
 ----
 
-All runs are at tt on the model fitted to the schematic with the bank extracted (the joined extraction), the noise decks on the schematic cells with the joined bank. The fit is that of ``python3 -m wicktail.model_bench --corner tt --run build/model/tt`` on the tree of commit 757d4da, which also gave the direct runs and the figures before the change. The cold starts chose Ip code 23 at N = 30 and 22 at N = 31, and every later run used those codes. The scaled and mixed figures come from the budget's arithmetic rerun on the files of those runs, without new simulations.
+Every figure is an estimate from simulated noise on the model fitted to the schematic with the bank extracted (the joined extraction), and the noise decks simulate the schematic cells with the joined bank. The fit is that of ``python3 -m wicktail.model_bench --corner tt --run build/model/tt`` on the tree of commit 757d4da, which also gave the direct runs at tt and the figures before the change at tt. The cold starts chose Ip code 23 at N = 30 and 22 at N = 31, and every later run used those codes and that fit, also at ss_hot and ff_cold.
+
+- Before the change at ss_hot and ff_cold: ``python3 -m wicktail.noise --corner C --fit build/model/tt/fit.json --n 30 --ip-code 23`` and ``--n 31 --ip-code 22 --without-filter-off`` on the tree of commit 757d4da.
+- After the change: ``noise.budget`` called as the model bench calls it, at tt on the tree of commit cf2f70f with the stretch of 3 cycles and the single crossing that commit 60f2d4b made the default, and at ss_hot and ff_cold on the tree of commit 60f2d4b. The runs with stretches of 4 cycles and with 16 and 12 kicks a node were made the same way on the trees of commits 1436d31 and 0a55683.
+- The scaled and mixed figures come from the budget's arithmetic rerun on the files of those runs, without new simulations.
