@@ -141,11 +141,39 @@ At ss_hot the budget ran with the fit of tt, so the band was moved once at each 
      - 432.5
      - 229.9
 
+At ff_cold, also with the fit of tt and one band move at each N, the VCO at N = 31 moved by 0.76 dB and the filter gain by 0.48 dB. Runs of N = 31 at ff_cold with one cut undone at a time put 0.19 dB of that on the divider's capacitor (−114.20 dBc/Hz with the divider) and none on the start (−114.01 dBc/Hz with the first kick at 20 ns), and the stretch of 4 cycles gave −113.77 dBc/Hz. The rest follows where the kicks land in the cycle once the linearity stretches are shortened, and we take it as the scatter of the method at this corner, which the repeat at tt with the kicks moved did not show.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ff_cold, fit of tt
+     - Before
+     - After
+   * - jitter_ps, worse of N = 30 and 31
+     - 0.3507 (N = 31)
+     - 0.3576 (N = 31)
+   * - vco_pn_1mhz_dbc, worse of N = 30 and 31
+     - −114.66 (N = 30)
+     - −114.01 (N = 31)
+   * - VCO at 1 MHz, N = 30, filter in / out (dBc/Hz)
+     - −114.66 / −110.00
+     - −114.62 / −109.47
+   * - VCO at 1 MHz, N = 31 (dBc/Hz)
+     - −114.77
+     - −114.01
+   * - filter_gain_db
+     - 4.659
+     - 5.143
+   * - CPU of the budget, both N (s)
+     - 525.1
+     - 297.6
+
 Runs
 ----
 
 Every figure is an estimate from simulated noise on the model fitted to the schematic with the bank extracted (the joined extraction), and the noise decks simulate the schematic cells with the joined bank. The fit is that of ``python3 -m wicktail.model_bench --corner tt --run build/model/tt`` on the tree of commit 757d4da, which also gave the direct runs at tt and the figures before the change at tt. The cold starts chose Ip code 23 at N = 30 and 22 at N = 31, and every later run used those codes and that fit, also at ss_hot and ff_cold.
 
 - Before the change at ss_hot and ff_cold: ``python3 -m wicktail.noise --corner C --fit build/model/tt/fit.json --n 30 --ip-code 23`` and ``--n 31 --ip-code 22 --without-filter-off`` on the tree of commit 757d4da.
-- After the change: ``noise.budget`` called as the model bench calls it, at tt on the tree of commit cf2f70f with the stretch of 3 cycles and the single crossing that commit 60f2d4b made the default, and at ss_hot and ff_cold on the tree of commit 60f2d4b. The runs with stretches of 4 cycles and with 16 and 12 kicks a node were made the same way on the trees of commits 1436d31 and 0a55683.
+- After the change: ``noise.budget`` called as the model bench calls it, at tt on the tree of commit cf2f70f with the stretch of 3 cycles and the single crossing that commit 60f2d4b made the default, and at ss_hot and ff_cold on the tree of commit 60f2d4b. The runs with stretches of 4 cycles and with 16 and 12 kicks a node were made the same way, with those settings, on the trees of commits 34cd16b to 0a55683.
+- The runs of N = 31 at ff_cold with one cut undone were made the same way on the tree of commit 60f2d4b, the one with the divider on the decks of commit 757d4da.
 - The scaled and mixed figures come from the budget's arithmetic rerun on the files of those runs, without new simulations.
