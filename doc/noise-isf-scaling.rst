@@ -73,7 +73,7 @@ At tt the budget at N = 30 runs band 8 and the one at N = 31 band 4. We compared
      - 0.413
      - 0.401
 
-The frequency, the swing and the first harmonic follow the tank within 2%. The mean of h over the cycle does not: it is 1.6 times larger in band 4 at both nodes. A repeat of band 8 with every kick moved by a quarter of the kick spacing moved the means by 7 and 2 (10⁹ rad/C), so the difference between the bands is not scatter of the kicks. The mean of h is what turns the flicker noise of the pair and the tail into phase noise, and it depends on the asymmetry of the waveform, which changes with the bank's switched units and is not a function of the tank's charge. Taking the direct ISF of band 4 with the device noise of band 8 gives −112.90 dBc/Hz, and the ISF of band 8 with the means of band 4 gives −112.45 dBc/Hz, so the device noise carries over between the bands and the error is in the mean of h alone.
+The frequency, the swing and the first harmonic follow the tank within 2%. The mean of h over the cycle does not: it is 1.6 times larger in band 4 at both nodes. A repeat of band 8 with every kick moved by a quarter of the kick spacing moved the means by 7 and 2 (10⁹ rad/C), so the difference between the bands is not scatter of the kicks. The mean of h is what turns the flicker noise of the pair and the tail into phase noise. It follows the asymmetry of the waveform and not the tank's charge, and we take the bank's switched units to be what changes it from band to band, which no run has checked. Taking the direct ISF of band 4 with the device noise of band 8 gives −112.90 dBc/Hz, and the ISF of band 8 with the means of band 4 gives −112.45 dBc/Hz, so the device noise carries over between the bands and the error is in the mean of h alone.
 
 Scaled, the VCO at N = 31 came out 1.4 dB better than its direct run, on the row that judges the worse of the two N, and the jitter at N = 31 3% lower. The runs of the shorter record below give the same, −114.72 against −113.37 dBc/Hz and 0.403 against 0.415 ps.
 
@@ -91,7 +91,7 @@ Every ISF run is now shorter:
 - The first kick of each node and its doubled repeat take stretches like every other kick, instead of 10 cycles.
 - 20 fF on clk_div stands in for the divider, which loads the buffer and not the tank.
 
-The record falls from 105 to 70 ns and an ISF run from about 58 to about 33 s of CPU. The number of kicks was kept at 20 a node. With 16 a node the VCO at N = 31 moved from −113.55 to −114.24 dBc/Hz and the filter gain from 4.81 to 4.53 dB, because the fit's higher harmonics are then less certain, and with 12 a node the filter gain fell to 3.93 dB. Of the cuts that were kept, the shorter stretch is the one that moves a figure: with every other cut in place the filter gain was 4.785 dB with stretches of 4 cycles and is 4.591 dB with 3. The tank linearity (the doubled kick against the single one) is read from one crossing and scatters more (0.42 at N = 31), which is why it stays a printed check and not a figure.
+The record falls from 105 to 70 ns and an ISF run from about 58 to about 33 s of CPU. The number of kicks was kept at 20 a node. With 16 a node the VCO at N = 31 moved from −113.55 to −114.24 dBc/Hz and the filter gain from 4.81 to 4.53 dB, because the fit's higher harmonics are then less certain, and with 12 a node the filter gain fell to 3.93 dB. At tt, of the cuts that were kept, the shorter stretch is the one that moves a figure: with every other cut in place the filter gain was 4.785 dB with stretches of 4 cycles and is 4.591 dB with 3. The tank linearity (the doubled kick against the single one) is read from one crossing and scatters more (0.42 at N = 31). It is printed and not judged.
 
 .. list-table::
    :header-rows: 1
