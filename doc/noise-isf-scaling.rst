@@ -174,6 +174,6 @@ Runs
 Every figure is an estimate from simulated noise on the model fitted to the schematic with the bank extracted (the joined extraction), and the noise decks simulate the schematic cells with the joined bank. The fit is that of ``python3 -m wicktail.model_bench --corner tt --run build/model/tt`` on the tree of commit 757d4da, which also gave the direct runs at tt and the figures before the change at tt. The cold starts chose Ip code 23 at N = 30 and 22 at N = 31, and every later run used those codes and that fit, also at ss_hot and ff_cold.
 
 - Before the change at ss_hot and ff_cold: ``python3 -m wicktail.noise --corner C --fit build/model/tt/fit.json --n 30 --ip-code 23`` and ``--n 31 --ip-code 22 --without-filter-off`` on the tree of commit 757d4da.
-- After the change: ``noise.budget`` called as the model bench calls it, at tt on the tree of commit cf2f70f with the stretch of 3 cycles and the single crossing that commit 60f2d4b made the default, and at ss_hot and ff_cold on the tree of commit 60f2d4b. The runs with stretches of 4 cycles and with 16 and 12 kicks a node were made the same way, with those settings, on the trees of commits 34cd16b to 0a55683.
+- After the change: ``noise.budget`` called as the model bench calls it, at tt on the tree of commit b62ffc8 with the stretch of 3 cycles and the single crossing that commit 60f2d4b made the default, and at ss_hot and ff_cold on the tree of commit 60f2d4b. The runs with stretches of 4 cycles and with 16 and 12 kicks a node were made the same way, with those settings, on the trees of commits 34cd16b to 0a55683.
 - The runs of N = 31 at ff_cold with one cut undone were made the same way on the tree of commit 60f2d4b, the one with the divider on the decks of commit 757d4da.
 - The scaled and mixed figures come from the budget's arithmetic rerun on the files of those runs, without new simulations.
