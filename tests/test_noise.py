@@ -1,3 +1,4 @@
+import json
 import math
 import subprocess
 import sys
@@ -306,3 +307,151 @@ def test_loop_groups_of_a_flat_bank():
     groups = noise.group_loop(one, off, off, 0.02, frozenset({"x7"}))
     assert groups["varactor_gates"][0] == pytest.approx(1.0)
     assert groups["bank"][0] == pytest.approx(5.0)
+
+
+# ISF SCALING
+TABLE = np.array([2.60e9 - 0.026e9 * band for band in range(16)])
+INDUCTANCE = 3e-9
+
+
+def tank_fit(table=TABLE):
+    return {"vco": {"vi_v": [0.3, 0.6, 0.9], "f_vi_hz": [[f * 0.99, f, f * 1.01] for f in table]},
+            "taps": {"vmid_v": 0.6}}
+
+
+def measured_vco(band=8, frequency=2.392e9, swing=0.7, with_off=True):
+    shape = np.array([-0.1, 1.0, 0.0, 0.0, 0.3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]) * 5e11
+    item = dict(tank=shape.copy(), tail=0.2 * shape, tank_linearity=1.0, tail_linearity=1.0, period=1 / frequency,
+                swing=swing, bias={"outp": np.full(16, 0.5)}, frequency=np.array([1e3, 1e9]),
+                table={role: np.ones((16, 2)) for role in ("mn", "mp", "mt")}, bias_part=np.ones(2))
+    variants = {"on": item}
+    if with_off:
+        variants["off"] = dict(item, tank=2 * shape, swing=0.8 * swing)
+    return dict(band=band, carrier_hz=2.4e9, edge_ratio=1e-30, variants=variants)
+
+
+def coil_resistance(frequency):
+    # 3 nH with Q = 11 quoted at 2.44 GHz, the tank coil of spice/vco.spice
+    series = 2 * np.pi * 2.44e9 * 3e-9 / 11
+    return ((2 * np.pi * frequency * 3e-9) ** 2 + series ** 2) / series
+
+
+def test_tank_coil_is_the_one_the_known_answers_assume():
+    assert noise.coil_values() == pytest.approx((3e-9, 11.0, 2.44e9))
+
+
+def test_isf_scales_with_the_peak_tank_charge():
+    # Band 8 at 2.392 GHz and 0.70 V to band 5: C = 1/(ω²L) falls as 1/f², and the swing rises
+    # with the coil's parallel resistance, so q = C·V barely moves.
+    source_hz, target_hz = 2.392e9, 2.392e9 * TABLE[5] / TABLE[8]
+    target_swing = 0.7 * coil_resistance(target_hz) / coil_resistance(source_hz)
+    c_source = 1 / ((2 * np.pi * source_hz) ** 2 * INDUCTANCE)
+    c_target = 1 / ((2 * np.pi * target_hz) ** 2 * INDUCTANCE)
+    expected = (c_source * 0.7) / (c_target * target_swing)
+
+    scaling = noise.isf_scaling(TABLE, 8, 5, source_hz, 0.7, INDUCTANCE)
+    assert close(scaling["frequency_hz"], target_hz, 1e-12)
+    assert close(scaling["swing_v"], target_swing, 1e-9)
+    assert close(scaling["ratio"], expected, 1e-9)
+    assert close(noise.tank_charge(source_hz, 0.7, INDUCTANCE), c_source * 0.7, 1e-12)
+    assert not close(scaling["ratio"], 2 * expected, 0.2)
+    assert not close(scaling["ratio"], expected / 2, 0.2)
+
+
+def test_isf_scaling_with_a_fixed_swing_is_the_square_of_the_frequency_ratio(monkeypatch):
+    monkeypatch.setattr(noise, "tank_swing", lambda swing, source, target: swing)
+    scaling = noise.isf_scaling(TABLE, 8, 0, 2.392e9, 0.7, INDUCTANCE)
+    ratio = (TABLE[0] / TABLE[8]) ** 2
+    assert close(scaling["ratio"], ratio, 1e-9)
+    assert not close(scaling["ratio"], 1 / ratio, 0.05)
+
+
+def test_isf_scaling_of_the_same_band_is_one():
+    scaling = noise.isf_scaling(TABLE, 8, 8, 2.392e9, 0.7, INDUCTANCE)
+    assert scaling["ratio"] == pytest.approx(1.0, abs=1e-12)
+    assert scaling["swing_v"] == pytest.approx(0.7)
+
+
+def test_tank_swing_follows_the_tank_resistance():
+    swing = noise.tank_swing(0.7, 2.40e9, 2.48e9)
+    expected = 0.7 * coil_resistance(2.48e9) / coil_resistance(2.40e9)
+    assert close(swing, expected, 1e-12)
+    assert close(swing, 0.7 * (2.48 / 2.40) ** 2, 0.01)
+    assert not close(swing, 2 * expected, 0.2)
+
+
+def test_scaled_vco_takes_the_band_of_the_other_carrier():
+    # The run found band 8 at 2.392 GHz, 0.4% under the table; the target band is the table's
+    # nearest to 2.48 GHz, and its frequency the measured one times the ratio of the rows.
+    fit = tank_fit()
+    measured = measured_vco()
+    scaled = noise.scale_vco(measured, fit, 2.48e9)
+    band = int(np.argmin(np.abs(TABLE - 2.48e9)))
+    assert scaled["band"] == band == 5 and scaled["measured_band"] == 8
+    on = scaled["variants"]["on"]
+    expected = noise.isf_scaling(TABLE, 8, band, 2.392e9, 0.7, noise.coil_values()[0])
+    assert np.allclose(on["tank"], measured["variants"]["on"]["tank"] * expected["ratio"], rtol=1e-12)
+    assert np.allclose(on["tail"], measured["variants"]["on"]["tail"] * expected["ratio"], rtol=1e-12)
+    assert close(1 / on["period"], 2.392e9 * TABLE[5] / TABLE[8], 1e-12)
+    assert on["bias"] is measured["variants"]["on"]["bias"]
+    assert not np.allclose(on["tank"], 2 * measured["variants"]["on"]["tank"] * expected["ratio"], rtol=0.2)
+
+
+def test_scaled_vco_at_its_own_carrier_is_unchanged():
+    fit = tank_fit()
+    measured = measured_vco(band=8, frequency=TABLE[8])
+    scaled = noise.scale_vco(measured, fit, TABLE[8])
+    assert scaled["band"] == 8
+    for variant in ("on", "off"):
+        assert np.allclose(scaled["variants"][variant]["tank"], measured["variants"][variant]["tank"], rtol=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["nan_frequency", "negative_swing", "band_outside", "no_table", "short_row"])
+def test_scaling_refuses_a_missing_or_garbled_input(garble):
+    fit = tank_fit()
+    measured = measured_vco()
+    if garble == "nan_frequency":
+        fit["vco"]["f_vi_hz"][3][1] = float("nan")
+    elif garble == "negative_swing":
+        measured["variants"]["on"]["swing"] = -0.7
+    elif garble == "band_outside":
+        measured["band"] = 16
+    elif garble == "no_table":
+        del fit["vco"]["f_vi_hz"]
+    elif garble == "short_row":
+        fit["vco"]["f_vi_hz"][4] = [2.5e9]
+    with pytest.raises(noise.NoiseError):
+        noise.scale_vco(measured, fit, 2.48e9)
+
+
+def test_vco_part_survives_its_file(tmp_path):
+    measured = measured_vco()
+    path = tmp_path / "vco.json"
+    path.write_text(json.dumps(noise.vco_to_json(measured, "tt")))
+    read = noise.vco_from_json(path, "tt")
+    assert read["band"] == 8 and set(read["variants"]) == {"on", "off"}
+    assert np.array_equal(read["variants"]["off"]["tank"], measured["variants"]["off"]["tank"])
+    assert read["variants"]["on"]["table"]["mt"].shape == (16, 2)
+
+
+@pytest.mark.parametrize("garble", ["missing", "corner", "no_on", "nan", "no_period", "not_json", "band_text"])
+def test_garbled_vco_part_is_refused(tmp_path, garble):
+    tree = noise.vco_to_json(measured_vco(), "tt")
+    path = tmp_path / "vco.json"
+    corner = "tt"
+    if garble == "corner":
+        corner = "ss_hot"
+    elif garble == "no_on":
+        del tree["variants"]["on"]
+    elif garble == "nan":
+        tree["variants"]["on"]["tail"][3] = float("nan")
+    elif garble == "no_period":
+        del tree["variants"]["on"]["period"]
+    elif garble == "band_text":
+        tree["band"] = "8"
+    if garble == "not_json":
+        path.write_text('{"band": 8, "variants": {"on": [')
+    elif garble != "missing":
+        path.write_text(json.dumps(tree))
+    with pytest.raises(noise.NoiseError):
+        noise.vco_from_json(path, corner)
