@@ -369,13 +369,13 @@ def window_cell_ready(setup):
     return ".subckt vi_window " in Path(setup.netlist).read_text()
 
 
-def prepare(run_dir, corner=None, log=None):
+def prepare(run_dir, corner=None, log=None, staircase="full", slots=2):
     """Block decks at the corner and their fit: writes fit.json and fit.svh into run_dir."""
     setup = blocks.setup_from_environment(corner, run_dir)
     setup.run_dir = Path(run_dir).resolve()
     setup.run_dir.mkdir(parents=True, exist_ok=True)
     notes = log if log is not None else []
-    pool = blocks.Pool(2)
+    pool = blocks.Pool(slots)
     try:
         pfd_start = start_pfd(pool, setup)
         jobs = {name: pool.submit(setup, "vco.sp", name, fills=fit.staircase_fills(vco_plateaus(bands)),
@@ -574,6 +574,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wicktail.model_bench")
     parser.add_argument("--corner", choices=sorted(blocks.CORNERS), help="corner when run by hand")
     parser.add_argument("--run", type=Path, help="run folder when run by hand")
+    parser.add_argument("--staircase", choices=("short", "full"), default="full",
+                        help="VCO schedule: the short table fit or the full 13-point staircase")
+    parser.add_argument("--fit-only", action="store_true", help="stop after the block decks and fit")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     args = parser.parse_args(argv)
 
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.run or ROOT / "build" / "model" / (args.corner or "tt"))
@@ -584,7 +588,7 @@ def main(argv=None):
 
     # BLOCK DECKS AND FIT
     try:
-        fit_tree = prepare(run_dir, args.corner, notes)
+        fit_tree = prepare(run_dir, args.corner, notes, args.staircase, args.jobs)
     except (BenchError, FitError, fitfile.FitError, OSError) as error:
         print(f"model_bench: block decks or fit failed: {error}", file=sys.stderr)
         return 1
@@ -599,6 +603,9 @@ def main(argv=None):
         if name not in VCO_RUNS:
             print(f"note: run {name} took {seconds:.1f} s of CPU")
     band_figures(fit_tree)
+    if args.fit_only:
+        print_figure("wall_s", time.time() - started, 1)
+        return 0
 
     # COLD START, SEARCH AND TRIM
     ip_code = None
