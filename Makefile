@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout extracted unit signoff test lock dev settle mixed logic model loop noise crossings plots datasheet clean
+.PHONY: all setup netlists layout extracted unit signoff test lock dev settle mixed logic model loop noise staircase crossings plots datasheet clean
 
 all: netlists extracted
 
@@ -109,6 +109,13 @@ loop: setup netlists extracted
 noise: setup netlists extracted
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m wicktail.noise --corner $$corner --fit build/model/$$corner/fit.json --run build/noise/$$corner || exit 1; done
+
+# The full 13-point VCO staircase of every band and the block fit, with one ngspice run at a time,
+# against which the model bench's tuning table is compared (doc/vco-table.rst).
+staircase: setup netlists extracted
+	for corner in $(CORNERS); do \
+	  $(PYTHON) -m wicktail.model_bench --corner $$corner --run build/staircase/$$corner \
+	    --staircase full --fit-only --jobs 1 || exit 1; done
 
 # CROSSINGS
 # The shortest bench of each block at four corners beyond CI's three, outside CI. Every result is

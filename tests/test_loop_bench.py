@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wicktail import lock, loop_bench
+from wicktail import fit, lock, loop_bench, model_bench
+from wicktail.fit import FitError
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 12.5e-9
@@ -371,3 +372,31 @@ def test_settling_run_length_follows_the_model():
     assert loop_bench.settle_run_length(errors, PERIOD) == pytest.approx(104 * PERIOD)
     errors[-1] = 40e-12
     assert loop_bench.settle_run_length(errors, PERIOD) == loop_bench.SETTLE_RUN_S
+
+
+# TABLE OF THE LOCKING BAND
+@pytest.mark.parametrize("band", [8, 15])
+def test_locking_band_table_of_the_tank(band):
+    from tests.test_vco_table import Record, exact_rows
+    scan = Record(loop_bench.scan_steps(), loop_bench.SCAN_TIMING)
+    own = Record(loop_bench.band_steps(band), model_bench.TABLE_TIMING)
+    taps, vco, lo_buffer = loop_bench.band_table(scan, own, band, 1.2)
+    f_vi, f_vp = exact_rows(band)
+    assert vco["f_vi_hz"][0] == pytest.approx(f_vi, abs=30e3)
+    assert vco["f_vp_hz"][0][:3] == pytest.approx(f_vp[:3], abs=30e3)
+    assert vco["kvp_hz_per_v"][0] == pytest.approx(fit.gains(f_vi, f_vp)["kvp_hz_per_v"], rel=3e-3)
+    assert lo_buffer["delay_s"] == pytest.approx(30e-12, abs=3e-12)
+
+
+def test_scan_reads_only_the_middle_plateaus():
+    plateaus = loop_bench.scan_plateaus()
+    assert [band for band, point, _ in plateaus if point == "mid"] == list(loop_bench.SCAN_BANDS)
+    assert {point for band, point, _ in plateaus if band == loop_bench.SCAN_BANDS[-1]} == set(fit.POINTS)
+
+
+def test_locking_band_without_its_vi_ends_fails():
+    from tests.test_vco_table import Record
+    scan = Record(loop_bench.scan_steps(), loop_bench.SCAN_TIMING)
+    own = Record([(8, "vi_lo"), (8, "mid")], model_bench.TABLE_TIMING)
+    with pytest.raises(FitError):
+        loop_bench.band_table(scan, own, 8, 1.2)

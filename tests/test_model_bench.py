@@ -386,3 +386,41 @@ def test_swing_fit_known_answer():
 def test_swing_fit_missing_or_garbled_fails(figures):
     with pytest.raises((BenchError, FitError)):
         model_bench.measure_swing(swing_run(**figures))
+
+
+# VCO TABLE FROM THE SHORT STAIRCASE
+def short_runs(**changes):
+    from tests.test_vco_table import Record
+    return {name: Record(steps, model_bench.TABLE_TIMING, **changes) for name, steps in model_bench.TABLE_RUNS.items()}
+
+
+def test_short_staircase_gives_every_band_of_the_tank():
+    from tests.test_vco_table import exact_rows
+    taps, vco, lo_buffer = model_bench.measure_vco(short_runs(), 1.2, *model_bench.STAIRCASES["short"])
+    assert np.shape(vco["f_vi_hz"]) == np.shape(vco["f_vp_hz"]) == (16, 7)
+    for band in range(16):
+        f_vi, f_vp = exact_rows(band)
+        assert vco["f_vi_hz"][band] == pytest.approx(f_vi, abs=20e3)
+        assert vco["kvi_hz_per_v"][band] == pytest.approx(fit.gains(f_vi, f_vp)["kvi_hz_per_v"], rel=3e-3)
+        assert vco["kvp_hz_per_v"][band] == pytest.approx(fit.gains(f_vi, f_vp)["kvp_hz_per_v"], rel=3e-3)
+    assert lo_buffer["delay_s"] == pytest.approx(30e-12, abs=3e-12)
+    assert vco["swing_v"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_short_staircase_covers_every_band_with_its_vi_ends():
+    steps = model_bench.TABLE_RUNS["vco_table"]
+    for band in range(16):
+        points = {point for step_band, point in steps if step_band == band}
+        assert {"vi_lo", "vi_hi"} <= points
+        if band in model_bench.CURVE_BANDS:
+            assert points == set(fit.POINTS)
+    plateaus = fit.schedule(steps, **model_bench.TABLE_TIMING)
+    assert plateaus[-1][2] < 450e-9
+
+
+def test_short_staircase_without_a_band_fails():
+    from tests.test_vco_table import Record
+    steps = [step for step in model_bench.TABLE_RUNS["vco_table"] if step[0] != 7]
+    runs = {"vco_table": Record(steps, model_bench.TABLE_TIMING)}
+    with pytest.raises(FitError, match="band 7"):
+        model_bench.measure_vco(runs, 1.2, {"vco_table": steps}, model_bench.TABLE_TIMING, model_bench.TABLE_WINDOW_S)

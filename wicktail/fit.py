@@ -94,30 +94,62 @@ def point_voltages(point, taps):
 
 
 def staircase(bands, tfirst, tband, tstep, tlong):
-    """Plateaus (band, point, end time) for several bands in one run.
+    """Plateaus (band, point, end time) of every point in several bands in one run.
 
     Every other band runs its points in reverse, so that a band starts where the last one ended.
-    A plateau after a large step of the control voltages is given tlong.
+    """
+    return schedule(full_steps(bands), tfirst, tband, tstep, tlong)
+
+
+def full_steps(bands):
+    steps = []
+    for index, band in enumerate(bands):
+        order = ORDER if index % 2 == 0 else ORDER[::-1]
+        steps += [(band, point) for point in order]
+    return steps
+
+
+def table_steps(curve_bands, bands):
+    """Every point in the curve bands and the two vi ends at vp = vref in every other band, in the
+    order of bands. Each band starts at the vi end where the last one stopped, so that a change of
+    band comes without a step of vi."""
+    steps = []
+    at_high = False
+    for band in bands:
+        if band in curve_bands:
+            order = ORDER[::-1] if at_high else ORDER
+        else:
+            order = ["vi_hi", "vi_lo"] if at_high else ["vi_lo", "vi_hi"]
+        steps += [(band, point) for point in order]
+        at_high = order[-1] == "vi_hi"
+    return steps
+
+
+def schedule(steps, tfirst, tband, tstep, tlong):
+    """Plateaus (band, point, end time) of (band, point) steps in one run.
+
+    The first plateau takes tfirst for the start-up, a change of band tband, a large step of the
+    control voltages tlong and any other step tstep.
     """
     nominal = {"vlo_v": 0.3, "vmid_v": 0.6, "vhi_v": 0.9, "vref_v": 0.6}
     plateaus = []
     time = 0.0
     previous = None
-    for index, band in enumerate(bands):
-        order = ORDER if index % 2 == 0 else ORDER[::-1]
-        for position, point in enumerate(order):
-            if previous is None:
-                duration = tfirst
-            elif position == 0:
-                duration = tband
-            else:
-                before = point_voltages(previous, nominal)
-                after = point_voltages(point, nominal)
-                large = abs(after[0] - before[0]) + abs(after[1] - before[1]) > LARGE_STEP_V
-                duration = tlong if large else tstep
-            time += duration
-            plateaus.append((band, point, time))
-            previous = point
+    for band, point in steps:
+        if point not in POINTS:
+            raise FitError(f"unknown staircase point {point}")
+        if previous is None:
+            duration = tfirst
+        elif band != previous[0]:
+            duration = tband
+        else:
+            before = point_voltages(previous[1], nominal)
+            after = point_voltages(point, nominal)
+            large = abs(after[0] - before[0]) + abs(after[1] - before[1]) > LARGE_STEP_V
+            duration = tlong if large else tstep
+        time += duration
+        plateaus.append((band, point, time))
+        previous = (band, point)
     return plateaus
 
 
@@ -144,8 +176,11 @@ def staircase_fills(plateaus, edge=0.5e-9):
     return fills
 
 
-def vco_bands(table, taps, plateaus):
-    """f_vi and f_vp (7 points each) of every band in a staircase record, by band."""
+def plateau_frequencies(table, taps, plateaus, window=WINDOW_S):
+    """Settled frequency of every plateau of a staircase record, as {band: {point: Hz}}.
+
+    The control nodes must sit within SETTLE_TOLERANCE_V of their targets over the last window.
+    """
     time, vd, vp, vi = table["time"], table["vd"], table["v(vp)"], table["v(vi)"]
     if time[-1] < plateaus[-1][2] - 1e-12:
         raise FitError(f"record stops at {time[-1]:.4g} s, before the last plateau ends")
@@ -153,22 +188,38 @@ def vco_bands(table, taps, plateaus):
     values = {}
     for band, point, end in plateaus:
         vi_target, vp_target = point_voltages(point, taps)
-        vi_mean = window_mean(time, vi, end - WINDOW_S, end)
-        vp_mean = window_mean(time, vp, end - WINDOW_S, end)
+        vi_mean = window_mean(time, vi, end - window, end)
+        vp_mean = window_mean(time, vp, end - window, end)
         if abs(vi_mean - vi_target) > SETTLE_TOLERANCE_V or abs(vp_mean - vp_target) > SETTLE_TOLERANCE_V:
             raise FitError(f"control nodes at vi {vi_mean:.4f} V, vp {vp_mean:.4f} V at {end:.4g} s, "
                            f"not at {vi_target:.4f} V, {vp_target:.4f} V")
-        values.setdefault(band, {})[point] = settled_frequency(time, vd, end)
+        values.setdefault(band, {})[point] = settled_frequency(time, vd, end, window)
+    return values
 
+
+def band_rows(points, taps):
+    """f_vi and f_vp (7 points each) of a band measured at every staircase point.
+
+    The middle point is measured at vp = vref, so f_vp's middle entry is carried to vp = vmid on
+    the slope over vmid +-0.1 V.
+    """
+    if set(points) != set(POINTS):
+        raise FitError(f"band lacks points {sorted(set(POINTS) - set(points))}")
+    f_vi = [points[point] for point in VI_POINTS]
+    f_vp = [points[point] for point in VP_POINTS]
+    slope = (points["vp_p10"] - points["vp_m10"]) / (2 * NEAR_V)
+    f_vp[VP_POINTS.index("mid")] += slope * (taps["vmid_v"] - taps["vref_v"])
+    return f_vi, f_vp
+
+
+def vco_bands(table, taps, plateaus):
+    """f_vi and f_vp (7 points each) of every band in a full staircase record, by band."""
     result = {}
-    for band, points in values.items():
-        if set(points) != set(POINTS):
-            raise FitError(f"band {band} lacks points {sorted(set(POINTS) - set(points))}")
-        f_vi = [points[point] for point in VI_POINTS]
-        f_vp = [points[point] for point in VP_POINTS]
-        slope = (points["vp_p10"] - points["vp_m10"]) / (2 * NEAR_V)
-        f_vp[VP_POINTS.index("mid")] += slope * (taps["vmid_v"] - taps["vref_v"])
-        result[band] = (f_vi, f_vp)
+    for band, points in plateau_frequencies(table, taps, plateaus).items():
+        try:
+            result[band] = band_rows(points, taps)
+        except FitError as error:
+            raise FitError(f"band {band}: {error}")
     return result
 
 

@@ -10,13 +10,22 @@ from pathlib import Path
 
 import numpy as np
 
-from wicktail import blocks, fit, fitfile, loop
+from wicktail import blocks, fit, fitfile, loop, vco_table
 from wicktail.blocks import BenchError, ROOT
 from wicktail.fit import FitError
 
 BANDS = 16
-VCO_RUNS = {"vco_low": list(range(8)), "vco_high": list(range(15, 7, -1))}
+# The full staircase: every point of every band in two runs.
+VCO_RUNS = {"vco_low": fit.full_steps(range(8)), "vco_high": fit.full_steps(range(15, 7, -1))}
 VCO_TIMING = dict(tfirst=40e-9, tband=12e-9, tstep=8e-9, tlong=12e-9)
+VCO_WINDOW_S = fit.WINDOW_S
+# The tuning table: every point of the curve bands and the vi ends of the others in one run,
+# fitted to the tank's equation (wicktail/vco_table.py).
+CURVE_BANDS = (0, 15)
+TABLE_RUNS = {"vco_table": fit.table_steps(CURVE_BANDS, range(BANDS))}
+TABLE_TIMING = dict(tfirst=40e-9, tband=8e-9, tstep=6e-9, tlong=8e-9)
+TABLE_WINDOW_S = 1.5e-9
+STAIRCASES = {"full": (VCO_RUNS, VCO_TIMING, VCO_WINDOW_S), "short": (TABLE_RUNS, TABLE_TIMING, TABLE_WINDOW_S)}
 VCO_SECTION_S = 40e-9   # delay section, as benches/model/vco.sp sets tsection
 PFD_STEP_S = 0.25e-9
 PFD_COARSE_S = [PFD_STEP_S * k for k in range(1, 9)]
@@ -42,8 +51,8 @@ class StageError(Exception):
 
 
 # VCO
-def vco_plateaus(bands):
-    return fit.staircase(bands, **VCO_TIMING)
+def vco_plateaus(steps, timing=VCO_TIMING):
+    return fit.schedule(steps, **timing)
 
 
 def plateau_window(plateaus, band, point):
@@ -54,52 +63,75 @@ def plateau_window(plateaus, band, point):
     raise FitError(f"no plateau {point} in band {band}")
 
 
-def measure_vco(runs, vdd, schedule=VCO_RUNS):
-    """Taps, VCO tables and LO buffer from staircase runs; schedule gives each run's bands."""
-    taps = None
-    f_vi, f_vp = {}, {}
-    swings, currents, startups, delays, buffer_currents = [], [], [], [], []
-    for name, run in runs.items():
-        run_taps = {
-            "vlo_v": run.figure("tap_vlo"), "vmid_v": run.figure("tap_vmid"),
-            "vhi_v": run.figure("tap_vhi"), "vref_v": run.figure("tap_vref"),
-            "vgate_v": run.figure("tap_vgate"),
-        }
-        taps = taps or run_taps
-        plateaus = vco_plateaus(schedule[name])
-        table = run.table("vco.dat")
-        for band, (vi_row, vp_row) in fit.vco_bands(table, run_taps, plateaus).items():
-            f_vi[band], f_vp[band] = vi_row, vp_row
+def vco_jobs(pool, setup, staircase="short"):
+    runs, timing, _ = STAIRCASES[staircase]
+    jobs = {}
+    for name, steps in runs.items():
+        plateaus = vco_plateaus(steps, timing)
+        jobs[name] = pool.submit(setup, "vco.sp", name, fills=fit.staircase_fills(plateaus),
+                                 tstop=plateaus[-1][2], tsection=VCO_SECTION_S)
+    return jobs
 
-        time_s, vd = table["time"], table["vd"]
-        start, end = plateau_window(plateaus, plateaus[0][0], plateaus[0][1])
-        first_swing = fit.peak(time_s, vd, end - fit.WINDOW_S, end)
-        startups.append(fit.startup_time(time_s, vd, first_swing))
-        for band in schedule[name]:
-            start, end = plateau_window(plateaus, band, "mid")
-            swings.append(fit.peak(time_s, vd, end - fit.WINDOW_S, end))
-            currents.append(fit.window_mean(time_s, table["ivco"], end - fit.WINDOW_S, end))
-        delay, buffer_current = buffer_section(run.table("delay.dat"), vdd)
-        delays.append(delay)
-        buffer_currents.append(buffer_current)
 
-    bands = sorted({band for listed in schedule.values() for band in listed})
-    missing = sorted(set(bands) - set(f_vi))
-    if missing:
-        raise FitError(f"no staircase for bands {missing}")
+def run_taps(run):
+    return {"vlo_v": run.figure("tap_vlo"), "vmid_v": run.figure("tap_vmid"), "vhi_v": run.figure("tap_vhi"),
+            "vref_v": run.figure("tap_vref"), "vgate_v": run.figure("tap_vgate")}
+
+
+def staircase_run(run, steps, timing, window):
+    """Taps, {band: {point: Hz}}, start-up, and swing and current at the end of every band's last
+    plateau, from one staircase run."""
+    taps = run_taps(run)
+    plateaus = vco_plateaus(steps, timing)
+    table = run.table("vco.dat")
+    measured = fit.plateau_frequencies(table, taps, plateaus, window)
+
+    time_s, vd = table["time"], table["vd"]
+    start, end = plateau_window(plateaus, plateaus[0][0], plateaus[0][1])
+    startup = fit.startup_time(time_s, vd, fit.peak(time_s, vd, end - window, end))
+    swings, currents = [], []
+    for band, end in {band: end for band, _, end in plateaus}.items():
+        swings.append(fit.peak(time_s, vd, end - window, end))
+        currents.append(fit.window_mean(time_s, table["ivco"], end - window, end))
+    return taps, measured, dict(startup_s=startup, swing_v=min(swings), current_a=max(currents))
+
+
+def vco_keys(taps, measured, bands):
+    """The fit's VCO keys of bands, with the tables fitted to the tank's equation."""
+    rows = vco_table.table(measured, taps, bands)
     vco = {
         "vi_v": [taps["vlo_v"], taps["vmid_v"] - fit.FAR_V, taps["vmid_v"] - fit.NEAR_V, taps["vmid_v"],
                  taps["vmid_v"] + fit.NEAR_V, taps["vmid_v"] + fit.FAR_V, taps["vhi_v"]],
         "vp_v": [taps["vmid_v"] - fit.WIDE_V, taps["vmid_v"] - fit.FAR_V, taps["vmid_v"] - fit.NEAR_V,
                  taps["vmid_v"], taps["vmid_v"] + fit.NEAR_V, taps["vmid_v"] + fit.FAR_V,
                  taps["vmid_v"] + fit.WIDE_V],
-        "f_vi_hz": [f_vi[band] for band in bands],
-        "f_vp_hz": [f_vp[band] for band in bands],
+        "f_vi_hz": [rows[band][0] for band in bands],
+        "f_vp_hz": [rows[band][1] for band in bands],
     }
-    per_band = [fit.gains(f_vi[band], f_vp[band]) for band in bands]
+    per_band = [fit.gains(*rows[band]) for band in bands]
     for key in ("kvp_hz_per_v", "kvp_chord_hz_per_v", "kvi_hz_per_v", "kvi_chord_hz_per_v"):
         vco[key] = [gains[key] for gains in per_band]
-    vco.update(swing_v=min(swings), current_a=max(currents), startup_s=max(startups))
+    return vco
+
+
+def measure_vco(runs, vdd, schedule=VCO_RUNS, timing=VCO_TIMING, window=VCO_WINDOW_S):
+    """Taps, VCO tables of all sixteen bands and LO buffer from staircase runs; schedule gives each
+    run's (band, point) steps."""
+    taps, measured, figures, delays, buffer_currents = None, {}, [], [], []
+    for name, run in runs.items():
+        this_taps, points, run_figures = staircase_run(run, schedule[name], timing, window)
+        taps = taps or this_taps
+        for band, values in points.items():
+            measured.setdefault(band, {}).update(values)
+        figures.append(run_figures)
+        delay, buffer_current = buffer_section(run.table("delay.dat"), vdd)
+        delays.append(delay)
+        buffer_currents.append(buffer_current)
+
+    vco = vco_keys(taps, measured, list(range(BANDS)))
+    vco.update(swing_v=min(entry["swing_v"] for entry in figures),
+               current_a=max(entry["current_a"] for entry in figures),
+               startup_s=max(entry["startup_s"] for entry in figures))
     lo_buffer = {"delay_s": float(np.mean(delays)), "current_a": max(buffer_currents)}
     return taps, vco, lo_buffer
 
@@ -369,7 +401,7 @@ def window_cell_ready(setup):
     return ".subckt vi_window " in Path(setup.netlist).read_text()
 
 
-def prepare(run_dir, corner=None, log=None, staircase="full", slots=2):
+def prepare(run_dir, corner=None, log=None, staircase="short", slots=2):
     """Block decks at the corner and their fit: writes fit.json and fit.svh into run_dir."""
     setup = blocks.setup_from_environment(corner, run_dir)
     setup.run_dir = Path(run_dir).resolve()
@@ -378,9 +410,7 @@ def prepare(run_dir, corner=None, log=None, staircase="full", slots=2):
     pool = blocks.Pool(slots)
     try:
         pfd_start = start_pfd(pool, setup)
-        jobs = {name: pool.submit(setup, "vco.sp", name, fills=fit.staircase_fills(vco_plateaus(bands)),
-                                  tstop=vco_plateaus(bands)[-1][2], tsection=VCO_SECTION_S)
-                for name, bands in VCO_RUNS.items()}
+        jobs = vco_jobs(pool, setup, staircase)
         side = {
             "pump": pool.submit(setup, "pump.sp", "pump", **PUMP_CODES),
             "trim": pool.submit(setup, "trim.sp", "trim"),
@@ -397,7 +427,7 @@ def prepare(run_dir, corner=None, log=None, staircase="full", slots=2):
     finally:
         pool.close()
 
-    taps, vco, lo_buffer = measure_vco(runs, setup.vdd)
+    taps, vco, lo_buffer = measure_vco(runs, setup.vdd, *STAIRCASES[staircase])
     prop, integral = measure_pumps(others["pump"], others["trim"], taps["vmid_v"])
     vco = with_trim_chord(vco, taps, prop)
     if window:
@@ -574,7 +604,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wicktail.model_bench")
     parser.add_argument("--corner", choices=sorted(blocks.CORNERS), help="corner when run by hand")
     parser.add_argument("--run", type=Path, help="run folder when run by hand")
-    parser.add_argument("--staircase", choices=("short", "full"), default="full",
+    parser.add_argument("--staircase", choices=sorted(STAIRCASES), default="short",
                         help="VCO schedule: the short table fit or the full 13-point staircase")
     parser.add_argument("--fit-only", action="store_true", help="stop after the block decks and fit")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
@@ -595,12 +625,14 @@ def main(argv=None):
     for line in notes:
         print(line)
     cpu = json.loads((run_dir / "cpu.json").read_text())
-    for name in VCO_RUNS:
-        print(f"note: {name} covers bands {VCO_RUNS[name][0]} to {VCO_RUNS[name][-1]} in "
-              f"{cpu[name]:.1f} s of CPU, {cpu[name] / len(VCO_RUNS[name]):.1f} s a band")
+    vco_runs = STAIRCASES[args.staircase][0]
+    for name, steps in vco_runs.items():
+        print(f"note: {name} covers bands {steps[0][0]} to {steps[-1][0]} in {len(steps)} plateaus "
+              f"and {cpu[name]:.1f} s of CPU")
+    print_figure("cpu_vco_s", sum(cpu[name] for name in vco_runs), 1)
     print_figure("cpu_blocks_s", sum(cpu.values()), 1)
     for name, seconds in sorted(cpu.items()):
-        if name not in VCO_RUNS:
+        if name not in vco_runs:
             print(f"note: run {name} took {seconds:.1f} s of CPU")
     band_figures(fit_tree)
     if args.fit_only:
