@@ -378,25 +378,18 @@ def test_settling_run_length_follows_the_model():
 @pytest.mark.parametrize("band", [8, 15])
 def test_locking_band_table_of_the_tank(band):
     from tests.test_vco_table import Record, exact_rows
-    scan = Record(loop_bench.scan_steps(), loop_bench.SCAN_TIMING)
-    own = Record(loop_bench.band_steps(band), model_bench.TABLE_TIMING)
-    taps, vco, lo_buffer = loop_bench.band_table(scan, own, band, 1.2)
+    run = Record(loop_bench.band_steps(band), model_bench.TABLE_TIMING)
+    taps, vco, lo_buffer = loop_bench.band_table(run, band, 1.2)
     f_vi, f_vp = exact_rows(band)
-    assert vco["f_vi_hz"][0] == pytest.approx(f_vi, abs=30e3)
-    assert vco["f_vp_hz"][0][:3] == pytest.approx(f_vp[:3], abs=30e3)
+    assert vco["f_vi_hz"][0] == pytest.approx(f_vi, abs=20e3)
+    assert vco["f_vp_hz"][0][:3] == pytest.approx(f_vp[:3], abs=20e3)
     assert vco["kvp_hz_per_v"][0] == pytest.approx(fit.gains(f_vi, f_vp)["kvp_hz_per_v"], rel=3e-3)
+    assert vco["kvi_hz_per_v"][0] == pytest.approx(fit.gains(f_vi, f_vp)["kvi_hz_per_v"], rel=3e-3)
     assert lo_buffer["delay_s"] == pytest.approx(30e-12, abs=3e-12)
 
 
-def test_scan_reads_only_the_middle_plateaus():
-    plateaus = loop_bench.scan_plateaus()
-    assert [band for band, point, _ in plateaus if point == "mid"] == list(loop_bench.SCAN_BANDS)
-    assert {point for band, point, _ in plateaus if band == loop_bench.SCAN_BANDS[-1]} == set(fit.POINTS)
-
-
-def test_locking_band_without_its_vi_ends_fails():
+def test_locking_band_run_that_stops_early_fails():
     from tests.test_vco_table import Record
-    scan = Record(loop_bench.scan_steps(), loop_bench.SCAN_TIMING)
-    own = Record([(8, "vi_lo"), (8, "mid")], model_bench.TABLE_TIMING)
+    run = Record(loop_bench.band_steps(8)[:-1], model_bench.TABLE_TIMING)
     with pytest.raises(FitError):
-        loop_bench.band_table(scan, own, 8, 1.2)
+        loop_bench.band_table(run, 8, 1.2)

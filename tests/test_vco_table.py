@@ -235,3 +235,14 @@ def delay_section(delay=30e-12, section=40e-9, step_s=5e-12):
     vd = 0.7 * np.sin(2 * math.pi * 2.4e9 * time)
     clk_div = np.where(np.sin(2 * math.pi * 2.4e9 * (time - delay)) < 0, 1.2, 0.0)
     return {"time": time, "vd": vd, "v(clk_div)": clk_div, "ibuf": np.full_like(time, 2e-3)}
+
+
+def test_comparison_of_one_band_takes_that_band():
+    exact = {band: exact_rows(band) for band in range(16)}
+    full = fit_tree(exact)
+    one = fit_tree({9: exact[9]})
+    one["vco"]["bands"] = [9]
+    result = vco_table.compare(full, one)
+    assert result["f_vi_hz_max_diff_hz"] == 0.0 and "band_low_full_hz" not in result
+    one["vco"]["bands"] = [8]
+    assert vco_table.compare(full, one)["f_vi_hz_max_diff_hz"] > 10e6

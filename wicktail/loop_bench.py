@@ -370,57 +370,42 @@ def step_error(model_step, settle, model_offset, cycles):
 
 
 # FIT OF THE LOCKING BAND
-# Four bands at vmid pick the band, since 1/f^2 is close to a quadratic in the band code. The last
-# of them is then measured at every staircase point for the varactor curves, and a second run
-# takes the locking band's vi ends, from which its table is fitted to the tank's equation
-# (wicktail/vco_table.py). That run also holds the divider, PFD, pumps and bias that the
-# settling run and the model's step response use.
+# Four bands at vmid pick the band, since 1/f^2 is close to a quadratic in the band code, and that
+# band alone is then measured at every staircase point on the model bench's short plateaus. Its
+# varactor curves are its own, because curves carried over from another band moved Kvp by up to
+# 9% in the full staircase at tt. The divider, PFD, pumps and bias that the settling run and the
+# model's step response use are fitted beside it.
 SCAN_BANDS = (0, 5, 10, 15)
-CURVE_ORDER = fitting.ORDER[3:] + fitting.ORDER[:3]   # from mid, where the scan leaves the band
-SCAN_TIMING = dict(tfirst=40e-9, tband=12e-9, tstep=model_bench.TABLE_TIMING["tstep"],
-                   tlong=model_bench.TABLE_TIMING["tlong"])
+SCAN_TIMING = dict(model_bench.TABLE_TIMING, tband=12e-9)
 SCAN_SECTION_S = 1e-9   # the delay section is read in the band's own run
-BAND_POINTS = ("vi_lo", "vi_hi")
 PFD_SKEWS_S = (1e-9, 2e-9, 3e-9)
 
 
-def scan_steps(bands=SCAN_BANDS):
-    return [(band, "mid") for band in bands] + [(bands[-1], point) for point in CURVE_ORDER[1:]]
-
-
 def scan_plateaus(bands=SCAN_BANDS, timing=SCAN_TIMING):
-    return fitting.schedule(scan_steps(bands), **timing)
+    return fitting.schedule([(band, "mid") for band in bands], **timing)
 
 
 def band_steps(band):
-    return [(band, point) for point in BAND_POINTS]
+    return [(band, point) for point in fitting.ORDER]
 
 
-def band_table(scan_run, band_run, band, vdd, window=model_bench.TABLE_WINDOW_S):
-    """Taps, VCO keys and LO buffer of the locking band, from the curve band of the scan and the
-    band's own vi ends."""
-    plateaus = scan_plateaus()
-    curve_band = SCAN_BANDS[-1]
-    curve = fitting.plateau_frequencies(scan_run.table("vco.dat"), model_bench.run_taps(scan_run),
-                                        [entry for entry in plateaus if entry[0] == curve_band], window)
-    taps, measured, figures = model_bench.staircase_run(band_run, band_steps(band), model_bench.TABLE_TIMING, window)
-    for name, points in curve.items():
-        measured.setdefault(name, {}).update(points)
+def band_table(run, band, vdd):
+    """Taps, VCO keys and LO buffer of the locking band from its own staircase run."""
+    taps, measured, figures = model_bench.staircase_run(run, band_steps(band), model_bench.TABLE_TIMING,
+                                                        model_bench.TABLE_WINDOW_S)
     vco = model_bench.vco_keys(taps, measured, [band])
     vco.update(figures)
-    delay, buffer_current = model_bench.buffer_section(band_run.table("delay.dat"), vdd)
+    delay, buffer_current = model_bench.buffer_section(run.table("delay.dat"), vdd)
     return taps, vco, {"delay_s": delay, "current_a": buffer_current}
 
 
 def scan_frequencies(table, taps, plateaus):
-    """Frequency at the end of each band's middle plateau, with the control nodes checked on vmid and vref."""
+    """Frequency at the end of each scan plateau, with the control nodes checked on vmid and vref."""
     time, vd = table["time"], table["vd"]
     if time[-1] < plateaus[-1][2] - 1e-12:
         raise BenchError(f"scan record stops at {time[-1]:.4g} s, before the last plateau ends")
     result = {}
     for band, point, end in plateaus:
-        if point != "mid":
-            continue
         vi_target, vp_target = fitting.point_voltages(point, taps)
         for node, target in (("v(vi)", vi_target), ("v(vp)", vp_target)):
             level = fitting.window_mean(time, table[node], end - fitting.WINDOW_S, end)
@@ -471,7 +456,7 @@ def narrow_fit(corner):
     finally:
         pool.close()
 
-    taps, vco, lo_buffer = band_table(scan, band_run, band, setup.vdd)
+    taps, vco, lo_buffer = band_table(band_run, band, setup.vdd)
     prop, integral = model_bench.measure_pumps(others["pump"], others["trim"], taps["vmid_v"])
     vco = model_bench.with_trim_chord(vco, taps, prop)
     vco["bands"] = [band]

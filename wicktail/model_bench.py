@@ -79,8 +79,12 @@ def run_taps(run):
 
 
 def staircase_run(run, steps, timing, window):
-    """Taps, {band: {point: Hz}}, start-up, and swing and current at the end of every band's last
-    plateau, from one staircase run."""
+    """Taps, {band: {point: Hz}}, start-up, and the least swing and largest current of the bands,
+    from one staircase run.
+
+    Swing and current are read at the middle point, or at vi = vlo in a band without it, where the
+    full staircase gave the same swing within 2 mV at ss_hot.
+    """
     taps = run_taps(run)
     plateaus = vco_plateaus(steps, timing)
     table = run.table("vco.dat")
@@ -90,7 +94,14 @@ def staircase_run(run, steps, timing, window):
     start, end = plateau_window(plateaus, plateaus[0][0], plateaus[0][1])
     startup = fit.startup_time(time_s, vd, fit.peak(time_s, vd, end - window, end))
     swings, currents = [], []
-    for band, end in {band: end for band, _, end in plateaus}.items():
+    ends = {}
+    for band, point, end in plateaus:
+        if point == "mid" or (point == "vi_lo" and band not in ends):
+            ends[band] = end
+    missing = sorted({band for band, _, _ in plateaus} - set(ends))
+    if missing:
+        raise FitError(f"bands {missing} have neither a middle point nor one at vi = vlo")
+    for band, end in ends.items():
         swings.append(fit.peak(time_s, vd, end - window, end))
         currents.append(fit.window_mean(time_s, table["ivco"], end - window, end))
     return taps, measured, dict(startup_s=startup, swing_v=min(swings), current_a=max(currents))

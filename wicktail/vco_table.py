@@ -113,16 +113,26 @@ def relative(first, second):
     return float(np.max(np.abs(second - first) / np.abs(first)))
 
 
+def selected(vco, bands):
+    """The per-band keys of a sixteen-band fit's VCO keys, cut down to bands."""
+    rows = len(vco["f_vi_hz"])
+    return {key: [value[band] for band in bands] if isinstance(value, list) and len(value) == rows else value
+            for key, value in vco.items()}
+
+
 def compare(full, short):
-    """How far the VCO keys of the fit short move from those of fit full."""
+    """How far the VCO keys of the fit short move from those of fit full. A fit of a few bands
+    (vco.bands, as the loop bench writes it) is compared with those bands of full."""
     reference, fitted = full["vco"], short["vco"]
+    if "bands" in fitted:
+        reference = selected(reference, [int(band) for band in fitted["bands"]])
     result = {}
     for key in ("f_vi_hz", "f_vp_hz"):
         first, second = np.asarray(reference[key], dtype=float), np.asarray(fitted[key], dtype=float)
         if first.shape != second.shape:
             raise FitError(f"{key}: tables of shapes {first.shape} and {second.shape}")
         result[f"{key}_max_diff_hz"] = float(np.max(np.abs(second - first)))
-    for name, tree in (("full", reference), ("short", fitted)):
+    for name, tree in (("full", reference), ("short", fitted)) if len(fitted["f_vi_hz"]) > 1 else ():
         low, high = fit.band_edges(tree["f_vi_hz"])
         result[f"band_low_{name}_hz"] = low
         result[f"band_high_{name}_hz"] = high
