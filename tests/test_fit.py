@@ -249,3 +249,33 @@ def test_check_tree_catches_a_wrong_shape():
         fit.check_tree(tree)
     with pytest.raises(FitError):
         fit.check_tree({"pfd": {"delay_s": float("inf")}})
+
+
+def test_table_steps_move_vi_only_inside_the_whole_bands():
+    steps = fit.table_steps()
+    taps = {"vlo_v": 0.3, "vmid_v": 0.6, "vhi_v": 0.9, "vref_v": 0.6}
+    for band in range(1, 15):
+        assert sorted(point for step_band, point in steps if step_band == band) == ["vi_hi", "vi_lo"]
+    for band in (0, 15):
+        points = [point for step_band, point in steps if step_band == band]
+        assert sorted(points) == sorted(fit.POINTS)
+    for (band, point), (next_band, next_point) in zip(steps, steps[1:]):
+        if band != next_band and band != 0:
+            assert fit.point_voltages(point, taps) == fit.point_voltages(next_point, taps)
+            assert bin(band ^ next_band).count("1") == 1
+    assert steps[0] == (0, "vi_lo")
+    top = [band >= 8 for band, _ in steps]
+    assert top == sorted(top)
+
+
+def test_short_plateaus_are_read_over_a_quarter_of_their_length():
+    plateaus = fit.schedule([(3, "vi_lo"), (4, "vi_lo"), (5, "vi_lo")], tfirst=20e-9, tband=6e-9, tstep=6e-9, tlong=12e-9)
+    frequencies = {3: 2.50e9, 4: 2.47e9, 5: 2.44e9}
+    time = np.arange(0.0, plateaus[-1][2] + STEP_S, STEP_S)
+    frequency = np.select([time <= plateaus[0][2], time <= plateaus[1][2]], [frequencies[3], frequencies[4]], frequencies[5])
+    record = {"time": time, "vd": np.sin(2 * math.pi * np.cumsum(frequency) * STEP_S),
+              "v(vi)": np.full_like(time, 0.3), "v(vp)": np.full_like(time, 0.6)}
+    taps = {"vlo_v": 0.3, "vmid_v": 0.6, "vhi_v": 0.9, "vref_v": 0.6}
+    read = fit.plateau_frequencies(record, taps, plateaus)
+    for band, value in frequencies.items():
+        assert read[band]["vi_lo"] == pytest.approx(value, abs=1.5e6)

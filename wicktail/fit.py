@@ -109,19 +109,25 @@ def full_steps(bands):
     return steps
 
 
-def table_steps(curve_bands, bands):
-    """Every point in the curve bands and the two vi ends at vp = vref in every other band, in the
-    order of bands. Each band starts at the vi end where the last one stopped, so that a change of
-    band comes without a step of vi."""
-    steps = []
-    at_high = False
-    for band in bands:
-        if band in curve_bands:
-            order = ORDER[::-1] if at_high else ORDER
-        else:
-            order = ["vi_hi", "vi_lo"] if at_high else ["vi_lo", "vi_hi"]
-        steps += [(band, point) for point in order]
-        at_high = order[-1] == "vi_hi"
+def table_steps():
+    """Every point in bands 0 and 15 and the two vi ends at vp = vref in every other band.
+
+    The bands with the top bit clear come first and those with it set follow, so that the top
+    bit changes once, and it turns on there. Within each half the band code follows a Gray code,
+    so that one lower bit changes at a time, the run climbs the half at vlo, turns to vhi and comes
+    back, and vi moves by more than a small step only at that turn and inside bands 0 and 15. A
+    bank switch turned off leaves its capacitor nodes to settle through 31 kOhm, which lasts tens of
+    ns on the top bit and moved the short run's points by up to 1.4 MHz when it changed twice.
+    """
+    gray = [code ^ (code >> 1) for code in range(8)]
+    low = gray                                  # 0 first, for the start-up
+    high = [8 + (code ^ 3) for code in gray]    # 15 last, to be measured whole
+    steps = [(band, "vi_lo") for band in low]
+    steps += [(band, "vi_hi") for band in low[::-1][:-1]]
+    steps += [(0, point) for point in ORDER[::-1][:-1]]
+    steps += [(band, "vi_lo") for band in high[:-1]]
+    steps += [(15, point) for point in ORDER]
+    steps += [(band, "vi_hi") for band in high[::-1][1:]]
     return steps
 
 
@@ -179,21 +185,26 @@ def staircase_fills(plateaus, edge=0.5e-9):
 def plateau_frequencies(table, taps, plateaus, window=WINDOW_S):
     """Settled frequency of every plateau of a staircase record, as {band: {point: Hz}}.
 
-    The control nodes must sit within SETTLE_TOLERANCE_V of their targets over the last window.
+    Each plateau is read over three windows of window, or of a quarter of the plateau where that
+    is shorter. The control nodes must sit within SETTLE_TOLERANCE_V of their targets over the
+    last window.
     """
     time, vd, vp, vi = table["time"], table["vd"], table["v(vp)"], table["v(vi)"]
     if time[-1] < plateaus[-1][2] - 1e-12:
         raise FitError(f"record stops at {time[-1]:.4g} s, before the last plateau ends")
 
     values = {}
+    start = 0.0
     for band, point, end in plateaus:
+        length = min(window, (end - start) / 4)
+        start = end
         vi_target, vp_target = point_voltages(point, taps)
-        vi_mean = window_mean(time, vi, end - window, end)
-        vp_mean = window_mean(time, vp, end - window, end)
+        vi_mean = window_mean(time, vi, end - length, end)
+        vp_mean = window_mean(time, vp, end - length, end)
         if abs(vi_mean - vi_target) > SETTLE_TOLERANCE_V or abs(vp_mean - vp_target) > SETTLE_TOLERANCE_V:
             raise FitError(f"control nodes at vi {vi_mean:.4f} V, vp {vp_mean:.4f} V at {end:.4g} s, "
                            f"not at {vi_target:.4f} V, {vp_target:.4f} V")
-        values.setdefault(band, {})[point] = settled_frequency(time, vd, end, window)
+        values.setdefault(band, {})[point] = settled_frequency(time, vd, end, length)
     return values
 
 

@@ -19,12 +19,12 @@ BANDS = 16
 VCO_RUNS = {"vco_low": fit.full_steps(range(8)), "vco_high": fit.full_steps(range(15, 7, -1))}
 VCO_TIMING = dict(tfirst=40e-9, tband=12e-9, tstep=8e-9, tlong=12e-9)
 VCO_WINDOW_S = fit.WINDOW_S
-# The tuning table: every point of the curve bands and the vi ends of the others in one run,
+# The tuning table: every point of bands 0 and 15 and the vi ends of the others in one run,
 # fitted to the tank's equation (wicktail/vco_table.py).
+TABLE_RUNS = {"vco_table": fit.table_steps()}
 CURVE_BANDS = (0, 15)
-TABLE_RUNS = {"vco_table": fit.table_steps(CURVE_BANDS, range(BANDS))}
-TABLE_TIMING = dict(tfirst=40e-9, tband=8e-9, tstep=6e-9, tlong=8e-9)
-TABLE_WINDOW_S = 1.5e-9
+TABLE_TIMING = dict(tfirst=40e-9, tband=7e-9, tstep=7e-9, tlong=12e-9)
+TABLE_WINDOW_S = fit.WINDOW_S
 STAIRCASES = {"full": (VCO_RUNS, VCO_TIMING, VCO_WINDOW_S), "short": (TABLE_RUNS, TABLE_TIMING, TABLE_WINDOW_S)}
 VCO_SECTION_S = 40e-9   # delay section, as benches/model/vco.sp sets tsection
 PFD_STEP_S = 0.25e-9
@@ -638,7 +638,7 @@ def main(argv=None):
     cpu = json.loads((run_dir / "cpu.json").read_text())
     vco_runs = STAIRCASES[args.staircase][0]
     for name, steps in vco_runs.items():
-        print(f"note: {name} covers bands {steps[0][0]} to {steps[-1][0]} in {len(steps)} plateaus "
+        print(f"note: {name} covers bands {min(band for band, _ in steps)} to {max(band for band, _ in steps)} in {len(steps)} plateaus "
               f"and {cpu[name]:.1f} s of CPU")
     print_figure("cpu_vco_s", sum(cpu[name] for name in vco_runs), 1)
     print_figure("cpu_blocks_s", sum(cpu.values()), 1)
