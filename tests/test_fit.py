@@ -93,7 +93,7 @@ def test_band_table_must_be_whole():
 
 # STAIRCASE
 def test_staircase_durations_and_order():
-    plateaus = fit.staircase([3, 4], tfirst=40e-9, tband=12e-9, tstep=8e-9, tlong=12e-9)
+    plateaus = fit.staircase([3, 4], tfirst=40e-9, tband=10e-9, tstep=8e-9, tlong=12e-9)
     count = len(fit.POINTS)
     assert len(plateaus) == 2 * count
     assert [point for _, point, _ in plateaus[:count]] == fit.ORDER
@@ -102,6 +102,8 @@ def test_staircase_durations_and_order():
     durations = np.diff([0.0] + ends)
     assert durations[0] == pytest.approx(40e-9)
     assert durations[count] == pytest.approx(12e-9)
+    one_bit = fit.staircase([4, 5], tfirst=40e-9, tband=10e-9, tstep=8e-9, tlong=12e-9)
+    assert one_bit[count][2] - one_bit[count - 1][2] == pytest.approx(10e-9)
     assert durations[fit.ORDER.index("vp_p10")] == pytest.approx(12e-9)
     assert durations[fit.ORDER.index("vi_p10")] == pytest.approx(12e-9)
     assert durations[fit.ORDER.index("vp_m30")] == pytest.approx(8e-9)

@@ -134,8 +134,8 @@ def table_steps():
 def schedule(steps, tfirst, tband, tstep, tlong):
     """Plateaus (band, point, end time) of (band, point) steps in one run.
 
-    The first plateau takes tfirst for the start-up, a change of band tband, a large step of the
-    control voltages tlong and any other step tstep.
+    The first plateau takes tfirst for the start-up, a change of one bank bit tband, a change of
+    several bits or a large step of the control voltages tlong, and any other step tstep.
     """
     nominal = {"vlo_v": 0.3, "vmid_v": 0.6, "vhi_v": 0.9, "vref_v": 0.6}
     plateaus = []
@@ -147,7 +147,7 @@ def schedule(steps, tfirst, tband, tstep, tlong):
         if previous is None:
             duration = tfirst
         elif band != previous[0]:
-            duration = tband
+            duration = tband if bin(band ^ previous[0]).count("1") == 1 else max(tband, tlong)
         else:
             before = point_voltages(previous[1], nominal)
             after = point_voltages(point, nominal)
