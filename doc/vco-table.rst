@@ -11,7 +11,7 @@ so 1/f² is a band's constant plus the two varactor curves. We measure the curve
 
 where A is the band's constant and s the scale of its varactor share. Both follow from the band's two measured points. The curves of a band are taken between those of bands 0 and 15, interpolated linearly in 1/f² at the middle of the vi range and normalised to a unit step from vlo to vhi. The fit reproduces the two measured points of each band exactly, so band_low, band_high and band_overlap still come from measured frequencies at the vi ends of every band. Bands 0 and 15 keep their own measured rows. The fit file keeps its keys and shapes, and the gains, the trim chord, swing, current, start-up and the LO buffer's delay are read as before.
 
-A single curve band is not enough. Curves carried from band 0 or band 7 alone to the other bands of the full staircase at tt moved Kvp by up to 9% and the table by up to 1.7 MHz, because the varactor share of 1/f² changes with the band by more than one scale factor covers. With the curves of both end bands interpolated, the full staircase's own points reproduce its table to within 0.9 MHz at every corner.
+A single curve band is not enough. Curves carried from band 0 or band 7 alone to the other bands of the full staircase at tt moved Kvp by up to 9% and the table by up to 1.7 MHz, because the varactor share of 1/f² changes with the band by more than one scale factor covers. With the curves of both end bands interpolated, the full staircase's own vi ends and end bands reproduce its whole table to within 0.93 MHz at every corner, and its Kvp and Kvi to within 3.9% and 3.2% (ff_cold). Most of that is the full staircase's own scatter from band to band. Its Kvp at ff_cold reads 181.4 MHz/V in band 1 and 189.0 MHz/V in band 2, where the tank's equation gives a smooth curve.
 
 Short staircase
 ---------------
@@ -24,9 +24,9 @@ The model bench runs one staircase (``TABLE_RUNS`` in ``wicktail/model_bench.py`
    "first, with the start-up", "40 ns", "three 2 ns windows, tail extrapolated"
    "after a band change (vi and vp held)", "7 ns", "three 1.75 ns windows"
    "after a step of 0.15 V or less", "7 ns", "three 1.75 ns windows"
-   "after a larger step", "12 ns", "three 2 ns windows"
+   "after a larger step, or a band change of several bits (once, band 0 to 11)", "12 ns", "three 2 ns windows"
 
-Time steps stay trap at 8 ps. The divider's delay section (40 ns, band 0 at its middle point) and the taps at the operating point are unchanged. The run holds 54 plateaus over 436 ns against 2 × 13 × 8 plateaus over about 1.9 µs in the two runs of the full staircase.
+Time steps stay trap at 8 ps. The divider's delay section (40 ns, band 0 at its middle point) and the taps at the operating point are unchanged. The run holds 54 plateaus over 441 ns against 2 × 13 × 8 plateaus over about 1.9 µs in the two runs of the full staircase.
 
 The loop bench fits only the band in which the loop locks. Four bands at vmid (0, 5, 10 and 15) pick it, as before, and that band is then measured at all thirteen points on the short plateaus above, so it keeps its own curves. The equation gives nothing here, since the curves must be measured once whichever band they come from, and curves carried from another band were too far off (above). The scan no longer runs a delay section, since the band's own run carries it.
 
@@ -35,4 +35,29 @@ The full staircase stays as ``make staircase``, which runs ``python3 -m wicktail
 Comparison with the full staircase
 ----------------------------------
 
-RESULTS
+Both tables come from the schematic with the bank as its joined extraction, as ``signoff/pll.toml`` simulates it. The full staircase ran by hand as ``make staircase`` runs it (``python3 -m wicktail.model_bench --corner C --run build/staircase/C --staircase full --fit-only --jobs 1``) on commit 7226006. Its deck, schedule and readings are unchanged since, and the code of commit 6d82ff2 reads the same tables from those records to the last digit. The short table at tt comes from ``signoff sim signoff/pll.toml model --corner tt`` on commit 6d82ff2. At ss_hot and ff_cold it comes from the VCO run of the model bench alone on the same commit, run by hand with ``model_bench.vco_jobs`` and ``measure_vco`` and the trim offsets of the same corner's pump trim deck. The loop bench's tables come from its ``narrow_fit`` alone, run by hand on commit d7ce7d6, and nothing they run has changed since. Frequencies are in MHz and GHz, and each relative figure is the largest over the bands compared.
+
+.. csv-table::
+   :header: "Corner", "Fit", "f_vi (MHz)", "f_vp (MHz)", "band_low full / short (GHz)", "band_high full / short (GHz)", "band_overlap full / short (MHz)", "Kvp", "Kvi", "Kvp chord", "Kvi chord", "trim chord"
+
+   tt, "loop (band 8)", 0.87, 0.81, , , , 0.2, 1.3, 0.7, 0.1, 0.7
+   ss_hot, model, 0.84, 0.91, "2.1608 / 2.1611", "2.5506 / 2.5501", "27.4 / 27.3", 3.4, 2.4, 1.2, 1.2, 1.3
+   ss_hot, "loop (band 5)", 0.90, 0.89, , , , 0.1, 1.1, 0.3, 0.1, 0.4
+   ff_cold, model, 1.40, 1.86, "2.3194 / 2.3197", "2.7086 / 2.7084", "42.3 / 42.4", 4.1, 2.9, 1.3, 1.2, 1.7
+   ff_cold, "loop (band 12)", 0.78, 0.43, , , , 0.2, 0.3, 0.3, 0.1, 0.2
+
+At ss_hot the short table meets the aim of 1 MHz but moves Kvp by 3.4%, and at ff_cold it misses both, with 1.40 MHz on f_vi, 1.86 MHz on f_vp and 4.1% on Kvp. Both misses sit in the interpolated bands. At ff_cold bands 8 to 14 all read Kvp 2% to 4% above the full staircase, and the points 0.1 V above vmid on vp up to 1.7 MHz high. The full staircase's Kvp falls by 5% from band 7 to band 8, where the top bit turns on, against 1% to 2% at the other band steps, and a straight interpolation between bands 0 and 15 does not follow that step. Curves measured in bands 7 and 8 as well, each half then interpolated on its own, brought the full staircase's own points to 3.1% on Kvp and 1.0 MHz at ff_cold, no better than the aim, at about 24 more plateaus. The chords, the trim chord and the three band rows move by 1.7% and 0.5 MHz or less at every corner. The loop bench's table of its locking band, measured whole on the short plateaus, meets the aim at every corner.
+
+CPU time
+--------
+
+The figures are ngspice's own user and system time from each run's ``cpu.json``, on the shared eight-core machine, where the time a ns of the same deck varied by about a quarter between runs.
+
+.. csv-table::
+   :header: "Corner", "Full staircase, two runs", "Short table, one run", "Loop bench, scan and band"
+
+   tt, 999.5 s, TT_SHORT, 160.9 s
+   ss_hot, 825.1 s, 178.0 s, 102.4 s
+   ff_cold, 1164.6 s, 242.3 s, 123.0 s
+
+The old loop bench's two VCO runs took 150.6 s at tt (``narrow_fit`` of commit 757d4da by hand, band 8), against 160.9 s for the new ones under more load. Their simulated time fell from about 300 ns (116 ns of scan with its delay section and 184 ns of the band) to 251 ns (77 and 174 ns).
