@@ -40,13 +40,16 @@ Both tables come from the schematic with the bank as its joined extraction, as `
 .. csv-table::
    :header: "Corner", "Fit", "f_vi (MHz)", "f_vp (MHz)", "band_low full / short (GHz)", "band_high full / short (GHz)", "band_overlap full / short (MHz)", "Kvp", "Kvi", "Kvp chord", "Kvi chord", "trim chord"
 
+   tt, model, 0.78, 1.04, "2.2369 / 2.2369", "2.6275 / 2.6273", "35.1 / 35.0", 2.5, 1.9, 1.5, 1.3, 1.5
    tt, "loop (band 8)", 0.87, 0.81, , , , 0.2, 1.3, 0.7, 0.1, 0.7
    ss_hot, model, 0.84, 0.91, "2.1608 / 2.1611", "2.5506 / 2.5501", "27.4 / 27.3", 3.4, 2.4, 1.2, 1.2, 1.3
    ss_hot, "loop (band 5)", 0.90, 0.89, , , , 0.1, 1.1, 0.3, 0.1, 0.4
    ff_cold, model, 1.40, 1.86, "2.3194 / 2.3197", "2.7086 / 2.7084", "42.3 / 42.4", 4.1, 2.9, 1.3, 1.2, 1.7
    ff_cold, "loop (band 12)", 0.78, 0.43, , , , 0.2, 0.3, 0.3, 0.1, 0.2
 
-At ss_hot the short table meets the aim of 1 MHz but moves Kvp by 3.4%, and at ff_cold it misses both, with 1.40 MHz on f_vi, 1.86 MHz on f_vp and 4.1% on Kvp. Both misses sit in the interpolated bands. At ff_cold bands 8 to 14 all read Kvp 2% to 4% above the full staircase, and the points 0.1 V above vmid on vp up to 1.7 MHz high. The full staircase's Kvp falls by 5% from band 7 to band 8, where the top bit turns on, against 1% to 2% at the other band steps, and a straight interpolation between bands 0 and 15 does not follow that step. Curves measured in bands 7 and 8 as well, each half then interpolated on its own, brought the full staircase's own points to 3.1% on Kvp and 1.0 MHz at ff_cold, no better than the aim, at about 24 more plateaus. The chords, the trim chord and the three band rows move by 1.7% and 0.5 MHz or less at every corner. The loop bench's table of its locking band, measured whole on the short plateaus, meets the aim at every corner.
+At tt the short table misses the aim of 1 MHz by 0.04 MHz on f_vp and meets 3%. At ss_hot it meets 1 MHz but moves Kvp by 3.4%, and at ff_cold it misses both, with 1.40 MHz on f_vi, 1.86 MHz on f_vp and 4.1% on Kvp. The misses sit in the interpolated bands, at vp 0.1 V above vmid in band 8 at tt and in bands 8 to 14 at ff_cold. At ff_cold bands 8 to 14 all read Kvp 2% to 4% above the full staircase, and the points 0.1 V above vmid on vp up to 1.7 MHz high. The full staircase's Kvp falls by 5% from band 7 to band 8, where the top bit turns on, against 1% to 2% at the other band steps, and a straight interpolation between bands 0 and 15 does not follow that step. Curves measured in bands 7 and 8 as well, each half then interpolated on its own, brought the full staircase's own points to 3.1% on Kvp and 1.0 MHz at ff_cold, no better than the aim, at about 24 more plateaus. The chords, the trim chord and the three band rows move by 1.7% and 0.5 MHz or less at every corner. The loop bench's table of its locking band, measured whole on the short plateaus, meets the aim at every corner.
+
+The other VCO keys move as well, because the short run starts once, in band 0, where the full staircase started twice, in band 0 and in band 15. The start-up is now band 0's alone, 3.83 ns against 6.18 ns at tt, 5.96 against 10.59 ns at ss_hot and 2.96 against 4.65 ns at ff_cold, since band 15 starts slowest. The LO buffer's delay comes from band 0's delay section alone, 151.0 ps against the mean of 161.6 ps over bands 0 and 15 at tt (194.3 against 209.8 ps at ss_hot, 116.6 against 123.7 ps at ff_cold). A delay section in band 15 as well would restore both for about 40 ns more of simulation, which was not run. The least swing at ss_hot, read at band 15's middle point in both, is 0.576 V against 0.567 V, and the swing and the VCO current otherwise agree within 1%.
 
 CPU time
 --------
@@ -56,7 +59,7 @@ The figures are ngspice's own user and system time from each run's ``cpu.json``,
 .. csv-table::
    :header: "Corner", "Full staircase, two runs", "Short table, one run", "Loop bench, scan and band"
 
-   tt, 999.5 s, TT_SHORT, 160.9 s
+   tt, 999.5 s, 209.5 s, 160.9 s
    ss_hot, 825.1 s, 178.0 s, 102.4 s
    ff_cold, 1164.6 s, 242.3 s, 123.0 s
 
