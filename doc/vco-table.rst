@@ -9,9 +9,9 @@ so 1/f² is a band's constant plus the two varactor curves. We measure the curve
 
    1/f² = A + s·(Ci(vi) + Cp(vp))
 
-where A is the band's constant and s the scale of its varactor share. Both follow from the band's two measured points. The curves of a band are taken between those of bands 0 and 15, interpolated linearly in 1/f² at the middle of the vi range and normalised to a unit step from vlo to vhi. The fit reproduces the two measured points of each band exactly, so band_low, band_high and band_overlap still come from measured frequencies at the vi ends of every band. Bands 0 and 15 keep their own measured rows. The fit file keeps its keys and shapes, and the gains, the trim chord, swing, current, start-up and the LO buffer's delay are read as before.
+where A is the band's constant and s the scale of its varactor share. Both follow from the band's two measured points. The curves of a band are taken between those of bands 0 and 15, interpolated linearly in 1/f² at the middle of the vi range and normalised to a unit step from vlo to vhi. The fit reproduces the two measured points of each band exactly, so band_low, band_high and band_overlap still come from measured frequencies at the vi ends of every band. Bands 0 and 15 keep their own measured rows. The fit file keeps its keys and shapes. The gains and the trim chord are read from the table as before, and swing, current, start-up and the LO buffer's delay from the run itself, now in fewer bands (below).
 
-A single curve band is not enough. Curves carried from band 0 or band 7 alone to the other bands of the full staircase at tt moved Kvp by up to 9% and the table by up to 1.7 MHz, because the varactor share of 1/f² changes with the band by more than one scale factor covers. With the curves of both end bands interpolated, the full staircase's own vi ends and end bands reproduce its whole table to within 0.93 MHz at every corner, and its Kvp and Kvi to within 3.9% and 3.2% (ff_cold). Most of that is the full staircase's own scatter from band to band. Its Kvp at ff_cold reads 181.4 MHz/V in band 1 and 189.0 MHz/V in band 2, where the tank's equation gives a smooth curve.
+A single curve band is not enough. Curves carried from band 0 or band 7 alone to bands 1 to 6 of the full staircase at tt moved Kvp by up to 9.7% and the table by up to 1.7 MHz, because the varactor share of 1/f² changes with the band by more than one scale factor covers. With the curves of both end bands interpolated, the full staircase's own vi ends and end bands reproduce its whole table to within 0.93 MHz at every corner, and its Kvp and Kvi to within 3.9% and 3.2% (ff_cold). Most of that is the full staircase's own scatter from band to band. Its Kvp at ff_cold reads 181.4 MHz/V in band 1 and 189.0 MHz/V in band 2, where the tank's equation gives a smooth curve.
 
 Short staircase
 ---------------
@@ -19,14 +19,14 @@ Short staircase
 The model bench runs one staircase (``TABLE_RUNS`` in ``wicktail/model_bench.py``, steps from ``fit.table_steps``). Bands 0 to 7 come first and bands 8 to 15 follow, so the top bank bit changes once and turns on there. Within each half the band code follows a Gray code, so one lower bit changes at each band step. Each half is climbed at vlo, vi turns to vhi once, and the half is walked back, with the whole band (0 or 15) at its end of the walk. A bank switch that turns off leaves its capacitor nodes to settle through its 31 kΩ bias resistor, which takes tens of ns on the top bit. In a first short run, which climbed all sixteen bands at vlo and came back at vhi, the top bit turned off halfway and the next seven bands read up to 1.4 MHz low.
 
 .. csv-table::
-   :header: "Plateau", "Length", "Read over"
+   :header: "Plateau", "Length", "Read over, tail extrapolated"
 
-   "first, with the start-up", "40 ns", "three 2 ns windows, tail extrapolated"
+   "first, with the start-up", "40 ns", "three 2 ns windows"
    "after a band change (vi and vp held)", "7 ns", "three 1.75 ns windows"
    "after a step of 0.15 V or less", "7 ns", "three 1.75 ns windows"
    "after a larger step, or a band change of several bits (once, band 0 to 11)", "12 ns", "three 2 ns windows"
 
-Time steps stay trap at 8 ps. The divider's delay section (40 ns, band 0 at its middle point) and the taps at the operating point are unchanged. The run holds 54 plateaus over 441 ns against 2 × 13 × 8 plateaus over about 1.9 µs in the two runs of the full staircase.
+Time steps stay trap at 8 ps. The divider's delay section (40 ns, band 0 at its middle point) and the taps at the operating point are unchanged. The run holds 54 plateaus over 441 ns against 208 plateaus over about 1.9 µs in the two runs of the full staircase.
 
 The loop bench fits only the band in which the loop locks. Four bands at vmid (0, 5, 10 and 15) pick it, as before, and that band is then measured at all thirteen points on the short plateaus above, so it keeps its own curves. The equation gives nothing here, since the curves must be measured once whichever band they come from, and curves carried from another band were too far off (above). The scan no longer runs a delay section, since the band's own run carries it.
 
@@ -64,3 +64,5 @@ The figures are ngspice's own user and system time from each run's ``cpu.json``,
    ff_cold, 1164.6 s, 242.3 s, 123.0 s
 
 The old loop bench's two VCO runs took 150.6 s at tt (``narrow_fit`` of commit 757d4da by hand, band 8), against 160.9 s for the new ones under more load. Their simulated time fell from about 300 ns (116 ns of scan with its delay section and 184 ns of the band) to 251 ns (77 and 174 ns).
+
+The whole model bench at tt (``signoff sim signoff/pll.toml model --corner tt`` on commit 6d82ff2, schematic with the bank extracted) met every row and took 439.4 s for its block decks (``cpu_blocks_s``, 209.5 s of it the VCO run), 22.9 s for the cold starts and trims and 353.1 s for the noise budget, 13.7 minutes in all with signoff's own time. The full staircase's block decks at tt took 1252.0 s by hand.
