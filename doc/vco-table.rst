@@ -11,7 +11,7 @@ so 1/f² is a band's constant plus the two varactor curves. We measure the curve
 
 where A is the band's constant and s the scale of its varactor share. Both follow from the band's two measured points. The curves of a band are taken between those of bands 0 and 15, interpolated linearly in 1/f² at the middle of the vi range and normalised to a unit step from vlo to vhi. The fit reproduces the two measured points of each band exactly, so band_low, band_high and band_overlap still come from measured frequencies at the vi ends of every band. Bands 0 and 15 keep their own measured rows. The fit file keeps its keys and shapes. The gains and the trim chord are read from the table as before, and swing, current, start-up and the LO buffer's delay from the run itself, now in fewer bands (below).
 
-A single curve band is not enough. Curves carried from band 0 or band 7 alone to bands 1 to 6 of the full staircase at tt moved Kvp by up to 9.7% and the table by up to 1.7 MHz, because the varactor share of 1/f² changes with the band by more than one scale factor covers. With the curves of both end bands interpolated, the full staircase's own vi ends and end bands reproduce its whole table to within 0.93 MHz at every corner, and its Kvp and Kvi to within 3.9% and 3.2% (ff_cold). Most of that is the full staircase's own scatter from band to band. Its Kvp at ff_cold reads 181.4 MHz/V in band 1 and 189.0 MHz/V in band 2, where the tank's equation gives a smooth curve.
+A single curve band is not enough. Curves carried from band 0 or band 7 alone to the other bands from 0 to 7 of the full staircase at tt moved Kvp by up to 9.7% and the table by up to 1.7 MHz, because the varactor share of 1/f² changes with the band by more than one scale factor covers. With the curves of both end bands interpolated, the full staircase's own vi ends and end bands reproduce its whole table to within 0.93 MHz at every corner, and its Kvp and Kvi to within 3.9% and 3.2% (ff_cold). Most of that is the full staircase's own scatter from band to band. Its Kvp at ff_cold reads 181.4 MHz/V in band 1 and 189.0 MHz/V in band 2, where the tank's equation gives a smooth curve.
 
 Short staircase
 ---------------
