@@ -35,7 +35,7 @@ The full staircase stays as ``make staircase``, which runs ``python3 -m wicktail
 Comparison with the full staircase
 ----------------------------------
 
-Both tables come from the schematic with the bank as its joined extraction, as ``signoff/pll.toml`` simulates it. The full staircase ran by hand as ``make staircase`` runs it (``python3 -m wicktail.model_bench --corner C --run build/staircase/C --staircase full --fit-only --jobs 1``) on commit 7226006. Its deck, schedule and readings are unchanged since, and the code of commit 6d82ff2 reads the same tables from those records to the last digit. The short table at tt comes from ``signoff sim signoff/pll.toml model --corner tt`` on commit 6d82ff2. At ss_hot and ff_cold it comes from the VCO run of the model bench alone on the same commit, run by hand with ``model_bench.vco_jobs`` and ``measure_vco`` and the trim offsets of the same corner's pump trim deck. The loop bench's tables come from its ``narrow_fit`` alone, run by hand on commit d7ce7d6, and nothing they run has changed since. Frequencies are in MHz and GHz, and each relative figure is the largest over the bands compared.
+Both tables come from the schematic with the bank as its joined extraction, as ``signoff/pll.toml`` simulates it. The full staircase ran by hand as ``make staircase`` runs it (``python3 -m wicktail.model_bench --corner C --run build/staircase/C --staircase full --fit-only --jobs 1``) on commit 7226006. Its deck, schedule and readings are unchanged since, and the code of commit 6d82ff2 reads the same tables from those records to the last digit. The short table at tt comes from ``signoff sim signoff/pll.toml model --corner tt`` on commit 6d82ff2. At ss_hot and ff_cold it comes from the VCO run of the model bench alone on the same commit, run by hand with ``model_bench.vco_jobs`` and ``measure_vco`` and the trim offsets of the same corner's pump trim deck, and ``signoff sim`` at those corners later gave the same tables to the last digit. The loop bench's tables come from its ``narrow_fit`` alone, run by hand on commit d7ce7d6, and nothing they run has changed since. Frequencies are in MHz and GHz, and each relative figure is the largest over the bands compared.
 
 .. csv-table::
    :header: "Corner", "Fit", "f_vi (MHz)", "f_vp (MHz)", "band_low full / short (GHz)", "band_high full / short (GHz)", "band_overlap full / short (MHz)", "Kvp", "Kvi", "Kvp chord", "Kvi chord", "trim chord"
@@ -65,4 +65,13 @@ The figures are ngspice's own user and system time from each run's ``cpu.json``,
 
 The old loop bench's two VCO runs took 150.6 s at tt (``narrow_fit`` of commit 757d4da by hand, band 8), against 160.9 s for the new ones under more load. Their simulated time fell from about 300 ns (116 ns of scan with its delay section and 184 ns of the band) to 251 ns (77 and 174 ns).
 
-The whole model bench at tt (``signoff sim signoff/pll.toml model --corner tt`` on commit 6d82ff2, schematic with the bank extracted) met every row and took 439.4 s for its block decks (``cpu_blocks_s``, 209.5 s of it the VCO run), 22.9 s for the cold starts and trims and 353.1 s for the noise budget, 13.7 minutes in all with signoff's own time. The full staircase's block decks at tt took 1252.0 s by hand.
+The whole model bench (``signoff sim signoff/pll.toml model --corner C`` on commit 6d82ff2, schematic with the bank extracted) met every row that it met before at each corner. filter_benefit at ss_hot stays at 2.21 dB against its stretch of 3 dB, as ``signoff/pending`` lists it. The CPU figures are the bench's own, and the total is user and system time of the whole ``signoff sim`` (``/usr/bin/time -v``).
+
+.. csv-table::
+   :header: "Corner", "cpu_vco_s", "cpu_blocks_s", "cpu_harness_s", "cpu_noise_s", "Total"
+
+   tt, 209.5, 439.4, 22.9, 353.1, 13.7 min
+   ss_hot, 183.2, 429.1, 25.4, 320.5, 13.0 min
+   ff_cold, 248.3, 493.3, 26.4, 400.1, 15.4 min
+
+With the full staircase the block decks took 1252.0, 1081.5 and 1450.3 s at tt, ss_hot and ff_cold (``cpu_blocks_s`` of the runs of ``make staircase`` above, one ngspice run at a time).
