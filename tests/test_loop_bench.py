@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wicktail import lock, loop_bench
+from wicktail import fit, lock, loop_bench, model_bench
+from wicktail.fit import FitError
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 12.5e-9
@@ -371,3 +372,24 @@ def test_settling_run_length_follows_the_model():
     assert loop_bench.settle_run_length(errors, PERIOD) == pytest.approx(104 * PERIOD)
     errors[-1] = 40e-12
     assert loop_bench.settle_run_length(errors, PERIOD) == loop_bench.SETTLE_RUN_S
+
+
+# TABLE OF THE LOCKING BAND
+@pytest.mark.parametrize("band", [8, 15])
+def test_locking_band_table_of_the_tank(band):
+    from tests.test_vco_table import Record, exact_rows
+    run = Record(loop_bench.band_steps(band), model_bench.TABLE_TIMING)
+    taps, vco, lo_buffer = loop_bench.band_table(run, band, 1.2)
+    f_vi, f_vp = exact_rows(band)
+    assert vco["f_vi_hz"][0] == pytest.approx(f_vi, abs=20e3)
+    assert vco["f_vp_hz"][0][:3] == pytest.approx(f_vp[:3], abs=20e3)
+    assert vco["kvp_hz_per_v"][0] == pytest.approx(fit.gains(f_vi, f_vp)["kvp_hz_per_v"], rel=3e-3)
+    assert vco["kvi_hz_per_v"][0] == pytest.approx(fit.gains(f_vi, f_vp)["kvi_hz_per_v"], rel=3e-3)
+    assert lo_buffer["delay_s"] == pytest.approx(30e-12, abs=3e-12)
+
+
+def test_locking_band_run_that_stops_early_fails():
+    from tests.test_vco_table import Record
+    run = Record(loop_bench.band_steps(8)[:-1], model_bench.TABLE_TIMING)
+    with pytest.raises(FitError):
+        loop_bench.band_table(run, 8, 1.2)

@@ -371,15 +371,32 @@ def step_error(model_step, settle, model_offset, cycles):
 
 # FIT OF THE LOCKING BAND
 # Four bands at vmid pick the band, since 1/f^2 is close to a quadratic in the band code, and that
-# band alone is then fitted with the divider, PFD, pumps and bias that the settling run and the
-# model's step response use.
+# band alone is then measured at every staircase point on the model bench's short plateaus. Its
+# varactor curves are its own, because curves carried over from another band moved Kvp by up to
+# 9% in the full staircase at tt. The divider, PFD, pumps and bias that the settling run and the
+# model's step response use are fitted beside it.
 SCAN_BANDS = (0, 5, 10, 15)
-SCAN_TIMING = dict(first_s=40e-9, band_s=12e-9)
+SCAN_TIMING = dict(model_bench.TABLE_TIMING, tband=12e-9)
+SCAN_SECTION_S = 1e-9   # the delay section is read in the band's own run
 PFD_SKEWS_S = (1e-9, 2e-9, 3e-9)
 
 
-def scan_plateaus(bands=SCAN_BANDS, first=SCAN_TIMING["first_s"], step=SCAN_TIMING["band_s"]):
-    return [(band, "mid", first + k * step) for k, band in enumerate(bands)]
+def scan_plateaus(bands=SCAN_BANDS, timing=SCAN_TIMING):
+    return fitting.schedule([(band, "mid") for band in bands], **timing)
+
+
+def band_steps(band):
+    return [(band, point) for point in fitting.ORDER]
+
+
+def band_table(run, band, vdd):
+    """Taps, VCO keys and LO buffer of the locking band from its own staircase run."""
+    taps, measured, figures = model_bench.staircase_run(run, band_steps(band), model_bench.TABLE_TIMING,
+                                                        model_bench.TABLE_WINDOW_S)
+    vco = model_bench.vco_keys(taps, measured, [band])
+    vco.update(figures)
+    delay, buffer_current = model_bench.buffer_section(run.table("delay.dat"), vdd)
+    return taps, vco, {"delay_s": delay, "current_a": buffer_current}
 
 
 def scan_frequencies(table, taps, plateaus):
@@ -427,21 +444,19 @@ def narrow_fit(corner):
         pfd_job, tests = model_bench.pfd_run(pool, setup, "pfd", skews)
         plateaus = scan_plateaus()
         scan = pool.submit(setup, "vco.sp", "vco_scan", fills=fitting.staircase_fills(plateaus),
-                           tstop=plateaus[-1][2]).result()
-        taps = {"vlo_v": scan.figure("tap_vlo"), "vmid_v": scan.figure("tap_vmid"), "vhi_v": scan.figure("tap_vhi"),
-                "vref_v": scan.figure("tap_vref"), "vgate_v": scan.figure("tap_vgate")}
+                           tstop=plateaus[-1][2], tsection=SCAN_SECTION_S).result()
+        taps = model_bench.run_taps(scan)
         target = model_bench.LOOP["n_nominal"] * model_bench.LOOP["fref_hz"]
         band, _ = locking_band(scan_frequencies(scan.table("vco.dat"), taps, plateaus), target)
-        schedule = {"vco_band": [band]}
-        band_plateaus = model_bench.vco_plateaus([band])
-        staircase = pool.submit(setup, "vco.sp", "vco_band", fills=fitting.staircase_fills(band_plateaus),
-                                tstop=band_plateaus[-1][2]).result()
+        band_plateaus = model_bench.vco_plateaus(band_steps(band), model_bench.TABLE_TIMING)
+        band_run = pool.submit(setup, "vco.sp", "vco_band", fills=fitting.staircase_fills(band_plateaus),
+                               tstop=band_plateaus[-1][2], tsection=model_bench.VCO_SECTION_S).result()
         pfd_run = pfd_job.result()
         others = {name: job.result() for name, job in side.items()}
     finally:
         pool.close()
 
-    taps, vco, lo_buffer = model_bench.measure_vco({"vco_band": staircase}, setup.vdd, schedule)
+    taps, vco, lo_buffer = band_table(band_run, band, setup.vdd)
     prop, integral = model_bench.measure_pumps(others["pump"], others["trim"], taps["vmid_v"])
     vco = model_bench.with_trim_chord(vco, taps, prop)
     vco["bands"] = [band]
