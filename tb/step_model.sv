@@ -13,6 +13,7 @@ module step_model;
   int  ip = 24;
   int  ii = 5;
   int  cycles = 100;
+  int  copies = 0;
   real vi_preset = 0.6;
   real step_ps = 500.0;
   real open_ps;
@@ -29,6 +30,7 @@ module step_model;
   logic pre = 1'b0;
   logic ref_clk = 1'b0;
   logic gate = 1'b0;
+  logic train = 1'b0;
   logic div_pfd;
   logic [1:0] force_tap = 2'b00;
 
@@ -50,9 +52,11 @@ module step_model;
     void'($value$plusargs("ip=%d", ip));
     void'($value$plusargs("ii=%d", ii));
     void'($value$plusargs("cycles=%d", cycles));
+    void'($value$plusargs("copies=%d", copies));
     void'($value$plusargs("vi_preset=%f", vi_preset));
     void'($value$plusargs("step_ps=%f", step_ps));
-    assert (n >= 16 && n <= 31 && band >= 0 && band <= 15 && ip >= 0 && ip <= 63 && ii >= 0 && ii <= 15)
+    assert (n >= 16 && n <= 31 && band >= 0 && band <= 15 && ip >= 0 && ip <= 63 && ii >= 0 && ii <= 15
+            && copies >= 0)
       else $fatal(1, "step_model: set-up out of range");
     band_bits = band[3:0];
     p = 4'(n - 16);
@@ -81,17 +85,19 @@ module step_model;
   end
 
   // REFERENCE
-  // The first reference edge comes one step after the first divided edge at the PFD, or at
-  // ref_at_ps where that is given, which lets it lead a divided edge whose time an earlier run
-  // of the same set-up has shown.
+  // The reference first follows the divider at the PFD for copies edges, as in the transistor
+  // run before its train, and then comes one step after the next divided edge.
   initial begin
-    real ref_at_ps;
-    if ($value$plusargs("ref_at_ps=%f", ref_at_ps))
-      #(ref_at_ps);
-    else begin
+    wait (gate);
+    repeat (copies) begin
       @(posedge div_pfd);
-      #(step_ps);
+      ref_clk = 1'b1;
+      #(0.5e12 / LOOP_FREF_HZ);
+      ref_clk = 1'b0;
     end
+    @(posedge div_pfd);
+    train = 1'b1;
+    #(step_ps);
     repeat (cycles + 1) begin
       ref_clk = 1'b1;
       #(0.5e12 / LOOP_FREF_HZ);
@@ -102,7 +108,9 @@ module step_model;
   end
 
   // EDGES
-  always @(posedge ref_clk) $display("edge ref %.3f", $realtime);
-  always @(posedge div_pfd) $display("edge div %.3f", $realtime);
+  always @(posedge ref_clk) if (train) $display("edge ref %.3f", $realtime);
+  always @(posedge div_pfd)
+    if (train) $display("edge div %.3f", $realtime);
+    else $display("edge copy %.3f", $realtime);
 
 endmodule

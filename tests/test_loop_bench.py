@@ -1,10 +1,11 @@
 import json
+import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from wicktail import lock, loop_bench
+from wicktail import blocks, lock, loop_bench
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 12.5e-9
@@ -188,8 +189,10 @@ def test_bad_responses_fail(response):
         loop_bench.response_difference(response, -5e-10 * 0.9 ** np.arange(100), 100)
 
 
-def model_text(errors, step=500e-12):
+def model_text(errors, drift=0.0):
     lines = []
+    free = 1.0e6 - 12500.0 * np.arange(3, 0, -1) * (1 + drift / PERIOD)
+    lines += [f"edge copy {edge:.3f}" for edge in free]
     div = 1.0e6 + 12500.0 * np.arange(len(errors))
     for k, error in enumerate(errors):
         lines.append(f"edge div {div[k]:.3f}")
@@ -199,9 +202,10 @@ def model_text(errors, step=500e-12):
 
 def test_model_edges_read():
     errors = -500e-12 * 0.9 ** np.arange(12)
-    read, first_div = loop_bench.model_errors(model_text(errors), 0, 500e-12, 12)
+    read, copied = loop_bench.model_errors(model_text(errors, drift=2e-12), 0, 500e-12, 12)
     assert read == pytest.approx(errors, abs=1e-14)
-    assert first_div == pytest.approx(1e-6, abs=1e-15)
+    assert len(copied) == 3 and copied[-1] == pytest.approx(1e-6 - 12.502e-9, abs=1e-15)
+    assert loop_bench.edge_drift(copied, PERIOD) == pytest.approx(2e-12, abs=2e-15)
 
 
 def test_model_edges_read_with_the_reference_early():
@@ -212,35 +216,71 @@ def test_model_edges_read_with_the_reference_early():
         loop_bench.model_errors(model_text(errors), 0, 100e-12, 12)
 
 
-def test_half_difference_cancels_a_common_drift():
-    drift = 3e-12 * np.arange(10)
-    late = -100e-12 * 0.8 ** np.arange(10) + drift
-    early = 100e-12 * 0.8 ** np.arange(10) + drift
-    assert loop_bench.half_difference(late, early) == pytest.approx(-100e-12 * 0.8 ** np.arange(10), abs=1e-18)
+# PRESET DRIFT
+TRAIN = 40e-9
+
+
+def drift_record(drift, errors=None, regular=2, stray=True, missing=False):
+    """Ten-cycle record as the deck writes it: a power-up edge, regular divided edges a divided
+    period of PERIOD + drift apart with the reference following them, then the train from TRAIN."""
+    errors = correcting() if errors is None else np.asarray(errors)
+    first = TRAIN + errors[0]
+    before = [first - k * (PERIOD + drift) for k in range(regular, 0, -1)]
+    if stray:
+        before = [before[0] - 8e-9] + before
+    if missing:
+        before = before[:-1]
+    train = TRAIN + PERIOD * np.arange(len(errors))
+    return record(before + list(train), before + list(train + errors), TRAIN + PERIOD * 10.5 + 1e-9)
+
+
+@pytest.mark.parametrize("drift", [3e-12, -4.5e-12, 0.0])
+def test_drift_from_the_divided_edges_known(drift):
+    assert loop_bench.preset_drift(drift_record(drift), TRAIN, 80e6) == pytest.approx(drift, abs=0.05e-12)
+
+
+def test_slow_divider_drifts_late():
+    # A divided clock 1 MHz (of 2.4 GHz) slow lags by about 5.2 ps more each reference cycle.
+    slow = 30 / (2.4e9 - 1e6)
+    assert loop_bench.edge_drift([0.0, slow], PERIOD) == pytest.approx(5.21e-12, abs=0.01e-12)
+    assert loop_bench.edge_drift([0.0, 30 / (2.4e9 + 1e6)], PERIOD) == pytest.approx(-5.20e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("data", [
+    drift_record(3e-12, regular=1, stray=False),
+    drift_record(3e-12, regular=1),
+    drift_record(3e-12, regular=3, missing=True),
+])
+def test_drift_needs_two_regular_edges_just_before_the_train(data):
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.half_difference(late, early[:9])
+        loop_bench.preset_drift(data, TRAIN, 80e6)
 
 
-def test_ten_cycles_with_the_reference_early():
-    figures, errors = loop_bench.ten_cycles(cycles_record(correcting(offset=100e-12)), START, -100e-12)
-    assert errors[0] == pytest.approx(100e-12, abs=2e-12)
-    assert figures["correction_sign"] == 1
+@pytest.mark.parametrize("edges", [[0.0], [0.0, 4e-9], [0.0, 25e-9], [0.0, np.nan], []])
+def test_bad_drift_edges_fail(edges):
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.ten_cycles(cycles_record(correcting(offset=100e-12)), START, 100e-12)
+        loop_bench.edge_drift(edges, PERIOD)
 
 
-def test_sign_from_the_half_difference_under_a_drift():
-    # The ten cycles of a CI run at ff_cold (ps): the preset's drift hides the late run's correction.
+def test_vi_for_a_drift_known():
+    # 100 MHz/V in vi and 2400 MHz at 0.65 V: a 5 ps drift is 0.960 MHz slow, 9.60 mV lower.
+    fit = linear_fit()
+    point = loop_bench.operating_point(fit, trim_code=24)
+    assert loop_bench.drift_preset(fit, point, 0.0) == pytest.approx(0.65, abs=1e-9)
+    assert loop_bench.drift_preset(fit, point, 5e-12) == pytest.approx(0.65 - 0.0095962, abs=1e-6)
+    assert loop_bench.drift_preset(fit, point, -5e-12) == pytest.approx(0.65 + 0.0096038, abs=1e-6)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.drift_preset(fit, point, 200e-12)
+
+
+def test_sign_with_the_drift_taken_out():
+    # The late run of a CI run at ff_cold (ps) with the drift that its early run showed.
     late = 1e-12 * np.array([-100.0, -96.2, -87.0, -76.9, -67.4, -58.6, -50.6, -43.5, -37.0, -31.2])
-    early = 1e-12 * np.array([99.8, 83.5, 65.6, 49.6, 35.4, 23.4, 13.4, 5.0, -1.6, -6.9])
-    signs = [loop_bench.correction_sign(late), loop_bench.correction_sign(early)]
-    assert signs == [0, 1]
-    response = loop_bench.half_difference(late, early)
-    assert loop_bench.combined_sign(response, signs) == 1
+    assert loop_bench.correction_sign(late) == 0
+    assert loop_bench.drifted_sign(late, 4.5e-12) == 1
     growing = -100e-12 * 1.1 ** np.arange(10)
-    assert loop_bench.combined_sign(growing, signs) == -1
-    assert loop_bench.combined_sign(response, [1, -1]) == -1
-    assert loop_bench.combined_sign(response, [-1, 1]) == -1
+    assert loop_bench.drifted_sign(growing, 0.0) == -1
+    assert loop_bench.drifted_sign(growing, -20e-12) == -1
 
 
 # LOCKING BAND
@@ -371,3 +411,15 @@ def test_settling_run_length_follows_the_model():
     assert loop_bench.settle_run_length(errors, PERIOD) == pytest.approx(104 * PERIOD)
     errors[-1] = 40e-12
     assert loop_bench.settle_run_length(errors, PERIOD) == loop_bench.SETTLE_RUN_S
+
+
+# POOL
+@pytest.mark.parametrize("cores,slots", [(1, 1), (2, 1), (3, 2), (8, 2), (64, 2)])
+def test_pool_follows_the_cores(cores, slots):
+    assert blocks.pool_slots(cores) == slots
+
+
+def test_pool_of_this_process():
+    assert blocks.pool_slots() == blocks.pool_slots(len(os.sched_getaffinity(0)))
+    with pytest.raises(blocks.BenchError):
+        blocks.pool_slots(0)

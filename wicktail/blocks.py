@@ -241,11 +241,21 @@ def read_table(path):
     return {name: rows[:, index] for index, name in enumerate(header)}
 
 
+def pool_slots(cores=None):
+    """ngspice runs that a bench keeps going at once: one where it may use two cores or fewer,
+    else two. signoff runs benches side by side, one a core, so a bench's own pool adds to them."""
+    if cores is None:
+        cores = len(os.sched_getaffinity(0))
+    if cores < 1:
+        raise BenchError(f"{cores} cores to run on")
+    return 1 if cores <= 2 else 2
+
+
 class Pool:
     """At most `slots` ngspice runs at a time, with their CPU added up."""
 
-    def __init__(self, slots=2):
-        self.executor = ThreadPoolExecutor(max_workers=slots)
+    def __init__(self, slots=None):
+        self.executor = ThreadPoolExecutor(max_workers=slots or pool_slots())
         self.lock = threading.Lock()
         self.cpu_s = {}
 

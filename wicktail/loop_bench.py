@@ -30,6 +30,10 @@ II_CODE = 5
 IP_CODES = (10, 63)
 CORRECTION_GAIN_MIN = 0.02
 STARTUP_MARGIN = 1.2
+CYCLES_CEILING_S = 300e-9
+MODEL_DRIFT_TOLERANCE_S = 0.1e-12
+MODEL_DRIFT_RUNS = 4
+MODEL_COPIES = 3
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
@@ -245,6 +249,7 @@ def pll_ports(path=ROOT / "spice" / "pll.spice"):
 
 
 def cycles_preset(point, ports):
+    startup = STARTUP_MARGIN * point["startup_s"]
     codes = {"b": (point["band"], 4), "p": (point["p"], 4), "cp": (point["ip_code"], 6), "ci": (point["ii_code"], 4)}
     nets = []
     for port in ports:
@@ -259,12 +264,13 @@ def cycles_preset(point, ports):
             raise BenchError(f"pll port {port} has no net in the ten-cycle bench")
     lines = [
         f"* BAND {point['band']}, N = {point['n']}, PUMP CODES {point['ip_code']} AND {point['ii_code']}",
-        f".param fref={point['fref_hz']:.9g} offset={OFFSET_S:.6g} tdref=1u t1=10u t2=20u t3=30u",
+        f".param fref={point['fref_hz']:.9g} offset={OFFSET_S:.6g}",
         f".param vi_preset={point['vi_preset_v']:.6f}",
         ".csparam offset={offset}",
         ".csparam fref={fref}",
         f".csparam cycles={CYCLES}",
-        f".csparam startup={STARTUP_MARGIN * point['startup_s']:.6g}",
+        f".csparam startup={startup:.6g}",
+        f".csparam tceiling={startup + CYCLES_CEILING_S:.6g}",
         "xhi high vdd_bench 0 sg13g2_tiehi",
         "xlo low vdd_bench 0 sg13g2_tielo",
     ]
@@ -375,7 +381,8 @@ def step_error(model_step, settle, model_offset, cycles):
 # model's step response use.
 SCAN_BANDS = (0, 5, 10, 15)
 SCAN_TIMING = dict(first_s=40e-9, band_s=12e-9)
-PFD_SKEWS_S = (1e-9, 2e-9, 3e-9)
+PFD_SKEWS_S = (1e-9,)
+MMD_PERIODS = 3
 
 
 def scan_plateaus(bands=SCAN_BANDS, first=SCAN_TIMING["first_s"], step=SCAN_TIMING["band_s"]):
@@ -415,13 +422,13 @@ def narrow_fit(corner):
     """Block decks of the locking band, in this bench's own run folder, and their fit."""
     setup = blocks.setup_from_environment(None, corner.folder)
     setup.run_dir = corner.folder.resolve()
-    pool = blocks.Pool(2)
+    pool = blocks.Pool()
     try:
         side = {
             "pump": pool.submit(setup, "pump.sp", "pump", **model_bench.PUMP_CODES),
             "trim": pool.submit(setup, "trim.sp", "trim"),
             "bias": pool.submit(setup, "bias.sp", "bias"),
-            "mmd": pool.submit(setup, "mmd.sp", "mmd"),
+            "mmd": pool.submit(setup, "mmd.sp", "mmd", periods=MMD_PERIODS),
         }
         skews = [sign * skew for skew in PFD_SKEWS_S for sign in (1, -1)]
         pfd_job, tests = model_bench.pfd_run(pool, setup, "pfd", skews)
@@ -534,7 +541,7 @@ def main(argv=None):
 def stage_settle(corner, fit, point, responses):
     length = SETTLE_RUN_S
     if "model" in responses:
-        length = settle_run_length(responses["model"][0], 1 / point["fref_hz"])
+        length = settle_run_length(responses["model"], 1 / point["fref_hz"])
     while True:
         folder, _ = run_deck(corner, "loop_settle", "settle.sp", settle_preset(fit, point, length), "lock.dat")
         settle_ns, errors, ref_edges = settling(lock.read_record(folder / "lock.dat"))
@@ -568,41 +575,66 @@ def settle_run_length(model_step, period):
 
 
 def stage_cycles(corner, fit, point, responses):
-    """Ten cycles with the reference late by the offset and ten with it early, from the same state.
+    """Ten cycles with the reference late by the offset, after the divider has left its power-up
+    state with the reference following it.
 
-    The response is half the difference of the two runs, so a frequency error of the preset,
-    which drifts the phase the same way in both, drops out. The count is judged on both runs and
-    the power is their mean. The sign is read from the half difference, since a drift of several
-    ps a cycle can hide the correction in a single run's fit, and a run that pushes its error
-    further still gives -1.
+    The response carries the preset's drift, which the model is given before the comparison. The
+    sign is read with that drift taken out, since a drift of several ps a cycle can hide the
+    correction, and a run that pushes its error further still gives -1.
     """
-    folder, text = run_deck(corner, "loop_cycles", "cycles.sp", cycles_preset(point, pll_ports()), "cycles_early.dat")
-    runs = {}
-    for name, sign in (("late", 1.0), ("early", -1.0)):
-        train_start = logged(text, f"train_start_{name}_ns") * 1e-9
-        runs[name] = ten_cycles(lock.read_record(folder / f"cycles_{name}.dat"), train_start, sign * OFFSET_S)
-    counts = [figures["count_error"] for figures, _ in runs.values()]
-    response = half_difference(runs["late"][1], runs["early"][1])
-    figures = {"count_error": max(counts, key=abs),
-               "correction_sign": combined_sign(response, [figures["correction_sign"] for figures, _ in runs.values()]),
-               "power_mw": float(np.mean([figures["power_mw"] for figures, _ in runs.values()]))}
-    np.savetxt(folder / "errors.txt", np.column_stack([runs["late"][1], runs["early"][1], response]),
-               header="late_error_s early_error_s half_difference_s")
-    return figures, response
+    folder, text = run_deck(corner, "loop_cycles", "cycles.sp", cycles_preset(point, pll_ports()), "cycles_late.dat")
+    record = lock.read_record(folder / "cycles_late.dat")
+    train_start = logged(text, "train_start_late_ns") * 1e-9
+    figures, errors = ten_cycles(record, train_start, OFFSET_S)
+    drift = preset_drift(record, train_start, point["fref_hz"])
+    figures["correction_sign"] = drifted_sign(errors, drift)
+    figures["preset_drift_ps"] = drift * 1e12
+    np.savetxt(folder / "errors.txt", errors, header=f"error_s, drift {drift * 1e12:.3f} ps a cycle")
+    return figures, (errors, drift)
 
 
-def combined_sign(response, run_signs):
-    """Sign of the correction in the half difference, or -1 when either run alone pushes its error further."""
-    if min(run_signs) < 0:
+def drifted_sign(errors, drift):
+    """Sign of the correction with the preset's drift taken out, or -1 when the run alone pushes its error further."""
+    errors = np.asarray(errors, float)
+    if correction_sign(errors) < 0:
         return -1
-    return correction_sign(response)
+    return correction_sign(errors - drift * np.arange(len(errors)))
 
 
-def half_difference(late, early):
-    late, early = np.asarray(late, float), np.asarray(early, float)
-    if late.shape != early.shape:
-        raise BenchError(f"the late and early runs have {len(late)} and {len(early)} cycles")
-    return (late - early) / 2
+def edge_drift(edges, period):
+    """Change of the phase error a reference cycle from the last two divided edges, positive when
+    the divided clock is slow."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 2 or not np.isfinite(edges[-2:]).all():
+        raise BenchError("fewer than two divided edges to read the drift from")
+    gap = edges[-1] - edges[-2]
+    if not abs(gap - period) < 0.25 * period:
+        raise BenchError(f"the last two divided edges are {gap * 1e9:.3f} ns apart, not a reference period")
+    return float(gap - period)
+
+
+def preset_drift(record, train_start, fref):
+    """Drift of the preset from the two divided edges before the one that the train's first edge meets."""
+    period = 1 / fref
+    vdd = float(np.median(record["vdd"]))
+    div_edges = lock.rising_edges(record["time"], record["div"], vdd / 2)
+    before = div_edges[div_edges < train_start - period / 2]
+    drift = edge_drift(before, period)
+    if not abs(train_start - before[-1] - period) < 0.25 * period:
+        raise BenchError(f"the train starts {(train_start - before[-1]) * 1e9:.3f} ns after the last divided "
+                         "edge, not one period")
+    return drift
+
+
+def drift_preset(fit, point, drift):
+    """vi at which the fitted band, with vp at vref, drifts by the given time a reference cycle."""
+    (vi_points, vi_offsets), (vp_points, vp_offsets) = band_offset_tables(fit, point["row"], point["n"])
+    offset = vi_offsets + float(interpolate(vp_points, vp_offsets, fit["taps"]["vref_v"]))
+    period = 1 / point["fref_hz"]
+    target = point["n"] / (period + drift) - point["n"] / period
+    if not offset[0] <= target <= offset[-1]:
+        raise BenchError(f"a drift of {drift * 1e12:.2f} ps lies outside the fitted band")
+    return float(np.interp(target, offset, vi_points))
 
 
 def stage_model(corner, fit, point, responses):
@@ -618,48 +650,64 @@ def stage_model(corner, fit, point, responses):
         raise BenchError(f"model: iverilog failed, see {folder / 'compile.log'}")
 
     cycles = round(SETTLE_RUN_S * point["fref_hz"])
-    step = model_response(folder, point, STEP_S, cycles)
-    late, first_div = model_response(folder, point, OFFSET_S, CYCLES, with_first_div=True)
-    early = model_response(folder, point, -OFFSET_S, CYCLES, ref_at=first_div - OFFSET_S)
-    offset = half_difference(late, early)
-    np.savetxt(folder / "errors.txt", np.column_stack([step, np.r_[offset, np.full(len(step) - len(offset), np.nan)]]),
-               header="step_error_s offset_half_difference_s")
-    return {}, (step, offset)
+    step, _ = model_response(folder, point, point["vi_preset_v"], STEP_S, cycles, copies=0)
+    np.savetxt(folder / "errors.txt", step, header="step_error_s")
+    return {}, step
+
+
+def model_offset_response(folder, fit, point, first_error, drift):
+    """The model's ten cycles from the transistor run's first error and drift.
+
+    Its reference follows the divider for a few edges before the train, as in the transistor
+    run, and the drift is read from the last two of them in the same way. vi is first set from
+    the fitted table and then corrected by the drift that the model shows, which also holds the
+    charge of its reset pulses.
+    """
+    vi = drift_preset(fit, point, drift)
+    for _ in range(MODEL_DRIFT_RUNS):
+        errors, copied = model_response(folder, point, vi, -first_error, CYCLES, copies=MODEL_COPIES)
+        shown = edge_drift(copied, 1 / point["fref_hz"])
+        if abs(shown - drift) < MODEL_DRIFT_TOLERANCE_S:
+            return errors, vi, shown
+        vi += drift_preset(fit, point, drift) - drift_preset(fit, point, shown)
+    raise BenchError(f"model: drift {shown * 1e12:.2f} ps after {MODEL_DRIFT_RUNS} runs, the transistors "
+                     f"drift {drift * 1e12:.2f} ps")
 
 
 def stage_compare(corner, fit, point, responses):
     missing = [stage for stage in ("model", "settle", "cycles") if stage not in responses]
     if missing:
         raise BenchError(f"no {' or '.join(missing)} response to compare")
-    step, offset = responses["model"]
-    return {"step_error_pct": step_error(step, responses["settle"], offset, responses["cycles"]),
+    step = responses["model"]
+    cycles, drift = responses["cycles"]
+    folder = (corner.folder / "loop_model").resolve()
+    offset, vi, shown = model_offset_response(folder, fit, point, cycles[0], drift)
+    np.savetxt(folder / "offset_errors.txt", offset,
+               header=f"error_s, vi {vi:.6f} V, drift {shown * 1e12:.3f} ps a cycle")
+    return {"step_error_pct": step_error(step, responses["settle"], offset, cycles),
             "step_error_settle_pct": response_difference(step, responses["settle"], COMPARE_CYCLES),
-            "step_error_cycles_pct": response_difference(offset, responses["cycles"], CYCLES)}, None
+            "step_error_cycles_pct": response_difference(offset, cycles, CYCLES)}, None
 
 
-def model_response(folder, point, step, cycles, with_first_div=False, ref_at=None):
+def model_response(folder, point, vi_preset, step, cycles, copies):
     """Per-cycle phase error of the model loop after a reference edge moved late by step (early
-    when negative, which needs ref_at, the time of that first reference edge)."""
+    when negative), and the divided edges that the reference followed before it."""
     name = f"step_{round(step * 1e12)}ps"
     arguments = [f"+band={point['row']}", f"+n={point['n']}", f"+ip={point['ip_code']}", f"+ii={point['ii_code']}",
-                 f"+vi_preset={point['vi_preset_v']:.6f}", f"+step_ps={step * 1e12:.3f}", f"+cycles={cycles}"]
-    if ref_at is not None:
-        arguments.append(f"+ref_at_ps={ref_at * 1e12:.3f}")
-    elif step < 0:
-        raise BenchError("model: an early reference edge needs its time")
+                 f"+vi_preset={vi_preset:.9f}", f"+step_ps={step * 1e12:.3f}", f"+cycles={cycles}",
+                 f"+copies={copies}"]
     run = subprocess.run(["vvp", "-n", str(folder / "step.vvp")] + arguments, cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    errors, first_div = model_errors(run.stdout + run.stderr, run.returncode, step, cycles)
-    return (errors, first_div) if with_first_div else errors
+    return model_errors(run.stdout + run.stderr, run.returncode, step, cycles)
 
 
 def model_errors(text, status, step, cycles):
     failures = [line for line in text.splitlines() if re.match(r"\s*(ERROR|FATAL|Error|Fatal)\b", line)]
     if status != 0 or failures:
         raise BenchError(f"model: {failures[0].strip() if failures else f'vvp exit {status}'}")
-    edges = {"ref": [], "div": []}
+    edges = {"ref": [], "div": [], "copy": []}
     for line in text.splitlines():
-        match = re.fullmatch(r"edge (ref|div) ([0-9.]+)", line.strip())
+        match = re.fullmatch(r"edge (ref|div|copy) ([0-9.]+)", line.strip())
         if match:
             edges[match.group(1)].append(float(match.group(2)) * 1e-12)
     ref_edges, div_edges = np.array(edges["ref"]), np.array(edges["div"])
@@ -670,7 +718,7 @@ def model_errors(text, status, step, cycles):
         raise BenchError("model: a reference cycle has no divided edge within half a period")
     if not abs(errors[0] + step) < 0.2 * abs(step):
         raise BenchError(f"model: first phase error {errors[0] * 1e12:.0f} ps, the step is {-step * 1e12:.0f} ps")
-    return errors, float(ref_edges[0] + errors[0])
+    return errors, np.array(edges["copy"])
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-Ten reference cycles of the whole loop on transistors, started in lock with the reference late and then early
+Ten reference cycles of the whole loop on transistors, started in lock with the reference late
 .include spice/pll.spice
 .include preset.spice
 
@@ -8,15 +8,16 @@ vip vdd_ip 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * REFERENCE
-* 50 ohm source with 100 ps edges into a kit buffer. Short pulses at t1 to t3 meet the divider's
-* power-up edges at the PFD, so that they give only reset pulses and pump no charge, then the
-* 80 MHz train starts at tdref. All are set by the first two passes; the two sources are in
-* series and are never high together.
-vrefsrc ref_src ref_first pulse(0 {vdd} {tdref} 100p 100p {0.5/fref-100p} {1/fref})
-vfirst ref_first 0 pwl(0 0 {t1} 0 {t1+100p} {vdd} {t1+500p} {vdd} {t1+600p} 0
-+ {t2} 0 {t2+100p} {vdd} {t2+500p} {vdd} {t2+600p} 0 {t3} 0 {t3+100p} {vdd} {t3+500p} {vdd} {t3+600p} 0)
+* 50 ohm source with 100 ps edges into a kit buffer. Until the train is placed, the PFD's
+* reference input follows the divider itself, so that its power-up edges and the two regular
+* edges that time the train meet a reference edge at the same instant and give only reset
+* pulses. A single early pulse gives the buffer's delay, then the train's delay and the switch
+* to the buffer are altered in the run.
+vtrain ref_src 0 pulse(0 {vdd} 2n 100p 100p 2n 1)
 rrefsrc ref_src ref_in 50
-xrefbuf ref_pfd ref_in vdd_bench 0 sg13g2_buf_4
+xrefbuf ref_buf ref_in vdd_bench 0 sg13g2_buf_4
+vselect select 0 pulse(0 1 1 100p 100p 1 2)
+bref ref_pfd 0 v = v(select)*v(ref_buf) + (1 - v(select))*v(xpll.div)
 
 * DUT
 * The instance and its code ties are in preset.spice, written from the ports of the pll level.
@@ -37,77 +38,80 @@ clon lo_n 0 150f
 .option rshunt=1e10
 
 .option method=trap
-.save v(ref_pfd) v(ref_src) v(xpll.div) v(xpll.vp) v(xpll.vi) v(vdd_ip) i(vip)
+.save v(ref_pfd) v(ref_src) v(ref_buf) v(xpll.div) v(xpll.vp) v(xpll.vi) v(vdd_ip) i(vip)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* FIRST PASS: POWER-UP EDGES OF THE DIVIDER
-* The divider leaves its power-up state with a few early edges while the oscillator starts,
-* less than a division period apart. A single reference pulse at 39 ns gives the buffer delay.
-alterparam t1 = 39n
-reset
-tran 8p 40.5n 0 8p
-let half = 0.5*v(vdd_ip)[0]
-meas tran edge1 when v(xpll.div)=$&half rise=1 from=0.3n to=38.9n
-meas tran edge2 when v(xpll.div)=$&half rise=2 from=0.3n to=38.9n
-meas tran edge3 when v(xpll.div)=$&half rise=3 from=0.3n to=38.9n
-meas tran edge4 when v(xpll.div)=$&half rise=4 from=0.3n to=38.9n
-meas tran tsrc when v(ref_src)=$&half rise=1
-meas tran tbuf when v(ref_pfd)=$&half rise=1
-let tdelay = tbuf - tsrc
-let t1_new = 10u
-let t2_new = 20u
-let t3_new = 30u
+* START-UP
+* The run pauses every 4 ns from the end of the oscillator's start-up until the last two divided
+* edges lie a division period apart, both after the start-up. The check is a quarter period wide
+* on either side, since a power-up edge comes less than 10 ns after the one before it.
+let tcheck = startup + 4n
+let tlimit = startup + 120n
+let regular = 0
+let tprev = 0
 let tlast = 0
-if (edge2 - edge1 < 10n) | (edge1 < startup)
-  let t1_new = edge1 - tdelay - 50p
-  let tlast = edge1
+stop when time > $&tcheck
+tran 8p $&tceiling 0 8p
+while regular = 0
+  let half = 0.5*v(vdd_ip)[0]
+  let tlast = 0
+  let tprev = 0
+  meas tran tlast when v(xpll.div)=$&half rise=last
+  if tlast > 2n
+    let tbefore = tlast - 2n
+    meas tran tprev when v(xpll.div)=$&half rise=last to=$&tbefore
+  end
+  let gap = tlast - tprev
+  if (tprev > startup) & (gap > 0.75/fref) & (gap < 1.25/fref)
+    let regular = 1
+  else
+    if tcheck > tlimit
+      echo "cycles: no two regular divided edges by $&tcheck s"
+      quit 1
+    end
+    let tcheck = tcheck + 4n
+    delete all
+    stop when time > $&tcheck
+    resume
+  end
 end
-if (edge3 - edge2 < 10n) | (edge2 < startup)
-  let t2_new = edge2 - tdelay - 50p
-  let tlast = edge2
-end
-if (edge4 - edge3 < 10n) | (edge3 < startup)
-  let t3_new = edge3 - tdelay - 50p
-  let tlast = edge3
-end
-let tnext = tlast + 0.6n
-let tsecond = tnext + 15n
-set t1_value = "$&t1_new"
-set t2_value = "$&t2_new"
-set t3_value = "$&t3_new"
-set tnext_value = "$&tnext"
-set tdelay_value = "$&tdelay"
-set half_value = "$&half"
-alterparam t1 = $t1_value
-alterparam t2 = $t2_value
-alterparam t3 = $t3_value
-reset
 
-* SECOND PASS: FIRST REGULAR EDGE
-tran 8p $&tsecond 0 8p
-meas tran tdiv when v(xpll.div)=$half_value rise=1 from=$tnext_value
-let tdiv_ns = tdiv*1e9
-echo "divider_edge_ns = $&tdiv_ns"
-
-* TEN CYCLES WITH THE REFERENCE LATE, THEN EARLY
-* Both runs start from the same state, so half their difference holds no drift of the preset.
-* The second pass's vectors are gone once the next run starts, so both starts are kept first.
-let tlate = tdiv + offset - $tdelay_value - 50p
-let tearly = tdiv - offset - $tdelay_value - 50p
-let train_late_ns = (tlate + 50p)*1e9
-let train_early_ns = (tearly + 50p)*1e9
+* TRAIN
+* The next divided edge is taken one measured period after the last, and the train is placed so
+* that its first edge reaches the PFD the offset after it.
+meas tran tsrc when v(ref_src)=$&half rise=1
+meas tran tbuf when v(ref_buf)=$&half rise=1
+let tdelay = tbuf - tsrc
+let tnext = tlast + gap
+let ttrain = tnext + offset
+let tlate = ttrain - tdelay - 50p
+let tend = ttrain + (cycles + 0.5)/fref + 1n
+let tnow = time[length(time) - 1]
+let tswitch = tnow + 200p
+if tlate < tswitch + 1n
+  echo "cycles: the train would start at $&tlate s, too close to the run's $&tnow s"
+  quit 1
+end
+let train_late_ns = ttrain*1e9
+let divider_edge_ns = tlast*1e9
+let divider_period_ns = gap*1e9
+let buffer_delay_ps = tdelay*1e12
+echo "divider_edge_ns = $&divider_edge_ns"
+echo "divider_period_ns = $&divider_period_ns"
+echo "buffer_delay_ps = $&buffer_delay_ps"
 echo "train_start_late_ns = $&train_late_ns"
-echo "train_start_early_ns = $&train_early_ns"
-set tearly_value = "$&tearly"
-let tend = tlate + (cycles + 0.5)/fref + 1n
-let tend_early = tearly + (cycles + 0.5)/fref + 1n
-set tend_early_value = "$&tend_early"
-alterparam tdref = $&tlate
-reset
-tran 8p $&tend 0 8p
+let vhigh = v(vdd_ip)[0]
+let width = 0.5/fref - 100p
+let period = 1/fref
+alter @vtrain[pulse] = [ 0 $&vhigh $&tlate 100p 100p $&width $&period ]
+alter @vselect[pulse] = [ 0 1 $&tswitch 100p 100p 1 2 ]
+delete all
+stop when time > $&tend
+resume
+
 let ref = v(ref_pfd)
 let div = v(xpll.div)
 let vp = v(xpll.vp)
@@ -115,18 +119,6 @@ let vi = v(xpll.vi)
 let vdd = v(vdd_ip)
 let idd = i(vip)
 wrdata cycles_late.dat ref div vp vi vdd idd
-rusage
-
-alterparam tdref = $tearly_value
-reset
-tran 8p $tend_early_value 0 8p
-let ref = v(ref_pfd)
-let div = v(xpll.div)
-let vp = v(xpll.vp)
-let vi = v(xpll.vi)
-let vdd = v(vdd_ip)
-let idd = i(vip)
-wrdata cycles_early.dat ref div vp vi vdd idd
 rusage
 .endc
 .end
