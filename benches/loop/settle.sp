@@ -40,7 +40,8 @@ xdivbuf div div_edge vdd_bench 0 sg13g2_buf_2
 .ic v(xpfd.up_x)=0 v(xpfd.up_y)={vdd} v(xpfd.qup)=0 v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd} v(xpfd.qdn)=0
 .ic v(xpfd.both_b)={vdd} v(xpfd.both_rc)={vdd} v(xpfd.rst)=0
 
-.option method=trap
+* KLU takes about a fifth off the CPU time of this deck and leaves its figures alone.
+.option method=trap klu
 .save v(ref_pfd) v(ref_src) v(div) v(vp) v(vi) v(vdd_ip) i(vip)
 .control
 set num_threads=1

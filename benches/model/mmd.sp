@@ -31,7 +31,7 @@ xinv_p3 p3 p3_in vdd_bench 0 sg13g2_inv_1
 * The PFD's reference input stays low, so only its divider input switches.
 xmmd vdd_mmd 0 clk p0 p1 p2 p3 out mmd
 xpfd vdd_pfd 0 0 out up upb dn dnb late pfd
-.option method=trap
+.option method=trap klu
 .save v(clk) v(out) i(vmmd)
 
 .control

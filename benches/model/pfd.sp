@@ -31,7 +31,7 @@ xprop vdd_ip 0 up upb dn dnb low low low high high low low low high vref vp ibia
 xint vdd_ip 0 up upb dn dnb high low high low low low high vlo vmid vhi vi ibias_i pump_int
 vhold hold 0 {vdd/2}
 xrhold hold vi 0 rppd w=8u l=1u b=0 m=1
-.option method=trap
+.option method=trap klu
 .save v(ref) v(div) v(up) v(dn) v(late) i(vpfd)
 
 .control
