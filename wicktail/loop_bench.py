@@ -381,6 +381,8 @@ def step_error(model_step, settle, model_offset, cycles):
 # model's step response use.
 SCAN_BANDS = (0, 5, 10, 15)
 SCAN_TIMING = dict(first_s=40e-9, band_s=12e-9)
+# The step response does not use the PFD's late flag, so one skew each way only checks that late
+# is set. The divider's fit reads its last three edges, which three periods hold at every corner.
 PFD_SKEWS_S = (1e-9,)
 MMD_PERIODS = 3
 
