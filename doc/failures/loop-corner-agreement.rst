@@ -34,4 +34,4 @@ The preset's drift is read from those last two divided edges, before the train's
 
 The reset pulses matter. At ss_hot the transistor run drifted by +1.08 ps a cycle, and a model given that drift with a free-running divider (no reset pulses before its train) differed from the run by 19.0%. With its reference following its divider it needs vi 3 mV lower for the same drift, because the mismatch of its up and down currents in each reset pulse pushes the phase as the transistors' does, and the difference fell to 11.3%. The half difference of the late and early runs gave 7.5% at ss_hot in the CI run of commit 68fb714, so the single run reads a few points higher. The settling run stays the larger difference at every corner run so far.
 
-ngspice reports the first pause of the run as "doAnalyses: Too many iterations without convergence" instead of "pause requested", and then resumes correctly from the same time point. The later pauses are reported as requested. The run's figures were the same to 0.1 ps with the KLU and Sparse solvers.
+ngspice reports the first pause of the run as "doAnalyses: Too many iterations without convergence" instead of "pause requested", and then resumes correctly from the same time point. The later pauses are reported as requested. The run's figures at ss_hot were the same to 0.1 ps with the KLU and Sparse solvers, and KLU took 338 s of CPU against 445 s. At tt, though, the operating point under KLU failed gmin stepping and met a singular matrix (an internal node of a joined bank device) in source stepping, which stops the bench, so the ten-cycle deck stays on Sparse. The settling, divider and PFD decks use KLU, which gave the same figures to nine digits at ss_hot in about four fifths of the time.
