@@ -32,6 +32,16 @@ The late and early runs took 20 to 24 CPU-minutes a corner, because each pass of
 
 The preset's drift is read from those last two divided edges, before the train's first PFD pulse acts: their spacing less the reference period, positive when the divided clock is slow (1 MHz of 2.4 GHz is about 5.2 ps a cycle). The model is started from the same state. Its reference follows its divider for three edges, so that its own reset pulses act as they do in the transistor run, and vi is set so that the drift over its last two copied edges matches the transistors' within 0.1 ps. The first vi comes from the fitted table, and each further run corrects it by the table's slope, since the model interpolates its tables in its own way. The model's first error is the transistor run's first error, which differs from the 100 ps offset by the change of the drift over one period (1.6 ps at ss_hot). The comparison is then made on the late run alone, each response divided by its own first error, as before.
 
-The reset pulses matter. At ss_hot the transistor run drifted by +1.08 ps a cycle, and a model given that drift with a free-running divider (no reset pulses before its train) differed from the run by 19.0%. With its reference following its divider it needs vi 3 mV lower for the same drift, because the mismatch of its up and down currents in each reset pulse pushes the phase as the transistors' does, and the difference fell to 11.3%. The half difference of the late and early runs gave 7.5% at ss_hot in the CI run of commit 68fb714, so the single run reads a few points higher. The settling run stays the larger difference at every corner run so far.
+The reset pulses matter. At ss_hot the transistor run drifted by +1.08 ps a cycle, and a model given that drift with a free-running divider (no reset pulses before its train) differed from the run by 19.0%. With its reference following its divider it needs vi 3 mV lower for the same drift, because the mismatch of its up and down currents in each reset pulse pushes the phase as the transistors' does, and the difference fell to 11.3%. The single run reads higher than the half difference did at every corner, since it keeps whatever the loop does unevenly to a late and an early reference, and at tt and ff_cold it is now the larger of the two differences that model_agreement takes. The row is met at all three corners, with 3.8 points to spare at tt:
+
+=======  ===================  ==========  ===============================  ============  ==========================================
+Corner   Drift (ps a cycle)   Ten cycles  Half difference (CI of 68fb714)  Settling run  Run
+=======  ===================  ==========  ===============================  ============  ==========================================
+ss_hot   +1.08                11.3%       7.5%                             12.2%         ``signoff sim``, commit 6dfb87f
+tt       −0.53                16.2%       5.8%                             10.5%         ``signoff sim``, commit 76a3270
+ff_cold  −5.50                12.8%       3.5%                             12.3%         ``python3 -m wicktail.loop_bench``, 76a3270
+=======  ===================  ==========  ===============================  ============  ==========================================
+
+All three are the schematic with the bank extracted and the loop bench's own fit. If the ten-cycle difference comes near 20% at some corner, the early run can be added back as a second run of about 160 ns from time 0, since ngspice cannot resume two runs from one pause, and the model run the same way.
 
 ngspice reports the first pause of the run as "doAnalyses: Too many iterations without convergence" instead of "pause requested", and then resumes correctly from the same time point. The later pauses are reported as requested. The run's figures at ss_hot were the same to 0.1 ps with the KLU and Sparse solvers, and KLU took 338 s of CPU against 445 s. At tt, though, the operating point under KLU failed gmin stepping and met a singular matrix (an internal node of a joined bank device) in source stepping, which stops the bench, so the ten-cycle deck stays on Sparse. The settling, divider and PFD decks use KLU, which gave the same figures to nine digits at ss_hot in about four fifths of the time.
