@@ -288,17 +288,17 @@ The figures below are from the run of commit 68fb714. The model and loop benches
 
 The model bench and the loop bench are now more than half of the whole, and the ten transistor cycles, run twice so that the preset's drift cancels, are the largest part of the loop bench. The divider now runs in a 40 ns section of its own at the end of each VCO staircase, since it loads the buffer and not the tank and took a sixth of every time point. The deck also names the KLU solver for its transients. Shorter plateaus, fewer points a band and a bias of ideal sources were tried in scratch runs and not kept, because each moved the fitted tables by more than 0.3 MHz. Changing the solver alone moved them by up to 0.6 MHz at tt, so the tables carry a numerical spread of that size whatever the deck. Magic lists the bank's 217 transistor fingers one by one, and with them the VCO staircase ran about three times as long, so the joined netlist keeps the bank's share of the time near that of its schematic.
 
-The loop bench has since been cut to one start-up and one ten-cycle run a corner, and its bench pool takes one ngspice process where it may use two cores or fewer (`blocks.pool_slots`). On a busy eight-core machine, `signoff sim signoff/pll.toml loop` took 12.5 CPU-minutes at ss_hot (commit 6dfb87f) and 12.9 at tt (commit 76a3270), and the bench by hand took 14.1 at ff_cold on two cores (commit 76a3270). The settling figures are those of the rows above to 0.01 ns and 0.01 ps. model_agreement reads 12.2, 16.2 and 12.8% (the ten-cycle difference is now the larger at tt and ff_cold), and the power 8.14, 8.47 and 9.21 mW, from the one run.
+The loop bench has since been cut to one start-up and one ten-cycle run a corner, and its bench pool takes one ngspice process where it may use two cores or fewer (`blocks.pool_slots`). On a busy eight-core machine, `signoff sim signoff/pll.toml loop` took 11.4 CPU-minutes at ss_hot (commit bd92439) and 12.9 at tt (commit 76a3270, the same benches), and the bench by hand took 14.1 at ff_cold on two cores (commit 76a3270). The settling figures are those of the rows above to 0.01 ns and 0.01 ps. model_agreement reads 12.2, 16.2 and 12.8% (the ten-cycle difference is now the larger at tt and ff_cold), and the power 8.14, 8.47 and 9.21 mW, from the one run.
 
 | Loop bench stage | Before (CI of 68fb714) | Now, ss_hot / tt / ff_cold |
 |---|---|---|
-| fit: VCO scan and band staircase | 5.1 to 6.9 min (from `cpu.json`) | 2.3 / 2.2 / 2.5 min |
-| fit: divider, PFD, pumps, trim and bias decks | about 3.6 min | 1.3 / 1.1 / 1.1 min |
-| settling run | 3.7 to 4.6 min | 3.1 / 3.3 / 3.6 min |
-| ten transistor cycles | 20.2 to 23.9 min | 5.8 ¹ / 6.3 / 6.9 min |
+| fit: VCO scan and band staircase | 5.1 to 6.9 min (from `cpu.json`) | 1.8 / 2.2 / 2.5 min |
+| fit: divider, PFD, pumps, trim and bias decks | about 3.6 min | 1.2 / 1.1 / 1.1 min |
+| settling run | 3.7 to 4.6 min | 2.8 / 3.3 / 3.6 min |
+| ten transistor cycles | 20.2 to 23.9 min | 5.5 / 6.3 / 6.9 min |
 | model | under 0.1 min | under 0.1 min |
 
-¹ With KLU in the ten-cycle deck, which is back on Sparse (7.4 minutes at ss_hot by hand), because KLU's operating point at tt met a singular matrix (`doc/failures/loop-corner-agreement.rst`). The divider deck runs three periods and the PFD deck one skew each way in the loop's own fit, and the divider, PFD and settling decks use KLU, which left their figures the same to nine digits at ss_hot.
+The ten-cycle deck stays on the Sparse solver, because KLU's operating point at tt met a singular matrix (`doc/failures/loop-corner-agreement.rst`). The divider deck runs three periods and the PFD deck one skew each way in the loop's own fit, and the divider, PFD and settling decks use KLU, which left their figures the same to nine digits at ss_hot.
 
 ## Running it
 
