@@ -37,7 +37,7 @@ The reset pulses matter. At ss_hot the transistor run drifted by +1.08 ps a cycl
 =======  ===================  ==========  ===============================  ============  ==========================================
 Corner   Drift (ps a cycle)   Ten cycles  Half difference (CI of 68fb714)  Settling run  Run
 =======  ===================  ==========  ===============================  ============  ==========================================
-ss_hot   +1.08                11.3%       7.5%                             12.2%         ``signoff sim``, commit 6dfb87f
+ss_hot   +1.08                11.3%       7.5%                             12.2%         ``signoff sim``, commit bd92439
 tt       −0.53                16.2%       5.8%                             10.5%         ``signoff sim``, commit 76a3270
 ff_cold  −5.50                12.8%       3.5%                             12.3%         ``python3 -m wicktail.loop_bench``, 76a3270
 =======  ===================  ==========  ===============================  ============  ==========================================
