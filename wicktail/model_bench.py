@@ -412,7 +412,7 @@ def window_cell_ready(setup):
     return ".subckt vi_window " in Path(setup.netlist).read_text()
 
 
-def prepare(run_dir, corner=None, log=None, staircase="short", slots=2):
+def prepare(run_dir, corner=None, log=None, staircase="short", slots=None):
     """Block decks at the corner and their fit: writes fit.json and fit.svh into run_dir."""
     setup = blocks.setup_from_environment(corner, run_dir)
     setup.run_dir = Path(run_dir).resolve()
@@ -518,7 +518,7 @@ def cold_start(fit_folder, build_folder):
     if isinstance(first, StageError) and "compilation failed" in str(first):
         raise first
     results = {jobs[0]: first}
-    with ThreadPoolExecutor(max_workers=2) as executor:
+    with ThreadPoolExecutor(max_workers=blocks.pool_slots()) as executor:
         results.update(zip(jobs[1:], executor.map(attempt, jobs[1:])))
     return results
 
@@ -564,7 +564,7 @@ def noise_budget(run_dir, fit_tree, ip_code):
         folder.mkdir(parents=True, exist_ok=True)
         return noise.budget(folder, fit_tree, None, ip_code[n], n, filter_off=(n == FILTER_N))
 
-    with ThreadPoolExecutor(max_workers=2) as executor:
+    with ThreadPoolExecutor(max_workers=blocks.pool_slots()) as executor:
         results = dict(zip(N_VALUES, executor.map(one, N_VALUES)))
     for n, result in results.items():
         (run_dir / f"noise_n{n}" / "noise.json").write_text(json.dumps(result) + "\n")
@@ -618,7 +618,8 @@ def main(argv=None):
     parser.add_argument("--staircase", choices=sorted(STAIRCASES), default="short",
                         help="VCO schedule: the short table fit or the full 13-point staircase")
     parser.add_argument("--fit-only", action="store_true", help="stop after the block decks and fit")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, default=blocks.pool_slots(),
+                        help="ngspice runs at a time (default from the cores this process may use)")
     args = parser.parse_args(argv)
 
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.run or ROOT / "build" / "model" / (args.corner or "tt"))

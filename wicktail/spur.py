@@ -144,7 +144,7 @@ def main(argv=None):
         setup = blocks.setup_from_environment(args.corner, run_dir)
         setup.run_dir = run_dir
         run_dir.mkdir(parents=True, exist_ok=True)
-        pool = blocks.Pool(2)
+        pool = blocks.Pool()
         # The offset deck lies outside benches/model, so it is named by its whole path.
         vco_job = pool.submit(setup, "vco.sp", "vco_gain", fills=gain_fills(), tstop=plateau_ends()[-1])
         pump_job = pool.submit(setup, OFFSET_DECK, "pumps", spur_settle=SPUR_SETTLE, spur_cycles=SPUR_CYCLES)
