@@ -223,6 +223,24 @@ def test_failed_ngspice_log_fails(tmp_path, monkeypatch):
         blocks.run_deck(setup, "trim.sp", "trim")
 
 
+PAUSED = "doAnalyses: Too many iterations without convergence\nswing_threshold_v = 0.65\ndoAnalyses: pause requested\n"
+
+
+@pytest.mark.parametrize("tail, fails", [
+    ("", False),
+    ("tran simulation(s) aborted\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 1e-21: trouble with node\n", True),
+    ("doAnalyses: iteration limit reached\n", True),
+])
+def test_paused_run_passes_and_failed_run_fails(tmp_path, tail, fails):
+    (tmp_path / "run.log").write_text(PAUSED + tail)
+    if fails:
+        with pytest.raises(BenchError):
+            blocks.check_log("swing", tmp_path, 0)
+    else:
+        blocks.check_log("swing", tmp_path, 0)
+
+
 # NOISE
 def fake_budget(calls, gain, worst_n=31, noisy_n=31):
     def budget(folder, fit_tree, env, ip_code, n, filter_off=True):

@@ -19,8 +19,12 @@ CORNERS = {
     "ff_cold": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.26, temp=-40.0),
 }
 
+# ngspice reports a transient paused by `stop when` as "doAnalyses: Too many iterations without
+# convergence" the first time, and as "pause requested" after that. Neither line is an error; an
+# analysis that really fails is also reported as aborted.
 ERROR_LINE = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|[Tt]imestep too small|"
-                        r"doAnalyses: |Transient op failed|No convergence|"
+                        r"doAnalyses: (?!Too many iterations without convergence$|pause requested$)|"
+                        r"Transient op failed|No convergence|"
                         r"run simulation\(s\) aborted|cannot open|could not find")
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
