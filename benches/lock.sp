@@ -6,7 +6,9 @@ Whole loop on transistors from preset codes, reference edge moved by 0.5 ns
 * band 8 at vi = 0.606 V. In band 10 on the schematic bank this deck's own 40 ns runs needed 24 mV
 * more than the fit, so vi starts at 0.630 V. Pump codes 25 and 5 are what the trim gave there with
 * its earlier constant (0.901); with 0.83 it gives 23.
-.param vi_lock=0.630 tdref=1u t1=10u t2=20u t3=30u
+.param vi_lock=0.630
+.csparam startup=10n
+.csparam tceiling=1u
 
 * SUPPLIES
 * The IP has its own supply so that its power excludes the bench's buffer and ties.
@@ -14,15 +16,16 @@ vip vdd_ip 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * REFERENCE
-* 50 ohm source with 100 ps edges into a kit buffer. Short pulses at t1 to t3 meet the divider's
-* power-up edges at the PFD, so that they give only reset pulses and pump no charge, then the
-* 80 MHz train starts at tdref. All are set by the first two passes below; the two sources are in
-* series and are never high together.
-vrefsrc ref_src ref_first pulse(0 {vdd} {tdref} 100p 100p 6.15n 12.5n)
-vfirst ref_first 0 pwl(0 0 {t1} 0 {t1+100p} {vdd} {t1+500p} {vdd} {t1+600p} 0
-+ {t2} 0 {t2+100p} {vdd} {t2+500p} {vdd} {t2+600p} 0 {t3} 0 {t3+100p} {vdd} {t3+500p} {vdd} {t3+600p} 0)
+* 50 ohm source with 100 ps edges into a kit buffer, then a kit multiplexer into the PFD. Until
+* the train is placed, the multiplexer passes the divider's own output, so that its power-up
+* edges and the regular edges that time the train meet a reference edge at nearly the same
+* instant and give only reset pulses. A single early pulse gives the buffer's delay, then the
+* train's delay and the select are altered in the run.
+vtrain ref_src 0 pulse(0 {vdd} 2n 100p 100p 2n 1)
 rrefsrc ref_src ref_in 50
-xrefbuf ref_pfd ref_in vdd_bench 0 sg13g2_buf_4
+xrefbuf ref_buf ref_in vdd_bench 0 sg13g2_buf_4
+vselect select 0 pulse(0 {vdd} 1 100p 100p 1 2)
+xrefmux ref_pfd xpll.div ref_buf select vdd_bench 0 sg13g2_mux2_2
 
 * STATIC INPUTS
 xhi high vdd_bench 0 sg13g2_tiehi
@@ -54,81 +57,84 @@ clon lo_n 0 150f
 .option rshunt=1e10
 
 .option method=trap
-.save v(ref_pfd) v(ref_src) v(xpll.div) v(xpll.vp) v(xpll.vi) v(vdd_ip) i(vip)
+.save v(ref_pfd) v(ref_src) v(ref_buf) v(select) v(xpll.div) v(xpll.vp) v(xpll.vi) v(vdd_ip) i(vip)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* FIRST PASS: POWER-UP EDGES OF THE DIVIDER
-* The divider leaves its power-up state with a few early edges while the oscillator starts,
-* less than a division period apart. A single reference pulse at 39 ns gives the buffer delay.
-alterparam t1 = 39n
-reset
-tran 8p 40.5n 0 8p
-let half = 0.5*v(vdd_ip)[0]
-meas tran edge1 when v(xpll.div)=$&half rise=1 from=0.3n to=38.9n
-meas tran edge2 when v(xpll.div)=$&half rise=2 from=0.3n to=38.9n
-meas tran edge3 when v(xpll.div)=$&half rise=3 from=0.3n to=38.9n
-meas tran edge4 when v(xpll.div)=$&half rise=4 from=0.3n to=38.9n
-meas tran tsrc when v(ref_src)=$&half rise=1
-meas tran tbuf when v(ref_pfd)=$&half rise=1
-let tdelay = tbuf - tsrc
-let t1_new = 10u
-let t2_new = 20u
-let t3_new = 30u
-let tlast = 0
-if edge2 - edge1 < 10n
-  let t1_new = edge1 - tdelay - 50p
-  let tlast = edge1
+* START-UP
+* The run pauses every 4 ns from 10 ns on until the last two divided edges lie a division period
+* apart, both after 10 ns. A power-up edge comes less than 10 ns after the one before it.
+let tcheck = startup + 4n
+let tlimit = startup + 120n
+let regular = 0
+stop when time > $&tcheck
+tran 8p $&tceiling 0 8p
+while regular = 0
+  let half = 0.5*v(vdd_ip)[0]
+  let tlast = 0
+  let tprev = 0
+  meas tran tlast when v(xpll.div)=$&half rise=last
+  if tlast > 2n
+    let tbefore = tlast - 2n
+    meas tran tprev when v(xpll.div)=$&half rise=last to=$&tbefore
+  end
+  let gap = tlast - tprev
+  if (tprev > startup) & (gap > 10n) & (gap < 15n)
+    let regular = 1
+  else
+    if tcheck > tlimit
+      echo "lock: no two regular divided edges by $&tcheck s"
+      quit 1
+    end
+    let tcheck = tcheck + 4n
+    delete all
+    stop when time > $&tcheck
+    resume
+  end
 end
-if edge3 - edge2 < 10n
-  let t2_new = edge2 - tdelay - 50p
-  let tlast = edge2
-end
-if edge4 - edge3 < 10n
-  let t3_new = edge3 - tdelay - 50p
-  let tlast = edge3
-end
-let tnext = tlast + 0.6n
-let tsecond = tnext + 15n
-set t1_value = "$&t1_new"
-set t2_value = "$&t2_new"
-set t3_value = "$&t3_new"
-set tnext_value = "$&tnext"
-set tdelay_value = "$&tdelay"
-set half_value = "$&half"
-alterparam t1 = $t1_value
-alterparam t2 = $t2_value
-alterparam t3 = $t3_value
-reset
 
-* SECOND PASS: FIRST REGULAR EDGE
-* The run stops 15 ns after the last power-up edge, which holds the first regular one.
-tran 8p $&tsecond 0 8p
-meas tran tdiv when v(xpll.div)=$half_value rise=1 from=$tnext_value
-meas tran vp_train find v(xpll.vp) at=$&tdiv
-let tnew = tdiv + 0.5n - $tdelay_value - 50p
-let tdiv_ns = tdiv*1e9
+* TRAIN
+* The next divided edge is taken one measured period after the last, and the train reaches the
+* PFD 0.5 ns after it. The multiplexer's delay is read on the divider's last edge, which it passed
+* to the PFD. The run is counted in reference cycles and ends half a cycle after the 61st train
+* edge. From this start the error stayed inside 30 ps from the 18th train edge on (221 ns after
+* the first reference edge), and the hold window is the last 40 edges, so the settling can take
+* four cycles (50 ns) longer. A slower settling puts an error over 30 ps into the hold window.
+meas tran tsrc when v(ref_src)=$&half rise=1
+meas tran tbuf when v(ref_buf)=$&half rise=1
+meas tran tcopy when v(ref_pfd)=$&half rise=last
+let tdelay = tbuf - tsrc + tcopy - tlast
+let tnext = tlast + gap
+let ttrain = tnext + 0.5n
+let tlate = ttrain - tdelay - 50p
+let tend = ttrain + 60.5*12.5n + 1n
+let tnow = time[length(time) - 1]
+let tswitch = tnow + 200p
+if tlate < tswitch + 1n
+  echo "lock: the train would start at $&tlate s, too close to the run's $&tnow s"
+  quit 1
+end
+let vp_train = v(xpll.vp)[length(time) - 1]
+let tdiv_ns = tlast*1e9
 echo "divider_edge_ns = $&tdiv_ns"
 echo "vp_train_start_v = $&vp_train"
-alterparam tdref = $&tnew
-reset
+let vhigh = v(vdd_ip)[0]
+alter @vtrain[pulse] = [ 0 $&vhigh $&tlate 100p 100p 6.15n 12.5n ]
+alter @vselect[pulse] = [ 0 $&vhigh $&tswitch 100p 100p 1 2 ]
+delete all
+stop when time > $&tend
+resume
 
-* THIRD PASS: SETTLING
-* The run is counted in reference cycles and ends half a cycle after the 61st train edge. From
-* this start the error stayed inside 30 ps from the 18th train edge on (221 ns after the first
-* reference edge), and the hold window is the last 40 edges, so the settling can take four cycles
-* (50 ns) longer. A slower settling puts an error over 30 ps into the hold window.
-let tend = tnew + 60.5*12.5n + 1n
-tran 8p $&tend 0 8p
 let ref = v(ref_pfd)
 let div = v(xpll.div)
 let vp = v(xpll.vp)
 let vi = v(xpll.vi)
 let vdd = v(vdd_ip)
 let idd = i(vip)
-wrdata lock.dat ref div vp vi vdd idd
+let select = v(select)
+wrdata lock.dat ref div vp vi vdd idd select
 rusage
 .endc
 .end

@@ -13,9 +13,12 @@ PERIOD = 12.5e-9
 VDD = 1.2
 
 
-def write_record(path, errors, idd=-10e-3, step=5e-12, div_width=None):
-    """A record with reference edges every PERIOD and divider edges displaced by errors."""
-    cycles = len(errors)
+def write_record(path, errors, idd=-10e-3, step=5e-12, div_width=None, copies=0, select_at=None):
+    """A record with reference edges every PERIOD and divider edges displaced by errors; with copies,
+    that many earlier edges where the reference copies the divider 60 ps late, and a select column
+    that rises at select_at."""
+    cycles = len(errors) + copies
+    errors = np.concatenate([np.full(copies, -60e-12), errors])
     time = np.arange(0, (cycles + 1) * PERIOD, step)
     first = 3e-9
     ref_edges = first + PERIOD * np.arange(cycles)
@@ -37,7 +40,11 @@ def write_record(path, errors, idd=-10e-3, step=5e-12, div_width=None):
         np.full_like(time, VDD),
         np.full_like(time, idd),
     ])
-    np.savetxt(path, table, header=" ".join(lock.COLUMNS), comments="")
+    columns = lock.COLUMNS
+    if select_at is not None:
+        table = np.column_stack([table, VDD * (time >= select_at)])
+        columns = lock.SELECTED
+    np.savetxt(path, table, header=" ".join(columns), comments="")
     return ref_edges
 
 
@@ -107,3 +114,33 @@ def test_bad_input_fails_without_figures(name):
     result = run(CASES / name)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# SELECT
+def test_copied_edges_before_the_train_are_left_out(tmp_path):
+    errors = np.concatenate([np.full(20, -200e-12), np.full(50, 10e-12)])
+    ref_edges = write_record(tmp_path / "lock.dat", errors, copies=6, select_at=3e-9 + 5.6 * PERIOD)
+    result = figures(run(tmp_path / "lock.dat").stdout)
+    assert result["initial_error_ps"] == pytest.approx(-200, abs=0.5)
+    assert result["settle_ns"] == pytest.approx(20 * PERIOD * 1e9, abs=0.01)
+    assert result["cycles"] == 70
+
+
+def test_copied_edges_count_without_select(tmp_path):
+    errors = np.concatenate([np.full(20, -200e-12), np.full(50, 10e-12)])
+    write_record(tmp_path / "lock.dat", errors, copies=6)
+    result = figures(run(tmp_path / "lock.dat").stdout)
+    assert result["initial_error_ps"] == pytest.approx(-60, abs=0.5)
+    assert result["cycles"] == 76
+
+
+@pytest.mark.parametrize("falls", [False, True])
+def test_select_that_never_rises_or_falls_again_fails(tmp_path, falls):
+    path = tmp_path / "lock.dat"
+    write_record(path, np.zeros(50), copies=4, select_at=3e-9 + 3.6 * PERIOD if falls else 1.0)
+    if falls:
+        rows = np.loadtxt(path, skiprows=1)
+        rows[rows[:, 0] > 30 * PERIOD, -1] = 0.0
+        np.savetxt(path, rows, header=" ".join(lock.SELECTED), comments="")
+    result = run(path)
+    assert result.returncode != 0 and result.stdout == ""

@@ -2,7 +2,8 @@
 
 Reads the table that a lock or settling deck writes with wrdata, with
 wr_singlescale and wr_vecnames set and the columns time ref div vp vi vdd idd, and prints figures as
-`name = value` lines for sign-off.
+`name = value` lines for sign-off. A deck whose PFD sees the divider's own edges until the reference
+train is switched in adds a last column, select, and only reference edges with select high count.
 """
 import argparse
 import os
@@ -11,6 +12,7 @@ import sys
 import numpy as np
 
 COLUMNS = ("time", "ref", "div", "vp", "vi", "vdd", "idd")
+SELECTED = COLUMNS + ("select",)
 SETTLE_WINDOW_S = 30e-12
 HOLD_CYCLES = 40
 
@@ -27,13 +29,27 @@ def read_record(path):
     except (OSError, ValueError) as error:
         raise RecordError(f"cannot read {path}: {error}")
 
-    if header != list(COLUMNS):
-        raise RecordError(f"{path}: columns {header}, expected {list(COLUMNS)}")
-    if rows.shape[1] != len(COLUMNS) or rows.shape[0] < 10 or not np.all(np.isfinite(rows)):
+    if header not in (list(COLUMNS), list(SELECTED)):
+        raise RecordError(f"{path}: columns {header}, expected {list(COLUMNS)}, with select or without")
+    if rows.shape[1] != len(header) or rows.shape[0] < 10 or not np.all(np.isfinite(rows)):
         raise RecordError(f"{path}: wrong column count, too few rows or a value that is not a number")
     if np.any(np.diff(rows[:, 0]) < 0):
         raise RecordError(f"{path}: time runs backwards")
-    return {name: rows[:, index] for index, name in enumerate(COLUMNS)}
+    return {name: rows[:, index] for index, name in enumerate(header)}
+
+
+def selected_edges(record, edges, threshold):
+    """The reference edges at which select is high, or all of them in a record without select.
+    Once switched in, the train must stay selected to the end."""
+    if "select" not in record:
+        return edges
+    high = np.interp(edges, record["time"], record["select"]) > threshold
+    if not high.any():
+        raise RecordError("select never rises at a reference edge")
+    first = int(np.argmax(high))
+    if not high[first:].all():
+        raise RecordError("select falls again after the reference train is switched in")
+    return edges[first:]
 
 
 def rising_edges(time, signal, threshold):
@@ -75,7 +91,7 @@ def settle_time(ref_edges, errors, window=SETTLE_WINDOW_S):
 
 def measure(record, hold_cycles=HOLD_CYCLES):
     vdd = float(np.median(record["vdd"]))
-    ref_edges = rising_edges(record["time"], record["ref"], vdd / 2)
+    ref_edges = selected_edges(record, rising_edges(record["time"], record["ref"], vdd / 2), vdd / 2)
     div_edges = rising_edges(record["time"], record["div"], vdd / 2)
     errors = phase_errors(ref_edges, div_edges)
     if len(errors) < hold_cycles + 1:
