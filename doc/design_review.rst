@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand and in arithmetic, with no circuit simulation. A second review of the plan later added three cases (S1 to S3), and a review held after the first loop was built at tt, before the controller, the models and the corner benches, added findings 9 to 13. The table keeps each fault with its failing case, the fix that the design carries, and the test or run that covers it. Where that test is not built yet, the row says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand and in arithmetic, with no circuit simulation. A second review of the plan later added three cases (S1 to S3), and a review held after the first loop was built at tt, before the controller, the models and the corner benches, added findings 9 to 13. Later rounds, held on the landed netlists and benches, added findings 14 to 29, and rows 22 to 24 below are those on the CPU time of CI; the other findings of those rounds are not in this table yet. The table keeps each fault with its failing case, the fix that the design carries, and the test or run that covers it. Where that test is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +109,22 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The settling run models the VCO and MMD as one fitted phase integrator that emits div_clk, so the time step follows the reference edges, and the run stops at settling plus 40 cycles.
      - The CPU time of each bench in the README.
+   * - 22
+     - CI no longer fitted a two-core machine once the benches stopped sharing results.
+     - The whole of CI took 264 to 331 core-minutes (47.8 to 55.8 minutes on eight cores), about 130 to 165 minutes on two cores against CI's 120, and two bank faults, the offset samples at ss_hot, the detector's mismatch samples and the lock comparison had been left out to hold even that.
+     - serious
+     - A CPU budget for every part of CI. The model's oscillator table is fitted to the tank's equation from the vi ends of every band and the full curves of bands 0 and 15 (``doc/vco-table.rst``), the ten-cycle run and the lock run start the oscillator once, the loop bench's model starts from the measured drift, the shorter benches stop once their figures settle, and every pool of ngspice runs is sized from the cores that the bench may use. The fault and the sampled rows are back.
+     - CPU_ROW_22
+   * - 23
+     - No circuit fault moved a row of the model.
+     - The integrating capacitor's fault had moved from phase_margin to integral_capacitance to save CPU, so a slip that only the model's rows show had no planted case.
+     - moderate
+     - The bank's top bit drawn with ten units (``tests/faults/bank_msb_oversized.patch``), which passes DRC and LVS, is a fault on band_overlap of the model bench.
+     - FAULT_ROW_23
+   * - 24
+     - The first CPU budget did not close.
+     - Its lines added to 161 core-minutes before the build, the unit tests and the bank's configuration, the loop bench's fit plus one ten-cycle run measured 19 to 22 minutes against 14, and the model-row fault alone reruns the model bench three times.
+     - serious
+     - A budget of 180 core-minutes with a line for every run, the model-row fault counted in the faults line, and no eight-core wall-time aim below the lock run's.
+     - CPU_ROW_24
+
