@@ -284,6 +284,20 @@ def test_sign_with_the_drift_taken_out():
     assert loop_bench.drifted_sign(growing, -20e-12) == -1
 
 
+def test_drifted_sign_of_the_single_run_at_ff_cold():
+    # The ten cycles of a CI run at ff_cold (ps), drift -6.42 ps a cycle read before the train. A
+    # constant fitted again on the drift-free errors read a gain of -0.015, under the bar.
+    run = 1e-12 * np.array([-97.80, -92.78, -84.61, -75.97, -67.67, -60.02, -53.07, -46.66, -40.95, -35.75])
+    assert loop_bench.drifted_sign(run, -6.42e-12) == 1
+
+
+@pytest.mark.parametrize("drift", [20e-12, -20e-12])
+def test_drifted_sign_with_a_known_drift(drift):
+    assert loop_bench.drifted_sign(drifting(-100e-12, -0.3, drift), drift) == 1
+    assert loop_bench.drifted_sign(drifting(-100e-12, 0.0, drift), drift) == 0
+    assert loop_bench.drifted_sign(drifting(-100e-12, 0.1, drift), drift) == -1
+
+
 # LOCKING BAND
 def test_locking_band_from_a_known_tank():
     # 1/f^2 linear in the code: f = 2.7 GHz / sqrt(1 + 0.02 code)

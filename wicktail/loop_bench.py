@@ -611,11 +611,23 @@ def stage_cycles(corner, fit, point, responses):
 
 
 def drifted_sign(errors, drift):
-    """Sign of the correction with the preset's drift taken out, or -1 when the run alone pushes its error further."""
+    """Sign of the correction with the preset's drift known, or -1 when the run alone pushes its error further.
+
+    The change of the error from one cycle to the next is the drift plus a gain times the error, and
+    only the gain is fitted. Fitting a constant again on the drift-free errors biases the gain
+    towards zero, since taking out the ramp also moves the errors that the gain multiplies."""
     errors = np.asarray(errors, float)
     if correction_sign(errors) < 0:
         return -1
-    return correction_sign(errors - drift * np.arange(len(errors)))
+    scaled = errors * 1e12
+    pairs = np.isfinite(scaled[:-1]) & np.isfinite(scaled[1:])
+    seen, change = scaled[:-1][pairs], np.diff(scaled)[pairs] - drift * 1e12
+    if not np.any(seen):
+        raise BenchError("no phase error to read the correction from")
+    gain = float(seen @ change / (seen @ seen))
+    if abs(gain) < CORRECTION_GAIN_MIN:
+        return 0
+    return 1 if gain < 0 else -1
 
 
 def edge_drift(edges, period):
