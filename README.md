@@ -2,7 +2,7 @@
 
 wicktail-lo is an integer-N charge-pump synthesizer IP in IHP SG13G2. It makes the 2.40 and 2.48 GHz local oscillator of a 2.4 GHz transceiver from an 80 MHz reference (N = 30 or 31), from 1.2 V ±5% over −40 to 125 °C. Its oscillator is a complementary LC VCO with a 2f0 tail noise filter, after Gil et al., "A −119.2 dBc/Hz at 1 MHz, 1.5 mW, Fully Integrated, 2.5-GHz, CMOS VCO Using Helical Inductors" (Section II), carried into this kit at 1.2 V. The loop is a type-II dual-path design: a proportional pump drives one varactor pair through R ∥ Cp, and an integral pump charges Ci, which drives a second pair.
 
-Every analog block is a transistor-level schematic, and the switched-capacitor bank of the VCO is also drawn in Magic, so that every bench of the loop simulates its extraction. The SystemVerilog controller picks the band, trims the loop bandwidth and watches lock. Each analog block has a real-number model fitted at every corner to block simulations that the model bench makes. The whole loop runs on transistors at tt and settles a 0.5 ns phase step in 221 ns. At every corner the loop bench settles the same step with a fitted oscillator and runs ten reference cycles all on transistors. Every unmet row and unbuilt part stands in `signoff/pending`.
+Every analog block is a transistor-level schematic, and the switched-capacitor bank of the VCO is also drawn in Magic, so that every bench of the loop simulates its extraction. The SystemVerilog controller picks the band, trims the loop bandwidth and watches lock. Each analog block has a real-number model fitted at every corner to block simulations that the model bench makes. The whole loop runs on transistors at tt and settles a 0.5 ns phase step in 200 ns. At every corner the loop bench settles the same step with a fitted oscillator and runs ten reference cycles all on transistors. Every unmet row and unbuilt part stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -44,52 +44,55 @@ Each figure names its run and says whether it comes from the model, the schemati
 
 | Row | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
-| band_low, lowest frequency of the sixteen bands | ≤ 2.38 GHz | 2.2369 | 2.1608 | 2.3194 | model bench ¹ | extracted |
-| band_high, highest frequency | ≥ 2.50 GHz | 2.6275 | 2.5506 | 2.7086 | model bench ¹ | extracted |
-| band_overlap, least overlap of adjacent bands | ≥ 10 MHz | 35.1 | 27.4 | 42.3 | model bench ¹ | extracted |
-| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.84 to 2.00 | 2.04 to 2.39 | 1.84 to 2.04 | model bench ¹ | model |
-| phase_margin, least | ≥ 55° | 67.9 | 67.9 | 67.2 | model bench ¹ | model |
-| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 65.1 | 65.0 | 64.8 | model bench ¹ | model |
-| jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.41 | 0.44 | 0.33 | model bench ¹ | model, estimate from simulated noise |
-| filter_benefit, phase noise at 1 MHz with the tail filter against without, N = 30 | ≥ 3 dB (stretch) | 4.8 | 2.2 (stretch missed) | 4.6 | model bench ¹ | model, estimate from simulated noise |
-| vco_phase_noise, free-running VCO at 1 MHz, worse of N = 30 and 31 | ≤ −112 dBc/Hz | −113.6 | −115.1 | −114.6 | model bench ¹ | model, estimate from simulated noise |
-| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 975.0 ns | 187.5 ns | 925.0 ns | loop bench ² | extracted and fitted oscillator |
+| band_low, lowest frequency of the sixteen bands | ≤ 2.38 GHz | 2.2369 | 2.1611 | 2.3197 | model bench ¹ | extracted |
+| band_high, highest frequency | ≥ 2.50 GHz | 2.6273 | 2.5501 | 2.7084 | model bench ¹ | extracted |
+| band_overlap, least overlap of adjacent bands | ≥ 10 MHz | 35.0 | 27.3 | 42.4 | model bench ¹ | extracted |
+| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.83 to 2.01 | 2.05 to 2.29 | 1.86 to 2.06 | model bench ¹ | model |
+| phase_margin, least | ≥ 55° | 68.2 | 67.9 | 67.3 | model bench ¹ | model |
+| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 65.0 | 65.6 | 64.8 | model bench ¹ | model |
+| jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.41 | 0.44 | 0.34 | model bench ¹ | model, estimate from simulated noise |
+| filter_benefit, phase noise at 1 MHz with the tail filter against without, N = 30 | ≥ 3 dB (stretch) | 4.6 | 2.1 (stretch missed) | 5.1 | model bench ¹ | model, estimate from simulated noise |
+| vco_phase_noise, free-running VCO at 1 MHz, worse of N = 30 and 31 | ≤ −112 dBc/Hz | −113.4 | −114.9 | −113.9 | model bench ¹ | model, estimate from simulated noise |
+| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 962.5 ns | 187.5 ns | 925.0 ns | loop bench ² | extracted and fitted oscillator |
 | lock_count, divided minus reference edges over ten cycles | 0 | 0 | 0 | 0 | loop bench ² | extracted |
-| lock_sign, correction of a 100 ps offset | 1 | 1 | 1 | 1 | loop bench ² | extracted |
-| model_agreement, step response of model against transistors | ≤ 20% | 10.5% | 12.2% | 12.3% | loop bench ² | model and extracted |
-| power of the loop over the ten cycles | ≤ 36 mW at tt | 8.48 mW | 8.15 mW | 9.22 mW | loop bench ² | extracted |
-| pfd_charge, charge per cycle against unit current times error, ±20 / ±100 ps, proportional pump | 0.9 to 1.1 | 1.20 / 1.20 | 1.22 / 1.23 | 1.23 / 1.15 | pfd_charge ⁷ (pending) | schematic |
-| pfd_charge, the same for the integral pump | 0.9 to 1.1 | 1.17 / 1.18 | 1.24 / 1.24 | 1.23 / 1.16 | pfd_charge ⁷ (pending) | schematic |
+| lock_sign, correction of a 100 ps offset | 1 | 1 | 1 | 0 in CI, 1 by hand ² | loop bench ² | extracted |
+| model_agreement, step response of model against transistors | ≤ 20% | 16.6% | 11.9% | 12.4% | loop bench ² | model and extracted |
+| power of the loop over the ten cycles | ≤ 36 mW at tt | 8.47 mW | 8.14 mW | 9.21 mW | loop bench ² | extracted |
+| pfd_charge, charge per cycle against unit current times error, ±20 / ±100 ps, proportional pump | 0.9 to 1.1 | 1.19 / 1.20 | 1.22 / 1.24 | 1.22 / 1.15 | pfd_charge ⁷ (pending) | schematic |
+| pfd_charge, the same for the integral pump | 0.9 to 1.1 | 1.16 / 1.18 | 1.24 / 1.25 | 1.23 / 1.16 | pfd_charge ⁷ (pending) | schematic |
 | proportional_resistance / integral_capacitance at 1 MHz | 2.125 to 2.875 kΩ / 10.625 to 14.375 pF | 2.51 / 12.59 | 2.80 / 13.84 | 2.24 / 11.34 | loop_filter ⁷ | schematic |
-| vco_swing, tank differential peak at the tail code reached, band 9 | ≥ 0.6 V | 0.716 (code 0) | 0.680 (code 0) | 0.719 (code 0) | vco_amplitude ⁵ | extracted |
+| vco_swing, tank differential peak at the tail code reached, band 9 | ≥ 0.6 V | 0.717 (code 0) | 0.680 (code 0) | 0.719 (code 0) | vco_amplitude ⁵ | extracted |
 | vco_lo_swing, lo_p into 150 fF driven by the oscillator at the code reached, band 9 | ≥ 1.0 V | 1.26 | 1.19 | 1.32 | vco_amplitude ⁵ | extracted |
 | vco_amplitude_ok, swing detector passing at the code reached | 1 | 1 | 1 | 1 | vco_amplitude ⁵ | extracted |
-| swing_threshold, differential peak at which ok sets, with the tank's 2f0 common-mode ripple | 0.6175 to 0.6825 V | 0.652 | 0.640 | 0.663 | swing_detect ⁶ | schematic |
-| swing_load / swing_current / swing_ok_time | ≤ 10 fF / ≤ 50 µA / ≤ 300 ns | 6.31 / 24.3 / 92.2 | 6.66 / 21.6 / 131.1 | 5.98 / 27.6 / 63.2 | swing_detect ⁶ | schematic |
-| lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 221.3 ns | | | lock ³ | extracted |
-| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 8.4 ps | | | lock ³ | extracted |
+| swing_threshold, differential peak at which ok sets, with the tank's 2f0 common-mode ripple | 0.6175 to 0.6825 V | 0.651 | 0.639 | 0.663 | swing_detect ⁶ | schematic |
+| swing_threshold_mismatch / swing_threshold_sigma, ten samples at tt | 0.6175 to 0.6825 V / ≤ 12 mV | 0.531 to 0.700 / 53.3 mV (pending) | | | swing_detect ⁶ | schematic |
+| swing_load / swing_current / swing_ok_time | ≤ 10 fF / ≤ 50 µA / ≤ 300 ns | 6.31 / 24.3 / 92.3 | 6.66 / 21.6 / 131.4 | 5.98 / 27.6 / 63.2 | swing_detect ⁶ | schematic |
+| lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 200.0 ns | | | lock ³ | extracted |
+| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 14.0 ps | | | lock ³ | extracted |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 14 | | | logic, `tb/run_logic.sh` | model |
 | logic_reset, controller outputs X or Z after reset | 0 | 0 | | | reset, `tb/run_reset.sh` (Icarus) | RTL |
 | bank_q, every capacitor in, at 2.44 GHz | ≥ 40 | 53.7 | 47.1 | 54.2 | bank, `signoff run signoff/vco_bank.toml` | extracted |
-| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −50.2 | −46.8 | −51.7 | spur ⁴ | schematic, bank extracted |
-| static_phase_error, skew of zero integral charge, ten mismatch samples | ≤ 30 ps at tt | 1.3 to 24.5 ps | +13.1 ps nominal (not judged) | not run | offset ⁴ | schematic |
+| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −50.2 | −47.0 | −51.6 | spur ⁴ | schematic, bank extracted |
+| static_phase_error and offset_ss_hot, skew of zero integral charge, ten mismatch samples | ≤ 30 ps | 1.3 to 24.3 ps | 2.1 to 24.4 ps | not sampled | offset ⁴ | schematic |
 | logic_route / logic_setup / logic_hold, stock flow, slow and fast corners, 5% derate | 0 / ≥ 0 / ≥ 0 ns | 0 / 2.74 / 0.13 | | | flow, `flow/run.sh` | routed netlist |
 
-The figures come from the CI run of commit 68fb714 (`bash .ci/run` in a clean clone with an empty HOME, `signoff run` of both configurations), except where a note says otherwise. That run failed one row, lock_sign at ff_cold (0), which is now read from the half difference of the late and early runs (`doc/failures/loop-corner-agreement.rst`). The CI run of commit 2847ab5 gave the same figures with lock_sign 1 at every corner and exited 0 (see CPU time). `doc/datasheet.rst` gives every row at every corner from that run, generated by `scripts/datasheet_tables.py`.
+The figures come from the CI run of commit 5071855 (`bash .ci/run` in a clean clone with an empty HOME, pinned to six cores beside the two-core run of the same commit, see CPU time), except where a note says otherwise. That run ended SIGNOFF PASS for `signoff/vco_bank.toml` and SIGNOFF FAIL for `signoff/pll.toml`, on one row outside `signoff/pending`: lock_sign at ff_cold read 0. Its ten cycles correct the offset (−97.8 to −35.8 ps), but the sign was fitted with a second constant after the measured drift of −6.42 ps a cycle had been taken out, which biased the gain to −0.015, under the bar of 0.02. Commit ae07175 fits only the gain once the drift is known, and on the same records (`python3` by hand on that run's `cycles_late.dat`) it gives −0.18 and lock_sign 1 at every corner. The loop bench on ae07175 then met lock_count, lock_sign and model_agreement at every corner (`signoff sim signoff/pll.toml loop --corner ff_cold`, 12.4%, and by hand at tt and ss_hot, 16.6 and 11.9%). The whole CI was not rerun on it. `doc/datasheet.rst` gives every row at every corner from the run of 5071855, generated by `scripts/datasheet_tables.py`.
 
-1. Bench `model` at each corner (trim constant 0.83). The jitter, filter and VCO noise figures come from the noise budget inside the same runs, at the codes of their cold starts.
-2. Bench `loop` at each corner. It fits only the band that the loop locks in: a run of bands 0, 5, 10 and 15 at vmid picks the band nearest 2.4 GHz from 1/f² as a quadratic in the code, and that band alone is then fitted with the divider, PFD, pumps and bias decks in the bench's own folder. Power is judged at tt only. In that run the ten transistor cycles ran twice from the same state, with the reference 100 ps late and 100 ps early, and the response was half their difference, so that the drift of the preset cancelled. They now run once, from a single start-up with the reference late, and the model is started with the drift read from the last two divided edges before the train, so that the drift cancels in the comparison (`doc/failures/loop-corner-agreement.rst`). The model's step response differs from the settling run with the fitted oscillator by 10.5, 12.2 and 12.3% at tt, ss_hot and ff_cold, and from the half difference of the ten cycles by 5.8, 7.5 and 3.5%; the row takes the larger of the two. The settling runs hold 26.8, 7.4 and 28.2 ps over their last 40 cycles, near the ±30 ps window at tt and ff_cold because the larger PFD drivers moved the static phase error (note 4).
-3. Bench `lock` at tt, 8.68 mW over the hold window. It starts in band 8 with vi at 0.630 V and the PFD's state nodes set, so vp starts at 0.614 V (see The lock bench). Its first error is −500 ps and it settles in 221 ns. `doc/img/lock_transient.png` is from the lock run of the CI run of commit a7ebd75, on the earlier deck and PFD.
-4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge in three runs (skew 0, ±40 ps, then a secant step). The spur bench runs the same deck with nominal devices at that skew, takes the complex first harmonic of vp and vi over four reference periods, and weighs them by Kvp and Kvi from a 72 ns VCO run in band 8. The row of the static phase error is judged on its samples at tt. The nominal figures at ss_hot and ff_cold come from `signoff sim` with `--samples 0` after the integral pump's dump switch was narrowed to 3 µm.
-5. Bench `vco_amplitude` at each corner: the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V. At ss, −40 °C and 1.14 V the step reaches code 3, where the tank swings 0.688 V, lo_p 1.21 V and the detector passes; the other three crossings keep code 0 (`make crossings` on the tree of commit a7ebd75, `doc/crossings.rst`).
-6. Bench `swing_detect` at each corner. The drive carries the tank's common-mode ripple at 2f0, 3% of the differential amplitude, since the detector's pair sees the dip of the common mode at each peak (`doc/failures/swing_detect-tank-common-mode.rst`).
+1. Bench `model` at each corner (trim constant 0.83). The oscillator's table is fitted to the tank's equation from the vi ends of every band and the full curves of bands 0 and 15 (`doc/vco-table.rst`), and the band rows come from measured points. The jitter, filter and VCO noise figures come from the noise budget inside the same runs, at the codes of their cold starts.
+2. Bench `loop` at each corner. It fits only the band that the loop locks in: a run of bands 0, 5, 10 and 15 at vmid picks the band nearest 2.4 GHz from 1/f² as a quadratic in the code, and that band alone is then measured at all thirteen points with the divider, PFD, pumps and bias decks in the bench's own folder. Power is judged at tt only. The ten transistor cycles run once, from a single start-up with the reference 100 ps late, and the model is started with the drift read from the last two divided edges before the train (−1.35, +1.12 and −6.42 ps a cycle at tt, ss_hot and ff_cold), so that the drift cancels in the comparison (`doc/failures/loop-corner-agreement.rst`). The model's step response differs from the settling run with the fitted oscillator by 10.2, 11.9 and 12.3% and from the ten cycles by 16.6, 10.4 and 12.4%, and the row takes the larger of the two. The settling runs hold 26.2, 7.2 and 28.2 ps over their last 40 cycles, near the ±30 ps window at tt and ff_cold because the larger PFD drivers moved the static phase error (note 4). Until the train starts, the PFD's reference input follows the divider through a behavioural source, which `signoff/pending` lists (`doc/failures/loop-cycles-start.rst`).
+3. Bench `lock` at tt, 8.68 mW over the hold window. It starts in band 8 with vi at 0.630 V and the PFD's state nodes set (see The lock bench). Its first error is −469 ps and it settles in 200 ns. `doc/img/lock_transient.png` is from the lock run of the CI run of commit 5071855. Before the train, vp dips at each divider edge that the multiplexer copies about 30 ps late.
+4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge in two runs a sample (skew 0, then a second skew from the first run's drift, and the secant through both, `doc/failures/offset-search-one-transient.rst`). The spur bench runs the same deck with nominal devices and a third, shorter run at that skew, takes the complex first harmonic of vp and vi over two reference periods, and weighs them by Kvp and Kvi from a short VCO run in band 8. The locked row of the static phase error is judged on its samples at tt, and the project's row offset_ss_hot on ten samples at ss_hot.
+5. Bench `vco_amplitude` at each corner: the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. The run ends once ok has held for 20 ns and the swing has settled to within 1 mV (`doc/failures/vco_amplitude-early-read.rst`). Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V. At ss, −40 °C and 1.14 V the step reaches code 3, where the tank swings 0.688 V, lo_p 1.21 V and the detector passes; the other three crossings keep code 0 (`make crossings` on the tree of commit a7ebd75, `doc/crossings.rst`).
+6. Bench `swing_detect` at each corner. The drive carries the tank's common-mode ripple at 2f0, 3% of the differential amplitude, since the detector's pair sees the dip of the common mode at each peak (`doc/failures/swing_detect-tank-common-mode.rst`). The threshold is bisected over 0.45 to 0.85 V in eight runs, each stopped once ok sets. Ten mismatch samples at tt put it at 0.531 to 0.700 V, five outside the window, with a standard deviation of 53.3 mV against 12 mV, so both sampled rows stand in `signoff/pending`. The detector has not been changed for them yet.
 7. Benches `pfd_charge` and `loop_filter` at each corner. `benches/pfd_charge.sp` runs the bias cell, the PFD and both pumps at codes 24 and 5 with ideal 80 MHz edges and vp and vi held at vmid, sets one phase error a cycle from −500 to +500 ps, and takes the charge of each cycle from the holding sources; each gain is the slope over ±20 or ±100 ps divided by the unit current from the 200 to 500 ps errors. `benches/loop_filter.sp` reads R, Cp and Ci from the pumps' output admittance at 1 MHz.
 
-The loop at ss_hot held a static phase error near −40 ps until the integral pump's dump switch was narrowed (`doc/failures/loop-ss_hot-static-error.rst`, `doc/failures/pfd-switch-timing-ss_hot.rst`). At 125 °C with slow transistors the PFD's upb pulse, three inverters deep, outlasts its dn pulse, two inverters deep, by about 30 ps (283 against 253 ps), so the integral pump's switches delivered 17.8 fC up against 13.5 fC down each cycle. With the dump switch SDD at 3 µm against 4 µm in SDO, each dn pulse takes a little more from vi, and the offset bench gives −16.2 ps at ss_hot, +7.9 ps at tt and +10.3 ps at ff_cold with nominal devices (−36.4, −1.2 and +7.1 ps before). With the PFD's larger driver stages that followed, the nominal figures are +18.0 ps at tt and +13.1 ps at ss_hot (`signoff sim` with `--samples 0`, ff_cold not run). The loop now settles at every corner. Balancing the two driver chains in the PFD was tried first on the settling run alone and settled ss_hot, but it pushed tt out of its window (+34.6 ps), because the pump's own offset of about 1 fC a cycle then shows at tt and ff_cold. So the trim is at the pump, as the note records. The model and the ten transistor cycles disagreed at ss_hot by 44 to 48% in earlier CI runs. The fitted oscillator gain was not the cause (`doc/failures/loop-corner-agreement.rst`). The ten-cycle run started from a preset about 2.6 MHz off the locked frequency at ss_hot, because the varactor gate bias sits at a different level in each deck after the tank's start-up, and the phase drifted from the first cycle. The loop bench now reads that drift from the divider's edges before the ten cycles and starts the model with the same drift, so that it cancels in the comparison. The rest was a PFD whose charge per cycle rose 1.6 to 1.8 times as fast as unit current times phase error near zero at ss_hot. Its first driver stages are now four times larger, which brings that to 1.15 to 1.24 at every corner (`benches/pfd_charge.sp`, `doc/failures/pfd-charge-gain.rst`). The last 10 to 20% is in the switch timing of the pumps and stays in `signoff/pending`, as does a model of the PFD and pumps fitted to the measured charge per cycle.
+The loop at ss_hot held a static phase error near −40 ps until the integral pump's dump switch was narrowed (`doc/failures/loop-ss_hot-static-error.rst`, `doc/failures/pfd-switch-timing-ss_hot.rst`). At 125 °C with slow transistors the PFD's upb pulse, three inverters deep, outlasts its dn pulse, two inverters deep, by about 30 ps (283 against 253 ps), so the integral pump's switches delivered 17.8 fC up against 13.5 fC down each cycle. With the dump switch SDD at 3 µm against 4 µm in SDO, each dn pulse takes a little more from vi, and the offset bench gives −16.2 ps at ss_hot, +7.9 ps at tt and +10.3 ps at ff_cold with nominal devices (−36.4, −1.2 and +7.1 ps before). With the PFD's larger driver stages that followed, the nominal figures are +18.0 ps at tt and +13.1 ps at ss_hot (`signoff sim` with `--samples 0`, ff_cold not run). The loop now settles at every corner. Balancing the two driver chains in the PFD was tried first on the settling run alone and settled ss_hot, but it pushed tt out of its window (+34.6 ps), because the pump's own offset of about 1 fC a cycle then shows at tt and ff_cold. So the trim is at the pump, as the note records. The model and the ten transistor cycles disagreed at ss_hot by 44 to 48% in earlier CI runs. The fitted oscillator gain was not the cause (`doc/failures/loop-corner-agreement.rst`). The ten-cycle run started from a preset about 2.6 MHz off the locked frequency at ss_hot, because the varactor gate bias sits at a different level in each deck after the tank's start-up, and the phase drifted from the first cycle. The loop bench now reads that drift from the divider's edges before the ten cycles and starts the model with the same drift, so that it cancels in the comparison. The correction's sign is then fitted as the gain alone, with the drift known. The rest was a PFD whose charge per cycle rose 1.6 to 1.8 times as fast as unit current times phase error near zero at ss_hot. Its first driver stages are now four times larger, which brings that to 1.15 to 1.24 at every corner (`benches/pfd_charge.sp`, `doc/failures/pfd-charge-gain.rst`). The last 10 to 20% is in the switch timing of the pumps and stays in `signoff/pending`, as does a model of the PFD and pumps fitted to the measured charge per cycle.
 
 ### Noise budget
 
 The budget (`wicktail/noise.py`, run inside the model bench and by `make noise`) takes the VCO's impulse sensitivity from one transient with 20 kicks on the tank and 20 on the tail node, the VCO's device noise from `.noise` at 16 bias points over the cycle, and `.noise` of the pumps with R and vref, the integral pump, the varactor gate bias, the bias taps, and kit-inverter estimates for the PFD, divider and buffer. Each source is shaped by the loop's transfer at the corner's fitted gains and trimmed code, and integrated from 10 kHz to 40 MHz. The reference is taken as ideal, as the specification's row does. Every figure is an estimate from simulated noise, not a periodic noise analysis.
+
+The ISF runs record 20 kicks a node, 3 cycles apart, from 14 ns, and the divider is replaced by its 20 fF clock load, which moved the figures of the model bench's runs by at most 0.22 dB at tt and 0.76 dB at ff_cold (`doc/noise-isf-scaling.rst`). The runs limit the time step to 8 ps, about 52 points a cycle, where 200 are the rule for jitter, which `signoff/pending` lists.
 
 The table below comes from the noise budgets inside the model bench of the CI run of commit a7ebd75 (model fitted to the schematic with the bank extracted; estimates from simulated noise), the tail gate filtered and the tail code at 0, at the band and pump code of each cold start. "Filter out" is the VCO with its 2f0 tail filter removed; the budget runs it for N = 30 only.
 
@@ -242,9 +245,13 @@ One module a file in `model/`, each written as its equations with its parameters
 
 ## The lock bench
 
-`benches/lock.sp` runs the whole loop on transistors at tt with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 8, pump codes 25 and 5, and vi preset to 0.630 V, near where the model bench's tt fit on the extracted bank puts 2.400 GHz in band 8. The reference enters through 50 Ω with 100 ps edges into a kit buffer. The PFD's state nodes are set by `.ic` to the idle state, so vp starts at 0.614 V instead of the 1.175 V that an operating point with up asserted gave before (`doc/failures/lock-pfd-start.rst`). The divider leaves its power-up state with a few early edges, so a first pass finds them and a second the first regular edge, each early edge is met by its own 0.6 ns reference pulse so that it only resets the PFD, and the 80 MHz train then starts 0.5 ns after the first regular divider edge. The last pass ends half a cycle after the 61st train edge (about 767 ns), which holds the settling near 220 ns and its 40 hold cycles with four cycles to spare. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle. settle_ns is the time from the first reference edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
+`benches/lock.sp` runs the whole loop on transistors at tt with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 8, pump codes 25 and 5, and vi preset to 0.630 V, near where the model bench's tt fit on the extracted bank puts 2.400 GHz in band 8. The reference enters through 50 Ω with 100 ps edges into a kit buffer, and then through a kit multiplexer (sg13g2_mux2_2) into the PFD. The PFD's state nodes are set by `.ic` to the idle state, so vp does not start at the 1.175 V that an operating point with up asserted gave before (`doc/failures/lock-pfd-start.rst`).
 
-With the present PFD, `signoff sim signoff/pll.toml lock --corner tt` settles in 221.3 ns with 8.4 ps over the hold window and 8.68 mW, in 1842 s of CPU (30.7 minutes). The plan allows 2 µs, but a 2 µs run took 50 minutes of CPU, so the run is cut to what its settling and hold window need. Three early runs did not settle (`doc/failures/lock-settling-tail.rst`). The behavioural and mixed runs settle in 625 and 175 ns.
+The oscillator is started once. While it starts, the multiplexer passes the divider's own output to the PFD, so that each of the divider's early power-up edges meets a reference edge and only resets the PFD. The run pauses every 4 ns until the last two divided edges lie a division period apart, and the 80 MHz train is then placed 0.5 ns after the next one, the select switched to the buffer, and the run resumed to half a cycle after the 61st train edge (about 800 ns in all). The copies reach the PFD about 30 ps after the divider's edges, so the first error is −469 ps rather than −500 ps. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle after the select rises (the record's select column). settle_ns is the time from the first train edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
+
+`signoff sim signoff/pll.toml lock --corner tt` on commit abd89f5 settles in 200.0 ns with 14.0 ps over the hold window and 8.68 mW, in 1774 s of CPU (29.6 minutes) on a busy machine. The earlier deck, which ran the start-up three times to place its reference pulses, settled in 221.3 ns with 8.4 ps in 1842 s. The plan allows 2 µs, but a 2 µs run took 50 minutes of CPU, so the run is cut to what its settling and hold window need. Three early runs did not settle (`doc/failures/lock-settling-tail.rst`). The behavioural and mixed runs settle in 625 and 175 ns.
+
+The ten-cycle deck of the loop bench could not take the same multiplexer. There the copies' lag pumped charge every cycle and moved the drift read before the ten cycles to 11 to 35 ps a cycle, so that deck keeps a behavioural copy (`doc/failures/loop-cycles-start.rst`, `signoff/pending`). In the lock run the 0.5 ns step outweighs that start.
 
 ## Faults
 
@@ -256,60 +263,52 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | bank_bit2_half_caps | the bit 2 capacitors drawn at 4.81 µm instead of 6.8 µm, half their area | lvs of `signoff/vco_bank.toml` (seconds) |
 | integrating_cap_one_square | the integrating capacitor placed as one 45.6 µm square where four are needed, so Ci is a quarter of 12.5 pF | integral_capacitance of the loop filter bench (Ci at 1 MHz, 10.625 to 14.375 pF) |
 | pump_int_down_bit2_half | the integral pump's bit 2 down source placed with m = 2 instead of 4, so at code 5 it sinks three units and sources five | static_phase_error (93.2 and 104.6 ps over two samples at tt, in a copy with the patch, `signoff sim` of the offset bench) |
+| bank_msb_oversized | the bit 3 capacitors placed with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass | band_overlap of the model bench (−19.1, −27.0 and −11.0 MHz at tt, ss_hot and ff_cold in the CI of commit 5071855) |
 
-The first, third and fourth are judged in `signoff/pll.toml` and the second in `signoff/vco_bank.toml`. Each fault is aimed at the cheapest row that catches it. The smaller Ci moves the loop zero up fourfold and lowers the phase margin at every corner (47.0, 48.9 and 45.3° at tt, ss_hot and ff_cold from the loop arithmetic of `wicktail/loop.py` on the fits of the 7d4a831 runs), but a fault on phase_margin reruns the whole model bench at three corners, so the fault is judged on the loop filter bench's own row, which reads Ci directly in about a second a corner.
+The first, third, fourth and fifth are judged in `signoff/pll.toml` and the second in `signoff/vco_bank.toml`. Each fault is aimed at the cheapest row that catches it. The smaller Ci moves the loop zero up fourfold and lowers the phase margin at every corner (47.0, 48.9 and 45.3° at tt, ss_hot and ff_cold from the loop arithmetic of `wicktail/loop.py` on the fits of the 7d4a831 runs), but the loop filter bench reads Ci directly in about a second a corner. The oversized top bit is the fault that only the model's rows see, and it reruns the model bench at three corners, about 37 of the faults' core-minutes. The four faults of `signoff/pll.toml` took 1300 s of wall time in the CI of 5071855.
 
-Two more patches are listed misses in `signoff/pending`. `bank_msb_oversized.patch` places the bit 3 capacitors with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass, and `bank_bits_swapped.patch` swaps bank bits 1 and 2 on the VCO level. The model bench now runs to its end on such a bank (`doc/failures/model-cold-start-bad-bank.rst`): in a patched copy at tt they gave band_overlap −18.9 and −6.2 MHz and lock_time −1 (a cold start ended in search_fail), all failing. They stay off the fault list because each would rerun the whole model bench at three corners.
+`bank_bits_swapped.patch`, which swaps bank bits 1 and 2 on the VCO level, stays a listed miss in `signoff/pending`. In a patched copy at tt, before the short VCO table, it gave band_overlap −6.2 MHz and lock_time −1 (a cold start ended in search_fail), and a second model-row fault would add three more model benches while CI is over its 180 core-minutes.
 
 ## CPU time
 
-Benches share no results: the deck cache is gone, and every bench simulates what it needs in its own run folder. The whole `bash .ci/run` of commit 68fb714 in a clean clone with an empty HOME, on eight cores, took 55.8 minutes of wall time and 331 core-minutes of CPU (user and system time of every process, faults included, `/usr/bin/time -v`). The CI run of commit 2847ab5, the same benches with the sign of the correction read from the half difference, exited 0 in the same way: `signoff/vco_bank.toml` ended SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN, with only rows of `signoff/pending` open and its three faults caught, in 47.8 minutes and 264 core-minutes, and its figures are those of the table above with lock_sign 1 at every corner. This is far over the aim of 180 core-minutes and the 40 minutes on eight cores, and a two-core machine would need about 130 to 170 minutes, over CI's 120. It stands in `signoff/pending` as `model_bench_cpu`.
+Benches share no results, and every bench simulates what it needs in its own run folder. CI must stay within 180 core-minutes, so that a two-core machine finishes inside 100 of CI's 120 minutes. signoff runs as many benches at once as the cores it may use, so each bench's own pool of ngspice runs is sized from `os.sched_getaffinity` (`blocks.pool_slots`): one run at a time where it may use two cores or fewer, else two.
 
-The figures below are from the run of commit 68fb714. The model and loop benches run two ngspice processes each, so at the start the eight cores carry up to sixteen processes, and the per-run CPU times are higher than on an idle machine (the lock run took 1842 s alone and 2318 s here).
+The whole `bash .ci/run` of commit 5071855 ran twice at once in two clean clones with an empty HOME, one pinned to cores 0 and 1 (`taskset -c 0,1`) and one to cores 2 to 7, so neither ran on an idle eight-core machine.
 
-| Bench | CPU a corner | Corners | From |
+| Run of commit 5071855 | Wall time | CPU (user and system, `/usr/bin/time -v`) | Verdicts |
 |---|---|---|---|
-| model: VCO staircases, other block decks, cold starts and trims | 19.6 to 26.1 min | 3 | `cpu_blocks_s` and `cpu_harness_s` of each corner |
-| model: noise budgets at N = 30 and 31 | 6.2 to 10.3 min | 3 | `cpu_noise_s` of each corner |
-| loop: fit of the locking band | 4.4 to 5.3 min | 3 | `prepare_cpu_s` |
-| loop: settling run | 3.7 to 4.6 min | 3 | `settle_cpu_s` |
-| loop: ten transistor cycles, late and early | 20.2 to 23.9 min | 3 | `cycles_cpu_s` |
-| lock, about 830 ns of the whole loop on transistors in three passes | 38.6 min | tt | ngspice's own time |
-| pump_trim | about 8 min | 3 | run times |
-| pfd (with the late flag of kit flops) | about 4.5 min | 3 | run times |
-| spur (pump run and VCO gain run) | about 4 min | 3 | run times |
-| vco_amplitude | 3.2 to 4.9 min | 3 | run times |
-| pfd_charge | 1.9 to 2.4 min | 3 | run times |
-| offset, ten samples | about 14 min | tt | run times |
-| vco_start, ten mismatch samples | about 5 min | tt | run times |
-| swing_detect, vi_window, loop_filter | under 2 min each | 3 | run times |
-| flow | 4.9 min | none | run time |
-| faults of pll.toml (logic, loop filter, offset with ten samples) | 262 s of wall time | | signoff's own time |
+| six cores (2 to 7) | 65.1 min | 224.8 core-minutes | vco_bank PASS, pll FAIL on lock_sign at ff_cold, four faults caught |
+| two cores (0 and 1) | over 113 min; the last of its faults, the oversized top bit's model bench at ff_cold, was still running then | not finished | vco_bank PASS, pll not finished |
 
-The model bench and the loop bench are now more than half of the whole, and the ten transistor cycles, run twice so that the preset's drift cancels, are the largest part of the loop bench. The divider now runs in a 40 ns section of its own at the end of each VCO staircase, since it loads the buffer and not the tank and took a sixth of every time point. The deck also names the KLU solver for its transients. Shorter plateaus, fewer points a band and a bias of ideal sources were tried in scratch runs and not kept, because each moved the fitted tables by more than 0.3 MHz. Changing the solver alone moved them by up to 0.6 MHz at tt, so the tables carry a numerical spread of that size whatever the deck. Magic lists the bank's 217 transistor fingers one by one, and with them the VCO staircase ran about three times as long, so the joined netlist keeps the bank's share of the time near that of its schematic.
+Both are over the aim of 180 core-minutes, and the two-core run is over 100 minutes, so `model_bench_cpu` stays in `signoff/pending`. The old figures were 264 to 331 core-minutes (CI of 2847ab5 and 68fb714). The run of 5071855 also carries the parts that had been left out to save time: the fault of the oversized top bit on a model row, the offset samples at ss_hot and the swing detector's mismatch samples.
 
-The loop bench has since been cut to one start-up and one ten-cycle run a corner, and its bench pool takes one ngspice process where it may use two cores or fewer (`blocks.pool_slots`). On a busy eight-core machine, `signoff sim signoff/pll.toml loop` took 11.4 CPU-minutes at ss_hot (commit bd92439) and 12.9 at tt (commit 76a3270, the same benches), and the bench by hand took 14.1 at ff_cold on two cores (commit 76a3270). The settling figures are those of the rows above to 0.01 ns and 0.01 ps. model_agreement reads 12.2, 16.2 and 12.8% (the ten-cycle difference is now the larger at tt and ff_cold), and the power 8.14, 8.47 and 9.21 mW, from the one run.
+| Part of CI | Budget | Measured | From |
+|---|---|---|---|
+| build and unit tests | 6 min | about 3 min (436 tests, 2.6 min of wall time) | `pytest` by hand on commit 5071855 |
+| vco_bank configuration | 1 min | about 1 min | CI of 5071855 |
+| lock, tt | 38 min | 29.6 min | `signoff sim` on abd89f5 |
+| model, a corner | 9 min | 12.3 / 10.9 / 13.6 min at tt / ss_hot / ff_cold | CI of 5071855, `cpu_blocks_s`, `cpu_harness_s` and `cpu_noise_s` |
+| loop, a corner | 14 min | 16.2 / 14.3 / 17.9 min | CI of 5071855, `cpu_s` |
+| every other bench together, a corner | 5 min | about 15 min (46 in all) | `signoff sim` of each bench at tt, ss_hot and ff_cold on a busy machine |
+| logic, reset, flow | 3 min | about 5 min (the flow 4.3) | `flow/run.sh` by hand |
+| faults | 40 to 45 min | 21.7 min of wall time on six cores, about 37 core-minutes of them the oversized top bit's three model benches | CI of 5071855 |
 
-| Loop bench stage | Before (CI of 68fb714) | Now, ss_hot / tt / ff_cold |
-|---|---|---|
-| fit: VCO scan and band staircase | 5.1 to 6.9 min (from `cpu.json`) | 1.8 / 2.2 / 2.5 min |
-| fit: divider, PFD, pumps, trim and bias decks | about 3.6 min | 1.2 / 1.1 / 1.1 min |
-| settling run | 3.7 to 4.6 min | 2.8 / 3.3 / 3.6 min |
-| ten transistor cycles | 20.2 to 23.9 min | 5.5 / 6.3 / 6.9 min |
-| model | under 0.1 min | under 0.1 min |
+The model bench's block decks take 7.2 to 8.7 CPU-minutes a corner, of which the VCO run is 3.4 to 4.7. The VCO run is one staircase of 54 plateaus over 441 ns, with the full curves in bands 0 and 15 and the vi ends in every other band, against two runs of 208 plateaus over 1.9 µs before (`doc/vco-table.rst`, where the table is compared with the full staircase at every corner). The PFD's coarse and fine decks take about 2.2 minutes of the rest. The noise budget takes 3.3 to 4.4 minutes. Its ISF record is shorter (kicks 3 cycles apart, no linearity stretches), but it still simulates the oscillator at the band of each N, since the ISF scaled from one band moved N = 31's VCO figure by 1.4 dB at tt (`doc/noise-isf-scaling.rst`).
 
-The ten-cycle deck stays on the Sparse solver, because KLU's operating point at tt met a singular matrix (`doc/failures/loop-corner-agreement.rst`). The divider deck runs three periods and the PFD deck one skew each way in the loop's own fit, and the divider, PFD and settling decks use KLU, which left their figures the same to nine digits at ss_hot.
+The loop bench's ten cycles now run once, from one start-up, in 7.7 to 8.9 CPU-minutes, against 20.2 to 23.9 for the late and early runs before. Its fit takes 2.9 to 4.0 minutes and the settling run 3.7 to 5.0. The other benches stop once their figures settle: the amplitude bench once ok has held for 20 ns, the offset bench after two runs a sample, the swing detector's bisection once ok sets. The 20 offset samples at tt and ss_hot are the largest part of them (about 13 CPU-minutes), then pump_trim (about 8.5 over three corners) and spur (about 6.3).
+
+The lock run starts when signoff reaches it, which on two cores was after the model benches, so the end of that run sees the lock run alone on one core.
 
 ## Running it
 
 Two commands set up and run everything on a fresh machine with the kit under `$PDK_ROOT`. Both install the Python packages they need and build the netlists from the schematics first.
 
 ```
-make lock     # the main job: the whole loop on transistors at tt (about 40 minutes)
+make lock     # the main job: the whole loop on transistors at tt (about 30 minutes)
 make test     # unit tests, then signoff run of signoff/vco_bank.toml and signoff/pll.toml, whole, then the pending list
 ```
 
-`make crossings` runs the shortest bench of each block at four corners beyond CI's three (ss, −40 °C and 1.14 V; ff, 125 °C and 1.14 V; typical transistors with wcs and with bcs passives) through `signoff sim` on `crossings/pll.toml` and `crossings/vco_bank.toml`, which add those corners to the sign-off configurations, and writes `build/crossings/results.md`. The results of its last run, misses included, are in `doc/crossings.rst` (74.6 minutes of CPU and 50.2 minutes of wall time on two cores, on the tree of commit a7ebd75). `make layout` draws the bank's GDS and `make extracted` extracts it and joins its fingers. `make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots PLOT_RUN='CI of 1234abc'` redraws `doc/img/lock_transient.png` from the last lock run and `doc/img/bank_layout.png` from the GDS (`scripts/plot_layout.py`, with the klayout module and matplotlib of the project's Python), with PLOT_RUN naming the run by commit in both titles. `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
+`make crossings` runs the shortest bench of each block at four corners beyond CI's three (ss, −40 °C and 1.14 V; ff, 125 °C and 1.14 V; typical transistors with wcs and with bcs passives) through `signoff sim` on `crossings/pll.toml` and `crossings/vco_bank.toml`, which add those corners to the sign-off configurations, and writes `build/crossings/results.md`. The results of its last run, misses included, are in `doc/crossings.rst` (74.6 minutes of CPU and 50.2 minutes of wall time on two cores, on the tree of commit a7ebd75). `make layout` draws the bank's GDS and `make extracted` extracts it and joins its fingers. `make staircase` runs the model bench's full 13-point VCO staircase at every corner into `build/staircase/`, the reference for the short table. `make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots PLOT_RUN='CI of 1234abc'` redraws `doc/img/lock_transient.png` from the last lock run and `doc/img/bank_layout.png` from the GDS (`scripts/plot_layout.py`, with the klayout module and matplotlib of the project's Python), with PLOT_RUN naming the run by commit in both titles. `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
 
 The project needs `signoff`, the sign-off command that CI runs (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints. The project also needs ngspice, xschem, Magic, Icarus Verilog, Verilator and the IHP SG13G2 kit, and Python 3 with numpy, scipy, pytest, matplotlib and klayout.
 
