@@ -278,9 +278,9 @@ The whole `bash .ci/run` of commit 5071855 ran twice at once in two clean clones
 | Run of commit 5071855 | Wall time | CPU (user and system, `/usr/bin/time -v`) | Verdicts |
 |---|---|---|---|
 | six cores (2 to 7) | 65.1 min | 224.8 core-minutes | vco_bank PASS, pll FAIL on lock_sign at ff_cold, four faults caught |
-| two cores (0 and 1) | over 113 min; the last of its faults, the oversized top bit's model bench at ff_cold, was still running then | not finished | vco_bank PASS, pll not finished |
+| two cores (0 and 1) | 125.0 min (faults 39.9 min of it) | 214.8 core-minutes | vco_bank PASS, pll FAIL on lock_sign at ff_cold, four faults caught |
 
-Both are over the aim of 180 core-minutes, and the two-core run is over 100 minutes, so `model_bench_cpu` stays in `signoff/pending`. The old figures were 264 to 331 core-minutes (CI of 2847ab5 and 68fb714). The run of 5071855 also carries the parts that had been left out to save time: the fault of the oversized top bit on a model row, the offset samples at ss_hot and the swing detector's mismatch samples.
+Both are over the aim of 180 core-minutes, and the two-core run took longer than CI's 120 minutes, so `model_bench_cpu` stays in `signoff/pending`. The old figures were 264 to 331 core-minutes (CI of 2847ab5 and 68fb714). The run of 5071855 also carries the parts that had been left out to save time: the fault of the oversized top bit on a model row, the offset samples at ss_hot and the swing detector's mismatch samples.
 
 | Part of CI | Budget | Measured | From |
 |---|---|---|---|
