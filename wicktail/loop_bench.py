@@ -346,12 +346,21 @@ def correction_sign(errors):
     they barely act. The change of the error from one cycle to the next is fitted as a constant,
     which carries a frequency offset of the preset, plus a gain times the error; the sign of the
     correction is that of minus the gain."""
+    seen, change = error_steps(errors)
+    gain = np.linalg.lstsq(np.column_stack([seen, np.ones_like(seen)]), change, rcond=None)[0][0]
+    return gain_sign(gain)
+
+
+def error_steps(errors):
+    """Each error in ps with the change to the next, over the cycles that have a divided edge."""
     errors = np.asarray(errors, float) * 1e12
     pairs = np.isfinite(errors[:-1]) & np.isfinite(errors[1:])
     if pairs.sum() < 3 or not np.isfinite(errors[0]):
         raise BenchError("too few cycles with a divided edge to read the correction")
-    seen, change = errors[:-1][pairs], np.diff(errors)[pairs]
-    gain = np.linalg.lstsq(np.column_stack([seen, np.ones_like(seen)]), change, rcond=None)[0][0]
+    return errors[:-1][pairs], np.diff(errors)[pairs]
+
+
+def gain_sign(gain):
     if abs(gain) < CORRECTION_GAIN_MIN:
         return 0
     return 1 if gain < 0 else -1
@@ -616,18 +625,12 @@ def drifted_sign(errors, drift):
     The change of the error from one cycle to the next is the drift plus a gain times the error, and
     only the gain is fitted. Fitting a constant again on the drift-free errors biases the gain
     towards zero, since taking out the ramp also moves the errors that the gain multiplies."""
-    errors = np.asarray(errors, float)
     if correction_sign(errors) < 0:
         return -1
-    scaled = errors * 1e12
-    pairs = np.isfinite(scaled[:-1]) & np.isfinite(scaled[1:])
-    seen, change = scaled[:-1][pairs], np.diff(scaled)[pairs] - drift * 1e12
+    seen, change = error_steps(errors)
     if not np.any(seen):
         raise BenchError("no phase error to read the correction from")
-    gain = float(seen @ change / (seen @ seen))
-    if abs(gain) < CORRECTION_GAIN_MIN:
-        return 0
-    return 1 if gain < 0 else -1
+    return gain_sign(float(seen @ (change - drift * 1e12) / (seen @ seen)))
 
 
 def edge_drift(edges, period):

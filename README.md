@@ -80,7 +80,7 @@ The figures come from the CI run of commit 5071855 (`bash .ci/run` in a clean cl
 
 1. Bench `model` at each corner (trim constant 0.83). The oscillator's table is fitted to the tank's equation from the vi ends of every band and the full curves of bands 0 and 15 (`doc/vco-table.rst`), and the band rows come from measured points. The jitter, filter and VCO noise figures come from the noise budget inside the same runs, at the codes of their cold starts.
 2. Bench `loop` at each corner. It fits only the band that the loop locks in: a run of bands 0, 5, 10 and 15 at vmid picks the band nearest 2.4 GHz from 1/f² as a quadratic in the code, and that band alone is then measured at all thirteen points with the divider, PFD, pumps and bias decks in the bench's own folder. Power is judged at tt only. The ten transistor cycles run once, from a single start-up with the reference 100 ps late, and the model is started with the drift read from the last two divided edges before the train (−1.35, +1.12 and −6.42 ps a cycle at tt, ss_hot and ff_cold), so that the drift cancels in the comparison (`doc/failures/loop-corner-agreement.rst`). The model's step response differs from the settling run with the fitted oscillator by 10.2, 11.9 and 12.3% and from the ten cycles by 16.6, 10.4 and 12.4%, and the row takes the larger of the two. The settling runs hold 26.2, 7.2 and 28.2 ps over their last 40 cycles, near the ±30 ps window at tt and ff_cold because the larger PFD drivers moved the static phase error (note 4). Until the train starts, the PFD's reference input follows the divider through a behavioural source, which `signoff/pending` lists (`doc/failures/loop-cycles-start.rst`).
-3. Bench `lock` at tt, 8.68 mW over the hold window. It starts in band 8 with vi at 0.630 V and the PFD's state nodes set (see The lock bench). Its first error is −469 ps and it settles in 200 ns. `doc/img/lock_transient.png` is from the lock run of the CI run of commit 5071855. Before the train, vp dips at each divider edge that the multiplexer copies about 30 ps late.
+3. Bench `lock` at tt, 8.68 mW over the hold window. It starts in band 8 with vi at 0.630 V and the PFD's state nodes set (see The lock bench). Its first error is −469 ps and it settles in 200 ns. `doc/img/lock_transient.png` is from the lock run of the CI run of commit 5071855. Before the train, vp dips at each divider edge, since the multiplexer's copy reaches the PFD after it.
 4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge in two runs a sample (skew 0, then a second skew from the first run's drift, and the secant through both, `doc/failures/offset-search-one-transient.rst`). The spur bench runs the same deck with nominal devices and a third, shorter run at that skew, takes the complex first harmonic of vp and vi over two reference periods, and weighs them by Kvp and Kvi from a short VCO run in band 8. The locked row of the static phase error is judged on its samples at tt, and the project's row offset_ss_hot on ten samples at ss_hot.
 5. Bench `vco_amplitude` at each corner: the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. The run ends once ok has held for 20 ns and the swing has settled to within 1 mV (`doc/failures/vco_amplitude-early-read.rst`). Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V. At ss, −40 °C and 1.14 V the step reaches code 3, where the tank swings 0.688 V, lo_p 1.21 V and the detector passes; the other three crossings keep code 0 (`make crossings` on the tree of commit a7ebd75, `doc/crossings.rst`).
 6. Bench `swing_detect` at each corner. The drive carries the tank's common-mode ripple at 2f0, 3% of the differential amplitude, since the detector's pair sees the dip of the common mode at each peak (`doc/failures/swing_detect-tank-common-mode.rst`). The threshold is bisected over 0.45 to 0.85 V in eight runs, each stopped once ok sets. Ten mismatch samples at tt put it at 0.531 to 0.700 V, five outside the window, with a standard deviation of 53.3 mV against 12 mV, so both sampled rows stand in `signoff/pending`. The detector has not been changed for them yet.
@@ -247,7 +247,7 @@ One module a file in `model/`, each written as its equations with its parameters
 
 `benches/lock.sp` runs the whole loop on transistors at tt with trap and 8 ps steps (50 points a VCO cycle). It starts from preset codes on kit tie cells: N = 30, band 8, pump codes 25 and 5, and vi preset to 0.630 V, near where the model bench's tt fit on the extracted bank puts 2.400 GHz in band 8. The reference enters through 50 Ω with 100 ps edges into a kit buffer, and then through a kit multiplexer (sg13g2_mux2_2) into the PFD. The PFD's state nodes are set by `.ic` to the idle state, so vp does not start at the 1.175 V that an operating point with up asserted gave before (`doc/failures/lock-pfd-start.rst`).
 
-The oscillator is started once. While it starts, the multiplexer passes the divider's own output to the PFD, so that each of the divider's early power-up edges meets a reference edge and only resets the PFD. The run pauses every 4 ns until the last two divided edges lie a division period apart, and the 80 MHz train is then placed 0.5 ns after the next one, the select switched to the buffer, and the run resumed to half a cycle after the 61st train edge (about 800 ns in all). The copies reach the PFD about 30 ps after the divider's edges, so the first error is −469 ps rather than −500 ps. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle after the select rises (the record's select column). settle_ns is the time from the first train edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
+The oscillator is started once. While it starts, the multiplexer passes the divider's own output to the PFD, so that each of the divider's early power-up edges meets a reference edge and only resets the PFD. The run pauses every 4 ns until the last two divided edges lie a division period apart, and the 80 MHz train is then placed 0.5 ns after the next one, the select switched to the buffer, and the run resumed to half a cycle after the 61st train edge (about 800 ns in all). The multiplexer's delay is read on the last copied edge, and the path from the buffer through it proved about 31 ps faster, so the first error is −469 ps rather than −500 ps. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle after the select rises (the record's select column). settle_ns is the time from the first train edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
 
 `signoff sim signoff/pll.toml lock --corner tt` on commit abd89f5 settles in 200.0 ns with 14.0 ps over the hold window and 8.68 mW, in 1774 s of CPU (29.6 minutes) on a busy machine. The earlier deck, which ran the start-up three times to place its reference pulses, settled in 221.3 ns with 8.4 ps in 1842 s. The plan allows 2 µs, but a 2 µs run took 50 minutes of CPU, so the run is cut to what its settling and hold window need. Three early runs did not settle (`doc/failures/lock-settling-tail.rst`). The behavioural and mixed runs settle in 625 and 175 ns.
 
@@ -285,19 +285,19 @@ Both are over the aim of 180 core-minutes, and the two-core run took longer than
 | Part of CI | Budget | Measured | From |
 |---|---|---|---|
 | build and unit tests | 6 min | about 3 min (436 tests, 2.6 min of wall time) | `pytest` by hand on commit 5071855 |
-| vco_bank configuration | 1 min | about 1 min | CI of 5071855 |
+| vco_bank configuration | 1 min | not measured alone | |
 | lock, tt | 38 min | 29.6 min | `signoff sim` on abd89f5 |
 | model, a corner | 9 min | 12.3 / 10.9 / 13.6 min at tt / ss_hot / ff_cold | CI of 5071855, `cpu_blocks_s`, `cpu_harness_s` and `cpu_noise_s` |
 | loop, a corner | 14 min | 16.2 / 14.3 / 17.9 min | CI of 5071855, `cpu_s` |
-| every other bench together, a corner | 5 min | about 15 min (46 in all) | `signoff sim` of each bench at tt, ss_hot and ff_cold on a busy machine |
-| logic, reset, flow | 3 min | about 5 min (the flow 4.3) | `flow/run.sh` by hand |
+| every other bench together, a corner | 5 min | about 15 min (46 in all) | `signoff sim` of each bench on the trees that led to 5071855, on a busy machine, at tt and at ss_hot and ff_cold where run |
+| logic, reset, flow | 3 min | the flow 4.3 min, logic and reset not measured alone | `flow/run.sh` by hand on commit 757d4da, one core |
 | faults | 40 to 45 min | 21.7 min of wall time on six cores, about 37 core-minutes of them the oversized top bit's three model benches | CI of 5071855 |
 
 The model bench's block decks take 7.2 to 8.7 CPU-minutes a corner, of which the VCO run is 3.4 to 4.7. The VCO run is one staircase of 54 plateaus over 441 ns, with the full curves in bands 0 and 15 and the vi ends in every other band, against two runs of 208 plateaus over 1.9 µs before (`doc/vco-table.rst`, where the table is compared with the full staircase at every corner). The PFD's coarse and fine decks take about 2.2 minutes of the rest. The noise budget takes 3.3 to 4.4 minutes. Its ISF record is shorter (kicks 3 cycles apart, no linearity stretches), but it still simulates the oscillator at the band of each N, since the ISF scaled from one band moved N = 31's VCO figure by 1.4 dB at tt (`doc/noise-isf-scaling.rst`).
 
 The loop bench's ten cycles now run once, from one start-up, in 7.7 to 8.9 CPU-minutes, against 20.2 to 23.9 for the late and early runs before. Its fit takes 2.9 to 4.0 minutes and the settling run 3.7 to 5.0. The other benches stop once their figures settle: the amplitude bench once ok has held for 20 ns, the offset bench after two runs a sample, the swing detector's bisection once ok sets. The 20 offset samples at tt and ss_hot are the largest part of them (about 13 CPU-minutes), then pump_trim (about 8.5 over three corners) and spur (about 6.3).
 
-The lock run starts when signoff reaches it, which on two cores was after the model benches, so the end of that run sees the lock run alone on one core.
+The lock run does not start first on two cores: 42 minutes into the two-core run its ngspice process had used 14.5 CPU-minutes.
 
 ## Running it
 
