@@ -450,7 +450,7 @@ def test_locking_band_run_that_stops_early_fails():
 
 
 # POOL
-@pytest.mark.parametrize("cores,slots", [(1, 1), (2, 1), (3, 2), (8, 2), (64, 2)])
+@pytest.mark.parametrize("cores,slots", [(1, 1), (2, 2), (3, 2), (8, 2), (64, 2)])
 def test_pool_follows_the_cores(cores, slots):
     assert blocks.pool_slots(cores) == slots
 

@@ -246,13 +246,15 @@ def read_table(path):
 
 
 def pool_slots(cores=None):
-    """ngspice runs that a bench keeps going at once: one where it may use two cores or fewer,
-    else two. signoff runs benches side by side, one a core, so a bench's own pool adds to them."""
+    """ngspice runs that a bench keeps going at once: two wherever it may use two cores or more.
+
+    signoff runs a fault's corners one after another, so a pool of one would leave the second core
+    of a two-core machine idle there. Beside other benches the extra run only shares the cores."""
     if cores is None:
         cores = len(os.sched_getaffinity(0))
     if cores < 1:
         raise BenchError(f"{cores} cores to run on")
-    return 1 if cores <= 2 else 2
+    return 1 if cores < 2 else 2
 
 
 class Pool:

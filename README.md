@@ -271,7 +271,7 @@ The first, third, fourth and fifth are judged in `signoff/pll.toml` and the seco
 
 ## CPU time
 
-Benches share no results, and every bench simulates what it needs in its own run folder. CI must stay within 180 core-minutes, so that a two-core machine finishes inside 100 of CI's 120 minutes. signoff runs as many benches at once as the cores it may use, so each bench's own pool of ngspice runs is sized from `os.sched_getaffinity` (`blocks.pool_slots`): one run at a time where it may use two cores or fewer, else two.
+Benches share no results, and every bench simulates what it needs in its own run folder. CI must stay within 180 core-minutes, so that a two-core machine finishes inside 100 of CI's 120 minutes. signoff runs as many benches at once as the cores it may use, so each bench's own pool of ngspice runs is sized from `os.sched_getaffinity` (`blocks.pool_slots`): two runs at once wherever it may use two cores or more. signoff runs a fault's corners one after another, and with a pool of one the oversized top bit's three model benches kept one core of two busy for 39 minutes in the two-core CI of 5071855.
 
 The whole `bash .ci/run` of commit 5071855 ran twice at once in two clean clones with an empty HOME, one pinned to cores 0 and 1 (`taskset -c 0,1`) and one to cores 2 to 7, so neither ran on an idle eight-core machine.
 
