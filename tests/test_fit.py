@@ -188,6 +188,24 @@ def test_rise_and_settle_times():
     assert fit.settle_time(time, voltage, 0.0, 1e-3) == pytest.approx(1e-6 * math.log(100), rel=1e-2)
 
 
+def test_time_mean_weights_samples_by_their_spacing():
+    # A 1 mA pulse over the first fifth of each 1 ns period, sampled ten times as densely inside it.
+    period = np.concatenate([np.arange(0.0, 0.2e-9, 2e-12), np.arange(0.2e-9, 1e-9, 20e-12)])
+    time = np.concatenate([period + k * 1e-9 for k in range(3)])
+    current = np.where((time % 1e-9) < 0.2e-9 - 1e-15, 1e-3, 0.0)
+    assert fit.time_mean(time, current, 0.0, 2e-9) == pytest.approx(0.2e-3, rel=0.05)
+    assert fit.window_mean(time, current, 0.0, 2e-9) > 0.5e-3
+    assert fit.time_mean(time, -current, 0.0, 2e-9) == pytest.approx(-0.2e-3, rel=0.05)
+
+
+def test_time_mean_needs_two_samples():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(FitError):
+        fit.time_mean(time, np.ones_like(time), 2e-9, 3e-9)
+    with pytest.raises(FitError):
+        fit.time_mean(time, np.ones_like(time), 0.5e-9, 0.5e-9)
+
+
 def test_edge_delay_and_pulse_width():
     time, reference = sine(2.4e9, 10e-9, phase=0.0)
     period = 1 / 2.4e9

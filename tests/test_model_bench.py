@@ -215,6 +215,25 @@ def test_deck_parameters_and_fields(tmp_path):
         blocks.deck_text(setup, "pfd.sp", {}, {})
 
 
+def test_divider_deck_time_step(tmp_path):
+    setup = blocks.Setup("tt", 1.2, 27.0, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
+    assert "periods=3 steps=25" in blocks.deck_text(setup, "mmd.sp", {"steps": model_bench.MMD_STEPS})
+    assert "periods=3 steps=50" in blocks.deck_text(setup, "mmd.sp", {})
+
+
+def bisection(path):
+    lines = path.read_text().splitlines()
+    start = lines.index("* RISING THRESHOLD")
+    stop = lines.index("let source_rise = (bracket_low + bracket_high)/2")
+    return [line for line in lines[start + 1:stop + 1] if not line.startswith("*")]
+
+
+def test_swing_deck_bisects_as_the_signoff_bench():
+    ours = bisection(blocks.DECKS / "swing_detect.sp")
+    assert "while trial < 8" in ours
+    assert ours == bisection(ROOT / "benches" / "swing_detect.sp")
+
+
 def test_failed_ngspice_log_fails(tmp_path, monkeypatch):
     setup = blocks.Setup("tt", 1.2, 27.0, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
@@ -353,11 +372,11 @@ def test_tail_steps_short_record_fails():
 
 
 # LO BUFFER DELAY SECTION
-def delay_section(delay=150e-12, current=2e-3, stop=40e-9, frequency=2.4e9):
+def delay_section(delay=150e-12, current=2e-3, stop=model_bench.VCO_SECTION_S, frequency=2.4e9):
     time = np.arange(0.0, stop + 1e-15, 2e-12)
     vd = np.sin(2 * np.pi * frequency * time)
     clk_div = np.where(np.sin(2 * np.pi * frequency * (time - delay)) < 0, 1.2, 0.0)
-    ibuf = np.where(time > stop - 2e-9, current, 3 * current)
+    ibuf = np.where(time > stop - 2e-9 - 1e-12, current, 3 * current)
     return {"time": time, "vd": vd, "v(clk_div)": clk_div, "ibuf": ibuf}
 
 
@@ -377,7 +396,7 @@ def test_buffer_section_reads_clk_div_after_vd():
 
 def test_buffer_section_that_stops_early_fails():
     with pytest.raises(FitError):
-        model_bench.buffer_section(delay_section(stop=30e-9), 1.2)
+        model_bench.buffer_section(delay_section(stop=model_bench.VCO_SECTION_S - 5e-9), 1.2)
 
 
 def test_buffer_section_without_divider_edges_fails():
@@ -400,7 +419,8 @@ def test_swing_fit_known_answer():
 @pytest.mark.parametrize("figures", [dict(swing_threshold_v=0.652),
                                      dict(swing_ok_time_ns=140.0),
                                      dict(swing_threshold_v=65.2, swing_ok_time_ns=140.0),
-                                     dict(swing_threshold_v=0.652, swing_ok_time_ns=-140.0)])
+                                     dict(swing_threshold_v=0.652, swing_ok_time_ns=-140.0),
+                                     dict(swing_threshold_v=0.652, swing_ok_time_ns=1e6)])
 def test_swing_fit_missing_or_garbled_fails(figures):
     with pytest.raises((BenchError, FitError)):
         model_bench.measure_swing(swing_run(**figures))

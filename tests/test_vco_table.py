@@ -209,9 +209,10 @@ class Record:
         plateaus = fit.schedule(steps, **timing)
         time = np.arange(0.0, plateaus[-1][2] + step_s, step_s)
         vi, vp, frequency = (np.zeros_like(time) for _ in range(3))
-        start = 0.0
+        start = -step_s
+        # Each plateau holds its level up to its own end, as the deck's sources do.
         for band, point, end in plateaus:
-            mask = (time >= start) & (time <= end + step_s / 2)
+            mask = (time > start + step_s / 2) & (time <= end + step_s / 2)
             vi_level, vp_level = fit.point_voltages(point, TAPS)
             vi[mask], vp[mask], frequency[mask] = vi_level, vp_level, tank(band, vi_level, vp_level)
             start = end

@@ -62,6 +62,16 @@ def window_mean(time, values, start, stop):
     return float(np.mean(values[mask]))
 
 
+def time_mean(time, values, start, stop):
+    """Mean of values over time from start to stop, each sample weighted by the time it covers."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 2 or time[mask][-1] <= time[mask][0]:
+        raise FitError(f"fewer than two samples between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(values[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+
 # VCO STAIRCASE
 # Each point names its (vi, vp) as deck expressions. vi climbs from vlo to vmid with vp on vref,
 # vp then visits vmid -0.1, -0.21, -0.3, +0.1, +0.21 and +0.3 with vi on vmid, and vi climbs on

@@ -26,14 +26,17 @@ CURVE_BANDS = (0, 15)
 TABLE_TIMING = dict(tfirst=40e-9, tband=7e-9, tstep=7e-9, tlong=12e-9)
 TABLE_WINDOW_S = fit.WINDOW_S
 STAIRCASES = {"full": (VCO_RUNS, VCO_TIMING, VCO_WINDOW_S), "short": (TABLE_RUNS, TABLE_TIMING, TABLE_WINDOW_S)}
-VCO_SECTION_S = 40e-9   # delay section, as benches/model/vco.sp sets tsection
+VCO_SECTION_S = 20e-9   # delay section, as benches/model/vco.sp sets tsection
 PFD_STEP_S = 0.25e-9
-PFD_COARSE_S = [PFD_STEP_S * k for k in range(1, 9)]
+# The late threshold sat at 0.65 to 0.95 ns at every corner, so the coarse skews end at 1.5 ns.
+PFD_COARSE_S = [PFD_STEP_S * k for k in range(1, 7)]
 PFD_FINE_STEPS = 5
 PFD_CYCLE_S = 12.5e-9
 PFD_START_S = 2e-9
 PFD_TEDGE_S = 100e-12
 PFD_ALIGNED_CYCLES = 3
+# The divider is read at 25 time steps a clock cycle, where its delay moved by 0.4 ps against 50.
+MMD_STEPS = 25
 PUMP_CODES = dict(pcode=24, icode=5)
 VREF_TOLERANCE_V = 1e-3
 TAIL_STEPS = dict(start_s=3e-6, dwell_s=1e-6)   # as benches/model/bias.sp sets tcode and tdwell
@@ -281,11 +284,10 @@ def tail_steps(time, current, start=TAIL_STEPS["start_s"], dwell=TAIL_STEPS["dwe
 
 
 # SWING DETECTOR
-# The sign-off deck of the detector, simulated again in this run folder.
 def measure_swing(run):
     threshold = run.figure("swing_threshold_v")
     delay = run.figure("swing_ok_time_ns") * 1e-9
-    if not 0.3 < threshold < 1.2 or delay <= 0:
+    if not 0.3 < threshold < 1.2 or not 0 < delay < 1e-6:
         raise FitError(f"swing detector threshold {threshold} V or delay {delay} s out of range")
     return {"threshold_v": threshold, "delay_s": delay}
 
@@ -395,7 +397,7 @@ def measure_mmd(run, vdd, ratio=30, fclk=2.4e9):
         raise FitError(f"divider ratio {measured} instead of {ratio}")
     delay = fit.edge_delay(time_s, record["v(clk)"] - vdd / 2, record["v(out)"], vdd / 2,
                            edges[-2] - 2 / fclk, edges[-1] + 1e-12, falling_reference=False)
-    current = fit.window_mean(time_s, record["immd"], edges[-3], edges[-1])
+    current = fit.time_mean(time_s, record["immd"], edges[-3], edges[-1])
     return {"delay_s": delay, "current_a": current}
 
 
@@ -426,8 +428,8 @@ def prepare(run_dir, corner=None, log=None, staircase="short", slots=None):
             "pump": pool.submit(setup, "pump.sp", "pump", **PUMP_CODES),
             "trim": pool.submit(setup, "trim.sp", "trim"),
             "bias": pool.submit(setup, "bias.sp", "bias"),
-            "mmd": pool.submit(setup, "mmd.sp", "mmd"),
-            "swing": pool.submit(setup, "../swing_detect.sp", "swing_detect"),
+            "mmd": pool.submit(setup, "mmd.sp", "mmd", steps=MMD_STEPS),
+            "swing": pool.submit(setup, "swing_detect.sp", "swing_detect"),
         }
         window = window_cell_ready(setup)
         if window:

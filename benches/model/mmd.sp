@@ -1,9 +1,9 @@
 MMD delay and supply current at N = 30, clocked through a kit driver and loaded by the PFD
 .include spice/mmd.spice
-.param fclk=2.4e9 ratio=30 periods=3
+.param fclk=2.4e9 ratio=30 periods=3 steps=50
 .param tedge={0.2/fclk}
 .csparam tstop_value={1n + periods*ratio/fclk}
-.csparam tmax_value={1/(50*fclk)}
+.csparam tmax_value={1/(steps*fclk)}
 
 * SUPPLIES
 * The rails ramp from zero to give the dynamic nodes a defined start, since a DC point with the

@@ -31,7 +31,9 @@ xprop vdd_ip 0 up upb dn dnb low low low high high low low low high vref vp ibia
 xint vdd_ip 0 up upb dn dnb high low high low low low high vlo vmid vhi vi ibias_i pump_int
 vhold hold 0 {vdd/2}
 xrhold hold vi 0 rppd w=8u l=1u b=0 m=1
-.option method=trap klu
+* Gmin stepping fails on this deck at every corner before source stepping finds the operating
+* point, and took 7 of its 10 s at tt, so Newton goes to source stepping at once.
+.option method=trap klu gminsteps=0
 .save v(ref) v(div) v(up) v(dn) v(late) i(vpfd)
 
 .control
