@@ -26,7 +26,9 @@ The model bench runs one staircase (``TABLE_RUNS`` in ``wicktail/model_bench.py`
    "after a step of 0.15 V or less", "7 ns", "three 1.75 ns windows"
    "after a larger step, or a band change of several bits (once, band 0 to 11)", "12 ns", "three 2 ns windows"
 
-Time steps stay trap at 8 ps. The divider's delay section (40 ns, band 0 at its middle point) and the taps at the operating point are unchanged. The run holds 54 plateaus over 441 ns against 208 plateaus over about 1.9 µs in the two runs of the full staircase.
+Time steps stay trap at 8 ps, and the taps are read at the operating point as before. The run holds 54 plateaus over 441 ns against 208 plateaus over about 1.9 µs in the two runs of the full staircase.
+
+The divider's delay section (band 0 at its middle point, started again with the divider on clk_div) runs 20 ns, where it ran 40 ns before. Both staircases and the loop bench's band run share it. Its buffer delay settles to within 1 ps by 15 ns at every corner. Read at 20 ns and at 40 ns on the 40 ns records of the model bench, the delay is 151.07 against 151.01 ps at tt, 195.20 against 194.31 ps at ss_hot and 116.67 against 116.56 ps at ff_cold. The buffer current reads 2.19 against 2.14 mA, 2.11 against 2.10 mA and 2.80 against 2.84 mA. That current is a mean over the time points of a 2 ns window, not over time, and the time step changes along the cycle, so it moves by about 2% from one window to the next. Over time the same windows give 2.46 to 2.50 mA at tt, which the power table of the datasheet does not yet use.
 
 The loop bench fits only the band in which the loop locks. Four bands at vmid (0, 5, 10 and 15) pick it, as before, and that band is then measured at all thirteen points on the short plateaus above, so it keeps its own curves. The equation gives nothing here, since the curves must be measured once whichever band they come from, and curves carried from another band were too far off (above). The scan no longer runs a delay section, since the band's own run carries it.
 
@@ -49,7 +51,7 @@ Both tables come from the schematic with the bank as its joined extraction, as `
 
 At tt the short table misses the aim of 1 MHz by 0.04 MHz on f_vp and meets 3%. At ss_hot it meets 1 MHz but moves Kvp by 3.4%, and at ff_cold it misses both, with 1.40 MHz on f_vi, 1.86 MHz on f_vp and 4.1% on Kvp. The misses sit in the interpolated bands, at vp 0.1 V above vmid in band 8 at tt and in bands 8 to 14 at ff_cold. At ff_cold bands 8 to 14 all read Kvp 2% to 4% above the full staircase, and the points 0.1 V above vmid on vp up to 1.7 MHz high. The full staircase's Kvp falls by 5% from band 7 to band 8, where the top bit turns on, against 1% to 2% at the other band steps, and a straight interpolation between bands 0 and 15 does not follow that step. Curves measured in bands 7 and 8 as well, each half then interpolated on its own, brought the full staircase's own points to 3.1% on Kvp and 1.0 MHz at ff_cold, no better than the aim, at about 24 more plateaus. The chords, the trim chord and the three band rows move by 1.7% and 0.5 MHz or less at every corner. The loop bench's table of its locking band, measured whole on the short plateaus, meets the aim at every corner.
 
-The other VCO keys move as well, because the short run starts once, in band 0, where the full staircase started twice, in band 0 and in band 15. The start-up is now band 0's alone, 3.83 ns against 6.18 ns at tt, 5.96 against 10.59 ns at ss_hot and 2.96 against 4.65 ns at ff_cold, since band 15 starts slowest. The LO buffer's delay comes from band 0's delay section alone, 151.0 ps against the mean of 161.6 ps over bands 0 and 15 at tt (194.3 against 209.8 ps at ss_hot, 116.6 against 123.7 ps at ff_cold). A delay section in band 15 as well would restore both for about 40 ns more of simulation, which was not run. The least swing at ss_hot, read at band 15's middle point in both, is 0.576 V against 0.567 V, and the swing and the VCO current otherwise agree within 1%.
+The other VCO keys move as well, because the short run starts once, in band 0, where the full staircase started twice, in band 0 and in band 15. The start-up is now band 0's alone, 3.83 ns against 6.18 ns at tt, 5.96 against 10.59 ns at ss_hot and 2.96 against 4.65 ns at ff_cold, since band 15 starts slowest. The LO buffer's delay comes from band 0's delay section alone, 151.1 ps against the mean of 161.6 ps over bands 0 and 15 at tt (195.2 against 209.8 ps at ss_hot, 116.7 against 123.7 ps at ff_cold). A delay section in band 15 as well would restore both for about 20 ns more of simulation, which was not run. The least swing at ss_hot, read at band 15's middle point in both, is 0.576 V against 0.567 V, and the swing and the VCO current otherwise agree within 1%.
 
 CPU time
 --------
@@ -75,3 +77,43 @@ The whole model bench (``signoff sim signoff/pll.toml model --corner C`` on comm
    ff_cold, 248.3, 493.3, 26.4, 400.1, 15.4 min
 
 With the full staircase the block decks took 1252.0, 1081.5 and 1450.3 s at tt, ss_hot and ff_cold (``cpu_blocks_s`` of the runs of ``make staircase`` above, one ngspice run at a time).
+
+Block decks
+-----------
+
+The other block decks of the model bench were cut without moving the fit that the rows read.
+
+- The PFD deck finds its operating point by source stepping at once (``gminsteps=0``). Gmin stepping failed on it at every corner and took 7 of the 10 s of each operating point at tt, and source stepping reaches the same point to every printed digit.
+- The coarse PFD run ends at 1.5 ns of skew instead of 2 ns, since the late threshold lies between 0.65 and 0.95 ns at every corner. It holds 27 reference cycles instead of 35, the same first 27, so the fine run and the threshold do not change.
+- The swing detector is fitted from a deck of its own (``benches/model/swing_detect.sp``). It repeats the sign-off bench's bisection line for line, so the threshold is the same, and then runs one response transient of 280 ns instead of 400 ns, with 40 ns windows for the fall and the rise, which take 12 to 23 ns. The tank load, the run with en low and the currents are left out, since the fit does not read them.
+- The divider deck runs at 25 time steps a clock cycle instead of 50 (the loop bench keeps 50), and its current is now a mean over time. The mean over time points read 3.5% low at ss_hot and 3.8% high at ff_cold against the mean over time on the same 50-step records.
+- The delay section of the VCO run is 20 ns instead of 40 ns (above).
+
+The runs before are the decks of commit efaf111, run by hand with the model bench's own functions at each corner, and the runs after are ``signoff sim signoff/pll.toml model --corner C`` on commit 94236ed (schematic with the bank extracted, pinned to one core each on the shared machine). The LO buffer's figures before are read on the 40 ns records named above. The staircase transient of the VCO run is unchanged, and its table gives the comparison with the full staircase above at every corner to the digits shown. The PFD and swing detector fits are the same to the last digit.
+
+.. csv-table::
+   :header: "Fit", "tt before / after", "ss_hot before / after", "ff_cold before / after"
+
+   "PFD reset delay, late threshold", "216.72 ps, 0.80 ns / same", "282.59 ps, 0.95 ns / same", "164.97 ps, 0.65 ns / same"
+   "PFD delay, current", "252.12 ps, 116.0 µA / same", "347.27 ps, 93.0 µA / same", "183.41 ps, 169.9 µA / same"
+   "swing threshold, response time", "0.6515 V, 92.25 ns / same", "0.6394 V, 131.42 ns / same", "0.6633 V, 63.18 ns / same"
+   "divider delay", "125.48 / 125.91 ps", "174.80 / 175.65 ps", "94.05 / 93.01 ps"
+   "divider current", "250.1 / 250.5 µA", "228.2 / 236.3 µA", "279.0 / 269.6 µA"
+   "LO buffer delay", "151.01 / 151.07 ps", "194.31 / 195.20 ps", "116.56 / 116.67 ps"
+   "LO buffer current", "2.14 / 2.19 mA", "2.10 / 2.11 mA", "2.84 / 2.81 mA"
+
+Every row of the model bench reads the same as in the CI run of commit 5071855 at each corner, except lock_time at tt (64.994 against 64.98 µs) and jitter at tt (0.4145 against 0.4144 ps). vco_phase_noise reads −113.36, −114.93 and −113.91 dBc/Hz, which the datasheet gives as −113.4, −114.9 and −113.9.
+
+CPU time of the block decks in seconds, from each run's ``cpu.json``. The CI column is the two-core CI run of commit 5071855. The hand runs before were made beside other work on the same machine, as were the runs after, so each part varies by about a quarter between runs.
+
+.. csv-table::
+   :header: "Part", "tt CI / hand / after", "ss_hot CI / hand / after", "ff_cold CI / hand / after"
+
+   "VCO table", "246 / — / 225.9", "206 / — / 210.2", "309 / — / 251.9"
+   "PFD, coarse and fine", "107 / 132.7 / 98.8", "111 / 122.6 / 98.2", "170 / 133.6 / 98.6"
+   "swing detector", "44 / 56.2 / 38.5", "46 / 46.0 / 39.2", "50 / 50.2 / 36.3"
+   "divider", "30 / 38.1 / 25.2", "31 / 29.9 / 22.1", "41 / 44.8 / 19.8"
+   "pumps, trim, bias, vi window", "15 / — / 19.5", "20 / — / 17.7", "22 / — / 16.1"
+   "cpu_blocks_s", "442 / — / 407.8", "414 / — / 387.4", "592 / — / 422.8"
+
+The whole ``signoff sim`` took 11.7, 10.2 and 12.5 CPU-minutes at tt, ss_hot and ff_cold (``/usr/bin/time -v``), with cpu_noise_s of 258.4, 187.1 and 286.7 s and cpu_harness_s of 27.5, 29.5 and 33.2 s. The aim of about 270 s for the block decks is not met. The VCO table run alone takes 210 to 252 s, and the plateaus cannot be shortened without moving the table. In runs of the VCO deck alone by hand at each corner, plateaus of 6 ns (10 ns after a large step) and a first plateau of 30 ns cut its simulated time from 481 to 392 ns, but moved Kvp from the full staircase by up to 3.9% at tt and 5.4% at ss_hot against 2.5% and 3.4% (4.0% against 4.1% at ff_cold), so they were not adopted. A first plateau of 30 ns alone moved the table by up to 0.3 MHz at ff_cold (1.63 MHz on f_vi against 1.40) for 2% of the run, and it was not adopted either. The likely cause, not checked by a run, is that vgate still recovers from the start-up at every plateau (vgate_startup_state in ``signoff/pending``), so every plateau moves with the start.

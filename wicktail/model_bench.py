@@ -35,7 +35,7 @@ PFD_CYCLE_S = 12.5e-9
 PFD_START_S = 2e-9
 PFD_TEDGE_S = 100e-12
 PFD_ALIGNED_CYCLES = 3
-# The divider is read at 25 time steps a clock cycle, where its delay moved by 0.4 ps against 50.
+# The divider is read at 25 time steps a clock cycle, which moved its delay by 1 ps or less against 50.
 MMD_STEPS = 25
 PUMP_CODES = dict(pcode=24, icode=5)
 VREF_TOLERANCE_V = 1e-3
