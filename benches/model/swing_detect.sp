@@ -1,4 +1,5 @@
 Swing detector rising threshold and response time for the model's fit
+
 * SUPPLIES
 vip vdd_ip 0 {vdd}
 vbench vdd_bench 0 {vdd}
@@ -15,9 +16,11 @@ ren en_src en_in 50
 xen_buffer en en_in vdd_bench 0 sg13g2_buf_1
 
 * TANK
-* The drive of the detector's sign-off bench: a differential sine at 2.44 GHz around 0.5 V with
-* a 2f0 common-mode ripple of 3% of the differential amplitude, each side through half the tank's
-* parallel resistance. The amplitude steps from a0 to a1 at t1 and to a2 at t2.
+* The drive is that of the detector's sign-off bench, a differential sine at 2.44 GHz around
+* 0.5 V with a 2f0 common-mode ripple of 3% of the differential amplitude, each side through half
+* the tank's parallel resistance. The amplitude steps from a0 to a1 at t1 and to a2 at t2.
+* The zero-volt sources stand where the sign-off bench has its AC drive, so that both decks
+* solve the same circuit.
 .param cm=0.5 ripple=0.03 freq=2.44e9 a0=0.65 a1=0.65 a2=0.65 t1=100n t2=200n
 vamp amp 0 pwl(0 {a0} {t1} {a0} {t1+0.1n} {a1} {t2} {a1} {t2+0.1n} {a2})
 bdrive_p drive_p 0 v = {cm} + {ripple}*v(amp)*cos(12.566370614*{freq}*time) + 0.5*v(amp)*sin(6.283185307*{freq}*time)
