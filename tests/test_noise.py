@@ -179,6 +179,46 @@ def test_isf_record_holds_the_kicks_of_a_band_below_the_carrier(ratio, fits):
             noise.plan_kicks(crossings)
 
 
+def kick_plan():
+    crossings = np.arange(0.1e-9, noise.isf_stop(CARRIER), 1 / CARRIER)
+    return crossings, noise.plan_kicks(crossings)
+
+
+def test_kicks_of_each_node_keep_their_own_stretch():
+    _, plan = kick_plan()
+    for node, count, charge in (("tail", noise.TAIL_KICKS, noise.TAIL_CHARGE_C),
+                                ("tank", noise.TANK_KICKS, noise.TANK_CHARGE_C)):
+        times, charges = plan[node]
+        assert len(times) == count + 1
+        assert charges[1] == 2 * charge and charges[0] == charge and charges[2:] == [charge] * (count - 1)
+        stretch = noise.STRETCH_CYCLES[node]
+        spacing = np.diff(times) * CARRIER
+        assert close(spacing[0], stretch, 1e-6)
+        assert np.allclose(spacing[1:], stretch + 1 / count, atol=1e-6)
+    assert max(plan["tail"][0]) < min(plan["tank"][0])
+    assert min(plan["tail"][0]) >= noise.START_S
+
+
+def test_kicked_run_ends_a_few_cycles_after_its_last_kick():
+    crossings, plan = kick_plan()
+    period = 1 / CARRIER
+    stop = noise.kicked_stop(plan, period, crossings[-1])
+    last = max(plan["tank"][0])
+    assert close(stop - last, (noise.STRETCH_CYCLES["tank"] + 3) * period, 1e-9)
+    assert noise.kicked_stop(plan, period, last + period) == last + period
+
+
+@pytest.mark.parametrize("stretch, accepted", [(2, True), (1, False)])
+def test_step_is_never_read_at_the_crossing_right_after_its_kick(stretch, accepted):
+    reference, kicked, times, phase = synthetic_record(lambda p: 5e11 * np.cos(p), 20e-15, stretch=stretch)
+    if accepted:
+        _, step = noise.phase_shifts(reference, kicked, times)
+        assert np.allclose(step / 20e-15, 5e11 * np.cos(phase), rtol=1e-6, atol=5e8)
+    else:
+        with pytest.raises(noise.NoiseError):
+            noise.phase_shifts(reference, kicked, times)
+
+
 def test_kicks_in_one_half_cycle_are_refused():
     phase = np.linspace(0, np.pi, 20)
     with pytest.raises(noise.NoiseError):

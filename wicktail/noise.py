@@ -26,12 +26,12 @@ N_NOMINAL = 30
 # ISF RUN
 TANK_KICKS = 20
 TAIL_KICKS = 20
-STRETCH_CYCLES = 3       # cycles from one kick to the next
+STRETCH_CYCLES = {"tail": 3, "tank": 2}   # cycles from one kick to the next
 READ_CYCLES = 1          # crossings read at the end of each stretch
 TANK_CHARGE_C = 20e-15
 TAIL_CHARGE_C = 60e-15
 KICK_BASE_S = 8e-12
-START_S = 14e-9         # the swing is within 0.7% of its level at 30 ns
+START_S = 6e-9          # after the deck's start kick, the swing is within 1% of its level at 30 ns
 KICK_OFFSET = 0.5       # kicks sit half a kick spacing past the crossing
 BIAS_PHASES = 16
 HARMONICS = 5
@@ -213,7 +213,8 @@ def phase_shifts(reference, kicked, kick_times, read=READ_CYCLES):
 
     reference and kicked are the rising crossings of the same deck without and with kicks,
     which agree up to the first kick. The step of a kick is the change of their mean time
-    difference over the last `read` crossings of its stretch against the stretch before.
+    difference over the last `read` crossings of its stretch against the stretch before. The
+    crossing right after a kick is never read.
     """
     count = min(len(reference), len(kicked))
     difference = np.asarray(kicked[:count], dtype=float) - np.asarray(reference[:count], dtype=float)
@@ -223,7 +224,7 @@ def phase_shifts(reference, kicked, kick_times, read=READ_CYCLES):
     if count < 8 or len(kicks) == 0:
         raise NoiseError("too few crossings or no kicks")
     before = np.searchsorted(t, kicks) - 1
-    if before.min() < read or np.any(np.diff(before) <= read + 1) or before.max() + 2 * read + 2 > count:
+    if before.min() < read or np.any(np.diff(before) <= read) or before.max() + 2 * read + 2 > count:
         raise NoiseError("kicks are too close together or outside the record")
     if np.max(np.abs(difference)) > np.median(np.diff(t)) / 4:
         raise NoiseError("the kicked run lost count of the reference run's cycles")
@@ -433,7 +434,8 @@ def plan_kicks(crossings):
 
     Each node's first kick is repeated at twice the charge in the next stretch, at the same
     point of the cycle, for the linearity check. The tail goes first because its steps are the
-    smaller ones, and the slow tails of the tank kicks would drift under them.
+    smaller ones, and the slow tails of the tank kicks would drift under them. A tank step is
+    complete at the first crossing after its kick, so the tank's stretches are shorter.
     """
     # Kicks sit half a step off the crossings, where the cycle that holds them is never in doubt.
     start = int(np.searchsorted(crossings, START_S))
@@ -447,18 +449,23 @@ def plan_kicks(crossings):
     for node in ("tail", "tank"):
         times = []
         for index, fraction in enumerate(fractions[node]):
-            if n + STRETCH_CYCLES + 1 >= len(crossings):
+            if n + STRETCH_CYCLES[node] + 1 >= len(crossings):
                 raise NoiseError("the kick-free run is too short for the kicks")
             times.append(crossings[n] + fraction * (crossings[n + 1] - crossings[n]))
-            n += STRETCH_CYCLES
+            n += STRETCH_CYCLES[node]
         plan[node] = (times, charges[node])
     return plan
 
 
 def isf_stop(carrier_hz):
     # 4% of margin covers a band that runs up to 0.75 of a band step, about 0.8%, below the carrier.
-    cycles = (TANK_KICKS + TAIL_KICKS + 2) * STRETCH_CYCLES + 4
+    cycles = (TANK_KICKS + 1) * STRETCH_CYCLES["tank"] + (TAIL_KICKS + 1) * STRETCH_CYCLES["tail"] + 4
     return START_S + cycles / carrier_hz * 1.04
+
+
+def kicked_stop(plan, period_s, stop_s):
+    """End of the kicked run, a few cycles past the crossing that reads the last kick."""
+    return min(stop_s, max(plan["tank"][0] + plan["tail"][0]) + (STRETCH_CYCLES["tank"] + 3) * period_s)
 
 
 def bias_points(record, crossings, before_s):
@@ -484,7 +491,10 @@ def free_run(runner, band, text, variant, stop_s):
 def kicked_run(runner, band, text, variant, stop_s, record, reference):
     """Sensitivity of one variant from its kick-free record and a run with the kicks."""
     plan = plan_kicks(reference)
-    runner.run(f"isf_kicked_{variant}", isf_deck(band, stop_s, text, plan, f"isf_kicked_{variant}.dat"),
+    first = min(plan["tank"][0] + plan["tail"][0])
+    period = float(np.mean(np.diff(reference[reference < first][-10:])))
+    stop = kicked_stop(plan, period, stop_s)
+    runner.run(f"isf_kicked_{variant}", isf_deck(band, stop, text, plan, f"isf_kicked_{variant}.dat"),
                [f"isf_kicked_{variant}.dat"])
     kicked_record = read_columns(runner.run_dir / f"isf_kicked_{variant}.dat")
     kicked = rising_crossings(kicked_record["time"], kicked_record["vd"])
@@ -497,8 +507,6 @@ def kicked_run(runner, band, text, variant, stop_s, record, reference):
 
     single_tank = [0] + list(range(2, TANK_KICKS + 1))
     single_tail = [TANK_KICKS + 1] + list(range(TANK_KICKS + 3, TANK_KICKS + TAIL_KICKS + 2))
-    first = times.min()
-    period = float(np.mean(np.diff(reference[reference < first][-10:])))
     settled = (record["time"] > first - 5 * period) & (record["time"] < first)
     return dict(
         tank=fourier_fit(phase[single_tank], h[single_tank]),
