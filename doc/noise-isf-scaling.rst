@@ -168,6 +168,78 @@ At ff_cold, also with the fit of tt and one band move at each N, the VCO at N = 
      - 525.1
      - 297.6
 
+Start kick and tank stretches
+-----------------------------
+
+The ISF record was cut again, from 70 to 53 ns for the kick-free run and 52 ns for the kicked run:
+
+- A differential current pulse of 0.68 pC from outn into outp (``istart`` in ``benches/noise/isf.sp``, 45 mA for 15 ps at 0.1 ns) starts the tank at about two thirds of its peak charge, so the first kick follows at 6 ns instead of 14 ns. Without the pulse the start kick through the 2 fF capacitor takes 9 ns to build the swing. In a 30 ns kick-free run at tt with the pulse, the swing at 6 ns was within 1% of its level at 30 ns, and the tail node within 2 mV of where it was at 14 ns without the pulse. The start capacitor stays in the deck as a load.
+- Tank kicks are 2 cycles apart and tail kicks stay 3 cycles apart. With the filter in, a tank step is complete at the first crossing after its kick (at tt the second crossing differed from the first by 40 fs at most and mostly by under 20 fs, on steps of up to 650 fs), while a tail step still grows by 40 to 100 fs a cycle over the second and third crossings. The spacing check in ``phase_shifts`` now allows a stretch of one crossing more than the crossings read, and it never reads the crossing right after a kick.
+- The kicked run stops 5 cycles after its last kick instead of at the end of the kick-free run.
+
+The doubled kicks, the 20 kicks a node and the 8 ps time step are unchanged. Each of the following cuts was tried at tt and dropped, because it moved a figure. The first two were run with the first kick at 8.5 ns, the third with every change that was kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut, tt
+     - Figure before
+     - Figure with the cut
+   * - No doubled kicks, stretches of 3 cycles
+     - filter gain 4.584 dB
+     - 5.846 dB
+   * - Tail kicks 2 cycles apart as well
+     - VCO at N = 31, −113.36 dBc/Hz
+     - −113.88 dBc/Hz
+   * - 16 tail kicks
+     - VCO at N = 31, −113.36 dBc/Hz
+     - −114.14 dBc/Hz
+
+The filter gain follows the VCO without its filter, whose tail kicks leave a slow drift of 50 to 100 fs a cycle in the phase, which changes sign over about a hundred cycles. Any change of the kick schedule moves where those swings fall among the tank kicks that follow, so that VCO's tank ISF changed (the second harmonic from 133 to 46 (10⁹ rad/C) without the doubled kicks) while the VCO with its filter moved by 0.15 dB. The start kick alone (first kick at 8.5 ns, N = 30), with the old stretches and the doubled kicks, moved no figure by more than 0.05 dB. Saving only the probes that the budget reads (``save`` before ``tran``) changed the CPU of a 30 ns run by under 2%, and a noise grid of the loop sources from 10 kHz instead of 1 kHz changed it by nothing measurable, so both were left as they were.
+
+The budget was run alone on the fit of each corner, before and after the change, with the Ip codes that the model bench chose (23 and 22 at tt, 20 and 20 at ss_hot, 25 and 24 at ff_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, N
+     - Jitter (ps)
+     - VCO at 1 MHz (dBc/Hz)
+     - Filter gain (dB)
+     - CPU (s)
+   * - tt, 30
+     - 0.3965 / 0.3968
+     - −114.77 / −114.72
+     - 4.584 / 4.206
+     - 182 / 121
+   * - tt, 31
+     - 0.4144 / 0.4144
+     - −113.36 / −113.36
+     -
+     - 99 / 67
+   * - ss_hot, 30
+     - 0.4431 / 0.4428
+     - −115.33 / −115.36
+     - 2.070 / 2.090
+     - 125 / 107
+   * - ss_hot, 31
+     - 0.4439 / 0.4436
+     - −114.93 / −114.99
+     -
+     - 72 / 58
+   * - ff_cold, 30
+     - 0.3260 / 0.3247
+     - −114.51 / −114.66
+     - 5.072 / 5.172
+     - 170 / 144
+   * - ff_cold, 31
+     - 0.3361 / 0.3376
+     - −113.91 / −113.76
+     -
+     - 93 / 77
+
+Each cell gives the figure before and after. The rows that the model bench judges move by at most 0.45% in jitter and 0.15 dB in the VCO, and the filter gain by −0.38 dB at tt and under 0.1 dB elsewhere. The CPU is that of the budget's own ngspice processes and of its Python, on the shared machine with other simulations running on the other cores, and it scatters by about 10% from run to run (the run before the change at tt took 281 s here against 249 s in CI). The time points of the ISF runs are a steadier measure. They fell by 23.5% at tt, 24.3% at ss_hot and 23.3% at ff_cold, Taking the ISF runs' CPU as proportional to their time points puts the budget of the CI run of 5071855 (249, 199 and 270 s) at about 195, 155 and 210 s. The target of 150 s a corner is not reached by these cuts.
+
 Runs
 ----
 
@@ -177,3 +249,4 @@ Every figure is an estimate from simulated noise on the model fitted to the sche
 - After the change: ``noise.budget`` called as the model bench calls it, at tt on the tree of commit b62ffc8 with the stretch of 3 cycles and the single crossing that commit 60f2d4b made the default, and at ss_hot and ff_cold on the tree of commit 60f2d4b. The runs with stretches of 4 cycles and with 16 and 12 kicks a node were made the same way, with those settings, on the trees of commits 34cd16b to 0a55683.
 - The runs of N = 31 at ff_cold with one cut undone were made the same way on the tree of commit 60f2d4b, the one with the divider on the decks of commit 757d4da.
 - The scaled and mixed figures come from the budget's arithmetic rerun on the files of those runs, without new simulations.
+- The start kick and the tank stretches: ``python3 -m wicktail.noise``'s ``budget`` called as the model bench calls it (both N side by side, the VCO without its filter at N = 30 only), on the fits of ``signoff sim signoff/pll.toml model --corner C`` on the tree of commit efaf111, before the change on that tree and after it on the tree of commit 2aa516e. The cuts that were dropped were run the same way with those settings. The figures are estimates from simulated noise on the schematic cells with the joined bank extraction.

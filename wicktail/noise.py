@@ -433,9 +433,11 @@ def plan_kicks(crossings):
     """Kick centres on a kick-free run: tail kicks, then tank kicks, one stretch of cycles each.
 
     Each node's first kick is repeated at twice the charge in the next stretch, at the same
-    point of the cycle, for the linearity check. The tail goes first because its steps are the
-    smaller ones, and the slow tails of the tank kicks would drift under them. A tank step is
-    complete at the first crossing after its kick, so the tank's stretches are shorter.
+    point of the cycle, for the linearity check. A tail step still grows over the second and
+    third crossings after its kick, and a tank step is complete at the first, so the tank's
+    stretches are shorter. The order and the doubled kicks stay as they are, because the VCO
+    without its filter drifts for tens of cycles after its tail kicks and a change of the
+    schedule moves its figures (doc/noise-isf-scaling.rst).
     """
     # Kicks sit half a step off the crossings, where the cycle that holds them is never in doubt.
     start = int(np.searchsorted(crossings, START_S))
