@@ -1,12 +1,13 @@
 Static phase error of the PFD and both pumps at the loop codes, found by a skew search on the integral charge
 
 .param skew=0 tref=12.5n tedge=100p tstart=2n
-.param settle=1 count=2 vi_start=0.63 vtank=0.46 maxstep=50p slope_guess=6.4
-.param spur_settle=6 spur_cycles=0 spur_step=10p
+.param settle=1 count=2 coarse_count=1 vi_start=0.63 vtank=0.46 maxstep=200p slope_guess=6.4
+.param spur_settle=6 spur_cycles=0 spur_step=100p
 .csparam tref_value={tref}
 .csparam tstart_value={tstart}
 .csparam settle_value={settle}
 .csparam count_value={count}
+.csparam coarse_count_value={coarse_count}
 .csparam maxstep_value={maxstep}
 .csparam slope_guess_value={slope_guess}
 .csparam spur_settle_value={spur_settle}
@@ -55,8 +56,9 @@ xhigh_load high_q vi_high vdd_bench 0 sg13g2_buf_1
 .ic v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd} v(xpfd.qdn)=0
 .ic v(xpfd.both_b)={vdd} v(xpfd.both_rc)={vdd} v(xpfd.rst)=0
 
-* A cycle moves vi by about 7 uV for each ps of skew. With reltol at 1e-4 the 50 ps steps keep vi
-* to about 1 uV a cycle, while the default reltol gave errors of tens of uV at that step.
+* A cycle moves vi by about 7 uV for each ps of skew. With reltol at 1e-4 the steps keep vi to
+* about 1 uV a cycle, while the default reltol gave errors of tens of uV. Steps of up to 200 ps
+* moved the skew found by 0.01 ps against 50 ps, at tt.
 .option method=trap reltol=1e-4
 .save v(vi) v(vp) v(vref) v(ref) v(div) v(up) v(dn)
 
@@ -68,26 +70,21 @@ set wr_vecnames
 * WINDOWS
 * Each window is one reference period from 1 ns before an edge. The drift of the mean of vi from
 * window settle to window settle+count, per cycle, is the net charge of a cycle over the
-* capacitance on vi. One cycle between the windows (count=1) saves a third of each run, but vp
-* is still settling then (R Cp is about 11 ns), and over the ten samples at tt and ss_hot it read
-* up to 0.5 ps lower than two cycles.
+* capacitance on vi. One cycle between the windows saves a third of a run, but vp is still
+* settling then (R Cp is about 11 ns), and over ten samples at tt and ss_hot it read up to
+* 0.5 ps lower than two cycles. So only the first run, which places the second, is that short.
 let tref = tref_value
 let first_from = tstart_value + settle_value*tref - 1n
 let first_to = first_from + tref
-let last_from = first_from + count_value*tref
-let last_to = last_from + tref
-let tstop = last_to + 0.1n
 let step = maxstep_value
 set first_from = "$&first_from"
 set first_to = "$&first_to"
-set last_from = "$&last_from"
-set last_to = "$&last_to"
-set tstop = "$&tstop"
 set step = "$&step"
 
 * SPUR RECORD
-* Only the spur bench sets spur_cycles, for a third run at the skew found, at the step spur_step,
-* with spur_cycles reference periods written out after spur_settle.
+* Only the spur bench sets spur_cycles, for a last run at the skew found, at the step spur_step,
+* with spur_cycles reference periods written out after spur_settle. Steps of up to 100 ps gave the
+* same first harmonics as 40 ps, and 0.02 dB less spur than 10 ps, at tt.
 let spur_cycles = spur_cycles_value
 if spur_cycles > 0
   let spur_from = tstart_value + spur_settle_value*tref - 1n
@@ -103,59 +100,87 @@ if spur_cycles > 0
 end
 
 * SEARCH
-* The first run is at zero skew. The second is at the skew that the first drift gives with a
-* slope of slope_guess uV a cycle for each ps (6.4 at tt), and the result is the secant through
-* both. The second run lands within a few ps of zero drift, so the secant's error from the
-* curvature of the drift is about 0.1 ps. It is kept at least 5 ps from the first.
-compose skews values 0 0
-compose drifts values 0 0
+* The first run is at zero skew and counts coarse_count cycles. Each later run counts count
+* cycles at the skew that the runs so far give: from the first drift with a slope of slope_guess
+* uV a cycle for each ps (6.4 at tt), then by the secant through the last two runs. The second
+* run lands within a few ps of zero drift, so the first run's shorter count moves the secant's
+* slope by a few percent and the result by a few hundredths of a ps. The second run is kept at
+* least 2 ps from the first, so that the secant's slope is not lost in the drift's noise of
+* about 0.5 uV a cycle. The search ends once a
+* step is under 2 ps, and a search that has not ended after four runs prints its last skew with
+* 1 ns added, which fails the row.
+compose skews values 0 0 0 0
+compose drifts values 0 0 0 0
 let next = 0
+let step_ps = 1e3
 let k = 0
-while k < 2
+while k < 4
+  if step_ps < 2
+    break
+  end
+  let counted = count_value
+  if k = 0
+    let counted = coarse_count_value
+  end
+  let last_from = first_from + counted*tref
+  let last_to = last_from + tref
+  let tstop = last_to + 0.1n
+  set last_from = "$&last_from"
+  set last_to = "$&last_to"
+  set tstop = "$&tstop"
   let sk = skews[k]
   alterparam skew=$&sk
   reset
   tran 10p $tstop 0 $step
   meas tran vi_first avg v(vi) from=$first_from to=$first_to > /dev/null
   meas tran vi_last avg v(vi) from=$last_from to=$last_to > /dev/null
-  let d = (vi_last - vi_first)/count_value
+  let d = (vi_last - vi_first)/counted
   set d = "$&d"
   setplot const
   destroy all
   let drifts[k] = $d
   if k = 0
     let next = -drifts[0]/(1e6*slope_guess_value)
-    if abs(next) < 5p
-      let next = 5p
+    if abs(next) < 2p
+      let next = 2p
     end
   else
-    let next = skews[1] - drifts[1]*(skews[1] - skews[0])/(drifts[1] - drifts[0])
+    let next = skews[k] - drifts[k]*(skews[k] - skews[k-1])/(drifts[k] - drifts[k-1])
   end
+  let step_ps = 1e12*abs(next - skews[k])
   let shown_skew = 1e12*skews[k]
   let shown_drift = 1e6*drifts[k]
   echo "search run $&k: skew $&shown_skew ps, vi drift $&shown_drift uV a cycle"
-  if k < 1
+  if k < 3
     let skews[k+1] = next
   end
   let k = k + 1
 end
+let runs = k
 
 * FIGURES
 * Positive when the divider edge lags the reference edge. The row limits the size of the error.
 let phase_error_signed_ps = 1e12*next
 let phase_error_ps = abs(phase_error_signed_ps)
-let search_step_ps = 1e12*abs(next - skews[1])
-let drift_slope_uv_per_ps = 1e-6*(drifts[1] - drifts[0])/(skews[1] - skews[0])
+if step_ps ge 2
+  let phase_error_ps = phase_error_ps + 1000
+end
+let search_step_ps = step_ps
+let drift_slope_uv_per_ps = 1e-6*(drifts[runs-1] - drifts[runs-2])/(skews[runs-1] - skews[runs-2])
+echo "search_runs = $&runs"
 echo "phase_error_signed_ps = $&phase_error_signed_ps"
 echo "phase_error_ps = $&phase_error_ps"
 echo "search_step_ps = $&search_step_ps"
 echo "drift_slope_uv_per_ps = $&drift_slope_uv_per_ps"
 
+* A search that has not ended writes no record, so the spur bench fails as well.
 if spur_cycles > 0
-  alterparam skew=$&next
-  reset
-  tran 10p $spur_stop 0 $spur_step
-  wrdata spur.dat v(vp) v(vi) v(vref)
+  if step_ps < 2
+    alterparam skew=$&next
+    reset
+    tran 10p $spur_stop 0 $spur_step
+    wrdata spur.dat v(vp) v(vi) v(vref)
+  end
 end
 .endc
 .end
