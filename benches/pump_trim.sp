@@ -1,7 +1,8 @@
 Trim offsets of vp with the pumps enabled at code 0, vi forced and the PFD running off lock at N = 16
 
 .param tref=12.5n tdiv=6.6667n tedge=100p
-.param ttrim_dn=200n tstop=600n
+.param trim_up_level={vdd} trim_dn_level=0
+.csparam vdd_value={vdd}
 
 * SUPPLIES
 vip vdd_ip 0 {vdd}
@@ -17,8 +18,8 @@ xlo low vdd_bench 0 sg13g2_tielo
 * 80 MHz, mostly dn pulses, as in the trim counts.
 vref_src ref_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
 vdiv_src div_src 0 pulse(0 {vdd} 1.3n {tedge} {tedge} {tdiv/2-tedge} {tdiv})
-vtrim_up_src trim_up_src 0 pwl(0 {vdd} {ttrim_dn} {vdd} {ttrim_dn+tedge} 0)
-vtrim_dn_src trim_dn_src 0 pulse(0 {vdd} {ttrim_dn} {tedge} {tedge} {tstop} {2*tstop})
+vtrim_up_src trim_up_src 0 {trim_up_level}
+vtrim_dn_src trim_dn_src 0 {trim_dn_level}
 rref ref_src ref_in 50
 rdiv div_src div_in 50
 rtrim_up trim_up_src trim_up_in 50
@@ -66,40 +67,71 @@ xunit_dn vdd_unit 0 low high high low low low low high high low low low high vre
 .control
 set num_threads=1
 
+* RESULTS KEPT ACROSS RUNS
+* Vectors made before the first analysis sit in the constant plot, so the second run can read them.
+let r = 0
+let unit_up = 0
+let unit_dn = 0
+let up_v = 0
+let up_early_v = 0
+let up_error_max = 0
+let up_error_min = 0
+
 * TRIM OFFSETS
-* trim_up is high from the operating point and its window is the second 100 ns. trim_dn is
-* switched at its source at 200 ns, which kicks nbias, and at ss_hot nbias takes about 1 us to
-* recover, so its window stays 300 ns after the step as it was, and each offset is printed with
-* its change over the window before. Each window holds eight reference and fifteen divider cycles.
-* The offsets are averages over 100 ns. Steps of up to 100 ps moved them by 0.015% of 2 I_unit R
-* at most against 40 ps, at tt.
-tran 10p 600n 0 100p
+* Each trim unit has its own run with its control held from the operating point. Switching
+* trim_dn on after trim_up in one run kicked nbias, which took about 1 us to recover at ss_hot.
+* A run's offset is the average over its second 100 ns, which holds eight reference and fifteen
+* divider cycles, and is printed with its change from the first 100 ns. Steps of up to 200 ps
+* moved the offsets by 0.01% of 2 I_unit R against 100 ps, at tt.
+tran 10p 200n 0 200p
 let offset = v(vp) - v(vref)
 let vi_error = v(vi) - v(vmid)
-meas tran up_v avg offset from=100n to=200n > /dev/null
-meas tran dn_v avg offset from=500n to=600n > /dev/null
-meas tran up_early_v avg offset from=0 to=100n > /dev/null
-meas tran dn_early_v avg offset from=400n to=500n > /dev/null
-meas tran vi_error_max max vi_error from=50n to=600n > /dev/null
-meas tran vi_error_min min vi_error from=50n to=600n > /dev/null
+meas tran up_run avg offset from=100n to=200n > /dev/null
+meas tran up_early_run avg offset from=0 to=100n > /dev/null
+meas tran up_max_run max vi_error from=50n to=200n > /dev/null
+meas tran up_min_run min vi_error from=50n to=200n > /dev/null
+let up_v = up_run
+let up_early_v = up_early_run
+let up_error_max = up_max_run
+let up_error_min = up_min_run
 
 * UNIT CURRENT AND R
-* Both are read at the first point of the transient, its operating point.
+* Both are read at the first point of the trim_up run, its operating point.
 let r = @n.xprop.xrp.nr1[r_dc][0]
 let unit_up = abs(@n.xunit_up.xsuo.nsg13_lv_pmos[ids][0])/24
 let unit_dn = abs(@n.xunit_dn.xsdo.nsg13_lv_nmos[ids][0])/24
+
+alterparam trim_up_level=0
+alterparam trim_dn_level=$&vdd_value
+reset
+tran 10p 200n 0 200p
+let offset = v(vp) - v(vref)
+let vi_error = v(vi) - v(vmid)
+meas tran dn_v avg offset from=100n to=200n > /dev/null
+meas tran dn_early_v avg offset from=0 to=100n > /dev/null
+meas tran dn_error_max max vi_error from=50n to=200n > /dev/null
+meas tran dn_error_min min vi_error from=50n to=200n > /dev/null
+
+* FIGURES
 let unit_up_ua = 1e6*unit_up
 let unit_dn_ua = 1e6*unit_dn
 echo "pump_r_ohm = $&r"
 echo "pump_unit_up_ua = $&unit_up_ua"
 echo "pump_unit_dn_ua = $&unit_dn_ua"
-
 let trim_up_offset_v = up_v
 let trim_dn_offset_v = dn_v
 let trim_up_error_pct = 100*(up_v/(2*unit_up*r) - 1)
 let trim_dn_error_pct = 100*(dn_v/(-2*unit_dn*r) - 1)
 let trim_up_drift_mv = 1000*(up_v - up_early_v)
 let trim_dn_drift_mv = 1000*(dn_v - dn_early_v)
+let vi_error_max = up_error_max
+if dn_error_max > vi_error_max
+  let vi_error_max = dn_error_max
+end
+let vi_error_min = up_error_min
+if dn_error_min < vi_error_min
+  let vi_error_min = dn_error_min
+end
 let vi_force_error_mv = 1000*vi_error_max
 if abs(vi_error_min) > abs(vi_error_max)
   let vi_force_error_mv = 1000*vi_error_min
