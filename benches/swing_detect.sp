@@ -140,7 +140,7 @@ alterparam a1 = 1.0
 alterparam a2 = 1.0
 reset
 delete all
-tran 16p 30n 0 16p
+tran 16p 30n 0 24p
 meas tran ok_max max v(ok) from=5n to=30n > /dev/null
 meas tran i_off avg i(vip) from=10n to=30n > /dev/null
 if ok_max gt half
@@ -151,7 +151,8 @@ let current_off_ua = -1e6*i_off
 * RESPONSE TIMES
 * en rises at 2 ns with the swing 30 mV above the rising threshold, the swing falls 30 mV
 * below it at 200 ns and rises again at 300 ns. Each time is that of the last edge of ok in
-* its window, and a window that ends with ok wrong counts as 1 ms.
+* its window, and a window that ends with ok wrong counts as 1 ms. Steps of up to 24 ps moved
+* each time by 0.03 ns at most against 16 ps, at tt.
 let above = source_rise + 0.03
 let below = source_rise - 0.03
 alterparam en1 = {vdd}
@@ -161,7 +162,7 @@ alterparam a2 = $&above
 alterparam t1 = 200n
 alterparam t2 = 300n
 reset
-tran 16p 400n 0 16p
+tran 16p 400n 0 24p
 meas tran t_en when v(ok)=half rise=last from=2n to=200n > /dev/null
 meas tran t_fall when v(ok)=half fall=last from=200n to=300n > /dev/null
 meas tran t_rise when v(ok)=half rise=last from=300n to=400n > /dev/null
