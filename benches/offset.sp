@@ -1,13 +1,14 @@
 Static phase error of the PFD and both pumps at the loop codes, found by a skew search on the integral charge
 
 .param skew=0 tref=12.5n tedge=100p tstart=2n
-.param settle=1 count=2 coarse_count=1 vi_start=0.63 vtank=0.46 maxstep=200p slope_guess=6.4
+.param settle=1 count=2 coarse_count=1 vi_start=0.63 vtank=0.46 maxstep=200p slope_guess=6.4 enough=60p
 .param spur_settle=6 spur_cycles=0 spur_step=100p
 .csparam tref_value={tref}
 .csparam tstart_value={tstart}
 .csparam settle_value={settle}
 .csparam count_value={count}
 .csparam coarse_count_value={coarse_count}
+.csparam enough_value={enough}
 .csparam maxstep_value={maxstep}
 .csparam slope_guess_value={slope_guess}
 .csparam spur_settle_value={spur_settle}
@@ -108,16 +109,17 @@ end
 * least 2 ps from the first, so that the secant's slope is not lost in the drift's noise of
 * about 0.5 uV a cycle. The search ends once a
 * step is under 2 ps, and a search that has not ended after four runs prints its last skew with
-* 1 ns added, which fails the row.
+* 1 ns added, which fails the row. It also ends once a secant places the next skew beyond
+* enough (twice the limit of static_phase_error), since such a sample fails the row however far
+* it is searched, and a pump fault then costs two runs a sample. The spur bench, which needs the
+* skew itself, sets enough out of reach.
 compose skews values 0 0 0 0
 compose drifts values 0 0 0 0
 let next = 0
 let step_ps = 1e3
+let ended = 0
 let k = 0
 while k < 4
-  if step_ps < 2
-    break
-  end
   let counted = count_value
   if k = 0
     let counted = coarse_count_value
@@ -154,7 +156,18 @@ while k < 4
   if k < 3
     let skews[k+1] = next
   end
+  if k > 0
+    if abs(next) > enough_value
+      let ended = 2
+    end
+  end
+  if step_ps < 2
+    let ended = 1
+  end
   let k = k + 1
+  if ended > 0
+    break
+  end
 end
 let runs = k
 
@@ -162,20 +175,21 @@ let runs = k
 * Positive when the divider edge lags the reference edge. The row limits the size of the error.
 let phase_error_signed_ps = 1e12*next
 let phase_error_ps = abs(phase_error_signed_ps)
-if step_ps ge 2
+if ended = 0
   let phase_error_ps = phase_error_ps + 1000
 end
 let search_step_ps = step_ps
 let drift_slope_uv_per_ps = 1e-6*(drifts[runs-1] - drifts[runs-2])/(skews[runs-1] - skews[runs-2])
 echo "search_runs = $&runs"
+echo "search_ended = $&ended"
 echo "phase_error_signed_ps = $&phase_error_signed_ps"
 echo "phase_error_ps = $&phase_error_ps"
 echo "search_step_ps = $&search_step_ps"
 echo "drift_slope_uv_per_ps = $&drift_slope_uv_per_ps"
 
-* A search that has not ended writes no record, so the spur bench fails as well.
+* A search that has not ended on a short step writes no record, so the spur bench fails as well.
 if spur_cycles > 0
-  if step_ps < 2
+  if ended = 1
     alterparam skew=$&next
     reset
     tran 10p $spur_stop 0 $spur_step

@@ -145,9 +145,11 @@ def main(argv=None):
         setup.run_dir = run_dir
         run_dir.mkdir(parents=True, exist_ok=True)
         pool = blocks.Pool()
-        # The offset deck lies outside benches/model, so it is named by its whole path.
+        # The offset deck lies outside benches/model, so it is named by its whole path. Its bound
+        # on the skew (enough) is set out of reach, so the search always runs to a short step.
         vco_job = pool.submit(setup, "vco.sp", "vco_gain", fills=gain_fills(), tstop=plateau_ends()[-1])
-        pump_job = pool.submit(setup, OFFSET_DECK, "pumps", spur_settle=SPUR_SETTLE, spur_cycles=SPUR_CYCLES)
+        pump_job = pool.submit(setup, OFFSET_DECK, "pumps", spur_settle=SPUR_SETTLE, spur_cycles=SPUR_CYCLES,
+                               enough="1")
         vco_run, pump_run = vco_job.result(), pump_job.result()
         gains = oscillator_gains(vco_run.table("vco.dat"), vco_run.figure("tap_vref"))
         vp1, vi1 = ripple(pump_run)
