@@ -70,14 +70,15 @@ xedges_lead3 vdd vss ref_lead3 div_lead3 edges skew=-3n
 xpfd_lead3 vdd vss ref_lead3 div_lead3 up_lead3 upb_lead3 dn_lead3 dnb_lead3 late_lead3 pfd
 xloads_lead3 up_lead3 upb_lead3 dn_lead3 dnb_lead3 late_lead3 vdd loads
 
-* Widths are read at the third reference edge and late over the cycle after it. Steps of up to
-* 25 ps moved the reset delay by 0.7 ps and ref_to_up by 4 ps against 8 ps steps, at tt.
-.tran 4p 40.5n 0 25p
+* Widths are read at the second reference edge and late over the cycle after it. Steps of up to
+* 25 ps moved the reset delay by 0.7 ps and ref_to_up by 4 ps against 8 ps steps, at tt. The
+* third edge, read before, gave the same widths and flags within 0.01 ps at every corner.
+.tran 4p 28n 0 25p
 
 .control
 run
 let half = vdd_half
-set window = 23.5n
+set window = 11n
 
 * Raw measures carry a prefix and go to /dev/null. A bare name such as up_lag3
 * would shadow the node of the same name, and only the figures below reach the log.
@@ -140,11 +141,11 @@ let long_delay_ps = (t_long - t_either)*1e12
 echo "long_delay_ps = $&long_delay_ps"
 
 * LATE FLAG
-* late is read over the third reference cycle, clear of the edges at 27 ns and 39.5 ns.
+* late is read over the second reference cycle, clear of the edges at 14.5 ns and 27 ns.
 * A late that changes inside that cycle prints as -1.
 foreach case aligned lag05 lead05 lag3 lead3
-  meas tran late_low min v(late_$case) from=28.3n to=39.3n > /dev/null
-  meas tran late_high max v(late_$case) from=28.3n to=39.3n > /dev/null
+  meas tran late_low min v(late_$case) from=15.8n to=26.8n > /dev/null
+  meas tran late_high max v(late_$case) from=15.8n to=26.8n > /dev/null
   let flag = (late_low gt half) - (late_high lt half) + 1
   if flag eq 2
     echo "late_$case = 1"
@@ -158,7 +159,7 @@ foreach case aligned lag05 lead05 lag3 lead3
 end
 
 * POWER
-meas tran i_pfd avg i(vpfd) from=14.5n to=39.5n > /dev/null
+meas tran i_pfd avg i(vpfd) from=14.5n to=27n > /dev/null
 let power_uw = -i_pfd*vdd_value*1e6
 echo "pfd_power_uw = $&power_uw"
 .endc
