@@ -72,7 +72,7 @@ xloads_lead3 up_lead3 upb_lead3 dn_lead3 dnb_lead3 late_lead3 vdd loads
 
 * Widths are read at the second reference edge and late over the cycle after it. Steps of up to
 * 25 ps moved the reset delay by 0.7 ps and ref_to_up by 4 ps against 8 ps steps, at tt. The
-* third edge, read before, gave the same widths and flags within 0.01 ps at every corner.
+* third edge, read before, gave the same widths and flags within 0.02 ps at every corner.
 .tran 4p 28n 0 25p
 
 .control
