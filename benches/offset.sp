@@ -102,17 +102,14 @@ end
 
 * SEARCH
 * The first run is at zero skew and counts coarse_count cycles. Each later run counts count
-* cycles at the skew that the runs so far give: from the first drift with a slope of slope_guess
-* uV a cycle for each ps (6.4 at tt), then by the secant through the last two runs. The second
-* run lands within a few ps of zero drift, so the first run's shorter count moves the secant's
-* slope by a few percent and the result by a few hundredths of a ps. The second run is kept at
-* least 2 ps from the first, so that the secant's slope is not lost in the drift's noise of
-* about 0.5 uV a cycle. The search ends once a
-* step is under 2 ps, and a search that has not ended after four runs prints its last skew with
-* 1 ns added, which fails the row. It also ends once a secant places the next skew beyond
-* enough (twice the limit of static_phase_error), since such a sample fails the row however far
-* it is searched, and a pump fault then costs two runs a sample. The spur bench, which needs the
-* skew itself, sets enough out of reach.
+* cycles, at the skew that the first drift gives with a slope of slope_guess uV a cycle for each
+* ps (6.4 at tt), then at the secant through the last two runs. The second run lands within a
+* few ps of zero drift, so the shorter first run moves the result by a few hundredths of a ps.
+* It is kept at least 2 ps from the first, clear of the drift's noise of about 0.5 uV a cycle.
+* The search ends once a step is under 2 ps. After four runs without that, the skew is printed
+* with 1 ns added, which fails the row. A secant beyond enough (twice the limit of
+* static_phase_error) also ends it, since that sample fails the row however far it is searched,
+* and a pump fault then costs two or three runs a sample. The spur bench sets enough out of reach.
 compose skews values 0 0 0 0
 compose drifts values 0 0 0 0
 let next = 0
