@@ -446,8 +446,9 @@ def locking_band(frequencies, target, bands=16):
     return int(np.argmin(np.abs(predicted - target))), predicted
 
 
-def narrow_fit(corner):
-    """Block decks of the locking band, in this bench's own run folder, and their fit."""
+def narrow_fit(corner, band=None):
+    """Block decks of the locking band, in this bench's own run folder, and their fit. A band
+    given by the caller is fitted without the scan."""
     setup = blocks.setup_from_environment(None, corner.folder)
     setup.run_dir = corner.folder.resolve()
     pool = blocks.Pool()
@@ -460,12 +461,13 @@ def narrow_fit(corner):
         }
         skews = [sign * skew for skew in PFD_SKEWS_S for sign in (1, -1)]
         pfd_job, tests = model_bench.pfd_run(pool, setup, "pfd", skews)
-        plateaus = scan_plateaus()
-        scan = pool.submit(setup, "vco.sp", "vco_scan", fills=fitting.staircase_fills(plateaus),
-                           tstop=plateaus[-1][2], tsection=SCAN_SECTION_S).result()
-        taps = model_bench.run_taps(scan)
-        target = model_bench.LOOP["n_nominal"] * model_bench.LOOP["fref_hz"]
-        band, _ = locking_band(scan_frequencies(scan.table("vco.dat"), taps, plateaus), target)
+        if band is None:
+            plateaus = scan_plateaus()
+            scan = pool.submit(setup, "vco.sp", "vco_scan", fills=fitting.staircase_fills(plateaus),
+                               tstop=plateaus[-1][2], tsection=SCAN_SECTION_S).result()
+            taps = model_bench.run_taps(scan)
+            target = model_bench.LOOP["n_nominal"] * model_bench.LOOP["fref_hz"]
+            band, _ = locking_band(scan_frequencies(scan.table("vco.dat"), taps, plateaus), target)
         band_plateaus = model_bench.vco_plateaus(band_steps(band), model_bench.TABLE_TIMING)
         band_run = pool.submit(setup, "vco.sp", "vco_band", fills=fitting.staircase_fills(band_plateaus),
                                tstop=band_plateaus[-1][2], tsection=model_bench.VCO_SECTION_S).result()
@@ -669,17 +671,22 @@ def drift_preset(fit, point, drift):
     return float(np.interp(target, offset, vi_points))
 
 
-def stage_model(corner, fit, point, responses):
-    folder = (corner.folder / "loop_model").resolve()
+def compile_model(folder, fit_folder):
+    """A fresh folder with the model loop compiled against the fit.svh in fit_folder."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     sources = [ROOT / "tb" / "step_model.sv"] + [ROOT / "model" / f"{name}_model.sv" for name in MODELS]
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(corner.folder), "-o", str(folder / "step.vvp")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(fit_folder), "-o", str(folder / "step.vvp")]
                               + [str(path) for path in sources], capture_output=True, text=True)
     (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"model: iverilog failed, see {folder / 'compile.log'}")
+
+
+def stage_model(corner, fit, point, responses):
+    folder = (corner.folder / "loop_model").resolve()
+    compile_model(folder, corner.folder)
 
     cycles = round(SETTLE_RUN_S * point["fref_hz"])
     step, _ = model_response(folder, point, point["vi_preset_v"], STEP_S, cycles, copies=0)
@@ -687,8 +694,8 @@ def stage_model(corner, fit, point, responses):
     return {}, step
 
 
-def model_offset_response(folder, fit, point, first_error, drift):
-    """The model's ten cycles from the transistor run's first error and drift.
+def model_offset_response(folder, fit, point, first_error, drift, cycles=CYCLES):
+    """The model's cycles (ten unless given) from the transistor run's first error and drift.
 
     Its reference follows the divider for a few edges before the train, as in the transistor
     run, and the drift is read from the last two of them in the same way. vi is first set from
@@ -697,7 +704,7 @@ def model_offset_response(folder, fit, point, first_error, drift):
     """
     vi = drift_preset(fit, point, drift)
     for _ in range(MODEL_DRIFT_RUNS):
-        errors, copied = model_response(folder, point, vi, -first_error, CYCLES, copies=MODEL_COPIES)
+        errors, copied = model_response(folder, point, vi, -first_error, cycles, copies=MODEL_COPIES)
         shown = edge_drift(copied, 1 / point["fref_hz"])
         if abs(shown - drift) < MODEL_DRIFT_TOLERANCE_S:
             return errors, vi, shown
