@@ -210,3 +210,35 @@ def test_fit_without_the_signoff_corner_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(loop_bench.BenchError):
         lock_model.fit_corner(tmp_path / "lock_model")
+
+
+def signoff_post(monkeypatch, folder, header=None):
+    """The variables that signoff gives a deck's post script."""
+    (folder / "ihp-sg13g2").mkdir()
+    (folder / "cells.spice").write_text(".subckt pll\n.ends\n")
+    for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", 1.2), ("SIGNOFF_TEMP", 27),
+                        ("SIGNOFF_NETLIST", folder / "cells.spice"), ("SIGNOFF_HEADER", header or folder / "header.spice"),
+                        ("PDK_ROOT", folder)):
+        monkeypatch.setenv(name, str(value))
+
+
+def test_fit_writes_the_corner_header_that_signoff_names_but_does_not_write(tmp_path, monkeypatch):
+    signoff_post(monkeypatch, tmp_path)
+    corner = lock_model.fit_corner(tmp_path / "lock_model")
+    assert corner.header == tmp_path / "lock_model" / "header.spice"
+    text = corner.header.read_text()
+    assert "cornerMOSlv.lib mos_tt" in text and ".temp 27" in text and ".param vdd=1.2" in text
+    assert corner.netlist == tmp_path / "cells.spice"
+
+
+def test_fit_takes_a_header_that_exists(tmp_path, monkeypatch):
+    (tmp_path / "given.spice").write_text("* tt\n")
+    signoff_post(monkeypatch, tmp_path, header=tmp_path / "given.spice")
+    assert lock_model.fit_corner(tmp_path / "lock_model").header == tmp_path / "given.spice"
+
+
+def test_fit_without_the_cells_fails(tmp_path, monkeypatch):
+    signoff_post(monkeypatch, tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(loop_bench.BenchError):
+        lock_model.fit_corner(tmp_path / "lock_model")

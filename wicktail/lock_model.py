@@ -141,8 +141,8 @@ def model_agreement(model, transistors, cycles=COMPARE_CYCLES):
 
 # FIT
 def fit_corner(folder):
-    """The corner of a post script: signoff's variables, its header when given, or one written
-    for the corner, and the cells it simulated."""
+    """The corner of a post script: signoff's variables, the cells it simulated, and its header,
+    or one written for the corner where signoff names a header that it wrote only into the deck."""
     env = os.environ
     if not env.get("SIGNOFF_DIR") or not env.get("SIGNOFF_CORNER"):
         raise BenchError("SIGNOFF_DIR or SIGNOFF_CORNER unset")
@@ -152,8 +152,9 @@ def fit_corner(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    header = Path(env["SIGNOFF_HEADER"]) if env.get("SIGNOFF_HEADER") else folder / "header.spice"
-    if not env.get("SIGNOFF_HEADER"):
+    header = Path(env.get("SIGNOFF_HEADER") or folder / "header.spice")
+    if not header.is_file():
+        header = folder / "header.spice"
         header.write_text(blocks.corner_header(name, loop_bench.kit_folder()))
     netlist = Path(env.get("SIGNOFF_NETLIST") or Path(env["SIGNOFF_DIR"]) / "cells.spice")
     if not netlist.is_file():
