@@ -4,6 +4,8 @@ Static phase error of the PFD and both pumps at the loop codes, found by a skew 
 .param settle=1 count=2 coarse_count=1 vi_start=0.63 vtank=0.46 maxstep=200p slope_guess=6.4 enough=60p
 .param spur_settle=6 spur_cycles=0 spur_step=100p
 .csparam tref_value={tref}
+.csparam tedge_value={tedge}
+.csparam vdd_value={vdd}
 .csparam tstart_value={tstart}
 .csparam settle_value={settle}
 .csparam count_value={count}
@@ -110,6 +112,8 @@ end
 * with 1 ns added, which fails the row. A secant beyond enough (twice the limit of
 * static_phase_error) also ends it, since that sample fails the row however far it is searched,
 * and a pump fault then costs two or three runs a sample. The spur bench sets enough out of reach.
+* The divider source is moved with alter between runs. alterparam needs a reset, which reads the
+* kit's models again and took about 1.7 s of CPU a run at tt.
 compose skews values 0 0 0 0
 compose drifts values 0 0 0 0
 let next = 0
@@ -128,8 +132,9 @@ while k < 4
   set last_to = "$&last_to"
   set tstop = "$&tstop"
   let sk = skews[k]
-  alterparam skew=$&sk
-  reset
+  let div_start = tstart_value + sk
+  let div_high = tref/2 - tedge_value
+  alter @vdiv_src[pulse] = [ 0 $&vdd_value $&div_start $&tedge_value $&tedge_value $&div_high $&tref ]
   tran 10p $tstop 0 $step
   meas tran vi_first avg v(vi) from=$first_from to=$first_to > /dev/null
   meas tran vi_last avg v(vi) from=$last_from to=$last_to > /dev/null
@@ -187,8 +192,9 @@ echo "drift_slope_uv_per_ps = $&drift_slope_uv_per_ps"
 * A search that has not ended on a short step writes no record, so the spur bench fails as well.
 if spur_cycles > 0
   if ended = 1
-    alterparam skew=$&next
-    reset
+    let div_start = tstart_value + next
+    let div_high = tref/2 - tedge_value
+    alter @vdiv_src[pulse] = [ 0 $&vdd_value $&div_start $&tedge_value $&tedge_value $&div_high $&tref ]
     tran 10p $spur_stop 0 $spur_step
     wrdata spur.dat v(vp) v(vi) v(vref)
   end

@@ -87,6 +87,8 @@ end
 * peak of the nearest run, which fails the row. A run stops where ok crosses half the supply,
 * since the hysteresis then holds it high, and one that stops before 25 ns takes its peak over
 * the whole run. Steps of up to 24 ps gave the same threshold as 16 ps at tt.
+* The amplitude is set with alter, since alterparam needs a reset, which reads the kit's models
+* again on every run.
 let bracket_low = 0.45
 let bracket_high = 0.85
 let peak_low = 0
@@ -94,10 +96,7 @@ let peak_high = 10
 let trial = 0
 while trial < 8
   let mid = (bracket_low + bracket_high)/2
-  alterparam a0 = $&mid
-  alterparam a1 = $&mid
-  alterparam a2 = $&mid
-  reset
+  alter @vamp[pwl] = [ 0 $&mid 1u $&mid ]
   delete all
   stop when v(ok) > $&half
   tran 16p 40n 0 24p

@@ -67,10 +67,7 @@ let peak_high = 10
 let trial = 0
 while trial < 8
   let mid = (bracket_low + bracket_high)/2
-  alterparam a0 = $&mid
-  alterparam a1 = $&mid
-  alterparam a2 = $&mid
-  reset
+  alter @vamp[pwl] = [ 0 $&mid 1u $&mid ]
   delete all
   stop when v(ok) > $&half
   tran 16p 40n 0 24p

@@ -42,7 +42,7 @@ cstart start outp 2f
 istart outn outp pulse(0 45m 0.1n 5p 5p 10p 1)
 .ic v(clk_div)=0
 .option rshunt=1e10
-.option method=trap
+.option method=trap klu
 
 * KICKS
 * Triangular current pulses of 8 ps base, written here by wicktail/noise.py, one stretch of
