@@ -251,6 +251,8 @@ The oscillator is started once. While it starts, the multiplexer passes the divi
 
 `signoff sim signoff/pll.toml lock --corner tt` on commit abd89f5 settles in 200.0 ns with 14.0 ps over the hold window and 8.68 mW, in 1774 s of CPU (29.6 minutes) on a busy machine. The earlier deck, which ran the start-up three times to place its reference pulses, settled in 221.3 ns with 8.4 ps in 1842 s. The plan allows 2 µs, but a 2 µs run took 50 minutes of CPU, so the run is cut to what its settling and hold window need. Three early runs did not settle (`doc/failures/lock-settling-tail.rst`). The behavioural and mixed runs settle in 625 and 175 ns.
 
+The bench's post script then compares the model with this run (row lock_model_agreement, `wicktail/lock_model.py`). It fits band 8 and the PFD, pumps, bias and divider with the loop bench's block decks in its own folder, reads the band, N, codes and vi preset from the deck, and runs the model from the run's first error and from the drift of the last two divided edges before the train, over the first 40 reference cycles. The multiplexer's copies reach the PFD 116 ps after the divider's edges, so each copied edge gives a dn pulse that the model's copies do not, and the 18.4 ps a cycle that these pulses add to the drift is taken out of the drift that the model is given. Given the drift as read, the model missed with 21.1%. With the correction it settles in 200 ns as the transistors do and differs by 2.3% over the 40 cycles (`signoff sim signoff/pll.toml lock --corner tt` on the tree of commit e31759d, whose transistor record is the same as that of the CI run of 5071855). The fit and model take 2.9 CPU-minutes, and the bench 36.2 in all on a busy machine (`doc/failures/lock-model-agreement.rst`).
+
 The ten-cycle deck of the loop bench could not take the same multiplexer. There the copies' lag pumped charge every cycle and moved the drift read before the ten cycles to 11 to 35 ps a cycle, so that deck keeps a behavioural copy (`doc/failures/loop-cycles-start.rst`, `signoff/pending`). In the lock run the 0.5 ns step outweighs that start.
 
 ## Faults
@@ -293,7 +295,7 @@ Both are over the aim of 180 core-minutes, and the two-core run took longer than
 | logic, reset, flow | 3 min | the flow 4.3 min, logic and reset not measured alone | `flow/run.sh` by hand on commit 757d4da, one core |
 | faults | 40 to 45 min | 21.7 min of wall time on six cores, about 37 core-minutes of them the oversized top bit's three model benches | CI of 5071855 |
 
-The model bench's block decks take 7.2 to 8.7 CPU-minutes a corner, of which the VCO run is 3.4 to 4.7. The VCO run is one staircase of 54 plateaus over 441 ns, with the full curves in bands 0 and 15 and the vi ends in every other band, against two runs of 208 plateaus over 1.9 µs before (`doc/vco-table.rst`, where the table is compared with the full staircase at every corner). The PFD's coarse and fine decks take about 2.2 minutes of the rest. The noise budget takes 3.3 to 4.4 minutes. Its ISF record is shorter (kicks 3 cycles apart, no linearity stretches), but it still simulates the oscillator at the band of each N, since the ISF scaled from one band moved N = 31's VCO figure by 1.4 dB at tt (`doc/noise-isf-scaling.rst`).
+The model bench's block decks take 7.2 to 8.7 CPU-minutes a corner, of which the VCO run is 3.4 to 4.7. The VCO run is one staircase of 54 plateaus over 441 ns, with the full curves in bands 0 and 15 and the vi ends in every other band, against two runs of 208 plateaus over 1.9 µs before (`doc/vco-table.rst`, where the table is compared with the full staircase at every corner). The PFD's coarse and fine decks take about 2.2 minutes of the rest. The noise budget takes 3.3 to 4.4 minutes. Its ISF record is shorter (a start kick near full swing, tank kicks 2 cycles apart and tail kicks 3), but it still simulates the oscillator at the band of each N, since the ISF scaled from one band moved N = 31's VCO figure by 1.4 dB at tt (`doc/noise-isf-scaling.rst`).
 
 The loop bench's ten cycles now run once, from one start-up, in 7.7 to 8.9 CPU-minutes, against 20.2 to 23.9 for the late and early runs before. Its fit takes 2.9 to 4.0 minutes and the settling run 3.7 to 5.0. The other benches stop once their figures settle: the amplitude bench once ok has held for 20 ns, the offset bench after two runs a sample, the swing detector's bisection once ok sets. The 20 offset samples at tt and ss_hot are the largest part of them (about 13 CPU-minutes), then pump_trim (about 8.5 over three corners) and spur (about 6.3).
 
