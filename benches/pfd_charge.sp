@@ -65,7 +65,7 @@ vmeas_i hold vi 0
 .ic v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd} v(xpfd.qdn)=0
 .ic v(xpfd.both_b)={vdd} v(xpfd.both_rc)={vdd} v(xpfd.rst)=0
 
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 klu
 .save i(vmeas_p) i(vmeas_i) v(ref) v(div) v(up) v(dn)
 
 .control

@@ -60,7 +60,7 @@ xunit_dn vdd_unit 0 low high high low low low low high high low low low high vre
 .ic v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd} v(xpfd.qdn)=0
 .ic v(xpfd.both_b)={vdd} v(xpfd.both_rc)={vdd} v(xpfd.rst)=0
 
-.option method=trap
+.option method=trap klu
 .save v(vp) v(vref) v(vi) v(vmid) @n.xprop.xrp.nr1[r_dc]
 .save @n.xunit_up.xsuo.nsg13_lv_pmos[ids] @n.xunit_dn.xsdo.nsg13_lv_nmos[ids]
 

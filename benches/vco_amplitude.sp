@@ -71,7 +71,7 @@ xkick_buffer kick kick_in vdd_bench 0 sg13g2_buf_1
 xkick kick outp cap_cmim w=1.2u l=1.2u m=1
 .ic v(clk_div)=0
 .option rshunt=1e10
-.option method=trap
+.option method=trap klu
 .save v(outp) v(outn) v(lo_p) v(ok) v(tail0) v(tail1) v(step) v(vdd_ip)
 
 .control

@@ -33,7 +33,7 @@ xkick_buffer kick kick_in vdd_bench 0 sg13g2_buf_1
 xkick kick outp cap_cmim w=1.2u l=1.2u m=1
 .ic v(clk_div)=0
 .option rshunt=1e10
-.option method=trap
+.option method=trap klu
 
 .control
 set num_threads=1

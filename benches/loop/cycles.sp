@@ -38,7 +38,7 @@ clon lo_n 0 150f
 .option rshunt=1e10
 
 * Sparse, not KLU: with KLU the operating point at tt meets a singular matrix in source stepping.
-.option method=trap
+.option method=trap klu
 .save v(ref_pfd) v(ref_src) v(ref_buf) v(xpll.div) v(xpll.vp) v(xpll.vi) v(vdd_ip) i(vip)
 .control
 set num_threads=1

@@ -44,6 +44,6 @@ ff_cold  −5.50                12.8%       3.5%                             12.
 
 All three are the schematic with the bank extracted and the loop bench's own fit. If the ten-cycle difference comes near 20% at some corner, the early run can be added back as a second run of about 160 ns from time 0, since ngspice cannot resume two runs from one pause, and the model run the same way.
 
-ngspice reports the first pause of the run as "doAnalyses: Too many iterations without convergence" instead of "pause requested", and then resumes correctly from the same time point. The later pauses are reported as requested. The run's figures at ss_hot were the same to 0.1 ps with the KLU and Sparse solvers, and KLU took 338 s of CPU against 445 s. At tt, though, the operating point under KLU failed gmin stepping and met a singular matrix (an internal node of a joined bank device) in source stepping, which stops the bench, so the ten-cycle deck stays on Sparse. The settling, divider and PFD decks use KLU, which gave the same figures to nine digits at ss_hot in about four fifths of the time.
+ngspice reports the first pause of the run as "doAnalyses: Too many iterations without convergence" instead of "pause requested", and then resumes correctly from the same time point. The later pauses are reported as requested. The run's figures at ss_hot were the same to 0.1 ps with the KLU and Sparse solvers, and KLU took 338 s of CPU against 445 s. At tt, though, the operating point under KLU failed gmin stepping and met a singular matrix (an internal node of a joined bank device) in source stepping, which stops the bench, so the ten-cycle deck stayed on Sparse then. The settling, divider and PFD decks use KLU, which gave the same figures to nine digits at ss_hot in about four fifths of the time. The single-start deck of commit 5071855 found its operating point under KLU at every corner (a 0.2 ns run of each corner's deck from that CI run), and its whole run at tt gave the same divided and reference edges to the record's last digit in 381 s of CPU against 413 s on Sparse (both run by hand at once on the deck of that CI run, on a busy machine), so the ten-cycle deck now uses KLU too.
 
 The CI of commit 5071855 read lock_sign 0 at ff_cold, although its ten cycles corrected the offset from −97.8 to −35.8 ps. The sign was fitted on the errors with the measured drift (−6.42 ps a cycle) taken out, again with a free constant. Taking out the ramp also moves the errors that the gain multiplies, and the gain came out −0.015, under the bar of 0.02. With the drift known, only the gain is now fitted (the change of the error less the drift, against the error), which gives −0.18 on the same record and lock_sign 1 at every corner (commit ae07175, the loop bench at ff_cold through ``signoff sim`` and at tt and ss_hot by hand).
