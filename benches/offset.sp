@@ -62,7 +62,7 @@ xhigh_load high_q vi_high vdd_bench 0 sg13g2_buf_1
 * A cycle moves vi by about 7 uV for each ps of skew. With reltol at 1e-4 the steps keep vi to
 * about 1 uV a cycle, while the default reltol gave errors of tens of uV. Steps of up to 200 ps
 * moved the skew found by 0.01 ps against 50 ps, at tt.
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 klu
 .save v(vi) v(vp) v(vref) v(ref) v(div) v(up) v(dn)
 
 .control
