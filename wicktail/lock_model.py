@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wicktail import blocks, fit as fitting, fitfile, lock, loop_bench, model_bench
+from wicktail import blocks, lock, loop_bench, model_bench
 from wicktail.loop_bench import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -169,16 +169,7 @@ def fit_corner(folder):
 
 
 def band_fit(corner, band, fit_path=None):
-    if fit_path:
-        fit = json.loads(Path(fit_path).read_text())
-    else:
-        try:
-            fit = loop_bench.narrow_fit(corner, band=band)
-        except (blocks.BenchError, fitting.FitError, fitfile.FitError) as error:
-            raise BenchError(f"fit: {error}")
-    (corner.folder / "fit.json").write_text(json.dumps(fit, indent=1))
-    (corner.folder / "fit.svh").write_text(fitfile.render(fit))
-    return fit
+    return loop_bench.fit_for(corner, fit_path, band=band)
 
 
 # BENCH

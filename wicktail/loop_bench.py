@@ -506,12 +506,12 @@ def narrow_fit(corner, band=None):
 
 
 # BENCH
-def fit_for(corner, fit_path):
+def fit_for(corner, fit_path, band=None):
     if fit_path:
         fit = json.loads(Path(fit_path).read_text())
     else:
         try:
-            fit = narrow_fit(corner)
+            fit = narrow_fit(corner, band=band)
         except (blocks.BenchError, fitting.FitError, fitfile.FitError) as error:
             raise BenchError(f"fit: {error}")
     (corner.folder / "fit.json").write_text(json.dumps(fit, indent=1))
