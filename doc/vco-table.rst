@@ -85,7 +85,7 @@ The other block decks of the model bench were cut without moving the fit that th
 
 - The PFD deck finds its operating point by source stepping at once (``gminsteps=0``). Gmin stepping failed on it at every corner and took 7 of the 10 s of each operating point at tt, and source stepping reaches the same point to every printed digit.
 - The coarse PFD run ends at 1.5 ns of skew instead of 2 ns, since the late threshold lies between 0.65 and 0.95 ns at every corner. It holds 27 reference cycles instead of 35, the same first 27, so the fine run and the threshold do not change.
-- The swing detector is fitted from a deck of its own (``benches/model/swing_detect.sp``). It repeats the sign-off bench's bisection line for line, so the threshold is the same, and then runs one response transient of 280 ns instead of 400 ns, with 40 ns windows for the fall and the rise, which take 12 to 23 ns. The tank load, the run with en low and the currents are left out, since the fit does not read them.
+- The swing detector was fitted from a shorter copy of its sign-off deck in commit 94236ed, with the same bisection and one response run of 280 ns instead of 400 ns. The copy saved 7 to 17 CPU-seconds a corner, and it has been dropped again, since it repeated 148 lines of the sign-off deck and needed a test to keep the two in step. The model bench runs the sign-off deck itself, whose bisection now sets its amplitude with alter and whose response runs take steps of up to 24 ps.
 - The divider deck runs at 25 time steps a clock cycle instead of 50 (the loop bench keeps 50), and its current is now a mean over time. The mean over time points read 3.5% low at ss_hot and 3.8% high at ff_cold against the mean over time on the same 50-step records.
 - The delay section of the VCO run is 20 ns instead of 40 ns (above).
 

@@ -221,19 +221,6 @@ def test_divider_deck_time_step(tmp_path):
     assert "periods=3 steps=50" in blocks.deck_text(setup, "mmd.sp", {})
 
 
-def bisection(path):
-    lines = path.read_text().splitlines()
-    start = lines.index("* RISING THRESHOLD")
-    stop = lines.index("let source_rise = (bracket_low + bracket_high)/2")
-    return [line for line in lines[start + 1:stop + 1] if not line.startswith("*")]
-
-
-def test_swing_deck_bisects_as_the_signoff_bench():
-    ours = bisection(blocks.DECKS / "swing_detect.sp")
-    assert "while trial < 8" in ours
-    assert ours == bisection(ROOT / "benches" / "swing_detect.sp")
-
-
 def test_failed_ngspice_log_fails(tmp_path, monkeypatch):
     setup = blocks.Setup("tt", 1.2, 27.0, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))

@@ -284,6 +284,7 @@ def tail_steps(time, current, start=TAIL_STEPS["start_s"], dwell=TAIL_STEPS["dwe
 
 
 # SWING DETECTOR
+# The sign-off deck of the detector, simulated again in this run folder.
 def measure_swing(run):
     threshold = run.figure("swing_threshold_v")
     delay = run.figure("swing_ok_time_ns") * 1e-9
@@ -429,7 +430,7 @@ def prepare(run_dir, corner=None, log=None, staircase="short", slots=None):
             "trim": pool.submit(setup, "trim.sp", "trim"),
             "bias": pool.submit(setup, "bias.sp", "bias"),
             "mmd": pool.submit(setup, "mmd.sp", "mmd", steps=MMD_STEPS),
-            "swing": pool.submit(setup, "swing_detect.sp", "swing_detect"),
+            "swing": pool.submit(setup, "../swing_detect.sp", "swing_detect"),
         }
         window = window_cell_ready(setup)
         if window:

@@ -298,13 +298,13 @@ Both runs of 29eee8c are over the aim of 180 core-minutes, and the two-core run 
 | logic, reset, flow | 3 min | the flow 3.8 min of wall time, logic and reset under a minute | CI of 29eee8c, six cores |
 | faults | 45 min | 20.5 min of wall time on six cores and 22.9 on two | CI of 29eee8c |
 
-The cuts since 5071855, each measured by hand at the corners named, on a busy machine:
+The cuts since 5071855, each measured by hand on the trees that led to 29eee8c, at the corners named and on a busy machine (schematic with the bank extracted, the noise figures model estimates from simulated noise):
 
 - The bench pools keep two ngspice runs going on two cores too, since signoff runs a fault's corners one after another.
-- Model bench block decks: the PFD's operating point by source stepping alone and its coarse skews to 1.5 ns, the swing detector's own short deck, the divider at 25 steps a cycle and a 20 ns delay section took 387 to 423 CPU-seconds a corner against 414 to 594, with every row the same (`signoff sim signoff/pll.toml model` on the tree of commit 94236ed). Shorter VCO plateaus moved Kvp by up to 5.4% against the full staircase and were not adopted (`doc/vco-table.rst`).
+- Model bench block decks: the PFD's operating point by source stepping alone and its coarse skews to 1.5 ns, the swing detector's own short deck, the divider at 25 steps a cycle and a 20 ns delay section took 387 to 423 CPU-seconds a corner against 414 to 594, with every row the same (`signoff sim signoff/pll.toml model` on the tree of commit 94236ed). The swing detector's short deck, a copy of its sign-off deck, was dropped again after the CI of 29eee8c, so the model bench runs the sign-off deck itself, 7 to 17 CPU-seconds a corner more by hand. Shorter VCO plateaus moved Kvp by up to 5.4% against the full staircase and were not adopted (`doc/vco-table.rst`).
 - Noise budget: the ISF runs start from a kick near full swing, the tank kicks sit 2 cycles apart and the kicked run ends 5 cycles after its last kick, which takes 23 to 24% of the ISF's time points away (`doc/noise-isf-scaling.rst`). The ISF runs use KLU, which took 18% less CPU at tt and moved the VCO at 1 MHz by 0.04 dB at tt and ss_hot and 0.18 dB at ff_cold, N = 31.
 - Offset: a one-cycle first run places the second, the secant ends under a 2 ps step or beyond 60 ps, and the divider source is moved with alter, since alterparam needs a reset, which reads the kit's models again (`doc/failures/offset-search-wide-secant.rst`). Pump trim: one 200 ns run for each trim unit (`doc/failures/pump-trim-kicked-window.rst`). The swing detector's bisection sets its amplitude with alter as well, and the PFD bench reads one reference edge earlier.
-- KLU in the offset, ten-cycle, amplitude, start-up, pump trim and charge decks gave the same figures in 8 to 24% less CPU at tt, and found every operating point at the other corners and in the mismatch samples that were run. The lock deck took 1969 CPU-seconds on KLU by hand, more than the 1816 s on Sparse in the CI of 5071855, so it stays on Sparse.
+- KLU in the offset, ten-cycle, amplitude, start-up, pump trim and charge decks gave the same figures in 8 to 24% less CPU at tt (`signoff sim` of each bench at tt, and the ten-cycle deck of the CI run of 5071855 by hand), and found every operating point at ss_hot and ff_cold and in the mismatch samples that were run (offset at tt and ss_hot, vco_start at tt). The lock deck of the CI run of 5071855 took 1969 CPU-seconds on KLU by hand, more than the 1816 s on Sparse in that CI run, so it stays on Sparse.
 - The lock bench now also fits band 8 and runs the model (2.5 to 2.9 CPU-minutes), which the budget's 38 minutes were meant to hold.
 
 The rest of the budget is not met. The VCO table run (3.5 to 5.4 CPU-minutes a corner) and the ISF runs are most of the model bench, which counts six times with its fault, and the ten transistor cycles (6.6 to 8.8) are most of the loop bench.
