@@ -71,6 +71,9 @@ STEP_V = 0.05
 PLATEAUS = (("lock", 0, 0), ("vi_high", 1, 0), ("vi_low", -1, 0), ("vp_low", 0, -1), ("vp_high", 0, 1))
 FIRST_S = 30e-9
 PLATEAU_S = 8e-9
+# The deck's delay section is not read here, and at its default of 40 ns it took nearly half of
+# the run's CPU time, so it is cut to one nanosecond.
+SECTION_S = 1e-9
 
 
 def plateau_ends():
@@ -147,7 +150,8 @@ def main(argv=None):
         pool = blocks.Pool()
         # The offset deck lies outside benches/model, so it is named by its whole path. Its bound
         # on the skew (enough) is set out of reach, so the search always runs to a short step.
-        vco_job = pool.submit(setup, "vco.sp", "vco_gain", fills=gain_fills(), tstop=plateau_ends()[-1])
+        vco_job = pool.submit(setup, "vco.sp", "vco_gain", fills=gain_fills(), tstop=plateau_ends()[-1],
+                              tsection=SECTION_S)
         pump_job = pool.submit(setup, OFFSET_DECK, "pumps", spur_settle=SPUR_SETTLE, spur_cycles=SPUR_CYCLES,
                                enough="1")
         vco_run, pump_run = vco_job.result(), pump_job.result()
