@@ -155,6 +155,20 @@ def test_gain_fills_set_band_eight():
     assert "0.68" in fills["VI"] and "0.58" in fills["VI"]
 
 
+def test_gain_deck_takes_the_schedule_and_the_short_section():
+    _, body = blocks.deck_parts("vco.sp", {"tstop": spur.plateau_ends()[-1], "tsection": spur.SECTION_S},
+                                spur.gain_fills())
+    assert "tsection=1e-09" in body
+    assert f"tstop={spur.plateau_ends()[-1]!r}" in body
+    assert spur.plateau_ends()[-1] == pytest.approx(52e-9)
+    assert "{{" not in body
+
+
+def test_gain_deck_fails_on_a_parameter_it_does_not_hold():
+    with pytest.raises(BenchError):
+        blocks.deck_parts("vco.sp", {"tsection_s": spur.SECTION_S}, spur.gain_fills())
+
+
 # RECORD OF THE PUMP RUN
 def pump_run(folder, figures):
     return blocks.Run("pumps", Path(folder), 0.0, figures)
