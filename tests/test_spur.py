@@ -160,7 +160,7 @@ def test_gain_deck_takes_the_schedule_and_the_short_section():
                                 spur.gain_fills())
     assert "tsection=1e-09" in body
     assert f"tstop={spur.plateau_ends()[-1]!r}" in body
-    assert spur.plateau_ends()[-1] == pytest.approx(52e-9)
+    assert spur.plateau_ends()[-1] == pytest.approx(62e-9)
     assert "{{" not in body
 
 

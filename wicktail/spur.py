@@ -69,9 +69,8 @@ BAND = 8
 VI_LOCK_V = 0.63
 STEP_V = 0.05
 PLATEAUS = (("lock", 0, 0), ("vi_high", 1, 0), ("vi_low", -1, 0), ("vp_low", 0, -1), ("vp_high", 0, 1))
-# The tank reaches 90% of its swing within 13 ns at every corner, and a first plateau of 20 ns
-# moved Kvp and Kvi by 0.15% against 30 ns at tt.
-FIRST_S = 20e-9
+# A first plateau of 20 ns moved Kvi by 1.8% against 30 ns at ss_hot, where the tank starts last.
+FIRST_S = 30e-9
 PLATEAU_S = 8e-9
 # The deck's delay section is not read here, and at its default of 40 ns it took nearly half of
 # the run's CPU time, so it is cut to one nanosecond.
