@@ -103,7 +103,7 @@ The judged figures before and after:
      - 0.037, 0.021, 0.019, 0.010, 0.013, 0.102, 0.007, 0.068, 0.013, 0.004
      - 0.063, 0.070, 0.084, 0.128, 0.108, 0.149, 0.130, 0.244, 0.116, 0.127
 
-The threshold rows move by 0.05 mV at most and the mismatch rows still miss as before (five samples outside, listed on signoff/pending). The swing detector's figures that the model bench fits (threshold and ok delay) move by 0.004% and not at all. The common mode moves by 0.4 mV at most. The imbalance reads 0.03 to 0.18 mV higher from 12 ns, because the tank's differential level is still settling there, which is far inside the 2 mV that a tenth of its distance to the 20 mV limit allows. The figures that vco_start prints without a row also moved: the swing read over 12 to 17 ns is 3 to 13 mV higher (0.691 to 0.737 V against 0.678 to 0.734 V over 18 to 24 ns), the frequency is 2.5 to 3.1 MHz higher, and the start-up time, which is timed to 90% of that swing, is one tank cycle (0.4 ns) later in samples 1 and 2 and within 0.005 ns in the others.
+The threshold rows move by 0.05 mV at most and the mismatch rows still miss as before (five samples outside, and both rows still listed as pending). The swing detector's figures that the model bench fits (threshold and ok delay) move by 0.004% and not at all. The common mode moves by 0.4 mV at most. The imbalance reads 0.03 to 0.18 mV higher from 12 ns, because the tank's differential level is still settling there, which is far inside the 2 mV that a tenth of its distance to the 20 mV limit allows. The figures that vco_start prints without a row also moved: the swing read over 12 to 17 ns is 3 to 13 mV higher (0.691 to 0.737 V against 0.678 to 0.734 V over 18 to 24 ns), the frequency is 2.5 to 3.1 MHz higher, and the start-up time, which is timed to 90% of that swing, is one tank cycle (0.4 ns) later in samples 1 and 2 and within 0.005 ns in the others.
 
 Tried and not adopted
 ---------------------
