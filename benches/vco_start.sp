@@ -37,14 +37,13 @@ xkick kick outp cap_cmim w=1.2u l=1.2u m=1
 
 .control
 set num_threads=1
-* The tank is at its full swing by 10 ns at tt with and without mismatch. The common mode read
-* over ten cycles from 18 ns is within 0.2 mV of that read from 30 ns, and in three samples that
-* read from 12 ns was within 0.4 mV of it, with the imbalance within 0.1 mV, so the run ends at 17 ns.
-tran 8p 17n 0 8p
+* The tank is at its full swing by 10 ns at tt with and without mismatch, and the common mode
+* read over ten cycles from 18 ns is within 0.2 mV of that read from 30 ns.
+tran 8p 24n 0 8p
 let vd = v(outp) - v(outn)
-meas tran swing max vd from=12n to=17n
-meas tran t1 when vd=0 rise=1 td=12n
-meas tran t2 when vd=0 rise=11 td=12n
+meas tran swing max vd from=18n to=24n
+meas tran t1 when vd=0 rise=1 td=18n
+meas tran t2 when vd=0 rise=11 td=18n
 let t1_s = t1
 let t2_s = t2
 meas tran pavg avg v(outp) from=$&t1_s to=$&t2_s
@@ -58,10 +57,10 @@ let vco_imbalance_mv = 1000*abs(pavg - navg)
 let vco_freq_ghz = 10/(t2 - t1)/1e9
 
 * LO AND DIVIDER CLOCK
-meas tran lo_top max v(lo_p) from=12n to=17n
-meas tran lo_bottom min v(lo_p) from=12n to=17n
-meas tran clk_top max v(clk_div) from=12n to=17n
-meas tran clk_bottom min v(clk_div) from=12n to=17n
+meas tran lo_top max v(lo_p) from=18n to=24n
+meas tran lo_bottom min v(lo_p) from=18n to=24n
+meas tran clk_top max v(clk_div) from=18n to=24n
+meas tran clk_bottom min v(clk_div) from=18n to=24n
 let lo_swing_v = lo_top - lo_bottom
 let clk_div_swing_v = clk_top - clk_bottom
 echo "vco_startup_ns = $&vco_startup_ns"
