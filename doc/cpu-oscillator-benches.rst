@@ -8,7 +8,6 @@ Changes
 
 - spur. The VCO gain run used the model bench's deck (``benches/model/vco.sp``) with its delay section at the default 40 ns, which the spur bench never reads. It is now 1 ns, as in the loop bench's scan. Run by hand at tt, the section had taken 30 of the run's 64 s.
 - swing_detect. The bisection and the en-low run step at up to 40 ps instead of 24 ps. Both sources are moved with alter instead of two alterparam and reset pairs, since every reset reads the kit's models again. The falling and rising windows are 60 ns instead of 100 ns, because those responses took 25 ns or less. The response run keeps 24 ps, since 40 ps moved the time from en by 0.08 ns at tt and the model bench fits its ok delay to that time. The model bench runs this deck once a corner as well, so it gains the same cut.
-- vco_start. The common mode and imbalance are read over ten cycles from 12 ns instead of 18 ns, and the run ends at 17 ns instead of 24 ns. In three samples read by hand at tt, the common mode from 12 ns was within 0.4 mV of that from 18 ns.
 
 Comparison
 ----------
@@ -46,12 +45,12 @@ Every run below was ``taskset -c 7 signoff sim -j 1 --out DIR signoff/pll.toml B
      - ff_cold
      - 44.4
      - 28.8
-   * - vco_start, ten samples
+   * - vco_start, ten samples, reading from 12 ns (not adopted)
      - tt
      - 121.6
      - 90.1
 
-vco_amplitude, unchanged, took 78.2, 135.2 and 105.2 s at tt, ss_hot and ff_cold in the same session. With it, the four benches as CI runs them (samples at tt alone) took 1040 s before and 826 s after, a cut of 21%.
+vco_amplitude, unchanged, took 78.2, 135.2 and 105.2 s at tt, ss_hot and ff_cold in the same session. With it, the four benches as CI runs them (samples at tt alone) took 1040 s before and 826 s after, a cut of 21%. The vco_start change below was not adopted, so the cut that stands is 995 s against 1040, about 16% (the vco_start part of both figures is its run before).
 
 The judged figures before and after:
 
@@ -103,7 +102,7 @@ The judged figures before and after:
      - 0.037, 0.021, 0.019, 0.010, 0.013, 0.102, 0.007, 0.068, 0.013, 0.004
      - 0.063, 0.070, 0.084, 0.128, 0.108, 0.149, 0.130, 0.244, 0.116, 0.127
 
-The threshold rows move by 0.05 mV at most and the mismatch rows still miss as before (five samples outside, and both rows still listed as pending). The swing detector's figures that the model bench fits (threshold and ok delay) move by 0.004% and not at all. The common mode moves by 0.4 mV at most. The imbalance reads 0.03 to 0.18 mV higher from 12 ns, because the tank's differential level is still settling there, which is far inside the 2 mV that a tenth of its distance to the 20 mV limit allows. The figures that vco_start prints without a row also moved: the swing read over 12 to 17 ns is 3 to 13 mV higher (0.691 to 0.737 V against 0.678 to 0.734 V over 18 to 24 ns), the frequency is 2.5 to 3.1 MHz higher, and the start-up time, which is timed to 90% of that swing, is one tank cycle (0.4 ns) later in samples 1 and 2 and within 0.005 ns in the others.
+The threshold rows move by 0.05 mV at most and the mismatch rows still miss as before (five samples outside, and both rows still listed as pending). The swing detector's figures that the model bench fits (threshold and ok delay) move by 0.004% and not at all. We did not adopt the shorter vco_start run. Read from 12 ns the common mode moved by 0.4 mV at most, but the imbalance read 0.03 to 0.18 mV higher, because the tank's differential level is still settling there. The figures that vco_start prints without a row moved too: the swing read over 12 to 17 ns was 3 to 13 mV higher (0.691 to 0.737 V against 0.678 to 0.734 V over 18 to 24 ns), the frequency 2.5 to 3.1 MHz higher, and the start-up time, which is timed to 90% of that swing, one tank cycle (0.4 ns) later in samples 1 and 2. A bench that reads the tank before it settles saves 31 s in CI, which is not worth the settled reading, so vco_start still reads from 18 ns and ends at 24 ns.
 
 Tried and not adopted
 ---------------------
