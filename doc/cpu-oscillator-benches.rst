@@ -50,7 +50,7 @@ Every run below was ``taskset -c 7 signoff sim -j 1 --out DIR signoff/pll.toml B
      - 121.6
      - 90.1
 
-vco_amplitude, unchanged, took 78.2, 135.2 and 105.2 s at tt, ss_hot and ff_cold in the same session. With it, the four benches as CI runs them (samples at tt alone) took 1040 s before and 826 s after, a cut of 21%. The vco_start change below was not adopted, so the cut that stands is 995 s against 1040, about 16% (the vco_start part of both figures is its run before).
+vco_amplitude, unchanged, took 78.2, 135.2 and 105.2 s at tt, ss_hot and ff_cold in the same session. With it, the four benches as CI runs them (samples at tt alone) took 1040 s before and 826 s after, a cut of 21%. The vco_start change below was not adopted, so the cut that stands is 858 s against 1040, about 18%, with vco_start at its run before in both.
 
 The judged figures before and after:
 
