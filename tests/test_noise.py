@@ -204,8 +204,24 @@ def test_kicked_run_ends_a_few_cycles_after_its_last_kick():
     period = 1 / CARRIER
     stop = noise.kicked_stop(plan, period, crossings[-1])
     last = max(plan["tank"][0])
-    assert close(stop - last, (noise.STRETCH_CYCLES["tank"] + 3) * period, 1e-9)
+    assert close(stop - last, (noise.STRETCH_CYCLES["tank"] + 1) * period, 1e-9)
     assert noise.kicked_stop(plan, period, last + period) == last + period
+
+
+@pytest.mark.parametrize("early, accepted", [(0.0, True), (1.0, False)])
+def test_kicked_run_cut_at_its_stop_still_reads_the_last_kick(early, accepted):
+    crossings, plan = kick_plan()
+    period = 1 / CARRIER
+    stop = noise.kicked_stop(plan, period, crossings[-1]) - early * period
+    times = np.array(plan["tail"][0] + plan["tank"][0])
+    reference = crossings[crossings < stop]
+    kicked = reference - 1e-16 * np.searchsorted(times, reference)
+    if accepted:
+        _, step = noise.phase_shifts(reference, kicked, times)
+        assert np.allclose(step, 2 * np.pi * 1e-16 / period, rtol=1e-6)
+    else:
+        with pytest.raises(noise.NoiseError):
+            noise.phase_shifts(reference, kicked, times)
 
 
 @pytest.mark.parametrize("stretch, accepted", [(2, True), (1, False)])

@@ -466,8 +466,12 @@ def isf_stop(carrier_hz):
 
 
 def kicked_stop(plan, period_s, stop_s):
-    """End of the kicked run, a few cycles past the crossing that reads the last kick."""
-    return min(stop_s, max(plan["tank"][0] + plan["tail"][0]) + (STRETCH_CYCLES["tank"] + 3) * period_s)
+    """End of the kicked run, one cycle past the crossing that reads the last kick.
+
+    phase_shifts also wants the crossing after that one, which falls about a cycle before
+    this stop, since the last kick sits near the end of its cycle.
+    """
+    return min(stop_s, max(plan["tank"][0] + plan["tail"][0]) + (STRETCH_CYCLES["tank"] + 1) * period_s)
 
 
 def bias_points(record, crossings, before_s):

@@ -28,7 +28,6 @@ btotal total 0 v=v(ref_o)
 .control
 set num_threads=1
 set filetype=ascii
-op
 noise v(total) vip dec 10 1k 10g 1
 setplot noise1
 write devices.raw

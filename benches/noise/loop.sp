@@ -71,18 +71,17 @@ xbank outp outn b0 b1 b2 b3 vp vi vgate 0 vco_bank
 * VCO's frequency deviation in Hz.
 bfdev fdev 0 v={kvp}*(v(vp) - (v(xbank.gvp1) + v(xbank.gvp2))/2) + {kvi}*(v(vi) - (v(xbank.gvi1) + v(xbank.gvi2))/2)
 
+* Each noise analysis solves its own operating point, so the deck runs no op of its own. The
+* pumps are switched on by alter, which keeps the parsed circuit.
 .control
 set num_threads=1
 set filetype=ascii
-op
-echo "loop_vp_v = $&v(vp)"
-echo "loop_vi_v = $&v(vi)"
 noise v(fdev) vip dec 10 1k 100meg 1
 setplot noise1
 write loop_off.raw
-alterparam pumps_on=1
-reset
-op
+let supply = @vpulse[dc]
+alter vpulse dc = 0
+alter vpulseb dc = $&supply
 noise v(fdev) vip dec 10 1k 100meg 1
 setplot noise3
 write loop_on.raw
