@@ -3,8 +3,9 @@ Pump, loop filter, bias and varactor gate noise at the locked operating point
 .param kvp=1.39e8 kvi=1.25e8
 
 * The sparse solver is named because ngspice has no noise analysis under KLU. The operating
-* point needs gmin stepping with more iterations than the default.
-.option sparse itl1=500 gminsteps=50
+* point takes ngspice's default gmin stepping, which converged at every corner in under half
+* the iterations of 50 steps after a 500-iteration direct try.
+.option sparse
 
 * SUPPLIES
 vip vdd_ip 0 dc {vdd} ac 1
