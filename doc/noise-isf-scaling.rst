@@ -175,7 +175,7 @@ The ISF record was cut again, from 70 to 53 ns for the kick-free run and 52 ns f
 
 - A differential current pulse of 0.68 pC from outn into outp (``istart`` in ``benches/noise/isf.sp``, 45 mA for 15 ps at 0.1 ns) starts the tank at about two thirds of its peak charge, so the first kick follows at 6 ns instead of 14 ns. Without the pulse the start kick through the 2 fF capacitor takes 9 ns to build the swing. In a 30 ns kick-free run at tt with the pulse, the swing at 6 ns was within 1% of its level at 30 ns, and the tail node within 2 mV of where it was at 14 ns without the pulse. The start capacitor stays in the deck as a load.
 - Tank kicks are 2 cycles apart and tail kicks stay 3 cycles apart. With the filter in, a tank step is complete at the first crossing after its kick (at tt the second crossing differed from the first by 40 fs at most and mostly by under 20 fs, on steps of up to 650 fs), while a tail step still grows by 40 to 100 fs a cycle over the second and third crossings. The spacing check in ``phase_shifts`` now allows a stretch of one crossing more than the crossings read, and it never reads the crossing right after a kick.
-- The kicked run stops 5 cycles after its last kick instead of at the end of the kick-free run.
+- The kicked run stops 5 cycles after its last kick instead of at the end of the kick-free run. It was later cut to 3 cycles, which reads the same crossings (Noise budget CPU, Changes).
 
 The doubled kicks, the 20 kicks a node and the 8 ps time step are unchanged. Each of the following cuts was tried at tt and dropped, because it moved a figure. The first two were run with the first kick at 8.5 ns, the third with every change that was kept:
 
