@@ -3,8 +3,9 @@ Pump, loop filter, bias and varactor gate noise at the locked operating point
 .param kvp=1.39e8 kvi=1.25e8
 
 * The sparse solver is named because ngspice has no noise analysis under KLU. The operating
-* point needs gmin stepping with more iterations than the default.
-.option sparse itl1=500 gminsteps=50
+* point takes ngspice's default gmin stepping, which converged at every corner in under half
+* the iterations of 50 steps after a 500-iteration direct try.
+.option sparse
 
 * SUPPLIES
 vip vdd_ip 0 dc {vdd} ac 1
@@ -71,18 +72,17 @@ xbank outp outn b0 b1 b2 b3 vp vi vgate 0 vco_bank
 * VCO's frequency deviation in Hz.
 bfdev fdev 0 v={kvp}*(v(vp) - (v(xbank.gvp1) + v(xbank.gvp2))/2) + {kvi}*(v(vi) - (v(xbank.gvi1) + v(xbank.gvi2))/2)
 
+* Each noise analysis solves its own operating point, so the deck runs no op of its own. The
+* pumps are switched on by alter, which keeps the parsed circuit.
 .control
 set num_threads=1
 set filetype=ascii
-op
-echo "loop_vp_v = $&v(vp)"
-echo "loop_vi_v = $&v(vi)"
 noise v(fdev) vip dec 10 1k 100meg 1
 setplot noise1
 write loop_off.raw
-alterparam pumps_on=1
-reset
-op
+let supply = @vpulse[dc]
+alter vpulse dc = 0
+alter vpulseb dc = $&supply
 noise v(fdev) vip dec 10 1k 100meg 1
 setplot noise3
 write loop_on.raw
