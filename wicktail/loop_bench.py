@@ -221,6 +221,8 @@ def settle_preset(fit, point, length=SETTLE_RUN_S):
         f".param fref={point['fref_hz']:.9g} n={point['n']} step={STEP_S:.6g} tdref=4n",
         f".param vi_preset={point['vi_preset_v']:.6f}",
         f".csparam step={{step}}",
+        ".csparam fref={fref}",
+        ".csparam vhigh={vdd}",
         f".csparam tstop={length:.6g}",
         f".csparam tmax={SETTLE_MAX_STEP_S:.6g}",
         f".func dfvi(x) {{pwl(x, {pwl(vi_points, vi_offsets)})}}",
@@ -391,7 +393,9 @@ def step_error(model_step, settle, model_offset, cycles):
 # 9% in the full staircase at tt. The divider, PFD, pumps and bias that the settling run and the
 # model's step response use are fitted beside it.
 SCAN_BANDS = (0, 5, 10, 15)
-SCAN_TIMING = dict(model_bench.TABLE_TIMING, tband=12e-9)
+# Only the band code is taken from the scan, so its first plateau is 25 ns instead of the table's
+# 40 ns. That moved the four frequencies at tt by less than 0.1 MHz and left the band unchanged.
+SCAN_TIMING = dict(model_bench.TABLE_TIMING, tfirst=25e-9, tband=12e-9)
 SCAN_SECTION_S = 1e-9   # the delay section is read in the band's own run
 # The step response does not use the PFD's late flag, so one skew each way only checks that late
 # is set. The divider's fit reads its last three edges, which three periods hold at every corner.

@@ -49,14 +49,24 @@ set wr_singlescale
 set wr_vecnames
 
 * FIRST PASS: BUFFER DELAYS
-tran 8p 8n 0 8p
+* The buffered reference crosses by 4.16 ns at every corner, so 5 ns holds all three edges. The
+* reference pulse is altered in place rather than through alterparam, which would reload the deck.
+let tdiv = 0
+let tsrc = 0
+let tbuf = 0
+tran 8p 5n 0 8p
 let half = 0.5*v(vdd_ip)[0]
 meas tran tdiv when v(div)=$&half rise=1
 meas tran tsrc when v(ref_src)=$&half rise=1
 meas tran tbuf when v(ref_pfd)=$&half rise=1
+if (tdiv = 0) | (tsrc = 0) | (tbuf = 0)
+  echo "settle: a first-pass edge is missing"
+  quit 1
+end
 let tnew = tdiv + step - (tbuf - tsrc) - 50p
-alterparam tdref = $&tnew
-reset
+let width = 0.5/fref - 100p
+let period = 1/fref
+alter @vrefsrc[pulse] = [ 0 $&vhigh $&tnew 100p 100p $&width $&period ]
 
 * SECOND PASS: SETTLING
 tran 8p $&tstop 0 $&tmax
