@@ -24,6 +24,8 @@ CYCLES = 10
 HOLD_CYCLES = 40
 COMPARE_CYCLES = 100
 SETTLE_RUN_S = 2.0e-6
+# The settling deck's edges get no finer steps of their own, so this limit times them. At 100 ps
+# the errors of the first cycles moved by up to 23 ps and the settling comparison by 3 points.
 SETTLE_MAX_STEP_S = 50e-12
 FC_HZ = 2e6
 II_CODE = 5

@@ -6,7 +6,7 @@ vip vdd_ip 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * REFERENCE
-* 50 ohm source with 100 ps edges into a kit buffer. The first pass sets tdref so that the
+* 50 ohm source with 100 ps edges into a kit buffer. The first pass moves the pulse so that the
 * reference reaches the PFD one step after the first divided edge.
 vrefsrc ref_src 0 pulse(0 {vdd} {tdref} 100p 100p {0.5/fref-100p} {1/fref})
 rrefsrc ref_src ref_in 50
