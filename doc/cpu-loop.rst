@@ -87,34 +87,34 @@ Both columns are the schematic with the bank extracted and the bench's own fit. 
    * - settle_ns
      - 962.499 / 962.499
      - 187.501 / 187.501
-     - FF_SETTLE
+     - 924.998 / 924.998
    * - count_error
      - 0 / 0
      - 0 / 0
-     - FF_COUNT
+     - 0 / 0
    * - correction_sign
      - 1 / 1
      - 1 / 1
-     - FF_SIGN
+     - 1 / 1
    * - power_mw
      - 8.4681 / 8.4681
      - 8.13609 / 8.13609
-     - FF_POWER
+     - 9.21199 / 9.21199
    * - step_error_pct
      - 16.5843 / 16.5843
      - 11.8788 / 11.8788
-     - FF_STEP
+     - 12.5773 / 12.5773
    * - step_error_settle_pct
      - 10.1967 / 10.1967
      - 11.8788 / 11.8788
-     - FF_STEPS
+     - 12.2694 / 12.2694
    * - Band, fit.json
      - 8, same / 8, same
      - 5, same / 5, same
-     - FF_FIT
+     - 12, same / 12, same
    * - Bench CPU (s)
      - 964 / 928
      - 724 / 681
-     - 1022 / FF_CPU
+     - 1022 / 892
 
-The settling errors at tt differ from the CI's by less than 1e-7 ps. The whole-bench CPU moves by more than these cuts with the load of the machine: the ten-cycle deck, which was not changed, took 418 s at tt against the CI's 465 s. The two cuts save about 5 s in the settling deck and 6 to 13 s in the scan (31.1 s in the CI against 24.9 s at ss_hot), about 2% of the bench, so the loop bench stays near 15 to 17 CPU-minutes at tt and ff_cold, above the plan's 14.
+The settling errors differ from the CI's by less than 1e-7 ps at tt and ss_hot. At ff_cold the run took three more time points (34778 against 34775) and its errors moved by up to 0.52 ps (cycle 13), which left settle_ns and the settling comparison unchanged and the hold error 0.001 ps higher. The tt run shared its core with a unit-test run at the lowest priority. The whole-bench CPU moves by more than these cuts with the load of the machine: the ten-cycle deck, which was not changed, took 418 s at tt against the CI's 465 s. The two cuts save about 5 s in the settling deck and 6 to 13 s in the scan (31.1 s in the CI against 24.9 s at ss_hot), about 2% of the bench, so the loop bench stays near 15 to 17 CPU-minutes at tt and ff_cold (928 and 892 s here, 964 and 1022 s in the CI), above the plan's 14.
