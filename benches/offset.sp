@@ -1,7 +1,7 @@
 Static phase error of the PFD and both pumps at the loop codes, found by a skew search on the integral charge
 
 .param skew=0 tref=12.5n tedge=100p tstart=2n
-.param settle=1 count=2 coarse_count=1 vi_start=0.63 vtank=0.46 maxstep=200p slope_guess=6.4 enough=60p
+.param settle=1 count=2 coarse_count=1 vi_start=0.63 vtank=0.46 maxstep=400p slope_guess=6.4 enough=60p
 .param spur_settle=6 spur_cycles=0 spur_step=100p
 .csparam tref_value={tref}
 .csparam tedge_value={tedge}
@@ -60,9 +60,13 @@ xhigh_load high_q vi_high vdd_bench 0 sg13g2_buf_1
 .ic v(xpfd.both_b)={vdd} v(xpfd.both_rc)={vdd} v(xpfd.rst)=0
 
 * A cycle moves vi by about 7 uV for each ps of skew. With reltol at 1e-4 the steps keep vi to
-* about 1 uV a cycle, while the default reltol gave errors of tens of uV. Steps of up to 200 ps
-* moved the skew found by 0.01 ps against 50 ps, at tt.
-.option method=trap reltol=1e-4 klu
+* about 1 uV a cycle, while the default reltol gave errors of tens of uV. A reltol of 2e-4, or
+* a trtol of 14, moved the skew found by 0.47 ps in a sample at tt.
+* Steps of up to 200 ps moved it by 0.01 ps against 50 ps at tt, and steps of up to 400 ps by
+* 0.05 ps at tt and 0.01 ps at ss_hot against 200 ps. Steps of up to 1 ns moved it by 0.28 ps.
+* Plain Newton never converges on this operating point, so noopiter goes straight to gmin
+* stepping, which starts from zero either way and finds the same point.
+.option method=trap reltol=1e-4 klu noopiter
 .save v(vi) v(vp) v(vref) v(ref) v(div) v(up) v(dn)
 
 .control

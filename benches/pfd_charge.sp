@@ -65,7 +65,9 @@ vmeas_i hold vi 0
 .ic v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd} v(xpfd.qdn)=0
 .ic v(xpfd.both_b)={vdd} v(xpfd.both_rc)={vdd} v(xpfd.rst)=0
 
-.option method=trap reltol=1e-4 klu
+* Plain Newton never converges on this operating point, so noopiter goes straight to gmin
+* stepping, which starts from zero either way and finds the same point.
+.option method=trap reltol=1e-4 klu noopiter
 .save i(vmeas_p) i(vmeas_i) v(ref) v(div) v(up) v(dn)
 
 .control
@@ -108,10 +110,11 @@ while c < cycles
   let c = c + 1
 end
 alter @vdiv_src[pwl] = shape
-let tstop = tstart + cycles*tref
+let tstop = tstart + (settle + spacing*(points - 1) + 1)*tref - 3n + 0.1n
 let q_prop = vector(points)*0
 let q_int = vector(points)*0
-* Steps of up to 50 ps moved the gains by 0.007 at most against 20 ps, at tt.
+* Steps of up to 50 ps moved the gains by 0.007 at most against 20 ps, and 100 ps moved
+* int_gain_100ps by 0.02, at tt. The run stops just after the last window.
 tran 10p $&tstop 0 50p
 
 * CHARGE OF EACH ERROR CYCLE

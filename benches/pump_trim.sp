@@ -60,7 +60,9 @@ xunit_dn vdd_unit 0 low high high low low low low high high low low low high vre
 .ic v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd} v(xpfd.qdn)=0
 .ic v(xpfd.both_b)={vdd} v(xpfd.both_rc)={vdd} v(xpfd.rst)=0
 
-.option method=trap klu
+* Plain Newton never converges on this operating point, so noopiter goes straight to gmin
+* stepping, which starts from zero either way and finds the same point.
+.option method=trap klu noopiter
 .save v(vp) v(vref) v(vi) v(vmid) @n.xprop.xrp.nr1[r_dc]
 .save @n.xunit_up.xsuo.nsg13_lv_pmos[ids] @n.xunit_dn.xsdo.nsg13_lv_nmos[ids]
 
@@ -82,8 +84,9 @@ let up_error_min = 0
 * trim_dn on after trim_up in one run kicked nbias, which took about 1 us to recover at ss_hot.
 * A run's offset is the average over its second 100 ns, which holds eight reference and fifteen
 * divider cycles, and is printed with its change from the first 100 ns. Steps of up to 200 ps
-* moved the offsets by 0.01% of 2 I_unit R against 100 ps, at tt.
-tran 10p 200n 0 200p
+* moved the offsets by 0.01% of 2 I_unit R against 100 ps, and steps of up to 400 ps by 0.01%
+* against 200 ps, at tt.
+tran 10p 200n 0 400p
 let offset = v(vp) - v(vref)
 let vi_error = v(vi) - v(vmid)
 meas tran up_run avg offset from=100n to=200n > /dev/null
@@ -101,10 +104,10 @@ let r = @n.xprop.xrp.nr1[r_dc][0]
 let unit_up = abs(@n.xunit_up.xsuo.nsg13_lv_pmos[ids][0])/24
 let unit_dn = abs(@n.xunit_dn.xsdo.nsg13_lv_nmos[ids][0])/24
 
-alterparam trim_up_level=0
-alterparam trim_dn_level=$&vdd_value
-reset
-tran 10p 200n 0 200p
+* The trim sources are changed in place. A reset would read the kit's models again.
+alter @vtrim_up_src[dc] = 0
+alter @vtrim_dn_src[dc] = $&vdd_value
+tran 10p 200n 0 400p
 let offset = v(vp) - v(vref)
 let vi_error = v(vi) - v(vmid)
 meas tran dn_v avg offset from=100n to=200n > /dev/null

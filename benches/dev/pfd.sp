@@ -1,8 +1,10 @@
 PFD pulse widths, reset delay and lock flag at 80 MHz
-.option method=trap
+.option method=trap klu
 * Five PFDs share one operating point, which at ss and -40 C needs more than the default 100
 * Newton iterations. With the default, gmin stepping then ends in NaN and the run stops.
-.option itl1=400
+* Plain Newton never converges here at any corner, so it is skipped (noopiter) and gmin
+* stepping, which starts from zero either way, finds the same operating point.
+.option itl1=400 noopiter
 .param tref=12.5n tedge=100p tstart=2n
 .csparam vdd_half={vdd/2}
 .csparam vdd_value={vdd}
@@ -71,9 +73,10 @@ xpfd_lead3 vdd vss ref_lead3 div_lead3 up_lead3 upb_lead3 dn_lead3 dnb_lead3 lat
 xloads_lead3 up_lead3 upb_lead3 dn_lead3 dnb_lead3 late_lead3 vdd loads
 
 * Widths are read at the second reference edge and late over the cycle after it. Steps of up to
-* 25 ps moved the reset delay by 0.7 ps and ref_to_up by 4 ps against 8 ps steps, at tt. The
-* third edge, read before, gave the same widths and flags within 0.02 ps at every corner.
-.tran 4p 28n 0 25p
+* 25 ps moved the reset delay by 0.7 ps and ref_to_up by 4 ps against 8 ps steps, and 50 ps moved
+* the reset delay by 3.3 ps, at tt. The third edge, read before, gave the same widths and flags
+* within 0.02 ps at every corner. The run stops at the third reference edge, which no figure reads.
+.tran 4p 27n 0 25p
 
 .control
 run
