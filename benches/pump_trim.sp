@@ -84,9 +84,9 @@ let up_error_min = 0
 * trim_dn on after trim_up in one run kicked nbias, which took about 1 us to recover at ss_hot.
 * A run's offset is the average over its second 100 ns, which holds eight reference and fifteen
 * divider cycles, and is printed with its change from the first 100 ns. Steps of up to 200 ps
-* moved the offsets by 0.01% of 2 I_unit R against 100 ps, and steps of up to 400 ps by 0.01%
-* against 200 ps, at tt.
-tran 10p 200n 0 400p
+* moved the offsets by 0.01% of 2 I_unit R against 100 ps, at tt. Steps of up to 400 ps moved
+* them by 0.01% at tt, but the trim_dn run then stopped on a time step too small at ss_hot.
+tran 10p 200n 0 200p
 let offset = v(vp) - v(vref)
 let vi_error = v(vi) - v(vmid)
 meas tran up_run avg offset from=100n to=200n > /dev/null
@@ -107,7 +107,7 @@ let unit_dn = abs(@n.xunit_dn.xsdo.nsg13_lv_nmos[ids][0])/24
 * The trim sources are changed in place. A reset would read the kit's models again.
 alter @vtrim_up_src[dc] = 0
 alter @vtrim_dn_src[dc] = $&vdd_value
-tran 10p 200n 0 400p
+tran 10p 200n 0 200p
 let offset = v(vp) - v(vref)
 let vi_error = v(vi) - v(vmid)
 meas tran dn_v avg offset from=100n to=200n > /dev/null
