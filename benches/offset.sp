@@ -62,8 +62,9 @@ xhigh_load high_q vi_high vdd_bench 0 sg13g2_buf_1
 * A cycle moves vi by about 7 uV for each ps of skew. With reltol at 1e-4 the steps keep vi to
 * about 1 uV a cycle, while the default reltol gave errors of tens of uV. A reltol of 2e-4, or
 * a trtol of 14, moved the skew found by 0.47 ps in a sample at tt.
-* Steps of up to 200 ps moved it by 0.01 ps against 50 ps at tt, and steps of up to 400 ps by
-* 0.05 ps at tt and 0.01 ps at ss_hot against 200 ps. Steps of up to 1 ns moved it by 0.28 ps.
+* Steps of up to 200 ps moved it by 0.01 ps against 50 ps at tt. Over the ten samples at tt and
+* ss_hot, steps of up to 400 ps moved it by 0.47 ps at most and the worst sample by 0.03 ps,
+* against 200 ps. Steps of up to 1 ns moved the worst ss_hot sample by 0.28 ps.
 * Plain Newton never converges on this operating point, so noopiter goes straight to gmin
 * stepping, which starts from zero either way and finds the same point.
 .option method=trap reltol=1e-4 klu noopiter
