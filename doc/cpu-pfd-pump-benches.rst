@@ -66,12 +66,12 @@ The pfd and pfd_charge benches printed every figure the same to its last digit a
 .. csv-table::
    :header: "Row", "Corner, sample", "Before", "After", "Tolerance"
 
-   pump_trim_up, tt, −0.2927, not run, 0.471
-   pump_trim_dn, tt, −0.6022, not run, 0.440
+   pump_trim_up, tt, −0.2927, −0.2927, 0.471
+   pump_trim_dn, tt, −0.6022, −0.6023, 0.440
    pump_trim_up, ss_hot, −0.6545, −0.6545, 0.435
    pump_trim_dn, ss_hot, 0.1588, 0.1588, 0.484
-   pump_trim_up, ff_cold, −0.4470, not run, 0.455
-   pump_trim_dn, ff_cold, −0.9181, not run, 0.408
+   pump_trim_up, ff_cold, −0.4470, −0.4470, 0.455
+   pump_trim_dn, ff_cold, −0.9181, −0.9181, 0.408
    static_phase_error, tt 1, 4.337, 4.391, 2.566
    static_phase_error, tt 2, 9.281, 9.325, 2.072
    static_phase_error, tt 3, 10.709, 10.896, 1.929
