@@ -106,7 +106,7 @@ The spur bench (``signoff sim -j 1 signoff/pll.toml spur --corner tt``) runs the
    vi1_mv, 0.010023, 0.010040
    static_skew_ps, 18.205, 18.141
 
-Hand runs of the pump trim deck at tt, before and after the change and one after the other, took 109.5 and 104.4 CPU-seconds (``ngspice -b`` on one core). The two decks ran 24770 and 24742 Newton iterations, so the change saves little more than the second reading of the models.
+Hand runs of the pump trim deck at tt, before and after the change and one after the other, took 109.5 and 104.4 CPU-seconds (``ngspice -b`` on one core), and a second such pair after the runs above took 100.9 and 83.2 CPU-seconds. The two decks ran 24770 and 24742 Newton iterations, so the change saves little more than the second reading of the models, and most of the spread between the pairs is the shared machine.
 
 The pfd bench at the slow and cold crossing (``signoff sim -j 1 crossings/pll.toml pfd --corner ss_cold_low``, commit a49412c) still finds its operating point by gmin stepping alone and meets every pfd row, with a reset delay of 283.9 ps.
 
