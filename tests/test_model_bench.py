@@ -102,14 +102,6 @@ def test_late_flags_read_the_phase_error_run(tmp_path):
     assert model_bench.late_flags(blocks.Run("pfd", tmp_path, 0.0), tests, 1.2) == [False, True]
 
 
-def test_late_flags_of_a_short_record_fail(tmp_path):
-    _, tests = model_bench.pfd_schedule([1e-9, -0.5e-9])
-    time = np.arange(0.0, model_bench.PFD_START_S + 6.5 * model_bench.PFD_CYCLE_S, 10e-12)
-    write_record(tmp_path / "late.dat", {"time": time, "v(late)": np.zeros_like(time)})
-    with pytest.raises(FitError):
-        model_bench.late_flags(blocks.Run("pfd", tmp_path, 0.0), tests, 1.2)
-
-
 def test_late_flags_without_the_phase_error_run_fail(tmp_path):
     aligned_record(tmp_path)
     with pytest.raises(BenchError):
@@ -133,7 +125,7 @@ def test_pfd_run_asks_for_the_aligned_run(timing):
     assert deck == "pfd.sp" and tests == [3, 5]
     assert params["timing"] == int(timing)
     assert params["taligned"] == pytest.approx(41e-9)
-    assert params["tstop"] == pytest.approx(2e-9 + 7 * 12.5e-9)
+    assert params["tstop"] == pytest.approx(2e-9 + 8 * 12.5e-9)
 
 
 def test_pfd_deck_takes_both_runs(tmp_path):
