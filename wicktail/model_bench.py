@@ -35,8 +35,6 @@ PFD_CYCLE_S = 12.5e-9
 PFD_START_S = 2e-9
 PFD_TEDGE_S = 100e-12
 PFD_ALIGNED_CYCLES = 3
-# The aligned run ends 1.5 ns after the last aligned cycle, past every window that pfd_timing reads.
-PFD_ALIGNED_S = PFD_START_S + PFD_ALIGNED_CYCLES * PFD_CYCLE_S + 1.5e-9
 # The divider is read at 25 time steps a clock cycle, which moved its delay by 1 ps or less against 50.
 MMD_STEPS = 25
 PUMP_CODES = dict(pcode=24, icode=5)
@@ -316,18 +314,15 @@ def pfd_edges(cycles):
     return " ".join(points)
 
 
-def pfd_run(pool, setup, name, skews, timing=True):
-    """The PFD deck over the schedule of skews, with its aligned cycles run first on 50 ps steps
-    for pfd_timing unless timing is False."""
+def pfd_run(pool, setup, name, skews):
     cycles, tests = pfd_schedule(skews)
     stop = PFD_START_S + (len(cycles) + 1) * PFD_CYCLE_S
-    future = pool.submit(setup, "pfd.sp", name, fills={"DIV_EDGES": pfd_edges(cycles)}, tstop=stop,
-                         taligned=PFD_ALIGNED_S, timing=int(timing))
+    future = pool.submit(setup, "pfd.sp", name, fills={"DIV_EDGES": pfd_edges(cycles)}, tstop=stop)
     return future, tests
 
 
 def late_flags(run, tests, vdd):
-    record = run.table("late.dat")
+    record = run.table("pfd.dat")
     flags = []
     for cycle in tests:
         start = PFD_START_S + cycle * PFD_CYCLE_S + 1.5e-9
@@ -339,9 +334,6 @@ def late_flags(run, tests, vdd):
 def pfd_timing(run, vdd):
     record = run.table("pfd.dat")
     time_s = record["time"]
-    end = PFD_START_S + PFD_ALIGNED_CYCLES * PFD_CYCLE_S
-    if time_s[-1] < end:
-        raise FitError(f"the aligned PFD record stops at {time_s[-1]:.4g} s, before {end:.4g} s")
     cycle = PFD_ALIGNED_CYCLES - 1
     start = PFD_START_S + cycle * PFD_CYCLE_S - 1e-9
     stop = start + PFD_CYCLE_S / 2
@@ -375,7 +367,7 @@ def measure_pfd(pool, setup, future, coarse, tests, notes=None):
     fine = []
     for sign, (low, high) in brackets.items():
         fine += [sign * (low + (high - low) * k / PFD_FINE_STEPS) for k in range(1, PFD_FINE_STEPS)]
-    future, fine_tests = pfd_run(pool, setup, "pfd_fine", fine, timing=False)
+    future, fine_tests = pfd_run(pool, setup, "pfd_fine", fine)
     fine_run = future.result()
     fine_flags = late_flags(fine_run, fine_tests, setup.vdd)
 

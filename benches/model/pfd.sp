@@ -1,8 +1,6 @@
 PFD reset delay, input delay, supply current and late flag against phase error, loaded by the pumps
-.param tref=12.5n tedge=100p tstart=2n tstop=100n taligned=41n timing=1
+.param tref=12.5n tedge=100p tstart=2n tstop=100n
 .csparam tstop_value={tstop}
-.csparam taligned_value={taligned}
-.csparam timing_value={timing}
 
 * SUPPLIES
 vip vdd_ip 0 {vdd}
@@ -41,19 +39,8 @@ xrhold hold vi 0 rppd w=8u l=1u b=0 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-
-* ALIGNED CYCLES
-* Pulse widths, delays and current are read here on steps of at most 50 ps. The current is a mean
-* over time points, which the step sets, and free steps moved the reset delay by 5 ps at tt.
-if $&timing_value
-  tran 5p $&taligned_value 0 50p
-  let ipfd = -i(vpfd)
-  wrdata pfd.dat v(ref) v(div) v(up) v(dn) v(late) ipfd
-end
-
-* PHASE ERRORS
-* The whole schedule again on free steps, for the late flag alone.
-tran 5p $&tstop_value 0 1n
-wrdata late.dat v(late)
+tran 5p $&tstop_value 0 50p
+let ipfd = -i(vpfd)
+wrdata pfd.dat v(ref) v(div) v(up) v(dn) v(late) ipfd
 .endc
 .end
