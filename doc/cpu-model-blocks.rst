@@ -1,28 +1,16 @@
 CPU of the model bench's block decks
 ====================================
 
-The model bench measures every block at its corner through the decks of ``benches/model`` (and the swing detector's sign-off deck) before it fits the model. In the CI run of commit 29eee8c on two cores these decks took 455, 406 and 536 CPU-seconds at tt, ss_hot and ff_cold, and the bench counts six times in CI (three corners for its rows and three for the fault bank_msb_oversized). Nearly all of a deck's time is ngspice's matrix load, so its cost follows the number of Newton iterations. We cut the PFD and pump decks. The VCO table run, which is over half of the total, is unchanged, and the aim of 300 s a corner is not met.
+The model bench measures every block at its corner through the decks of ``benches/model`` (and the swing detector's sign-off deck) before it fits the model. In the CI run of commit 29eee8c on two cores these decks took 455, 406 and 536 CPU-seconds at tt, ss_hot and ff_cold, and the bench counts six times in CI (three corners for its rows and three for the fault bank_msb_oversized). Nearly all of a deck's time is ngspice's matrix load, so its cost follows the number of Newton iterations. We cut the pump deck. A cut to the PFD deck was taken back (below). The VCO table run, which is over half of the total, is unchanged, and the aim of 300 s a corner is not met.
 
 PFD deck
 --------
 
-The deck ran the whole schedule of phase errors (27 reference cycles in the coarse run, 19 in the fine run) on steps of at most 50 ps, although only the first three aligned cycles need that step. It now holds two transients:
+The deck runs the whole schedule of phase errors (27 reference cycles in the coarse run, 19 in the fine run) on steps of at most 50 ps, although only the first three aligned cycles need that step for the timing. We split it into two transients, the aligned cycles alone (41 ns) on 50 ps steps for ``pfd_timing`` and the whole schedule on free steps of up to 1 ns for ``late_flags``, and ended the late run with the last aligned cycle. The model bench's fits stayed the same to the last digit at every corner, and its PFD decks took 62 to 67 s a corner against 104 to 123 s.
 
-- The aligned cycles alone (41 ns) on 50 ps steps, written to ``pfd.dat``. ``pfd_timing`` reads the reset delay, the input delay and the supply current there, and these are the same to the last digit as before, because the steps up to 41 ns do not depend on where the run ends.
-- The whole schedule on free steps (at most 1 ns), written to ``late.dat``, which ``late_flags`` reads. The fine run skips the aligned transient, since it only sets flags.
+The split was taken back. In the clean-clone CI of commit d6dd424 the loop bench's own fit at ss_hot, which runs the same deck with one skew of 1 ns each way, stopped with "late is never set up to 1e-09 s of phase error". The late threshold sits near 0.95 ns at ss_hot, so at 1 ns the flag is a short pulse that the free steps did not resolve, and the 50 ps limit on the whole schedule is what the late flag needs near its threshold. The loop bench's fit had been checked at tt alone. The deck is again as it was before, so the PFD part of the results below no longer stands.
 
-The 50 ps limit stays for the timing for two reasons. The PFD current is a mean over time points, so the step pattern sets it (116.0 µA on the 50 ps record at tt against 72.3 µA as a mean over time). On free steps the reset delay also read 211.18 ps against 216.72 ps, so free steps would move a fitted delay by 5.5 ps.
-
-The late run now ends with the aligned cycle after the last test instead of one cycle later, since no window reads that cycle. ``late_flags`` fails where the record stops before its last window.
-
-The decks at tt were run by hand with ``rusage everything`` on copies of the model bench's decks (schematic, bank extracted), and each operating point (about 760 iterations) is counted in its transient.
-
-.. csv-table::
-   :header: "Deck at tt", "Iterations before", "Iterations after"
-
-   "coarse, aligned transient", "23822 (one transient)", 3380
-   "coarse, late transient", , "12419, and 12125 when it ends a cycle earlier"
-   "fine, late transient", "17565 (one transient)", 8958
+The 50 ps limit also sets the timing. The PFD current is a mean over time points, so the step pattern sets it (116.0 µA on the 50 ps record at tt against 72.3 µA as a mean over time), and on free steps the reset delay read 211.18 ps against 216.72 ps.
 
 Pump deck
 ---------
