@@ -276,38 +276,37 @@ The first, third, fourth and fifth are judged in `signoff/pll.toml` and the seco
 
 Benches share no results, and every bench simulates what it needs in its own run folder. CI must stay within 180 core-minutes, so that a two-core machine finishes inside 100 of CI's 120 minutes. signoff runs as many benches at once as the cores it may use, so each bench's own pool of ngspice runs is sized from `os.sched_getaffinity` (`blocks.pool_slots`): two runs at once wherever it may use two cores or more. signoff runs a fault's corners one after another, and with a pool of one the oversized top bit's three model benches kept one core of two busy for 39 minutes in the two-core CI of 5071855.
 
-The whole `bash .ci/run` of commit 29eee8c ran twice at once in two clean clones with an empty HOME, one pinned to cores 0 and 1 (`taskset -c 0,1`) and one to cores 2 to 7, so neither ran on an idle eight-core machine. Both exited 0, with vco_bank SIGNOFF PASS, pll SIGNOFF OPEN (every failing row in `signoff/pending`) and all five faults caught.
+Two clean-clone runs of `bash .ci/run` with an empty HOME followed the cuts below. The run of commit d6dd424 was pinned to cores 0 and 1 with nothing else on the machine for its first 70 minutes. It ended SIGNOFF FAIL, because the loop bench stopped in its own fit at ss_hot ("late is never set up to 1e-09 s of phase error", a PFD deck change that put the late run on free steps, taken back in commit 6173466). Its figure therefore leaves out about 9 CPU-minutes of the loop bench at ss_hot and the 4 to 5 that the PFD change saved over the six model benches. The run of commit 6173466, which is the same tree without that change, was pinned to cores 2 to 7 and shared the machine with the two-core run for its first 30 minutes.
 
-| Run | Wall time | CPU (user and system, `/usr/bin/time -v`) |
-|---|---|---|
-| commit 29eee8c, six cores (2 to 7) | 66.7 min (spec 42.7, faults 20.5) | 207.5 core-minutes |
-| commit 29eee8c, two cores (0 and 1) | 109.2 min (spec 82.8, faults 22.9) | 210.1 core-minutes |
-| commit 5071855, six cores | 65.1 min | 224.8 core-minutes |
-| commit 5071855, two cores | 125.0 min (faults 39.9) | 214.8 core-minutes |
+| Run | Wall time | CPU (user and system, `/usr/bin/time -v`) | Verdict |
+|---|---|---|---|
+| commit 6173466, six cores (2 to 7) | spec phase about 53 min; the faults were still running when this table was written | not measured to the end | vco_bank SIGNOFF PASS; in pll's spec phase only pending rows failed |
+| commit d6dd424, two cores (0 and 1) | 93.1 min (about 69 before the faults, faults 23.7) | 175.6 core-minutes, to which the loop bench at ss_hot and the PFD deck add about 14 | pll SIGNOFF FAIL, loop at ss_hot |
+| commit 29eee8c, six cores (2 to 7) | 66.7 min (spec 42.7, faults 20.5) | 207.5 core-minutes | pll SIGNOFF OPEN |
+| commit 29eee8c, two cores (0 and 1) | 109.2 min (spec 82.8, faults 22.9) | 210.1 core-minutes | pll SIGNOFF OPEN |
 
-Both runs of 29eee8c are over the aim of 180 core-minutes, and the two-core run is over 100 minutes, so `model_bench_cpu` stays in `signoff/pending`. The two-core run's faults took 22.9 minutes against 39.9 for 5071855, because the bench pools now keep two runs going on two cores. Its spec phase took as long as before. The cuts below were each measured by hand against the deck they replace, but the CPU of the same bench in the two CI runs hardly moved, since the six-core clone kept up to twelve ngspice processes on its six cores beside the two-core clone, and CPU time a run rises when every core is busy (the lock deck's ngspice took 2208 s in the six-core run against 1816 s in the CI of 5071855, on the same deck and record).
+The two runs of 29eee8c ran at once in two clones. CPU time a run rises when every core is busy (the lock deck's ngspice took 2208 s in the six-core run of 29eee8c and 1965 s in the two-core run of d6dd424, on the same deck), so only runs on a quiet machine compare. The aim of 180 core-minutes and 100 minutes on two cores is not shown met: the two-core run of d6dd424 took 175.6 core-minutes in 93.1 minutes with one loop corner missing, and the same run with that corner and the PFD deck as it stands comes to about 190 core-minutes by the figures below. `model_bench_cpu` stays in `signoff/pending`.
 
 | Part of CI | Budget | Measured | From |
 |---|---|---|---|
-| build and unit tests | 6 min | 3.1 min of wall time (484 tests) | CI of 29eee8c, six cores |
-| vco_bank configuration | 1 min | not measured alone (its spec and fault under 20 s of wall time) | CI of 29eee8c |
-| lock, tt | 38 min | 39.3 min (ngspice 36.8, the fit and model 2.5) | CI of 29eee8c, six cores, the run's own log and post |
-| model, a corner | 9 min | 11.5 / 10.1 / 13.4 min at tt / ss_hot / ff_cold | CI of 29eee8c, six cores, `cpu_blocks_s`, `cpu_harness_s` and `cpu_noise_s` |
-| loop, a corner | 14 min | 14.8 / 13.6 / 17.1 min | CI of 29eee8c, six cores, `cpu_s` |
-| every other bench together, a corner | 6 min | about 12 min (37 to 39 in all) | `signoff sim` of each bench by hand on the trees that led to 29eee8c, before the KLU and alter changes |
-| logic, reset, flow | 3 min | the flow 3.8 min of wall time, logic and reset under a minute | CI of 29eee8c, six cores |
-| faults | 45 min | 20.5 min of wall time on six cores and 22.9 on two | CI of 29eee8c |
+| build and unit tests | 6 min | unit tests 3.3 min on one core (495 tests) | `pytest` by hand on the tree of d6dd424 |
+| vco_bank configuration | 1 min | under 1 min of wall time | CI of d6dd424, two cores |
+| lock, tt | 38 min | 34.8 min (ngspice 32.8, the fit and model 2.1) | CI of d6dd424, two cores, the run's log and post |
+| model, a corner | 9 min | 9.9 / 9.0 / 10.7 min at tt / ss_hot / ff_cold, with the PFD deck that was taken back; about 0.7 min a corner more as it stands | CI of d6dd424, two cores, `cpu_blocks_s`, `cpu_harness_s` and `cpu_noise_s` |
+| loop, a corner | 14 min | 13.0 / not run / 15.6 min; 11.4 min at ss_hot by hand | CI of d6dd424, two cores, `cpu_s`; `signoff sim` at ss_hot on the tree of 6f5e4b9 (`doc/cpu-loop.rst`) |
+| every other bench together, a corner | 6 min | about 33 CPU-minutes in all, 11 a corner | `signoff sim -j 1` of each bench by hand on 45b3ca6 (38.7 min), less the cuts of `doc/cpu-*.rst` |
+| logic, reset, flow | 3 min | the flow about 4 min of wall time, logic and reset under a minute | CI of d6dd424, two cores |
+| faults | 45 min | 23.7 min of wall time on two cores, the oversized top bit 22.8 of it | CI of d6dd424, two cores |
 
-The cuts since 5071855, each measured by hand on the trees that led to 29eee8c, at the corners named and on a busy machine (schematic with the bank extracted, the noise figures model estimates from simulated noise):
+The cuts since 29eee8c were each measured by hand against the deck they replace, at the corners named in their notes, with every row's figure within 1% of its value or a tenth of its distance to the nearest limit and every fitted value the same:
 
-- The bench pools keep two ngspice runs going on two cores too, since signoff runs a fault's corners one after another.
-- Model bench block decks: the PFD's operating point by source stepping alone and its coarse skews to 1.5 ns, the swing detector's own short deck, the divider at 25 steps a cycle and a 20 ns delay section took 387 to 423 CPU-seconds a corner against 414 to 594, with every row the same (`signoff sim signoff/pll.toml model` on the tree of commit 94236ed). The swing detector's short deck, a copy of its sign-off deck, was dropped again after the CI of 29eee8c, so the model bench runs the sign-off deck itself, 7 to 17 CPU-seconds a corner more by hand. Shorter VCO plateaus moved Kvp by up to 5.4% against the full staircase and were not adopted (`doc/vco-table.rst`).
-- Noise budget: the ISF runs start from a kick near full swing, the tank kicks sit 2 cycles apart and the kicked run ends 5 cycles after its last kick, which takes 23 to 24% of the ISF's time points away (`doc/noise-isf-scaling.rst`). The ISF runs use KLU, which took 18% less CPU at tt and moved the VCO at 1 MHz by 0.04 dB at tt and ss_hot and 0.18 dB at ff_cold, N = 31.
-- Offset: a one-cycle first run places the second, the secant ends under a 2 ps step or beyond 60 ps, and the divider source is moved with alter, since alterparam needs a reset, which reads the kit's models again (`doc/failures/offset-search-wide-secant.rst`). Pump trim: one 200 ns run for each trim unit (`doc/failures/pump-trim-kicked-window.rst`). The swing detector's bisection sets its amplitude with alter as well, and the PFD bench reads one reference edge earlier.
-- KLU in the offset, ten-cycle, amplitude, start-up, pump trim and charge decks gave the same figures in 8 to 24% less CPU at tt (`signoff sim` of each bench at tt, and the ten-cycle deck of the CI run of 5071855 by hand), and found every operating point at ss_hot and ff_cold and in the mismatch samples that were run (offset at tt and ss_hot, vco_start at tt). The lock deck of the CI run of 5071855 took 1969 CPU-seconds on KLU by hand, more than the 1816 s on Sparse in that CI run, so it stays on Sparse.
-- The lock bench now also fits band 8 and runs the model (2.5 to 2.9 CPU-minutes), which the budget's 38 minutes were meant to hold.
+- Model bench: the pump deck's enable run ends at 3 µs instead of 12, and the swing detector's deck, which it runs once a corner, is shorter (below). A split of the PFD deck into a 50 ps timing run and a late run on free steps took the PFD decks from 104 to 123 s to 62 to 67 s a corner with the same fits, but the loop bench's fit lost the late flag at 1 ns at ss_hot in the CI of d6dd424, so it was taken back (`doc/cpu-model-blocks.rst`).
+- Noise budget: the noise decks solve no separate operating point, the loop deck switches its pumps by alter and takes ngspice's own operating-point search, and the kicked ISF run ends one cycle after its last reading, 7 to 12% less CPU with the same figures (`doc/cpu-noise.rst`).
+- Loop bench: the settling deck's first pass is 5 ns and its reference is altered without a second parse, and the scan's first plateau is 25 ns, about 2% (`doc/cpu-loop.rst`).
+- PFD and pump benches: every deck skips the plain Newton step that never converges before gmin stepping, the PFD bench uses KLU, pump trim alters its sources without a reset, and the offset search takes steps of up to 400 ps, about 15% (`doc/cpu-pfd-pump-benches.rst`).
+- Oscillator benches: the spur bench's VCO run has a 1 ns delay section, and the swing detector's bisection steps at up to 40 ps with alter in place of two resets and 60 ns windows, 18% for the four benches. A shorter start-up deck was not adopted, since it read the tank before it settled (`doc/cpu-oscillator-benches.rst`).
 
-The rest of the budget is not met. The VCO table run (3.5 to 5.4 CPU-minutes a corner) and the ISF runs are most of the model bench, which counts six times with its fault, and the ten transistor cycles (6.6 to 8.8) are most of the loop bench.
+What is left is device evaluation at the step sizes that the figures need. The VCO table run (3.6 to 4.9 CPU-minutes a corner) is half of the model bench, which counts six times with its fault, and the ten transistor cycles (6.6 to 7.8) and the settling run are most of the loop bench. Each of these was looked at again and no cut kept its figures (the notes above).
 
 ## Running it
 
