@@ -114,7 +114,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The whole of CI took 264 to 331 core-minutes (47.8 to 55.8 minutes on eight cores), about 130 to 165 minutes on two cores against CI's 120, and two bank faults, the offset samples at ss_hot, the detector's mismatch samples and the lock comparison had been left out to hold even that.
      - serious
      - A CPU budget for every part of CI. The model's oscillator table is fitted to the tank's equation from the vi ends of every band and the full curves of bands 0 and 15 (``doc/vco-table.rst``), the ten-cycle run and the lock run start the oscillator once, the loop bench's model starts from the measured drift, the shorter benches stop once their figures settle, and every pool of ngspice runs is sized from the cores that the bench may use. The fault and the sampled rows are back.
-     - CI core-minutes and the two-core wall time of a clean clone, in the README's CPU time. Not met yet: the two-core run of commit d6dd424 took 175.6 core-minutes in 93.1 minutes but stopped the loop bench at ss_hot, and with that corner and the PFD deck as it stands the tree comes to about 190 core-minutes, so ``model_bench_cpu`` stays in ``signoff/pending``. The six-core run of commit 6173466 ended its spec phase with only pending rows failing. The lock run's comparison with the model (``lock_model_agreement``) is built and met.
+     - CI core-minutes and the two-core wall time of a clean clone, in the README's CPU time. Not met yet: the two-core run of commit d6dd424 took 175.6 core-minutes in 93.1 minutes but stopped the loop bench at ss_hot, and with that corner and the PFD deck as it stands the tree comes to about 190 core-minutes, so ``model_bench_cpu`` stays in ``signoff/pending``. The six-core run of commit 6173466 exited 0 with pll SIGNOFF OPEN in 68.3 minutes and 204.2 core-minutes. The lock run's comparison with the model (``lock_model_agreement``) is built and met.
    * - 23
      - No circuit fault moved a row of the model.
      - The integrating capacitor's fault had moved from phase_margin to integral_capacitance to save CPU, so a slip that only the model's rows show had no planted case.

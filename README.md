@@ -280,12 +280,12 @@ Two clean-clone runs of `bash .ci/run` with an empty HOME followed the cuts belo
 
 | Run | Wall time | CPU (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|
-| commit 6173466, six cores (2 to 7) | spec phase about 53 min; the faults were still running when this table was written | not measured to the end | vco_bank SIGNOFF PASS; in pll's spec phase only pending rows failed |
+| commit 6173466, six cores (2 to 7) | 68.3 min (faults 21.5) | 204.2 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
 | commit d6dd424, two cores (0 and 1) | 93.1 min (about 69 before the faults, faults 23.7) | 175.6 core-minutes, to which the loop bench at ss_hot and the PFD deck add about 14 | pll SIGNOFF FAIL, loop at ss_hot |
 | commit 29eee8c, six cores (2 to 7) | 66.7 min (spec 42.7, faults 20.5) | 207.5 core-minutes | pll SIGNOFF OPEN |
 | commit 29eee8c, two cores (0 and 1) | 109.2 min (spec 82.8, faults 22.9) | 210.1 core-minutes | pll SIGNOFF OPEN |
 
-The two runs of 29eee8c ran at once in two clones. CPU time a run rises when every core is busy (the lock deck's ngspice took 2208 s in the six-core run of 29eee8c and 1965 s in the two-core run of d6dd424, on the same deck), so only runs on a quiet machine compare. The aim of 180 core-minutes and 100 minutes on two cores is not shown met: the two-core run of d6dd424 took 175.6 core-minutes in 93.1 minutes with one loop corner missing, and the same run with that corner and the PFD deck as it stands comes to about 190 core-minutes by the figures below. `model_bench_cpu` stays in `signoff/pending`.
+The two runs of 29eee8c ran at once in two clones. CPU time a run rises when every core is busy (the lock deck's ngspice took 2208 s in the six-core run of 29eee8c and 1965 s in the two-core run of d6dd424, on the same deck), so only runs on a quiet machine compare. The six-core run keeps six ngspice runs going on six cores, and its 204.2 core-minutes are not the two-core figure. The aim of 180 core-minutes and 100 minutes on two cores is not shown met: the two-core run of d6dd424 took 175.6 core-minutes in 93.1 minutes with one loop corner missing, and the same run with that corner and the PFD deck as it stands comes to about 190 core-minutes by the figures below. `model_bench_cpu` stays in `signoff/pending`.
 
 | Part of CI | Budget | Measured | From |
 |---|---|---|---|
