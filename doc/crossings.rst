@@ -36,7 +36,7 @@ Results
 
 Every figure below comes from one run of ``make crossings`` on the tree of commit a7ebd75, with the bank as its joined extraction and every other cell as its schematic. The whole target took 74.6 minutes of CPU and 50.2 minutes of wall time on two cores (``/usr/bin/time``), sharing the machine with a CI run, most of it the amplitude step at ss_cold_low (1599 s of wall time for that corner's pll runs), which steps the tail code three times. Each corner has its own run of ``crossings/pll.toml`` (``signoff sim crossings/pll.toml vco_amplitude swing_detect pfd vi_window pump mmd bias lo_buffer --corner C --samples 0 -j 2``) and of ``crossings/vco_bank.toml``. The table gives each row's worst figure at each corner, as ``build/crossings/results.md`` of that run lists it.
 
-The oscillator is judged at the tail code that the amplitude step reaches (bench ``vco_amplitude``, kit flops standing for the controller's step). It reaches code 0 at ff_hot_low, tt_wcs and tt_bcs and code 3 at ss_cold_low, where the tank then swings 0.688 V and lo_p 1.21 V. The swing detector's rows come from its own bench (``swing_detect``). The bias rows cover the tail code, the filtered tail gate and the vref follower.
+The oscillator is judged at the tail code that the amplitude step reaches (bench ``vco_amplitude``, kit flops standing for the controller's step). The shipped controller has no such step and holds code 0, at which the synthesizer fails at ss_cold_low. It reaches code 0 at ff_hot_low, tt_wcs and tt_bcs and code 3 at ss_cold_low, where the tank then swings 0.688 V and lo_p 1.21 V. The swing detector's rows come from its own bench (``swing_detect``). The bias rows cover the tail code, the filtered tail gate and the vref follower.
 
 .. csv-table::
    :header: "Row", "Limit", "ss_cold_low", "ff_hot_low", "tt_wcs", "tt_bcs", "Unit"
@@ -90,7 +90,7 @@ The oscillator is judged at the tail code that the amplitude step reaches (bench
 Misses and their causes
 -----------------------
 
-No row was missed and no run crashed.
+No row was missed at the code that the stand-in step reached, and no run crashed.
 
 In the run on the tree of commit 743c474 the swing detector still read low at ss_cold_low at code 3, with the tank at 0.688 V. The tank's common mode dips at each peak of the swing, which the detector's pair sees, and the detector's bench drove a pure sine; the bench now carries that ripple and the replica offset is set with it (``doc/failures/swing_detect-tank-common-mode.rst``). At code 3 the detector now passes there.
 

@@ -128,3 +128,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A budget of 180 core-minutes with a line for every run, the model-row fault counted in the faults line, and no eight-core wall-time aim below the lock run's.
      - The CPU table of the README's CPU time, a line for every part of CI with its measured figure.
 
+   * - 25
+     - The documents did not say that the synthesizer fails at ss, −40 °C and 1.14 V.
+     - At tail code 0 the divider gives no edge there, so the band search counts nothing.
+     - serious
+     - The datasheet, README and crossings note state it until the controller's amplitude step is built.
+     - ``controller_amplitude_step`` in ``signoff/pending``.

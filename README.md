@@ -128,7 +128,7 @@ The band figures come from the model bench's fit at tt on the extracted bank (`s
 | Start-up from a kick through a kit buffer, with the real bias and buffer | 8.28 ns (8.27 to 8.69 over ten mismatch samples) | ≤ 20 ns | vco_start at tt, extracted |
 | Trim chord of Kvp against its slope at vref, mean of the sixteen bands | 0.898 (tt), 0.810 (ss_hot), 0.91 (ff_cold) | | model bench fits, extracted |
 
-Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band range in the lowest band, where the C-V curve is not linear enough to give that range from 75 MHz/V. The integral pump therefore runs at code 5 (62.5 µA) instead of 8, which keeps Kvi·Ii at the plan's product. The tail runs at 1.4 mA, below the plan's 2 mA, because with the pairs coupled through capacitors the swing follows the tail current until the tail runs out of headroom (`doc/failures/vco-tail-current.rst`). The tail has a 2-bit code in the bias cell (10, 12, 14 or 16 units of the beta multiplier's branch current, 1.41 to 2.29 mA at tt), and the swing detector reads the tank. At ss, −40 °C and 1.14 V the tail follows the beta multiplier down to 0.91 mA at code 0 and the tank swings only 0.44 V, too little for the LO buffer. The amplitude-step bench raises the code to 3 there, and the tank then swings 0.688 V with lo_p at 1.21 V (`make crossings`, `doc/crossings.rst`). Every CI corner keeps code 0. The detector itself still reads low at code 3 at that crossing, which stands in `signoff/pending`, and the controller's amplitude step is not built yet. At ss_hot the trim offsets reach ±0.27 V, where the chord is flatter, so the trim reads a lower gain and sets a higher code than at tt. The controller's trim constant sits between the tt and ss_hot ratios for that reason (see Controller).
+Kvi is 1.7 times the plan's, because the vi pair was sized for a 40 MHz band range in the lowest band, where the C-V curve is not linear enough to give that range from 75 MHz/V. The integral pump therefore runs at code 5 (62.5 µA) instead of 8, which keeps Kvi·Ii at the plan's product. The tail runs at 1.4 mA, below the plan's 2 mA, because with the pairs coupled through capacitors the swing follows the tail current until the tail runs out of headroom (`doc/failures/vco-tail-current.rst`). The tail has a 2-bit code in the bias cell (10, 12, 14 or 16 units of the beta multiplier's branch current, 1.41 to 2.29 mA at tt), and the swing detector reads the tank. At ss, −40 °C and 1.14 V the tail follows the beta multiplier down to 0.91 mA at code 0 and the tank swings only 0.44 V, too little for the LO buffer. With the shipped controller the synthesizer therefore does not work at that crossing. The divider gives no output, so the band search counts nothing and the loop does not lock. The amplitude-step bench raises the code to 3 there, and the tank then swings 0.688 V with lo_p at 1.21 V (`make crossings`, `doc/crossings.rst`). Every CI corner keeps code 0. The detector itself still reads low at code 3 at that crossing, which stands in `signoff/pending`, and the controller's amplitude step is not built yet. At ss_hot the trim offsets reach ±0.27 V, where the chord is flatter, so the trim reads a lower gain and sets a higher code than at tt. The controller's trim constant sits between the tt and ss_hot ratios for that reason (see Controller).
 
 ### Switched bank and its layout
 
