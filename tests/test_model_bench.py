@@ -71,6 +71,127 @@ def test_trim_chord_outside_the_table_fails():
         model_bench.with_trim_chord(vco, {"vref_v": 0.6}, {"vp_trim_up_v": 0.35, "vp_trim_dn_v": -0.2})
 
 
+# CHARGE FIT
+CHARGE_ERRORS = [-500e-12, -200e-12] + model_bench.CHARGE_NEAR_S + [200e-12, 500e-12]
+DC_PUMPS = ({"unit_up_a": 1e-3 / 24, "unit_dn_a": 1e-3 / 24}, {"unit_up_a": 62.5e-6 / 5, "unit_dn_a": 62.5e-6 / 5})
+
+
+def charge_curve(current, gain, knee, lock, offset=0.0):
+    """Charge a cycle that rises at gain times current within knee of lock and at current beyond."""
+    shift = np.asarray(CHARGE_ERRORS) - lock
+    return offset + current * shift + (gain - 1) * current * np.clip(shift, -knee, knee)
+
+
+def charge_run(folder, prop, integral, errors=CHARGE_ERRORS):
+    rows = np.column_stack([errors, prop, integral])
+    text = " error_s q_prop_c q_int_c\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows)
+    (folder / "charge.dat").write_text(text + "\n")
+    return blocks.Run("charge", folder, 0.0)
+
+
+def test_charge_fit_known_answer(tmp_path):
+    prop = charge_curve(1e-3, 1.3, 60e-12, 20e-12, offset=43e-15)
+    integral = charge_curve(62.5e-6, 1.2, 90e-12, 20e-12)
+    result = model_bench.measure_charge(charge_run(tmp_path, prop, integral), *DC_PUMPS)
+    assert result["lock_skew_s"] == pytest.approx(20e-12, abs=1e-15)
+    assert result["pump_prop"]["charge_gain"] == pytest.approx(1.3, rel=1e-6)
+    assert result["pump_prop"]["charge_knee_s"] == pytest.approx(60e-12, rel=1e-6)
+    assert result["pump_prop"]["large_signal_a"] == pytest.approx(1e-3, rel=1e-6)
+    assert result["pump_int"]["charge_gain"] == pytest.approx(1.2, rel=1e-6)
+    assert result["pump_int"]["charge_knee_s"] == pytest.approx(90e-12, rel=1e-6)
+    assert result["pump_prop"]["skew_gains"] == pytest.approx([1.3, 1.3], rel=1e-6)
+
+
+def test_charge_gain_is_read_at_the_integral_zero(tmp_path):
+    integral = charge_curve(62.5e-6, 1.2, 90e-12, 5e-12)
+    # The proportional slope doubles from +15 to +55 ps.
+    shift = np.asarray(CHARGE_ERRORS) - 15e-12
+    prop = 1e-3 * shift + 1e-3 * np.clip(shift, 0, 40e-12)
+    result = model_bench.measure_charge(charge_run(tmp_path, prop, integral), *DC_PUMPS)
+    assert result["lock_skew_s"] == pytest.approx(5e-12, abs=1e-15)
+    gains = result["pump_prop"]["skew_gains"]
+    assert gains[0] < result["pump_prop"]["charge_gain"] < gains[1]
+
+
+def test_charge_gain_against_twice_the_dc_current(tmp_path):
+    prop = charge_curve(1e-3, 1.3, 60e-12, 20e-12)
+    integral = charge_curve(62.5e-6, 1.2, 90e-12, 20e-12)
+    doubled = [{key: 2 * value for key, value in pump.items()} for pump in DC_PUMPS]
+    result = model_bench.measure_charge(charge_run(tmp_path, prop, integral), *doubled)
+    assert result["pump_prop"]["charge_gain"] == pytest.approx(0.65, rel=1e-6)
+
+
+def test_charge_of_the_wrong_sign_fails(tmp_path):
+    prop = charge_curve(1e-3, 1.3, 60e-12, 20e-12)
+    integral = charge_curve(62.5e-6, 1.2, 90e-12, 20e-12)
+    with pytest.raises(FitError):
+        model_bench.measure_charge(charge_run(tmp_path, prop, -integral), *DC_PUMPS)
+
+
+def test_charge_without_a_zero_near_lock_fails(tmp_path):
+    prop = charge_curve(1e-3, 1.3, 60e-12, 20e-12)
+    integral = charge_curve(62.5e-6, 1.2, 90e-12, 80e-12)
+    with pytest.raises(FitError):
+        model_bench.measure_charge(charge_run(tmp_path, prop, integral), *DC_PUMPS)
+
+
+def test_charge_slope_under_the_large_signal_current_fails(tmp_path):
+    prop = charge_curve(1e-3, 0.8, 60e-12, 20e-12)
+    integral = charge_curve(62.5e-6, 1.2, 90e-12, 20e-12)
+    with pytest.raises(FitError):
+        model_bench.measure_charge(charge_run(tmp_path, prop, integral), *DC_PUMPS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charge_zero_in_either_order(order):
+    errors = np.array([-10e-12, 0.0, 10e-12, 20e-12])[::order]
+    charges = np.array([-3e-15, -1e-15, 1e-15, 3e-15])[::order]
+    assert model_bench.charge_zero(errors, charges) == pytest.approx(5e-12, abs=1e-16)
+
+
+def test_charge_missing_points_fail(tmp_path):
+    prop = charge_curve(1e-3, 1.3, 60e-12, 20e-12)
+    integral = charge_curve(62.5e-6, 1.2, 90e-12, 20e-12)
+    keep = [index for index, error in enumerate(CHARGE_ERRORS) if abs(error - 30e-12) > 1e-15]
+    errors = [CHARGE_ERRORS[index] for index in keep]
+    with pytest.raises(FitError):
+        model_bench.measure_charge(charge_run(tmp_path, prop[keep], integral[keep], errors), *DC_PUMPS)
+    keep = [index for index, error in enumerate(CHARGE_ERRORS) if abs(error + 500e-12) > 1e-15]
+    errors = [CHARGE_ERRORS[index] for index in keep]
+    with pytest.raises(FitError):
+        model_bench.measure_charge(charge_run(tmp_path, prop[keep], integral[keep], errors), *DC_PUMPS)
+
+
+@pytest.mark.parametrize("name", ["charge_garbled.dat", "charge_short_row.dat", "no_such_file.dat"])
+def test_charge_table_garbled_or_missing_fails(tmp_path, name):
+    source = ROOT / "tests" / "cases" / name
+    if source.exists():
+        (tmp_path / "charge.dat").write_text(source.read_text())
+    with pytest.raises(BenchError):
+        model_bench.measure_charge(blocks.Run("charge", tmp_path, 0.0), *DC_PUMPS)
+
+
+def test_charge_keys_join_the_pumps():
+    charge = {"pump_prop": {"charge_gain": 1.3, "charge_knee_s": 6e-11},
+              "pump_int": {"charge_gain": 1.2, "charge_knee_s": 9e-11}}
+    prop, integral = model_bench.with_charge(*DC_PUMPS, charge)
+    assert (prop["charge_gain"], integral["charge_knee_s"]) == (1.3, 9e-11)
+    assert prop["unit_up_a"] == DC_PUMPS[0]["unit_up_a"]
+
+
+def test_charge_gain_raises_the_bandwidth():
+    tree = linear_fit()
+    tree["pump_prop"]["charge_gain"] = 1.3
+    tree["pump_int"]["charge_gain"] = 1.0
+    trims = {("+n=30", "+band=3"): {"ip_code": 24.0, "trim_fail": 0.0}}
+    plain = model_bench.loop_figures(tree, trims)[0]
+    charged = model_bench.loop_figures(tree, trims, charge=True)[0]
+    assert 1.15 < charged[3] / plain[3] < 1.3
+    del tree["pump_int"]["charge_gain"]
+    with pytest.raises(loop.LoopError):
+        model_bench.loop_figures(tree, trims, charge=True)
+
+
 # LOOP FIGURES
 def test_loop_figures_of_the_plan():
     trims = {("+n=30", f"+band={band}"): {"ip_code": 24.0, "trim_fail": 0.0} for band in range(16)}

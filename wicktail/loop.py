@@ -65,16 +65,19 @@ def crossover(params, f_low=1e3, f_high=1e9):
     return fc, margin
 
 
-def from_fit(fit, band, ip_code, n, sampling_delay=True):
-    """Loop parameters of one band at vmid from a fit.json tree."""
+def from_fit(fit, band, ip_code, n, sampling_delay=True, charge=False):
+    """Loop parameters of one band at vmid from a fit.json tree. With charge, each pump's DC
+    current is scaled by its charge gain near lock."""
     try:
         vco, prop, integ, loop = fit["vco"], fit["pump_prop"], fit["pump_int"], fit["loop"]
         fref = loop["fref_hz"]
+        prop_gain = prop["charge_gain"] if charge else 1.0
+        int_gain = integ["charge_gain"] if charge else 1.0
         return LoopParams(
             kvp_hz_per_v=vco["kvp_hz_per_v"][band],
             kvi_hz_per_v=vco["kvi_hz_per_v"][band],
-            ip_a=ip_code * (prop["unit_up_a"] + prop["unit_dn_a"]) / 2,
-            ii_a=loop["ii_code"] * (integ["unit_up_a"] + integ["unit_dn_a"]) / 2,
+            ip_a=ip_code * prop_gain * (prop["unit_up_a"] + prop["unit_dn_a"]) / 2,
+            ii_a=loop["ii_code"] * int_gain * (integ["unit_up_a"] + integ["unit_dn_a"]) / 2,
             r_ohm=prop["r_ohm"],
             cp_f=prop["cp_f"],
             ci_f=integ["ci_f"],

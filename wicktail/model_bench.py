@@ -35,6 +35,10 @@ PFD_CYCLE_S = 12.5e-9
 PFD_START_S = 2e-9
 PFD_TEDGE_S = 100e-12
 PFD_ALIGNED_CYCLES = 3
+# The charge deck's errors about the lock skew, which must cover it with 20 ps on either side.
+CHARGE_NEAR_S = [step * 1e-12 for step in range(-20, 51, 10)]
+CHARGE_SPAN_S = 20.5e-12   # half width of the slope fit about the lock skew
+CHARGE_SKEWS_S = (0.0, 25e-12)   # lock skews that the trim must also serve
 # The divider is read at 25 time steps a clock cycle, which moved its delay by 1 ps or less against 50.
 MMD_STEPS = 25
 PUMP_CODES = dict(pcode=24, icode=5)
@@ -386,6 +390,101 @@ def measure_pfd(pool, setup, future, coarse, tests, notes=None):
             "delay_s": result["delay_s"], "current_a": result["current_a"]}, [run, fine_run]
 
 
+# CHARGE PER CYCLE
+def charge_zero(errors, charges):
+    """Error at which the charge first rises through zero, by linear interpolation."""
+    order = np.argsort(errors)
+    errors, charges = np.asarray(errors, float)[order], np.asarray(charges, float)[order]
+    for k in range(len(errors) - 1):
+        if charges[k] < 0.0 <= charges[k + 1]:
+            return float(errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k]))
+    raise FitError(f"the integral charge does not rise through zero between {errors[0] * 1e12:.0f} "
+                   f"and {errors[-1] * 1e12:.0f} ps")
+
+
+def charge_slope(errors, charges, centre, span=CHARGE_SPAN_S):
+    """Least-squares slope of charge against error over centre +- span, in A."""
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    near = np.abs(errors - centre) <= span
+    if np.count_nonzero(near) < 3:
+        raise FitError(f"fewer than three charge points within {span * 1e12:.1f} ps of {centre * 1e12:.1f} ps")
+    return float(np.polyfit(errors[near], charges[near], 1)[0])
+
+
+def charge_knee(errors, charges, slope):
+    """Large-signal current from the 200 to 500 ps chords and the knee of the fitted charge curve.
+
+    The fitted curve rises at slope up to the knee on either side of the lock skew and at the
+    large-signal current beyond, so that its chord over the widest errors matches the cell's.
+    """
+    table = dict(zip(np.round(np.asarray(errors, float) * 1e12).astype(int), charges))
+    try:
+        up = (table[500] - table[200]) / 300e-12
+        down = (table[-200] - table[-500]) / 300e-12
+        chord = table[500] - table[-500]
+    except KeyError as error:
+        raise FitError(f"no charge at {error} ps")
+    current = 0.5 * (up + down)
+    if current <= 0 or slope <= current:
+        raise FitError(f"charge slope {slope:.4g} A near lock against a large-signal current of {current:.4g} A")
+    knee = (chord - current * 1e-9) / (2 * (slope - current))
+    if not 0 < knee <= 500e-12:
+        raise FitError(f"charge knee {knee * 1e12:.1f} ps outside 0 to 500 ps")
+    return current, knee
+
+
+def measure_charge(run, prop, integral):
+    """Charge gain of each pump near the lock skew, against its DC current at the bench code, and
+    the knee of its charge curve.
+
+    The lock skew is where the integral pump's charge crosses zero in the same run. Each gain is
+    the slope over CHARGE_SPAN_S about it, over code times the mean of the DC unit currents.
+    """
+    record = run.table("charge.dat")
+    try:
+        errors = record["error_s"]
+        charges = {"pump_prop": record["q_prop_c"], "pump_int": record["q_int_c"]}
+    except KeyError as error:
+        raise FitError(f"charge.dat has no column {error}")
+    near = np.isin(np.round(errors * 1e12), np.round(np.array(CHARGE_NEAR_S) * 1e12))
+    if np.count_nonzero(near) != len(CHARGE_NEAR_S):
+        raise FitError(f"charge.dat holds {np.count_nonzero(near)} of the {len(CHARGE_NEAR_S)} errors about lock")
+    lock = charge_zero(errors[near], charges["pump_int"][near])
+    result = {"lock_skew_s": lock}
+    codes = {"pump_prop": PUMP_CODES["pcode"], "pump_int": PUMP_CODES["icode"]}
+    for pump, dc in (("pump_prop", prop), ("pump_int", integral)):
+        current = codes[pump] * 0.5 * (dc["unit_up_a"] + dc["unit_dn_a"])
+        slope = charge_slope(errors[near], charges[pump][near], lock)
+        large, knee = charge_knee(errors, charges[pump], slope)
+        result[pump] = {
+            "charge_gain": slope / current,
+            "charge_knee_s": knee,
+            "large_signal_a": large,
+            "skew_gains": [charge_slope(errors[near], charges[pump][near], skew) / current
+                           for skew in CHARGE_SKEWS_S],
+        }
+    return result
+
+
+def with_charge(prop, integral, charge):
+    """The pump keys with the fitted charge gain and knee."""
+    fitted = []
+    for pump, keys in (("pump_prop", prop), ("pump_int", integral)):
+        fitted.append(dict(keys, charge_gain=charge[pump]["charge_gain"],
+                           charge_knee_s=charge[pump]["charge_knee_s"]))
+    return fitted
+
+
+def charge_notes(charge):
+    lines = [f"note: the integral pump's charge crosses zero at a skew of {charge['lock_skew_s'] * 1e12:+.1f} ps"]
+    for pump in ("pump_prop", "pump_int"):
+        entry = charge[pump]
+        skews = ", ".join(f"{gain:.3f} at {skew * 1e12:+.0f} ps" for gain, skew in zip(entry["skew_gains"], CHARGE_SKEWS_S))
+        lines.append(f"note: {pump} charge gain {entry['charge_gain']:.3f} near lock ({skews}), knee "
+                     f"{entry['charge_knee_s'] * 1e12:.0f} ps, large-signal current {entry['large_signal_a'] * 1e6:.1f} uA")
+    return lines
+
+
 # MMD
 def measure_mmd(run, vdd, ratio=30, fclk=2.4e9):
     record = run.table("mmd.dat")
@@ -428,6 +527,7 @@ def prepare(run_dir, corner=None, log=None, staircase="short", slots=None):
         side = {
             "pump": pool.submit(setup, "pump.sp", "pump", **PUMP_CODES),
             "trim": pool.submit(setup, "trim.sp", "trim"),
+            "charge": pool.submit(setup, "charge.sp", "charge", **PUMP_CODES),
             "bias": pool.submit(setup, "bias.sp", "bias"),
             "mmd": pool.submit(setup, "mmd.sp", "mmd", steps=MMD_STEPS),
             "swing": pool.submit(setup, "../swing_detect.sp", "swing_detect"),
@@ -443,6 +543,9 @@ def prepare(run_dir, corner=None, log=None, staircase="short", slots=None):
 
     taps, vco, lo_buffer = measure_vco(runs, setup.vdd, *STAIRCASES[staircase])
     prop, integral = measure_pumps(others["pump"], others["trim"], taps["vmid_v"])
+    charge = measure_charge(others["charge"], prop, integral)
+    notes.extend(charge_notes(charge))
+    prop, integral = with_charge(prop, integral, charge)
     vco = with_trim_chord(vco, taps, prop)
     if window:
         vi_window = measure_window(others["window"], setup.vdd)
@@ -467,6 +570,7 @@ def prepare(run_dir, corner=None, log=None, staircase="short", slots=None):
         "vi_window": vi_window,
         "bias": measure_bias(others["bias"]),
         "swing_detect": measure_swing(others["swing"]),
+        "charge": charge,
         "loop": dict(LOOP),
     }
     fit.check_tree(result)
@@ -581,8 +685,9 @@ def noise_budget(run_dir, fit_tree, ip_code):
     return worst
 
 
-def loop_figures(fit_tree, trims, notes=None):
-    """Bandwidth and phase margin of every band and N at the Ip code that the trim chose.
+def loop_figures(fit_tree, trims, notes=None, charge=False):
+    """Bandwidth and phase margin of every band and N at the Ip code that the trim chose, with
+    the pumps' DC currents or, with charge, their charge gain near lock.
 
     A forced band sets search_fail wherever the target is out of its reach, so that flag is not
     read here. A trim that fails is taken at the code it was clamped to, as the controller applies it.
@@ -596,10 +701,25 @@ def loop_figures(fit_tree, trims, notes=None):
             raise StageError(f"trim chose Ip code {code} in band {band} at N = {n}")
         if harness_figure(figures, "trim_fail", (n_arg, band_arg)) != 0 and notes is not None:
             notes.append(f"note: the trim in band {band} at N = {n} failed, and its Ip code was clamped to {code}")
-        params = loop.from_fit(fit_tree, band, code, n)
+        params = loop.from_fit(fit_tree, band, code, n, charge=charge)
         fc, margin = loop.crossover(params)
         points.append((band, n, code, fc, margin))
     return points
+
+
+def skew_notes(fit_tree, charged):
+    """The bandwidth range with the charge gains at the other lock skews that the trim must serve."""
+    lines = []
+    for index, skew in enumerate(CHARGE_SKEWS_S):
+        tree = {key: dict(value) if isinstance(value, dict) else value for key, value in fit_tree.items()}
+        for pump in ("pump_prop", "pump_int"):
+            tree[pump]["charge_gain"] = fit_tree["charge"][pump]["skew_gains"][index]
+        values = [loop.crossover(loop.from_fit(tree, band, code, n, charge=True))
+                  for band, n, code, _, _ in charged]
+        lines.append(f"note: with the charge gains at a lock skew of {skew * 1e12:+.0f} ps the bandwidth is "
+                     f"{min(fc for fc, _ in values) / 1e6:.3f} to {max(fc for fc, _ in values) / 1e6:.3f} MHz "
+                     f"and the least phase margin {min(margin for _, margin in values):.2f} deg")
+    return lines
 
 
 # MAIN
@@ -690,8 +810,15 @@ def main(argv=None):
             print_figure("bw_min_mhz", min(point[3] for point in points) / 1e6, 4)
             print_figure("bw_max_mhz", max(point[3] for point in points) / 1e6, 4)
             print_figure("pm_min_deg", min(point[4] for point in points), 2)
+            charged = loop_figures(fit_tree, successful(runs, trims), charge=True)
+            print_figure("bw_charge_min_mhz", min(point[3] for point in charged) / 1e6, 4)
+            print_figure("bw_charge_max_mhz", max(point[3] for point in charged) / 1e6, 4)
+            print_figure("pm_charge_min_deg", min(point[4] for point in charged), 2)
+            for line in skew_notes(fit_tree, charged):
+                print(line)
             (run_dir / "trim.json").write_text(json.dumps(
-                [dict(band=b, n=n, ip_code=c, fc_hz=f, pm_deg=m) for b, n, c, f, m in points], indent=1) + "\n")
+                [dict(band=b, n=n, ip_code=c, fc_hz=f, pm_deg=m, fc_charge_hz=fq, pm_charge_deg=mq)
+                 for (b, n, c, f, m), (_, _, _, fq, mq) in zip(points, charged)], indent=1) + "\n")
         except (StageError, BenchError, loop.LoopError, ValueError) as error:
             print(f"model_bench: trims failed: {error}", file=sys.stderr)
             failed.append("trim")
