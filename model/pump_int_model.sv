@@ -26,6 +26,7 @@ module pump_int_model (
   localparam real LONGEST_TICK_PS = 1000.0;
   localparam real SETTLED_V = 1.0e-6;
   localparam real BOTH_LIMIT_PS = (PFD_RESET_DELAY_S + 100.0e-12) * 1.0e12;
+  localparam real KNEE_PS = PUMP_INT_CHARGE_KNEE_S * 1.0e12;
   localparam real DWELL_PS = 1.0e6;   // longest excursion that acquisition makes
   localparam real REARM_V = 0.01;   // an excursion ends this far back inside
 
@@ -37,10 +38,14 @@ module pump_int_model (
   logic    moving = 1'b0;
   real     tick_ps = LONGEST_TICK_PS;
   event    tick;
+  realtime single_since = 0.0;   // one of up and dn alone since
+  logic    up_held = 1'b0;
+  logic    dn_held = 1'b0;
 
   initial begin
     assert (PUMP_INT_CI_F > 0.0 && PUMP_INT_UNIT_UP_A > 0.0 && PUMP_INT_UNIT_DN_A > 0.0
-            && PUMP_INT_COMPLIANCE_LOW_V < PUMP_INT_COMPLIANCE_HIGH_V && PUMP_INT_ENABLE_TIME_S >= 0.0)
+            && PUMP_INT_COMPLIANCE_LOW_V < PUMP_INT_COMPLIANCE_HIGH_V && PUMP_INT_ENABLE_TIME_S >= 0.0
+            && PUMP_INT_CHARGE_GAIN > 0.0 && PUMP_INT_CHARGE_KNEE_S >= 0.0)
       else $fatal(1, "pump_int_model: fitted parameters out of range");
     vi = 0.0;
   end
@@ -63,6 +68,7 @@ module pump_int_model (
   // meanwhile. Released, vi ramps at I / Ci.
   always @(up, dn, code, force_tap, en, powered, vlo, vmid, vhi, tick) begin
     real dt_s;
+    real kick_c;
 
     dt_s = ($realtime - updated) * 1.0e-12;
     if (forced) vi = tap_held + (vi - tap_held) * $exp(-dt_s / FORCE_TAU_S);
@@ -80,6 +86,9 @@ module pump_int_model (
       2'b11: tap_held = vhi;
       default: tap_held = vi;
     endcase
+
+    kick_c = lead_charge();
+    if (!forced) vi += kick_c / PUMP_INT_CI_F;
 
     current_a = 0.0;
     if (powered && !forced) begin
@@ -99,6 +108,26 @@ module pump_int_model (
 
   function automatic real span(input real step);
     return step < SHORTEST_TICK_PS ? SHORTEST_TICK_PS : step > LONGEST_TICK_PS ? LONGEST_TICK_PS : step;
+  endfunction
+
+  // CHARGE NEAR LOCK
+  // The cell gives more charge per ps of phase error near lock than its DC current, up to the
+  // fitted knee. The excess is added at the second rising edge of each cycle as a step of vi.
+  function automatic real lead_charge();
+    real lead_ps;
+    real charge;
+
+    charge = 0.0;
+    if (powered && up === 1'b1 && dn === 1'b1 && !(up_held && dn_held)) begin
+      lead_ps = $realtime - single_since;
+      if (lead_ps > KNEE_PS) lead_ps = KNEE_PS;
+      if (up_held) charge = (PUMP_INT_CHARGE_GAIN - 1.0) * code * PUMP_INT_UNIT_UP_A * lead_ps * 1.0e-12;
+      if (dn_held) charge = -(PUMP_INT_CHARGE_GAIN - 1.0) * code * PUMP_INT_UNIT_DN_A * lead_ps * 1.0e-12;
+    end
+    if ((up === 1'b1) != (dn === 1'b1) && !up_held && !dn_held) single_since = $realtime;
+    up_held = up === 1'b1;
+    dn_held = dn === 1'b1;
+    return charge;
   endfunction
 
   // COMPLIANCE

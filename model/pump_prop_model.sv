@@ -24,6 +24,7 @@ module pump_prop_model (
   localparam real LONGEST_TICK_PS = 1000.0;
   localparam real SETTLED_V = 1.0e-6;
   localparam real BOTH_LIMIT_PS = (PFD_RESET_DELAY_S + 100.0e-12) * 1.0e12;
+  localparam real KNEE_PS = PUMP_PROP_CHARGE_KNEE_S * 1.0e12;
   localparam real DWELL_PS = 1.0e6;   // longest excursion that acquisition makes
   localparam real REARM_V = 0.01;   // an excursion ends this far back inside
 
@@ -35,11 +36,15 @@ module pump_prop_model (
   real     tick_ps = LONGEST_TICK_PS;
   logic    trimming = 1'b0;   // a trim current flows
   event    tick;
+  realtime single_since = 0.0;   // one of up and dn alone since
+  logic    up_held = 1'b0;
+  logic    dn_held = 1'b0;
 
   initial begin
     assert (PUMP_PROP_R_OHM > 0.0 && PUMP_PROP_CP_F > 0.0 && PUMP_PROP_UNIT_UP_A > 0.0
             && PUMP_PROP_UNIT_DN_A > 0.0 && PUMP_PROP_VP_TRIM_UP_V > 0.0 && PUMP_PROP_VP_TRIM_DN_V < 0.0
-            && PUMP_PROP_COMPLIANCE_LOW_V < PUMP_PROP_COMPLIANCE_HIGH_V && PUMP_PROP_ENABLE_TIME_S >= 0.0)
+            && PUMP_PROP_COMPLIANCE_LOW_V < PUMP_PROP_COMPLIANCE_HIGH_V && PUMP_PROP_ENABLE_TIME_S >= 0.0
+            && PUMP_PROP_CHARGE_GAIN > 0.0 && PUMP_PROP_CHARGE_KNEE_S >= 0.0)
       else $fatal(1, "pump_prop_model: fitted parameters out of range");
     vp = 0.0;
   end
@@ -73,6 +78,8 @@ module pump_prop_model (
     if (!trimming && current_a > 0.0 && vp > PUMP_PROP_COMPLIANCE_HIGH_V) vp = PUMP_PROP_COMPLIANCE_HIGH_V;
     if (!trimming && current_a < 0.0 && vp < PUMP_PROP_COMPLIANCE_LOW_V) vp = PUMP_PROP_COMPLIANCE_LOW_V;
 
+    vp += lead_charge() / PUMP_PROP_CP_F;
+
     current_a = 0.0;
     if (powered) begin
       if (up) current_a += code * PUMP_PROP_UNIT_UP_A;
@@ -91,6 +98,26 @@ module pump_prop_model (
 
   function automatic real span(input real step);
     return step < SHORTEST_TICK_PS ? SHORTEST_TICK_PS : step > LONGEST_TICK_PS ? LONGEST_TICK_PS : step;
+  endfunction
+
+  // CHARGE NEAR LOCK
+  // The cell gives more charge per ps of phase error near lock than its DC current, up to the
+  // fitted knee. The excess is added at the second rising edge of each cycle as a step of vp.
+  function automatic real lead_charge();
+    real lead_ps;
+    real charge;
+
+    charge = 0.0;
+    if (powered && up === 1'b1 && dn === 1'b1 && !(up_held && dn_held)) begin
+      lead_ps = $realtime - single_since;
+      if (lead_ps > KNEE_PS) lead_ps = KNEE_PS;
+      if (up_held) charge = (PUMP_PROP_CHARGE_GAIN - 1.0) * code * PUMP_PROP_UNIT_UP_A * lead_ps * 1.0e-12;
+      if (dn_held) charge = -(PUMP_PROP_CHARGE_GAIN - 1.0) * code * PUMP_PROP_UNIT_DN_A * lead_ps * 1.0e-12;
+    end
+    if ((up === 1'b1) != (dn === 1'b1) && !up_held && !dn_held) single_since = $realtime;
+    up_held = up === 1'b1;
+    dn_held = dn === 1'b1;
+    return charge;
   endfunction
 
   // COMPLIANCE

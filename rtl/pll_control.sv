@@ -1,6 +1,7 @@
 // Start-up, band search, bandwidth trim, lock watch and registers of the synthesizer.
 module pll_control #(
-  parameter real CHORD_RATIO = 0.83     // trim chord of Kvp against its slope at vref, set between the tt and ss_hot means
+  parameter real CHORD_RATIO = 0.83,    // trim chord of Kvp against its slope at vref, set between the tt and ss_hot means
+  parameter real CHARGE_GAIN = 1.32     // pumps' charge per ps of phase error near lock over their DC current
 ) (
   input  logic       clk,        // reference, 80 MHz
   input  logic       rst_n,
@@ -41,9 +42,10 @@ module pll_control #(
   localparam real FREF_HZ          = 80.0e6;
 
   // Ip code times trim difference for each unit of N, with 6 fraction bits. The difference is
-  // Kchord * 4 * I_unit * R * 1024 / (16 * fref), and Kvp * Ip * R must equal 2 pi fc N.
+  // Kchord * 4 * I_unit * R * 1024 / (16 * fref), and Kvp * Ip * R * CHARGE_GAIN must equal 2 pi fc N,
+  // because the trim holds the pumps' DC units while the PFD delivers more charge than that near lock.
   localparam int TRIM_SCALE = int'(2.0 * 3.14159265358979 * FC_HZ * 4.0 * 1024.0 / (16.0 * FREF_HZ)
-                                   * CHORD_RATIO * 64.0);
+                                   * CHORD_RATIO / CHARGE_GAIN * 64.0);
 
   localparam logic [2:0] ADDR_CONTROL   = 3'd0;
   localparam logic [2:0] ADDR_N         = 3'd1;

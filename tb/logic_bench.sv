@@ -66,10 +66,11 @@ module logic_bench;
     return abs_real(band_hz(b) - target_hz) <= 0.5 * step + COUNT_HZ;
   endfunction
 
-  // Ip code that gives Kvp Ip R = 2 pi 2 MHz N from the fitted slope.
+  // Ip code that gives Kvp Ip R = 2 pi 2 MHz N from the fitted slope and charge gain.
   function automatic real ideal_code(input int b, input int n, input real scale);
     return 2.0 * 3.14159265358979 * 2.0e6 * n
-         / (scale * VCO_KVP_HZ_PER_V[b] * 0.5 * (PUMP_PROP_UNIT_UP_A + PUMP_PROP_UNIT_DN_A) * PUMP_PROP_R_OHM);
+         / (scale * VCO_KVP_HZ_PER_V[b] * 0.5 * (PUMP_PROP_UNIT_UP_A + PUMP_PROP_UNIT_DN_A) * PUMP_PROP_CHARGE_GAIN
+            * PUMP_PROP_R_OHM);
   endfunction
 
   // STEPS
@@ -344,8 +345,8 @@ module logic_bench;
     if (selected("step_0.9_above_band_10")) case_near_step("step_0.9_above_band_10", 0.9);
     if (selected("step_0.1_above_band_10")) case_near_step("step_0.1_above_band_10", 0.1);
     if (selected("trim_gain_0.45_n31"))    case_trim("trim_gain_0.45_n31", 0.45, 31);
-    if (selected("trim_gain_2.2_n30"))     case_trim("trim_gain_2.2_n30", 2.2, 30);
-    if (selected("trim_gain_0.3_clamps"))  case_trim_clamp("trim_gain_0.3_clamps", 0.3);
+    if (selected("trim_gain_1.7_n30"))     case_trim("trim_gain_1.7_n30", 1.7, 30);
+    if (selected("trim_gain_0.25_clamps")) case_trim_clamp("trim_gain_0.25_clamps", 0.25);
     if (selected("vi_pinned_1mhz_off"))    case_pinned_offset();
     if (selected("loss_after_four_late"))  case_late_loss();
     if (selected("loss_on_edge_slip"))     case_edge_slip();

@@ -147,6 +147,20 @@ def test_copy_drift_known():
     assert lock_model.copy_drift(fit, point, 0.0) == 0.0
 
 
+def test_copy_drift_with_the_charge_gain():
+    # A gain of 1.3 up to a 60 ps knee widens a 100 ps pulse to 118 ps and a 200 ps one to 218 ps.
+    fit = linear_fit()
+    for pump in ("pump_prop", "pump_int"):
+        fit[pump].update(charge_gain=1.3, charge_knee_s=60e-12)
+    point = lock_model.lock_point(fit, deck(ii_code=5))
+    assert lock_model.copy_drift(fit, point, 100e-12) == pytest.approx(1.18 * 15.975e-12, abs=0.006e-12)
+    assert lock_model.copy_drift(fit, point, 200e-12) == pytest.approx(1.09 * 31.950e-12, abs=0.012e-12)
+    assert lock_model.copy_drift(fit, point, -100e-12) == pytest.approx(-1.18 * 15.991e-12, abs=0.006e-12)
+    del fit["pump_int"]["charge_knee_s"]
+    with pytest.raises(loop_bench.BenchError):
+        lock_model.copy_drift(fit, point, 100e-12)
+
+
 def test_copy_drift_of_a_falling_band_fails():
     fit = linear_fit()
     point = lock_model.lock_point(fit, deck())

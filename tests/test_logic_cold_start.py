@@ -76,7 +76,7 @@ def expected(n):
     swing = pump["vp_trim_up_v"] - pump["vp_trim_dn_v"]
     difference = vco["kvp_trim_chord_hz_per_v"][band] * swing * 1024 / (16 * FREF)
     unit = 0.5 * (pump["unit_up_a"] + pump["unit_dn_a"])
-    code = 2 * math.pi * 2e6 * n / (vco["kvp_hz_per_v"][band] * unit * pump["r_ohm"])
+    code = 2 * math.pi * 2e6 * n / (vco["kvp_hz_per_v"][band] * unit * pump["charge_gain"] * pump["r_ohm"])
     return band, difference, code
 
 

@@ -390,6 +390,23 @@ def test_band_preset_and_code_known():
     assert point["vi_preset_v"] == pytest.approx(0.65, abs=1e-6)
 
 
+@pytest.mark.parametrize("text, ratio", [
+    ("parameter real CHORD_RATIO = 0.83,\n  parameter real CHARGE_GAIN = 1.25\n", 0.664),
+    ("parameter real CHARGE_GAIN = 2.0,\n  parameter real CHORD_RATIO = 0.9\n", 0.45),
+])
+def test_trim_ratio_reads_both_constants(tmp_path, text, ratio):
+    (tmp_path / "control.sv").write_text(text)
+    assert loop_bench.trim_ratio(tmp_path / "control.sv") == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("text", ["parameter real CHORD_RATIO = 0.83\n", "parameter real CHARGE_GAIN = 1.25\n",
+                                  "parameter real CHORD_RATIO = 0.83,\n  parameter real CHARGE_GAIN = 0.0\n"])
+def test_trim_ratio_needs_both_constants(tmp_path, text):
+    (tmp_path / "control.sv").write_text(text)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.trim_ratio(tmp_path / "control.sv")
+
+
 def test_trim_code_known():
     # 150 MHz/V and two units of 0.105 V: 2 pi 2 MHz 30 / (150e6 * 0.105) = 23.9
     assert loop_bench.trimmed_ip_code(linear_fit(), 2, 30, ratio=1.0) == 24

@@ -26,8 +26,8 @@ def linear_fit(kvp=140e6, kvi=125e6):
             "kvp_hz_per_v": [kvp] * 16,
             "kvi_hz_per_v": [kvi] * 16,
         },
-        "pump_prop": {"unit_up_a": 41.7e-6, "unit_dn_a": 41.7e-6, "r_ohm": 2500.0, "cp_f": 5e-12},
-        "pump_int": {"unit_up_a": 12.5e-6, "unit_dn_a": 12.5e-6, "ci_f": 12.5e-12},
+        "pump_prop": {"unit_up_a": 41.7e-6, "unit_dn_a": 41.7e-6, "r_ohm": 2500.0, "cp_f": 5e-12, "charge_gain": 1.0},
+        "pump_int": {"unit_up_a": 12.5e-6, "unit_dn_a": 12.5e-6, "ci_f": 12.5e-12, "charge_gain": 1.0},
         "loop": dict(model_bench.LOOP),
     }
 
@@ -182,14 +182,41 @@ def test_charge_keys_join_the_pumps():
 def test_charge_gain_raises_the_bandwidth():
     tree = linear_fit()
     tree["pump_prop"]["charge_gain"] = 1.3
-    tree["pump_int"]["charge_gain"] = 1.0
     trims = {("+n=30", "+band=3"): {"ip_code": 24.0, "trim_fail": 0.0}}
-    plain = model_bench.loop_figures(tree, trims)[0]
-    charged = model_bench.loop_figures(tree, trims, charge=True)[0]
+    plain = model_bench.loop_figures(tree, trims, charge=False)[0]
+    charged = model_bench.loop_figures(tree, trims)[0]
     assert 1.15 < charged[3] / plain[3] < 1.3
     del tree["pump_int"]["charge_gain"]
     with pytest.raises(loop.LoopError):
-        model_bench.loop_figures(tree, trims, charge=True)
+        model_bench.loop_figures(tree, trims)
+
+
+@pytest.mark.parametrize("skew, gains", [(None, (1.3, 1.2)), (0, (1.1, 1.25)), (1, (1.4, 1.15))])
+def test_measured_gains_replace_the_fitted_ones(skew, gains):
+    tree = linear_fit()
+    tree["charge"] = {"pump_prop": {"charge_gain": 1.3, "skew_gains": [1.1, 1.4]},
+                      "pump_int": {"charge_gain": 1.2, "skew_gains": [1.25, 1.15]}}
+    measured = model_bench.measured_gains(tree, skew)
+    assert (measured["pump_prop"]["charge_gain"], measured["pump_int"]["charge_gain"]) == gains
+    assert tree["pump_prop"]["charge_gain"] == 1.0
+    del tree["charge"]["pump_int"]
+    with pytest.raises(StageError):
+        model_bench.measured_gains(tree, skew)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_skew_notes_take_the_range_in_either_order(order):
+    tree = linear_fit()
+    tree["vco"]["kvp_hz_per_v"][5] = 100e6
+    tree["charge"] = {"pump_prop": {"charge_gain": 1.3, "skew_gains": [1.1, 1.4]},
+                      "pump_int": {"charge_gain": 1.2, "skew_gains": [1.25, 1.15]}}
+    trims = dict(list({("+n=30", "+band=3"): {"ip_code": 24.0, "trim_fail": 0.0},
+                       ("+n=30", "+band=5"): {"ip_code": 24.0, "trim_fail": 0.0}}.items())[::order])
+    charged = model_bench.loop_figures(model_bench.measured_gains(tree), trims)
+    lines = model_bench.skew_notes(tree, charged)
+    low = model_bench.loop_figures(model_bench.measured_gains(tree, 0), trims)
+    values = sorted(point[3] / 1e6 for point in low)
+    assert f"{values[0]:.3f} to {values[1]:.3f} MHz" in lines[0] and values[0] < values[1]
 
 
 # LOOP FIGURES

@@ -287,6 +287,30 @@ def test_pump_int_slope_and_sign(bench):
     assert values["vi_dn_step_v"] == pytest.approx(-8 * INT["unit_dn_a"] * 10e-9 / INT["ci_f"], rel=1e-6)
 
 
+def test_pump_int_charge_near_lock(bench):
+    values = bench("pump_int").clean()
+    gain, knee = INT["charge_gain"], INT["charge_knee_s"]
+    both = 8 * (INT["unit_up_a"] - INT["unit_dn_a"]) * 200e-12
+
+    def expected(unit, sign, lead):
+        return (sign * 8 * unit * lead * (1 + (gain - 1) * min(lead, knee) / lead) + both) / INT["ci_f"]
+
+    assert values["vi_up_lead_30_v"] == pytest.approx(expected(INT["unit_up_a"], 1, 30e-12), rel=1e-6)
+    assert values["vi_up_lead_200_v"] == pytest.approx(expected(INT["unit_up_a"], 1, 200e-12), rel=1e-6)
+    assert values["vi_dn_lead_30_v"] == pytest.approx(expected(INT["unit_dn_a"], -1, 30e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize("case, unit, sign", [("lead_up", "unit_up_a", 1), ("lead_dn", "unit_dn_a", -1)])
+def test_pump_prop_charge_near_lock(bench, tmp_path, case, unit, sign):
+    plain = dict(PLACEHOLDER, pump_prop=dict(PROP, charge_gain=1.0))
+    result, image = compile_bench("pump_prop", write_fit(tmp_path / "fit", plain), tmp_path)
+    assert result.returncode == 0, result.stderr
+    without = Bench(image).clean(f"+{case}")["vp_lead_v"]
+    with_gain = bench("pump_prop").clean(f"+{case}")["vp_lead_v"]
+    kick = sign * (PROP["charge_gain"] - 1) * 24 * PROP[unit] * 30e-12 / PROP["cp_f"]
+    assert with_gain - without == pytest.approx(kick, rel=1e-6)
+
+
 def test_pump_int_forced_taps(bench):
     values = bench("pump_int").clean()
     assert values["vi_forced_mid_v"] == pytest.approx(0.6, abs=1e-6)

@@ -1,6 +1,7 @@
 """The model loop against the whole-transistor lock run, from the same first error and drift."""
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -116,9 +117,18 @@ def copy_drift(fit, point, lag):
     unit = "unit_dn_a" if lag > 0 else "unit_up_a"
     period = 1 / point["fref_hz"]
     f0 = point["n"] * point["fref_hz"]
-    lost = kvp * point["ip_code"] * prop[unit] * lag * prop["r_ohm"]
-    held = period * kvi * point["ii_code"] * integral[unit] * lag / integral["ci_f"]
+    lost = kvp * point["ip_code"] * prop[unit] * charged_width(prop, lag) * prop["r_ohm"]
+    held = period * kvi * point["ii_code"] * integral[unit] * charged_width(integral, lag) / integral["ci_f"]
     return (lost - held) / f0
+
+
+def charged_width(pump, lag):
+    """Pulse width that gives the fitted charge of a lead of lag at the pump's DC current."""
+    try:
+        gain, knee = pump["charge_gain"], pump["charge_knee_s"]
+    except KeyError as error:
+        raise BenchError(f"fit: the pump has no {error}")
+    return lag + (gain - 1) * math.copysign(min(abs(lag), knee), lag)
 
 
 # COMPARISON

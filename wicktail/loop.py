@@ -65,9 +65,9 @@ def crossover(params, f_low=1e3, f_high=1e9):
     return fc, margin
 
 
-def from_fit(fit, band, ip_code, n, sampling_delay=True, charge=False):
-    """Loop parameters of one band at vmid from a fit.json tree. With charge, each pump's DC
-    current is scaled by its charge gain near lock."""
+def from_fit(fit, band, ip_code, n, sampling_delay=True, charge=True):
+    """Loop parameters of one band at vmid from a fit.json tree. Each pump's DC current is scaled
+    by its charge gain near lock, as the model's pumps deliver it, unless charge is False."""
     try:
         vco, prop, integ, loop = fit["vco"], fit["pump_prop"], fit["pump_int"], fit["loop"]
         fref = loop["fref_hz"]

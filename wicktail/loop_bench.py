@@ -179,17 +179,24 @@ def operating_point(fit, trim_code=None):
             "ii_code": II_CODE, "fref_hz": float(loop["fref_hz"]), "startup_s": float(vco["startup_s"])}
 
 
-def chord_ratio(path=ROOT / "rtl" / "pll_control.sv"):
-    match = re.search(r"parameter\s+real\s+CHORD_RATIO\s*=\s*([0-9.eE+-]+)", path.read_text())
-    if not match:
-        raise BenchError(f"no CHORD_RATIO in {path}")
-    return float(match.group(1))
+def trim_ratio(path=ROOT / "rtl" / "pll_control.sv"):
+    """CHORD_RATIO over CHARGE_GAIN, the controller's two trim constants."""
+    text = path.read_text()
+    values = []
+    for name in ("CHORD_RATIO", "CHARGE_GAIN"):
+        match = re.search(rf"parameter\s+real\s+{name}\s*=\s*([0-9.eE+-]+)", text)
+        if not match:
+            raise BenchError(f"no {name} in {path}")
+        values.append(float(match.group(1)))
+    if values[1] <= 0:
+        raise BenchError(f"CHARGE_GAIN {values[1]} in {path}")
+    return values[0] / values[1]
 
 
 def trimmed_ip_code(fit, band, n, ratio=None):
     """The Ip code that the controller's trim sets: two 1024-cycle counts at N = 16 with two pump
     units held up and then down, vi at vmid, and code = TRIM_SCALE * N / (64 * difference)."""
-    ratio = chord_ratio() if ratio is None else ratio
+    ratio = trim_ratio() if ratio is None else ratio
     taps, prop, vco = fit["taps"], fit["pump_prop"], fit["vco"]
     fref = fit["loop"]["fref_hz"]
     vp_v, f_vp = np.asarray(vco["vp_v"], float), np.asarray(vco["f_vp_hz"][band], float)
@@ -198,7 +205,7 @@ def trimmed_ip_code(fit, band, n, ratio=None):
     difference = counts[0] - counts[1]
     if difference <= 0:
         raise BenchError(f"fit: trim difference {difference} in band {band}")
-    scale = int(2 * math.pi * FC_HZ * 4 * 1024 / (16 * fref) * ratio * 64)
+    scale = int(2 * math.pi * FC_HZ * 4 * 1024 / (16 * fref) * ratio * 64 + 0.5)   # int'() in the RTL rounds
     code = (scale * n + 32 * difference) // (64 * difference)
     return int(min(max(code, IP_CODES[0]), IP_CODES[1]))
 
@@ -462,6 +469,7 @@ def narrow_fit(corner, band=None):
         side = {
             "pump": pool.submit(setup, "pump.sp", "pump", **model_bench.PUMP_CODES),
             "trim": pool.submit(setup, "trim.sp", "trim"),
+            "charge": pool.submit(setup, "charge.sp", "charge", **model_bench.PUMP_CODES),
             "bias": pool.submit(setup, "bias.sp", "bias"),
             "mmd": pool.submit(setup, "mmd.sp", "mmd", periods=MMD_PERIODS),
         }
@@ -484,6 +492,8 @@ def narrow_fit(corner, band=None):
 
     taps, vco, lo_buffer = band_table(band_run, band, setup.vdd)
     prop, integral = model_bench.measure_pumps(others["pump"], others["trim"], taps["vmid_v"])
+    charge = model_bench.measure_charge(others["charge"], prop, integral)
+    prop, integral = model_bench.with_charge(prop, integral, charge)
     vco = model_bench.with_trim_chord(vco, taps, prop)
     vco["bands"] = [band]
     flags = model_bench.late_flags(pfd_run, tests, setup.vdd)
@@ -503,6 +513,7 @@ def narrow_fit(corner, band=None):
         "pump_prop": prop,
         "pump_int": integral,
         "bias": model_bench.measure_bias(others["bias"]),
+        "charge": charge,
         "loop": dict(model_bench.LOOP),
     }
     fitting.check_tree(result, bands=1)

@@ -685,9 +685,9 @@ def noise_budget(run_dir, fit_tree, ip_code):
     return worst
 
 
-def loop_figures(fit_tree, trims, notes=None, charge=False):
+def loop_figures(fit_tree, trims, notes=None, charge=True):
     """Bandwidth and phase margin of every band and N at the Ip code that the trim chose, with
-    the pumps' DC currents or, with charge, their charge gain near lock.
+    the pumps' charge gain near lock as the model's pumps deliver it, or their DC currents alone.
 
     A forced band sets search_fail wherever the target is out of its reach, so that flag is not
     read here. A trim that fails is taken at the code it was clamped to, as the controller applies it.
@@ -707,15 +707,25 @@ def loop_figures(fit_tree, trims, notes=None, charge=False):
     return points
 
 
+def measured_gains(fit_tree, skew=None):
+    """The fit with each pump's charge gain as the charge deck measured it, at the lock skew or at
+    CHARGE_SKEWS_S[skew]."""
+    tree = {key: dict(value) if isinstance(value, dict) else value for key, value in fit_tree.items()}
+    try:
+        for pump in ("pump_prop", "pump_int"):
+            measured = fit_tree["charge"][pump]
+            tree[pump]["charge_gain"] = measured["charge_gain"] if skew is None else measured["skew_gains"][skew]
+    except (KeyError, IndexError, TypeError) as error:
+        raise StageError(f"fit has no measured charge gain {error}")
+    return tree
+
+
 def skew_notes(fit_tree, charged):
     """The bandwidth range with the charge gains at the other lock skews that the trim must serve."""
     lines = []
     for index, skew in enumerate(CHARGE_SKEWS_S):
-        tree = {key: dict(value) if isinstance(value, dict) else value for key, value in fit_tree.items()}
-        for pump in ("pump_prop", "pump_int"):
-            tree[pump]["charge_gain"] = fit_tree["charge"][pump]["skew_gains"][index]
-        values = [loop.crossover(loop.from_fit(tree, band, code, n, charge=True))
-                  for band, n, code, _, _ in charged]
+        tree = measured_gains(fit_tree, index)
+        values = [loop.crossover(loop.from_fit(tree, band, code, n)) for band, n, code, _, _ in charged]
         lines.append(f"note: with the charge gains at a lock skew of {skew * 1e12:+.0f} ps the bandwidth is "
                      f"{min(fc for fc, _ in values) / 1e6:.3f} to {max(fc for fc, _ in values) / 1e6:.3f} MHz "
                      f"and the least phase margin {min(margin for _, margin in values):.2f} deg")
@@ -810,7 +820,7 @@ def main(argv=None):
             print_figure("bw_min_mhz", min(point[3] for point in points) / 1e6, 4)
             print_figure("bw_max_mhz", max(point[3] for point in points) / 1e6, 4)
             print_figure("pm_min_deg", min(point[4] for point in points), 2)
-            charged = loop_figures(fit_tree, successful(runs, trims), charge=True)
+            charged = loop_figures(measured_gains(fit_tree), successful(runs, trims))
             print_figure("bw_charge_min_mhz", min(point[3] for point in charged) / 1e6, 4)
             print_figure("bw_charge_max_mhz", max(point[3] for point in charged) / 1e6, 4)
             print_figure("pm_charge_min_deg", min(point[4] for point in charged), 2)

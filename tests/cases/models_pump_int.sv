@@ -21,6 +21,20 @@ module models_pump_int;
 
   real start;
 
+  task automatic lead(input logic up_first, input real lead_ps, input string name);
+    start = vi;
+    if (up_first) up = 1'b1;
+    else dn = 1'b1;
+    #(lead_ps);
+    up = 1'b1;
+    dn = 1'b1;
+    #200;
+    up = 1'b0;
+    dn = 1'b0;
+    #1 $display("%s = %0.12f", name, vi - start);
+    #10000;
+  endtask
+
   initial begin
     #1000 en = 1'b1;
     #(ENABLE_PS + 4000000);
@@ -50,6 +64,11 @@ module models_pump_int;
     dn = 1'b1;
     #10000 dn = 1'b0;
     #1 $display("vi_dn_step_v = %0.9f", vi - start);
+
+    // ONE EDGE LEADING THE OTHER, 200 PS OF OVERLAP
+    lead(1'b1, 30.0, "vi_up_lead_30_v");
+    lead(1'b1, 200.0, "vi_up_lead_200_v");
+    lead(1'b0, 30.0, "vi_dn_lead_30_v");
 
     // TAPS
     force_tap = 2'b01;

@@ -53,6 +53,18 @@ module models_pump_prop;
       code = 6'bx;
       #1000 $finish;
     end
+    if ($test$plusargs("lead_up") || $test$plusargs("lead_dn")) begin
+      if ($test$plusargs("lead_up")) up = 1'b1;
+      else dn = 1'b1;
+      #30;
+      up = 1'b1;
+      dn = 1'b1;
+      #0.001 $display("vp_lead_v = %0.12f", vp);
+      #200;
+      up = 1'b0;
+      dn = 1'b0;
+      #1000 $finish;
+    end
     if ($test$plusargs("trim_both")) begin
       trim_up = 1'b1;
       trim_dn = 1'b1;
