@@ -407,6 +407,21 @@ def test_trim_ratio_needs_both_constants(tmp_path, text):
         loop_bench.trim_ratio(tmp_path / "control.sv")
 
 
+STEPPING = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xint.xn\n"
+            "Warning: singular matrix:  check node xpfd.up_mid\n")
+
+
+@pytest.mark.parametrize("log, fatal", [
+    (STEPPING + "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 32445\n", 0),
+    (STEPPING + "Warning: Dynamic gmin stepping failed\n", 2),
+    (STEPPING + "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node vp\n", 1),
+    (STEPPING + "Error: no such vector\nNote: Dynamic gmin stepping completed\n", 1),
+    ("Warning: singular matrix:  check node xint.xn\n", 1),
+])
+def test_singular_matrix_only_passes_inside_completed_gmin_stepping(log, fatal):
+    assert len(loop_bench.fatal_lines(log)) == fatal
+
+
 def test_trim_code_known():
     # 150 MHz/V and two units of 0.105 V: 2 pi 2 MHz 30 / (150e6 * 0.105) = 23.9
     assert loop_bench.trimmed_ip_code(linear_fit(), 2, 30, ratio=1.0) == 24

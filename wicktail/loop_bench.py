@@ -40,6 +40,9 @@ MODEL_COPIES = 3
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 FATAL = re.compile(r"(?im)^(?!error: measure).*(error|aborted|timestep too small|singular matrix|op failed|fatal|cannot find|unknown subckt|not found).*$")
+# A singular matrix met while gmin stepping still finds the operating point is only a step that
+# ngspice retries, so those warnings are left out where the stepping completed.
+GMIN_STEPPING = re.compile(r"(?ms)^Note: Starting dynamic gmin stepping$(.*?)^Note: Dynamic gmin stepping completed$")
 
 
 class BenchError(Exception):
@@ -107,6 +110,14 @@ def cpu_seconds():
     return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
+def fatal_lines(text):
+    def retried(stepping):
+        return "".join(line for line in stepping.group(0).splitlines(True)
+                       if not line.startswith("Warning: singular matrix:"))
+
+    return [match.group(0) for match in FATAL.finditer(GMIN_STEPPING.sub(retried, text))]
+
+
 def run_deck(corner, name, deck, preset, record):
     """Runs one deck of benches/loop in its own folder, and returns the folder and the ngspice log."""
     folder = corner.folder / name
@@ -121,7 +132,7 @@ def run_deck(corner, name, deck, preset, record):
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / "run.log").read_text(errors="replace")
-    fatal = [match.group(0) for match in FATAL.finditer(text)]
+    fatal = fatal_lines(text)
     if status != 0 or fatal or not (folder / record).is_file():
         reason = fatal[0].strip() if fatal else f"exit {status}" if status else f"no {record}"
         raise BenchError(f"{name}: ngspice failed in {folder} ({reason})")
