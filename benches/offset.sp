@@ -1,7 +1,7 @@
 Static phase error of the PFD and both pumps at the loop codes, found by a skew search on the integral charge
 
 .param skew=0 tref=12.5n tedge=100p tstart=2n
-.param settle=1 count=2 coarse_count=1 vi_start=0.63 vtank=0.46 maxstep=400p slope_guess=6.4 enough=60p
+.param settle=1 count=2 coarse_count=1 vi_start=0.63 vi_share=0 vtank=0.46 maxstep=400p slope_guess=6.4 enough=60p
 .param spur_settle=6 spur_cycles=0 spur_step=100p
 .csparam tref_value={tref}
 .csparam tedge_value={tedge}
@@ -53,8 +53,9 @@ xlow_load low_q vi_low vdd_bench 0 sg13g2_buf_1
 xhigh_load high_q vi_high vdd_bench 0 sg13g2_buf_1
 
 * START
-* The PFD starts in its reset state and vi from near its locked level.
-.ic v(vi)={vi_start}
+* The PFD starts in its reset state and vi from near its locked level. A vi_share above zero starts
+* vi at that share of the supply instead, where the window's taps lie (0.25 for vlo, 0.75 for vhi).
+.ic v(vi)={vi_share > 0 ? vi_share*vdd : vi_start}
 .ic v(xpfd.up_x)=0 v(xpfd.up_y)={vdd} v(xpfd.qup)=0
 .ic v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd} v(xpfd.qdn)=0
 .ic v(xpfd.both_b)={vdd} v(xpfd.both_rc)={vdd} v(xpfd.rst)=0
