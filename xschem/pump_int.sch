@@ -350,7 +350,7 @@ C {lab_pin.sym} -20 2700 0 0 {name=l194 lab=upb}
 C {lab_pin.sym} 20 2730 0 0 {name=l195 lab=xp}
 C {lab_pin.sym} 20 2700 0 0 {name=l196 lab=vdd}
 T {single devices} -20 2745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 2700 0 0 {name=SUD l=0.13u w=5.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 2700 0 0 {name=SUD l=0.13u w=5.75u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 2670 0 0 {name=l197 lab=dump}
 C {lab_pin.sym} 200 2700 0 0 {name=l198 lab=up}
 C {lab_pin.sym} 240 2730 0 0 {name=l199 lab=xp}
@@ -360,12 +360,12 @@ C {lab_pin.sym} 460 2670 0 0 {name=l201 lab=xn}
 C {lab_pin.sym} 420 2700 0 0 {name=l202 lab=dn}
 C {lab_pin.sym} 460 2730 0 0 {name=l203 lab=vi}
 C {lab_pin.sym} 460 2700 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2700 0 0 {name=SDD l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2700 0 0 {name=SDD l=0.13u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 2670 0 0 {name=l205 lab=xn}
 C {lab_pin.sym} 640 2700 0 0 {name=l206 lab=dnb}
 C {lab_pin.sym} 680 2730 0 0 {name=l207 lab=dump}
 C {lab_pin.sym} 680 2700 0 0 {name=l208 lab=vss}
-T {SDD 2.5u against 4u in SDO and SUD 5.7u against 8u in SUO, so xn dumps lower and xp higher than on vi. The step of each node at the hand-over balances the integral charge at zero skew at every corner (doc/failures/offset-pump-int-balance.rst)} 640 2745 0 0 0.2 0.2 {}
+T {SDD 2.55u against 4u in SDO and SUD 5.75u against 8u in SUO, so xn dumps lower and xp higher than on vi. The step of each node at the hand-over balances the integral charge at zero skew at every corner (doc/failures/offset-pump-int-balance.rst)} 640 2745 0 0 0.2 0.2 {}
 T {DUMP BUFFER} -400 3000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MBT l=1u w=4.864u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 0 {name=l209 lab=tail}
