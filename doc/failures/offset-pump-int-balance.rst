@@ -67,7 +67,7 @@ window ends ff_cold             +28.64 / +21.33 ps        +3.70 / +16.97 ps
 
 The thirty samples at tt have a mean of −4.5 ps and a standard deviation of 10.8 ps, against +16.0 and 9.9 ps before. The worst of the ten samples at ss_hot moved from 24.13 to 29.46 ps (sample 8, now on the negative side), so offset_ss_hot is met with only 0.5 ps to spare, and ss_hot has the widest spread (14.7 ps). With 5.7 / 2.5 µm the same sample read −27.83 ps. The static error of the loop's settling run over its last 40 cycles fell from 26.2, 7.2 and 28.2 ps (CI of commit 29eee8c) to 6.1, 4.6 and 13.1 ps at tt, ss_hot and ff_cold (``signoff sim signoff/pll.toml loop`` at each corner on commit e44d1e2, with SUD 5.7 / SDD 2.5 µm, not rerun on the final sizing), and lock_corners from 962.5, 187.5 and 925.0 ns to 387.5, 187.5 and 575.0 ns.
 
-The other benches that simulate pump_int ran on commit e44d1e2 (SUD 5.7 / SDD 2.5 µm) through ``signoff sim signoff/pll.toml pfd pfd_charge loop_filter pump_trim spur`` at each corner, and were not rerun on the final sizing. reference_spur read −54.7, −48.1 and −57.2 dBc at tt, ss_hot and ff_cold (CI of commit 29eee8c: −50.2, −47.0 and −51.6 dBc). The pfd rows held, with a reset delay of 212.2, 280.5 and 165.8 ps. R and Ci read 2.51 kΩ and 12.59 pF, 2.80 kΩ and 13.84 pF, and 2.24 kΩ and 11.34 pF, as before. pump_trim met both rows at ss_hot and ff_cold and aborted at tt, as described above. The pending pfd_charge gains of the proportional pump stayed within 0.01 of their CI figures, but those of the integral pump (±20 / ±100 ps) moved from 1.16 / 1.18, 1.24 / 1.25 and 1.23 / 1.16 to 1.15 / 1.23, 1.28 / 1.30 and 1.24 / 1.17, so the steps that balance the cycle add to the gain's excess at ss_hot.
+The other benches that simulate pump_int ran on commit e44d1e2 (SUD 5.7 / SDD 2.5 µm) through ``signoff sim signoff/pll.toml pfd pfd_charge loop_filter pump_trim spur`` at each corner, and were not rerun on the final sizing. reference_spur read −54.7, −48.1 and −57.2 dBc at tt, ss_hot and ff_cold (CI of commit 29eee8c: −50.2, −47.0 and −51.6 dBc). The pfd rows held, with a reset delay of 212.2, 280.5 and 165.8 ps. R and Ci read 2.51 kΩ and 12.59 pF, 2.80 kΩ and 13.84 pF, and 2.24 kΩ and 11.34 pF, as before. pump_trim met both rows at ss_hot and ff_cold and aborted at tt, as described above. On the final sizing (commit 6d41d10) ``signoff sim signoff/pll.toml pump_trim`` met both rows at every corner, with −0.29 and −0.61% at tt and −0.66 and −0.94% at worst. The pending pfd_charge gains of the proportional pump stayed within 0.01 of their CI figures, but those of the integral pump (±20 / ±100 ps) moved from 1.16 / 1.18, 1.24 / 1.25 and 1.23 / 1.16 to 1.15 / 1.23, 1.28 / 1.30 and 1.24 / 1.17, so the steps that balance the cycle add to the gain's excess at ss_hot.
 
 The requirement also asks for ref and div driven through ordinary kit inverters. A copy of the deck with each of them driven from its ideal 100 ps source through two sg13g2_inv_1 in place of 50 Ω and sg13g2_buf_4, run by hand with ngspice on the cells of commit e44d1e2 (SUD 5.7 / SDD 2.5 µm), gave with nominal devices −2.3 ps at tt, +3.2 ps at ss_hot and +2.6 ps at ff_cold with vi at 0.63 V, +6.4 / +5.6, −2.9 / +16.2 and +2.4 / +18.0 ps with vi at vlo / vhi, and −23.5 to +10.4 ps over the first ten samples at tt. The window ends are within 0.5 ps of those of the buffered deck. The samples differ from its samples, since the inverters add their own mismatch.
 
