@@ -5,7 +5,7 @@ Whole loop on transistors from preset codes, reference edge moved by 0.5 ns
 * N = 30 (P = 14) in band 8. The model bench's fit at tt on the extracted bank puts 2.400 GHz in
 * band 8 at vi = 0.606 V. In band 10 on the schematic bank this deck's own 40 ns runs needed 24 mV
 * more than the fit, so vi starts at 0.630 V. Pump codes 25 and 5 are what the trim gave there with
-* its earlier constant (0.901); with 0.83 it gives 23.
+* its earlier constant (0.901). The trim now sets 18, and this deck has not been run at that code.
 .param vi_lock=0.630
 .csparam startup=10n
 .csparam tceiling=1u
