@@ -134,3 +134,15 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - The datasheet, README and crossings note state it until the controller's amplitude step is built.
      - ``controller_amplitude_step`` in ``signoff/pending``.
+   * - 26
+     - The trim and the model took the pumps' DC current, while the PFD and pumps deliver 1.2 to 1.35 times that charge near lock.
+     - The trimmed transistor loop ran up to about 2.8 MHz.
+     - serious
+     - Charge gain fitted into the model's pumps, and the trim divides by 1.32.
+     - Rows ``bandwidth_charge_low``, ``bandwidth_charge_high`` and ``phase_margin_charge`` of the model bench.
+   * - 27
+     - The integral pump took a net 1.5 fC a cycle at zero skew.
+     - Nominal offset near +18 ps at tt and ff_cold, and one of thirty samples at tt over 30 ps.
+     - serious
+     - Dump switches narrower than the output switches in pump_int.
+     - Rows ``offset_tt_samples``, ``offset_ff_cold`` and ``offset_window_ends``.
