@@ -47,21 +47,21 @@ Each figure names its run and says whether it comes from the model, the schemati
 | band_low, lowest frequency of the sixteen bands | ≤ 2.38 GHz | 2.2369 | 2.1611 | 2.3197 | model bench ¹ | extracted |
 | band_high, highest frequency | ≥ 2.50 GHz | 2.6273 | 2.5501 | 2.7084 | model bench ¹ | extracted |
 | band_overlap, least overlap of adjacent bands | ≥ 10 MHz | 35.0 | 27.3 | 42.4 | model bench ¹ | extracted |
-| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.82 to 2.01 | 1.95 to 2.23 | 1.80 to 1.98 | model bench ¹ | model, charge gain fitted |
-| phase_margin, least | ≥ 55° | 65.4 | 65.0 | 63.9 | model bench ¹ | model, charge gain fitted |
-| bandwidth_charge_low / bandwidth_charge_high / phase_margin_charge, the same with the charge gains as measured | 1.5 to 2.5 MHz / ≥ 55° | 1.82 to 2.01 / 65.4 | 1.95 to 2.23 / 65.0 | 1.80 to 1.98 / 63.9 | model bench ¹ | model, charge from schematic |
-| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 64.1 | 64.7 | 64.0 | model bench ¹ | model |
-| jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.39 | 0.41 | 0.32 | model bench ¹ | model, estimate from simulated noise |
+| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.67 to 1.83 | 1.93 to 2.20 | 1.76 to 1.92 | model bench ¹ | model, charge gain fitted |
+| phase_margin, least | ≥ 55° | 63.8 | 63.8 | 61.8 | model bench ¹ | model, charge gain fitted |
+| bandwidth_charge_low / bandwidth_charge_high / phase_margin_charge, the same with the charge gains as measured | 1.5 to 2.5 MHz / ≥ 55° | 1.67 to 1.83 / 63.8 | 1.93 to 2.20 / 63.8 | 1.76 to 1.92 / 61.8 | model bench ¹ | model, charge from schematic |
+| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 64.1 | 64.6 | 63.9 | model bench ¹ | model |
+| jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.42 | 0.41 | 0.32 | model bench ¹ | model, estimate from simulated noise |
 | filter_benefit, phase noise at 1 MHz with the tail filter against without, N = 30 | ≥ 3 dB (stretch) | 4.2 | 2.1 (stretch missed) | 5.2 | model bench ¹ | model, estimate from simulated noise |
 | vco_phase_noise, free-running VCO at 1 MHz, worse of N = 30 and 31 | ≤ −112 dBc/Hz | −113.3 | −115.0 | −113.9 | model bench ¹ | model, estimate from simulated noise |
-| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 1125.0 ns | 662.5 ns | 962.5 ns | loop bench ² | extracted and fitted oscillator |
+| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 650.0 ns | 512.5 ns | 700.0 ns | loop bench ² | extracted and fitted oscillator |
 | lock_count, divided minus reference edges over ten cycles | 0 | 0 | 0 | 0 | loop bench ² | extracted |
 | lock_sign, correction of a 100 ps offset | 1 | 1 | 1 | 1 | loop bench ² | extracted |
-| model_agreement, step response of model against transistors | ≤ 20% | 12.6% | 13.9% | 11.9% | loop bench ² | model and extracted |
-| lock_model_agreement, the model against the whole-transistor lock run, first 40 cycles | ≤ 20% at tt | 2.3% | | | lock ³ | model and extracted |
+| model_agreement, step response of model against transistors | ≤ 20% | 12.4% | 14.0% | 12.9% | loop bench ² | model and extracted |
+| lock_model_agreement, the model against the whole-transistor lock run, first 40 cycles | ≤ 20% at tt | 2.6% | | | lock ³ | model and extracted |
 | power of the loop over the ten cycles | ≤ 36 mW at tt | 7.97 mW | 7.59 mW | 8.59 mW | loop bench ² | extracted |
-| pfd_charge, charge per cycle against unit current times error, ±20 / ±100 ps, proportional pump | 0.9 to 1.1 | 1.19 / 1.20 | 1.22 / 1.24 | 1.22 / 1.15 | pfd_charge ⁷ (pending) | schematic |
-| pfd_charge, the same for the integral pump | 0.9 to 1.1 | 1.16 / 1.18 | 1.24 / 1.25 | 1.23 / 1.16 | pfd_charge ⁷ (pending) | schematic |
+| pfd_charge, charge per cycle against unit current times error, ±20 / ±100 ps, proportional pump | 0.9 to 1.1 | 1.19 / 1.19 | 1.21 / 1.24 | 1.22 / 1.15 | pfd_charge ⁷ (pending) | schematic |
+| pfd_charge, the same for the integral pump | 0.9 to 1.1 | 1.19 / 1.23 | 1.27 / 1.29 | 1.27 / 1.21 | pfd_charge ⁷ (pending) | schematic |
 | proportional_resistance / integral_capacitance at 1 MHz | 2.125 to 2.875 kΩ / 10.625 to 14.375 pF | 2.51 / 12.59 | 2.80 / 13.84 | 2.24 / 11.34 | loop_filter ⁷ | schematic |
 | vco_swing, tank differential peak at the tail code reached, band 9 | ≥ 0.6 V | 0.717 (code 0) | 0.680 (code 0) | 0.719 (code 0) | vco_amplitude ⁵ | extracted |
 | vco_lo_swing, lo_p into 150 fF driven by the oscillator at the code reached, band 9 | ≥ 1.0 V | 1.26 | 1.19 | 1.32 | vco_amplitude ⁵ | extracted |
@@ -70,22 +70,22 @@ Each figure names its run and says whether it comes from the model, the schemati
 | swing_threshold_mismatch / swing_threshold_sigma, ten samples at tt | 0.6175 to 0.6825 V / ≤ 12 mV | 0.531 to 0.700 / 53.3 mV (pending) | | | swing_detect ⁶ | schematic |
 | swing_load / swing_current / swing_ok_time | ≤ 10 fF / ≤ 50 µA / ≤ 300 ns | 6.31 / 24.3 / 92.3 | 6.66 / 21.6 / 131.4 | 5.98 / 27.6 / 63.2 | swing_detect ⁶ | schematic |
 | lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 200.0 ns | | | lock ³ | extracted |
-| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 14.0 ps | | | lock ³ | extracted |
+| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 5.7 ps | | | lock ³ | extracted |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 14 | | | logic, `tb/run_logic.sh` | model |
 | logic_reset, controller outputs X or Z after reset | 0 | 0 | | | reset, `tb/run_reset.sh` (Icarus) | RTL |
 | bank_q, every capacitor in, at 2.44 GHz | ≥ 40 | 53.7 | 47.1 | 54.2 | bank, `signoff run signoff/vco_bank.toml` | extracted |
-| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −50.2 | −47.0 | −51.6 | spur ⁴ | schematic, bank extracted |
+| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −54.7 | −48.3 | −57.2 | spur ⁴ | schematic, bank extracted |
 | static_phase_error, skew of zero integral charge, ten mismatch samples at tt | ≤ 30 ps | −24.7 to +4.5 ps | | | offset ⁴ | schematic |
 | offset_tt_samples / offset_ss_hot / offset_ff_cold, thirty samples at tt, ten at ss_hot and ff_cold | ≤ 30 ps | −24.7 to +13.8 ps | −29.5 to +13.9 ps | −16.8 to +7.8 ps | offset ⁴ | schematic |
 | offset_window_ends, nominal devices, vi started at vlo / vhi | ≤ 30 ps | +6.2 / +4.9 ps | −4.3 / +14.2 ps | +3.7 / +17.0 ps | offset ⁴ | schematic |
 | logic_route / logic_setup / logic_hold, stock flow, slow and fast corners, 5% derate | 0 / ≥ 0 / ≥ 0 ns | 0 / 2.74 / 0.13 | | | flow, `flow/run.sh` | routed netlist |
 
-The figures come from the CI run of commit 29eee8c (`bash .ci/run` in a clean clone with an empty HOME, pinned to six cores beside the two-core run of the same commit, see CPU time), except where a note says otherwise. That run ended SIGNOFF PASS for `signoff/vco_bank.toml` and SIGNOFF OPEN for `signoff/pll.toml`, with every failing row in `signoff/pending`, and CI exited 0. lock_sign, which read 0 at ff_cold in the CI run of 5071855, now reads 1 at every corner, since the correction's gain is fitted with the drift known. `doc/datasheet.rst` gives every row at every corner from the run of 29eee8c, generated by `scripts/datasheet_tables.py`.
+The figures come from the CI run of commit b8b947a (`bash .ci/run` in a clean clone with an empty HOME, pinned to six cores beside the two-core run of the same commit, see CPU time), except where a note says otherwise. That run ended SIGNOFF PASS for `signoff/vco_bank.toml` and SIGNOFF OPEN for `signoff/pll.toml`, with every failing row in `signoff/pending`, and CI exited 0. lock_sign, which read 0 at ff_cold in the CI run of 5071855, now reads 1 at every corner, since the correction's gain is fitted with the drift known. `doc/datasheet.rst` gives every row at every corner from the run of b8b947a, generated by `scripts/datasheet_tables.py`.
 
-1. Bench `model` at each corner. The bandwidth, phase margin, lock time and jitter rows come from `signoff sim signoff/pll.toml model --corner C` on the tree of commit 0c502dc (trim constants 0.83 and 1.32), and the other rows of this bench from the CI run. The oscillator's table is fitted to the tank's equation from the vi ends of every band and the full curves of bands 0 and 15 (`doc/vco-table.rst`), and the band rows come from measured points. The jitter, filter and VCO noise figures come from the noise budget inside the same runs, at the codes of their cold starts.
-2. Bench `loop` at each corner. Its rows come from `signoff sim signoff/pll.toml loop --corner C` on the tree of commit 0c502dc, at the Ip codes that the trim constants 0.83 and 1.32 give (18 in band 8 at tt). It fits only the band that the loop locks in: a run of bands 0, 5, 10 and 15 at vmid picks the band nearest 2.4 GHz from 1/f² as a quadratic in the code, and that band alone is then measured at all thirteen points with the divider, PFD, pumps and bias decks in the bench's own folder. Power is judged at tt only. The ten transistor cycles run once, from a single start-up with the reference 100 ps late, and the model is started with the drift read from the last two divided edges before the train (+1.04, +5.93 and −4.84 ps a cycle at tt, ss_hot and ff_cold), so that the drift cancels in the comparison (`doc/failures/loop-corner-agreement.rst`). The model's step response differs from the settling run with the fitted oscillator by 12.6, 13.9 and 11.9% and from the ten cycles by 7.0, 2.0 and 3.7%, and the row takes the larger of the two. With the integral pump balanced (note 4) the settling runs hold 6.1, 4.6 and 13.1 ps over their last 40 cycles, from `signoff sim signoff/pll.toml loop` at each corner on the tree of commit e44d1e2 (SUD 5.7 / SDD 2.5 µm and the trim constant 0.83 alone), so not the run of the rest of this note. Until the train starts, the PFD's reference input follows the divider through a behavioural source, which `signoff/pending` lists (`doc/failures/loop-cycles-start.rst`).
-3. Bench `lock` at tt, 8.68 mW over the hold window. It starts in band 8 with vi at 0.630 V and the PFD's state nodes set (see The lock bench). Its first error is −469 ps and it settles in 200 ns. `doc/img/lock_transient.png` is from the lock run of the CI run of commit 5071855. Before the train, vp dips at each divider edge, since the multiplexer's copy reaches the PFD after it.
-4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge by a secant search (a one-cycle run at skew 0, then a second skew from its drift, and secants until a step is under 2 ps, at most four runs, `doc/failures/offset-search-one-transient.rst`, `doc/failures/offset-search-wide-secant.rst`). The spur bench runs the same deck with nominal devices and a further run at that skew, takes the complex first harmonic of vp and vi over two reference periods, and weighs them by Kvp and Kvi from a short VCO run in band 8. The locked row of the static phase error is judged on ten samples at tt. The project's rows add twenty more samples at tt (the thirty share their first ten runs with the locked row), ten at ss_hot, ten at ff_cold, and nominal runs at every corner with vi started at vlo and at vhi (the deck's vi_share, a quarter and three quarters of the supply). The offset rows in the table come from `signoff sim signoff/pll.toml offset` at each corner on the tree of commit 6d41d10 (schematic, bank extracted), and not from the CI run. The worst sample at ss_hot (sample 8, −29.5 ps) has 0.5 ps to spare. Ten samples with vi started at vhi, run by hand on a copy of the deck, reach 32.1 ps at ss_hot and 33.7 ps at ff_cold, and that miss stands in `signoff/pending`.
+1. Bench `model` at each corner, with the trim constants 0.83 and 1.32. The oscillator's table is fitted to the tank's equation from the vi ends of every band and the full curves of bands 0 and 15 (`doc/vco-table.rst`), and the band rows come from measured points. The jitter, filter and VCO noise figures come from the noise budget inside the same runs, at the codes of their cold starts.
+2. Bench `loop` at each corner, at the Ip codes that the trim constants 0.83 and 1.32 give (18 in band 8 at tt). It fits only the band that the loop locks in: a run of bands 0, 5, 10 and 15 at vmid picks the band nearest 2.4 GHz from 1/f² as a quadratic in the code, and that band alone is then measured at all thirteen points with the divider, PFD, pumps and bias decks in the bench's own folder. Power is judged at tt only. The ten transistor cycles run once, from a single start-up with the reference 100 ps late, and the model is started with the drift read from the last two divided edges before the train (+0.80, +5.80 and −5.12 ps a cycle at tt, ss_hot and ff_cold), so that the drift cancels in the comparison (`doc/failures/loop-corner-agreement.rst`). The model's step response differs from the settling run with the fitted oscillator by 12.4, 14.0 and 12.9% and from the ten cycles by 5.8, 1.7 and 0.6%, and the row takes the larger of the two. With the integral pump balanced (note 4) the settling runs hold 6.6, 5.6 and 12.8 ps over their last 40 cycles. Until the train starts, the PFD's reference input follows the divider through a behavioural source, which `signoff/pending` lists (`doc/failures/loop-cycles-start.rst`).
+3. Bench `lock` at tt, 8.68 mW over the hold window, at the proportional code 25 that the trim set with its earlier constant (`signoff/pending`, lock_trimmed_code). It starts in band 8 with vi at 0.630 V and the PFD's state nodes set (see The lock bench). Its first error is −469 ps, it settles in 200 ns and holds 5.7 ps over its last 40 cycles. `doc/img/lock_transient.png` is from the lock run of the CI run of commit 5071855. Before the train, vp dips at each divider edge, since the multiplexer's copy reaches the PFD after it.
+4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge by a secant search (a one-cycle run at skew 0, then a second skew from its drift, and secants until a step is under 2 ps, at most four runs, `doc/failures/offset-search-one-transient.rst`, `doc/failures/offset-search-wide-secant.rst`). The spur bench runs the same deck with nominal devices and a further run at that skew, takes the complex first harmonic of vp and vi over two reference periods, and weighs them by Kvp and Kvi from a short VCO run in band 8. The locked row of the static phase error is judged on ten samples at tt. The project's rows add twenty more samples at tt (the thirty share their first ten runs with the locked row), ten at ss_hot, ten at ff_cold, and nominal runs at every corner with vi started at vlo and at vhi (the deck's vi_share, a quarter and three quarters of the supply). The signs of the offset rows in the table come from `signoff sim signoff/pll.toml offset` at each corner on the tree of commit 6d41d10, whose cells are those of the CI run, which prints sizes alone and gives the same sizes. The worst sample at ss_hot (sample 8, −29.5 ps) has 0.5 ps to spare. Ten samples with vi started at vhi, run by hand on a copy of the deck, reach 32.1 ps at ss_hot and 33.7 ps at ff_cold, and that miss stands in `signoff/pending`.
 5. Bench `vco_amplitude` at each corner: the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. The run ends once ok has held for 20 ns and the swing has settled to within 1 mV (`doc/failures/vco_amplitude-early-read.rst`). Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V. At ss, −40 °C and 1.14 V the step reaches code 3, where the tank swings 0.688 V, lo_p 1.21 V and the detector passes; the other three crossings keep code 0 (`make crossings` on the tree of commit a7ebd75, `doc/crossings.rst`).
 6. Bench `swing_detect` at each corner. The drive carries the tank's common-mode ripple at 2f0, 3% of the differential amplitude, since the detector's pair sees the dip of the common mode at each peak (`doc/failures/swing_detect-tank-common-mode.rst`). The threshold is bisected over 0.45 to 0.85 V in eight runs, each stopped once ok sets. Ten mismatch samples at tt put it at 0.531 to 0.700 V, five outside the window, with a standard deviation of 53.3 mV against 12 mV, so both sampled rows stand in `signoff/pending`. The detector has not been changed for them yet.
 7. Benches `pfd_charge` and `loop_filter` at each corner. `benches/pfd_charge.sp` runs the bias cell, the PFD and both pumps at codes 24 and 5 with ideal 80 MHz edges and vp and vi held at vmid, sets one phase error a cycle from −500 to +500 ps, and takes the charge of each cycle from the holding sources; each gain is the slope over ±20 or ±100 ps divided by the unit current from the 200 to 500 ps errors. `benches/loop_filter.sp` reads R, Cp and Ci from the pumps' output admittance at 1 MHz.
@@ -225,7 +225,7 @@ The vi_window rows hold at every corner in `signoff sim` runs (offsets within 0.
 | CHECK (6) | Ip code = round(40.21·N·0.83 / (1.32·difference)), clamped to 10..63; search fails if the mean count misses 64·N by more than 16 | 10 |
 | TRACK (7) | closed loop; lock after 1024 cycles without late and inside the vi window, loss after four late cycles, 64 cycles outside the window, or an edge-count drift of two | |
 
-The trim constant carries the ratio of the trim chord of Kvp to its slope at vref. On the extracted bank the mean of the sixteen bands is 0.898 at tt, 0.810 at ss_hot and about 0.91 at ff_cold, and with the tt mean the trim set 2.55 MHz in one band at ss_hot. The constant is therefore 0.83, which moves every corner down by 8%. The trim counts with two DC pump units, but near lock the PFD and pumps deliver more charge per ps of phase error than their DC current. `benches/model/charge.sp` gives 1.31, 1.24 and 1.26 times the DC current for the proportional pump at tt, ss_hot and ff_cold at the skew where the integral pump's charge crosses zero (+20.3, +17.3 and +21.7 ps), and 1.17 to 1.35 times at skews of 0 and +25 ps. The controller therefore divides its target by a second constant, CHARGE_GAIN = 1.32 (`doc/failures/trim-charge-gain.rst`). With the gains at the lock skew the trimmed loop runs at 1.80 to 2.23 MHz with at least 63.9° over the three corners, and with the gains at 0 or +25 ps at 1.66 to 2.33 MHz with at least 59.7° (notes of the model bench runs of commit 0c502dc). A write of N, or of the restart bit, runs the sequence again from start-up. The loop closes 61.6 µs after reset at N = 30 in the closed model loop at tt.
+The trim constant carries the ratio of the trim chord of Kvp to its slope at vref. On the extracted bank the mean of the sixteen bands is 0.898 at tt, 0.810 at ss_hot and about 0.91 at ff_cold, and with the tt mean the trim set 2.55 MHz in one band at ss_hot. The constant is therefore 0.83, which moves every corner down by 8%. The trim counts with two DC pump units, but near lock the PFD and pumps deliver more charge per ps of phase error than their DC current. `benches/model/charge.sp` gives 1.18, 1.21 and 1.21 times the DC current for the proportional pump at tt, ss_hot and ff_cold at the skew where the integral pump's charge crosses zero (−0.4, +4.7 and +4.6 ps), and 1.18 to 1.33 times at skews of 0 and +25 ps. The controller therefore divides its target by a second constant, CHARGE_GAIN = 1.32 (`doc/failures/trim-charge-gain.rst`). With the gains at the lock skew the trimmed loop runs at 1.67 to 2.20 MHz with at least 61.8° over the three corners, and with the gains at 0 or +25 ps at 1.67 to 2.34 MHz with at least 61.8° (notes of the model bench in the CI run of commit b8b947a). The constant was set on the tree before the integral pump was balanced, when the lock skew was +17 to +22 ps and the gains 1.24 to 1.31. A write of N, or of the restart bit, runs the sequence again from start-up. The loop closes 61.6 µs after reset at N = 30 in the closed model loop at tt.
 
 `flow/run.sh` (`make flow`, bench `flow` of `signoff/pll.toml`) takes `pll_control` through the kit's stock OpenROAD flow on sg13g2_stdcell and reports on the routed design with the flow's parasitics at the slow and fast Liberty corners, each with a 5% derate (`flow/report.tcl`, read by `wicktail/flow_report.py`). clk is constrained at 12.5 ns and div_clk at 5.5 ns, since the search and trim divide by 16 and band 0 reaches 2.67 GHz at ff_cold. The crossings between the two clocks are bounded by a maximum delay of one div_clk period with no hold check, so the Gray-coded count stays within one code. On a 330 × 330 µm die (108,900 µm², cells 36,299 µm²) it routes with no violation, with 2.74 ns of setup slack (slow corner, the div_clk count) and 0.13 ns of hold slack (fast corner). It draws 2.73 mW at typical with both clocks at 80 MHz and an input activity of 0.1, against the plan's 1 mW (`doc/failures/controller-clock-power.rst`). These come from `signoff sim signoff/pll.toml flow`, which takes 4.0 core-minutes.
 
@@ -253,9 +253,9 @@ One module a file in `model/`, each written as its equations with its parameters
 
 The oscillator is started once. While it starts, the multiplexer passes the divider's own output to the PFD, so that each of the divider's early power-up edges meets a reference edge and only resets the PFD. The run pauses every 4 ns until the last two divided edges lie a division period apart, and the 80 MHz train is then placed 0.5 ns after the next one, the select switched to the buffer, and the run resumed to half a cycle after the 61st train edge (about 800 ns in all). The multiplexer's delay is read on the last copied edge, and the path from the buffer through it proved about 31 ps faster, so the first error is −469 ps rather than −500 ps. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle after the select rises (the record's select column). settle_ns is the time from the first train edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
 
-`signoff sim signoff/pll.toml lock --corner tt` on commit abd89f5 settles in 200.0 ns with 14.0 ps over the hold window and 8.68 mW, in 1774 s of CPU (29.6 minutes) on a busy machine. The earlier deck, which ran the start-up three times to place its reference pulses, settled in 221.3 ns with 8.4 ps in 1842 s. The plan allows 2 µs, but a 2 µs run took 50 minutes of CPU, so the run is cut to what its settling and hold window need. Three early runs did not settle (`doc/failures/lock-settling-tail.rst`). The behavioural and mixed runs settle in 625 and 175 ns.
+In the CI run of commit b8b947a it settles in 200.0 ns with 5.7 ps over the hold window and 8.68 mW, and its ngspice run took 2875 s of CPU on a machine with every core busy (1774 s for the run of commit abd89f5, which held 14.0 ps before the integral pump was balanced, on a less busy one). The earlier deck, which ran the start-up three times to place its reference pulses, settled in 221.3 ns with 8.4 ps in 1842 s. The plan allows 2 µs, but a 2 µs run took 50 minutes of CPU, so the run is cut to what its settling and hold window need. Three early runs did not settle (`doc/failures/lock-settling-tail.rst`). The behavioural and mixed runs settle in 625 and 175 ns.
 
-The bench's post script then compares the model with this run (row lock_model_agreement, `wicktail/lock_model.py`). It fits band 8 and the PFD, pumps, bias and divider with the loop bench's block decks in its own folder, reads the band, N, codes and vi preset from the deck, and runs the model from the run's first error and from the drift of the last two divided edges before the train, over the first 40 reference cycles. The multiplexer's copies reach the PFD 116 ps after the divider's edges, so each copied edge gives a dn pulse that the model's copies do not, and the 18.4 ps a cycle that these pulses add to the drift is taken out of the drift that the model is given. Given the drift as read, the model missed with 21.1%. With the correction it settles in 200 ns as the transistors do and differs by 2.3% over the 40 cycles (`signoff sim signoff/pll.toml lock --corner tt` on the tree of commit e31759d, whose transistor record is the same as that of the CI run of 5071855). The fit and model take 2.9 CPU-minutes, and the bench 36.2 in all on a busy machine (`doc/failures/lock-model-agreement.rst`).
+The bench's post script then compares the model with this run (row lock_model_agreement, `wicktail/lock_model.py`). It fits band 8 and the PFD, pumps, bias and divider with the loop bench's block decks in its own folder, reads the band, N, codes and vi preset from the deck, and runs the model from the run's first error and from the drift of the last two divided edges before the train, over the first 40 reference cycles. The multiplexer's copies reach the PFD 116 ps after the divider's edges, so each copied edge gives a dn pulse that the model's copies do not, and the drift that these pulses add (21.0 ps a cycle in the CI run of b8b947a, now that the model's pumps carry the fitted charge gain) is taken out of the drift that the model is given. Given the drift as read, the model missed with 21.1%. With the correction it settles in 200 ns as the transistors do and differs by 2.6% over the 40 cycles in the CI run of b8b947a. The fit, which runs the charge deck as well, and the model take 3.6 CPU-minutes (`doc/failures/lock-model-agreement.rst`).
 
 The ten-cycle deck of the loop bench could not take the same multiplexer. There the copies' lag pumped charge every cycle and moved the drift read before the ten cycles to 11 to 35 ps a cycle, so that deck keeps a behavioural copy (`doc/failures/loop-cycles-start.rst`, `signoff/pending`). In the lock run the 0.5 ns step outweighs that start.
 
