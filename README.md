@@ -279,10 +279,14 @@ The first, third, fourth and fifth are judged in `signoff/pll.toml` and the seco
 
 Benches share no results, and every bench simulates what it needs in its own run folder. CI must stay within 180 core-minutes, so that a two-core machine finishes inside 100 of CI's 120 minutes. signoff runs as many benches at once as the cores it may use, so each bench's own pool of ngspice runs is sized from `os.sched_getaffinity` (`blocks.pool_slots`): two runs at once wherever it may use two cores or more. signoff runs a fault's corners one after another, and with a pool of one the oversized top bit's three model benches kept one core of two busy for 39 minutes in the two-core CI of 5071855.
 
-Two clean-clone runs of `bash .ci/run` with an empty HOME followed the cuts below. The run of commit d6dd424 was pinned to cores 0 and 1 with nothing else on the machine for its first 70 minutes. It ended SIGNOFF FAIL, because the loop bench stopped in its own fit at ss_hot ("late is never set up to 1e-09 s of phase error", a PFD deck change that put the late run on free steps, taken back in commit 6173466). Its figure therefore leaves out about 9 CPU-minutes of the loop bench at ss_hot and the 4 to 5 that the PFD change saved over the six model benches. The run of commit 6173466, which is the same tree without that change, was pinned to cores 2 to 7 and shared the machine with the two-core run for its first 30 minutes.
+The tree of commit b8b947a adds two things to CI. The offset bench runs twenty more samples at tt, ten at ff_cold and six nominal runs at the ends of the vi window, about 15.7 CPU-minutes by `/usr/bin/time` of `signoff sim` of the offset bench by hand. The charge deck (`benches/model/charge.sp`) runs in each model bench, each loop bench and the lock bench's fit, ten runs of 42 s on a quiet core and 56 to 59 s in the six-core CI, about 8 CPU-minutes. No saving was found to pay for either. Its CI was run in two clean clones at once, each with an empty HOME: one pinned to cores 2 to 7, which exited 0 with pll SIGNOFF OPEN and all four faults caught, and one pinned to cores 0 and 1 (table below). With every core busy the six-core run took 283.7 core-minutes, and the two-core run shows that the tree is well over 100 minutes on two cores, so a two-core CI machine would run past CI's 120 minutes. `model_bench_cpu` stays in `signoff/pending` with these figures.
+
+Before that, two clean-clone runs of `bash .ci/run` with an empty HOME followed the cuts below. The run of commit d6dd424 was pinned to cores 0 and 1 with nothing else on the machine for its first 70 minutes. It ended SIGNOFF FAIL, because the loop bench stopped in its own fit at ss_hot ("late is never set up to 1e-09 s of phase error", a PFD deck change that put the late run on free steps, taken back in commit 6173466). Its figure therefore leaves out about 9 CPU-minutes of the loop bench at ss_hot and the 4 to 5 that the PFD change saved over the six model benches. The run of commit 6173466, which is the same tree without that change, was pinned to cores 2 to 7 and shared the machine with the two-core run for its first 30 minutes.
 
 | Run | Wall time | CPU (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|
+| commit b8b947a, six cores (2 to 7), beside the two-core run | 85.4 min (spec 54.6, faults 25.9) | 283.7 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
+| commit b8b947a, two cores (0 and 1), beside the six-core run for its first 88 minutes | not finished: the pll configuration's spec phase alone took 119.5 min (7170 s), and it ended about 126 min after the start with the faults still to run | not measured, since the run was stopped with the session | pll spec OPEN, the same rows as the six-core run |
 | commit 6173466, six cores (2 to 7) | 68.3 min (faults 21.5) | 204.2 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
 | commit d6dd424, two cores (0 and 1) | 93.1 min (about 69 before the faults, faults 23.7) | 175.6 core-minutes, to which the loop bench at ss_hot and the PFD deck add about 14 | pll SIGNOFF FAIL, loop at ss_hot |
 | commit 29eee8c, six cores (2 to 7) | 66.7 min (spec 42.7, faults 20.5) | 207.5 core-minutes | pll SIGNOFF OPEN |
