@@ -32,7 +32,7 @@ xload_high load_high vi_high vdd_bench 0 sg13g2_buf_1
 xload_off_low load_off_low off_low vdd_bench 0 sg13g2_buf_1
 xload_off_high load_off_high off_high vdd_bench 0 sg13g2_buf_1
 
-.option method=trap
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -67,6 +67,9 @@ Tried and not kept
    * - Scan with a 20 ns first plateau
      - band 0 read 1.1 MHz high at ss_hot
      - scan alone at ss_hot, by hand
+   * - ``trtol=20`` in the ten-cycle deck, so that more steps sit at the 8 ps limit
+     - 80906 Newton iterations against 90019 and 522 against 598 CPU-seconds, but the preset's drift read 2.71 against 0.80 ps a cycle and the errors of the ten cycles moved by up to 10.7 ps. By the drift, the tank ran about 0.4 MHz lower
+     - the ten-cycle deck of ``signoff sim`` of the loop bench at tt on commit 04e216e, by hand, the two runs side by side
 
 A 25 ps limit in the 60 ns settling run moved the first five errors by up to 6.3 ps against 50 ps, so the settling figures carry the 50 ps grid itself, and any change of the grid near the edges moves them by a few ps. ngspice takes one step limit for a whole transient, so a limit that is fine only near the edges was not tried.
 

@@ -1,14 +1,23 @@
 CPU of the model bench's block decks
 ====================================
 
-The model bench measures every block at its corner through the decks of ``benches/model`` (and the swing detector's sign-off deck) before it fits the model. In the CI run of commit 29eee8c on two cores these decks took 455, 406 and 536 CPU-seconds at tt, ss_hot and ff_cold, and the bench counts six times in CI (three corners for its rows and three for the fault bank_msb_oversized). Nearly all of a deck's time is ngspice's matrix load, so its cost follows the number of Newton iterations. We cut the pump deck. A cut to the PFD deck was taken back (below). The VCO table run, which is over half of the total, is unchanged, and the aim of 300 s a corner is not met.
+The model bench measures every block at its corner through the decks of ``benches/model`` (and the swing detector's sign-off deck) before it fits the model. In the CI run of commit 29eee8c on two cores these decks took 455, 406 and 536 CPU-seconds at tt, ss_hot and ff_cold, and the bench counts six times in CI (three corners for its rows and three for the fault bank_msb_oversized). Nearly all of a deck's time is ngspice's matrix load, so its cost follows the number of Newton iterations. We cut the pump deck and split the model bench's PFD deck (below). The VCO table run, which is over half of the total, is unchanged, and the aim of 300 s a corner is not met.
 
 PFD deck
 --------
 
-The deck runs the whole schedule of phase errors (27 reference cycles in the coarse run, 19 in the fine run) on steps of at most 50 ps, although only the first three aligned cycles need that step for the timing. We split it into two transients, the aligned cycles alone (41 ns) on 50 ps steps for ``pfd_timing`` and the whole schedule on free steps of up to 1 ns for ``late_flags``, and ended the late run with the last aligned cycle. The model bench's fits stayed the same to the last digit at every corner, and its PFD decks took 62 to 67 s a corner against 104 to 123 s.
+The deck runs the whole schedule of phase errors (27 reference cycles in the coarse run, 19 in the fine run), although only the three aligned cycles at its start need steps of 50 ps for the timing. In the model bench it now runs as two transients. The aligned cycles alone (41 ns) run on steps of at most 50 ps for ``pfd_timing``, and the whole schedule runs again on steps of at most 250 ps for ``late_flags``. The fine run skips the aligned transient, since its timing is not read. The loop bench's own fit runs one skew of 1 ns each way and keeps the single run on 50 ps steps (``split`` is 0 there).
 
-The split was taken back. In the clean-clone CI of commit d6dd424 the loop bench's own fit at ss_hot, which runs the same deck with one skew of 1 ns each way, stopped with "late is never set up to 1e-09 s of phase error". The late threshold sits near 0.95 ns at ss_hot, so at 1 ns the flag is a short pulse that the free steps did not resolve, and the 50 ps limit on the whole schedule is what the late flag needs near its threshold. The loop bench's fit had been checked at tt alone. The deck is again as it was before, so the PFD part of the results below no longer stands.
+A first split took the late run to steps of up to 1 ns. The model bench's fits stayed the same, but in the clean-clone CI of commit d6dd424 the loop bench's fit at ss_hot, which ran the same split deck, stopped with "late is never set up to 1e-09 s of phase error". The late threshold sits near 0.95 ns at ss_hot, so at 1 ns the flag is a short pulse that 1 ns steps did not resolve. That split was taken back. The model bench now uses the 250 ps limit, and the loop bench no longer shares the split.
+
+``measure_pfd`` was run by hand at each corner on the working tree of commit 04e216e, one core each with six runs at once, with the single 50 ps run (before) and with the split (after). The PFD fit is the same to the last digit at every corner:
+
+.. csv-table::
+   :header: "Corner", "Reset delay (ps)", "Late threshold (ns)", "Input delay (ps)", "Current (µA)", "CPU before / after (s)"
+
+   "tt", "216.934", "0.80", "251.818", "115.688", "139.2 / 97.4"
+   "ss_hot", "282.744", "0.95", "346.741", "92.429", "133.4 / 102.3"
+   "ff_cold", "164.957", "0.65", "183.172", "167.071", "139.0 / 104.9"
 
 The 50 ps limit also sets the timing. The PFD current is a mean over time points, so the step pattern sets it (116.0 µA on the 50 ps record at tt against 72.3 µA as a mean over time), and on free steps the reset delay read 211.18 ps against 216.72 ps.
 
@@ -22,7 +31,7 @@ Results
 
 Fits were compared value by value between ``fit.json`` files. At tt the run before is ``python3 -m wicktail.model_bench --corner tt --fit-only`` on commit 45b3ca6, pinned to two cores beside the other work on the machine, and the run after is the same command on commit 35975dd. At ss_hot and ff_cold the runs after are the same command on commits 35975dd and a46bdd8, and the fits before are those of the CI run of 29eee8c. Every fitted value is the same to the last digit at every corner, except the swing detector's response time, which commit 45b3ca6 changed outside these decks (92.25 against 92.23 ns at tt). The PFD decks of commit a46bdd8 were also run alone at tt and ss_hot (``measure_pfd`` by hand, one core each) and gave the same PFD fit to the last digit. Beside them the PFD decks of commit 45b3ca6 ran alone at ss_hot and ff_cold in the same way and took 112.8 and 103.8 s (coarse and fine together), against 72.4 s at ss_hot for commit a46bdd8 and 62.9 s at ff_cold in its model bench run.
 
-CPU time in seconds from each run's ``cpu.json``. ngspice's own time of the same deck varied by about 10% between runs on the shared machine, as the VCO table's figures show.
+CPU time in seconds from each run's ``cpu.json``. Its PFD rows are those of the 1 ns split of commit a46bdd8, which was taken back. The split as it stands is in the PFD section above. ngspice's own time of the same deck varied by about 10% between runs on the shared machine, as the VCO table's figures show.
 
 .. csv-table::
    :header: "Deck", "tt before / after", "ss_hot CI / after", "ff_cold CI / after"
@@ -48,6 +57,7 @@ Tried and not adopted
 - ``trtol=20`` on the late run took 26% fewer iterations and gave the same coarse flags at tt, but the late pulses overshot to 1.28 V. How far the fine skews next to the threshold sit from a change of flag is not known, so the tolerance was kept.
 - ``itl4=30`` on the late run gave exactly the same iterations, since its rejected points come from the truncation error and not from Newton failures.
 - ``gminsteps=0`` in the pump deck cut its operating point from 712 to 514 iterations, but the operating point moved slightly and the enable time of pump_prop moved from 253.75 to 253.86 ns.
+- ``trtol=20`` in the VCO table run (the model bench's deck of ``signoff sim`` at tt on commit 04e216e, by hand). It took 245 against 283 CPU-seconds, with 10688 against 12451 Newton iterations in its delay section, but the table moved by up to 0.91 MHz at the vi points and 1.28 MHz at the vp points, Kvp by up to 1.5% and the least overlap from 35.00 to 34.64 MHz. That is more than the 0.3 MHz that a cut may move the table (below).
 - A delay section of 15 to 17 ns instead of 20 ns in the VCO run, read on the 20 ns records of the CI run of 29eee8c. The LO buffer delay stays within 0.5 ps, but its current (a mean over time points) moves by up to 6% (2.99 against 2.81 mA at 17 ns at ff_cold).
 
 Not changed

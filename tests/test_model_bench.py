@@ -48,6 +48,93 @@ def test_pfd_edges_run_forward_in_time():
     assert any(abs(time - lead) < 1e-13 for time in times)
 
 
+
+def write_record(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
+
+def pulse(time, start, width, high=1.2):
+    return np.where((time >= start) & (time < start + width), high, 0.0)
+
+
+def aligned_record(folder, up_width=200e-12, dn_width=240e-12, delay=50e-12, stop=None):
+    """Aligned PFD cycles: ref and div rise together, up and dn follow after delay."""
+    stop = stop or model_bench.PFD_ALIGNED_S
+    time = np.arange(0.0, stop, 1e-12)
+    ref, up, dn = (np.zeros_like(time) for _ in range(3))
+    for cycle in range(model_bench.PFD_ALIGNED_CYCLES + 1):
+        edge = model_bench.PFD_START_S + cycle * model_bench.PFD_CYCLE_S
+        ref += pulse(time, edge, model_bench.PFD_CYCLE_S / 2)
+        up += pulse(time, edge + delay, up_width)
+        dn += pulse(time, edge + delay, dn_width)
+    current = np.where(time < model_bench.PFD_START_S + 2 * model_bench.PFD_CYCLE_S, 100e-6, 140e-6)
+    write_record(folder / "pfd.dat", {"time": time, "v(ref)": ref, "v(div)": ref, "v(up)": up, "v(dn)": dn,
+                                      "v(late)": np.zeros_like(time), "ipfd": current})
+
+
+def test_pfd_timing_of_a_known_record(tmp_path):
+    aligned_record(tmp_path)
+    result = model_bench.pfd_timing(blocks.Run("pfd", tmp_path, 0.0), 1.2)
+    assert result["reset_delay_s"] == pytest.approx(220e-12, abs=2e-12)
+    assert result["delay_s"] == pytest.approx(50e-12, abs=2e-12)
+    assert result["current_a"] == pytest.approx(120e-6, rel=1e-2)
+
+
+def test_pfd_timing_of_a_short_record_fails(tmp_path):
+    aligned_record(tmp_path, stop=model_bench.PFD_START_S + 2.5 * model_bench.PFD_CYCLE_S)
+    with pytest.raises(FitError):
+        model_bench.pfd_timing(blocks.Run("pfd", tmp_path, 0.0), 1.2)
+
+
+def test_late_flags_read_the_late_record(tmp_path):
+    cycles, tests = model_bench.pfd_schedule([1e-9, -0.5e-9])
+    stop = model_bench.PFD_START_S + (len(cycles) + 1) * model_bench.PFD_CYCLE_S
+    time = np.arange(0.0, stop, 10e-12)
+    late = model_bench.PFD_START_S + tests[1] * model_bench.PFD_CYCLE_S + 3e-9
+    write_record(tmp_path / "late.dat", {"time": time, "v(late)": pulse(time, late, 1e-9)})
+    # The aligned record holds a late pulse in the first test, which must not be read.
+    early = model_bench.PFD_START_S + tests[0] * model_bench.PFD_CYCLE_S + 3e-9
+    write_record(tmp_path / "pfd.dat", {"time": time, "v(late)": pulse(time, early, 1e-9)})
+    assert model_bench.late_flags(blocks.Run("pfd", tmp_path, 0.0), tests, 1.2) == [False, True]
+
+
+def test_late_flags_without_the_late_record_fail(tmp_path):
+    aligned_record(tmp_path)
+    with pytest.raises(BenchError):
+        model_bench.late_flags(blocks.Run("pfd", tmp_path, 0.0), [3], 1.2)
+
+
+class SubmitRecorder:
+    def __init__(self):
+        self.calls = []
+
+    def submit(self, setup, deck, name, fills=None, **params):
+        self.calls.append((deck, name, params))
+        return None
+
+
+@pytest.mark.parametrize("split, timing", [(False, True), (True, True), (True, False)])
+def test_pfd_run_parameters(split, timing):
+    pool = SubmitRecorder()
+    _, tests = model_bench.pfd_run(pool, None, "pfd", [1e-9, -1e-9], split=split, timing=timing)
+    deck, _, params = pool.calls[0]
+    assert deck == "pfd.sp" and tests == [3, 5]
+    assert (params["split"], params["timing"]) == (int(split), int(timing))
+    assert params["taligned"] == pytest.approx(41e-9)
+    assert params["late_step"] == pytest.approx(250e-12)
+    assert params["tstop"] == pytest.approx(2e-9 + 8 * 12.5e-9)
+
+
+def test_pfd_deck_writes_both_records(tmp_path):
+    setup = blocks.Setup("tt", 1.2, 27.0, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
+    text = blocks.deck_text(setup, "pfd.sp", {"tstop": 1e-7, "split": 1, "timing": 0},
+                            {"DIV_EDGES": "0 0"})
+    assert "split=1 timing=0" in text
+    assert text.count("wrdata late.dat") == 2 and "wrdata pfd.dat" in text
+
+
 # TRIM CHORD
 def test_trim_chord_over_unequal_offsets():
     tree = linear_fit()

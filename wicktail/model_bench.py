@@ -35,6 +35,8 @@ PFD_CYCLE_S = 12.5e-9
 PFD_START_S = 2e-9
 PFD_TEDGE_S = 100e-12
 PFD_ALIGNED_CYCLES = 3
+PFD_ALIGNED_S = PFD_START_S + PFD_ALIGNED_CYCLES * PFD_CYCLE_S + 1.5e-9   # past every window of pfd_timing
+PFD_LATE_STEP_S = 250e-12   # largest step of the split deck's late run
 # The charge deck's errors about the lock skew, which must cover it with 20 ps on either side.
 CHARGE_NEAR_S = [step * 1e-12 for step in range(-20, 51, 10)]
 CHARGE_SPAN_S = 20.5e-12   # half width of the slope fit about the lock skew
@@ -318,15 +320,20 @@ def pfd_edges(cycles):
     return " ".join(points)
 
 
-def pfd_run(pool, setup, name, skews):
+def pfd_run(pool, setup, name, skews, split=False, timing=True):
+    """The PFD deck over the schedule of skews. A split run reads its timing on the aligned cycles
+    alone, unless timing is False, and the late flag over the schedule on steps of up to
+    PFD_LATE_STEP_S. Otherwise one run on 50 ps steps gives both."""
     cycles, tests = pfd_schedule(skews)
     stop = PFD_START_S + (len(cycles) + 1) * PFD_CYCLE_S
-    future = pool.submit(setup, "pfd.sp", name, fills={"DIV_EDGES": pfd_edges(cycles)}, tstop=stop)
+    future = pool.submit(setup, "pfd.sp", name, fills={"DIV_EDGES": pfd_edges(cycles)}, tstop=stop,
+                         split=int(split), timing=int(timing), taligned=PFD_ALIGNED_S,
+                         late_step=PFD_LATE_STEP_S)
     return future, tests
 
 
 def late_flags(run, tests, vdd):
-    record = run.table("pfd.dat")
+    record = run.table("late.dat")
     flags = []
     for cycle in tests:
         start = PFD_START_S + cycle * PFD_CYCLE_S + 1.5e-9
@@ -338,6 +345,9 @@ def late_flags(run, tests, vdd):
 def pfd_timing(run, vdd):
     record = run.table("pfd.dat")
     time_s = record["time"]
+    end = PFD_START_S + PFD_ALIGNED_CYCLES * PFD_CYCLE_S
+    if time_s[-1] < end:
+        raise FitError(f"the PFD record stops at {time_s[-1]:.4g} s, before the aligned cycles end at {end:.4g} s")
     cycle = PFD_ALIGNED_CYCLES - 1
     start = PFD_START_S + cycle * PFD_CYCLE_S - 1e-9
     stop = start + PFD_CYCLE_S / 2
@@ -356,7 +366,7 @@ def pfd_timing(run, vdd):
 
 def start_pfd(pool, setup):
     coarse = [sign * skew for skew in PFD_COARSE_S for sign in (1, -1)]
-    future, tests = pfd_run(pool, setup, "pfd_coarse", coarse)
+    future, tests = pfd_run(pool, setup, "pfd_coarse", coarse, split=True)
     return future, coarse, tests
 
 
@@ -371,7 +381,7 @@ def measure_pfd(pool, setup, future, coarse, tests, notes=None):
     fine = []
     for sign, (low, high) in brackets.items():
         fine += [sign * (low + (high - low) * k / PFD_FINE_STEPS) for k in range(1, PFD_FINE_STEPS)]
-    future, fine_tests = pfd_run(pool, setup, "pfd_fine", fine)
+    future, fine_tests = pfd_run(pool, setup, "pfd_fine", fine, split=True, timing=False)
     fine_run = future.result()
     fine_flags = late_flags(fine_run, fine_tests, setup.vdd)
 

@@ -43,7 +43,7 @@ xload_i ibias_i ibias_i vdd_ip vdd_ip sg13_lv_pmos w=32u l=2u ng=8
 vtail_drain tail_drain 0 {vdd - 0.3}
 vtail_supply vdd_tail 0 {vdd}
 xtail tail_drain vbias_tail vdd_tail vdd_tail sg13_lv_pmos w=300u l=0.5u ng=60
-.option method=trap
+.option method=trap klu
 
 .control
 set wr_singlescale

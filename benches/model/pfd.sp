@@ -1,6 +1,10 @@
 PFD reset delay, input delay, supply current and late flag against phase error, loaded by the pumps
-.param tref=12.5n tedge=100p tstart=2n tstop=100n
+.param tref=12.5n tedge=100p tstart=2n tstop=100n split=0 timing=1 taligned=41n late_step=250p
 .csparam tstop_value={tstop}
+.csparam split_value={split}
+.csparam timing_value={timing}
+.csparam taligned_value={taligned}
+.csparam late_step_value={late_step}
 
 * SUPPLIES
 vip vdd_ip 0 {vdd}
@@ -39,8 +43,30 @@ xrhold hold vi 0 rppd w=8u l=1u b=0 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p $&tstop_value 0 50p
-let ipfd = -i(vpfd)
-wrdata pfd.dat v(ref) v(div) v(up) v(dn) v(late) ipfd
+
+* ONE RUN
+* Every cycle on steps of at most 50 ps. A late flag set at 1 ns of error near a threshold of
+* 0.95 ns is a short pulse, which steps of 1 ns missed at ss_hot.
+if $&split_value = 0
+  tran 5p $&tstop_value 0 50p
+  let ipfd = -i(vpfd)
+  wrdata pfd.dat v(ref) v(div) v(up) v(dn) v(late) ipfd
+  wrdata late.dat v(late)
+else
+
+* ALIGNED CYCLES
+* Widths, delays and current are read on steps of at most 50 ps. The current is a mean over time
+* points, which the step sets.
+  if $&timing_value
+    tran 5p $&taligned_value 0 50p
+    let ipfd = -i(vpfd)
+    wrdata pfd.dat v(ref) v(div) v(up) v(dn) v(late) ipfd
+  end
+
+* PHASE ERRORS
+* The whole schedule again for the late flag alone, on steps of up to late_step.
+  tran 5p $&tstop_value 0 $&late_step_value
+  wrdata late.dat v(late)
+end
 .endc
 .end
