@@ -321,7 +321,7 @@ Two commands set up and run everything on a fresh machine with the kit under `$P
 
 ```
 make lock     # the main job: the whole loop on transistors at tt (about 30 minutes)
-make test     # unit tests, then signoff run of signoff/vco_bank.toml and signoff/pll.toml, whole, then the pending list
+make test     # unit tests beside signoff run of signoff/vco_bank.toml and signoff/pll.toml, whole, then the pending list
 ```
 
 `make crossings` runs the shortest bench of each block at four corners beyond CI's three (ss, −40 °C and 1.14 V; ff, 125 °C and 1.14 V; typical transistors with wcs and with bcs passives) through `signoff sim` on `crossings/pll.toml` and `crossings/vco_bank.toml`, which add those corners to the sign-off configurations, and writes `build/crossings/results.md`. The results of its last run, misses included, are in `doc/crossings.rst` (74.6 minutes of CPU and 50.2 minutes of wall time on two cores, on the tree of commit a7ebd75). `make layout` draws the bank's GDS and `make extracted` extracts it and joins its fingers. `make staircase` runs the model bench's full 13-point VCO staircase at every corner into `build/staircase/`, the reference for the short table. `make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots PLOT_RUN='CI of 1234abc'` redraws `doc/img/lock_transient.png` from the last lock run and `doc/img/bank_layout.png` from the GDS (`scripts/plot_layout.py`, with the klayout module and matplotlib of the project's Python), with PLOT_RUN naming the run by commit in both titles. `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
