@@ -409,6 +409,8 @@ def test_trim_ratio_needs_both_constants(tmp_path, text):
 
 STEPPING = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xint.xn\n"
             "Warning: singular matrix:  check node xpfd.up_mid\n")
+# An OSDI debug line left without its newline, with ngspice's warning printed after it
+DEBUG_LINE = "OSDI(debug) n.xbias.xrs.nr1: WARNING: V(i1,c) voltage is greater than specified by"
 
 
 @pytest.mark.parametrize("log, fatal", [
@@ -417,6 +419,9 @@ STEPPING = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  ch
     (STEPPING + "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node vp\n", 1),
     (STEPPING + "Error: no such vector\nNote: Dynamic gmin stepping completed\n", 1),
     ("Warning: singular matrix:  check node xint.xn\n", 1),
+    (STEPPING + DEBUG_LINE + "Warning: singular matrix:  check node x211#NOI\nNote: Dynamic gmin stepping completed\n", 0),
+    (STEPPING + DEBUG_LINE + "Warning: singular matrix:  check node x211#NOI\nWarning: Dynamic gmin stepping failed\n", 3),
+    ("Note: Dynamic gmin stepping completed\n" + DEBUG_LINE + "Warning: singular matrix:  check node x211#NOI\n", 1),
 ])
 def test_singular_matrix_only_passes_inside_completed_gmin_stepping(log, fatal):
     assert len(loop_bench.fatal_lines(log)) == fatal

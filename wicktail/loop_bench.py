@@ -41,8 +41,10 @@ OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 FATAL = re.compile(r"(?im)^(?!error: measure).*(error|aborted|timestep too small|singular matrix|op failed|fatal|cannot find|unknown subckt|not found).*$")
 # A singular matrix met while gmin stepping still finds the operating point is only a step that
-# ngspice retries, so those warnings are left out where the stepping completed.
+# ngspice retries, so those warnings are left out where the stepping completed. ngspice can print
+# the warning onto the end of an OSDI debug line that has no newline, so it is cut wherever it sits.
 GMIN_STEPPING = re.compile(r"(?ms)^Note: Starting dynamic gmin stepping$(.*?)^Note: Dynamic gmin stepping completed$")
+RETRIED = re.compile(r"Warning: singular matrix:[^\n]*")
 
 
 class BenchError(Exception):
@@ -112,8 +114,7 @@ def cpu_seconds():
 
 def fatal_lines(text):
     def retried(stepping):
-        return "".join(line for line in stepping.group(0).splitlines(True)
-                       if not line.startswith("Warning: singular matrix:"))
+        return RETRIED.sub("", stepping.group(0))
 
     return [match.group(0) for match in FATAL.finditer(GMIN_STEPPING.sub(retried, text))]
 
