@@ -75,9 +75,86 @@ The offset bench as CI runs it, thirty samples and two window ends at tt, ten sa
 
 With the fault pump_int_down_bit2_half applied to a copy of the tree of commit e44d1e2 (SUD 5.7 / SDD 2.5 µm), the ten samples at tt read 91.3 to 133.0 ps, all failing static_phase_error (``signoff sim signoff/pll.toml offset --corner tt --samples 10``).
 
-Open
-----
+Window ends with mismatch
+-------------------------
 
-The rows sample only vi at 0.63 V. A hand run of a copy of the deck at ss_hot with vi started at vhi gave −10.38 to +32.14 ps over the first ten samples, sample 4 over the limit and sample 2 at 29.49 ps (vi_share = 0.75, cells of commit e44d1e2 with SUD 5.7 / SDD 2.5 µm). At ff_cold the same run gave −1.82 to +33.72 ps, with sample 10 over the limit. On 6d41d10 the nominal vhi ends sit at +14.2 ps at ss_hot and +17.0 ps at ff_cold, against −4.3 and +3.7 ps at vlo, so the pump's charge at zero skew still moves with vi. This stands in ``signoff/pending`` (offset_window_mismatch). A current source with more headroom at vhi was not tried, and the same samples were not run on the tree before the fix.
+The rows above sampled mismatch only with vi at 0.63 V. We added offset_window_mismatch, ten samples with vi started at vlo and at vhi at ss_hot, and ran the same samples at ff_cold (``signoff sim signoff/pll.toml offset --corner C --samples 10 --at vi_share=0.25`` and ``=0.75`` on the tree of commit 04e216e, schematic with the bank extracted). ss_hot missed at both ends:
+
+=========================  ========================  ========================
+Corner                     vi at vlo                 vi at vhi
+=========================  ========================  ========================
+ss_hot, 10 samples         −34.06 to +6.00 ps        −23.60 to +31.04 ps
+ff_cold, 10 samples        −8.92 to +5.16 ps         −13.95 to +25.17 ps
+=========================  ========================  ========================
+
+Sample 8 at ss_hot read −34.06 ps at vlo and sample 6 +31.04 ps at vhi. The offset of a sample does not simply follow vi between the ends. At ff_cold eight of the ten samples at 0.63 V lie below both of their ends, and at ss_hot sample 1 lies 2.7 ps below its vlo end, so samples at the ends do not bound those at 0.63 V.
+
+Cause
+~~~~~
+
+A dc sweep of the pump alone, with up or dn held on and vi forced, shows what moves with vi. The unit sources (L 2 µm) run short of headroom at vhi: at ss_hot they give 73.2 µA with vi at 0.35 V and 71.1 µA at 0.85 V, where xu sits 0.23 V below the supply. The sinks lose current at vlo the same way, 70.8 µA at 0.35 V against 73.2 µA at 0.85 V. Over a dn pulse of about 210 ps such a current difference moves the balance by about 2 ps for each percent. The rest is in the switches. At vhi the NMOS switches drop 0.31 to 0.41 V, and at vlo the PMOS switches 0.39 to 0.45 V, so the step of xp and xn at each hand-over, which balances the cycle at 0.63 V, grows towards the ends. The dump buffer also falls behind vi at vhi at ss_hot (8 mV low at 0.85 V, against 3.8 mV at 0.65 V).
+
+Attempts
+~~~~~~~~
+
+Each attempt is a hand run of a copy of the offset deck with the pump's netlist edited and nominal devices. Its offset is the drift of vi in one run at zero skew over 6.6 µV a cycle for each ps, which came within 1.2 ps of the full search on the cell before.
+
+==================================================  ======================  ======================  ======================
+Pump (vi at vlo / 0.63 V / vhi)                     tt                      ss_hot                  ff_cold
+==================================================  ======================  ======================  ======================
+SUD 5.75 / SDD 2.55 µm (before)                     +5.3 / −2.4 / +4.5      −4.6 / +1.7 / +15.3     +3.3 / +2.5 / +16.7
+dump and output switches alike (8 and 4 µm)         +18.2 / +7.1 / +1.4     −6.9 / −17.8 / −8.4     +33.6 / +16.0 / +10.2
+SDD 4 µm, SUD 5.75 µm                               −6.9 / −19.2 / −16.7    −42.5 / −54.0 / −36.8   +13.8 / −3.5 / −0.8
+SDD 4 µm, SUD 6.5 µm                                +3.4 / −8.3 / −9.0      −28.1 / −39.4 / −25.2   +22.0 / +4.6 / +4.1
+transmission gates, alike                           +93.9 / +51.1 / +102.8  +75.4 / +29.1 / +116.3  +115.7 / +62.2 / +109.3
+transmission gates, a quarter size                  +22.9 / +12.2 / +66.2   +17.2 / +11.6 / +64.0   +32.4 / +17.2 / +67.5
+sources twice as wide                               +11.4 / +3.6 / +9.2     +5.5 / +11.8 / +18.5    +7.5 / +6.5 / +19.3
+sources and sinks twice as wide                     +11.6 / +4.5 / +10.6    +9.9 / +15.3 / +23.8    +7.7 / +7.2 / +20.5
+sources twice as wide, SDD 2.75 µm                  +7.9 / 0.0 / +5.1       −2.7 / −0.5 / +6.8      +8.4 / +4.8 / +15.8
+sources twice as wide, SDD 2.65 µm (kept)           +9.6 / +1.8 / +7.1      +1.2 / +5.4 / +12.4     +7.8 / +5.7 / +17.5
+==================================================  ======================  ======================  ======================
+
+- Dump and output switches of equal width remove the step that balances the cycle, and the offset then falls with vi at tt and ff_cold by 17 to 23 ps. The ends move with the overdrive of the weak switch at each end, so equal drops alone do not hold the balance.
+- Transmission gates (an NMOS beside each PMOS switch and a PMOS beside each NMOS switch, on the complementary PFD outputs) added far more dn charge, most of it at vhi. The added device of each pair takes its gate from the other PFD output, one inverter later. The likely cause, not checked by a run, is that the output and dump paths of a pair then conduct together for an inverter delay at each edge and tie vi to the dump node, which sits below vi at vhi. They were not kept.
+- Sources twice as wide (MSP0 to MSP3, with MPD, MPC and MPCB, so that every current is unchanged) lose 2.0% instead of 2.9% of their current at vhi at ss_hot, and narrow the spread of the ss_hot curve from 19.9 to 13.0 ps. Sinks twice as wide as well (MSN, MND, MBX and MBT) did not narrow it further and were not kept.
+- With the wider sources the whole curve moved towards dn, and a wider SDD brings ss_hot back. With SDD 2.75 µm, sample 8 at ss_hot read −31.84 ps at vlo and −30.39 ps at 0.63 V (full search), so ss_hot has to sit a few ps towards dn. SDD 2.65 µm put sample 8 at −28.02 and −25.85 ps and sample 6 at +27.81 ps at vhi, and was kept.
+
+Fix
+~~~
+
+The unit sources of pump_int are twice as wide at the same length (40 µm in ten fingers for a unit), with the diode MPD, the reference mirror MPC and the cascode bias MPCB scaled with them, and SDD is 2.65 µm. The ports and the PFD are unchanged. The currents at code 5 with vi at 0.6 V move by 0.5 to 0.6% (62.26 to 62.54 µA up and 62.80 to 63.12 µA down at tt, 73.04 to 73.46 and 73.07 to 73.43 µA at ss_hot, 58.79 to 59.09 and 59.59 to 59.96 µA at ff_cold, dc sweep of the pump alone with the bias cell), and the two move together. The balance at zero skew still moves with vi, by about 10 ps between the nominal ends at ss_hot and 9 ps at ff_cold, but the samples now stay within the limit at both ends.
+
+Runs
+~~~~
+
+``signoff sim signoff/pll.toml offset`` at each corner on the tree of commit cadc3f5 (schematic with the bank extracted), with ``--samples 10`` at ss_hot and ff_cold, and ``--at vi_share=0.25,0.75`` for the window ends:
+
+==============================================  ========================  ========================
+Row                                             Before (04e216e)          After (cadc3f5)
+==============================================  ========================  ========================
+static_phase_error, tt, 10                      −24.69 to +4.51 ps        −19.35 to +8.85 ps
+offset_tt_samples, tt, 30                       −24.69 to +13.78 ps       −20.78 to +17.24 ps
+offset_ss_hot, 10                               −29.46 to +13.94 ps       −25.85 to +16.89 ps
+offset_ff_cold, 10                              −16.83 to +7.82 ps        −12.89 to +11.60 ps
+offset_window_ends, tt, vlo / vhi               +6.17 / +4.94 ps          +10.75 / +7.49 ps
+offset_window_ends, ss_hot                      −4.25 / +14.18 ps         +1.29 / +11.64 ps
+offset_window_ends, ff_cold                     +3.70 / +16.96 ps         +8.76 / +17.82 ps
+offset_window_mismatch, ss_hot, vlo             −34.06 to +6.00 ps        −28.02 to +10.30 ps
+offset_window_mismatch, ss_hot, vhi             −23.60 to +31.04 ps       −26.86 to +27.81 ps
+offset_vhi_ff_cold, 10                          −13.95 to +25.17 ps       −14.11 to +26.59 ps
+ff_cold, vlo, 10 (no row)                       −8.92 to +5.16 ps         −3.08 to +10.52 ps
+==============================================  ========================  ========================
+
+The "before" figures of the first seven rows are those of commit 6d41d10 above, whose cells are those of 04e216e. The thirty samples at tt have a mean of −0.3 ps and a standard deviation of 10.6 ps. The worst samples are sample 8 at ss_hot (−28.02 ps at vlo) and sample 6 (+27.81 ps at vhi), 2.0 and 2.2 ps from the limit. At ff_cold with vi at vlo the samples spread by 4.6 ps (one standard deviation) against 12.2 ps at vhi, so only vhi has a row there.
+
+The fault patch pump_int_down_bit2_half applies to the final cell unchanged. With it, the first three samples at tt read −113.3, −105.8 and −97.5 ps (hand runs of copies of the offset deck with the patched netlist, the search stopping once the error passes 60 ps), all failing static_phase_error. The other seven samples were not run.
+
+CPU
+~~~
+
+The offset bench as CI ran it before, thirty samples and two window ends at tt and ten samples and two window ends at ss_hot and ff_cold, took 1470 CPU-seconds (above). The rows added here add twenty runs at ss_hot and ten at ff_cold. ``/usr/bin/time`` of ``signoff sim --samples 10 --at vi_share=0.25,0.75`` took 655 s at ss_hot and 628 s at ff_cold on the final cell (twenty samples and two nominal ends each, one core each, with the bank's extraction). Of the ff_cold figure, the ten samples at vlo (about 290 s) are not in the rows, so the bench now costs about 1470 + 600 + 300 = 2370 CPU-seconds, about 15 CPU-minutes more than before. No saving was found to pay for it:
+
+- Samples at the ends do not bound the samples at 0.63 V (above, and sample 1 at ss_hot on the final cell: −11.94, −17.94 and −9.61 ps at vlo, 0.63 V and vhi), so offset_ss_hot and offset_ff_cold stay.
+- A slope guess for each corner (6.86 µV/ps at ss_hot and 6.19 at ff_cold in place of 6.4) would have spared one run in 40 samples, since most samples already end after two runs.
 
 The model bench and the lock bench were not run on this cell.
