@@ -89,6 +89,8 @@ ff_cold, 10 samples        −8.92 to +5.16 ps         −13.95 to +25.17 ps
 
 Sample 8 at ss_hot read −34.06 ps at vlo and sample 6 +31.04 ps at vhi. The offset of a sample does not simply follow vi between the ends. At ff_cold eight of the ten samples at 0.63 V lie below both of their ends, and at ss_hot sample 1 lies 2.7 ps below its vlo end, so samples at the ends do not bound those at 0.63 V.
 
+offset_window_mismatch samples both ends at ss_hot. offset_vhi_ff_cold samples vhi at ff_cold, where with vi at vlo the samples spread by less than half as much (4.9 against 11.9 ps, one standard deviation) and stay within 8.9 ps.
+
 Cause
 ~~~~~
 
@@ -111,26 +113,23 @@ transmission gates, a quarter size                  +22.9 / +12.2 / +66.2   +17.
 sources twice as wide                               +11.4 / +3.6 / +9.2     +5.5 / +11.8 / +18.5    +7.5 / +6.5 / +19.3
 sources and sinks twice as wide                     +11.6 / +4.5 / +10.6    +9.9 / +15.3 / +23.8    +7.7 / +7.2 / +20.5
 sources twice as wide, SDD 2.75 µm                  +7.9 / 0.0 / +5.1       −2.7 / −0.5 / +6.8      +8.4 / +4.8 / +15.8
-sources twice as wide, SDD 2.65 µm (kept)           +9.6 / +1.8 / +7.1      +1.2 / +5.4 / +12.4     +7.8 / +5.7 / +17.5
+sources twice as wide, SDD 2.65 µm                  +9.6 / +1.8 / +7.1      +1.2 / +5.4 / +12.4     +7.8 / +5.7 / +17.5
 ==================================================  ======================  ======================  ======================
 
 - Dump and output switches of equal width remove the step that balances the cycle, and the offset then falls with vi at tt and ff_cold by 17 to 23 ps. The ends move with the overdrive of the weak switch at each end, so equal drops alone do not hold the balance.
 - Transmission gates (an NMOS beside each PMOS switch and a PMOS beside each NMOS switch, on the complementary PFD outputs) added far more dn charge, most of it at vhi. The added device of each pair takes its gate from the other PFD output, one inverter later. The likely cause, not checked by a run, is that the output and dump paths of a pair then conduct together for an inverter delay at each edge and tie vi to the dump node, which sits below vi at vhi. They were not kept.
 - Sources twice as wide (MSP0 to MSP3, with MPD, MPC and MPCB, so that every current is unchanged) lose 2.0% instead of 2.9% of their current at vhi at ss_hot, and narrow the spread of the ss_hot curve from 19.9 to 13.0 ps. Sinks twice as wide as well (MSN, MND, MBX and MBT) did not narrow it further and were not kept.
-- With the wider sources the whole curve moved towards dn, and a wider SDD brings ss_hot back. With SDD 2.75 µm, sample 8 at ss_hot read −31.84 ps at vlo and −30.39 ps at 0.63 V (full search), so ss_hot has to sit a few ps towards dn. SDD 2.65 µm put sample 8 at −28.02 and −25.85 ps and sample 6 at +27.81 ps at vhi, and was kept.
+- With the wider sources the whole curve moved towards dn, and a wider SDD brings ss_hot back. With SDD 2.75 µm, sample 8 at ss_hot read −31.84 ps at vlo and −30.39 ps at 0.63 V (full search), so ss_hot has to sit a few ps towards dn. SDD 2.65 µm put sample 8 at −28.02 and −25.85 ps and sample 6 at +27.81 ps at vhi.
 
-Fix
-~~~
+Wider sources and the loop bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The unit sources of pump_int are twice as wide at the same length (40 µm in ten fingers for a unit), with the diode MPD, the reference mirror MPC and the cascode bias MPCB scaled with them, and SDD is 2.65 µm. The ports and the PFD are unchanged. The currents at code 5 with vi at 0.6 V move by 0.5 to 0.6% (62.26 to 62.54 µA up and 62.80 to 63.12 µA down at tt, 73.04 to 73.46 and 73.07 to 73.43 µA at ss_hot, 58.79 to 59.09 and 59.59 to 59.96 µA at ff_cold, dc sweep of the pump alone with the bias cell), and the two move together. The balance at zero skew still moves with vi, by about 10 ps between the nominal ends at ss_hot and 9 ps at ff_cold, but the samples now stay within the limit at both ends.
+The last attempt, commit cadc3f5, made the unit sources twice as wide at the same length (40 µm in ten fingers for a unit), with the diode MPD, the reference mirror MPC and the cascode bias MPCB scaled with them, and SDD 2.65 µm. The ports and the PFD were unchanged. The currents at code 5 with vi at 0.6 V moved by 0.5 to 0.6% (62.26 to 62.54 µA up and 62.80 to 63.12 µA down at tt, 73.04 to 73.46 and 73.07 to 73.43 µA at ss_hot, 58.79 to 59.09 and 59.59 to 59.96 µA at ff_cold, dc sweep of the pump alone with the bias cell), the two together. The balance at zero skew still moved with vi, by about 10 ps between the nominal ends at ss_hot and 9 ps at ff_cold, but every offset row was met.
 
-Runs
-~~~~
-
-``signoff sim signoff/pll.toml offset`` at each corner on the tree of commit cadc3f5 (schematic with the bank extracted), with ``--samples 10`` at ss_hot and ff_cold, and ``--at vi_share=0.25,0.75`` for the window ends:
+``signoff sim signoff/pll.toml offset`` at each corner (schematic with the bank extracted), with ``--samples 10`` at ss_hot and ff_cold, and ``--at vi_share=0.25,0.75`` for the window ends:
 
 ==============================================  ========================  ========================
-Row                                             Before (04e216e)          After (cadc3f5)
+Row                                             Cell of 04e216e           Cell of cadc3f5
 ==============================================  ========================  ========================
 static_phase_error, tt, 10                      −24.69 to +4.51 ps        −19.35 to +8.85 ps
 offset_tt_samples, tt, 30                       −24.69 to +13.78 ps       −20.78 to +17.24 ps
@@ -145,16 +144,16 @@ offset_vhi_ff_cold, 10                          −13.95 to +25.17 ps       −1
 ff_cold, vlo, 10 (no row)                       −8.92 to +5.16 ps         −3.08 to +10.52 ps
 ==============================================  ========================  ========================
 
-The "before" figures of the first seven rows are those of commit 6d41d10 above, whose cells are those of 04e216e. The thirty samples at tt have a mean of −0.3 ps and a standard deviation of 10.6 ps. The worst samples are sample 8 at ss_hot (−28.02 ps at vlo) and sample 6 (+27.81 ps at vhi), 2.0 and 2.2 ps from the limit. At ff_cold with vi at vlo the samples spread by 4.6 ps (one standard deviation) against 12.2 ps at vhi, so only vhi has a row there.
+The first seven rows of the left column are those of commit 6d41d10 above, whose cells are those of 04e216e. On cadc3f5 the thirty samples at tt had a mean of −0.3 ps and a standard deviation of 10.6 ps. With the fault patch pump_int_down_bit2_half, which applied unchanged, the first three samples at tt read −113.3, −105.8 and −97.5 ps (hand runs of copies of the deck with the patched netlist).
 
-The fault patch pump_int_down_bit2_half applies to the final cell unchanged. With it, the first three samples at tt read −113.3, −105.8 and −97.5 ps (hand runs of copies of the offset deck with the patched netlist, the search stopping once the error passes 60 ps), all failing static_phase_error. The other seven samples were not run.
+``signoff sim signoff/pll.toml loop --corner ss_hot`` on cadc3f5 met every loop row: lock_corners 537.5 ns, lock_count 0, lock_sign 1, model_agreement 14.03%, with a hold error of 7.03 ps over the settling run's last 40 cycles (776 CPU-seconds). At tt the settling run settled in 700 ns with a hold error of 14.27 ps, but the ten-cycle deck stopped on "singular matrix: check node n.xpll.xvco.xbank.x211.nsg13_lv_nmos#NOI" during its operating point, which the bench treats as fatal, so lock_corners, lock_count, lock_sign, model_agreement and power had no value at tt. This is the same fragility of the ten-cycle operating point as with SUD 5.75 / SDD 2.5 µm above. We took the cell back to that of 04e216e, and offset_window_mismatch stands in ``signoff/pending`` with cadc3f5's figures as its best. A size near cadc3f5 that keeps the ten-cycle operating point was not searched for. The pump_trim, pfd, pfd_charge, loop_filter and spur benches were not run on cadc3f5.
 
 CPU
 ~~~
 
-The offset bench as CI ran it before, thirty samples and two window ends at tt and ten samples and two window ends at ss_hot and ff_cold, took 1470 CPU-seconds (above). The rows added here add twenty runs at ss_hot and ten at ff_cold. ``/usr/bin/time`` of ``signoff sim --samples 10 --at vi_share=0.25,0.75`` took 655 s at ss_hot and 628 s at ff_cold on the final cell (twenty samples and two nominal ends each, one core each, with the bank's extraction). Of the ff_cold figure, the ten samples at vlo (about 290 s) are not in the rows, so the bench now costs about 1470 + 600 + 300 = 2370 CPU-seconds, about 15 CPU-minutes more than before. No saving was found to pay for it:
+The offset bench as CI ran it before, thirty samples and two window ends at tt and ten samples and two window ends at ss_hot and ff_cold, took 1470 CPU-seconds (above). The new rows add twenty runs at ss_hot and ten at ff_cold. ``/usr/bin/time`` of ``signoff sim --samples 10 --at vi_share=C`` on 04e216e, one core each, took 333 s (ss_hot, vlo), 346 s (ss_hot, vhi) and 313 s (ff_cold, vhi), each with one nominal run and the bank's extraction, so the bench now costs about 1470 + 910 = 2380 CPU-seconds, about 15 CPU-minutes more than before. No saving was found to pay for it:
 
-- Samples at the ends do not bound the samples at 0.63 V (above, and sample 1 at ss_hot on the final cell: −11.94, −17.94 and −9.61 ps at vlo, 0.63 V and vhi), so offset_ss_hot and offset_ff_cold stay.
+- Samples at the ends do not bound the samples at 0.63 V (above, and on cadc3f5 sample 1 at ss_hot read −11.94, −17.94 and −9.61 ps at vlo, 0.63 V and vhi), so offset_ss_hot and offset_ff_cold stay.
 - A slope guess for each corner (6.86 µV/ps at ss_hot and 6.19 at ff_cold in place of 6.4) would have spared one run in 40 samples, since most samples already end after two runs.
 
-The model bench and the lock bench were not run on this cell.
+The model bench and the lock bench were not run on either cell.
