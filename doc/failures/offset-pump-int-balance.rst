@@ -146,7 +146,7 @@ ff_cold, vlo, 10 (no row)                       −8.92 to +5.16 ps         −3
 
 The first seven rows of the left column are those of commit 6d41d10 above, whose cells are those of 04e216e. On cadc3f5 the thirty samples at tt had a mean of −0.3 ps and a standard deviation of 10.6 ps. With the fault patch pump_int_down_bit2_half, which applied unchanged, the first three samples at tt read −113.3, −105.8 and −97.5 ps (hand runs of copies of the deck with the patched netlist).
 
-``signoff sim signoff/pll.toml loop --corner ss_hot`` on cadc3f5 met every loop row: lock_corners 537.5 ns, lock_count 0, lock_sign 1, model_agreement 14.03%, with a hold error of 7.03 ps over the settling run's last 40 cycles (776 CPU-seconds). At tt the settling run settled in 700 ns with a hold error of 14.27 ps, but the ten-cycle deck stopped on "singular matrix: check node n.xpll.xvco.xbank.x211.nsg13_lv_nmos#NOI" during its operating point, which the bench treats as fatal, so lock_corners, lock_count, lock_sign, model_agreement and power had no value at tt. This is the same fragility of the ten-cycle operating point as with SUD 5.75 / SDD 2.5 µm above. We took the cell back to that of 04e216e, and offset_window_mismatch stands in ``signoff/pending`` with cadc3f5's figures as its best. A size near cadc3f5 that keeps the ten-cycle operating point was not searched for. The pump_trim, pfd, pfd_charge, loop_filter and spur benches were not run on cadc3f5.
+``signoff sim signoff/pll.toml loop --corner ss_hot`` on cadc3f5 met every loop row: lock_corners 537.5 ns, lock_count 0, lock_sign 1, model_agreement 14.03%, with a hold error of 7.03 ps over the settling run's last 40 cycles (776 CPU-seconds). At tt the settling run settled in 700 ns with a hold error of 14.27 ps, but the ten-cycle deck stopped on "singular matrix: check node n.xpll.xvco.xbank.x211.nsg13_lv_nmos#NOI" during the gmin stepping of its operating point. The stepping completed and the transient ran on, but the bench treats that warning as fatal, so lock_corners, lock_count, lock_sign, model_agreement and power had no value at tt. At ff_cold every loop row was met: lock_corners 725.0 ns, lock_count 0, lock_sign 1, model_agreement 13.21%, with a hold error of 16.11 ps. This is the same fragility of the ten-cycle operating point as with SUD 5.75 / SDD 2.5 µm above. We took the cell back to that of 04e216e, and offset_window_mismatch stands in ``signoff/pending`` with cadc3f5's figures as its best. A size near cadc3f5 that keeps the ten-cycle operating point was not searched for. The pump_trim, pfd, pfd_charge, loop_filter and spur benches were not run on cadc3f5.
 
 CPU
 ~~~
