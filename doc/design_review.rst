@@ -146,3 +146,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Dump switches narrower than the output switches in pump_int.
      - Rows ``offset_tt_samples``, ``offset_ff_cold`` and ``offset_window_ends``.
+   * - 28
+     - The integral pump's unit sources lost 2.9% of their current with vi at vhi at ss_hot.
+     - Mismatch samples at ss_hot reached −34.1 ps with vi at vlo and +31.0 ps at vhi.
+     - serious
+     - Unit sources twice as wide at the same length, SDD 2.65 µm.
+     - Rows ``offset_window_mismatch`` and ``offset_vhi_ff_cold``.

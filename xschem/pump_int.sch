@@ -23,19 +23,19 @@ C {iopin.sym} -600 -100 0 0 {name=l16 lab=vhi}
 C {iopin.sym} -600 -80 0 0 {name=l17 lab=vi}
 C {iopin.sym} -600 -60 0 0 {name=l18 lab=ibias}
 T {BIAS AND ENABLE} -400 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPD l=2u w=32.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPD l=2u w=64.0u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l20 lab=ibias}
 C {lab_pin.sym} 20 330 0 0 {name=l21 lab=ibias}
 C {lab_pin.sym} 20 300 0 0 {name=l22 lab=vdd}
-T {20 uA diode, 8 fingers against 5 in a unit} -20 345 0 0 0.2 0.2 {}
+T {20 uA diode, 16 fingers against 10 in a unit} -20 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 300 0 0 {name=MPOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 270 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 200 300 0 0 {name=l24 lab=en}
 C {lab_pin.sym} 240 330 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} 240 300 0 0 {name=l26 lab=vdd}
 T {sources off when en=0} 200 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 300 0 0 {name=MPC l=2u w=16.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 300 0 0 {name=MPC l=2u w=32.0u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 270 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 420 300 0 0 {name=l28 lab=ibias}
 C {lab_pin.sym} 460 330 0 0 {name=l29 lab=nbias}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 860 300 0 0 {name=l36 lab=nbias}
 C {lab_pin.sym} 900 330 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 900 300 0 0 {name=l38 lab=vss}
 T {10 uA, finger width trimmed for match at vmid} 860 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=MPCB l=2u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=MPCB l=2u w=16.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1080 300 0 0 {name=l40 lab=ibias}
 C {lab_pin.sym} 1120 330 0 0 {name=l41 lab=vcas}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 240 570 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 200 600 0 0 {name=l58 lab=c0}
 C {lab_pin.sym} 240 630 0 0 {name=l59 lab=pg0}
 C {lab_pin.sym} 240 600 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 600 0 0 {name=MSP0 l=2u w=20.0u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 600 0 0 {name=MSP0 l=2u w=40.0u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 570 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l62 lab=pg0}
 C {lab_pin.sym} 460 630 0 0 {name=l63 lab=xu}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 240 870 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 200 900 0 0 {name=l78 lab=c1}
 C {lab_pin.sym} 240 930 0 0 {name=l79 lab=pg1}
 C {lab_pin.sym} 240 900 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 900 0 0 {name=MSP1 l=2u w=20.0u ng=5 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 900 0 0 {name=MSP1 l=2u w=40.0u ng=10 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 870 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 420 900 0 0 {name=l82 lab=pg1}
 C {lab_pin.sym} 460 930 0 0 {name=l83 lab=xu}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 240 1170 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 200 1200 0 0 {name=l98 lab=c2}
 C {lab_pin.sym} 240 1230 0 0 {name=l99 lab=pg2}
 C {lab_pin.sym} 240 1200 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 1200 0 0 {name=MSP2 l=2u w=20.0u ng=5 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1200 0 0 {name=MSP2 l=2u w=40.0u ng=10 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 1170 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 420 1200 0 0 {name=l102 lab=pg2}
 C {lab_pin.sym} 460 1230 0 0 {name=l103 lab=xu}
@@ -221,12 +221,12 @@ C {lab_pin.sym} 240 1470 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 200 1500 0 0 {name=l118 lab=c3}
 C {lab_pin.sym} 240 1530 0 0 {name=l119 lab=pg3}
 C {lab_pin.sym} 240 1500 0 0 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 1500 0 0 {name=MSP3 l=2u w=20.0u ng=5 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1500 0 0 {name=MSP3 l=2u w=40.0u ng=10 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 1470 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 420 1500 0 0 {name=l122 lab=pg3}
 C {lab_pin.sym} 460 1530 0 0 {name=l123 lab=xu}
 C {lab_pin.sym} 460 1500 0 0 {name=l124 lab=vdd}
-T {8 units of 12.5 uA, low density for vi up to 0.9 V} 420 1545 0 0 0.2 0.2 {}
+T {8 units of 12.5 uA, wide for headroom with vi at vhi} 420 1545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1500 0 0 {name=MSN3 l=1u w=3.0u ng=5 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1470 0 0 {name=l125 lab=nd3}
 C {lab_pin.sym} 640 1500 0 0 {name=l126 lab=nbias}
@@ -360,12 +360,12 @@ C {lab_pin.sym} 460 2670 0 0 {name=l201 lab=xn}
 C {lab_pin.sym} 420 2700 0 0 {name=l202 lab=dn}
 C {lab_pin.sym} 460 2730 0 0 {name=l203 lab=vi}
 C {lab_pin.sym} 460 2700 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2700 0 0 {name=SDD l=0.13u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2700 0 0 {name=SDD l=0.13u w=2.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 2670 0 0 {name=l205 lab=xn}
 C {lab_pin.sym} 640 2700 0 0 {name=l206 lab=dnb}
 C {lab_pin.sym} 680 2730 0 0 {name=l207 lab=dump}
 C {lab_pin.sym} 680 2700 0 0 {name=l208 lab=vss}
-T {SDD 2.55u against 4u in SDO and SUD 5.75u against 8u in SUO, so xn dumps lower and xp higher than on vi. The step of each node at the hand-over balances the integral charge at zero skew at every corner (doc/failures/offset-pump-int-balance.rst)} 640 2745 0 0 0.2 0.2 {}
+T {SDD 2.65u against 4u in SDO and SUD 5.75u against 8u in SUO, so xn dumps lower and xp higher than on vi. The step of each node at the hand-over balances the integral charge at zero skew at every corner (doc/failures/offset-pump-int-balance.rst)} 640 2745 0 0 0.2 0.2 {}
 T {DUMP BUFFER} -400 3000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MBT l=1u w=4.864u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 0 {name=l209 lab=tail}

@@ -146,7 +146,23 @@ ff_cold, vlo, 10 (no row)                       −8.92 to +5.16 ps         −3
 
 The first seven rows of the left column are those of commit 6d41d10 above, whose cells are those of 04e216e. On cadc3f5 the thirty samples at tt had a mean of −0.3 ps and a standard deviation of 10.6 ps. With the fault patch pump_int_down_bit2_half, which applied unchanged, the first three samples at tt read −113.3, −105.8 and −97.5 ps (hand runs of copies of the deck with the patched netlist).
 
-``signoff sim signoff/pll.toml loop --corner ss_hot`` on cadc3f5 met every loop row: lock_corners 537.5 ns, lock_count 0, lock_sign 1, model_agreement 14.03%, with a hold error of 7.03 ps over the settling run's last 40 cycles (776 CPU-seconds). At tt the settling run settled in 700 ns with a hold error of 14.27 ps, but the ten-cycle deck stopped on "singular matrix: check node n.xpll.xvco.xbank.x211.nsg13_lv_nmos#NOI" during the gmin stepping of its operating point. The stepping completed and the transient ran on, but the bench treats that warning as fatal, so lock_corners, lock_count, lock_sign, model_agreement and power had no value at tt. At ff_cold every loop row was met: lock_corners 725.0 ns, lock_count 0, lock_sign 1, model_agreement 13.21%, with a hold error of 16.11 ps. This is the same fragility of the ten-cycle operating point as with SUD 5.75 / SDD 2.5 µm above. We took the cell back to that of 04e216e, and offset_window_mismatch stands in ``signoff/pending`` with cadc3f5's figures as its best. A size near cadc3f5 that keeps the ten-cycle operating point was not searched for. The pump_trim, pfd, pfd_charge, loop_filter and spur benches were not run on cadc3f5.
+``signoff sim signoff/pll.toml loop --corner ss_hot`` on cadc3f5 met every loop row: lock_corners 537.5 ns, lock_count 0, lock_sign 1, model_agreement 14.03%, with a hold error of 7.03 ps over the settling run's last 40 cycles (776 CPU-seconds). At ff_cold every loop row was met as well: lock_corners 725.0 ns, lock_count 0, lock_sign 1, model_agreement 13.21%, with a hold error of 16.11 ps. At tt the settling run settled in 700 ns with a hold error of 14.27 ps, but the bench reported its ten-cycle deck failed on "singular matrix: check node n.xpll.xvco.xbank.x211.nsg13_lv_nmos#NOI".
+
+That warning came during the gmin stepping of the deck's operating point, and the stepping completed and the transient wrote its record. The bench leaves such retried steps out, but only on lines that begin with the warning, and ngspice had printed this one onto the end of an OSDI debug line that had no newline. ``wicktail/loop_bench.py`` now cuts the warning wherever it sits within a completed stepping, and a failed stepping or a warning outside one still fails the deck. ``signoff sim signoff/pll.toml loop --corner tt`` on cadc3f5 with that reader met every loop row: lock_corners 700.0 ns, lock_count 0, lock_sign 1, model_agreement 12.45% and power 7.97 mW (925 CPU-seconds, one core).
+
+Fix
+~~~
+
+We kept the cell of cadc3f5. The other benches that simulate pump_int ran on it through ``signoff sim signoff/pll.toml`` at each corner, one core each, and met their rows:
+
+- pump_trim: −0.29 / −0.61% at tt, −0.66 / +0.16% at ss_hot and −0.48 / −0.94% at ff_cold (trim_up / trim_dn).
+- reference_spur −53.6, −47.9 and −55.9 dBc at tt, ss_hot and ff_cold.
+- pfd_reset_delay 212.2, 280.5 and 165.8 ps, and every late row as before.
+- R and Ci 2.51 kΩ and 12.59 pF, 2.80 kΩ and 13.84 pF, and 2.24 kΩ and 11.34 pF, as before.
+- The pending pfd_charge gains of the integral pump read 1.15 / 1.21, 1.24 / 1.27 and 1.23 / 1.18 (±20 / ±100 ps at tt, ss_hot and ff_cold), within 0.04 of the cell before.
+- The model bench at ss_hot met every row, with bandwidth 1.92 to 2.20 MHz and 63.96 deg.
+
+The window rows take about 15 CPU-minutes, which the offset bench has not paid for (below).
 
 CPU
 ~~~
