@@ -162,6 +162,18 @@ We kept the cell of cadc3f5. The other benches that simulate pump_int ran on it 
 - The pending pfd_charge gains of the integral pump read 1.15 / 1.21, 1.24 / 1.27 and 1.23 / 1.18 (±20 / ±100 ps at tt, ss_hot and ff_cold), within 0.04 of the cell before.
 - The model bench at ss_hot met every row, with bandwidth 1.92 to 2.20 MHz and 63.96 deg.
 
+With ref and div each driven through two sg13g2_inv_1 in place of 50 Ω and sg13g2_buf_4, copies of the deck run by hand with nominal devices on the cells of cadc3f5 stayed within 0.9 ps of the buffered deck:
+
+=======  =============================  ===========================
+Corner   Inverters, vlo / 0.63 V / vhi  Buffers, vlo / 0.63 V / vhi
+=======  =============================  ===========================
+tt       +10.91 / +2.01 / +8.36 ps      +10.75 / +2.17 / +7.49 ps
+ss_hot   +1.10 / +4.59 / +10.78 ps      +1.29 / +4.99 / +11.64 ps
+ff_cold  +9.60 / +6.02 / +18.54 ps      +8.76 / +5.91 / +17.82 ps
+=======  =============================  ===========================
+
+Mismatch samples with the inverters were not run on this cell.
+
 The window rows take about 15 CPU-minutes, which the offset bench has not paid for (below).
 
 CPU
