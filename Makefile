@@ -66,9 +66,7 @@ signoff: setup netlists extracted
 	echo "signoff/pending:"; cat signoff/pending; \
 	[ $$bank -eq 0 ] && exit $$status || exit $$bank
 
-# The unit tests run beside the sign-off, so that a two-core machine keeps its second core busy.
-test: setup
-	$(MAKE) -j2 unit signoff
+test: unit signoff
 
 # MAIN JOB AT TT
 lock: setup netlists extracted

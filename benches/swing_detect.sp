@@ -41,7 +41,7 @@ xflop flop_q flop_qn low ok high vdd_bench 0 sg13g2_dfrbp_1
 .param full=1
 .csparam full_value={full}
 
-.option method=trap klu
+.option method=trap
 
 .control
 set num_threads=1

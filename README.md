@@ -47,21 +47,21 @@ Each figure names its run and says whether it comes from the model, the schemati
 | band_low, lowest frequency of the sixteen bands | ≤ 2.38 GHz | 2.2369 | 2.1611 | 2.3197 | model bench ¹ | extracted |
 | band_high, highest frequency | ≥ 2.50 GHz | 2.6273 | 2.5501 | 2.7084 | model bench ¹ | extracted |
 | band_overlap, least overlap of adjacent bands | ≥ 10 MHz | 35.0 | 27.3 | 42.4 | model bench ¹ | extracted |
-| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.67 to 1.83 | 1.93 to 2.20 | 1.76 to 1.92 | model bench ¹ | model, charge gain fitted |
-| phase_margin, least | ≥ 55° | 63.8 | 63.8 | 61.8 | model bench ¹ | model, charge gain fitted |
-| bandwidth_charge_low / bandwidth_charge_high / phase_margin_charge, the same with the charge gains as measured | 1.5 to 2.5 MHz / ≥ 55° | 1.67 to 1.83 / 63.8 | 1.93 to 2.20 / 63.8 | 1.76 to 1.92 / 61.8 | model bench ¹ | model, charge from schematic |
-| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 64.1 | 64.6 | 63.9 | model bench ¹ | model |
-| jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.42 | 0.41 | 0.32 | model bench ¹ | model, estimate from simulated noise |
+| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.71 to 1.86 | 1.92 to 2.20 | 1.76 to 1.92 | model bench ¹ | model, charge gain fitted |
+| phase_margin, least | ≥ 55° | 61.2 | 64.0 | 61.7 | model bench ¹ | model, charge gain fitted |
+| bandwidth_charge_low / bandwidth_charge_high / phase_margin_charge, the same with the charge gains as measured | 1.5 to 2.5 MHz / ≥ 55° | 1.71 to 1.86 / 61.2 | 1.92 to 2.20 / 64.0 | 1.76 to 1.92 / 61.7 | model bench ¹ | model, charge from schematic |
+| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 64.0 | 64.6 | 63.9 | model bench ¹ | model |
+| jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.41 | 0.42 | 0.33 | model bench ¹ | model, estimate from simulated noise |
 | filter_benefit, phase noise at 1 MHz with the tail filter against without, N = 30 | ≥ 3 dB (stretch) | 4.2 | 2.1 (stretch missed) | 5.2 | model bench ¹ | model, estimate from simulated noise |
 | vco_phase_noise, free-running VCO at 1 MHz, worse of N = 30 and 31 | ≤ −112 dBc/Hz | −113.3 | −115.0 | −113.9 | model bench ¹ | model, estimate from simulated noise |
-| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 650.0 ns | 512.5 ns | 700.0 ns | loop bench ² | extracted and fitted oscillator |
+| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 700.0 ns | 537.5 ns | 725.0 ns | loop bench ² | extracted and fitted oscillator |
 | lock_count, divided minus reference edges over ten cycles | 0 | 0 | 0 | 0 | loop bench ² | extracted |
 | lock_sign, correction of a 100 ps offset | 1 | 1 | 1 | 1 | loop bench ² | extracted |
-| model_agreement, step response of model against transistors | ≤ 20% | 12.4% | 14.0% | 12.9% | loop bench ² | model and extracted |
-| lock_model_agreement, the model against the whole-transistor lock run, first 40 cycles | ≤ 20% at tt | 2.6% | | | lock ³ | model and extracted |
-| power of the loop over the ten cycles | ≤ 36 mW at tt | 7.97 mW | 7.59 mW | 8.59 mW | loop bench ² | extracted |
-| pfd_charge, charge per cycle against unit current times error, ±20 / ±100 ps, proportional pump | 0.9 to 1.1 | 1.19 / 1.19 | 1.21 / 1.24 | 1.22 / 1.15 | pfd_charge ⁷ (pending) | schematic |
-| pfd_charge, the same for the integral pump | 0.9 to 1.1 | 1.19 / 1.23 | 1.27 / 1.29 | 1.27 / 1.21 | pfd_charge ⁷ (pending) | schematic |
+| model_agreement, step response of model against transistors | ≤ 20% | 12.5% | 14.0% | 13.2% | loop bench ² | model and extracted |
+| lock_model_agreement, the model against the whole-transistor lock run, first 40 cycles | ≤ 20% at tt | 2.4% | | | lock ³ | model and extracted |
+| power of the loop over the ten cycles | ≤ 36 mW at tt | 7.97 mW | 7.60 mW | 8.60 mW | loop bench ² | extracted |
+| pfd_charge, charge per cycle against unit current times error, ±20 / ±100 ps, proportional pump | 0.9 to 1.1 | 1.19 / 1.20 | 1.21 / 1.24 | 1.22 / 1.15 | pfd_charge ⁷ (pending) | schematic |
+| pfd_charge, the same for the integral pump | 0.9 to 1.1 | 1.15 / 1.21 | 1.24 / 1.27 | 1.23 / 1.18 | pfd_charge ⁷ (pending) | schematic |
 | proportional_resistance / integral_capacitance at 1 MHz | 2.125 to 2.875 kΩ / 10.625 to 14.375 pF | 2.51 / 12.59 | 2.80 / 13.84 | 2.24 / 11.34 | loop_filter ⁷ | schematic |
 | vco_swing, tank differential peak at the tail code reached, band 9 | ≥ 0.6 V | 0.717 (code 0) | 0.680 (code 0) | 0.719 (code 0) | vco_amplitude ⁵ | extracted |
 | vco_lo_swing, lo_p into 150 fF driven by the oscillator at the code reached, band 9 | ≥ 1.0 V | 1.26 | 1.19 | 1.32 | vco_amplitude ⁵ | extracted |
@@ -70,22 +70,22 @@ Each figure names its run and says whether it comes from the model, the schemati
 | swing_threshold_mismatch / swing_threshold_sigma, ten samples at tt | 0.6175 to 0.6825 V / ≤ 12 mV | 0.531 to 0.700 / 53.3 mV (pending) | | | swing_detect ⁶ | schematic |
 | swing_load / swing_current / swing_ok_time | ≤ 10 fF / ≤ 50 µA / ≤ 300 ns | 6.31 / 24.3 / 92.3 | 6.66 / 21.6 / 131.4 | 5.98 / 27.6 / 63.2 | swing_detect ⁶ | schematic |
 | lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 200.0 ns | | | lock ³ | extracted |
-| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 5.7 ps | | | lock ³ | extracted |
+| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 4.4 ps | | | lock ³ | extracted |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 14 | | | logic, `tb/run_logic.sh` | model |
 | logic_reset, controller outputs X or Z after reset | 0 | 0 | | | reset, `tb/run_reset.sh` (Icarus) | RTL |
 | bank_q, every capacitor in, at 2.44 GHz | ≥ 40 | 53.7 | 47.1 | 54.2 | bank, `signoff run signoff/vco_bank.toml` | extracted |
-| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −54.7 | −48.3 | −57.2 | spur ⁴ | schematic, bank extracted |
+| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −53.6 | −47.9 | −55.9 | spur ⁴ | schematic, bank extracted |
 | static_phase_error, skew of zero integral charge, ten mismatch samples at tt | ≤ 30 ps | −19.4 to +8.8 ps | | | offset ⁴ | schematic |
 | offset_tt_samples / offset_ss_hot / offset_ff_cold, thirty samples at tt, ten at ss_hot and ff_cold | ≤ 30 ps | −20.8 to +17.2 ps | −25.9 to +16.9 ps | −12.9 to +11.6 ps | offset ⁴ | schematic |
 | offset_window_ends, nominal devices, vi started at vlo / vhi | ≤ 30 ps | +10.8 / +7.5 ps | +1.3 / +11.6 ps | +8.8 / +17.8 ps | offset ⁴ | schematic |
 | offset_window_mismatch / offset_vhi_ff_cold, ten samples, vi started at vlo / vhi | ≤ 30 ps | | −28.0 to +10.3 / −26.9 to +27.8 ps | vhi −14.1 to +26.6 ps | offset ⁴ | schematic |
-| logic_route / logic_setup / logic_hold, stock flow, slow and fast corners, 5% derate | 0 / ≥ 0 / ≥ 0 ns | 0 / 2.74 / 0.13 | | | flow, `flow/run.sh` | routed netlist |
+| logic_route / logic_setup / logic_hold, stock flow, slow and fast corners, 5% derate | 0 / ≥ 0 / ≥ 0 ns | 0 / 2.82 / 0.13 | | | flow, `flow/run.sh` | routed netlist |
 
-The figures come from the CI run of commit b8b947a (`bash .ci/run` in a clean clone with an empty HOME, pinned to six cores beside the two-core run of the same commit, see CPU time), except where a note says otherwise. That run ended SIGNOFF PASS for `signoff/vco_bank.toml` and SIGNOFF OPEN for `signoff/pll.toml`, with every failing row in `signoff/pending`, and CI exited 0. lock_sign, which read 0 at ff_cold in the CI run of 5071855, now reads 1 at every corner, since the correction's gain is fitted with the drift known. `doc/datasheet.rst` gives every row at every corner from the run of b8b947a, generated by `scripts/datasheet_tables.py`.
+The figures come from the CI run of commit 4ae6ad0 (`bash .ci/run` in a clean clone with an empty HOME, pinned to two cores, see CPU time), except where a note says otherwise. That run ended SIGNOFF PASS for `signoff/vco_bank.toml`, and for `signoff/pll.toml` it gave every specification row below a value except the three flow rows, whose flow failed there (see CPU time). The flow rows' figures come from `signoff sim signoff/pll.toml flow` on the tree that followed, with the Makefile as before. lock_sign, which read 0 at ff_cold in the CI run of 5071855, now reads 1 at every corner, since the correction's gain is fitted with the drift known. `doc/datasheet.rst` still gives every row at every corner from the run of b8b947a, generated by `scripts/datasheet_tables.py`, which needs a value for every row and so was not run on the run of 4ae6ad0. Where the two differ, the table above has the figures of 4ae6ad0.
 
 1. Bench `model` at each corner, with the trim constants 0.83 and 1.32. The oscillator's table is fitted to the tank's equation from the vi ends of every band and the full curves of bands 0 and 15 (`doc/vco-table.rst`), and the band rows come from measured points. The jitter, filter and VCO noise figures come from the noise budget inside the same runs, at the codes of their cold starts.
-2. Bench `loop` at each corner, at the Ip codes that the trim constants 0.83 and 1.32 give (18 in band 8 at tt). It fits only the band that the loop locks in: a run of bands 0, 5, 10 and 15 at vmid picks the band nearest 2.4 GHz from 1/f² as a quadratic in the code, and that band alone is then measured at all thirteen points with the divider, PFD, pumps and bias decks in the bench's own folder. Power is judged at tt only. The ten transistor cycles run once, from a single start-up with the reference 100 ps late, and the model is started with the drift read from the last two divided edges before the train (+0.80, +5.80 and −5.12 ps a cycle at tt, ss_hot and ff_cold), so that the drift cancels in the comparison (`doc/failures/loop-corner-agreement.rst`). The model's step response differs from the settling run with the fitted oscillator by 12.4, 14.0 and 12.9% and from the ten cycles by 5.8, 1.7 and 0.6%, and the row takes the larger of the two. With the integral pump balanced (note 4) the settling runs hold 6.6, 5.6 and 12.8 ps over their last 40 cycles. Until the train starts, the PFD's reference input follows the divider through a behavioural source, which `signoff/pending` lists (`doc/failures/loop-cycles-start.rst`).
-3. Bench `lock` at tt, 8.68 mW over the hold window, at the proportional code 25 that the trim set with its earlier constant (`signoff/pending`, lock_trimmed_code). It starts in band 8 with vi at 0.630 V and the PFD's state nodes set (see The lock bench). Its first error is −469 ps, it settles in 200 ns and holds 5.7 ps over its last 40 cycles. `doc/img/lock_transient.png` is from the lock run of the CI run of commit 5071855. Before the train, vp dips at each divider edge, since the multiplexer's copy reaches the PFD after it.
+2. Bench `loop` at each corner, at the Ip codes that the trim constants 0.83 and 1.32 give (18 in band 8 at tt). It fits only the band that the loop locks in: a run of bands 0, 5, 10 and 15 at vmid picks the band nearest 2.4 GHz from 1/f² as a quadratic in the code, and that band alone is then measured at all thirteen points with the divider, PFD, pumps and bias decks in the bench's own folder. Power is judged at tt only. The ten transistor cycles run once, from a single start-up with the reference 100 ps late, and the model is started with the drift read from the last two divided edges before the train (+0.89, +5.85 and −5.08 ps a cycle at tt, ss_hot and ff_cold), so that the drift cancels in the comparison (`doc/failures/loop-corner-agreement.rst`). The model's step response differs from the settling run with the fitted oscillator by 12.5, 14.0 and 13.2% and from the ten cycles by 5.1, 1.6 and 0.3%, and the row takes the larger of the two. With the integral pump balanced (note 4) the settling runs hold 14.3, 7.0 and 16.1 ps over their last 40 cycles. Until the train starts, the PFD's reference input follows the divider through a behavioural source, which `signoff/pending` lists (`doc/failures/loop-cycles-start.rst`).
+3. Bench `lock` at tt, 8.68 mW over the hold window, at the proportional code 25 that the trim set with its earlier constant (`signoff/pending`, lock_trimmed_code). It starts in band 8 with vi at 0.630 V and the PFD's state nodes set (see The lock bench). Its first error is −469 ps, it settles in 200 ns and holds 4.4 ps over its last 40 cycles. `doc/img/lock_transient.png` is from the lock run of the CI run of commit 5071855. Before the train, vp dips at each divider edge, since the multiplexer's copy reaches the PFD after it.
 4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge by a secant search (a one-cycle run at skew 0, then a second skew from its drift, and secants until a step is under 2 ps, at most four runs, `doc/failures/offset-search-one-transient.rst`, `doc/failures/offset-search-wide-secant.rst`). The spur bench runs the same deck with nominal devices and a further run at that skew, takes the complex first harmonic of vp and vi over two reference periods, and weighs them by Kvp and Kvi from a short VCO run in band 8. The locked row of the static phase error is judged on ten samples at tt. The project's rows add twenty more samples at tt (the thirty share their first ten runs with the locked row), ten at ss_hot, ten at ff_cold, and nominal runs at every corner with vi started at vlo and at vhi (the deck's vi_share, a quarter and three quarters of the supply). The project's rows also take ten samples with vi started at vlo and at vhi at ss_hot, and ten with vi at vhi at ff_cold, where the samples at vlo spread by a third as much. The offset figures in the table come from `signoff sim signoff/pll.toml offset` at each corner on the tree of commit cadc3f5 (`--samples 10` at ss_hot and ff_cold, `--at vi_share=0.25,0.75` for the window ends). The worst samples are sample 8 at ss_hot with vi at vlo (−28.0 ps) and sample 6 with vi at vhi (+27.8 ps), 2.0 and 2.2 ps from the limit. The window samples add about 15 CPU-minutes to the offset bench (about 39 against 24.5), and no saving was found to pay for them (`doc/failures/offset-pump-int-balance.rst`).
 5. Bench `vco_amplitude` at each corner: the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. The run ends once ok has held for 20 ns and the swing has settled to within 1 mV (`doc/failures/vco_amplitude-early-read.rst`). Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V. At ss, −40 °C and 1.14 V the step reaches code 3, where the tank swings 0.688 V, lo_p 1.21 V and the detector passes; the other three crossings keep code 0 (`make crossings` on the tree of commit a7ebd75, `doc/crossings.rst`).
 6. Bench `swing_detect` at each corner. The drive carries the tank's common-mode ripple at 2f0, 3% of the differential amplitude, since the detector's pair sees the dip of the common mode at each peak (`doc/failures/swing_detect-tank-common-mode.rst`). The threshold is bisected over 0.45 to 0.85 V in eight runs, each stopped once ok sets. Ten mismatch samples at tt put it at 0.531 to 0.700 V, five outside the window, with a standard deviation of 53.3 mV against 12 mV, so both sampled rows stand in `signoff/pending`. The detector has not been changed for them yet.
@@ -164,7 +164,7 @@ The oscillator figures come from the fits of `signoff sim signoff/pll.toml model
 | pfd | Reset delay | 197 ps | 150 to 300 ps | pfd |
 | pfd | late for div 3 ns ahead / behind, 0.5 ns ahead / behind, aligned | 1, 1, 0, 0, 0 | | pfd |
 | pump_prop | Up / down current at code 24, vp = vmid | 999.7 / 997.4 µA | 1 mA, ±5% | pump |
-| pump_prop | Trim offsets of vp, codes 0, PFD running at N = 16, against 2·I_unit·R | −0.17% / −1.41% | ±5% at every corner | pump_trim, `signoff sim` at tt |
+| pump_prop | Trim offsets of vp, codes 0, PFD running at N = 16, against 2·I_unit·R | −0.29% / −0.61% | ±5% at every corner | pump_trim, CI of 4ae6ad0 at tt |
 | pump_prop, pump_int | en to 90% of the current, code 1 / pump_prop at code 24 | 46 ns / 420 ns | | pump_enable |
 | pump_int | Up / down current at code 8, vi = vmid | 99.5 / 99.5 µA | 100 µA | pump |
 | pfd and pumps | Static phase error, no mismatch, loaded by the varactor pairs, vi at vlo / vhi | +10.8 / +7.5 ps | ≤ 30 ps with mismatch | offset, `signoff sim` at tt on cadc3f5 |
@@ -226,7 +226,7 @@ The vi_window rows hold at every corner in `signoff sim` runs (offsets within 0.
 | CHECK (6) | Ip code = round(40.21·N·0.83 / (1.32·difference)), clamped to 10..63; search fails if the mean count misses 64·N by more than 16 | 10 |
 | TRACK (7) | closed loop; lock after 1024 cycles without late and inside the vi window, loss after four late cycles, 64 cycles outside the window, or an edge-count drift of two | |
 
-The trim constant carries the ratio of the trim chord of Kvp to its slope at vref. On the extracted bank the mean of the sixteen bands is 0.898 at tt, 0.810 at ss_hot and about 0.91 at ff_cold, and with the tt mean the trim set 2.55 MHz in one band at ss_hot. The constant is therefore 0.83, which moves every corner down by 8%. The trim counts with two DC pump units, but near lock the PFD and pumps deliver more charge per ps of phase error than their DC current. `benches/model/charge.sp` gives 1.18, 1.21 and 1.21 times the DC current for the proportional pump at tt, ss_hot and ff_cold at the skew where the integral pump's charge crosses zero (−0.4, +4.7 and +4.6 ps), and 1.18 to 1.33 times at skews of 0 and +25 ps. The controller therefore divides its target by a second constant, CHARGE_GAIN = 1.32 (`doc/failures/trim-charge-gain.rst`). With the gains at the lock skew the trimmed loop runs at 1.67 to 2.20 MHz with at least 61.8° over the three corners, and with the gains at 0 or +25 ps at 1.67 to 2.34 MHz with at least 61.8° (notes of the model bench in the CI run of commit b8b947a). The constant was set on the tree before the integral pump was balanced, when the lock skew was +17 to +22 ps and the gains 1.24 to 1.31. A write of N, or of the restart bit, runs the sequence again from start-up. The loop closes 61.6 µs after reset at N = 30 in the closed model loop at tt.
+The trim constant carries the ratio of the trim chord of Kvp to its slope at vref. On the extracted bank the mean of the sixteen bands is 0.898 at tt, 0.810 at ss_hot and about 0.91 at ff_cold, and with the tt mean the trim set 2.55 MHz in one band at ss_hot. The constant is therefore 0.83, which moves every corner down by 8%. The trim counts with two DC pump units, but near lock the PFD and pumps deliver more charge per ps of phase error than their DC current. `benches/model/charge.sp` gives 1.18, 1.21 and 1.21 times the DC current for the proportional pump at tt, ss_hot and ff_cold at the skew where the integral pump's charge crosses zero (−0.4, +4.7 and +4.6 ps), and 1.18 to 1.33 times at skews of 0 and +25 ps. The controller therefore divides its target by a second constant, CHARGE_GAIN = 1.32 (`doc/failures/trim-charge-gain.rst`). With the gains at the lock skew the trimmed loop runs at 1.71 to 2.20 MHz with at least 61.2° over the three corners, and with the gains at 0 or +25 ps at 1.67 to 2.34 MHz with at least 61.8° (notes of the model bench in the CI run of commit 4ae6ad0). The constant was set on the tree before the integral pump was balanced, when the lock skew was +17 to +22 ps and the gains 1.24 to 1.31. A write of N, or of the restart bit, runs the sequence again from start-up. The loop closes 61.6 µs after reset at N = 30 in the closed model loop at tt.
 
 `flow/run.sh` (`make flow`, bench `flow` of `signoff/pll.toml`) takes `pll_control` through the kit's stock OpenROAD flow on sg13g2_stdcell and reports on the routed design with the flow's parasitics at the slow and fast Liberty corners, each with a 5% derate (`flow/report.tcl`, read by `wicktail/flow_report.py`). clk is constrained at 12.5 ns and div_clk at 5.5 ns, since the search and trim divide by 16 and band 0 reaches 2.67 GHz at ff_cold. The crossings between the two clocks are bounded by a maximum delay of one div_clk period with no hold check, so the Gray-coded count stays within one code. On a 330 × 330 µm die (108,900 µm², cells 36,299 µm²) it routes with no violation, with 2.74 ns of setup slack (slow corner, the div_clk count) and 0.13 ns of hold slack (fast corner). It draws 2.73 mW at typical with both clocks at 80 MHz and an input activity of 0.1, against the plan's 1 mW (`doc/failures/controller-clock-power.rst`). These come from `signoff sim signoff/pll.toml flow`, which takes 4.0 core-minutes.
 
@@ -254,7 +254,7 @@ One module a file in `model/`, each written as its equations with its parameters
 
 The oscillator is started once. While it starts, the multiplexer passes the divider's own output to the PFD, so that each of the divider's early power-up edges meets a reference edge and only resets the PFD. The run pauses every 4 ns until the last two divided edges lie a division period apart, and the 80 MHz train is then placed 0.5 ns after the next one, the select switched to the buffer, and the run resumed to half a cycle after the 61st train edge (about 800 ns in all). The multiplexer's delay is read on the last copied edge, and the path from the buffer through it proved about 31 ps faster, so the first error is −469 ps rather than −500 ps. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle after the select rises (the record's select column). settle_ns is the time from the first train edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
 
-In the CI run of commit b8b947a it settles in 200.0 ns with 5.7 ps over the hold window and 8.68 mW, and its ngspice run took 2875 s of CPU on a machine with every core busy (1774 s for the run of commit abd89f5, which held 14.0 ps before the integral pump was balanced, on a less busy one). The earlier deck, which ran the start-up three times to place its reference pulses, settled in 221.3 ns with 8.4 ps in 1842 s. The plan allows 2 µs, but a 2 µs run took 50 minutes of CPU, so the run is cut to what its settling and hold window need. Three early runs did not settle (`doc/failures/lock-settling-tail.rst`). The behavioural and mixed runs settle in 625 and 175 ns.
+In the CI run of commit 4ae6ad0 it settles in 200.0 ns with 4.4 ps over the hold window and 8.68 mW, and its ngspice run took 2466 s of CPU with KLU, on two cores that ran another bench beside it all the time (2875 s without KLU in the six-core CI of b8b947a with every core busy, and 2172 s with KLU by hand on one core of a less busy machine). The earlier deck, which ran the start-up three times to place its reference pulses, settled in 221.3 ns with 8.4 ps in 1842 s. The plan allows 2 µs, but a 2 µs run took 50 minutes of CPU, so the run is cut to what its settling and hold window need. Three early runs did not settle (`doc/failures/lock-settling-tail.rst`). The behavioural and mixed runs settle in 625 and 175 ns.
 
 The bench's post script then compares the model with this run (row lock_model_agreement, `wicktail/lock_model.py`). It fits band 8 and the PFD, pumps, bias and divider with the loop bench's block decks in its own folder, reads the band, N, codes and vi preset from the deck, and runs the model from the run's first error and from the drift of the last two divided edges before the train, over the first 40 reference cycles. The multiplexer's copies reach the PFD 116 ps after the divider's edges, so each copied edge gives a dn pulse that the model's copies do not, and the drift that these pulses add (21.0 ps a cycle in the CI run of b8b947a, now that the model's pumps carry the fitted charge gain) is taken out of the drift that the model is given. Given the drift as read, the model missed with 21.1%. With the correction it settles in 200 ns as the transistors do and differs by 2.6% over the 40 cycles in the CI run of b8b947a. The fit, which runs the charge deck as well, and the model take 3.6 CPU-minutes (`doc/failures/lock-model-agreement.rst`).
 
@@ -280,12 +280,15 @@ The first, third, fourth and fifth are judged in `signoff/pll.toml` and the seco
 
 Benches share no results, and every bench simulates what it needs in its own run folder. CI must stay within 180 core-minutes, so that a two-core machine finishes inside 100 of CI's 120 minutes. signoff runs as many benches at once as the cores it may use, so each bench's own pool of ngspice runs is sized from `os.sched_getaffinity` (`blocks.pool_slots`): two runs at once wherever it may use two cores or more. signoff runs a fault's corners one after another, and with a pool of one the oversized top bit's three model benches kept one core of two busy for 39 minutes in the two-core CI of 5071855.
 
+The tree of commit 4ae6ad0 cuts three things and adds one. The lock deck and the swing detector's, vi window's and bias decks factor their matrices with KLU. Over its first 40 ns at tt the lock deck's factor and solve took 6.8 against 20.2 s with the same time points, and the swing detector's deck at tt gave the same figures in 32.6 against 35.3 s. The model bench splits its PFD deck into the aligned cycles on 50 ps steps and a late run on steps of up to 250 ps, which took 97 to 105 against 133 to 139 CPU-seconds a corner with the same fit (`doc/cpu-model-blocks.rst`). `make test` runs the unit tests beside the sign-off, so that a second core is not idle while they run. The offset bench adds thirty samples at the ends of the vi window (offset_window_mismatch and offset_vhi_ff_cold), about 15 CPU-minutes, which nothing has paid for. trtol = 20 in the VCO table and ten-cycle decks took 13% off each but moved the table by up to 1.3 MHz and the ten cycles' errors by up to 10.7 ps, and it was not kept (`doc/cpu-loop.rst`). Source stepping in place of gmin stepping in the offset deck's operating point doubled the iterations of one sample at ff_cold and moved it by 0.17 ps, and it was not kept either. Its CI was run once, in a clean clone with an empty HOME, pinned to cores 0 and 1 with nothing else on those cores (hand runs of the offset deck used core 7 for its first 25 minutes). @@CIRESULT@@
+
 The tree of commit b8b947a adds two things to CI. The offset bench runs twenty more samples at tt, ten at ff_cold and six nominal runs at the ends of the vi window, about 15.7 CPU-minutes by `/usr/bin/time` of `signoff sim` of the offset bench by hand. The charge deck (`benches/model/charge.sp`) runs in each model bench, each loop bench and the lock bench's fit, ten runs of 42 s on a quiet core and 56 to 59 s in the six-core CI, about 8 CPU-minutes. No saving was found to pay for either. Its CI was run in two clean clones at once, each with an empty HOME: one pinned to cores 2 to 7, which exited 0 with pll SIGNOFF OPEN and all four faults caught, and one pinned to cores 0 and 1 (table below). With every core busy the six-core run took 283.7 core-minutes, and the two-core run shows that the tree is well over 100 minutes on two cores, so a two-core CI machine would run past CI's 120 minutes. `model_bench_cpu` stays in `signoff/pending` with these figures.
 
 Before that, two clean-clone runs of `bash .ci/run` with an empty HOME followed the cuts below. The run of commit d6dd424 was pinned to cores 0 and 1 with nothing else on the machine for its first 70 minutes. It ended SIGNOFF FAIL, because the loop bench stopped in its own fit at ss_hot ("late is never set up to 1e-09 s of phase error", a PFD deck change that put the late run on free steps, taken back in commit 6173466). Its figure therefore leaves out about 9 CPU-minutes of the loop bench at ss_hot and the 4 to 5 that the PFD change saved over the six model benches. The run of commit 6173466, which is the same tree without that change, was pinned to cores 2 to 7 and shared the machine with the two-core run for its first 30 minutes.
 
 | Run | Wall time | CPU (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|
+| commit 4ae6ad0, two cores (0 and 1) | @@WALL@@ | @@CPU@@ | @@VERDICT@@ |
 | commit b8b947a, six cores (2 to 7), beside the two-core run | 85.4 min (spec 54.6, faults 25.9) | 283.7 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
 | commit b8b947a, two cores (0 and 1), beside the six-core run for its first 88 minutes | not finished: the pll configuration's spec phase alone took 119.5 min (7170 s), and it ended about 126 min after the start with the faults still to run | not measured, since the run was stopped with the session | pll spec OPEN, the same rows as the six-core run |
 | commit 6173466, six cores (2 to 7) | 68.3 min (faults 21.5) | 204.2 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
@@ -297,14 +300,14 @@ The two runs of 29eee8c ran at once in two clones. CPU time a run rises when eve
 
 | Part of CI | Budget | Measured | From |
 |---|---|---|---|
-| build and unit tests | 6 min | unit tests 3.3 min on one core (495 tests) | `pytest` by hand on the tree of d6dd424 |
-| vco_bank configuration | 1 min | under 1 min of wall time | CI of d6dd424, two cores |
-| lock, tt | 38 min | 34.8 min (ngspice 32.8, the fit and model 2.1) | CI of d6dd424, two cores, the run's log and post |
-| model, a corner | 9 min | 9.9 / 9.0 / 10.7 min at tt / ss_hot / ff_cold, with the PFD deck that was taken back; about 0.7 min a corner more as it stands | CI of d6dd424, two cores, `cpu_blocks_s`, `cpu_harness_s` and `cpu_noise_s` |
-| loop, a corner | 14 min | 13.0 / not run / 15.6 min; 11.4 min at ss_hot by hand | CI of d6dd424, two cores, `cpu_s`; `signoff sim` at ss_hot on the tree of 6f5e4b9 (`doc/cpu-loop.rst`) |
-| every other bench together, a corner | 6 min | about 33 CPU-minutes in all, 11 a corner | `signoff sim -j 1` of each bench by hand on 45b3ca6 (38.7 min), less the cuts of `doc/cpu-*.rst` |
-| logic, reset, flow | 3 min | the flow about 4 min of wall time, logic and reset under a minute | CI of d6dd424, two cores |
-| faults | 45 min | 23.7 min of wall time on two cores, the oversized top bit 22.8 of it | CI of d6dd424, two cores |
+| build and unit tests | 6 min | unit tests 4.1 min on one core (520 tests) | `pytest` by hand on 04e216e, beside other runs |
+| vco_bank configuration | 1 min | under 1 min of wall time | CI of 4ae6ad0, two cores |
+| lock, tt | 38 min | 39.4 min (ngspice 36.2 with KLU, the fit and model 3.2) | `signoff sim` of lock at tt on f8fa797, one core beside other runs |
+| model, a corner | 9 min | 11.9 min at tt on 04e216e, 11.1 min with the PFD split and KLU (f8fa797), 9.6 min at ss_hot on cadc3f5 | `signoff sim -j 1` by hand, beside other runs |
+| loop, a corner | 14 min | 16.9 min at tt on 04e216e; 15.4 / 12.9 / 17.2 min at tt / ss_hot / ff_cold on cadc3f5 | `signoff sim` by hand, `cpu_s` |
+| every other bench together, a corner | 6 min | 26.3 min at tt on 04e216e, 15.2 of them the offset bench; the offset bench now takes about 40 CPU-minutes over its three corners | `signoff sim -j 1` of each bench by hand, seven at a time |
+| logic, reset, flow | 3 min | @@LOGIC@@ | CI of 4ae6ad0, two cores |
+| faults | 45 min | @@FAULTS@@ | CI of 4ae6ad0, two cores |
 
 The cuts since 29eee8c were each measured by hand against the deck they replace, at the corners named in their notes, with every row's figure within 1% of its value or a tenth of its distance to the nearest limit and every fitted value the same:
 
@@ -322,7 +325,7 @@ Two commands set up and run everything on a fresh machine with the kit under `$P
 
 ```
 make lock     # the main job: the whole loop on transistors at tt (about 30 minutes)
-make test     # unit tests beside signoff run of signoff/vco_bank.toml and signoff/pll.toml, whole, then the pending list
+make test     # unit tests, then signoff run of signoff/vco_bank.toml and signoff/pll.toml, whole, then the pending list
 ```
 
 `make crossings` runs the shortest bench of each block at four corners beyond CI's three (ss, −40 °C and 1.14 V; ff, 125 °C and 1.14 V; typical transistors with wcs and with bcs passives) through `signoff sim` on `crossings/pll.toml` and `crossings/vco_bank.toml`, which add those corners to the sign-off configurations, and writes `build/crossings/results.md`. The results of its last run, misses included, are in `doc/crossings.rst` (74.6 minutes of CPU and 50.2 minutes of wall time on two cores, on the tree of commit a7ebd75). `make layout` draws the bank's GDS and `make extracted` extracts it and joins its fingers. `make staircase` runs the model bench's full 13-point VCO staircase at every corner into `build/staircase/`, the reference for the short table. `make model`, `make loop` and `make noise` run the model bench, the loop bench and the noise budget by hand at every corner, each corner in its own folder under `build/`. `make logic` runs the logic bench and the reset test. `make dev` runs the development benches of every cell at tt, and `scripts/run_bench benches/dev/NAME.sp CORNER` runs one at tt, ss_hot or ff_cold. `make plots PLOT_RUN='CI of 1234abc'` redraws `doc/img/lock_transient.png` from the last lock run and `doc/img/bank_layout.png` from the GDS (`scripts/plot_layout.py`, with the klayout module and matplotlib of the project's Python), with PLOT_RUN naming the run by commit in both titles. `scripts/plot_tuning.py` and `scripts/plot_noise.py` draw the tuning curves and the phase noise by source from the fit and budget files of a run.
