@@ -280,7 +280,7 @@ The first, third, fourth and fifth are judged in `signoff/pll.toml` and the seco
 
 Benches share no results, and every bench simulates what it needs in its own run folder. CI must stay within 180 core-minutes, so that a two-core machine finishes inside 100 of CI's 120 minutes. signoff runs as many benches at once as the cores it may use, so each bench's own pool of ngspice runs is sized from `os.sched_getaffinity` (`blocks.pool_slots`): two runs at once wherever it may use two cores or more. signoff runs a fault's corners one after another, and with a pool of one the oversized top bit's three model benches kept one core of two busy for 39 minutes in the two-core CI of 5071855.
 
-The tree of commit 4ae6ad0 cuts three things and adds one. The lock deck and the swing detector's, vi window's and bias decks factor their matrices with KLU. Over its first 40 ns at tt the lock deck's factor and solve took 6.8 against 20.2 s with the same time points, and the swing detector's deck at tt gave the same figures in 32.6 against 35.3 s. The model bench splits its PFD deck into the aligned cycles on 50 ps steps and a late run on steps of up to 250 ps, which took 97 to 105 against 133 to 139 CPU-seconds a corner with the same fit (`doc/cpu-model-blocks.rst`). `make test` runs the unit tests beside the sign-off, so that a second core is not idle while they run. The offset bench adds thirty samples at the ends of the vi window (offset_window_mismatch and offset_vhi_ff_cold), about 15 CPU-minutes, which nothing has paid for. trtol = 20 in the VCO table and ten-cycle decks took 13% off each but moved the table by up to 1.3 MHz and the ten cycles' errors by up to 10.7 ps, and it was not kept (`doc/cpu-loop.rst`). Source stepping in place of gmin stepping in the offset deck's operating point doubled the iterations of one sample at ff_cold and moved it by 0.17 ps, and it was not kept either. Its CI was run once, in a clean clone with an empty HOME, pinned to cores 0 and 1 with nothing else on those cores (hand runs of the offset deck used core 7 for its first 25 minutes). @@CIRESULT@@
+The tree of commit 4ae6ad0 cuts two things and adds one. The lock deck and the vi window's and bias decks factor their matrices with KLU. Over its first 40 ns at tt the lock deck's factor and solve took 6.8 against 20.2 s with the same time points. The model bench splits its PFD deck into the aligned cycles on 50 ps steps and a late run on steps of up to 250 ps, which took 97 to 105 against 133 to 139 CPU-seconds a corner with the same fit (`doc/cpu-model-blocks.rst`). The offset bench adds thirty samples at the ends of the vi window (offset_window_mismatch and offset_vhi_ff_cold), about 15 CPU-minutes, which nothing has paid for. trtol = 20 in the VCO table and ten-cycle decks took 13% off each but moved the table by up to 1.3 MHz and the ten cycles' errors by up to 10.7 ps, so it was not kept (`doc/cpu-loop.rst`). Source stepping in place of gmin stepping in the offset deck's operating point doubled the iterations of one sample at ff_cold and moved it by 0.17 ps, and KLU in the swing detector's deck ended one mismatch sample's transient at once, so neither was kept. Its CI ran once, in a clean clone with an empty HOME, pinned to cores 0 and 1, with hand runs of single benches on other cores during about 35 of its minutes. It took 251.1 core-minutes and 128.0 minutes (spec 107.7, faults 19.7), so the tree is well over both aims. It also ended pll SIGNOFF FAIL, because the three flow rows had no value. The unit tests then ran beside the sign-off through `make -j2`, whose jobserver reached the stock flow's own make, and that make stopped on a missing floorplan target. The Makefile runs the unit tests first again, as in every earlier run, and `signoff sim` of the flow then met the three rows, but the whole CI was not run again on that tree.
 
 The tree of commit b8b947a adds two things to CI. The offset bench runs twenty more samples at tt, ten at ff_cold and six nominal runs at the ends of the vi window, about 15.7 CPU-minutes by `/usr/bin/time` of `signoff sim` of the offset bench by hand. The charge deck (`benches/model/charge.sp`) runs in each model bench, each loop bench and the lock bench's fit, ten runs of 42 s on a quiet core and 56 to 59 s in the six-core CI, about 8 CPU-minutes. No saving was found to pay for either. Its CI was run in two clean clones at once, each with an empty HOME: one pinned to cores 2 to 7, which exited 0 with pll SIGNOFF OPEN and all four faults caught, and one pinned to cores 0 and 1 (table below). With every core busy the six-core run took 283.7 core-minutes, and the two-core run shows that the tree is well over 100 minutes on two cores, so a two-core CI machine would run past CI's 120 minutes. `model_bench_cpu` stays in `signoff/pending` with these figures.
 
@@ -288,7 +288,7 @@ Before that, two clean-clone runs of `bash .ci/run` with an empty HOME followed 
 
 | Run | Wall time | CPU (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|
-| commit 4ae6ad0, two cores (0 and 1) | @@WALL@@ | @@CPU@@ | @@VERDICT@@ |
+| commit 4ae6ad0, two cores (0 and 1) | 128.0 min (spec 107.7, faults 19.7) | 251.1 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF FAIL on the three flow rows, four faults caught, exit 2 |
 | commit b8b947a, six cores (2 to 7), beside the two-core run | 85.4 min (spec 54.6, faults 25.9) | 283.7 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
 | commit b8b947a, two cores (0 and 1), beside the six-core run for its first 88 minutes | not finished: the pll configuration's spec phase alone took 119.5 min (7170 s), and it ended about 126 min after the start with the faults still to run | not measured, since the run was stopped with the session | pll spec OPEN, the same rows as the six-core run |
 | commit 6173466, six cores (2 to 7) | 68.3 min (faults 21.5) | 204.2 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
@@ -306,8 +306,8 @@ The two runs of 29eee8c ran at once in two clones. CPU time a run rises when eve
 | model, a corner | 9 min | 11.9 min at tt on 04e216e, 11.1 min with the PFD split and KLU (f8fa797), 9.6 min at ss_hot on cadc3f5 | `signoff sim -j 1` by hand, beside other runs |
 | loop, a corner | 14 min | 16.9 min at tt on 04e216e; 15.4 / 12.9 / 17.2 min at tt / ss_hot / ff_cold on cadc3f5 | `signoff sim` by hand, `cpu_s` |
 | every other bench together, a corner | 6 min | 26.3 min at tt on 04e216e, 15.2 of them the offset bench; the offset bench now takes about 40 CPU-minutes over its three corners | `signoff sim -j 1` of each bench by hand, seven at a time |
-| logic, reset, flow | 3 min | @@LOGIC@@ | CI of 4ae6ad0, two cores |
-| faults | 45 min | @@FAULTS@@ | CI of 4ae6ad0, two cores |
+| logic, reset, flow | 3 min | logic and reset passed, the flow failed in that run (above) | CI of 4ae6ad0, two cores |
+| faults | 45 min | 19.7 min of wall time on two cores, four faults caught | CI of 4ae6ad0, two cores |
 
 The cuts since 29eee8c were each measured by hand against the deck they replace, at the corners named in their notes, with every row's figure within 1% of its value or a tenth of its distance to the nearest limit and every fitted value the same:
 
