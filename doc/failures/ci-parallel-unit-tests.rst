@@ -1,5 +1,5 @@
 Flow rows lost in a parallel make, and a swing detector sample lost to KLU
-=========================================================================
+==========================================================================
 
 Two CPU changes of commit 4ae6ad0 broke its two-core CI (``bash .ci/run`` in a clean clone, pinned to cores 0 and 1), which ended pll SIGNOFF FAIL.
 
