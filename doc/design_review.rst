@@ -151,4 +151,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Mismatch samples at ss_hot reached −34.1 ps with vi at vlo and +31.0 ps at vhi.
      - serious
      - Unit sources twice as wide at the same length, SDD 2.65 µm.
-     - Rows ``offset_window_mismatch`` and ``offset_vhi_ff_cold``.
+     - Rows ``offset_vlo_ss_hot``, ``offset_vhi_ss_hot`` and ``offset_vhi_ff_cold``.
+   * - 29
+     - pump_int's dump buffer sat 2 to 8 mV below vi, 2.5 mV (1σ) over mismatch.
+     - Thirty samples at ff_cold, vi at vhi: up to +43.4 ps.
+     - serious
+     - Matched dump buffer without systematic offset, MCAS 40 µm, SDD 2.2 µm.
+     - Rows ``offset_vhi_ss_hot``, ``offset_vhi_ff_cold`` (thirty samples).

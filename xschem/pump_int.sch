@@ -47,12 +47,12 @@ C {lab_pin.sym} 640 300 0 0 {name=l32 lab=vcas}
 C {lab_pin.sym} 680 330 0 0 {name=l33 lab=nref}
 C {lab_pin.sym} 680 300 0 0 {name=l34 lab=vss}
 T {reference cascode, output cascode density at code 8} 640 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=MND l=1u w=2.432u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=MND l=2u w=4.864u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l35 lab=nref}
 C {lab_pin.sym} 860 300 0 0 {name=l36 lab=nbias}
 C {lab_pin.sym} 900 330 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 900 300 0 0 {name=l38 lab=vss}
-T {10 uA, finger width trimmed for match at vmid} 860 345 0 0 0.2 0.2 {}
+T {10 uA, finger width trimmed for match at vmid; L 2 um as the units and 9.7 um2 for 1.3 mV of Vt mismatch (one sigma)} 860 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=MPCB l=2u w=16.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1080 300 0 0 {name=l40 lab=ibias}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 460 570 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l62 lab=pg0}
 C {lab_pin.sym} 460 630 0 0 {name=l63 lab=xu}
 C {lab_pin.sym} 460 600 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 600 0 0 {name=MSN0 l=1u w=3.0u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 600 0 0 {name=MSN0 l=2u w=6.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 570 0 0 {name=l65 lab=nd0}
 C {lab_pin.sym} 640 600 0 0 {name=l66 lab=nbias}
 C {lab_pin.sym} 680 630 0 0 {name=l67 lab=vss}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 460 870 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 420 900 0 0 {name=l82 lab=pg1}
 C {lab_pin.sym} 460 930 0 0 {name=l83 lab=xu}
 C {lab_pin.sym} 460 900 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 900 0 0 {name=MSN1 l=1u w=3.0u ng=5 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 900 0 0 {name=MSN1 l=2u w=6.0u ng=10 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 870 0 0 {name=l85 lab=nd1}
 C {lab_pin.sym} 640 900 0 0 {name=l86 lab=nbias}
 C {lab_pin.sym} 680 930 0 0 {name=l87 lab=vss}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 460 1170 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 420 1200 0 0 {name=l102 lab=pg2}
 C {lab_pin.sym} 460 1230 0 0 {name=l103 lab=xu}
 C {lab_pin.sym} 460 1200 0 0 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1200 0 0 {name=MSN2 l=1u w=3.0u ng=5 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1200 0 0 {name=MSN2 l=2u w=6.0u ng=10 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1170 0 0 {name=l105 lab=nd2}
 C {lab_pin.sym} 640 1200 0 0 {name=l106 lab=nbias}
 C {lab_pin.sym} 680 1230 0 0 {name=l107 lab=vss}
@@ -227,12 +227,12 @@ C {lab_pin.sym} 420 1500 0 0 {name=l122 lab=pg3}
 C {lab_pin.sym} 460 1530 0 0 {name=l123 lab=xu}
 C {lab_pin.sym} 460 1500 0 0 {name=l124 lab=vdd}
 T {8 units of 12.5 uA, wide for headroom with vi at vhi} 420 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1500 0 0 {name=MSN3 l=1u w=3.0u ng=5 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1500 0 0 {name=MSN3 l=2u w=6.0u ng=10 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1470 0 0 {name=l125 lab=nd3}
 C {lab_pin.sym} 640 1500 0 0 {name=l126 lab=nbias}
 C {lab_pin.sym} 680 1530 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 680 1500 0 0 {name=l128 lab=vss}
-T {8 units of 12.5 uA, fingers as in the reference} 640 1545 0 0 0.2 0.2 {}
+T {8 units of 12.5 uA, fingers and L as in the reference} 640 1545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1500 0 0 {name=MCS3 l=0.13u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1470 0 0 {name=l129 lab=xd}
 C {lab_pin.sym} 860 1500 0 0 {name=l130 lab=c3}
@@ -258,12 +258,12 @@ C {sg13g2_pr/cap_cpara.sym} 660 1650 0 0 {name=CWB3 model=cparasitic C=2f spicep
 C {lab_pin.sym} 660 1620 0 0 {name=l329 lab=c3b}
 C {lab_pin.sym} 660 1680 0 0 {name=l330 lab=vss}
 T {DOWN CASCODE} -400 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MCAS l=1u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MCAS l=1u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l133 lab=xn}
 C {lab_pin.sym} -20 1800 0 0 {name=l134 lab=vcas}
 C {lab_pin.sym} 20 1830 0 0 {name=l135 lab=xc}
 C {lab_pin.sym} 20 1800 0 0 {name=l136 lab=vss}
-T {4 um fingers near weak inversion, xc moves little with the code} -20 1845 0 0 0.2 0.2 {}
+T {4 um fingers near weak inversion, xc moves little with the code; no wider, since its drain capacitance on xn carries the charge of every step of xn at a hand-over} -20 1845 0 0 0.2 0.2 {}
 T {FORCE DECODE} -400 2100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=IF0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l137 lab=f0b}
@@ -360,62 +360,62 @@ C {lab_pin.sym} 460 2670 0 0 {name=l201 lab=xn}
 C {lab_pin.sym} 420 2700 0 0 {name=l202 lab=dn}
 C {lab_pin.sym} 460 2730 0 0 {name=l203 lab=vi}
 C {lab_pin.sym} 460 2700 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2700 0 0 {name=SDD l=0.13u w=2.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2700 0 0 {name=SDD l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 2670 0 0 {name=l205 lab=xn}
 C {lab_pin.sym} 640 2700 0 0 {name=l206 lab=dnb}
 C {lab_pin.sym} 680 2730 0 0 {name=l207 lab=dump}
 C {lab_pin.sym} 680 2700 0 0 {name=l208 lab=vss}
-T {SDD 2.65u against 4u in SDO and SUD 5.75u against 8u in SUO, so xn dumps lower and xp higher than on vi. The step of each node at the hand-over balances the integral charge at zero skew at every corner (doc/failures/offset-pump-int-balance.rst)} 640 2745 0 0 0.2 0.2 {}
+T {SDD 2.2u against 4u in SDO and SUD 5.75u against 8u in SUO, so xn dumps lower and xp higher than on vi. The step of each node at the hand-over balances the integral charge at zero skew at every corner (doc/failures/offset-pump-int-balance.rst)} 640 2745 0 0 0.2 0.2 {}
 T {DUMP BUFFER} -400 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MBT l=1u w=4.864u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MBT l=2u w=9.728u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 0 {name=l209 lab=tail}
 C {lab_pin.sym} -20 3000 0 0 {name=l210 lab=nbias}
 C {lab_pin.sym} 20 3030 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 20 3000 0 0 {name=l212 lab=vss}
 T {20 uA tail} -20 3045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 3000 0 0 {name=MB1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 3000 0 0 {name=MB1 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 2970 0 0 {name=l213 lab=o1m}
 C {lab_pin.sym} 200 3000 0 0 {name=l214 lab=dump}
 C {lab_pin.sym} 240 3030 0 0 {name=l215 lab=tail}
 C {lab_pin.sym} 240 3000 0 0 {name=l216 lab=vss}
-T {weak inversion for vi down to 0.3 V} 200 3045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 3000 0 0 {name=MB2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion for vi down to 0.3 V; 20 um2 each for about 1 mV of offset (one sigma), as each mV between dump and vi moves the balance by about 3 ps} 200 3045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 3000 0 0 {name=MB2 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 2970 0 0 {name=l217 lab=o1}
 C {lab_pin.sym} 420 3000 0 0 {name=l218 lab=vi}
 C {lab_pin.sym} 460 3030 0 0 {name=l219 lab=tail}
 C {lab_pin.sym} 460 3000 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 3000 0 0 {name=MB3 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 3000 0 0 {name=MB3 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 2970 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 640 3000 0 0 {name=l222 lab=o1m}
 C {lab_pin.sym} 680 3030 0 0 {name=l223 lab=o1m}
 C {lab_pin.sym} 680 3000 0 0 {name=l224 lab=vdd}
-T {wide load keeps the pair alive at vi = 0.9 V} 640 3045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 3000 0 0 {name=MB4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide load keeps the pair alive at vi = 0.9 V; 16 um2 each for matching} 640 3045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 3000 0 0 {name=MB4 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 2970 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 860 3000 0 0 {name=l226 lab=o1m}
 C {lab_pin.sym} 900 3030 0 0 {name=l227 lab=o1}
 C {lab_pin.sym} 900 3000 0 0 {name=l228 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3000 0 0 {name=MBO l=0.2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3000 0 0 {name=MBO l=0.2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 2970 0 0 {name=l229 lab=vdd}
 C {lab_pin.sym} 1080 3000 0 0 {name=l230 lab=o1}
 C {lab_pin.sym} 1120 3030 0 0 {name=l231 lab=dump}
 C {lab_pin.sym} 1120 3000 0 0 {name=l232 lab=vdd}
-T {sources the fixed sink plus the code current} 1080 3045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 3000 0 0 {name=MBX l=1u w=3.0u ng=5 m=17 model=sg13_lv_nmos spiceprefix=X}
+T {sources the fixed sink plus the code current; 128 um puts o1 at the level of o1m, so the buffer has no systematic offset to speak of (under 1.1 mV from vlo to vhi)} 1080 3045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 3000 0 0 {name=MBX l=2u w=6.0u ng=10 m=17 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 2970 0 0 {name=l233 lab=dump}
 C {lab_pin.sym} 1300 3000 0 0 {name=l234 lab=nbias}
 C {lab_pin.sym} 1340 3030 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 1340 3000 0 0 {name=l236 lab=vss}
-T {fixed sink, code 15 plus two units} 1300 3045 0 0 0.2 0.2 {}
+T {fixed sink, code 15 plus two units, L as in the units} 1300 3045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 3000 0 0 {name=MBOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 2970 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 1520 3000 0 0 {name=l238 lab=en}
 C {lab_pin.sym} 1560 3030 0 0 {name=l239 lab=o1}
 C {lab_pin.sym} 1560 3000 0 0 {name=l240 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1760 3000 0 0 {name=CC model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 3000 0 0 {name=CC model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1760 2970 0 0 {name=l241 lab=o1}
 C {lab_pin.sym} 1760 3030 0 0 {name=l242 lab=dump}
-T {Miller 0.08 pF} 1740 3045 0 0 0.2 0.2 {}
+T {Miller 0.15 pF, for the larger mirror and MBO: a 2 mV step of vi overshoots by about a fifth at ss_hot} 1740 3045 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1980 3000 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1980 2970 0 0 {name=l243 lab=dump}
 C {lab_pin.sym} 1980 3030 0 0 {name=l244 lab=vss}
