@@ -37,24 +37,28 @@ The sinks' reference MND and the units MSN are now at L 2 µm with twice their w
 Results
 -------
 
-``signoff sim signoff/pll.toml offset`` at every corner on the tree of this change (schematic with the bank extracted, eight runs at a time):
+``signoff sim signoff/pll.toml offset`` at every corner on the tree of commit 47a40e0 (schematic with the bank extracted, eight runs at a time), against the same rows on the cells of commit cadc3f5, which 4ae6ad0 carries:
 
 ==============================  ========================  ========================
-Row                             Cells of 4ae6ad0          This change
+Row                             Cells of cadc3f5          Commit 47a40e0
 ==============================  ========================  ========================
-static_phase_error, tt, 10      −19.35 to +8.85 ps        −16.71 to +10.32 ps
-offset_tt_samples, tt, 30       −20.78 to +17.24 ps       −27.96 to +10.32 ps
-offset_ss_hot, 10               −25.85 to +16.89 ps       −13.34 to +24.68 ps
-offset_ff_cold, 10              −12.89 to +11.60 ps       −9.79 to +5.39 ps
-offset_window_ends, tt          +10.75 / +7.49 ps         +6.85 / −2.98 ps
-offset_window_ends, ss_hot      +1.29 / +11.64 ps         +2.36 / +2.44 ps
-offset_window_ends, ff_cold     +8.76 / +17.82 ps         +6.09 / +9.49 ps
-offset_vlo_ss_hot, 10           −28.02 to +10.30 ps       −15.48 to +10.57 ps
-offset_vhi_ss_hot, 30           see below                 −28.81 to +23.38 ps
-offset_vhi_ff_cold, 30          up to +43.39 ps           −10.42 to +23.95 ps
+static_phase_error, tt, 10      −19.35 to +8.85 ps        −16.51 to +3.45 ps
+offset_tt_samples, tt, 30       −20.78 to +17.24 ps       −28.00 to +10.31 ps
+offset_ss_hot, 10               −25.85 to +16.89 ps       −13.34 to +24.63 ps
+offset_ff_cold, 10              −12.89 to +11.60 ps       −10.04 to +5.41 ps
+offset_window_ends, tt          +10.75 / +7.49 ps         +6.88 / −2.97 ps
+offset_window_ends, ss_hot      +1.29 / +11.64 ps         +2.95 / +2.44 ps
+offset_window_ends, ff_cold     +8.76 / +17.82 ps         +6.03 / +9.47 ps
+offset_vlo_ss_hot, 10           −28.02 to +10.30 ps       −15.25 to +10.62 ps
+offset_vhi_ss_hot, 30           see below                 −28.73 to +23.33 ps
+offset_vhi_ff_cold, 30          up to +43.39 ps           −10.64 to +24.04 ps
 ==============================  ========================  ========================
 
-On the cells of 4ae6ad0 the first ten samples of offset_vhi_ss_hot read −26.86 to +27.81 ps and offset_vhi_ff_cold's first ten −14.11 to +26.59 ps (CI of 4ae6ad0); the thirty were not run through ``signoff sim`` on those cells. Over its thirty samples offset_vhi_ff_cold now has a mean of +6.9 ps and a standard deviation of 8.7 ps, where the nominal read +17.8 ps before and pump_int alone spread the error by 13.5 ps. At ss_hot with vi at vhi the standard deviation is still 13.8 ps, and sample 8 at −28.81 ps leaves 1.2 ps to spare; sample 25 at tt leaves 2.0 ps. At ss_hot the PFD and the dn switches share most of the spread (10.7 and 10.1 ps with mismatch kept in each group alone, sixteen samples, on an earlier step of this change), and neither was made smaller here.
+On the cells of cadc3f5 the first ten samples with vi at vhi read −26.86 to +27.81 ps at ss_hot and −14.11 to +26.59 ps at ff_cold; thirty were not run through ``signoff sim`` on those cells. Over its thirty samples offset_vhi_ff_cold now has a mean of +6.8 ps and a standard deviation of 8.9 ps, where the nominal read +17.8 ps before and pump_int alone spread the error by 13.5 ps. At ss_hot with vi at vhi the standard deviation is 14.0 ps, and sample 8 at −28.73 ps leaves 1.3 ps to spare; sample 25 at tt, at −28.00 ps, leaves 2.0 ps. The thirty samples at tt now have a mean of −3.7 ps against −0.3 ps before. At ss_hot the PFD and the dn switches share most of the spread (10.7 and 10.1 ps with mismatch kept in each group alone, sixteen samples, on an earlier step of this change), and neither was made smaller here.
+
+Thirty samples with vi started at vlo, ``signoff sim signoff/pll.toml offset --corner C --samples 30 --at vi_share=0.25`` on 47a40e0, read −25.92 to +19.52 ps at ss_hot (standard deviation 12.1 ps) and −16.00 to +19.57 ps at ff_cold (7.6 ps). They are not rows: offset_vlo_ss_hot takes the first ten at ss_hot, and CI's time does not hold forty more searches.
+
+The other benches that simulate pump_int ran on 47a40e0 through ``signoff sim signoff/pll.toml`` and met their rows: loop at every corner (lock_corners 662.5, 625.0 and 687.5 ns, model_agreement 12.35, 13.42 and 12.34%, power 7.96, 7.59 and 8.59 mW at tt, ss_hot and ff_cold), lock at tt (200.0 ns, a hold error of 6.19 ps over the last 40 cycles, model agreement 2.44%, 35.3 CPU-minutes), the model bench at ss_hot (bandwidth 1.96 to 2.24 MHz, 63.9°, lock_time 64.5 µs, jitter 0.42 ps), and, on the same cells with CC still at 0.08 pF, pfd, pfd_charge, loop_filter, pump_trim and spur at every corner (Ci 13.87 pF at ss_hot against 14.375 pF at most, reference_spur −47.06 dBc at ss_hot). The pfd_charge gains stay in ``signoff/pending`` as before.
 
 Attempts not kept
 -----------------
@@ -66,4 +70,4 @@ Attempts not kept
 CPU
 ---
 
-The offset bench now runs 126 searches (thirty samples at tt, ten at ss_hot and ff_cold, ten at ss_hot with vi at vlo, thirty at ss_hot and ff_cold with vi at vhi, and nine nominal runs), against 86. ``signoff sim signoff/pll.toml offset`` at every corner took 65.6 CPU-minutes with eight runs at a time on eight cores, about 31 s a search there. The forty added samples are about 18 more CPU-minutes at the 27 s a search of a quiet core, which nothing has paid for (``signoff/pending``, model_bench_cpu).
+The offset bench now runs 126 searches (thirty samples at tt, ten at ss_hot and ff_cold, ten at ss_hot with vi at vlo, thirty at ss_hot and ff_cold with vi at vhi, and nine nominal runs), against 86. ``signoff sim signoff/pll.toml offset`` at every corner on 47a40e0 took 58.5 CPU-minutes with eight runs at a time on eight cores, about 28 s a search there. The forty added samples are about 18 more CPU-minutes at the 27 s a search of a quiet core, which nothing has paid for (``signoff/pending``, model_bench_cpu).
