@@ -58,7 +58,7 @@ On the cells of cadc3f5 the first ten samples with vi at vhi read −26.86 to +2
 
 Thirty samples with vi started at vlo, ``signoff sim signoff/pll.toml offset --corner C --samples 30 --at vi_share=0.25`` on 47a40e0, read −25.92 to +19.52 ps at ss_hot (standard deviation 12.1 ps) and −16.00 to +19.57 ps at ff_cold (7.6 ps). They are not rows: offset_vlo_ss_hot takes the first ten at ss_hot, and CI's time does not hold forty more searches.
 
-The other benches that simulate pump_int ran on 47a40e0 through ``signoff sim signoff/pll.toml`` and met their rows: loop at every corner (lock_corners 662.5, 625.0 and 687.5 ns, model_agreement 12.35, 13.42 and 12.34%, power 7.96, 7.59 and 8.59 mW at tt, ss_hot and ff_cold), lock at tt (200.0 ns, a hold error of 6.19 ps over the last 40 cycles, model agreement 2.44%, 35.3 CPU-minutes), the model bench at ss_hot (bandwidth 1.96 to 2.24 MHz, 63.9°, lock_time 64.5 µs, jitter 0.42 ps), and, on the same cells with CC still at 0.08 pF, pfd, pfd_charge, loop_filter, pump_trim and spur at every corner (Ci 13.87 pF at ss_hot against 14.375 pF at most, reference_spur −47.06 dBc at ss_hot). The pfd_charge gains stay in ``signoff/pending`` as before.
+The other benches that simulate pump_int ran on 47a40e0 through ``signoff sim signoff/pll.toml`` and met their rows: loop at every corner (lock_corners 662.5, 625.0 and 687.5 ns, model_agreement 12.35, 13.42 and 12.34%, power 7.96, 7.59 and 8.59 mW at tt, ss_hot and ff_cold), lock at tt (200.0 ns, a hold error of 6.19 ps over the last 40 cycles, model agreement 2.44%, 35.3 CPU-minutes), the model bench at ss_hot (bandwidth 1.96 to 2.24 MHz, 63.9°, lock_time 64.5 µs, jitter 0.42 ps), and, on the same cells with CC still at 0.08 pF, pfd, pfd_charge, loop_filter, pump_trim and spur at every corner. The CI run of 47a40e0 (two cores, exit 0, pll SIGNOFF OPEN) then met every row but those in ``signoff/pending``, with Ci 12.61, 13.87 and 11.36 pF (at most 14.375 pF), reference_spur −54.5, −47.1 and −57.5 dBc, pfd_reset_delay 212.2, 280.5 and 165.8 ps as before, and the pending pfd_charge gains of the integral pump at 1.11 / 1.18, 1.24 / 1.26 and 1.20 / 1.19 (±20 / ±100 ps at tt, ss_hot and ff_cold). With the fault pump_int_down_bit2_half, whose patch now carries the new MSN2 line, that run caught the fault on static_phase_error (91.5 to 119.9 ps over the ten samples at tt).
 
 Attempts not kept
 -----------------

@@ -47,22 +47,22 @@ Each figure names its run and says whether it comes from the model, the schemati
 | band_low, lowest frequency of the sixteen bands | ≤ 2.38 GHz | 2.2369 | 2.1611 | 2.3197 | model bench ¹ | extracted |
 | band_high, highest frequency | ≥ 2.50 GHz | 2.6273 | 2.5501 | 2.7084 | model bench ¹ | extracted |
 | band_overlap, least overlap of adjacent bands | ≥ 10 MHz | 35.0 | 27.3 | 42.4 | model bench ¹ | extracted |
-| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.71 to 1.86 | 1.92 to 2.20 | 1.76 to 1.92 | model bench ¹ | model, charge gain fitted |
-| phase_margin, least | ≥ 55° | 61.2 | 64.0 | 61.7 | model bench ¹ | model, charge gain fitted |
-| bandwidth_charge_low / bandwidth_charge_high / phase_margin_charge, the same with the charge gains as measured | 1.5 to 2.5 MHz / ≥ 55° | 1.71 to 1.86 / 61.2 | 1.92 to 2.20 / 64.0 | 1.76 to 1.92 / 61.7 | model bench ¹ | model, charge from schematic |
-| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 64.0 | 64.6 | 63.9 | model bench ¹ | model |
+| bandwidth_low / bandwidth_high after trim, every band, N = 30 and 31 | 1.5 to 2.5 MHz | 1.70 to 1.86 | 1.96 to 2.24 | 1.76 to 1.92 | model bench ¹ | model, charge gain fitted |
+| phase_margin, least | ≥ 55° | 62.4 | 63.9 | 62.1 | model bench ¹ | model, charge gain fitted |
+| bandwidth_charge_low / bandwidth_charge_high / phase_margin_charge, the same with the charge gains as measured | 1.5 to 2.5 MHz / ≥ 55° | 1.70 to 1.86 / 62.4 | 1.96 to 2.24 / 63.9 | 1.76 to 1.92 / 62.1 | model bench ¹ | model, charge from schematic |
+| lock_time, reset to within 50 kHz, worse of N = 30 and 31 | ≤ 80 µs | 64.0 | 64.5 | 63.9 | model bench ¹ | model |
 | jitter, 10 kHz to 40 MHz, worse of N = 30 and 31 | ≤ 1.5 ps (stretch 1.2) | 0.41 | 0.42 | 0.33 | model bench ¹ | model, estimate from simulated noise |
 | filter_benefit, phase noise at 1 MHz with the tail filter against without, N = 30 | ≥ 3 dB (stretch) | 4.2 | 2.1 (stretch missed) | 5.2 | model bench ¹ | model, estimate from simulated noise |
 | vco_phase_noise, free-running VCO at 1 MHz, worse of N = 30 and 31 | ≤ −112 dBc/Hz | −113.3 | −115.0 | −113.9 | model bench ¹ | model, estimate from simulated noise |
-| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 700.0 ns | 537.5 ns | 725.0 ns | loop bench ² | extracted and fitted oscillator |
+| lock_corners, settling of a 0.5 ns step to ±30 ps | ≤ 1500 ns | 662.5 ns | 625.0 ns | 687.5 ns | loop bench ² | extracted and fitted oscillator |
 | lock_count, divided minus reference edges over ten cycles | 0 | 0 | 0 | 0 | loop bench ² | extracted |
 | lock_sign, correction of a 100 ps offset | 1 | 1 | 1 | 1 | loop bench ² | extracted |
-| model_agreement, step response of model against transistors | ≤ 20% | 12.5% | 14.0% | 13.2% | loop bench ² | model and extracted |
+| model_agreement, step response of model against transistors | ≤ 20% | 12.4% | 13.4% | 12.3% | loop bench ² | model and extracted |
 | lock_model_agreement, the model against the whole-transistor lock run, first 40 cycles | ≤ 20% at tt | 2.4% | | | lock ³ | model and extracted |
-| power of the loop over the ten cycles | ≤ 36 mW at tt | 7.97 mW | 7.60 mW | 8.60 mW | loop bench ² | extracted |
-| pfd_charge, charge per cycle against unit current times error, ±20 / ±100 ps, proportional pump | 0.9 to 1.1 | 1.19 / 1.20 | 1.21 / 1.24 | 1.22 / 1.15 | pfd_charge ⁷ (pending) | schematic |
-| pfd_charge, the same for the integral pump | 0.9 to 1.1 | 1.15 / 1.21 | 1.24 / 1.27 | 1.23 / 1.18 | pfd_charge ⁷ (pending) | schematic |
-| proportional_resistance / integral_capacitance at 1 MHz | 2.125 to 2.875 kΩ / 10.625 to 14.375 pF | 2.51 / 12.59 | 2.80 / 13.84 | 2.24 / 11.34 | loop_filter ⁷ | schematic |
+| power of the loop over the ten cycles | ≤ 36 mW at tt | 7.96 mW | 7.59 mW | 8.59 mW | loop bench ² | extracted |
+| pfd_charge, charge per cycle against unit current times error, ±20 / ±100 ps, proportional pump | 0.9 to 1.1 | 1.20 / 1.19 | 1.21 / 1.23 | 1.22 / 1.15 | pfd_charge ⁷ (pending) | schematic |
+| pfd_charge, the same for the integral pump | 0.9 to 1.1 | 1.11 / 1.18 | 1.24 / 1.26 | 1.20 / 1.19 | pfd_charge ⁷ (pending) | schematic |
+| proportional_resistance / integral_capacitance at 1 MHz | 2.125 to 2.875 kΩ / 10.625 to 14.375 pF | 2.51 / 12.61 | 2.80 / 13.87 | 2.25 / 11.36 | loop_filter ⁷ | schematic |
 | vco_swing, tank differential peak at the tail code reached, band 9 | ≥ 0.6 V | 0.717 (code 0) | 0.680 (code 0) | 0.719 (code 0) | vco_amplitude ⁵ | extracted |
 | vco_lo_swing, lo_p into 150 fF driven by the oscillator at the code reached, band 9 | ≥ 1.0 V | 1.26 | 1.19 | 1.32 | vco_amplitude ⁵ | extracted |
 | vco_amplitude_ok, swing detector passing at the code reached | 1 | 1 | 1 | 1 | vco_amplitude ⁵ | extracted |
@@ -70,23 +70,23 @@ Each figure names its run and says whether it comes from the model, the schemati
 | swing_threshold_mismatch / swing_threshold_sigma, ten samples at tt | 0.6175 to 0.6825 V / ≤ 12 mV | 0.531 to 0.700 / 53.3 mV (pending) | | | swing_detect ⁶ | schematic |
 | swing_load / swing_current / swing_ok_time | ≤ 10 fF / ≤ 50 µA / ≤ 300 ns | 6.31 / 24.3 / 92.3 | 6.66 / 21.6 / 131.4 | 5.98 / 27.6 / 63.2 | swing_detect ⁶ | schematic |
 | lock_typical, whole loop on transistors | ≤ 1500 ns at tt | 200.0 ns | | | lock ³ | extracted |
-| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 4.4 ps | | | lock ³ | extracted |
+| lock_typical_hold, largest error over the last 40 cycles | ≤ 30 ps at tt | 6.2 ps | | | lock ³ | extracted |
 | logic_failures / logic_cases | 0 / ≥ 8 | 0 / 14 | | | logic, `tb/run_logic.sh` | model |
 | logic_reset, controller outputs X or Z after reset | 0 | 0 | | | reset, `tb/run_reset.sh` (Icarus) | RTL |
 | bank_q, every capacitor in, at 2.44 GHz | ≥ 40 | 53.7 | 47.1 | 54.2 | bank, `signoff run signoff/vco_bank.toml` | extracted |
-| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −53.6 | −47.9 | −55.9 | spur ⁴ | schematic, bank extracted |
+| reference_spur, first harmonic of vp and vi at 80 MHz times Kvp and Kvi | ≤ −42 dBc | −54.5 | −47.1 | −57.5 | spur ⁴ | schematic, bank extracted |
 | static_phase_error, skew of zero integral charge, ten mismatch samples at tt | ≤ 30 ps | −16.5 to +3.4 ps | | | offset ⁴ | schematic |
 | offset_tt_samples / offset_ss_hot / offset_ff_cold, thirty samples at tt, ten at ss_hot and ff_cold | ≤ 30 ps | −28.0 to +10.3 ps | −13.3 to +24.6 ps | −10.0 to +5.4 ps | offset ⁴ | schematic |
 | offset_window_ends, nominal devices, vi started at vlo / vhi | ≤ 30 ps | +6.9 / −3.0 ps | +3.0 / +2.4 ps | +6.0 / +9.5 ps | offset ⁴ | schematic |
 | offset_vlo_ss_hot / offset_vhi_ss_hot / offset_vhi_ff_cold, ten samples with vi started at vlo, thirty at vhi | ≤ 30 ps | | −15.3 to +10.6 / −28.7 to +23.3 ps | vhi −10.6 to +24.0 ps | offset ⁴ | schematic |
 | logic_route / logic_setup / logic_hold, stock flow, slow and fast corners, 5% derate | 0 / ≥ 0 / ≥ 0 ns | 0 / 2.82 / 0.13 | | | flow, `flow/run.sh` | routed netlist |
 
-The figures come from the CI run of commit 4ae6ad0 (`bash .ci/run` in a clean clone with an empty HOME, pinned to two cores, see CPU time), except where a note says otherwise. That run ended SIGNOFF PASS for `signoff/vco_bank.toml`, and for `signoff/pll.toml` it gave every specification row below a value except the three flow rows, whose flow failed there (see CPU time). The flow rows' figures come from `signoff sim signoff/pll.toml flow` on the tree of commit 3142b5c, whose Makefile runs the unit tests first again. lock_sign, which read 0 at ff_cold in the CI run of 5071855, now reads 1 at every corner, since the correction's gain is fitted with the drift known. `doc/datasheet.rst` still gives every row at every corner from the run of b8b947a, generated by `scripts/datasheet_tables.py`, which needs a value for every row and so was not run on the run of 4ae6ad0. Where the two differ, the table above has the figures of 4ae6ad0.
+The figures come from the CI run of commit 47a40e0 (`bash .ci/run` in a clean clone with an empty HOME, pinned to two cores, see CPU time), except where a note says otherwise. That run ended SIGNOFF PASS for `signoff/vco_bank.toml` and SIGNOFF OPEN for `signoff/pll.toml`: every row was met except the six that stand in `signoff/pending` (the four pfd_charge gains and the two sampled swing-threshold rows) and the stretch row filter_benefit at ss_hot, all four faults were caught, and it exited 0. lock_sign, which read 0 at ff_cold in the CI run of 5071855, now reads 1 at every corner, since the correction's gain is fitted with the drift known. `doc/datasheet.rst` gives every row at every corner from the same run, generated by `scripts/datasheet_tables.py`.
 
 1. Bench `model` at each corner, with the trim constants 0.83 and 1.32. The oscillator's table is fitted to the tank's equation from the vi ends of every band and the full curves of bands 0 and 15 (`doc/vco-table.rst`), and the band rows come from measured points. The jitter, filter and VCO noise figures come from the noise budget inside the same runs, at the codes of their cold starts.
-2. Bench `loop` at each corner, at the Ip codes that the trim constants 0.83 and 1.32 give (18 in band 8 at tt). It fits only the band that the loop locks in: a run of bands 0, 5, 10 and 15 at vmid picks the band nearest 2.4 GHz from 1/f² as a quadratic in the code, and that band alone is then measured at all thirteen points with the divider, PFD, pumps and bias decks in the bench's own folder. Power is judged at tt only. The ten transistor cycles run once, from a single start-up with the reference 100 ps late, and the model is started with the drift read from the last two divided edges before the train (+0.89, +5.85 and −5.08 ps a cycle at tt, ss_hot and ff_cold), so that the drift cancels in the comparison (`doc/failures/loop-corner-agreement.rst`). The model's step response differs from the settling run with the fitted oscillator by 12.5, 14.0 and 13.2% and from the ten cycles by 5.1, 1.6 and 0.3%, and the row takes the larger of the two. With the integral pump balanced (note 4) the settling runs hold 14.3, 7.0 and 16.1 ps over their last 40 cycles. Until the train starts, the PFD's reference input follows the divider through a behavioural source, which `signoff/pending` lists (`doc/failures/loop-cycles-start.rst`).
-3. Bench `lock` at tt, 8.68 mW over the hold window, at the proportional code 25 that the trim set with its earlier constant (`signoff/pending`, lock_trimmed_code). It starts in band 8 with vi at 0.630 V and the PFD's state nodes set (see The lock bench). Its first error is −469 ps, it settles in 200 ns and holds 4.4 ps over its last 40 cycles. `doc/img/lock_transient.png` is from the lock run of the CI run of commit 5071855. Before the train, vp dips at each divider edge, since the multiplexer's copy reaches the PFD after it.
-4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge by a secant search (a one-cycle run at skew 0, then a second skew from its drift, and secants until a step is under 2 ps, at most four runs, `doc/failures/offset-search-one-transient.rst`, `doc/failures/offset-search-wide-secant.rst`). The spur bench runs the same deck with nominal devices and a further run at that skew, takes the complex first harmonic of vp and vi over two reference periods, and weighs them by Kvp and Kvi from a short VCO run in band 8. The locked row of the static phase error is judged on ten samples at tt. The project's rows add twenty more samples at tt (the thirty share their first ten runs with the locked row), ten at ss_hot, ten at ff_cold, and nominal runs at every corner with vi started at vlo and at vhi (the deck's vi_share, a quarter and three quarters of the supply). The project's rows also take ten samples with vi started at vlo at ss_hot, and thirty with vi started at vhi at ss_hot and at ff_cold. The offset figures in the table come from `signoff sim signoff/pll.toml offset` at every corner on the tree of commit 47a40e0 (eight runs at a time). The worst samples are sample 8 at ss_hot with vi at vhi (−28.7 ps) and sample 25 at tt (−28.0 ps), 1.3 and 2.0 ps from the limit. Thirty samples with vi started at vlo, run by hand the same way with `--samples 30 --at vi_share=0.25`, read −25.9 to +19.5 ps at ss_hot and −16.0 to +19.6 ps at ff_cold; they are not rows, since CI's time does not hold forty more searches. The bench now runs 126 searches against 86, 58.5 CPU-minutes in that run, and nothing has paid for the forty added samples (`doc/failures/offset-dump-buffer.rst`).
+2. Bench `loop` at each corner, at the Ip codes that the trim constants 0.83 and 1.32 give (18 in band 8 at tt). It fits only the band that the loop locks in: a run of bands 0, 5, 10 and 15 at vmid picks the band nearest 2.4 GHz from 1/f² as a quadratic in the code, and that band alone is then measured at all thirteen points with the divider, PFD, pumps and bias decks in the bench's own folder. Power is judged at tt only. The ten transistor cycles run once, from a single start-up with the reference 100 ps late, and the model is started with the drift read from the last two divided edges before the train (+0.83, +5.97 and −5.09 ps a cycle at tt, ss_hot and ff_cold), so that the drift cancels in the comparison (`doc/failures/loop-corner-agreement.rst`). The model's step response differs from the settling run with the fitted oscillator by 12.4, 13.4 and 12.3% and from the ten cycles by 5.1, 1.8 and 0.4%, and the row takes the larger of the two. With the integral pump balanced (note 4) the settling runs hold 11.8, 13.3 and 12.4 ps over their last 40 cycles. Until the train starts, the PFD's reference input follows the divider through a behavioural source, which `signoff/pending` lists (`doc/failures/loop-cycles-start.rst`).
+3. Bench `lock` at tt, 8.67 mW over the hold window, at the proportional code 25 that the trim set with its earlier constant (`signoff/pending`, lock_trimmed_code). It starts in band 8 with vi at 0.630 V and the PFD's state nodes set (see The lock bench). Its first error is −469 ps, it settles in 200 ns and holds 6.2 ps over its last 40 cycles. `doc/img/lock_transient.png` is from the lock run of the CI run of commit 5071855. Before the train, vp dips at each divider edge, since the multiplexer's copy reaches the PFD after it.
+4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge by a secant search (a one-cycle run at skew 0, then a second skew from its drift, and secants until a step is under 2 ps, at most four runs, `doc/failures/offset-search-one-transient.rst`, `doc/failures/offset-search-wide-secant.rst`). The spur bench runs the same deck with nominal devices and a further run at that skew, takes the complex first harmonic of vp and vi over two reference periods, and weighs them by Kvp and Kvi from a short VCO run in band 8. The locked row of the static phase error is judged on ten samples at tt. The project's rows add twenty more samples at tt (the thirty share their first ten runs with the locked row), ten at ss_hot, ten at ff_cold, and nominal runs at every corner with vi started at vlo and at vhi (the deck's vi_share, a quarter and three quarters of the supply). The project's rows also take ten samples with vi started at vlo at ss_hot, and thirty with vi started at vhi at ss_hot and at ff_cold. The offset figures in the table come from the CI run of commit 47a40e0, and `signoff sim signoff/pll.toml offset` at every corner on the same tree gave the same figures. The worst samples are sample 8 at ss_hot with vi at vhi (−28.7 ps) and sample 25 at tt (−28.0 ps), 1.3 and 2.0 ps from the limit. Thirty samples with vi started at vlo, run by hand the same way with `--samples 30 --at vi_share=0.25`, read −25.9 to +19.5 ps at ss_hot and −16.0 to +19.6 ps at ff_cold; they are not rows, since CI's time does not hold forty more searches. The bench now runs 126 searches against 86, 58.5 CPU-minutes in that run, and nothing has paid for the forty added samples (`doc/failures/offset-dump-buffer.rst`).
 5. Bench `vco_amplitude` at each corner: the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. The run ends once ok has held for 20 ns and the swing has settled to within 1 mV (`doc/failures/vco_amplitude-early-read.rst`). Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V. At ss, −40 °C and 1.14 V the step reaches code 3, where the tank swings 0.688 V, lo_p 1.21 V and the detector passes; the other three crossings keep code 0 (`make crossings` on the tree of commit a7ebd75, `doc/crossings.rst`).
 6. Bench `swing_detect` at each corner. The drive carries the tank's common-mode ripple at 2f0, 3% of the differential amplitude, since the detector's pair sees the dip of the common mode at each peak (`doc/failures/swing_detect-tank-common-mode.rst`). The threshold is bisected over 0.45 to 0.85 V in eight runs, each stopped once ok sets. Ten mismatch samples at tt put it at 0.531 to 0.700 V, five outside the window, with a standard deviation of 53.3 mV against 12 mV, so both sampled rows stand in `signoff/pending`. The detector has not been changed for them yet.
 7. Benches `pfd_charge` and `loop_filter` at each corner. `benches/pfd_charge.sp` runs the bias cell, the PFD and both pumps at codes 24 and 5 with ideal 80 MHz edges and vp and vi held at vmid, sets one phase error a cycle from −500 to +500 ps, and takes the charge of each cycle from the holding sources; each gain is the slope over ±20 or ±100 ps divided by the unit current from the 200 to 500 ps errors. `benches/loop_filter.sp` reads R, Cp and Ci from the pumps' output admittance at 1 MHz.
@@ -164,7 +164,7 @@ The oscillator figures come from the fits of `signoff sim signoff/pll.toml model
 | pfd | Reset delay | 197 ps | 150 to 300 ps | pfd |
 | pfd | late for div 3 ns ahead / behind, 0.5 ns ahead / behind, aligned | 1, 1, 0, 0, 0 | | pfd |
 | pump_prop | Up / down current at code 24, vp = vmid | 999.7 / 997.4 µA | 1 mA, ±5% | pump |
-| pump_prop | Trim offsets of vp, codes 0, PFD running at N = 16, against 2·I_unit·R | −0.29% / −0.61% | ±5% at every corner | pump_trim, CI of 4ae6ad0 at tt |
+| pump_prop | Trim offsets of vp, codes 0, PFD running at N = 16, against 2·I_unit·R | −0.29% / −0.61% | ±5% at every corner | pump_trim, CI of 47a40e0 at tt |
 | pump_prop, pump_int | en to 90% of the current, code 1 / pump_prop at code 24 | 46 ns / 420 ns | | pump_enable |
 | pump_int | Up / down current at code 8, vi = vmid | 99.5 / 99.5 µA | 100 µA | pump |
 | pfd and pumps | Static phase error, no mismatch, loaded by the varactor pairs, vi at vlo / vhi | +6.9 / −3.0 ps | ≤ 30 ps with mismatch | offset, `signoff sim` at tt on 47a40e0 |
@@ -254,7 +254,7 @@ One module a file in `model/`, each written as its equations with its parameters
 
 The oscillator is started once. While it starts, the multiplexer passes the divider's own output to the PFD, so that each of the divider's early power-up edges meets a reference edge and only resets the PFD. The run pauses every 4 ns until the last two divided edges lie a division period apart, and the 80 MHz train is then placed 0.5 ns after the next one, the select switched to the buffer, and the run resumed to half a cycle after the 61st train edge (about 800 ns in all). The multiplexer's delay is read on the last copied edge, and the path from the buffer through it proved about 31 ps faster, so the first error is −469 ps rather than −500 ps. `wicktail/lock.py` reads the phase error at the PFD inputs for every reference cycle after the select rises (the record's select column). settle_ns is the time from the first train edge after which the error stays within ±30 ps, and hold_error_ps is the largest error over the last 40 reference cycles.
 
-In the CI run of commit 4ae6ad0 it settles in 200.0 ns with 4.4 ps over the hold window and 8.68 mW, and its ngspice run took 2466 s of CPU with KLU, on two cores that ran another bench beside it all the time (2875 s without KLU in the six-core CI of b8b947a with every core busy, and 2172 s with KLU by hand on one core of a less busy machine). The earlier deck, which ran the start-up three times to place its reference pulses, settled in 221.3 ns with 8.4 ps in 1842 s. The plan allows 2 µs, but a 2 µs run took 50 minutes of CPU, so the run is cut to what its settling and hold window need. Three early runs did not settle (`doc/failures/lock-settling-tail.rst`). The behavioural and mixed runs settle in 625 and 175 ns.
+In the CI run of commit 47a40e0 it settles in 200.0 ns with 6.2 ps over the hold window and 8.67 mW, and its ngspice run took 2026 s with KLU, on two cores that ran another bench beside it all the time (2466 s in the CI of 4ae6ad0, 2875 s without KLU in the six-core CI of b8b947a with every core busy, and 2172 s with KLU by hand on one core of a less busy machine). The earlier deck, which ran the start-up three times to place its reference pulses, settled in 221.3 ns with 8.4 ps in 1842 s. The plan allows 2 µs, but a 2 µs run took 50 minutes of CPU, so the run is cut to what its settling and hold window need. Three early runs did not settle (`doc/failures/lock-settling-tail.rst`). The behavioural and mixed runs settle in 625 and 175 ns.
 
 The bench's post script then compares the model with this run (row lock_model_agreement, `wicktail/lock_model.py`). It fits band 8 and the PFD, pumps, bias and divider with the loop bench's block decks in its own folder, reads the band, N, codes and vi preset from the deck, and runs the model from the run's first error and from the drift of the last two divided edges before the train, over the first 40 reference cycles. The multiplexer's copies reach the PFD 116 ps after the divider's edges, so each copied edge gives a dn pulse that the model's copies do not, and the drift that these pulses add (21.0 ps a cycle in the CI run of b8b947a, now that the model's pumps carry the fitted charge gain) is taken out of the drift that the model is given. Given the drift as read, the model missed with 21.1%. With the correction it settles in 200 ns as the transistors do and differs by 2.6% over the 40 cycles in the CI run of b8b947a. The fit, which runs the charge deck as well, and the model take 3.6 CPU-minutes (`doc/failures/lock-model-agreement.rst`).
 
@@ -269,16 +269,18 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | controller_neighbour_compare | the neighbour count keeps the farther band | logic_failures (11 of 14 cases fail in a copy) |
 | bank_bit2_half_caps | the bit 2 capacitors drawn at 4.81 µm instead of 6.8 µm, half their area | lvs of `signoff/vco_bank.toml` (seconds) |
 | integrating_cap_one_square | the integrating capacitor placed as one 45.6 µm square where four are needed, so Ci is a quarter of 12.5 pF | integral_capacitance of the loop filter bench (Ci at 1 MHz, 10.625 to 14.375 pF) |
-| pump_int_down_bit2_half | the integral pump's bit 2 down source placed with m = 2 instead of 4, so at code 5 it sinks three units and sources five | static_phase_error (91.3 to 133.0 ps over ten samples at tt, in a copy of the tree of commit e44d1e2 with the patch, SUD 5.7 / SDD 2.5 µm, `signoff sim` of the offset bench) |
+| pump_int_down_bit2_half | the integral pump's bit 2 down source placed with m = 2 instead of 4, so at code 5 it sinks three units and sources five | static_phase_error (91.5 to 119.9 ps over ten samples at tt, CI of 47a40e0) |
 | bank_msb_oversized | the bit 3 capacitors placed with ten units instead of eight, in the schematic and in the layout alike, so that DRC and LVS still pass | band_overlap of the model bench (−19.1, −27.0 and −11.0 MHz at tt, ss_hot and ff_cold in the CI of commit 29eee8c) |
 
-The first, third, fourth and fifth are judged in `signoff/pll.toml` and the second in `signoff/vco_bank.toml`. Each fault is aimed at the cheapest row that catches it. The smaller Ci moves the loop zero up fourfold and lowers the phase margin at every corner (47.0, 48.9 and 45.3° at tt, ss_hot and ff_cold from the loop arithmetic of `wicktail/loop.py` on the fits of the 7d4a831 runs), but the loop filter bench reads Ci directly in about a second a corner. The oversized top bit is the fault that only the model's rows see, and it reruns the model bench at three corners, about 37 of the faults' core-minutes. The four faults of `signoff/pll.toml` took 1231 s of wall time on six cores and 1372 s on two in the CI of 29eee8c.
+The first, third, fourth and fifth are judged in `signoff/pll.toml` and the second in `signoff/vco_bank.toml`. Each fault is aimed at the cheapest row that catches it. The smaller Ci moves the loop zero up fourfold and lowers the phase margin at every corner (47.0, 48.9 and 45.3° at tt, ss_hot and ff_cold from the loop arithmetic of `wicktail/loop.py` on the fits of the 7d4a831 runs), but the loop filter bench reads Ci directly in about a second a corner. The oversized top bit is the fault that only the model's rows see, and it reruns the model bench at three corners, about 37 of the faults' core-minutes. The four faults of `signoff/pll.toml` took 1380 s of wall time on two cores in the CI of 47a40e0.
 
 `bank_bits_swapped.patch`, which swaps bank bits 1 and 2 on the VCO level, stays a listed miss in `signoff/pending`. In a patched copy at tt, before the short VCO table, it gave band_overlap −6.2 MHz and lock_time −1 (a cold start ended in search_fail), and a second model-row fault would add three more model benches while CI is over its 180 core-minutes.
 
 ## CPU time
 
 Benches share no results, and every bench simulates what it needs in its own run folder. CI must stay within 180 core-minutes, so that a two-core machine finishes inside 100 of CI's 120 minutes. signoff runs as many benches at once as the cores it may use, so each bench's own pool of ngspice runs is sized from `os.sched_getaffinity` (`blocks.pool_slots`): two runs at once wherever it may use two cores or more. signoff runs a fault's corners one after another, and with a pool of one the oversized top bit's three model benches kept one core of two busy for 39 minutes in the two-core CI of 5071855.
+
+The tree of commit 47a40e0 adds forty offset searches: offset_vhi_ss_hot and offset_vhi_ff_cold take thirty samples each in place of ten (`doc/failures/offset-dump-buffer.rst`). The offset bench now runs 126 searches, 58.5 CPU-minutes in `signoff sim` of the bench with eight runs at a time, and nothing has paid for them. Its CI ran once, in a clean clone with an empty HOME, pinned to cores 0 and 1, while hand runs of the loop, lock, model and offset benches used cores 2 to 7 for its first 45 minutes. It took 248.8 core-minutes and 129.3 minutes (spec 102.3, faults 23.0) and exited 0, with pll SIGNOFF OPEN and all four faults caught, so the tree is still well over both aims, and over CI's 120 minutes on two cores.
 
 The tree of commit 4ae6ad0 cuts two things and adds one. The lock deck and the vi window's and bias decks factor their matrices with KLU. Over its first 40 ns at tt the lock deck's factor and solve took 6.8 against 20.2 s with the same time points. The model bench splits its PFD deck into the aligned cycles on 50 ps steps and a late run on steps of up to 250 ps, which took 97 to 105 against 133 to 139 CPU-seconds a corner with the same fit (`doc/cpu-model-blocks.rst`). The offset bench adds thirty samples at the ends of the vi window (offset_window_mismatch and offset_vhi_ff_cold), about 15 CPU-minutes, which nothing has paid for. trtol = 20 in the VCO table and ten-cycle decks took 13% off each but moved the table by up to 1.3 MHz and the ten cycles' errors by up to 10.7 ps, so it was not kept (`doc/cpu-loop.rst`). Source stepping in place of gmin stepping in the offset deck's operating point doubled the iterations of one sample at ff_cold and moved it by 0.17 ps, and KLU in the swing detector's deck ended one mismatch sample's transient at once, so neither was kept. Its CI ran once, in a clean clone with an empty HOME, pinned to cores 0 and 1, with hand runs of single benches on other cores during about 35 of its minutes. It took 251.1 core-minutes and 128.0 minutes (spec 107.7, faults 19.7), so the tree is well over both aims. It also ended pll SIGNOFF FAIL, because the three flow rows had no value. The unit tests then ran beside the sign-off through `make -j2`, whose jobserver reached the stock flow's own make, and that make stopped on a missing floorplan target. The Makefile runs the unit tests first again, as in every earlier run, and `signoff sim` of the flow then met the three rows, but the whole CI was not run again on that tree.
 
@@ -288,6 +290,7 @@ Before that, two clean-clone runs of `bash .ci/run` with an empty HOME followed 
 
 | Run | Wall time | CPU (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|
+| commit 47a40e0, two cores (0 and 1), beside hand runs on cores 2 to 7 for its first 45 minutes | 129.3 min (spec 102.3, faults 23.0) | 248.8 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
 | commit 4ae6ad0, two cores (0 and 1) | 128.0 min (spec 107.7, faults 19.7) | 251.1 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF FAIL on the three flow rows, four faults caught, exit 2 |
 | commit b8b947a, six cores (2 to 7), beside the two-core run | 85.4 min (spec 54.6, faults 25.9) | 283.7 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
 | commit b8b947a, two cores (0 and 1), beside the six-core run for its first 88 minutes | not finished: the pll configuration's spec phase alone took 119.5 min (7170 s), and it ended about 126 min after the start with the faults still to run | not measured, since the run was stopped with the session | pll spec OPEN, the same rows as the six-core run |
@@ -300,14 +303,14 @@ The two runs of 29eee8c ran at once in two clones. CPU time a run rises when eve
 
 | Part of CI | Budget | Measured | From |
 |---|---|---|---|
-| build and unit tests | 6 min | unit tests 4.1 min on one core (520 tests) | `pytest` by hand on 04e216e, beside other runs |
-| vco_bank configuration | 1 min | under 1 min of wall time | CI of 4ae6ad0, two cores |
+| build and unit tests | 6 min | unit tests 3.5 min (531 tests) | CI of 47a40e0, two cores |
+| vco_bank configuration | 1 min | under 1 min of wall time | CI of 47a40e0, two cores |
 | lock, tt | 38 min | 39.4 min (ngspice 36.2 with KLU, the fit and model 3.2) | `signoff sim` of lock at tt on f8fa797, one core beside other runs |
 | model, a corner | 9 min | 11.9 min at tt on 04e216e, 11.1 min with the PFD split and KLU (f8fa797), 9.6 min at ss_hot on cadc3f5 | `signoff sim -j 1` by hand, beside other runs |
 | loop, a corner | 14 min | 16.9 min at tt on 04e216e; 15.4 / 12.9 / 17.2 min at tt / ss_hot / ff_cold on cadc3f5 | `signoff sim` by hand, `cpu_s` |
 | every other bench together, a corner | 6 min | 26.3 min at tt on 04e216e, 15.2 of them the offset bench; the offset bench now takes 58.5 CPU-minutes over its three corners (126 searches, eight at a time, 47a40e0) | `signoff sim -j 1` of each bench by hand, seven at a time |
-| logic, reset, flow | 3 min | logic and reset passed, the flow failed in that run (above) | CI of 4ae6ad0, two cores |
-| faults | 45 min | 19.7 min of wall time on two cores, four faults caught | CI of 4ae6ad0, two cores |
+| logic, reset, flow | 3 min | all three passed | CI of 47a40e0, two cores |
+| faults | 45 min | 23.0 min of wall time on two cores, four faults caught | CI of 47a40e0, two cores |
 
 The cuts since 29eee8c were each measured by hand against the deck they replace, at the corners named in their notes, with every row's figure within 1% of its value or a tenth of its distance to the nearest limit and every fitted value the same:
 
