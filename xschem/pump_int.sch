@@ -378,7 +378,7 @@ C {lab_pin.sym} 240 2970 0 0 {name=l213 lab=o1m}
 C {lab_pin.sym} 200 3000 0 0 {name=l214 lab=dump}
 C {lab_pin.sym} 240 3030 0 0 {name=l215 lab=tail}
 C {lab_pin.sym} 240 3000 0 0 {name=l216 lab=vss}
-T {weak inversion for vi down to 0.3 V; 20 um2 each for about 1 mV of offset (one sigma), as each mV between dump and vi moves the balance by about 3 ps} 200 3045 0 0 0.2 0.2 {}
+T {weak inversion for vi down to 0.3 V; 20 um2 each for about 1 mV of offset (one sigma), as each mV between dump and vi moves the balance by about 3.5 ps} 200 3045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 3000 0 0 {name=MB2 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 2970 0 0 {name=l217 lab=o1}
 C {lab_pin.sym} 420 3000 0 0 {name=l218 lab=vi}
