@@ -52,7 +52,7 @@ C {lab_pin.sym} 900 270 0 0 {name=l35 lab=nref}
 C {lab_pin.sym} 860 300 0 0 {name=l36 lab=nbias}
 C {lab_pin.sym} 900 330 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 900 300 0 0 {name=l38 lab=vss}
-T {10 uA, finger width trimmed for match at vmid; L 2 um as the units and 9.7 um2 for 1.3 mV of Vt mismatch (one sigma)} 860 345 0 0 0.2 0.2 {}
+T {10 uA; the W/L trimmed for match at vmid at L 1 um, now at L 2 um as the units, keeps the down current within 0.9% of the up current at vi = 0.6 V at every corner; 9.7 um2 for 1.3 mV of Vt mismatch (one sigma)} 860 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=MPCB l=2u w=16.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1080 300 0 0 {name=l40 lab=ibias}
@@ -378,7 +378,7 @@ C {lab_pin.sym} 240 2970 0 0 {name=l213 lab=o1m}
 C {lab_pin.sym} 200 3000 0 0 {name=l214 lab=dump}
 C {lab_pin.sym} 240 3030 0 0 {name=l215 lab=tail}
 C {lab_pin.sym} 240 3000 0 0 {name=l216 lab=vss}
-T {weak inversion for vi down to 0.3 V; 20 um2 each for about 1 mV of offset (one sigma), as each mV between dump and vi moves the balance by about 3.5 ps} 200 3045 0 0 0.2 0.2 {}
+T {weak inversion for vi down to 0.3 V; 20 um2 each, with the loads, for about 1.3 mV of offset (one sigma), as each mV between dump and vi moves the balance by about 3.5 ps} 200 3045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 3000 0 0 {name=MB2 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 2970 0 0 {name=l217 lab=o1}
 C {lab_pin.sym} 420 3000 0 0 {name=l218 lab=vi}

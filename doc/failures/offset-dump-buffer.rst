@@ -32,7 +32,7 @@ Two changes go with it:
 - MCAS, the down cascode, is 40 µm wide in place of 80 µm. Its drain is on xn, and each step of xn at a hand-over, which is a difference of gate-source voltage of SDO and SDD at vhi, where the NMOS switches run with less overdrive than their threshold, moves its drain's charge. With mismatch kept in the two dn switches only, the spread at ff_cold with vi at vhi fell from 5.74 to 4.52 ps, and at 20 µm it fell to 3.67 ps at ff_cold and from 10.13 to 5.49 ps at ss_hot. 20 µm moved the balance at ss_hot by about −30 ps and was not kept.
 - The balance is set again with SDD 2.2 µm (against 2.65 µm), since the buffer no longer sits below vi and the narrower MCAS takes less charge at each step.
 
-The sinks' reference MND and the units MSN are now at L 2 µm with twice their width (W/L unchanged), four times the area, as the units of pump_prop already are, and MBT and MBX follow them, so that every device whose gate is on nbias has the same length. With the Vt of MND one standard deviation off in an otherwise nominal deck at ss_hot with vi at vhi, the error moved by 4.04 ps on the old sizing. Over thirty samples no change of the spread could be told from the other changes.
+The sinks' reference MND and the units MSN are now at L 2 µm with twice their width (W/L unchanged), four times the area, as the units of pump_prop already are, and MBT and MBX follow them, so that every device whose gate is on nbias has the same length. With the Vt of MND one standard deviation off in an otherwise nominal deck at ss_hot with vi at vhi, the error moved by 4.04 ps on the old sizing. MND keeps the W/L that was trimmed at L 1 µm: in a dc run of the pump with the bias cell at code 5 and vi at 0.6 V, the down current differs from the up current by −0.4, −0.9 and +0.1% at tt, ss_hot and ff_cold, against +0.9, −0.0 and +1.5% before. Over thirty samples no change of the spread could be told from the other changes.
 
 Results
 -------
