@@ -7,7 +7,7 @@ HOME ?= $(CURDIR)/build/home
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists layout extracted unit signoff test lock dev settle mixed logic model loop noise staircase crossings plots datasheet clean
+.PHONY: all setup netlists layout extracted unit signoff test lock dev settle mixed logic model loop noise staircase crossings offset_window plots datasheet clean
 
 all: netlists extracted
 
@@ -122,6 +122,12 @@ staircase: setup netlists extracted
 # written to build/crossings/results.md, and only a run that crashed fails the target.
 crossings: setup netlists extracted
 	scripts/crossings
+
+# STATIC PHASE ERROR ACROSS THE VI WINDOW
+# The nominal sweep of vi and thirty mismatch samples at the sweep's extremes (signoff/offset_window.toml),
+# outside CI. Its verdict is kept, so a missed row that is not on the pending list fails the target.
+offset_window: setup netlists extracted
+	signoff run signoff/offset_window.toml
 
 # PLOTS
 # The record defaults to the last make lock; make test leaves it in build/signoff/pll/spec/lock/tt.
