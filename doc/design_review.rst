@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand and in arithmetic, with no circuit simulation. A second review of the plan later added three cases (S1 to S3), and a review held after the first loop was built at tt, before the controller, the models and the corner benches, added findings 9 to 13. Later rounds, held on the landed netlists and benches, added findings 14 to 29, and rows 22 to 24 below are those on the CPU time of CI; the other findings of those rounds are not in this table yet. The table keeps each fault with its failing case, the fix that the design carries, and the test or run that covers it. Where that test is not built yet, the row says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand and in arithmetic, with no circuit simulation. A second review of the plan later added three cases (S1 to S3), and a review held after the first loop was built at tt, before the controller, the models and the corner benches, added findings 9 to 13. Later rounds, held on the landed netlists and benches, added findings 14 to 30, and rows 22 to 24 below are those on the CPU time of CI; the other findings of those rounds are not in this table yet. The table keeps each fault with its failing case, the fix that the design carries, and the test or run that covers it. Where that test is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +158,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Matched dump buffer without systematic offset, MCAS 40 µm, SDD 2.2 µm.
      - Rows ``offset_vhi_ss_hot``, ``offset_vhi_ff_cold`` (thirty samples).
+   * - 30
+     - pump_int's balance moves 10 to 13 ps with vi, with extremes inside the window.
+     - Thirty samples: −34.6 ps at tt (0.48 V), +30.5 ps at ss_hot (0.51 V).
+     - serious
+     - Not fixed; eight changes tried.
+     - ``make offset_window``; two rows pending.
