@@ -162,5 +162,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - pump_int's balance moves 10 to 13 ps with vi, with extremes inside the window.
      - Thirty samples: −34.6 ps at tt (0.48 V), +30.5 ps at ss_hot (0.51 V).
      - serious
-     - Not fixed; eight changes tried.
+     - Not fixed; ten changes tried.
      - ``make offset_window``; two rows pending.
