@@ -38,6 +38,16 @@ At tt the charge of the up switch rises steadily from 12.48 fC at 0.30 V to 13.0
 
 The currents are also uneven at DC. With up and dn dumping, the up current exceeds the dn current by +1.9, +0.5 and −1.5% at 0.3, 0.6 and 0.9 V at tt, and by +7.8, +1.4 and −2.8% at ss_hot, where the sinks lose 6% of their current at vlo.
 
+The spread over mismatch is the other half of each failure. In the scratch copy, thirty samples at tt with vi at 0.48 V spread by 8.7 ps (mean −7.5 ps, sample 25 at −31.0 ps, against −34.6 ps in the bench). With MOS mismatch kept in the devices of one cell alone, the spreads were:
+
+- the PFD: 6.5 ps
+- pump_int: 5.4 ps
+- the bias cell: 2.2 ps
+- pump_prop: 2.0 ps
+- the bench's kit buffers: 2.0 ps
+
+The other cells' MOS devices had ``mm_ok=0`` in those runs. The kit then draws no number for them, so each run's samples are other draws, not the same samples with parts left out. Resistor and capacitor mismatch stayed on in every run. On its own, with no MOS mismatch, it gave 2.0 ps. So at tt the PFD and pump_int carry nearly all of the spread, about 6.2 and 5.0 ps once that 2.0 ps is taken out.
+
 Attempts
 --------
 
