@@ -74,6 +74,8 @@ Each attempt changed pump_int in the scratch deck. It was run with nominal devic
   - Above that it rose by 18 ps towards vhi (+39.7, +34.9 and +38.4 ps), because the up charge fell by 0.77 fC between 0.54 and 0.90 V at tt.
   - With the kit's size-2 gates the level fell to about +10 ps at tt, but the rise stayed (+9.7 to +38.1 ps).
   - With up switches twice as wide the up charge fell more, by 0.84 fC between 0.54 and 0.90 V.
+  - With SUD at 6 and at 10 µm the level moved to −10.9 and +42.5 ps at tt (0.54 V). The rise towards vhi stayed: +23.3 and +12.6 ps from 0.54 to 0.90 V.
+  - With a PMOS cascode between the up sources and their switches it also stayed (+13.4 ps), so the capacitance of the sources' drains on xu does not cause it.
   - The level was not trimmed, and no mismatch samples were run.
 
   This is the nearest to a cure so far. The rise at the high end, in the up pair, is not understood.
