@@ -51,7 +51,7 @@ The other cells' MOS devices had ``mm_ok=0`` in those runs. The kit then draws n
 Attempts
 --------
 
-Each attempt changed pump_int in the scratch deck. It was run with nominal devices at six to eight points from vlo to vhi, at every corner unless tt alone is named. The switches below the cascode, the PMOS cascode, and the gate-logic variants with size-2 gates and with wider up switches were run at tt alone, at three or four points. No mismatch samples were run on any of them. Each one failed in one of three ways: it left the nominal 16 ps or more from zero at some corner and vi, it did not narrow the span at every corner, or it was run at tt alone. On the cells as they stand the copy spans 13.2, 11.4 and 11.2 ps at tt, ss_hot and ff_cold (nine, eight and eight points).
+Each attempt changed pump_int in the scratch deck. It was run with nominal devices at six to eight points from vlo to vhi, at every corner unless tt alone is named. The switches below the cascode, the PMOS cascode, and the gate-logic variants with size-2 gates and with wider up switches were run at tt alone, at three or four points. Mismatch samples were run on one of them only, as noted. Each one failed in one of three ways: it left the nominal 16 ps or more from zero at some corner and vi, it did not narrow the span at every corner, or it was run at tt alone. On the cells as they stand the copy spans 13.2, 11.4 and 11.2 ps at tt, ss_hot and ff_cold (nine, eight and eight points).
 
 - SDD 4 µm, as wide as SDO, tt alone: −1.2 to −21.1 ps, falling with vi. With SUD at 8 µm as well: +33.3 to +5.2 ps.
 - SDD at other widths:
@@ -76,7 +76,8 @@ Each attempt changed pump_int in the scratch deck. It was run with nominal devic
   - With up switches twice as wide the up charge fell more, by 0.84 fC between 0.54 and 0.90 V.
   - With SUD at 6 and at 10 µm the level moved to −10.9 and +42.5 ps at tt (0.54 V). The rise towards vhi stayed: +23.3 and +12.6 ps from 0.54 to 0.90 V.
   - With a PMOS cascode between the up sources and their switches it also stayed (+13.4 ps), so the capacitance of the sources' drains on xu does not cause it.
-  - The level was not trimmed, and no mismatch samples were run.
+  - The level was not trimmed.
+  - Thirty mismatch samples at tt with vi at 0.48 V spread by 8.6 ps (mean +20.6 ps), as much as the cells as they stand (8.7 ps in the copy). So the added gates did not widen the spread there.
 
   This is the nearest to a cure so far. The rise at the high end, in the up pair, is not understood.
 - The same logic in the dn pair only, with the up pair as it stands: spans of 8.8, 9.0 and 5.0 ps, but +4, −12 and +11 ps on average at tt, ss_hot and ff_cold. The worst nominal is −18.0 ps at ss_hot with vi at vhi.
