@@ -93,7 +93,7 @@ The figures come from the CI run of commit 47a40e0 (`bash .ci/run` in a clean cl
 6. Bench `swing_detect` at each corner. The drive carries the tank's common-mode ripple at 2f0, 3% of the differential amplitude, since the detector's pair sees the dip of the common mode at each peak (`doc/failures/swing_detect-tank-common-mode.rst`). The threshold is bisected over 0.45 to 0.85 V in eight runs, each stopped once ok sets. Ten mismatch samples at tt put it at 0.531 to 0.700 V, five outside the window, with a standard deviation of 53.3 mV against 12 mV, so both sampled rows stand in `signoff/pending`. The detector has not been changed for them yet.
 7. Benches `pfd_charge` and `loop_filter` at each corner. `benches/pfd_charge.sp` runs the bias cell, the PFD and both pumps at codes 24 and 5 with ideal 80 MHz edges and vp and vi held at vmid, sets one phase error a cycle from −500 to +500 ps, and takes the charge of each cycle from the holding sources; each gain is the slope over ±20 or ±100 ps divided by the unit current from the 200 to 500 ps errors. `benches/loop_filter.sp` reads R, Cp and Ci from the pumps' output admittance at 1 MHz.
 
-The integral pump holds its own charge near balance at zero skew. Its dump switches are narrower than its output switches (SUD 5.75 µm against 8 µm in SUO, SDD 2.2 µm against 4 µm in SDO), so that while a pair dumps, xp sits higher and xn lower than they sit on vi. At each hand-over the step of xp adds charge to vi and the step of xn takes some, and the two steps offset the dn excess that the PFD's pulses and the switch timing leave (`doc/failures/offset-pump-int-balance.rst`, `doc/failures/loop-ss_hot-static-error.rst`). The loop settles at every corner. The balance still moves with vi, by 10 to 13 ps across the window at each corner, and not in a straight line: it is lowest near 0.48 V at tt and highest near 0.51 V at ss_hot. At those two points one sample of thirty exceeds 30 ps (−34.6 and +30.5 ps). The charge of each output switch depends on the level of the node behind it, and that level stops following vi at one end of the window. The narrow dump switch cancels this only where the down cascode MCAS stays in saturation, and MCAS leaves saturation near vlo, and at ss_hot across most of the window. Ten changes to pump_int were tried with nominal devices. Each one failed in one of three ways: it left the balance 16 ps or more from zero somewhere in the window, it spread the balance wider at some corner, or it was run at tt alone (`doc/failures/offset-vi-window.rst`). Its unit sources are 40 µm wide at 2 µm, so that at ss_hot they lose only 2.0% of their current with vi at vhi. The dump buffer holds dump within 1.1 mV of vi from vlo to vhi at every corner, because each mV between the two moves the balance by about 3.5 ps through the 600 µm of source drains on xu (`doc/failures/offset-dump-buffer.rst`). The static phase error's figures are in the table above and in `doc/datasheet.rst`. At ss_hot most of its spread over mismatch samples comes from the PFD and from the dn switches, which run with less overdrive than their threshold with vi at vhi, and neither has been made smaller. The model and the ten transistor cycles disagreed at ss_hot by 44 to 48% in earlier CI runs. The fitted oscillator gain was not the cause (`doc/failures/loop-corner-agreement.rst`). The ten-cycle run started from a preset about 2.6 MHz off the locked frequency at ss_hot, because the varactor gate bias sits at a different level in each deck after the tank's start-up, and the phase drifted from the first cycle. The loop bench now reads that drift from the divider's edges before the ten cycles and starts the model with the same drift, so that it cancels in the comparison. The correction's sign is then fitted as the gain alone, with the drift known. The rest was a PFD whose charge per cycle rose 1.6 to 1.8 times as fast as unit current times phase error near zero at ss_hot. Its first driver stages are now four times larger, which brings that to 1.15 to 1.24 at every corner (`benches/pfd_charge.sp`, `doc/failures/pfd-charge-gain.rst`). The last 10 to 20% is in the switch timing of the pumps and stays in `signoff/pending`. The model's pumps and the controller's trim carry the charge gain that remains (see Controller).
+The integral pump holds its own charge near balance at zero skew. Its dump switches are narrower than its output switches (SUD 5.75 µm against 8 µm in SUO, SDD 2.2 µm against 4 µm in SDO), so that while a pair dumps, xp sits higher and xn lower than they sit on vi. At each hand-over the step of xp adds charge to vi and the step of xn takes some, and the two steps offset the dn excess that the PFD's pulses and the switch timing leave (`doc/failures/offset-pump-int-balance.rst`, `doc/failures/loop-ss_hot-static-error.rst`). The loop settles at every corner. The balance still moves with vi, by 10 to 13 ps across the window at each corner, and not in a straight line: it is lowest near 0.48 V at tt and highest near 0.51 V at ss_hot. At those two points one sample of thirty exceeds 30 ps (−34.6 and +30.5 ps). The charge of each output switch depends on the level of the node behind it, and that level stops following vi at one end of the window. The narrow dump switch cancels this only where the down cascode MCAS stays in saturation, and MCAS leaves saturation near vlo, and at ss_hot across most of the window. Ten changes to pump_int were tried with nominal devices. Each one failed in one of three ways: it left the balance 16 ps or more from zero somewhere in the window, it spread the balance wider at some corner, or it was run at tt alone (`doc/failures/offset-vi-window.rst`). The integral pump's unit sources are 40 µm wide at 2 µm, so that at ss_hot they lose only 2.0% of their current with vi at vhi. The dump buffer holds dump within 1.1 mV of vi from vlo to vhi at every corner, because each mV between the two moves the balance by about 3.5 ps through the 600 µm of source drains on xu (`doc/failures/offset-dump-buffer.rst`). The static phase error's figures are in the table above and in `doc/datasheet.rst`. At ss_hot most of its spread over mismatch samples comes from the PFD and from the dn switches, which run with less overdrive than their threshold with vi at vhi, and neither has been made smaller. The model and the ten transistor cycles disagreed at ss_hot by 44 to 48% in earlier CI runs. The fitted oscillator gain was not the cause (`doc/failures/loop-corner-agreement.rst`). The ten-cycle run started from a preset about 2.6 MHz off the locked frequency at ss_hot, because the varactor gate bias sits at a different level in each deck after the tank's start-up, and the phase drifted from the first cycle. The loop bench now reads that drift from the divider's edges before the ten cycles and starts the model with the same drift, so that it cancels in the comparison. The correction's sign is then fitted as the gain alone, with the drift known. The rest was a PFD whose charge per cycle rose 1.6 to 1.8 times as fast as unit current times phase error near zero at ss_hot. Its first driver stages are now four times larger, which brings that to 1.15 to 1.24 at every corner (`benches/pfd_charge.sp`, `doc/failures/pfd-charge-gain.rst`). The last 10 to 20% is in the switch timing of the pumps and stays in `signoff/pending`. The model's pumps and the controller's trim carry the charge gain that remains (see Controller).
 
 ### Noise budget
 
