@@ -282,7 +282,7 @@ The first, third, fourth and fifth are judged in `signoff/pll.toml` and the seco
 
 Benches share no results, and every bench simulates what it needs in its own run folder. CI must stay within 180 core-minutes, so that a two-core machine finishes inside 100 of CI's 120 minutes. signoff runs as many benches at once as the cores it may use, so each bench's own pool of ngspice runs is sized from `os.sched_getaffinity` (`blocks.pool_slots`): two runs at once wherever it may use two cores or more. signoff runs a fault's corners one after another, and with a pool of one the oversized top bit's three model benches kept one core of two busy for 39 minutes in the two-core CI of 5071855.
 
-The tree of commit 7595ccb adds nothing to CI. Its rows of the static phase error across the vi window run outside CI, through `make offset_window` (153 searches). That run took 74.5 CPU-minutes and 14.0 minutes of wall time, pinned to six cores (cores 2 to 7, `/usr/bin/time -v`), while a CI run had cores 0 and 1. CI's budget would not hold it.
+The tree of commit 7595ccb adds nothing to CI. Its rows of the static phase error across the vi window run outside CI, through `make offset_window` (153 searches). That run took 74.5 CPU-minutes and 14.0 minutes of wall time, pinned to six cores (cores 2 to 7, `/usr/bin/time -v`), while a CI run had cores 0 and 1. CI's budget would not hold it. The CI of 7595ccb ran once, in a clean clone with an empty HOME, pinned to cores 0 and 1. Hand runs used cores 2 to 7 for most of its time: `make offset_window`, then scratch runs of the offset deck. It took 248.3 core-minutes and 128.9 minutes (spec 100.6, faults 24.7) and exited 0, with vco_bank SIGNOFF PASS, pll SIGNOFF OPEN and all four faults caught. Every offset figure was the same as in the CI of 47a40e0. So the tree is still over both aims, and over CI's 120 minutes on two cores.
 
 The tree of commit 47a40e0 adds forty offset searches: offset_vhi_ss_hot and offset_vhi_ff_cold take thirty samples each in place of ten (`doc/failures/offset-dump-buffer.rst`). The offset bench now runs 126 searches, 58.5 CPU-minutes in `signoff sim` of the bench with eight runs at a time, and nothing has paid for them. Its CI ran once, in a clean clone with an empty HOME, pinned to cores 0 and 1, while hand runs of the loop, lock, model and offset benches used cores 2 to 7 for its first 45 minutes. It took 248.8 core-minutes and 129.3 minutes (spec 102.3, faults 23.0) and exited 0, with pll SIGNOFF OPEN and all four faults caught, so the tree is still well over both aims, and over CI's 120 minutes on two cores.
 
@@ -294,6 +294,7 @@ Before that, two clean-clone runs of `bash .ci/run` with an empty HOME followed 
 
 | Run | Wall time | CPU (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|
+| commit 7595ccb, two cores (0 and 1), beside hand runs on cores 2 to 7 | 128.9 min (spec 100.6, faults 24.7) | 248.3 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
 | commit 47a40e0, two cores (0 and 1), beside hand runs on cores 2 to 7 for its first 45 minutes | 129.3 min (spec 102.3, faults 23.0) | 248.8 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
 | commit 4ae6ad0, two cores (0 and 1) | 128.0 min (spec 107.7, faults 19.7) | 251.1 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF FAIL on the three flow rows, four faults caught, exit 2 |
 | commit b8b947a, six cores (2 to 7), beside the two-core run | 85.4 min (spec 54.6, faults 25.9) | 283.7 core-minutes | vco_bank SIGNOFF PASS, pll SIGNOFF OPEN, four faults caught, exit 0 |
