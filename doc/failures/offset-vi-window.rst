@@ -79,7 +79,9 @@ Each attempt changed pump_int in the scratch deck. It was run with nominal devic
   - The level was not trimmed.
   - Thirty mismatch samples at tt with vi at 0.48 V spread by 8.6 ps (mean +20.6 ps), as much as the cells as they stand (8.7 ps in the copy). So the added gates did not widen the spread there.
 
-  This is the nearest to a cure so far. The rise at the high end, in the up pair, is not understood.
+  This is the nearest to a cure so far. The cause of the rise at the high end, in the up pair, is not established.
+
+  One likely part was seen in its waveforms at tt. The up pair's output switch conducted for about 250 ps, but its dump switch was off for only about 90 ps of that, and the two overlapped for 85 to 95 ps at each edge. This is because the late signal of each PFD pair lags the early one by an inverter, and the logic adds two more gates. So most of the charge passes while the current splits between the two switches, and the split moves with vi. Logic with an overlap of about one gate delay was not tried.
 - The same logic in the dn pair only, with the up pair as it stands: spans of 8.8, 9.0 and 5.0 ps, but +4, −12 and +11 ps on average at tt, ss_hot and ff_cold. The worst nominal is −18.0 ps at ss_hot with vi at vhi.
 
 Result
