@@ -81,7 +81,9 @@ Each attempt changed pump_int in the scratch deck. It was run with nominal devic
 
   This is the nearest to a cure so far. The cause of the rise at the high end, in the up pair, is not established.
 
-  One likely part was seen in its waveforms at tt. The up pair's output switch conducted for about 250 ps, but its dump switch was off for only about 90 ps of that, and the two overlapped for 85 to 95 ps at each edge. This is because the late signal of each PFD pair lags the early one by an inverter, and the logic adds two more gates. So most of the charge passes while the current splits between the two switches, and the split moves with vi. Logic with an overlap of about one gate delay was not tried.
+  One likely part was seen in its waveforms at tt. The up pair's output switch conducted for about 250 ps, but its dump switch was off for only about 90 ps of that, and the two overlapped for 85 to 95 ps at each edge. This is because the late signal of each PFD pair lags the early one by an inverter, and the logic adds two more gates. So most of the charge passes while the current splits between the two switches, and the split moves with vi.
+
+  Shorter overlaps were tried at tt alone, generated inside pump_int from up and dn alone. Each signal had a delayed copy through two inverters, and the pair's gates were OR and AND of the two, so each edge overlapped by about two gate delays. This read +2.4, +8.2, +17.4 and +21.9 ps at 0.30, 0.54, 0.78 and 0.90 V, and the up charge still fell by 0.92 fC from 0.30 to 0.90 V. So the length of the overlap is not the cause either.
 - The same logic in the dn pair only, with the up pair as it stands: spans of 8.8, 9.0 and 5.0 ps, but +4, −12 and +11 ps on average at tt, ss_hot and ff_cold. The worst nominal is −18.0 ps at ss_hot with vi at vhi.
 
 Result
