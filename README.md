@@ -88,7 +88,7 @@ The figures come from the CI run of commit 47a40e0 (`bash .ci/run` in a clean cl
 1. Bench `model` at each corner, with the trim constants 0.83 and 1.32. The oscillator's table is fitted to the tank's equation from the vi ends of every band and the full curves of bands 0 and 15 (`doc/vco-table.rst`), and the band rows come from measured points. The jitter, filter and VCO noise figures come from the noise budget inside the same runs, at the codes of their cold starts.
 2. Bench `loop` at each corner, at the Ip codes that the trim constants 0.83 and 1.32 give (18 in band 8 at tt). It fits only the band that the loop locks in: a run of bands 0, 5, 10 and 15 at vmid picks the band nearest 2.4 GHz from 1/f² as a quadratic in the code, and that band alone is then measured at all thirteen points with the divider, PFD, pumps and bias decks in the bench's own folder. Power is judged at tt only. The ten transistor cycles run once, from a single start-up with the reference 100 ps late, and the model is started with the drift read from the last two divided edges before the train (+0.83, +5.97 and −5.09 ps a cycle at tt, ss_hot and ff_cold), so that the drift cancels in the comparison (`doc/failures/loop-corner-agreement.rst`). The model's step response differs from the settling run with the fitted oscillator by 12.4, 13.4 and 12.3% and from the ten cycles by 5.1, 1.8 and 0.4%, and the row takes the larger of the two. With the integral pump balanced (note 4) the settling runs hold 11.8, 13.3 and 12.4 ps over their last 40 cycles. Until the train starts, the PFD's reference input follows the divider through a behavioural source, which `signoff/pending` lists (`doc/failures/loop-cycles-start.rst`).
 3. Bench `lock` at tt, 8.67 mW over the hold window, at the proportional code 25 that the trim set with its earlier constant (`signoff/pending`, lock_trimmed_code). It starts in band 8 with vi at 0.630 V and the PFD's state nodes set (see The lock bench). Its first error is −469 ps, it settles in 200 ns and holds 6.2 ps over its last 40 cycles. `doc/img/lock_transient.png` is from the lock run of the CI run of commit 5071855. Before the train, vp dips at each divider edge, since the multiplexer's copy reaches the PFD after it.
-4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge by a secant search (a one-cycle run at skew 0, then a second skew from its drift, and secants until a step is under 2 ps, at most four runs, `doc/failures/offset-search-one-transient.rst`, `doc/failures/offset-search-wide-secant.rst`). The spur bench runs the same deck with nominal devices and a further run at that skew, takes the complex first harmonic of vp and vi over two reference periods, and weighs them by Kvp and Kvi from a short VCO run in band 8. The locked row of the static phase error is judged on ten samples at tt. The project's rows add twenty more samples at tt (the thirty share their first ten runs with the locked row), ten at ss_hot, ten at ff_cold, and nominal runs at every corner with vi started at vlo and at vhi (the deck's vi_share, a quarter and three quarters of the supply). The project's rows also take ten samples with vi started at vlo at ss_hot, and thirty with vi started at vhi at ss_hot and at ff_cold. The offset figures in the table come from the CI run of commit 47a40e0, and `signoff sim signoff/pll.toml offset` at every corner on the same tree gave the same figures. The worst samples are sample 8 at ss_hot with vi at vhi (−28.7 ps) and sample 25 at tt (−28.0 ps), 1.3 and 2.0 ps from the limit. Thirty samples with vi started at vlo, run by hand the same way with `--samples 30 --at vi_share=0.25`, read −25.9 to +19.5 ps at ss_hot and −16.0 to +19.6 ps at ff_cold; they are not rows, since CI's time does not hold forty more searches. The forty searches added for the thirty-sample rows are counted under CPU time (`doc/failures/offset-dump-buffer.rst`). `make offset_window` runs `signoff/offset_window.toml`, outside CI, since CI's time does not hold its 153 searches. This covers the offset bench with nominal devices at eleven points from vlo to vhi at every corner, and thirty samples at each extreme of that sweep that no row of `signoff/pll.toml` takes: tt at vlo and at 0.48 V, ss_hot at 0.51 V and ff_cold at 0.50 V. Its last run, on the tree of commit 7595ccb (the cells of 47a40e0), ended SIGNOFF OPEN, with offset_dip_tt and offset_peak_ss_hot missed and standing in `signoff/pending` (`doc/failures/offset-vi-window.rst`).
+4. Benches `spur` and `offset` (`benches/offset.sp`, `wicktail/spur.py`). The offset deck runs the PFD, both pumps at codes 25 and 5 and the bias cell, with vp and vi loaded by the bank's varactor pairs in band 8 and the vi window, the tank held at its common mode, and finds the skew of zero integral charge by a secant search (a one-cycle run at skew 0, then a second skew from its drift, and secants until a step is under 2 ps, at most four runs, `doc/failures/offset-search-one-transient.rst`, `doc/failures/offset-search-wide-secant.rst`). The spur bench runs the same deck with nominal devices and a further run at that skew, takes the complex first harmonic of vp and vi over two reference periods, and weighs them by Kvp and Kvi from a short VCO run in band 8. The locked row of the static phase error is judged on ten samples at tt. The project's rows add twenty more samples at tt (the thirty share their first ten runs with the locked row), ten at ss_hot, ten at ff_cold, and nominal runs at every corner with vi started at vlo and at vhi (the deck's vi_share, a quarter and three quarters of the supply). The project's rows also take ten samples with vi started at vlo at ss_hot, and thirty with vi started at vhi at ss_hot and at ff_cold. The offset figures in the table come from the CI run of commit 47a40e0, and `signoff sim signoff/pll.toml offset` at every corner on the same tree gave the same figures. Within the rows of `signoff/pll.toml`, the worst samples are sample 8 at ss_hot with vi at vhi (−28.7 ps) and sample 25 at tt with vi at 0.63 V (−28.0 ps), 1.3 and 2.0 ps from the limit. Inside the window the same sample 25 at tt reads −34.6 ps with vi at 0.48 V, which fails (below). Thirty samples with vi started at vlo, run by hand the same way with `--samples 30 --at vi_share=0.25`, read −25.9 to +19.5 ps at ss_hot and −16.0 to +19.6 ps at ff_cold; they are not rows, since CI's time does not hold forty more searches. The forty searches added for the thirty-sample rows are counted under CPU time (`doc/failures/offset-dump-buffer.rst`). `make offset_window` runs `signoff/offset_window.toml`, outside CI, since CI's time does not hold its 153 searches. This covers the offset bench with nominal devices at eleven points from vlo to vhi at every corner, and thirty samples at each extreme of that sweep that no row of `signoff/pll.toml` takes: tt at vlo and at 0.48 V, ss_hot at 0.51 V and ff_cold at 0.50 V. Its last run, on the tree of commit 7595ccb (the cells of 47a40e0), ended SIGNOFF OPEN, with offset_dip_tt and offset_peak_ss_hot missed and standing in `signoff/pending` (`doc/failures/offset-vi-window.rst`).
 5. Bench `vco_amplitude` at each corner: the oscillator driving the LO buffer, the divider's first stage and the swing detector, with kit flops raising the tail code from 0 while the detector reads low. The run ends once ok has held for 20 ns and the swing has settled to within 1 mV (`doc/failures/vco_amplitude-early-read.rst`). Every CI corner keeps code 0. Start-up 8.70, 12.98 and 6.78 ns, tank common mode 0.465, 0.499 and 0.444 V. At ss, −40 °C and 1.14 V the step reaches code 3, where the tank swings 0.688 V, lo_p 1.21 V and the detector passes; the other three crossings keep code 0 (`make crossings` on the tree of commit a7ebd75, `doc/crossings.rst`).
 6. Bench `swing_detect` at each corner. The drive carries the tank's common-mode ripple at 2f0, 3% of the differential amplitude, since the detector's pair sees the dip of the common mode at each peak (`doc/failures/swing_detect-tank-common-mode.rst`). The threshold is bisected over 0.45 to 0.85 V in eight runs, each stopped once ok sets. Ten mismatch samples at tt put it at 0.531 to 0.700 V, five outside the window, with a standard deviation of 53.3 mV against 12 mV, so both sampled rows stand in `signoff/pending`. The detector has not been changed for them yet.
 7. Benches `pfd_charge` and `loop_filter` at each corner. `benches/pfd_charge.sp` runs the bias cell, the PFD and both pumps at codes 24 and 5 with ideal 80 MHz edges and vp and vi held at vmid, sets one phase error a cycle from −500 to +500 ps, and takes the charge of each cycle from the holding sources; each gain is the slope over ±20 or ±100 ps divided by the unit current from the 200 to 500 ps errors. `benches/loop_filter.sp` reads R, Cp and Ci from the pumps' output admittance at 1 MHz.
